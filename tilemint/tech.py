@@ -1,0 +1,173 @@
+"""SKY130 layers, rule values, grid and contact stacks for drawing with klayout.db."""
+
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+GRID = 5  # nm, the kit's manufacturing grid (x.1b)
+DBU = 0.001  # um per database unit
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; tilemint draws for $PDK_ROOT/sky130A")
+    return Path(root) / os.environ.get("PDK", "sky130A")
+
+
+def read_layer_map(path=None):
+    """Layer name to (layer, datatype), from the kit's KLayout layer properties."""
+    path = Path(path) if path else kit_root() / "libs.tech/klayout/tech/sky130A.lyp"
+    if not path.is_file():
+        raise RuntimeError(f"the kit's KLayout layer map is missing: {path}")
+    found = {}
+    for name, layer, datatype in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", path.read_text()):
+        found.setdefault(name, (int(layer), int(datatype)))
+    if not found:
+        raise RuntimeError(f"no layer could be read from {path}")
+    return found
+
+
+_MAP = read_layer_map()
+
+
+def _layer(name):
+    if name not in _MAP:
+        raise RuntimeError(f"the kit's layer map has no {name}")
+    return _MAP[name]
+
+
+NWELL = _layer("nwell.drawing")
+DIFF = _layer("diff.drawing")
+TAP = _layer("tap.drawing")
+POLY = _layer("poly.drawing")
+LICON = _layer("licon1.drawing")
+NPC = _layer("npc.drawing")
+LI = _layer("li1.drawing")
+LI_LABEL = _layer("li1.label")
+MCON = _layer("mcon.drawing")
+MET1 = _layer("met1.drawing")
+MET1_LABEL = _layer("met1.label")
+VIA = _layer("via.drawing")
+MET2 = _layer("met2.drawing")
+MET2_LABEL = _layer("met2.label")
+NSDM = _layer("nsdm.drawing")
+PSDM = _layer("psdm.drawing")
+LVTN = _layer("lvtn.drawing")
+
+LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, LI: LI_LABEL}
+
+# Rule values in nm. Names and values from the kit's KLayout deck (sky130A_mr.drc),
+# and, where that deck has no such rule, from the rule names in the kit's Magic
+# technology file, whose full rules signoff runs as well.
+RULE = {
+    "poly.1a": 150,     # poly width
+    "poly.2": 210,      # poly spacing
+    "poly.4": 75,       # poly spacing to diffusion (Magic)
+    "poly.7": 250,      # diffusion beyond a gate (Magic)
+    "poly.8": 130,      # poly beyond a gate (Magic)
+    "difftap.1": 150,   # diffusion and tap width
+    "difftap.3": 270,   # diffusion and tap spacing
+    "diff/tap.8": 180,  # n-well enclosure of p-diffusion (Magic)
+    "diff/tap.9": 340,  # n-diffusion to n-well (Magic)
+    "diff/tap.10": 180, # n-well enclosure of n-tap (Magic)
+    "nwell.1": 840,     # n-well width
+    "licon.2": 170,     # licon spacing
+    "licon.3": 170,     # licon size
+    "licon.4": 90,      # diffusion licon to npc
+    "licon.5a": 40,     # diffusion enclosure of licon (Magic)
+    "licon.5c": 60,     # the same, in one direction (Magic)
+    "licon.7": 120,     # tap enclosure of licon, in one direction (Magic)
+    "licon.8": 50,      # poly enclosure of licon (Magic)
+    "licon.8a": 80,     # the same, in one direction (Magic)
+    "licon.11": 55,     # diffusion licon to gate (Magic)
+    "licon.9+psdm.5a": 235,  # poly licon to p-diffusion, the larger of the two (Magic)
+    "li.1": 170,        # li1 width
+    "li.3": 170,        # li1 spacing
+    "li.5": 80,         # li1 enclosure of licon on two opposite edges
+    "li.6": 56100,      # li1 area, nm2 / 1000
+    "ct.1": 170,        # mcon size
+    "ct.2": 190,        # mcon spacing
+    "m1.1": 140,        # met1 width
+    "m1.2": 140,        # met1 spacing
+    "m1.4": 30,         # met1 enclosure of mcon
+    "m1.5": 60,         # the same, on two opposite edges
+    "m1.6": 83000,      # met1 area, nm2 / 1000
+    "via.1a": 150,      # via size
+    "via.2": 170,       # via spacing
+    "via.4a": 55,       # met1 enclosure of via
+    "via.5a": 85,       # the same, on two opposite edges
+    "m2.1": 140,        # met2 width
+    "m2.2": 140,        # met2 spacing
+    "m2.4": 55,         # met2 enclosure of via
+    "m2.5": 85,         # the same, on two opposite edges
+    "npc.1": 270,       # npc width
+    "nsdm.1": 380,      # implant spacing and width (psdm.1 alike)
+    "nsd.5a": 125,      # implant enclosure of diffusion (Magic's butting rule, psd.5a alike)
+    "lvtn.1a": 380,     # lvtn width
+    "lvtn.4b": 180,     # lvtn enclosure of a gate
+}
+
+
+def snap(value):
+    """Round nm to the 5 nm grid."""
+    return int(round(value / GRID)) * GRID
+
+
+def snap_up(value):
+    return -(-int(value) // GRID) * GRID
+
+
+def nm(um):
+    return snap(um * 1000)
+
+
+def box(x1, y1, x2, y2):
+    for value in (x1, y1, x2, y2):
+        if value % GRID:
+            raise ValueError(f"{value} nm is off the {GRID} nm grid")
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Canvas:
+    """A cell with a layer cache, drawing boxes in nm."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def index(self, layer):
+        return self.layout.layer(*layer)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index(layer)).insert(box(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index(LABEL_OF[layer])).insert(db.Text(text, db.Trans(x, y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """As many square cuts as fit in a box, centred on the grid."""
+        placed = []
+        count_x = max(1, (x2 - x1 + space) // (size + space))
+        count_y = max(1, (y2 - y1 + space) // (size + space))
+        left = x1 + (x2 - x1 - count_x * size - (count_x - 1) * space) // (2 * GRID) * GRID
+        bottom = y1 + (y2 - y1 - count_y * size - (count_y - 1) * space) // (2 * GRID) * GRID
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = left + i * (size + space), bottom + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+                placed.append((x, y))
+        return placed
+
+    def via1(self, x, y):
+        """A via1 centred at (x, y)."""
+        half = RULE["via.1a"] // 2
+        self.rect(VIA, x - half, y - half, x + half, y + half)
+
+
+# GDS user properties on unit-device and ring instances (GDS keys are integers)
+PROPERTY_DEVICE = 1  # the schematic's device name, such as XA
+PROPERTY_GROUP = 2   # the matched group a unit belongs to
+PROPERTY_RING = 3    # the guard ring around a unit, or the name of a ring instance
+PROPERTY_ROLE = 4    # "unit" or "ring"
