@@ -43,8 +43,7 @@ class Row:
             raise ValueError("units side by side need L of 0.25 um or more, for their separate gate bars")
         self.gates = [None]
         for unit, fingers in enumerate(self.units):
-            self.gates += [unit] * fingers
-        self.gates.append(None)
+            self.gates += [unit] * fingers + [None]
 
     @property
     def pitch(self):
@@ -63,7 +62,11 @@ class Row:
         return self.gate_left(index) + self.length // 2
 
     def first_gate(self, unit):
-        return 1 + sum(self.units[:unit])
+        return 1 + sum(self.units[:unit]) + unit
+
+    @property
+    def dummies(self):
+        return [gate for gate, unit in enumerate(self.gates) if unit is None]
 
     def region_net(self, index):
         """'s', or ('d', device) for a drain region."""
@@ -144,11 +147,16 @@ def draw_row(layout, cell, row, nets, properties):
         for key, value in properties[unit].items():
             instance.set_property(key, value)
 
-    # dummies: gate, both regions and the outer diffusion tied to source
-    for gate, region in ((0, 0), (len(row.gates) - 1, last_region)):
-        canvas.rect(tech.DIFF, min(row.region_left(region), row.gate_left(gate)), 0,
-                    max(row.region_left(region) + REGION, row.gate_left(gate) + length), width)
-        contact_bottom, _ = _region_contacts(canvas, row, row.region_left(region))
+    # Dummies tied to source, one at each end and one between units. Every unit then
+    # has a source region of its own at each end, so the units of A and B carry the
+    # same source current pattern and see the same contact resistance.
+    for gate in row.dummies:
+        region = last_region if gate == row.dummies[-1] else gate
+        canvas.rect(tech.DIFF, row.region_left(gate), 0, row.region_left(gate + 1) + REGION, width)
+        if region in (0, last_region):
+            contact_bottom, _ = _region_contacts(canvas, row, row.region_left(region))
+        else:
+            contact_bottom, _ = _contact_span(row)
         centre = row.gate_centre(gate)
         licon_top, licon_bottom = -PC_GAP, -PC_GAP - RULE["licon.3"]
         canvas.rect(tech.POLY, row.gate_left(gate), licon_top + RULE["licon.8a"], row.gate_left(gate) + length, width + RULE["poly.8"])
