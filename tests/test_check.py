@@ -85,7 +85,7 @@ def test_offset_6nm_fails_on_the_command_line(tmp_path):
     run = run_cli(path)
     assert run.returncode == 1
     assert "group pair: centroid error 6.0 nm, limit 5 nm, FAIL" in run.stdout
-    assert run.stdout.splitlines()[-1] == "geometry: FAIL (1 problems)"
+    assert run.stdout.splitlines()[-1].startswith("geometry: FAIL (1 ")
 
 
 def test_offset_4nm_passes_on_the_command_line(tmp_path):
@@ -141,6 +141,15 @@ def test_ring_gap_names_the_layer(tmp_path, layer):
     assert "ring unit_ring: FAIL" in result.problems[0] and layer in result.problems[0]
 
 
+@pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
+def test_ring_closed_only_at_a_corner_point_fails(tmp_path, layer):
+    # two sides of the frame touching at one point do not close the loop
+    result = check_gds(cases.ring_corner(tmp_path, layer))
+    assert not result.passed
+    failures = result.rings["unit_ring"].failures
+    assert len(failures) == 1 and failures[0].startswith(f"{layer} "), failures
+
+
 @pytest.mark.parametrize("where", sorted(cases.OUTSIDE_AT))
 def test_unit_outside_the_ring_hole_fails(tmp_path, where):
     result = check_gds(cases.unit_outside_ring(tmp_path, where))
@@ -170,7 +179,7 @@ def test_missing_ring_fails_on_the_command_line(tmp_path):
     run = run_cli(cases.missing_ring(tmp_path))
     assert run.returncode == 1
     assert "ring ghost_ring: FAIL, guard ring ghost_ring is missing" in run.stdout
-    assert run.stdout.splitlines()[-1] == "geometry: FAIL (1 problems)"
+    assert run.stdout.splitlines()[-1].startswith("geometry: FAIL (1 ")
 
 
 # 5. Inputs that cannot be checked

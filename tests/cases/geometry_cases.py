@@ -96,17 +96,23 @@ def place(parent, cell, trans, properties, array=None):
     return instance
 
 
-def ring_cell(layout, name, hole, gap_layer=None):
-    """A closed frame around hole on tap, li1 and met1; gap_layer ("tap", "li1" or "met1") has its right side cut."""
+def ring_cell(layout, name, hole, gap_layer=None, corner_layer=None):
+    """A closed frame around hole on tap, li1 and met1.
+
+    gap_layer ("tap", "li1" or "met1") has its right side cut by RING_GAP.
+    corner_layer has its top left corner square left out, so that its top and left
+    sides touch only at the hole's corner point: a loop closed at a point only.
+    """
     cell = layout.create_cell(name)
     outer = hole.enlarged(RING_WIDTH, RING_WIDTH)
-    sides = [
-        (outer.left, outer.bottom, outer.right, hole.bottom),  # bottom, with corners
-        (outer.left, hole.top, outer.right, outer.top),  # top, with corners
-        (outer.left, hole.bottom, hole.left, hole.top),  # left
-    ]
     middle = (hole.bottom + hole.top) // 2
     for label, layer in RING_LAYERS.items():
+        top_left = hole.left if label == corner_layer else outer.left
+        sides = [
+            (outer.left, outer.bottom, outer.right, hole.bottom),  # bottom, with corners
+            (top_left, hole.top, outer.right, outer.top),  # top, with corners
+            (outer.left, hole.bottom, hole.left, hole.top),  # left
+        ]
         for side in sides:
             _rect(layout, cell, layer, *side)
         if label == gap_layer:
@@ -117,8 +123,8 @@ def ring_cell(layout, name, hole, gap_layer=None):
     return cell
 
 
-def place_ring(layout, parent, name, hole, gap_layer=None):
-    cell = ring_cell(layout, name, hole, gap_layer)
+def place_ring(layout, parent, name, hole, gap_layer=None, corner_layer=None):
+    cell = ring_cell(layout, name, hole, gap_layer, corner_layer)
     place(parent, cell, db.Trans(), {tech.PROPERTY_RING: name, tech.PROPERTY_ROLE: ROLE_RING})
     return cell
 
@@ -182,13 +188,13 @@ def two_groups(folder, first_offset_nm, second_offset_nm):
 # Case 3: ring closure and enclosure
 
 
-def _single_unit_in_ring(folder, name, gap_layer=None, unit_at=(0, 0)):
+def _single_unit_in_ring(folder, name, gap_layer=None, corner_layer=None, unit_at=(0, 0)):
     """One unit device XU (no group) naming ring "unit_ring", placed at unit_at, the ring around x = 0."""
     layout = new_layout()
     top = layout.create_cell(name)
     unit = unit_cell(layout)
     place(top, unit, db.Trans(*unit_at), unit_properties("XU", None, "unit_ring"))
-    place_ring(layout, top, "unit_ring", row_hole(1), gap_layer)
+    place_ring(layout, top, "unit_ring", row_hole(1), gap_layer, corner_layer)
     return write(layout, folder, name)
 
 
@@ -199,6 +205,11 @@ def ring_closed(folder):
 def ring_gap(folder, layer):
     """The ring's right side is cut by RING_GAP on layer ("tap", "li1" or "met1") only."""
     return _single_unit_in_ring(folder, f"ring_gap_{layer}", gap_layer=layer)
+
+
+def ring_corner(folder, layer):
+    """The ring on layer ("tap", "li1" or "met1") is closed only where two sides touch at a corner point."""
+    return _single_unit_in_ring(folder, f"ring_corner_{layer}", corner_layer=layer)
 
 
 # The hole of row_hole(1) spans x -400..1400 and the frame x -700..1700.
@@ -327,6 +338,7 @@ def all_cases(folder):
         ("two_groups_3_8", lambda f: two_groups(f, 3, 8)),
         ("ring_closed", ring_closed),
         ("ring_gap_met1", lambda f: ring_gap(f, "met1")),
+        ("ring_corner_met1", lambda f: ring_corner(f, "met1")),
         ("unit_outside_beyond", unit_outside_ring),
         ("missing_ring", missing_ring),
         ("unit_without_device", unit_without_device),
