@@ -1,0 +1,48 @@
+# tilemint
+
+tilemint is a Python library that draws analog layout on SKY130 with `klayout.db`,
+and the blocks that prove it. The anchor block is a rail-to-rail-input op-amp with
+constant transconductance and a class-AB output, the 1.8 V column buffer of a test
+imager. A 3T pixel and a column circuit tiled over eight columns follow.
+
+Today the project holds the layout primitives. These are unit MOS cells of
+`nfet_01v8_lvt` and `pfet_01v8_lvt` with shorted dummies, closed guard rings,
+common-centroid ABBA pairs, and the geometric check that holds matched groups and
+rings. Each cell is generated from its SPICE subcircuit in `design/primitives/`,
+which is also its schematic for LVS. `doc/primitives.md` describes the cells and
+their results, and `signoff/pending` lists everything of the specification that is
+not built or not met yet.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | creates the virtual environment `.venv` and builds every layout into `build/gds/` |
+| `make test` | runs the tests |
+
+Other targets are `make check-geometry` (centroids and guard rings of every built
+cell) and `make netlists` (types the primitive schematics out again from
+`design/primitives/write_netlists.py`). CI runs `.ci/run`, which calls both
+commands, then the sign-off, then prints the pending list.
+
+## Tools the project needs
+
+These must be on the machine, because no registry serves them.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, LVS, extraction and the benches after extraction |
+| ngspice 45 | every simulation, one thread a run |
+| Magic 8.3 and netgen | extraction and LVS, called by `signoff` |
+| KLayout | the kit's DRC deck, called by `signoff` |
+| the sky130A PDK in `$PDK_ROOT` | models, layer map and rule decks |
+
+`signoff run signoff/primitives.toml` judges the primitives. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which is not a sign-off.
+
+The Python packages named in the plan (numpy, scipy, klayout, gdstk, pytest and
+matplotlib) are all served by PyPI, so none is replaced. `make` installs them into
+`.venv` from `pyproject.toml`.
