@@ -87,14 +87,14 @@ RULE = {
     "li.1": 170,        # li1 width
     "li.3": 170,        # li1 spacing
     "li.5": 80,         # li1 enclosure of licon on two opposite edges
-    "li.6": 56100,      # li1 area, nm2 / 1000
+    "li.6": 56100,      # least li1 area, nm2
     "ct.1": 170,        # mcon size
     "ct.2": 190,        # mcon spacing
     "m1.1": 140,        # met1 width
     "m1.2": 140,        # met1 spacing
     "m1.4": 30,         # met1 enclosure of mcon
     "m1.5": 60,         # the same, on two opposite edges
-    "m1.6": 83000,      # met1 area, nm2 / 1000
+    "m1.6": 83000,      # least met1 area, nm2
     "via.1a": 150,      # via size
     "via.2": 170,       # via spacing
     "via.4a": 55,       # met1 enclosure of via
