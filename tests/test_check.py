@@ -1,9 +1,4 @@
-"""Tests of the geometric check tilemint.check on planted GDS cases and on the generated cells.
-
-The planted cases are built by tests/cases/geometry_cases.py into tmp_path; their
-geometry is described there. The expected centroids below are worked out by hand
-from the written-out gate rectangles, never from tilemint.check's own code.
-"""
+"""Tests of tilemint.check on planted cases and on the built cells."""
 
 import math
 import subprocess

@@ -1,19 +1,4 @@
-"""Checks that benches/primitives/pair.sp measures a known offset correctly.
-
-Signoff judges the offset_uv figures this bench prints, so this test runs the
-bench under ngspice, as signoff would, on three sets of subcircuits:
-
-* the plain schematics (design/primitives/pair_*.spice): must read ~0 uV;
-* planted cases (tests/cases/pair_planted_*.spice): the same schematics with a
-  DC source of +/-50 uV in series with one device's gate. The bench must read
-  50 uV for every pair. This would catch a factor of 2 (the ga/gb halves of the
-  sweep wrong, reading 25 or 100) or a bench that does not sweep ga - gb.
-
-The deck is: title, the kit's tt models, .param vdd, .temp, .include of the
-subcircuits, then the bench file with its title line dropped. ngspice runs in
-batch mode with one thread and the kit's spinit settings in a .spiceinit.
-Nothing is skipped: without ngspice or the PDK the tests fail.
-"""
+"""The pair bench run on the schematics at tt, plain and with planted gate offsets."""
 
 import math
 import os

@@ -266,8 +266,8 @@ def unit_mos(layout, circuit):
     if len(circuit.devices) != 1:
         raise ValueError(f"{circuit.name}: a unit MOS cell holds one device, not {len(circuit.devices)}")
     device = circuit.devices[0]
-    finger = tech.snap(device.width * 1000 / device.fingers)
-    row = Row(finger, tech.nm(device.length), [device.fingers], [0])
+    finger = tech.on_grid(device.width / device.fingers, f"{circuit.name}: the finger width")
+    row = Row(finger, tech.on_grid(device.length, f"{circuit.name}: L"), [device.fingers], [0])
     cell = layout.create_cell(circuit.name)
     nets = {"s": device.nets["S"], ("d", 0): device.nets["D"], ("g", 0): device.nets["G"]}
     ring_name = f"{circuit.name}_ring"

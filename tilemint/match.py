@@ -18,9 +18,9 @@ def pair(layout, circuit):
     if first.fingers % 4:
         raise ValueError(f"{circuit.name}: ABBA needs a multiple of 4 fingers, as two even units a device")
 
-    finger = tech.snap(first.width * 1000 / first.fingers)
+    finger = tech.on_grid(first.width / first.fingers, f"{circuit.name}: the finger width")
     half = first.fingers // 2
-    row = device.Row(finger, tech.nm(first.length), [half] * 4, ABBA, devices=2)
+    row = device.Row(finger, tech.on_grid(first.length, f"{circuit.name}: L"), [half] * 4, ABBA, devices=2)
     cell = layout.create_cell(circuit.name)
     nets = {"s": first.nets["S"]}
     for index, member in enumerate((first, second)):

@@ -51,7 +51,7 @@ class KitDelegate(db.NetlistSpiceReaderDelegate):
             kind.name = short
             kind.add_parameter(db.DeviceParameterDefinition("NF", "fingers", 1.0))
             netlist.add(kind)
-        device = circuit.create_device(kind, name)
+        device = circuit.create_device(kind, element + name)
         for terminal, net in zip(("D", "G", "S", "B"), nets):
             device.connect_terminal(terminal, net)
         for key in ("W", "L"):
@@ -73,13 +73,20 @@ def read(path):
     if len(circuits) != 1:
         raise ValueError(f"{path} must define the subcircuit {path.stem}")
     circuit = circuits[0]
+    for call in circuit.each_subcircuit():
+        raise ValueError(f"{path}: X{call.name} calls {call.circuit_ref().name}, which is no kit MOS device")
     devices = []
     for device in circuit.each_device():
+        if not isinstance(device.device_class(), db.DeviceClassMOS4Transistor):
+            kind = device.device_class().name
+            raise ValueError(f"{path}: device {device.expanded_name()} of class {kind} is no kit MOS device")
         nets = {t: device.net_for_terminal(t).name.lower() for t in ("D", "G", "S", "B")}
         fingers = device.parameter("NF")
         if fingers != int(fingers) or fingers < 1:
             raise ValueError(f"{path}: {device.expanded_name()} has nf={fingers}")
         devices.append(Device(device.expanded_name().lower(), device.device_class().name,
                               device.parameter("W"), device.parameter("L"), int(fingers), nets))
+    if not devices:
+        raise ValueError(f"{path}: {path.stem} holds no kit MOS device")
     ports = [pin.name().lower() for pin in circuit.each_pin()]
     return Circuit(path.stem, ports, devices)

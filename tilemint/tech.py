@@ -116,12 +116,16 @@ def snap(value):
     return int(round(value / GRID)) * GRID
 
 
-def snap_up(value):
-    return -(-int(value) // GRID) * GRID
-
-
 def nm(um):
     return snap(um * 1000)
+
+
+def on_grid(um, what):
+    """um in nm, refusing a value off the grid rather than moving it."""
+    value = um * 1000
+    if abs(value - snap(value)) > 1e-6:
+        raise ValueError(f"{what} of {value:g} nm is off the {GRID} nm grid")
+    return snap(value)
 
 
 def box(x1, y1, x2, y2):
@@ -167,7 +171,7 @@ class Canvas:
 
 
 # GDS user properties on unit-device and ring instances (GDS keys are integers)
-PROPERTY_DEVICE = 1  # the schematic's device name, such as XA
+PROPERTY_DEVICE = 1  # the schematic's device name, such as xa
 PROPERTY_GROUP = 2   # the matched group a unit belongs to
 PROPERTY_RING = 3    # the guard ring around a unit, or the name of a ring instance
 PROPERTY_ROLE = 4    # "unit" or "ring"

@@ -1,33 +1,4 @@
-"""Planted GDS cases for tilemint.check, drawn by hand with klayout.db.
-
-Every case is a function case(folder, ...) that writes one GDS into folder and
-returns its path (missing_file returns a path it does not create). Nothing here
-calls tilemint's generators, so the cases do not share a mistake with them; only
-the layer numbers come from tilemint.tech.
-
-The geometry, in nm, with a database unit of 1 nm:
-
-- UNIT, the unit cell: diff (0, 0)-(1000, 600), crossed by two poly stripes
-  (200, -130)-(350, 730) and (600, -130)-(750, 730). Its gates (poly AND diff) are
-  (200, 0)-(350, 600) and (600, 0)-(750, 600), 90 000 nm2 each, so a unit has
-  180 000 nm2 of gate with its centroid at (475, 300). The stripes sit off the
-  middle of the diff (which is at x = 500) on purpose, so that a mirrored unit
-  has another centroid.
-- WIDE, a unit with one wider stripe (200, -130)-(400, 730): gate (200, 0)-(400, 600),
-  120 000 nm2, centroid (300, 300). Its gate area and stripe width differ from
-  UNIT's, so the area-weighted centroid of a device made of both differs from the
-  plain mean of its unit centroids and from the plain mean of its gate centroids.
-- A row places units at x = i * PITCH (PITCH = 1200), y = 0, each an instance
-  carrying the GDS properties tilemint.match writes: device (1), group (2),
-  ring (3) and role (4) "unit".
-- A ring is a cell drawn in its parent's coordinates as a closed frame of width
-  RING_WIDTH around a hole, on tap, li1 and met1, each side one rectangle as in
-  tilemint.ring, and placed with ring (3) = its name and role (4) = "ring". The
-  hole of a row is the row's bounding box grown by RING_MARGIN.
-
-Run as a script to write every case into a folder for a look in KLayout:
-python3 tests/cases/geometry_cases.py OUT_FOLDER
-"""
+"""Planted GDS cases for tilemint.check, drawn with klayout.db."""
 
 import random
 import sys
@@ -36,6 +7,34 @@ from pathlib import Path
 import klayout.db as db
 
 from tilemint import tech
+
+# Every case is a function case(folder, ...) that writes one GDS into folder and
+# returns its path (missing_file returns a path it does not create). Nothing here
+# calls tilemint's generators, so the cases do not share a mistake with them; only
+# the layer numbers come from tilemint.tech.
+#
+# The geometry, in nm, with a database unit of 1 nm:
+#
+# - UNIT, the unit cell: diff (0, 0)-(1000, 600), crossed by two poly stripes
+#   (200, -130)-(350, 730) and (600, -130)-(750, 730). Its gates (poly AND diff) are
+#   (200, 0)-(350, 600) and (600, 0)-(750, 600), 90 000 nm2 each, so a unit has
+#   180 000 nm2 of gate with its centroid at (475, 300). The stripes sit off the
+#   middle of the diff (which is at x = 500) on purpose, so that a mirrored unit
+#   has another centroid.
+# - WIDE, a unit with one wider stripe (200, -130)-(400, 730): gate (200, 0)-(400, 600),
+#   120 000 nm2, centroid (300, 300). Its gate area and stripe width differ from
+#   UNIT's, so the area-weighted centroid of a device made of both differs from the
+#   plain mean of its unit centroids and from the plain mean of its gate centroids.
+# - A row places units at x = i * PITCH (PITCH = 1200), y = 0, each an instance
+#   carrying the GDS properties tilemint.match writes: device (1), group (2),
+#   ring (3) and role (4) "unit".
+# - A ring is a cell drawn in its parent's coordinates as a closed frame of width
+#   RING_WIDTH around a hole, on tap, li1 and met1, each side one rectangle as in
+#   tilemint.ring, and placed with ring (3) = its name and role (4) = "ring". The
+#   hole of a row is the row's bounding box grown by RING_MARGIN.
+#
+# Run as a script to write every case into a folder for a look in KLayout:
+# python3 tests/cases/geometry_cases.py OUT_FOLDER
 
 DBU = 0.001  # um, so one database unit is 1 nm
 
@@ -244,7 +243,7 @@ def missing_file(folder):
 
 def garbled_random(folder):
     path = Path(folder) / "garbled_random.gds"
-    path.write_bytes(random.Random(20240611).randbytes(4096))
+    path.write_bytes(random.Random(7).randbytes(4096))
     return path
 
 

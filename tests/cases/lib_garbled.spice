@@ -1,0 +1,4 @@
+* Not a netlist
+.subckt lib_garbled a b
+this line is no element
+.ends

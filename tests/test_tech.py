@@ -1,0 +1,77 @@
+"""Tests of tilemint.tech: the kit's layer map and the 5 nm grid."""
+
+from pathlib import Path
+
+import pytest
+
+from tilemint import tech
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Checked by hand against the <name> entries of $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+KIT_LAYERS = {
+    "diff.drawing": (65, 20),
+    "poly.drawing": (66, 20),
+    "licon1.drawing": (66, 44),
+    "li1.drawing": (67, 20),
+    "mcon.drawing": (67, 44),
+    "met1.drawing": (68, 20),
+    "via.drawing": (68, 44),
+    "met2.drawing": (69, 20),
+    "tap.drawing": (65, 44),
+    "nwell.drawing": (64, 20),
+    "nsdm.drawing": (93, 44),
+    "psdm.drawing": (94, 20),
+    "lvtn.drawing": (125, 44),
+    "met1.label": (68, 5),
+    "met2.label": (69, 5),
+}
+
+
+@pytest.mark.parametrize("name, expected", sorted(KIT_LAYERS.items()))
+def test_kit_layer_numbers(name, expected):
+    assert tech.read_layer_map()[name] == expected
+
+
+def test_module_constants_follow_the_map():
+    assert (tech.DIFF, tech.POLY, tech.LICON, tech.MET1, tech.MET2) == (
+        (65, 20), (66, 20), (66, 44), (68, 20), (69, 20))
+    assert tech.LABEL_OF[tech.MET1] == (68, 5)
+    assert tech.LABEL_OF[tech.MET2] == (69, 5)
+
+
+def test_missing_layer_map(tmp_path):
+    path = tmp_path / "nokit.lyp"
+    with pytest.raises(RuntimeError, match="layer map is missing") as error:
+        tech.read_layer_map(path)
+    assert str(path) in str(error.value)
+
+
+def test_garbled_layer_map():
+    path = CASES / "lib_garbled.lyp"
+    with pytest.raises(RuntimeError, match="no layer could be read") as error:
+        tech.read_layer_map(path)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("value, expected", [
+    (0, 0), (5, 5), (7, 5), (8, 10), (12.4, 10), (149.9, 150), (502, 500), (-7, -5), (-8, -10),
+])
+def test_snap(value, expected):
+    assert tech.snap(value) == expected
+
+
+def test_nm_snaps_microns():
+    assert tech.nm(0.15) == 150
+    assert tech.nm(0.35) == 350
+    assert tech.nm(1.0021) == 1000
+    assert tech.nm(1.0031) == 1005
+
+
+def test_on_grid():
+    assert tech.on_grid(0.5, "L") == 500
+    assert tech.on_grid(2 / 4, "finger width") == 500
+    with pytest.raises(ValueError, match="finger width of 502.5 nm is off the 5 nm grid"):
+        tech.on_grid(2.01 / 4, "finger width")
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        tech.on_grid(0.152, "L")
