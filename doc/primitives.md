@@ -65,7 +65,7 @@ is the only one that catches it.
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` on commit 088c27b.
+The figures below come from `signoff run signoff/primitives.toml` on commit 6b747a1.
 
 | Check | Result |
 |---|---|
