@@ -151,7 +151,7 @@ def runs(tmp_path_factory):
     return {case: output for case, (_, output) in results.items()}
 
 
-# --- the parser, on text written by hand -------------------------------------
+# Parser, on written-out text
 
 GOOD = """\
 Note: Simulation executed from .control section
@@ -185,7 +185,7 @@ def test_parser_rejects_garbled_output(text):
         parse_offsets(text)
 
 
-# --- the planted cases are the schematics plus one source ---------------------
+# Planted cases are the schematics plus one source
 
 def _subckts(text):
     """name -> list of element lines (comments and blanks dropped)."""
@@ -222,7 +222,7 @@ def test_planted_case_is_schematic_plus_one_source(case):
         assert restored == schematic, f"{path.name}: {cell} differs from its schematic"
 
 
-# --- the bench, run ------------------------------------------------------------
+# Bench runs
 
 def test_plain_schematics_read_near_zero(runs):
     offsets = parse_offsets(runs["plain"])

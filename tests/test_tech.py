@@ -8,7 +8,7 @@ from tilemint import tech
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# Checked by hand against the <name> entries of $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+# SKY130 layer numbers, as the <name> entries of the kit's sky130A.lyp give them
 KIT_LAYERS = {
     "diff.drawing": (65, 20),
     "poly.drawing": (66, 20),
@@ -61,15 +61,9 @@ def test_snap(value, expected):
     assert tech.snap(value) == expected
 
 
-def test_nm_snaps_microns():
-    assert tech.nm(0.15) == 150
-    assert tech.nm(0.35) == 350
-    assert tech.nm(1.0021) == 1000
-    assert tech.nm(1.0031) == 1005
-
-
 def test_on_grid():
     assert tech.on_grid(0.5, "L") == 500
+    assert tech.on_grid(0.15, "L") == 150
     assert tech.on_grid(2 / 4, "finger width") == 500
     with pytest.raises(ValueError, match="finger width of 502.5 nm is off the 5 nm grid"):
         tech.on_grid(2.01 / 4, "finger width")

@@ -73,8 +73,9 @@ def read(path):
     if len(circuits) != 1:
         raise ValueError(f"{path} must define the subcircuit {path.stem}")
     circuit = circuits[0]
-    for call in circuit.each_subcircuit():
-        raise ValueError(f"{path}: X{call.name} calls {call.circuit_ref().name}, which is no kit MOS device")
+    calls = list(circuit.each_subcircuit())
+    if calls:
+        raise ValueError(f"{path}: X{calls[0].name} calls {calls[0].circuit_ref().name}, which is no kit MOS device")
     devices = []
     for device in circuit.each_device():
         if not isinstance(device.device_class(), db.DeviceClassMOS4Transistor):

@@ -116,10 +116,6 @@ def snap(value):
     return int(round(value / GRID)) * GRID
 
 
-def nm(um):
-    return snap(um * 1000)
-
-
 def on_grid(um, what):
     """um in nm, refusing a value off the grid rather than moving it."""
     value = um * 1000
