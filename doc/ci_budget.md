@@ -3,13 +3,13 @@
 CI must end within 60 minutes on a machine of two cores. The plan gives the build 2
 minutes, `make test` 5, the primitives' sign-off 10 and the op-amp's sign-off 30,
 faults included. The times below were seen in this workplace on a machine of the
-`chip` kind, which has two cores. The first three rows ran on commit 6b747a1 and the whole CI run on commit 923b378.
+`chip` kind, which has two cores. The first three rows ran on commit 3b3f277 and the whole CI run on commit 923b378, which differ only in this page.
 
 | Step | Command | Time seen | Budget |
 |---|---|---|---|
-| Build, `.venv` already made | `make gds` after `rm -rf build/gds` | 2.4 s | 2 min |
-| Tests | `taskset -c 0,1 make test` | 18 s | 5 min |
-| Primitives' sign-off | `taskset -c 0,1 signoff run signoff/primitives.toml` | 31 s | 10 min |
+| Build, `.venv` already made | `make gds` after `rm -rf build/gds` | 2.1 s | 2 min |
+| Tests | `taskset -c 0,1 make test` | 13 s | 5 min |
+| Primitives' sign-off | `taskset -c 0,1 signoff run signoff/primitives.toml` | 24 s | 10 min |
 | Whole CI on a clean clone, empty HOME | `bash .ci/run` | 54 s | 60 min |
 
 The whole CI run includes creating `.venv` and installing its packages from PyPI,
