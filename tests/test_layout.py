@@ -113,16 +113,10 @@ def test_cell_kind_without_generator(tmp_path):
     assert not list(tmp_path.glob("*.gds"))
 
 
-# W / nf = 2010 / 4 = 502.5 nm lies off the grid. W reads as a hair over 2.01 um, so
-# snap() takes each finger to 505 nm and the cell is drawn with W = 2.02 um, without an error.
+# W / nf = 2010 / 4 = 502.5 nm lies off the 5 nm grid, and must be refused rather than rounded.
 def test_finger_width_off_grid(tmp_path):
     schematic = tmp_path / "unit_nlvt_w2p01_l0p5_nf4.spice"
     shutil.copy(CASES / "lib_unit_offgrid.spice", schematic)
-    _, devices = read_schematic(schematic)
-    try:
-        path, _ = build(schematic, tmp_path)
-    except ValueError:
-        return
-    _, _, by_device, _ = measure(path)
-    width, length, _ = devices["m1"]
-    assert by_device["m1"].area() == width * length
+    with pytest.raises(ValueError, match="finger width of 502.5 nm is off the 5 nm grid"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))

@@ -29,7 +29,6 @@ def test_pair_schematic():
     assert second.nets == {"D": "db", "G": "gb", "S": "s", "B": "b"}
 
 
-
 def test_device_names_as_in_schematic():
     circuit = netlist.read(PAIR)
     assert [device.name for device in circuit.devices] == ["xa", "xb"]
@@ -46,8 +45,7 @@ def test_line_that_is_no_element():
 
 
 # KLayout's reader takes an X line without a kit model as a call of an undefined
-# subcircuit (its last node, or nokit_nfet) and gives no error. read() then returns
-# the subcircuit with its ports and no devices.
+# subcircuit (its last node, or nokit_nfet) and gives no error, so read() must refuse it.
 def test_device_without_model():
     with pytest.raises((RuntimeError, ValueError)) as error:
         netlist.read(CASES / "lib_pair_nomodel.spice")

@@ -100,7 +100,9 @@ def spiceinit_text():
     """The kit's ngspice spinit (ngbehavior=hsa etc.) plus a single thread."""
     pdk_root = os.environ.get("PDK_ROOT", "")
     spinit = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    text = spinit.read_text() if spinit.is_file() else "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    if not spinit.is_file():
+        pytest.fail(f"the kit's ngspice spinit is missing: {spinit}")
+    text = spinit.read_text()
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 

@@ -150,8 +150,9 @@ def draw_row(layout, cell, row, nets, properties):
     # Dummies tied to source, one at each end and one between units. Every unit then
     # has a source region of its own at each end, so the units of A and B carry the
     # same source current pattern and see the same contact resistance.
-    for gate in row.dummies:
-        region = last_region if gate == row.dummies[-1] else gate
+    dummies = row.dummies
+    for gate in dummies:
+        region = last_region if gate == dummies[-1] else gate
         canvas.rect(tech.DIFF, row.region_left(gate), 0, row.region_left(gate + 1) + REGION, width)
         if region in (0, last_region):
             contact_bottom, _ = _region_contacts(canvas, row, row.region_left(region))
