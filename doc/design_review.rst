@@ -1,0 +1,253 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the tilemint plan, and of
+its two later readings, to its fix and to the test or run that covers it. Where that
+test is still to be built, the row names the build step that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - At VCM of 0 V or VDD a plain follower drives its output into a rail, where
+       the output device is in deep triode and the loop gain never reaches unity.
+       The clean design would then fail ``gbw_min``, ``gbw_spread`` and
+       ``phase_margin`` at every corner.
+     - high
+     - A DC source of VCM − VDD/2 in the feedback path, in series with the probe,
+       holds the output at VDD/2 while both inputs sit at VCM. Common-mode steps of
+       VDD/36 land on 0 V, VDD/2 and VDD at every supply.
+     - The loop bench at tt on the schematic, where every step must cross unity,
+       built in step 3a.
+   * - DR2
+     - With the pairs in moderate inversion, the CCDA ratio set to 1 moves the
+       rail-end Gm by only 10 to 23 %, so the fault can stay inside the 25 %
+       ``gbw_spread`` row.
+     - medium
+     - The pairs stay in moderate inversion, because strong inversion breaks the
+       input overlap and the noise budget. Where the nominal spread leaves room, the
+       project adds its own tighter ``gbw_flat`` row and a second fault entry aimed
+       at it.
+     - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md`` from
+       ``make sizing``, with the predicted spread nominal and with the ratio at 1 per
+       CI corner, and the band for ``gbw_flat``. With the replica fraction and the
+       dead band, the ratio-1 fault is predicted at 52 to 54 % against 11 to 15 %
+       nominal, a band of 20 to 47 %. The loop bench and both fault entries follow
+       in step 3a.
+   * - DR3
+     - With the first plan's Gm of 150 uS, the folding devices have about the gm of
+       the pairs, so their noise reaches the input at about unit gain and the input
+       noise at 10 kHz lands well above the ``noise`` row.
+     - high
+     - The current moves from the folding branches to the pairs (I0 of 20 to 30 uA,
+       Gm of 300 to 450 uS), and the folding devices are long at low gm/ID. The
+       sizing budgets the thermal and flicker noise of every device from the study's
+       noise tables.
+     - The noise budget in the section "Noise" of ``doc/sizing.md`` from
+       ``make sizing``, which refuses a sizing above 24 nV/√Hz (19.7 nV/√Hz at tt),
+       and its second simulation in ``tests/test_sizing_simulated.py``. The noise
+       bench at tt, which must agree with that budget within 20 %, follows in
+       step 3a.
+   * - DR4
+     - With the first sizes, σ(Vos) at VDD/2 is 2.5 to 3.2 mV, so a trim reach of
+       ±4.16 mV leaves any sample above about 4.7 mV untrimmed.
+     - high
+     - The sizing computes σ(Vos) from the pairs, folding devices and mirrors and
+       sets the reach to at least 4 σ(Vos) + 0.5 mV with an LSB of at most 0.6 mV.
+       The DAC feeds a binary array into one folding node and a fixed 32-LSB current
+       into the other.
+     - The section "Offset and trim" of ``doc/sizing.md`` from ``make sizing``, which
+       gives σ(Vos) and the reach and LSB it needs (0.93 mV, 5.4 mV and 0.18 mV at
+       tt). The 40-sample untrimmed offset
+       run and the ``offset_trimmed`` row follow in the offset and trim steps.
+   * - DR5
+     - Just past the end of the trim range every trial code leaves an offset of one
+       sign, so a search that keeps a bit while the sign holds ends on the worst
+       code. With an LSB of 0.13 mV and 4.4 mV of offset it returns code 63 and
+       8.4 mV, where code 0 leaves 0.24 mV.
+     - medium
+     - ``tilemint.calibrate`` measures codes 0 and 63 first. If both leave one sign,
+       it returns the end with the smaller offset and reports the sample out of
+       range, and otherwise it searches against the sign at code 0 and compares the
+       result with both neighbours.
+     - Unit cases of ``tilemint.calibrate`` just past each end of the range in both
+       polarities, and with unequal end offsets in both orders, built in the offset
+       and trim steps.
+   * - DR6
+     - An output gm of 0.6 mS into 5 pF puts the output pole at 19 MHz, only 2.4
+       times the 8 MHz GBW. The spread row lets GBW run 25 % high, where a macro
+       model gave a phase margin of 48°.
+     - high
+     - The output devices are wide and short at the same 50 uA, so that the output
+       gm is at least 1 mS at ss_hot and the output pole sits above
+       3 × 1.25 × GBW. The sizing checks this at ss_hot.
+     - The section "Compensation and output pole" of ``doc/sizing.md`` from
+       ``make sizing``, which gives the output pole at ss_hot (4.4 times GBW). The ``phase_margin``
+       row at every CI corner follows in step 3a.
+   * - DR7
+     - Forty samples of 64 operating points each on the extracted netlist, run once
+       for the row and again for the trim-MSB fault, take 13 to 35 minutes for the
+       fault alone and push the op-amp's sign-off past its 30 minutes.
+     - medium
+     - The trim bench sweeps a decoded code source in one ``.dc`` run per sample,
+       and its ``post`` script runs the search on the table. The times of one
+       operating point and one trim sweep, and the count of ngspice runs per
+       configuration, are kept in ``doc/ci_budget.md`` for two cores.
+     - The trim bench's single ``.dc`` sweep, built in the offset and trim steps.
+       The timings in ``doc/ci_budget.md`` on the first extracted netlist, and one
+       CI run pinned to two cores, follow after the layout of step 6.
+   * - DR8
+     - On the schematic at tt the sweep offset and the follower's error are both
+       systematic offsets of tens of microvolts, inside the 50 uV window, so a
+       swapped sign or a factor of two would still pass.
+     - medium
+     - The cross-check runs at trim code 0, where the offset is several millivolts,
+       and compares signed values. The follower error Vout − Vin must equal minus the
+       sweep offset.
+     - The offset cross-check at code 0, and a planted copy with the sign swapped
+       that must fail it, built in the offset and trim steps.
+   * - DR9
+     - Magic's resistance extraction can fail on a cell with no MOS, so
+       ``parasitics = "rc"`` on the capacitor and resistor arrays could fail
+       extraction, and CI with it, with no design error.
+     - low
+     - The capacitor and resistor arrays use ``parasitics = "c"``, because the
+       kit's ``res_xhigh_po`` model already holds the contact resistance.
+     - The ``parasitics = "c"`` setting of the capacitor and resistor arrays, when
+       ``tilemint.passive`` is built. The MOS cells use ``"rc"`` today.
+   * - DR10
+     - A 1:K mirror drawn from K + 1 units cannot give K = 1.5 at all, and for K = 3
+       the single reference unit cannot share the centroid of the other three within
+       5 nm.
+     - medium
+     - ``tilemint.match`` draws a ratio as M:N unit counts on one centroid, for
+       example 2:3 as B A B A B.
+     - The M:N rows of ``tilemint.match`` and ``make check-geometry`` on every
+       generated mirror size, when the ratioed mirrors are built.
+   * - DR11
+     - At ss, 1.62 V and −40 °C, VTn is near 0.56 V and \|VTp\| near 0.69 V, so the
+       two pairs overlap only in weak to moderate inversion with tails at a VDSAT
+       near 0.1 V. This crossing lies outside the three CI corners.
+     - high
+     - The sizing computes the overlap at every corner and crossing and refuses a
+       sizing that leaves a gap. The crossings run outside CI in
+       ``make characterise``.
+     - The section "Input overlap" of ``doc/sizing.md`` from ``make sizing``, over
+       every corner and crossing (288 mV at this crossing). The loop bench at that crossing follows in
+       ``make characterise``, built in step 3a.
+   * - R2-1
+     - Switches that divert current out of the pairs' own tails close a positive
+       loop through the two CCDAs, with gain K1 · K2 · a · b. It is 1.32 at a
+       crossover and 1.7 to 5.3 on a supply ramp through about 1.2 V, so both tails
+       run away, and an operating point finds only the wanted solution.
+     - high
+     - The switches are replicas of the input pairs on tail sources of their own, so
+       no CCDA output reaches a switch and each CCDA output is bounded by K times its
+       reference. This replaces the first fix, which R3-2 and R3-3 broke.
+     - The sections "Tail currents" (``make sizing``) and "Supply ramp"
+       (``make input-stage``) of ``doc/sizing.md``. No tail passes its ceiling by
+       more than 0.15 %, and both ramps end at the operating point, but the tail
+       budget is broken by small margins at three corners and stands in
+       ``signoff/pending``. The ``startup_currents`` row follows in step 2.
+   * - R2-2
+     - At ss, −40 °C and 1.62 V the translinear loop stacks the VGS of a standard
+       ``pfet_01v8`` output (near 1 V), that of the floating device (0.69 V) and a
+       current source, about 1.79 V in all, so the output quiescent current is not
+       controlled.
+     - high
+     - The output and the class-AB control use ``pfet_01v8_lvt`` and
+       ``nfet_01v8_lvt``, and the sizing refuses a stack above VDD − 0.1 V at any
+       corner or crossing.
+     - The section "Class-AB stack" of ``doc/sizing.md`` from ``make sizing`` (1.416 V
+       against 1.52 V at that crossing), and its second simulation in
+       ``tests/test_sizing_simulated.py``. The dc bench at the ss, 1.62 V, −40 °C
+       crossing follows in step 2.
+   * - R2-3
+     - A beta multiplier left in its zero-current state is settled from the start,
+       so the ``startup`` row passes with the bias off. A 10 us ramp also couples
+       charge into the bias nodes that a slow supply does not, so a weak start-up
+       device can pass the bench and fail in use.
+     - high
+     - The start-up bench prints ``current_pct`` for the bias and both tail currents
+       against their operating-point values at ramps of 10 us and 10 ms, held by the
+       ``startup_currents`` row. ``make characterise`` adds a 1 us dip of VDD to
+       0.8 V at every corner and crossing.
+     - The start-up bench at both ramps, the ``startup_currents`` row and the fault
+       that removes the start-up device, all built in step 2.
+   * - R2-4
+     - A 3.3 V pixel whose native ``nfet_03v3_nvt`` follower is reset near 3 V puts
+       the column line above 2 V, beyond the op-amp's input range and across the
+       gate oxide of its 1.8 V devices. DRC, LVS and ngspice do not report the
+       overstress.
+     - high
+     - The photodiode is reset from a separate, lower supply that keeps the column
+       line within 0 V to the op-amp's VDD. The column bench checks the terminal
+       voltages of every 1.8 V device, power-up included.
+     - The lower reset supply of R3-6 and the column bench with its terminal-voltage
+       checks, built in phase 2.
+   * - R3-1
+     - At ff, 85 °C and 1.62 V an lvt output PMOS of 40/0.35 at 50 uA has a VSG of
+       only 0.25 V, while the top folding source and its cascode need about 0.35 V,
+       so both leave saturation at the quiescent point.
+     - high
+     - The sizing bounds the output VSG from below by the VDSAT of the folding source
+       plus that of its cascode plus 50 mV, on both output devices at every corner
+       and crossing. A longer output device such as 40/0.5 meets this bound and the
+       stack bound.
+     - The section "Output headroom" of ``doc/sizing.md`` from ``make sizing``
+       (109 mV at ff, 85 °C, 1.62 V), and its second simulation in
+       ``tests/test_sizing_simulated.py``. The dc bench operating point at the
+       crossings follows in step 2.
+   * - R3-2
+     - A loop-gain bound of 0.5 still lets both switches divert a fraction of 0.31 at
+       K = 2.3, where each pair carries 2.4 I0 and Gm is 1.7 to 2.2 times its design
+       value.
+     - high
+     - The replica switches of R2-1 remove the loop, so its gain needs no bound.
+     - The sections "Tail currents" (``make sizing``) and "Supply ramp"
+       (``make input-stage``) of ``doc/sizing.md``. The ``startup_currents`` row
+       follows in step 2.
+   * - R3-3
+     - During a supply ramp below VGSn + \|VGSp\| + 2 VDSAT (1.15 V at tt, 1.44 to
+       1.6 V at ss and −40 °C) neither pair conducts, so diverting switches carry
+       every tail and the loop gain is K1 · K2, above 1 wherever the references sit.
+     - high
+     - The replica switches of R2-1, which run on their own tails.
+     - The section "Supply ramp" of ``doc/sizing.md`` from ``make input-stage``, with
+       ramps of 10 us and 10 ms. The ``startup_currents`` row at both ramps follows
+       in step 2.
+   * - R3-4
+     - ngspice solves the operating point from 0 V, the beta multiplier's dead state.
+       With the start-up device removed, the operating point and the end of the
+       transient can both be dead, and their ratio can fall within 95 to 105 %.
+     - medium
+     - The operating point is pinned with ``.nodeset`` at the sizing's bias
+       voltages, and the deck prints ``bias_ua``, which a project row holds within
+       20 % of the sizing's value.
+     - The ``.nodeset``-pinned operating point, the ``bias_op`` row and the
+       start-up-removed fault on ``startup_currents``, all built in step 2.
+   * - R3-5
+     - At the 10 ns step that ``settle_us`` needs, a 10 ms ramp is a million time
+       points, about 33 minutes on an extracted netlist of 300 devices, at each of
+       three corners.
+     - medium
+     - The deck scales its time step with the ramp to about a thousand points, and
+       ``doc/ci_budget.md`` records the start-up runs and the fault's reruns.
+     - The start-up deck's scaled step and the start-up rows of
+       ``doc/ci_budget.md``, built in step 2.
+   * - R3-6
+     - The native follower sits 0.16 V above its gate at ff and 85 °C, so a reset
+       supply that puts the column line at the op-amp's VDD clips dark pixels by the
+       rail gap.
+     - medium
+     - The column line stays at least 150 mV below the op-amp's VDD, which puts the
+       reset supply near 1.3 V and still leaves about 0.9 V of swing at ss and
+       −40 °C.
+     - The reset supply near 1.3 V and the column bench with its terminal-voltage
+       checks, built in phase 2.
