@@ -7,6 +7,8 @@ STAMP := $(VENV)/.installed
 
 PRIMITIVES := $(wildcard design/primitives/*.spice)
 PRIMITIVE_GDS := $(patsubst design/primitives/%.spice,build/gds/%.gds,$(PRIMITIVES))
+STUDY_SUBSET := build/study/subset/.built
+STUDY_JOBS ?=
 
 .PHONY: all gds netlists check-geometry test clean
 
@@ -31,8 +33,32 @@ build/gds/%.gds: design/primitives/%.spice $(wildcard tilemint/*.py) $(STAMP)
 check-geometry: gds
 	$(PY) -m tilemint.check $(PRIMITIVE_GDS)
 
-test: gds
+test: gds $(STUDY_SUBSET)
 	$(PY) -m pytest -q
+
+# Study benches of the input stage: Gm against common mode and supply ramps, plots in doc/sizing
+.PHONY: input-stage
+input-stage: $(STAMP)
+	$(PY) -m tilemint.input_stage design/opamp/sizing.toml --out doc/sizing
+
+# Device study: every corner with `make study` (STUDY_JOBS=3 caps the parallel
+# ngspice runs, one a core by default), and the tt, 27 C subset that the tests read
+.PHONY: study sizing
+STUDY_FULL := build/study/.built
+
+study: $(STUDY_FULL)
+
+$(STUDY_FULL): tilemint/study.py tilemint/spice.py design/opamp/targets.toml $(STAMP)
+	$(PY) -m tilemint.study --out build/study $(if $(STUDY_JOBS),--jobs $(STUDY_JOBS))
+	touch $@
+
+# Hand sizing: writes design/opamp/sizing.toml and the tables of doc/sizing.md
+sizing: $(STUDY_FULL)
+	$(PY) -m tilemint.sizing
+
+$(STUDY_SUBSET): tilemint/study.py tilemint/spice.py design/opamp/targets.toml $(STAMP)
+	$(PY) -m tilemint.study --subset --out build/study/subset
+	touch $@
 
 clean:
 	rm -rf build

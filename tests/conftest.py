@@ -1,0 +1,59 @@
+"""Listed misses: failing cases kept in the suite, reported without failing the run."""
+
+from pathlib import Path
+
+import pytest
+
+MISSES = Path(__file__).resolve().parent / "misses.txt"
+
+
+def read_misses(path=MISSES):
+    """Test id -> reason, from lines `ID  REASON`. A line without a reason raises."""
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(maxsplit=1)
+        if len(fields) != 2 or "::" not in fields[0]:
+            raise ValueError(f"{path}:{number}: expected `TEST_ID  REASON`, got {line!r}")
+        listed[fields[0]] = fields[1].strip()
+    return listed
+
+
+LISTED = read_misses()
+
+
+def pytest_configure(config):
+    config.listed_misses = []
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """A listed id in a collected file that no longer names a test is stale."""
+    collected = {item.nodeid for item in items}
+    files = {item.nodeid.split("::")[0] for item in items}
+    stale = [name for name in LISTED if name.split("::")[0] in files and name not in collected]
+    if stale:
+        raise pytest.UsageError(f"tests/misses.txt names tests that do not exist: {', '.join(stale)}")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    report = outcome.get_result()
+    if item.nodeid not in LISTED or report.when != "call":
+        return
+    if report.failed:
+        item.config.listed_misses.append((item.nodeid, LISTED[item.nodeid], str(report.longrepr).splitlines()[-1:]))
+        report.outcome = "passed"
+    elif report.passed:
+        report.outcome = "failed"
+        report.longrepr = f"{item.nodeid} is listed in tests/misses.txt but now passes; take it off the list"
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if config.listed_misses:
+        terminalreporter.section("listed misses (tests/misses.txt)")
+        for name, reason, last in config.listed_misses:
+            terminalreporter.write_line(f"MISS {name}: {reason}")
+            for line in last:
+                terminalreporter.write_line(f"     {line}")

@@ -1,0 +1,265 @@
+"""Design equations and budgets of tilemint.sizing against hand calculations."""
+
+import math
+
+import numpy as np
+import pytest
+
+from tilemint import sizing
+from tilemint.sizing import SizingError, SizingRefused
+
+I0 = 20.0
+
+
+# Constant gm
+
+def weak_gm(tail_ua):
+    """Weak inversion: gm = ID / (n Vt), n = 1.3, at 27 C, one device at half the tail."""
+    return tail_ua / 2 / (1.3 * 0.02585)
+
+
+def square_gm(tail_ua):
+    """Square law: gm = sqrt(2 beta ID), beta = 200 uA/V^2, one device at half the tail."""
+    return math.sqrt(2 * 200 * tail_ua / 2)
+
+
+def test_weak_inversion_needs_k_of_one():
+    assert sizing.constant_gm_k(weak_gm, 2 * weak_gm(I0), I0) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_square_law_needs_k_of_three():
+    assert sizing.constant_gm_k(square_gm, 2 * square_gm(I0), I0) == pytest.approx(3.0, abs=1e-4)
+
+
+def test_constant_gm_refuses_a_pair_already_too_strong():
+    with pytest.raises(SizingRefused, match="constant gm"):
+        sizing.constant_gm_k(weak_gm, 0.9 * weak_gm(I0), I0)
+
+
+def test_minimax_k_sits_between_the_corners_in_either_order():
+    sides = [(weak_gm, 2 * weak_gm(I0)), (square_gm, 2 * square_gm(I0))]
+    forward = sizing.minimax_k(sides, I0)
+    backward = sizing.minimax_k(list(reversed(sides)), I0)
+    assert forward == backward
+    k, deviation = forward
+    assert 1.0 < k < 3.0
+    # The best K leaves both corners equally far off, one low and one high.
+    low = weak_gm((1 + k) * I0) / (2 * weak_gm(I0)) - 1
+    high = square_gm((1 + k) * I0) / (2 * square_gm(I0)) - 1
+    assert low > 0 > high
+    assert abs(low) == pytest.approx(abs(high), abs=0.01)
+    assert deviation == pytest.approx(max(abs(low), abs(high)), abs=1e-9)
+
+
+@pytest.mark.parametrize("k, fraction, expected", [(1.5, 1.0, (2, 3)), (1.75, 0.25, (2, 14)), (2.0, 0.5, (1, 4))])
+def test_ccda_units(k, fraction, expected):
+    m, n, drawn = sizing.ccda_units(k, fraction)
+    assert (m, n) == expected
+    assert drawn == pytest.approx(fraction * n / m)
+
+
+def test_ccda_units_never_both_odd():
+    for k in np.linspace(0.5, 4, 36):
+        m, n, _ = sizing.ccda_units(k, 0.25)
+        assert not (m % 2 and n % 2)
+
+
+# Compensation and output pole
+
+def test_miller_capacitance_by_hand():
+    # 400 uS / (2 pi 8 MHz) = 7.958 pF
+    assert sizing.miller_cc_pf(400, 8) == pytest.approx(7.9577, abs=1e-3)
+    assert sizing.gbw_mhz(400, 7.9577) == pytest.approx(8.0, abs=1e-3)
+
+
+def test_output_pole_by_hand():
+    # 1 mS / (2 pi (5 pF + 1 pF)) = 26.53 MHz
+    assert sizing.output_pole_mhz(1000, 5, 1) == pytest.approx(26.526, abs=1e-2)
+
+
+def test_output_pole_limit():
+    sizing.check_output_pole(30.01, 8, 3.75, "here")
+    with pytest.raises(SizingRefused, match="output pole"):
+        sizing.check_output_pole(29.99, 8, 3.75, "here")
+
+
+def test_slew_by_hand():
+    # 2 x 20 uA / 8 pF = 5 V/us
+    assert sizing.slew_vus(20, 8) == pytest.approx(5.0)
+
+
+# Input overlap
+
+def test_overlap_by_hand():
+    # NMOS pair runs above 0.55 + 0.1, PMOS pair below 1.62 - 0.7 - 0.1: 0.17 V of overlap
+    assert sizing.overlap_v(0.55, 0.1, 0.7, 0.1, 1.62) == pytest.approx(0.17)
+
+
+def test_overlap_gap_of_one_millivolt_fails_and_one_millivolt_passes():
+    with pytest.raises(SizingRefused, match="input overlap"):
+        sizing.check_overlap(sizing.overlap_v(0.8, 0.1, 0.8, 0.1, 1.799), "here")
+    sizing.check_overlap(sizing.overlap_v(0.8, 0.1, 0.8, 0.1, 1.801), "here")
+
+
+# Tail currents
+
+def test_tail_one_percent_above_the_ceiling_fails():
+    k = 1.75
+    ceiling = (1 + k) * I0
+    sizing.check_tails(I0, k, [I0, ceiling], [True, True], I0, 0.05, "here")
+    with pytest.raises(SizingRefused, match="tail current"):
+        sizing.check_tails(I0, k, [I0, 1.01 * ceiling], [True, True], I0, 0.05, "here")
+
+
+def test_tail_at_mid_supply_within_five_percent():
+    sizing.check_tails(I0, 1.75, [I0], [True], 1.049 * I0, 0.05, "here")
+    with pytest.raises(SizingRefused, match="VDD/2"):
+        sizing.check_tails(I0, 1.75, [I0], [True], 1.051 * I0, 0.05, "here")
+    with pytest.raises(SizingRefused, match="VDD/2"):
+        sizing.check_tails(I0, 1.75, [I0], [True], 0.949 * I0, 0.05, "here")
+
+
+def test_tail_starved_where_the_pair_runs_fails_and_off_is_allowed():
+    sizing.check_tails(I0, 1.75, [0.0, I0], [False, True], None, 0.05, "here")
+    with pytest.raises(SizingRefused, match="where the pair runs"):
+        sizing.check_tails(I0, 1.75, [0.9 * I0, I0], [True, True], None, 0.05, "here")
+
+
+def test_tail_max_ratio_picks_the_largest_in_either_order():
+    assert sizing.tail_max_ratio(I0, [20, 55], [30]) == pytest.approx(2.75)
+    assert sizing.tail_max_ratio(I0, [30], [55, 20]) == pytest.approx(2.75)
+
+
+# Class-AB stack and output headroom
+
+def test_stack_one_millivolt_over_fails():
+    stack = sizing.class_ab_stack_v(0.74, 0.58, 0.101)
+    assert stack == pytest.approx(1.421)
+    with pytest.raises(SizingRefused, match="class-AB stack"):
+        sizing.check_stack(stack, 1.52, 0.1, "here")
+    sizing.check_stack(1.419, 1.52, 0.1, "here")
+
+
+def test_headroom_49_fails_and_51_passes():
+    assert sizing.output_headroom_mv(0.35, 0.2, 0.1) == pytest.approx(50.0)
+    with pytest.raises(SizingRefused, match="output headroom"):
+        sizing.check_headroom(sizing.output_headroom_mv(0.349, 0.2, 0.1), 50, "here")
+    sizing.check_headroom(sizing.output_headroom_mv(0.351, 0.2, 0.1), 50, "here")
+
+
+# Noise
+
+def test_noise_by_hand():
+    # One device with gm = Gm and 10 nV/rtHz at its gate gives 10 nV/rtHz at the input.
+    assert sizing.input_noise_nv([(100, (10e-9) ** 2)], 100) == pytest.approx(10.0)
+    # Four equal devices each at half of Gm: sqrt(4 x 0.25) x 10 nV = 10 nV
+    assert sizing.input_noise_nv([(50, (10e-9) ** 2)] * 4, 100) == pytest.approx(10.0)
+    # A folding device with gm at half of Gm and 20 nV/rtHz adds 10 nV in quadrature.
+    assert sizing.input_noise_nv([(100, (10e-9) ** 2), (50, (20e-9) ** 2)], 100) == pytest.approx(math.sqrt(200))
+
+
+def test_noise_limit():
+    sizing.check_noise(24.0, 24, "here")
+    with pytest.raises(SizingRefused, match="noise"):
+        sizing.check_noise(24.01, 24, "here")
+
+
+# Offset and trim
+
+def test_offset_sigma_by_hand():
+    # One pair carrying all of Gm, A_VT 5.456 mV um, 40 um x 1 um: sqrt(2) x 5.456 / sqrt(40) = 1.220 mV
+    assert sizing.offset_sigma_mv([(100, 5.456e-3, 40, 1)], 100) == pytest.approx(1.2200, abs=1e-3)
+    # Two pairs at half of Gm each add in quadrature: 1.220 / sqrt(2)
+    assert sizing.offset_sigma_mv([(50, 5.456e-3, 40, 1)] * 2, 100) == pytest.approx(1.2200 / math.sqrt(2), abs=1e-3)
+
+
+def test_trim_reach_and_lsb_by_hand():
+    # 0.1 uA into 400 uS is 0.25 mV; 31 LSB reach 7.75 mV
+    assert sizing.trim_lsb_mv(0.1, 400) == pytest.approx(0.25)
+    assert sizing.trim_reach_mv(0.1, 400) == pytest.approx(7.75)
+
+
+def test_trim_limits():
+    sizing.check_trim(4.51, 0.2, 1.0, 4, 0.5, 0.6, "here")
+    with pytest.raises(SizingRefused, match="trim reach"):
+        sizing.check_trim(4.49, 0.2, 1.0, 4, 0.5, 0.6, "here")
+    with pytest.raises(SizingRefused, match="trim LSB"):
+        sizing.check_trim(20, 0.601, 1.0, 4, 0.5, 0.6, "here")
+
+
+def test_quiescent_limit():
+    sizing.check_quiescent(200.0, 200)
+    with pytest.raises(SizingRefused, match="quiescent current"):
+        sizing.check_quiescent(200.1, 200)
+
+
+# Worst picks and spreads
+
+def test_worst_picks_in_either_order():
+    assert sizing.worst([3, 1, 2]) == 1
+    assert sizing.worst([2, 1, 3]) == 1
+    assert sizing.worst([1, 3, 2], lowest=False) == 3
+    assert sizing.worst([3, 1, 2], lowest=False) == 3
+    with pytest.raises(SizingError):
+        sizing.worst([])
+
+
+def test_spread_in_either_order():
+    assert sizing.spread_pct([100, 80, 110], 100) == pytest.approx(20)
+    assert sizing.spread_pct([110, 80, 100], 100) == pytest.approx(20)
+    assert sizing.spread_pct([100, 120, 90], 100) == pytest.approx(20)
+
+
+# Inputs that must fail
+
+def test_mismatch_coefficients_from_the_kit():
+    found = sizing.mismatch_coefficients()
+    assert found["nfet_01v8_lvt"] == pytest.approx(5.456e-3)
+    assert found["pfet_01v8_lvt"] == pytest.approx(10.89e-3)
+
+
+def test_mismatch_coefficients_missing_or_garbled(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        sizing.mismatch_coefficients(tmp_path / "nothing.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = five ; text\n")
+    with pytest.raises(SizingError, match="unreadable"):
+        sizing.mismatch_coefficients(garbled)
+    partial = tmp_path / "partial.spice"
+    partial.write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ; Nmos\n")
+    with pytest.raises(SizingError, match="pfet_01v8_lvt"):
+        sizing.mismatch_coefficients(partial)
+
+
+def test_targets_missing_or_garbled(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        sizing.load_targets(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[design\n")
+    with pytest.raises(SizingError, match="not TOML"):
+        sizing.load_targets(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text("[design]\ni0_ua = 20\n")
+    with pytest.raises(SizingError, match="budget"):
+        sizing.load_targets(short)
+
+
+def test_doc_markers_must_be_there(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("text\n<!-- begin a -->\nold\n<!-- end a -->\nmore\n")
+    sizing.fill_doc(page, {"a": "new"})
+    assert page.read_text() == "text\n<!-- begin a -->\nnew\n<!-- end a -->\nmore\n"
+    with pytest.raises(SizingError, match="begin b"):
+        sizing.fill_doc(page, {"b": "new"})
+
+
+def test_toml_refuses_non_finite():
+    with pytest.raises(SizingError):
+        sizing.toml_text({"design": {"x": float("nan")}})
+
+
+def test_gbw_flat_band():
+    assert sizing.gbw_flat_band(15.0, 50.0) == (20.0, 45.0)
+    # a nominal spread 1 point short of the fault's, less both margins, leaves none
+    assert sizing.gbw_flat_band(15.0, 24.0) == (None, None)
+    assert sizing.gbw_flat_band(15.0, 25.1)[0] == pytest.approx(20.0)

@@ -1,0 +1,956 @@
+"""Hand sizing of the op-amp: design equations over the device study, and the budgets that refuse a sizing."""
+
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from tilemint import study
+from tilemint.tech import kit_root
+
+BOLTZMANN = 1.380649e-23
+TRIM_CENTRE = 32  # code that injects nothing; the array spans 0 to 63 LSB against 32
+
+
+class SizingRefused(ValueError):
+    """A budget is broken. `budget` names it."""
+
+    def __init__(self, budget, message):
+        self.budget = budget
+        super().__init__(f"{budget}: {message}")
+
+
+class SizingError(ValueError):
+    """The targets or the kit data cannot be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    vdd_v: float
+
+
+CI_CORNERS = (
+    Corner("tt", "tt", 27, 1.8),
+    Corner("ss_hot", "ss", 85, 1.62),
+    Corner("ff_cold", "ff", -40, 1.98),
+)
+CROSSINGS = (
+    Corner("ss_cold_low", "ss", -40, 1.62),
+    Corner("ff_hot_low", "ff", 85, 1.62),
+)
+
+
+def corner_grid(processes=("tt", "ss", "ff"), temps=(-40, 27, 85), supplies=(1.62, 1.8, 1.98)):
+    """Every process, temperature and supply, the named corners keeping their names."""
+    named = {(c.process, c.temp_c, c.vdd_v): c for c in CI_CORNERS + CROSSINGS}
+    grid = []
+    for process in processes:
+        for temp in temps:
+            for vdd in supplies:
+                key = (process, temp, vdd)
+                label = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}_{vdd:.2f}".replace(".", "v")
+                grid.append(named.get(key, Corner(label, process, temp, vdd)))
+    return grid
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    count: int
+    id_ua: float
+    vds: str = "rail"
+    about: str = ""
+
+    @property
+    def density(self):
+        return self.id_ua * 1e-6 / self.w
+
+
+# Reading the kit and the targets
+
+def mismatch_coefficients(path=None):
+    """A_VT per device (V um) of the two lvt models, from the kit's sw_mm_vth0 parameters."""
+    path = Path(path) if path else kit_root() / "libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        raise SizingError(f"the kit's global model parameters are missing: {path}")
+    text = path.read_text()
+    found = {}
+    for model in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        key = f"sw_mm_vth0_sky130_fd_pr__{model}"
+        for line in text.splitlines():
+            fields = line.replace("+", " ").split("=")
+            if len(fields) >= 2 and fields[0].strip() == key:
+                try:
+                    found[model] = float(fields[1].split(";")[0])
+                except ValueError as error:
+                    raise SizingError(f"unreadable {key} in {path}: {line!r}") from error
+        if model not in found:
+            raise SizingError(f"{key} not found in {path}")
+    return found
+
+
+def load_targets(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"targets file is missing: {path}")
+    try:
+        targets = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"targets file {path} is not TOML: {error}") from error
+    for section in ("budget", "design", "group"):
+        if section not in targets:
+            raise SizingError(f"targets file {path} has no [{section}] table")
+    return targets
+
+
+# Device figures at a corner
+
+def vds_of(device, corner):
+    return 0.3 if device.vds == "rail" else corner.vdd_v / 2
+
+
+def operating(table, device, corner, id_ua=None, vsb_v=0.0):
+    """The study point of `device` at `corner`, at its own current or at `id_ua`."""
+    current = device.id_ua if id_ua is None else id_ua
+    density = current * 1e-6 / device.w
+    return table.point(device.model, corner.process, corner.temp_c, device.l, density, vds_of(device, corner), vsb_v)
+
+
+def gm_us(table, device, corner, id_ua=None, vsb_v=0.0):
+    current = device.id_ua if id_ua is None else id_ua
+    return operating(table, device, corner, current, vsb_v).gm_id * current
+
+
+def width_for(table, model, l, gm_id, id_ua, vds_v, vsb_v=0.0, corner=CI_CORNERS[0]):
+    """Width (um) that puts `id_ua` at `gm_id` at tt."""
+    density = table.density_for(model, corner.process, corner.temp_c, l, vds_v, vsb_v, gm_id=gm_id)
+    return id_ua * 1e-6 / density
+
+
+def fingers(w, finger_um=2.0, multiple=1):
+    """Finger count near `finger_um` a finger, rounded up to `multiple`, and the width
+    rounded so that each finger is on the 5 nm grid."""
+    nf = max(multiple, multiple * math.ceil(w / finger_um / multiple - 1e-9))
+    per_finger = max(0.42, round(w / nf / 0.005) * 0.005)
+    return nf, round(per_finger * nf, 3)
+
+
+# Constant gm
+
+def constant_gm_k(gm_side, gm_mid, i0_ua, k_max=8.0):
+    """K with gm_side((1 + K) I0) = gm_mid. `gm_side` takes a tail current in uA and
+    returns the pair's gm (each device at half the tail)."""
+    def error(k):
+        return gm_side((1 + k) * i0_ua) - gm_mid
+
+    if error(0.0) >= 0:
+        raise SizingRefused("constant gm", f"one pair alone already gives {gm_side(i0_ua):.1f} uS against {gm_mid:.1f} uS for both")
+    if error(k_max) < 0:
+        raise SizingRefused("constant gm", f"no K up to {k_max} brings one pair to {gm_mid:.1f} uS")
+    return brentq(error, 0.0, k_max, xtol=1e-6)
+
+
+def worst_deviation(k, sides, i0_ua):
+    """Largest |gm_side((1 + k) I0) / gm_mid - 1| over (gm_side, gm_mid) pairs, one a corner."""
+    return max(abs(gm_side((1 + k) * i0_ua) / gm_mid - 1) for gm_side, gm_mid in sides)
+
+
+def minimax_k(sides, i0_ua, k_low=0.5, k_high=4.0, steps=351):
+    """The K on a fine grid that minimises the worst deviation over corners."""
+    best = None
+    for index in range(steps):
+        k = k_low + (k_high - k_low) * index / (steps - 1)
+        deviation = worst_deviation(k, sides, i0_ua)
+        if best is None or deviation < best[1]:
+            best = (k, deviation)
+    return best
+
+
+def ccda_units(k, fraction, max_units=32):
+    """M:N unit counts with fraction x N / M nearest to k. Both counts odd is
+    refused, because then the two groups cannot share one centroid in a row."""
+    best = None
+    for m in range(1, 9):
+        for n in range(1, max_units + 1):
+            if m % 2 and n % 2:
+                continue
+            error = abs(fraction * n / m - k)
+            key = (round(error, 4), m + n)
+            if best is None or key < best[0]:
+                best = (key, m, n)
+    _, m, n = best
+    return m, n, fraction * n / m
+
+
+# Compensation, output pole, slew
+
+def miller_cc_pf(gm_us_value, gbw_mhz):
+    return gm_us_value * 1e-6 / (2 * math.pi * gbw_mhz * 1e6) * 1e12
+
+
+def gbw_mhz(gm_us_value, cc_pf):
+    return gm_us_value * 1e-6 / (2 * math.pi * cc_pf * 1e-12) / 1e6
+
+
+def output_pole_mhz(gm_out_us, load_pf, gate_pf):
+    """gm_out / (2 pi (CL + gate load)), the second pole of the Miller loop."""
+    return gm_out_us * 1e-6 / (2 * math.pi * (load_pf + gate_pf) * 1e-12) / 1e6
+
+
+def check_output_pole(pole_mhz, gbw, ratio, where):
+    if pole_mhz < ratio * gbw:
+        raise SizingRefused("output pole", f"{pole_mhz:.2f} MHz is below {ratio} x GBW ({ratio * gbw:.2f} MHz) at {where}")
+
+
+def slew_vus(i0_ua, cc_pf):
+    return 2 * i0_ua * 1e-6 / (cc_pf * 1e-12) / 1e6
+
+
+# Input overlap
+
+def overlap_v(vgs_n, vdsat_tail_n, vsg_p, vdsat_tail_p, vdd):
+    """Width of the common-mode range where both pairs run: the PMOS pair's top
+    (VDD - VSGp - VDSAT) minus the NMOS pair's bottom (VGSn + VDSAT)."""
+    return (vdd - vsg_p - vdsat_tail_p) - (vgs_n + vdsat_tail_n)
+
+
+def check_overlap(overlap, where):
+    if overlap <= 0:
+        raise SizingRefused("input overlap", f"the pairs leave a gap of {-overlap * 1e3:.1f} mV at {where}")
+
+
+# Tail currents
+
+def tail_max_ratio(i0_ua, *currents):
+    return max(max(values) for values in currents) / i0_ua
+
+
+def check_tails(i0_ua, k, tail_ua, running, mid_ua, tolerance, where):
+    """`tail_ua`: a pair's tail over common mode (or supply). The tail may never pass
+    (1 + K) I0. Wherever the pair runs (`running` true) it must carry I0, less the
+    `tolerance` that the mid-supply rule gives the tail mirror's own error, and at
+    VDD/2 (`mid_ua`, None where not applicable) it must be within `tolerance` of I0."""
+    ceiling = (1 + k) * i0_ua
+    floor = (1 - tolerance) * i0_ua
+    for value, on in zip(tail_ua, running):
+        if value > ceiling:
+            raise SizingRefused("tail current", f"{value:.2f} uA passes (1 + K) I0 = {ceiling:.2f} uA at {where}")
+        if on and value < floor:
+            raise SizingRefused("tail current", f"{value:.2f} uA is below I0 less {tolerance:.0%} ({floor:.2f} uA) where the pair runs, at {where}")
+    if mid_ua is not None and abs(mid_ua / i0_ua - 1) > tolerance:
+        raise SizingRefused("tail current", f"{mid_ua:.2f} uA at VDD/2 is more than {tolerance:.0%} from I0 at {where}")
+
+
+# Class-AB stack and output headroom
+
+def class_ab_stack_v(vgs_out, vgs_float, vdsat_source):
+    return vgs_out + vgs_float + vdsat_source
+
+
+def check_stack(stack_v, vdd_v, margin_v, where):
+    if stack_v > vdd_v - margin_v + 1e-12:
+        raise SizingRefused("class-AB stack", f"{stack_v:.3f} V passes VDD - {margin_v} V = {vdd_v - margin_v:.3f} V at {where}")
+
+
+def output_headroom_mv(vgs_out, vdsat_source, vdsat_cascode):
+    """What the output device's VGS leaves after the folding source and its cascode."""
+    return (vgs_out - vdsat_source - vdsat_cascode) * 1e3
+
+
+def check_headroom(headroom_mv, margin_mv, where):
+    if headroom_mv < margin_mv:
+        raise SizingRefused("output headroom", f"{headroom_mv:.1f} mV is below {margin_mv} mV at {where}")
+
+
+# Noise
+
+def input_noise_nv(terms, gm_total_us):
+    """sqrt(sum(gm_i^2 S_i)) / Gm in nV/rtHz. `terms`: (gm in uS, gate-referred PSD in
+    V^2/Hz), one a device in the signal path."""
+    current = sum((gm * 1e-6) ** 2 * psd for gm, psd in terms)
+    return math.sqrt(current) / (gm_total_us * 1e-6) * 1e9
+
+
+def check_noise(noise_nv, limit_nv, where):
+    if noise_nv > limit_nv:
+        raise SizingRefused("noise", f"{noise_nv:.2f} nV/rtHz at 10 kHz passes {limit_nv} at {where}")
+
+
+# Offset and trim
+
+def offset_sigma_mv(terms, gm_total_us):
+    """sigma(Vos) from threshold mismatch. `terms`: (gm in uS, A_VT in V um, W, L) for
+    each matched pair, whose two devices each have sigma A_VT / sqrt(W L)."""
+    total = sum((gm / gm_total_us) ** 2 * 2 * (a_vt / math.sqrt(w * l)) ** 2 for gm, a_vt, w, l in terms)
+    return math.sqrt(total) * 1e3
+
+
+def trim_reach_mv(lsb_ua, gm_total_us, bits=6):
+    """The shorter side of the trim range: the array spans 0 to 2^bits - 1 LSB against a
+    fixed 2^(bits-1) LSB, so one side reaches 2^(bits-1) - 1 LSB."""
+    return (2 ** (bits - 1) - 1) * lsb_ua / gm_total_us * 1e3
+
+
+def trim_lsb_mv(lsb_ua, gm_total_us):
+    return lsb_ua / gm_total_us * 1e3
+
+
+def check_trim(reach_mv, lsb_mv, sigma_mv, sigmas, extra_mv, lsb_max_mv, where):
+    if reach_mv < sigmas * sigma_mv + extra_mv:
+        raise SizingRefused("trim reach", f"{reach_mv:.2f} mV is short of {sigmas} sigma + {extra_mv} mV = {sigmas * sigma_mv + extra_mv:.2f} mV at {where}")
+    if lsb_mv > lsb_max_mv:
+        raise SizingRefused("trim LSB", f"{lsb_mv:.3f} mV passes {lsb_max_mv} mV at {where}")
+
+
+# Quiescent current
+
+def check_quiescent(total_ua, limit_ua):
+    if total_ua > limit_ua:
+        raise SizingRefused("quiescent current", f"{total_ua:.1f} uA passes {limit_ua} uA at tt")
+
+
+# Worst picks
+
+def worst(values, key=lambda item: item, lowest=True):
+    """The item with the least key (or the greatest); ties keep the first."""
+    items = list(values)
+    if not items:
+        raise SizingError("no values to pick a worst from")
+    chosen = items[0]
+    for item in items[1:]:
+        if (key(item) < key(chosen)) if lowest else (key(item) > key(chosen)):
+            chosen = item
+    return chosen
+
+
+def spread_pct(values, reference):
+    """Largest |value / reference - 1| in percent."""
+    return max(abs(value / reference - 1) for value in values) * 100
+
+
+def device_table(devices):
+    return {device.name: device for device in devices}
+
+
+def scaled(device, name, factor, about, nf=None):
+    """A copy of `device` at `factor` of its width and current (replicas, mirror units)."""
+    new_nf = nf if nf is not None else max(1, round(device.nf * factor))
+    return replace(device, name=name, w=round(device.w * factor, 3), nf=new_nf, id_ua=device.id_ua * factor, about=about, count=1)
+
+
+# The design procedure
+
+@dataclass
+class Design:
+    """Every size and current of the op-amp, as sizing.toml holds them."""
+
+    values: dict
+    devices: dict
+    capacitors: dict
+    resistors: dict
+
+
+def pair_vsb(table, device, corner, vcm_v, id_ua=None):
+    """Source-to-body voltage of an NMOS pair device at `vcm_v`: its source sits a VGS
+    below the gate, and its body is vss. Three fixed-point steps settle it to well
+    under a millivolt."""
+    vsb = 0.0
+    for _ in range(3):
+        vgs = operating(table, device, corner, id_ua, min(max(vsb, 0.0), 1.5)).vgs_v
+        vsb = vcm_v - vgs
+    return min(max(vsb, 0.0), 1.5)
+
+
+def pair_gm_us(table, device, corner, tail_ua, vcm_v):
+    """gm of a pair (one device at half the tail) at input common mode `vcm_v`."""
+    vsb = pair_vsb(table, device, corner, vcm_v, tail_ua / 2) if device.model.startswith("nfet") else 0.0
+    return gm_us(table, device, corner, tail_ua / 2, vsb)
+
+
+def size(targets, table):
+    """Sizes from targets.toml and the study: widths at tt, K by minimax over the
+    corner grid, folding and output currents, trim LSB. Returns a Design."""
+    design = targets["design"]
+    groups = targets["group"]
+    budget = targets["budget"]
+    tt = CI_CORNERS[0]
+    i0 = design["i0_ua"]
+    fraction = design["replica_fraction"]
+
+    def make(name, group, id_ua, about, count=1, multiple=1, vsb=0.0):
+        if group not in groups:
+            raise SizingError(f"targets have no [group.{group}] for {name}")
+        spec = groups[group]
+        vds = 0.3 if spec["vds"] == "rail" else tt.vdd_v / 2
+        if "w" in spec:
+            w, nf = spec["w"], spec.get("nf", 1)
+        else:
+            w = width_for(table, spec["model"], spec["l"], spec["gm_id"], id_ua, vds, vsb)
+            nf, w = fingers(w, multiple=multiple)
+        return Device(name, spec["model"], w, spec["l"], nf, count, id_ua, spec["vds"], about)
+
+    devices = {}
+
+    def add(device):
+        devices[device.name] = device
+        return device
+
+    # Input pairs and tails
+    quarter = round(1 / fraction)
+    mn_in = add(make("mn_in", "mn_in", i0 / 2, "NMOS input pair, body at vss", count=2, multiple=2 * quarter, vsb=0.45))
+    mp_in = add(make("mp_in", "mp_in", i0 / 2, "PMOS input pair, n-well tied to its common source", count=2, multiple=2 * quarter))
+    mn_tail = add(make("mn_tail", "mn_tail", i0, "NMOS pair tail source"))
+    mp_tail = add(make("mp_tail", "mp_tail", i0, "PMOS pair tail source"))
+
+    # Replica switches on tails of their own
+    add(scaled(mn_in, "mn_rep", fraction, "replica of the NMOS pair (MS3, MS4), drains joined into CCDA2's sense diode"))
+    add(scaled(mp_in, "mp_rep", fraction, "replica of the PMOS pair (MS1, MS2), drains joined into CCDA1's sense diode"))
+    devices["mn_rep"] = replace(devices["mn_rep"], count=2)
+    devices["mp_rep"] = replace(devices["mp_rep"], count=2)
+    add(scaled(mn_tail, "mn_rep_tail", fraction, "tail of the NMOS replica", nf=max(1, round(mn_tail.nf * fraction))))
+    add(scaled(mp_tail, "mp_rep_tail", fraction, "tail of the PMOS replica", nf=max(1, round(mp_tail.nf * fraction))))
+
+    # Constant gm: K per side by minimax over the corner grid
+    grid = corner_grid(supplies=tuple(budget["vdd_v"]))
+
+    def gm_mid(corner):
+        return pair_gm_us(table, mn_in, corner, i0, corner.vdd_v / 2) + pair_gm_us(table, mp_in, corner, i0, corner.vdd_v / 2)
+
+    mids = {corner.name: gm_mid(corner) for corner in grid}
+    sides_n = [((lambda tail, c=corner: pair_gm_us(table, mn_in, c, tail, c.vdd_v)), mids[corner.name]) for corner in grid]
+    sides_p = [((lambda tail, c=corner: pair_gm_us(table, mp_in, c, tail, 0.0)), mids[corner.name]) for corner in grid]
+    k1_per_corner = {corner.name: constant_gm_k(side, mid, i0) for corner, (side, mid) in zip(grid, sides_n)}
+    k2_per_corner = {corner.name: constant_gm_k(side, mid, i0) for corner, (side, mid) in zip(grid, sides_p)}
+    k1_best, _ = minimax_k(sides_n, i0)
+    k2_best, _ = minimax_k(sides_p, i0)
+    # The reference sits a dead band below the replica's current, so that the
+    # subtractor's own mirror errors, multiplied by N / M, cannot reach the tails
+    # while both pairs run.
+    dead_band = design["ccda_dead_band"]
+    reference = (1 - dead_band) * fraction
+    m1, n1, k1 = ccda_units(k1_best, reference)
+    m2, n2, k2 = ccda_units(k2_best, reference)
+
+    # CCDAs: sense and copy at f I0, reference a dead band lower, M + N units
+    f_i0 = fraction * i0
+    add(make("ccda1_sense", "ccda_n_sense", f_i0, "CCDA1 diode taking the PMOS replica's drain current"))
+    add(replace(devices["ccda1_sense"], name="ccda1_copy", about="CCDA1 copy of the sensed current, sunk from node X1"))
+    add(make("ccda1_ref", "mp_source", reference * i0, "CCDA1 reference into node X1, a dead band below f I0"))
+    add(make("ccda1_unit", "ccda_n_unit", reference * i0 / m1, f"CCDA1 unit: {m1} form the diode at X1, {n1} the output", count=m1 + n1))
+    add(make("ccda1_cascode", "mn_fold_cascode", k1 * i0, "cascode on the CCDA1 output"))
+    add(make("ccda1_ref_cascode", "mp_cascode", reference * i0, "cascode on the CCDA1 reference"))
+    add(make("ccda2_sense", "ccda_p_sense", f_i0, "CCDA2 diode taking the NMOS replica's drain current"))
+    add(replace(devices["ccda2_sense"], name="ccda2_copy", about="CCDA2 copy of the sensed current, sourced into node X2"))
+    add(make("ccda2_ref", "mn_source", reference * i0, "CCDA2 reference from node X2, a dead band below f I0"))
+    add(make("ccda2_unit", "ccda_p_unit", reference * i0 / m2, f"CCDA2 unit: {m2} form the diode at X2, {n2} the output", count=m2 + n2))
+    add(make("ccda2_cascode", "mp_cascode", k2 * i0, "cascode on the CCDA2 output"))
+    add(make("ccda2_ref_cascode", "mn_fold_cascode", reference * i0, "cascode on the CCDA2 reference"))
+
+    # Folded cascode: the branch keeps fold_extra_ua when the NMOS pair takes its most
+    fold = (1 + k1) * i0 / 2 + design["fold_extra_ua"]
+    branch = fold - i0 / 2
+    add(make("mp_fold", "mp_fold", fold, "top folding source, one a side", count=2))
+    add(make("mp_fold_cascode", "mp_fold_cascode", branch, "top folding cascode", count=2))
+    add(make("mn_fold", "mn_fold", fold, "bottom folding mirror, one a side", count=2))
+    add(make("mn_fold_cascode", "mn_fold_cascode", branch, "bottom folding cascode", count=2))
+
+    # Output and class-AB control: floating devices share the branch current
+    quiescent = design["output_quiescent_ua"]
+    mp_out = add(make("mp_out", "mp_out", quiescent, "output PMOS"))
+    mn_out = add(make("mn_out", "mn_out", quiescent, "output NMOS"))
+    vgs_out_n = operating(table, mn_out, tt).vgs_v
+    mp_ab = add(make("mp_ab", "mp_ab", branch / 2, "floating PMOS of the class-AB control (and its twin in the other branch), n-well at its source", count=2))
+    mn_ab = add(make("mn_ab", "mn_ab", branch / 2, "floating NMOS of the class-AB control (and its twin in the other branch)", count=2, vsb=vgs_out_n))
+    bias_ab = design["classab_bias_ua"]
+    add(scaled(mp_out, "mp_stack_out", bias_ab / quiescent, "class-AB stack diode matching mp_out, n-well at its source"))
+    add(scaled(mp_ab, "mp_stack_ab", bias_ab / mp_ab.id_ua, "class-AB stack diode matching mp_ab, n-well at its source"))
+    add(scaled(mn_out, "mn_stack_out", bias_ab / quiescent, "class-AB stack diode matching mn_out"))
+    add(scaled(mn_ab, "mn_stack_ab", bias_ab / mn_ab.id_ua, "class-AB stack diode matching mn_ab"))
+    add(make("mn_stack_source", "mn_source", bias_ab, "current source under the PMOS class-AB stack"))
+    add(make("mp_stack_source", "mp_source", bias_ab, "current source over the NMOS class-AB stack"))
+
+    # Compensation at tt
+    cc = round(miller_cc_pf(mids["tt"], budget["gbw_mhz"]), 1)
+
+    values = {
+        "vdd_v": tt.vdd_v,
+        "i0_ua": i0,
+        "replica_fraction": fraction,
+        "ccda_dead_band": dead_band,
+        "k1": round(k1, 4),
+        "k2": round(k2, 4),
+        "k1_minimax": round(k1_best, 4),
+        "k2_minimax": round(k2_best, 4),
+        "ccda1_units": [m1, n1],
+        "ccda2_units": [m2, n2],
+        "fold_ua": round(fold, 3),
+        "branch_ua": round(branch, 3),
+        "output_quiescent_ua": quiescent,
+        "classab_bias_ua": bias_ab,
+        "cascode_bias_ua": design["cascode_bias_ua"],
+        "reference_ua": design["reference_ua"],
+        "cc_pf": cc,
+        "k1_per_corner": {name: round(value, 4) for name, value in k1_per_corner.items()},
+        "k2_per_corner": {name: round(value, 4) for name, value in k2_per_corner.items()},
+    }
+    result = Design(values, devices, {"cc": {"model": "cap_mim_m3_1", "pf": cc / 2, "count": 2, "about": "Miller capacitor, half on each cascode node"}}, {})
+    _size_bias_points(result, table, targets)
+    _size_trim(result, table, targets, grid)
+    _size_reference(result, table, targets)
+    return result
+
+
+def _size_bias_points(result, table, targets):
+    """Folding-node and cascode gate voltages at tt, for the study benches and step 2."""
+    tt = CI_CORNERS[0]
+    margin = targets["design"]["cascode_margin_v"]
+    devices = result.devices
+    v = result.values
+    vdsat = {name: operating(table, devices[name], tt).vdsat_v for name in devices}
+    vgs = {name: operating(table, devices[name], tt).vgs_v for name in devices}
+    v["fold_top_v"] = round(vdsat["mp_fold"] + margin, 3)
+    v["fold_bottom_v"] = round(vdsat["mn_fold"] + margin, 3)
+    v["ccda_cascode_vds_v"] = targets["design"]["ccda_cascode_vds_v"]
+    v["fold_pcascode_bias_v"] = round(vgs["mp_fold_cascode"] + v["fold_top_v"], 3)
+    v["fold_ncascode_bias_v"] = round(vgs["mn_fold_cascode"] + v["fold_bottom_v"], 3)
+
+
+def _size_trim(result, table, targets, grid):
+    """LSB current so that the short side reaches 4 sigma + 0.5 mV at the corner of
+    largest Gm, with a tenth to spare for the units' own mismatch."""
+    budget = targets["budget"]
+    bits = targets["design"]["dac_bits"]
+    worst_need = 0.0
+    for corner in grid:
+        figures = signal_path(result, table, corner)
+        need = (budget["trim_sigmas"] * figures["offset_sigma_mv"] + budget["trim_extra_mv"]) * figures["gm_us"] / (2 ** (bits - 1) - 1) / 1e3
+        worst_need = max(worst_need, need)
+    lsb = round(worst_need * 1.1, 4)
+    result.values["dac_lsb_ua"] = lsb
+    groups = targets["group"]
+    spec = groups["dac_unit"]
+    result.devices["dac_unit"] = Device("dac_unit", spec["model"], spec["w"], spec["l"], spec.get("nf", 1), 2 ** bits - 1 + 2 ** (bits - 1), lsb, "rail",
+                                        f"trim DAC unit of one LSB: {2 ** bits - 1} in the binary array, {2 ** (bits - 1)} in the fixed source")
+
+
+def _size_reference(result, table, targets):
+    """Beta multiplier at the reference current, 1:4 in width, from the study's VGS at tt."""
+    tt = CI_CORNERS[0]
+    design = targets["design"]
+    groups = targets["group"]
+    reference = design["reference_ua"]
+    spec = groups["mn_source"]
+    w = width_for(table, spec["model"], spec["l"], spec["gm_id"] * 1.5, reference, 0.3)
+    nf, w = fingers(w)
+    small = Device("mn_beta_unit", spec["model"], w, spec["l"], nf, 5, reference, "rail", "beta multiplier: one unit as the diode, four in the resistor leg")
+    vgs_one = table.point(small.model, tt.process, tt.temp_c, small.l, reference * 1e-6 / w, 0.3).vgs_v
+    vgs_four = table.point(small.model, tt.process, tt.temp_c, small.l, reference * 1e-6 / (4 * w), 0.3).vgs_v
+    result.devices["mn_beta_unit"] = small
+    result.resistors["beta"] = {"model": "res_xhigh_po", "ohms": round((vgs_one - vgs_four) / (reference * 1e-6), -1),
+                                "about": "beta multiplier resistor, VGS(1 unit) - VGS(4 units) over the reference current at tt"}
+
+
+def signal_path(result, table, corner):
+    """Gm, noise and offset at VDD/2 at one corner, from the study."""
+    d = result.devices
+    v = result.values
+    i0 = v["i0_ua"]
+    mid = corner.vdd_v / 2
+    gm_n = pair_gm_us(table, d["mn_in"], corner, i0, mid)
+    gm_p = pair_gm_us(table, d["mp_in"], corner, i0, mid)
+    gm_total = gm_n + gm_p
+    vsb_n = pair_vsb(table, d["mn_in"], corner, mid)
+    terms = []
+    for name, vsb in (("mn_in", vsb_n), ("mp_in", 0.0), ("mp_fold", 0.0), ("mn_fold", 0.0)):
+        point = operating(table, d[name], corner, vsb_v=vsb)
+        psd = point.noise_10k_v2_um / d[name].w
+        gm = point.gm_id * d[name].id_ua
+        terms += [(gm, psd), (gm, psd)]
+    if "dac_unit" in d:
+        unit = d["dac_unit"]
+        group = replace(unit, w=unit.w * 32, id_ua=unit.id_ua * 32)
+        point = operating(table, group, corner)
+        terms += [(point.gm_id * group.id_ua, point.noise_10k_v2_um / group.w)] * 2
+    a_vt = mismatch_coefficients()
+    mismatch = []
+    for name in ("mn_in", "mp_in", "mp_fold", "mn_fold"):
+        device = d[name]
+        vsb = vsb_n if name == "mn_in" else 0.0
+        gm = operating(table, device, corner, vsb_v=vsb).gm_id * device.id_ua
+        mismatch.append((gm, a_vt[device.model], device.w, device.l))
+    return {
+        "gm_us": gm_total,
+        "gm_n_us": gm_n,
+        "gm_p_us": gm_p,
+        "noise_10k_nv": input_noise_nv(terms, gm_total),
+        "offset_sigma_mv": offset_sigma_mv(mismatch, gm_total),
+    }
+
+
+def evaluate(result, table, corner, targets):
+    """Every figure of one corner that the study alone gives (no input-stage run)."""
+    d = result.devices
+    v = result.values
+    budget = targets["budget"]
+    figures = signal_path(result, table, corner)
+    figures["gbw_mhz"] = gbw_mhz(figures["gm_us"], v["cc_pf"])
+
+    out_p = operating(table, d["mp_out"], corner)
+    out_n = operating(table, d["mn_out"], corner)
+    gm_out = (out_p.gm_id + out_n.gm_id) * v["output_quiescent_ua"]
+    gate_pf = (out_p.cgg_f_per_um * d["mp_out"].w + out_n.cgg_f_per_um * d["mn_out"].w) * 1e12
+    figures["output_gm_us"] = gm_out
+    figures["output_pole_mhz"] = output_pole_mhz(gm_out, budget["load_pf"], gate_pf)
+
+    # Class-AB stacks: two diodes and the current source under (or over) them
+    stack_out_n = operating(table, d["mn_stack_out"], corner).vgs_v
+    stack_p = (operating(table, d["mp_stack_out"], corner).vgs_v + operating(table, d["mp_stack_ab"], corner).vgs_v
+               + operating(table, d["mn_stack_source"], corner).vdsat_v)
+    stack_n = (stack_out_n + operating(table, d["mn_stack_ab"], corner, vsb_v=stack_out_n).vgs_v
+               + operating(table, d["mp_stack_source"], corner).vdsat_v)
+    figures["classab_stack_p_v"] = stack_p
+    figures["classab_stack_n_v"] = stack_n
+    figures["classab_stack_v"] = max(stack_p, stack_n)
+
+    # Output headroom, both sides
+    head_p = output_headroom_mv(out_p.vgs_v, operating(table, d["mp_fold"], corner).vdsat_v, operating(table, d["mp_fold_cascode"], corner).vdsat_v)
+    head_n = output_headroom_mv(out_n.vgs_v, operating(table, d["mn_fold"], corner).vdsat_v, operating(table, d["mn_fold_cascode"], corner).vdsat_v)
+    figures["output_headroom_p_mv"] = head_p
+    figures["output_headroom_n_mv"] = head_n
+    figures["output_headroom_mv"] = min(head_p, head_n)
+
+    # Input overlap
+    tail_n = operating(table, d["mn_tail"], corner).vdsat_v
+    tail_p = operating(table, d["mp_tail"], corner).vdsat_v
+    vgs_n = operating(table, d["mn_in"], corner, vsb_v=tail_n).vgs_v
+    vsg_p = operating(table, d["mp_in"], corner).vgs_v
+    figures["ncm_low_v"] = vgs_n + tail_n
+    figures["pcm_high_v"] = corner.vdd_v - vsg_p - tail_p
+    figures["overlap_v"] = overlap_v(vgs_n, tail_n, vsg_p, tail_p, corner.vdd_v)
+
+    # Trim
+    bits = targets["design"]["dac_bits"]
+    figures["trim_reach_mv"] = trim_reach_mv(v["dac_lsb_ua"], figures["gm_us"], bits)
+    figures["trim_lsb_mv"] = trim_lsb_mv(v["dac_lsb_ua"], figures["gm_us"])
+    figures["slew_vus"] = slew_vus(v["i0_ua"], v["cc_pf"])
+    return figures
+
+
+def refusals(figures, corner, targets):
+    """Every budget that `figures` of `corner` break, as SizingRefused."""
+    budget = targets["budget"]
+    where = f"{corner.name} ({corner.process}, {corner.temp_c} C, {corner.vdd_v} V)"
+    checks = [
+        lambda: check_overlap(figures["overlap_v"], where),
+        lambda: check_stack(figures["classab_stack_v"], corner.vdd_v, budget["stack_margin_v"], where),
+        lambda: check_headroom(figures["output_headroom_mv"], budget["headroom_margin_mv"], where),
+        lambda: check_noise(figures["noise_10k_nv"], budget["noise_10k_nv"], where),
+        lambda: check_output_pole(figures["output_pole_mhz"], figures["gbw_mhz"], budget["output_pole_over_gbw"], where),
+        lambda: check_trim(figures["trim_reach_mv"], figures["trim_lsb_mv"], figures["offset_sigma_mv"], budget["trim_sigmas"],
+                           budget["trim_extra_mv"], budget["trim_lsb_mv"], where),
+    ]
+    found = []
+    for check in checks:
+        try:
+            check()
+        except SizingRefused as refusal:
+            found.append(refusal)
+    return found
+
+
+def quiescent_items(result):
+    """Supply current at tt, part by part, in uA."""
+    v = result.values
+    f_i0 = v["replica_fraction"] * v["i0_ua"]
+    reference = (1 - v["ccda_dead_band"]) * f_i0
+    bits_lsb = 2 ** 6
+    return {
+        "folding sources (two)": 2 * v["fold_ua"],
+        "PMOS pair tail": v["i0_ua"],
+        "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
+        "output stage": v["output_quiescent_ua"],
+        "class-AB stacks (two)": 2 * v["classab_bias_ua"],
+        "cascode bias (two lines)": 2 * v["cascode_bias_ua"],
+        "beta multiplier and three bias lines": 5 * v["reference_ua"],
+        "trim DAC at code 32": bits_lsb * v["dac_lsb_ua"],
+    }
+
+
+# Input-stage runs: tails and Gm spread over common mode, corners and a ramp
+
+def stage_figures(i0_ua, k1, k2, flat, ratio1, ramp, tolerance, where):
+    """Tail maxima, tail refusals and Gm spreads of one corner from its input-stage
+    runs. `flat` and `ratio1` are input_stage.Sweep, `ramp` an input_stage.Ramp."""
+    from tilemint.input_stage import MID
+
+    problems = []
+    running_n = flat.replica_n_ua >= 0.99 * flat.replica_n_ua[MID]
+    running_p = flat.replica_p_ua >= 0.99 * flat.replica_p_ua[MID]
+    checks = [
+        (k1, flat.tail_n_ua, running_n, flat.tail_n_ua[MID], f"{where}, NMOS tail over common mode"),
+        (k2, flat.tail_p_ua, running_p, flat.tail_p_ua[MID], f"{where}, PMOS tail over common mode"),
+        (k1, ramp.tail_n_ua, [False] * len(ramp.tail_n_ua), ramp.tail_n_ua[-1], f"{where}, NMOS tail on the supply ramp"),
+        (k2, ramp.tail_p_ua, [False] * len(ramp.tail_p_ua), ramp.tail_p_ua[-1], f"{where}, PMOS tail on the supply ramp"),
+    ]
+    for k, tail, running, mid, label in checks:
+        try:
+            check_tails(i0_ua, k, tail, running, mid, tolerance, label)
+        except SizingRefused as refusal:
+            problems.append(refusal)
+    return {
+        "tail_max_ratio": tail_max_ratio(i0_ua, flat.tail_n_ua, flat.tail_p_ua, ramp.tail_n_ua, ramp.tail_p_ua),
+        "tail_mid_n_ua": float(flat.tail_n_ua[MID]),
+        "tail_mid_p_ua": float(flat.tail_p_ua[MID]),
+        "gm_stage_us": float(flat.gm_us[MID]),
+        "gm_spread_pct": spread_pct(flat.gm_us, flat.gm_us[MID]),
+        "gm_spread_k1_pct": spread_pct(ratio1.gm_us, ratio1.gm_us[MID]),
+    }, problems
+
+
+# Writing sizing.toml and the tables of doc/sizing.md
+
+HEADER = ("# Generated by tilemint.sizing (make sizing) from design/opamp/targets.toml and the device study.\n"
+          "# Change the targets and run make sizing again rather than editing this file.\n")
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise SizingError(f"cannot write a non-finite number {value}")
+        return repr(round(value, 4))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    raise SizingError(f"cannot write {value!r} to TOML")
+
+
+def toml_text(tables):
+    """`tables`: {"design": {...}, "device.mn_in": {...}, ...}, in the order given."""
+    lines = [HEADER]
+    for name, table in tables.items():
+        lines.append(f"[{name}]")
+        for key, value in table.items():
+            lines.append(f"{key} = {_toml_value(value)}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def sizing_tables(result, predicted=None, constant_gm=None):
+    values = {key: value for key, value in result.values.items() if not isinstance(value, dict)}
+    tables = {"design": values}
+    if constant_gm:
+        tables["constant_gm"] = constant_gm
+    for device in result.devices.values():
+        tables[f"device.{device.name}"] = {"model": device.model, "w": device.w, "l": device.l, "nf": device.nf,
+                                           "count": device.count, "id_ua": round(device.id_ua, 4), "about": device.about}
+    for name, capacitor in result.capacitors.items():
+        tables[f"capacitor.{name}"] = capacitor
+    for name, resistor in result.resistors.items():
+        tables[f"resistor.{name}"] = resistor
+    for name, figures in (predicted or {}).items():
+        tables[f"predicted.{name}"] = figures
+    return tables
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def fill_doc(path, sections):
+    """Replaces the text between `<!-- begin NAME -->` and `<!-- end NAME -->` in `path`
+    for each NAME of `sections`. A marker pair that is missing raises."""
+    text = Path(path).read_text()
+    for name, body in sections.items():
+        begin, end = f"<!-- begin {name} -->", f"<!-- end {name} -->"
+        if text.count(begin) != 1 or text.count(end) != 1:
+            raise SizingError(f"{path} must hold exactly one {begin} ... {end} pair")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        text = f"{head}{begin}\n{body}\n{end}{tail}"
+    Path(path).write_text(text)
+
+
+PREDICTED_KEYS = ("iq_ua", "gm_us", "gbw_mhz", "output_pole_mhz", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv",
+                  "gm_spread_pct", "gm_spread_k1_pct", "tail_max_ratio", "classab_stack_v", "output_headroom_mv")
+
+
+def run_stage(sizes_path, corners, folder, jobs):
+    """Flat and ratio1 sweeps and the quasi-static ramp at every corner, in parallel."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from tilemint import input_stage
+
+    sizes = input_stage.load_sizes(sizes_path)
+    work = []
+    for corner in corners:
+        base = Path(folder) / corner.name
+        work += [
+            (corner.name, "flat", input_stage.sweep, (sizes, corner.process, corner.temp_c, corner.vdd_v, "flat", base / "flat")),
+            (corner.name, "ratio1", input_stage.sweep, (sizes, corner.process, corner.temp_c, corner.vdd_v, "ratio1", base / "ratio1")),
+            (corner.name, "ramp", input_stage.ramp_dc, (sizes, corner.process, corner.temp_c, corner.vdd_v, base / "ramp")),
+        ]
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(name, kind): pool.submit(function, *arguments) for name, kind, function, arguments in work}
+        for key, future in futures.items():
+            results[key] = future.result()
+    return results
+
+
+def main(argv=None):
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(description="Hand sizing of the op-amp from the device study.")
+    parser.add_argument("--targets", default="design/opamp/targets.toml")
+    parser.add_argument("--study", default="build/study")
+    parser.add_argument("--out", default="design/opamp/sizing.toml")
+    parser.add_argument("--doc", default="doc/sizing.md")
+    parser.add_argument("--work", default="build/sizing")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+
+    targets = load_targets(options.targets)
+    budget = targets["budget"]
+    table = study.load(options.study)
+    result = size(targets, table)
+    grid = corner_grid(supplies=tuple(budget["vdd_v"]))
+    corners = grid + [c for c in CROSSINGS if c not in grid]
+
+    figures = {c.name: evaluate(result, table, c, targets) for c in corners}
+    problems = [problem for c in corners for problem in refusals(figures[c.name], c, targets)]
+    items = quiescent_items(result)
+    total = sum(items.values())
+    try:
+        check_quiescent(total, budget["iq_ua"])
+    except SizingRefused as refusal:
+        problems.append(refusal)
+
+    work = Path(options.work)
+    work.mkdir(parents=True, exist_ok=True)
+    candidate = work / "candidate.toml"
+    candidate.write_text(toml_text(sizing_tables(result)))
+    runs = run_stage(candidate, corners, work / "runs", options.jobs)
+    v = result.values
+    for c in corners:
+        stage, found = stage_figures(v["i0_ua"], v["k1"], v["k2"], runs[(c.name, "flat")], runs[(c.name, "ratio1")],
+                                     runs[(c.name, "ramp")], budget["tail_mid_tolerance"], c.name)
+        figures[c.name].update(stage)
+        figures[c.name]["iq_ua"] = total
+        problems += found
+
+    named = {c.name: c for c in CI_CORNERS + CROSSINGS}
+    predicted = {name: {key: round(float(figures[name][key]), 4) for key in PREDICTED_KEYS} for name in named}
+    constant_gm = {f"k1_{name}": value for name, value in v["k1_per_corner"].items()}
+    constant_gm.update({f"k2_{name}": value for name, value in v["k2_per_corner"].items()})
+    tables = sizing_tables(result, predicted, constant_gm)
+
+    # A broken budget is named in the file and on the terminal; every one must
+    # stand in signoff/pending, which the tests hold the file to.
+    refused = {}
+    for problem in problems:
+        refused.setdefault(problem.budget.replace(" ", "_").replace("-", "_"), []).append(str(problem))
+    if refused:
+        tables["refused"] = refused
+    report = doc_sections(result, figures, corners, items, total, table, targets)
+    (work / "report.md").write_text("\n\n".join(f"## {name}\n\n{body}" for name, body in report.items()) + "\n")
+    Path(options.out).write_text(toml_text(tables))
+    if Path(options.doc).is_file():
+        fill_doc(options.doc, report)
+    for problem in problems:
+        print(f"sizing refused, {problem}", file=sys.stderr)
+    if problems:
+        print(f"sizing: {len(problems)} refusal(s) in {len(refused)} budget(s), listed under [refused] in {options.out}")
+    else:
+        print(f"sizing: every budget held at {len(corners)} corners")
+    print(f"sizing: wrote {options.out}")
+    return 0
+
+
+def doc_sections(result, figures, corners, items, total, table, targets):
+    """The generated tables of doc/sizing.md, by marker name."""
+    v = result.values
+    tt = CI_CORNERS[0]
+    sections = {}
+
+    rows = []
+    for device in result.devices.values():
+        point = operating(table, device, tt, vsb_v=0.45 if device.name == "mn_in" else 0.0)
+        rows.append([f"`{device.name}`", device.model, f"{device.w:g}", f"{device.l:g}", device.nf, device.count,
+                     f"{device.id_ua:.4g}", f"{point.gm_id:.1f}", f"{point.vgs_v:.3f}", f"{point.vdsat_v:.3f}"])
+    sections["devices"] = markdown_table(["Device", "Model", "W (um)", "L (um)", "Fingers", "Count", "ID (uA)", "gm/ID at tt (1/V)", "VGS at tt (V)", "VDSAT at tt (V)"], rows)
+
+    rows = [[c.name, c.process, f"{c.temp_c:g}", f"{c.vdd_v:g}", f"{v['k1_per_corner'][c.name]:.3f}", f"{v['k2_per_corner'][c.name]:.3f}"]
+            for c in corners if c.name in v["k1_per_corner"]]
+    sections["constant-gm"] = markdown_table(["Corner", "Process", "Temp (C)", "VDD (V)", "K for the NMOS pair", "K for the PMOS pair"], rows) + (
+        f"\n\nChosen: K1 = {v['k1']:.3f} ({v['ccda1_units'][0]}:{v['ccda1_units'][1]} units at a replica fraction of {v['replica_fraction']}),"
+        f" K2 = {v['k2']:.3f} ({v['ccda2_units'][0]}:{v['ccda2_units'][1]}). Minimax values before rounding to units:"
+        f" {v['k1_minimax']:.3f} and {v['k2_minimax']:.3f}.")
+
+    def corner_rows(keys, formats):
+        return [[c.name] + [format(figures[c.name][key], fmt) for key, fmt in zip(keys, formats)] for c in corners]
+
+    sections["overlap"] = markdown_table(["Corner", "NMOS pair runs above (V)", "PMOS pair runs below (V)", "Overlap (mV)"],
+                                         [[c.name, f"{figures[c.name]['ncm_low_v']:.3f}", f"{figures[c.name]['pcm_high_v']:.3f}",
+                                           f"{figures[c.name]['overlap_v'] * 1e3:.0f}"] for c in corners])
+    sections["tails"] = markdown_table(["Corner", "NMOS tail at VDD/2 (uA)", "PMOS tail at VDD/2 (uA)", "Largest tail / I0"],
+                                       corner_rows(["tail_mid_n_ua", "tail_mid_p_ua", "tail_max_ratio"], [".2f", ".2f", ".3f"]))
+    sections["stack"] = markdown_table(["Corner", "PMOS stack (V)", "NMOS stack (V)", "VDD - 0.1 V"],
+                                       [[c.name, f"{figures[c.name]['classab_stack_p_v']:.3f}", f"{figures[c.name]['classab_stack_n_v']:.3f}",
+                                         f"{c.vdd_v - targets['budget']['stack_margin_v']:.2f}"] for c in corners])
+    sections["headroom"] = markdown_table(["Corner", "PMOS side (mV)", "NMOS side (mV)"],
+                                          corner_rows(["output_headroom_p_mv", "output_headroom_n_mv"], [".0f", ".0f"]))
+    sections["noise-offset"] = markdown_table(["Corner", "Gm (uS)", "Noise at 10 kHz (nV/rtHz)", "sigma(Vos) (mV)", "Trim reach (mV)", "LSB (mV)"],
+                                              corner_rows(["gm_us", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv", "trim_lsb_mv"],
+                                                          [".0f", ".1f", ".2f", ".2f", ".3f"]))
+    sections["compensation"] = markdown_table(["Corner", "GBW (MHz)", "Output gm (uS)", "Output pole (MHz)", "Pole / GBW"],
+                                              [[c.name, f"{figures[c.name]['gbw_mhz']:.2f}", f"{figures[c.name]['output_gm_us']:.0f}",
+                                                f"{figures[c.name]['output_pole_mhz']:.1f}",
+                                                f"{figures[c.name]['output_pole_mhz'] / figures[c.name]['gbw_mhz']:.2f}"] for c in corners])
+    sections["current"] = markdown_table(["Part", "Current at tt (uA)"], [[name, f"{value:.1f}"] for name, value in items.items()] + [["Total", f"{total:.1f}"]])
+    sections["spread"] = markdown_table(["Corner", "Gm spread (%)", "Gm spread with the CCDA ratio at 1 (%)"],
+                                        corner_rows(["gm_spread_pct", "gm_spread_k1_pct"], [".1f", ".1f"]))
+    nominal = max(figures[c.name]["gm_spread_pct"] for c in CI_CORNERS)
+    fault = min(figures[c.name]["gm_spread_k1_pct"] for c in CI_CORNERS)
+    low, high = gbw_flat_band(nominal, fault)
+    ci_rows = [[c.name, f"{figures[c.name]['gm_spread_pct']:.1f}", f"{figures[c.name]['gm_spread_k1_pct']:.1f}"] for c in CI_CORNERS]
+    band = (f"The band for `gbw_flat` runs from {low:.1f} % to {high:.1f} %." if low is not None
+            else "No band exists: the nominal spread with its margin reaches the spread with the ratio at 1.")
+    sections["gbw-flat"] = markdown_table(["CI corner", "Nominal spread (%)", "Spread with the CCDA ratio at 1 (%)"], ci_rows) + (
+        f"\n\nLargest nominal spread {nominal:.1f} %, least spread with the ratio at 1 {fault:.1f} %, "
+        f"margin {GBW_FLAT_MARGIN_PCT:g} points on each side. {band}")
+    named = [c for c in CI_CORNERS + CROSSINGS]
+    sections["predicted"] = markdown_table(["Figure"] + [c.name for c in named],
+                                           [[key] + [f"{figures[c.name][key]:.4g}" for c in named] for key in PREDICTED_KEYS])
+    return sections
+
+
+GBW_FLAT_MARGIN_PCT = 5.0
+
+
+def gbw_flat_band(nominal_pct, fault_pct, margin=GBW_FLAT_MARGIN_PCT):
+    """Limits between which a gbw_flat row both passes the nominal design and fails
+    the ratio-1 fault, each with `margin` points to spare; (None, None) if none."""
+    low, high = nominal_pct + margin, fault_pct - margin
+    return (low, high) if low < high else (None, None)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

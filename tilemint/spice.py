@@ -1,0 +1,100 @@
+"""ngspice runs on the kit's models, one thread a run and one folder a run."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from tilemint.tech import kit_root
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RUN_TIMEOUT_S = 900
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    """ngspice is missing, failed, or printed something we cannot read."""
+
+
+def ngspice_path():
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SpiceError("ngspice is not on PATH")
+    return found
+
+
+def model_library(process):
+    """The kit's combined model library, checked to hold a `.lib PROCESS` section."""
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process!r}; expected one of {PROCESSES}")
+    try:
+        tech = kit_root() / "libs.tech"
+    except RuntimeError as error:
+        raise SpiceError(str(error)) from error
+    for library in (tech / "combined" / "sky130.lib.spice", tech / "ngspice" / "sky130.lib.spice"):
+        if library.is_file() and re.search(rf"^\.lib\s+{process}\s*$", library.read_text(), flags=re.M | re.I):
+            return library
+    raise SpiceError(f"no sky130.lib.spice with a `.lib {process}` section under {tech}")
+
+
+def spiceinit_text():
+    """The kit's spinit (ngbehavior=hsa and the rest) with one thread."""
+    try:
+        spinit = kit_root() / "libs.tech" / "ngspice" / "spinit"
+    except RuntimeError as error:
+        raise SpiceError(str(error)) from error
+    if not spinit.is_file():
+        raise SpiceError(f"the kit's ngspice spinit is missing: {spinit}")
+    return spinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
+
+
+def run(deck, folder, name="deck.sp"):
+    """Writes the deck and a .spiceinit into `folder`, runs ngspice in batch mode
+    there and returns its output. A non-zero exit or an `Error` line raises."""
+    ngspice = ngspice_path()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / name).write_text(deck)
+    try:
+        done = subprocess.run(
+            [ngspice, "-b", name], cwd=folder, capture_output=True, text=True,
+            timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran past {RUN_TIMEOUT_S} s in {folder}") from error
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited {done.returncode} in {folder}:\n{output[-3000:]}")
+    errors = [line for line in output.splitlines() if re.match(r"^\s*Error\b", line, flags=re.I)]
+    if errors:
+        raise SpiceError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors[:10]))
+    return output
+
+
+def read_figures(text, names):
+    """Reads `name = number` lines. Each named figure must appear exactly once
+    and be finite; a line that starts with the name but is garbled raises."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split("=", 1)
+        key = fields[0].strip()
+        if key not in names:
+            continue
+        match = re.fullmatch(rf"\s*({_NUMBER})\s*", fields[1]) if len(fields) == 2 else None
+        if match is None:
+            raise SpiceError(f"unreadable figure line: {line!r}")
+        value = float(match.group(1))
+        if not math.isfinite(value):
+            raise SpiceError(f"figure is not finite: {line!r}")
+        if key in found:
+            raise SpiceError(f"figure {key} is printed twice")
+        found[key] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"figures missing from the output: {', '.join(missing)}")
+    return found

@@ -5,13 +5,16 @@ and the blocks that prove it. The anchor block is a rail-to-rail-input op-amp wi
 constant transconductance and a class-AB output, the 1.8 V column buffer of a test
 imager. A 3T pixel and a column circuit tiled over eight columns follow.
 
-Today the project holds the layout primitives. These are unit MOS cells of
+Today the project holds the layout primitives and the op-amp's device study and
+hand sizing. These are unit MOS cells of
 `nfet_01v8_lvt` and `pfet_01v8_lvt` with shorted dummies, closed guard rings,
 common-centroid ABBA pairs, and the geometric check that holds matched groups and
 rings. Each cell is generated from its SPICE subcircuit in `design/primitives/`,
 which is also its schematic for LVS. `doc/primitives.md` describes the cells and
-their results, and `signoff/pending` lists everything of the specification that is
-not built or not met yet.
+their results. `doc/sizing.md` explains the op-amp's sizes, which
+`design/opamp/sizing.toml` holds, and `doc/design_review.rst` follows each finding
+of the plan's review to the run that covers it. `signoff/pending` lists everything
+of the specification that is not built or not met yet.
 
 ## Set-up and use
 
@@ -22,9 +25,17 @@ Two commands do everything on a fresh machine.
 | `make` | creates the virtual environment `.venv` and builds every layout into `build/gds/` |
 | `make test` | runs the tests |
 
-Other targets are `make check-geometry` (centroids and guard rings of every built
-cell) and `make netlists` (types the primitive schematics out again from
-`design/primitives/write_netlists.py`). CI runs `.ci/run`, which calls both
+Other targets are these.
+
+| Target | What it does |
+|---|---|
+| `make check-geometry` | checks centroids and guard rings of every built cell |
+| `make netlists` | types the primitive schematics out again from `design/primitives/write_netlists.py` |
+| `make study` | runs the device study of both lvt models at every corner into `build/study/` |
+| `make sizing` | sizes the op-amp from the study, writing `design/opamp/sizing.toml` and the tables of `doc/sizing.md` |
+| `make input-stage` | runs the input stage's study benches and writes the plots in `doc/sizing/` |
+
+`make test` builds a small part of the study (tt at 27 °C) once and reuses it. CI runs `.ci/run`, which calls both
 commands, then the sign-off, then prints the pending list.
 
 ## Tools the project needs

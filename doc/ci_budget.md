@@ -15,12 +15,23 @@ faults included. The times below were seen in this workplace on a machine of the
 The whole CI run includes creating `.venv` and installing its packages from PyPI,
 which took most of its time. The op-amp's sign-off does not exist yet.
 
+The device study and the sizing came next. `taskset -c 0,1 make test` on the working
+tree before the sizing commit took 48 s. That time includes rebuilding the primitive
+GDS, which depends on every `tilemint` module, and building the study's tt subset
+once (11 s). pytest alone took 35 s. CI does not run the full study or the sizing.
+Outside CI, `make study` took 34 to 62 s and `make sizing` about 60 s on eight cores
+here.
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |
 |---|---|---|
 | `signoff/primitives.toml` | 3 | the pair bench at tt, ss_hot and ff_cold, each on the four extracted pairs in one deck |
 | `tests/test_pair_bench.py` | 4 | the pair bench on the schematics, plain and with three planted gate offsets |
+| the study subset (`make test`, once) | 4 | a VGS sweep and a bias-point run for each lvt model at tt, 27 °C |
+| `tests/test_study.py` | 1 | a single-device run against the subset's table |
+| `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
+| `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
 
 Neither fault of the primitives simulates. The poly-spacing fault is judged by DRC,
 and the ring fault by `make check-geometry`.
