@@ -37,8 +37,8 @@ test is still to be built, the row names the build step that will build it.
      - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md`` from
        ``make sizing``, with the predicted spread nominal and with the ratio at 1 per
        CI corner, and the band for ``gbw_flat``. With the replica fraction and the
-       dead band, the ratio-1 fault is predicted at 52 to 54 % against 11 to 15 %
-       nominal, a band of 20 to 47 %. The loop bench and both fault entries follow
+       dead band, the ratio-1 fault is predicted at 53 to 54 % against 8 to 9 %
+       nominal, a band of 13.7 to 48.4 %. The loop bench and both fault entries follow
        in step 3a.
    * - DR3
      - With the first plan's Gm of 150 uS, the folding devices have about the gm of
@@ -50,7 +50,7 @@ test is still to be built, the row names the build step that will build it.
        sizing budgets the thermal and flicker noise of every device from the study's
        noise tables.
      - The noise budget in the section "Noise" of ``doc/sizing.md`` from
-       ``make sizing``, which refuses a sizing above 24 nV/√Hz (19.7 nV/√Hz at tt),
+       ``make sizing``, which refuses a sizing above 24 nV/√Hz (20.0 nV/√Hz at tt),
        and its second simulation in ``tests/test_sizing_simulated.py``. The noise
        bench at tt, which must agree with that budget within 20 %, follows in
        step 3a.
@@ -63,7 +63,7 @@ test is still to be built, the row names the build step that will build it.
        The DAC feeds a binary array into one folding node and a fixed 32-LSB current
        into the other.
      - The section "Offset and trim" of ``doc/sizing.md`` from ``make sizing``, which
-       gives σ(Vos) and the reach and LSB it needs (0.93 mV, 5.4 mV and 0.18 mV at
+       gives σ(Vos) and the reach and LSB it needs (1.04 mV, 6.0 mV and 0.19 mV at
        tt). The 40-sample untrimmed offset
        run and the ``offset_trimmed`` row follow in the offset and trim steps.
    * - DR5
@@ -139,7 +139,8 @@ test is still to be built, the row names the build step that will build it.
        sizing that leaves a gap. The crossings run outside CI in
        ``make characterise``.
      - The section "Input overlap" of ``doc/sizing.md`` from ``make sizing``, over
-       every corner and crossing (288 mV at this crossing). The loop bench at that crossing follows in
+       every corner and crossing (124 mV at this crossing, with the NMOS tail
+       cascoded). The loop bench at that crossing follows in
        ``make characterise``, built in step 3a.
    * - R2-1
      - Switches that divert current out of the pairs' own tails close a positive
@@ -151,10 +152,9 @@ test is still to be built, the row names the build step that will build it.
        no CCDA output reaches a switch and each CCDA output is bounded by K times its
        reference. This replaces the first fix, which R3-2 and R3-3 broke.
      - The sections "Tail currents" (``make sizing``) and "Supply ramp"
-       (``make input-stage``) of ``doc/sizing.md``. No tail passes its ceiling by
-       more than 0.15 %, and both ramps end at the operating point, but the tail
-       budget is broken by small margins at three corners and stands in
-       ``signoff/pending``. The ``startup_currents`` row follows in step 2.
+       (``make input-stage``) of ``doc/sizing.md``. The tail budget holds at every
+       corner, and both ramps end at the operating point. The
+       ``startup_currents`` row follows in step 2.
    * - R2-2
      - At ss, −40 °C and 1.62 V the translinear loop stacks the VGS of a standard
        ``pfet_01v8`` output (near 1 V), that of the floating device (0.69 V) and a

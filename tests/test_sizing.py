@@ -263,3 +263,9 @@ def test_gbw_flat_band():
     # a nominal spread 1 point short of the fault's, less both margins, leaves none
     assert sizing.gbw_flat_band(15.0, 24.0) == (None, None)
     assert sizing.gbw_flat_band(15.0, 25.1)[0] == pytest.approx(20.0)
+
+
+def test_gm_spread_limit():
+    sizing.check_gm_spread(25.0, 25, "here")
+    with pytest.raises(SizingRefused, match="gm spread"):
+        sizing.check_gm_spread(25.1, 25, "here")

@@ -33,7 +33,7 @@ COMPLIANCE_V = 0.1
 DESIGN_KEYS = {
     "vdd_v": float, "i0_ua": float, "replica_fraction": float, "k1": float, "k2": float,
     "ccda1_units": list, "ccda2_units": list, "fold_top_v": float, "fold_bottom_v": float,
-    "ccda_cascode_vds_v": float,
+    "ccda_cascode_vds_v": float, "tail_vds_v": float,
 }
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -42,9 +42,9 @@ PFET_MIN_L_UM = 0.35
 # device -> (model, devices drawn); None for the CCDA units, whose count is M + N
 DEVICES = {
     "mn_in": (NFET, 2), "mp_in": (PFET, 2),
-    "mn_tail": (NFET, 1), "mp_tail": (PFET, 1),
+    "mn_tail": (NFET, 1), "mn_tail_cascode": (NFET, 1), "mp_tail": (PFET, 1),
     "mn_rep": (NFET, 2), "mp_rep": (PFET, 2),
-    "mn_rep_tail": (NFET, 1), "mp_rep_tail": (PFET, 1),
+    "mn_rep_tail": (NFET, 1), "mn_rep_tail_cascode": (NFET, 1), "mp_rep_tail": (PFET, 1),
     "ccda1_sense": (NFET, 1), "ccda1_copy": (NFET, 1), "ccda1_ref": (PFET, 1),
     "ccda1_unit": (NFET, None), "ccda1_cascode": (NFET, 1), "ccda1_ref_cascode": (PFET, 1),
     "ccda2_sense": (PFET, 1), "ccda2_copy": (PFET, 1), "ccda2_ref": (NFET, 1),
@@ -80,6 +80,7 @@ class Sizes:
     fold_top_v: float
     fold_bottom_v: float
     ccda_cascode_vds_v: float
+    tail_vds_v: float
     devices: dict
 
     def units(self, ccda):
@@ -232,6 +233,28 @@ def _source(instance, drain, device):
     ]
 
 
+def _cascoded_source(instance, drain, device, cascode, vds):
+    """A cascoded current source: `device` under `cascode`, mirrored from a
+    wide-swing reference branch of the same two devices, whose lower device takes
+    its gate from the top of the branch. Both lower devices sit at `vds`."""
+    top, middle, gate = f"{instance}_top", f"{instance}_mid", f"{instance}_cas"
+    current = _amps(device.id_ua)
+    if device.model == NFET:
+        rail = "0"
+        reference = f"B{instance}_reference vdd {top} I = {current} * min(1, max(0, v(vdd, {top})) / {COMPLIANCE_V})"
+    else:
+        rail = "vdd"
+        reference = f"B{instance}_reference {top} 0 I = {current} * min(1, max(0, v({top})) / {COMPLIANCE_V})"
+    return [
+        _mos(instance, f"{instance}_drain", top, rail, rail, device),
+        _mos(f"{instance}_cascode", drain, gate, f"{instance}_drain", rail, cascode),
+        _mos(f"{instance}_reference_lower", middle, top, rail, rail, device),
+        _mos(f"{instance}_reference_cascode", top, gate, middle, rail, cascode),
+        reference,
+        *_cascode_gate(gate, cascode, vds),
+    ]
+
+
 def _cascode_gate(gate, device, vds):
     """Gate of a cascode whose lower device should see `vds`: a diode of the
     cascode's own size standing on an ideal `vds` from its rail, as a cascode bias
@@ -299,7 +322,7 @@ def netlist(sizes, variant):
         "Vn_b fold_n dn_b 0",
         _mos("mn_in_a", "dn_a", "inp", "csn", "0", devices["mn_in"]),
         _mos("mn_in_b", "dn_b", "inn", "csn", "0", devices["mn_in"]),
-        *_source("mn_tail", "csn", devices["mn_tail"]),
+        *_cascoded_source("mn_tail", "csn", devices["mn_tail"], devices["mn_tail_cascode"], sizes.tail_vds_v),
         "* PMOS pair, n-well on its common source",
         "Vp_a dp_a fold_p 0",
         "Vp_b dp_b fold_p 0",
@@ -315,7 +338,7 @@ def netlist(sizes, variant):
         "Vrep_n sense2 rep_n 0",
         _mos("mn_rep_a", "rep_n", "inp", "csn_rep", "0", devices["mn_rep"]),
         _mos("mn_rep_b", "rep_n", "inn", "csn_rep", "0", devices["mn_rep"]),
-        *_source("mn_rep_tail", "csn_rep", devices["mn_rep_tail"]),
+        *_cascoded_source("mn_rep_tail", "csn_rep", devices["mn_rep_tail"], devices["mn_rep_tail_cascode"], sizes.tail_vds_v),
         "* PMOS replica, drains joined into CCDA1's sense diode",
         "Vrep_p rep_p sense1 0",
         _mos("mp_rep_a", "rep_p", "inp", "csp_rep", "csp_rep", devices["mp_rep"]),

@@ -409,7 +409,8 @@ def size(targets, table):
     quarter = round(1 / fraction)
     mn_in = add(make("mn_in", "mn_in", i0 / 2, "NMOS input pair, body at vss", count=2, multiple=2 * quarter, vsb=0.45))
     mp_in = add(make("mp_in", "mp_in", i0 / 2, "PMOS input pair, n-well tied to its common source", count=2, multiple=2 * quarter))
-    mn_tail = add(make("mn_tail", "mn_tail", i0, "NMOS pair tail source"))
+    mn_tail = add(make("mn_tail", "mn_tail", i0, "NMOS pair tail source, under its cascode"))
+    mn_tail_cascode = add(make("mn_tail_cascode", "mn_tail_cascode", i0, "cascode of the NMOS pair's tail"))
     mp_tail = add(make("mp_tail", "mp_tail", i0, "PMOS pair tail source"))
 
     # Replica switches on tails of their own
@@ -418,6 +419,7 @@ def size(targets, table):
     devices["mn_rep"] = replace(devices["mn_rep"], count=2)
     devices["mp_rep"] = replace(devices["mp_rep"], count=2)
     add(scaled(mn_tail, "mn_rep_tail", fraction, "tail of the NMOS replica", nf=max(1, round(mn_tail.nf * fraction))))
+    add(scaled(mn_tail_cascode, "mn_rep_tail_cascode", fraction, "cascode of the NMOS replica's tail", nf=max(1, round(mn_tail_cascode.nf * fraction))))
     add(scaled(mp_tail, "mp_rep_tail", fraction, "tail of the PMOS replica", nf=max(1, round(mp_tail.nf * fraction))))
 
     # Constant gm: K per side by minimax over the corner grid
@@ -521,6 +523,7 @@ def _size_bias_points(result, table, targets):
     v["fold_top_v"] = round(vdsat["mp_fold"] + margin, 3)
     v["fold_bottom_v"] = round(vdsat["mn_fold"] + margin, 3)
     v["ccda_cascode_vds_v"] = targets["design"]["ccda_cascode_vds_v"]
+    v["tail_vds_v"] = targets["design"]["tail_vds_v"]
     v["fold_pcascode_bias_v"] = round(vgs["mp_fold_cascode"] + v["fold_top_v"], 3)
     v["fold_ncascode_bias_v"] = round(vgs["mn_fold_cascode"] + v["fold_bottom_v"], 3)
 
@@ -630,7 +633,7 @@ def evaluate(result, table, corner, targets):
     figures["output_headroom_mv"] = min(head_p, head_n)
 
     # Input overlap
-    tail_n = operating(table, d["mn_tail"], corner).vdsat_v
+    tail_n = v["tail_vds_v"] + operating(table, d["mn_tail_cascode"], corner).vdsat_v
     tail_p = operating(table, d["mp_tail"], corner).vdsat_v
     vgs_n = operating(table, d["mn_in"], corner, vsb_v=tail_n).vgs_v
     vsg_p = operating(table, d["mp_in"], corner).vgs_v
@@ -680,13 +683,18 @@ def quiescent_items(result):
         "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
         "output stage": v["output_quiescent_ua"],
         "class-AB stacks (two)": 2 * v["classab_bias_ua"],
-        "cascode bias (two lines)": 2 * v["cascode_bias_ua"],
+        "cascode bias (three lines)": 3 * v["cascode_bias_ua"],
         "beta multiplier and three bias lines": 5 * v["reference_ua"],
         "trim DAC at code 32": bits_lsb * v["dac_lsb_ua"],
     }
 
 
 # Input-stage runs: tails and Gm spread over common mode, corners and a ramp
+
+def check_gm_spread(spread, limit_pct, where):
+    if spread > limit_pct:
+        raise SizingRefused("gm spread", f"{spread:.1f} % over common mode passes {limit_pct} % at {where}")
+
 
 def stage_figures(i0_ua, k1, k2, flat, ratio1, ramp, tolerance, where):
     """Tail maxima, tail refusals and Gm spreads of one corner from its input-stage
@@ -852,6 +860,10 @@ def main(argv=None):
     for c in corners:
         stage, found = stage_figures(v["i0_ua"], v["k1"], v["k2"], runs[(c.name, "flat")], runs[(c.name, "ratio1")],
                                      runs[(c.name, "ramp")], budget["tail_mid_tolerance"], c.name)
+        try:
+            check_gm_spread(stage["gm_spread_pct"], budget["gm_spread_pct"], c.name)
+        except SizingRefused as refusal:
+            found.append(refusal)
         figures[c.name].update(stage)
         figures[c.name]["iq_ua"] = total
         problems += found

@@ -16,9 +16,9 @@ The whole CI run includes creating `.venv` and installing its packages from PyPI
 which took most of its time. The op-amp's sign-off does not exist yet.
 
 The device study and the sizing came next. `taskset -c 0,1 make test` on the working
-tree before the sizing commit took 48 s. That time includes rebuilding the primitive
+tree before the sizing commit took 63 s. That time includes rebuilding the primitive
 GDS, which depends on every `tilemint` module, and building the study's tt subset
-once (11 s). pytest alone took 35 s. CI does not run the full study or the sizing.
+once (11 s). pytest alone took 45 s. CI does not run the full study or the sizing.
 Outside CI, `make study` took 34 to 62 s and `make sizing` about 60 s on eight cores
 here.
 

@@ -49,40 +49,42 @@ kept, so none is studied.
 | Device | Model | W (um) | L (um) | Fingers | Count | ID (uA) | gm/ID at tt (1/V) | VGS at tt (V) | VDSAT at tt (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | `mn_in` | nfet_01v8_lvt | 73.8 | 2 | 40 | 2 | 10 | 22.0 | 0.534 | 0.064 |
-| `mp_in` | pfet_01v8_lvt | 77 | 1 | 40 | 2 | 10 | 15.0 | 0.444 | 0.081 |
-| `mn_tail` | nfet_01v8_lvt | 343.14 | 8 | 172 | 1 | 20 | 20.0 | 0.468 | 0.072 |
-| `mp_tail` | pfet_01v8_lvt | 848 | 8 | 424 | 1 | 20 | 14.0 | 0.513 | 0.096 |
+| `mp_in` | pfet_01v8_lvt | 51.68 | 1 | 32 | 2 | 10 | 14.0 | 0.471 | 0.094 |
+| `mn_tail` | nfet_01v8_lvt | 170.71 | 4 | 86 | 1 | 20 | 20.0 | 0.475 | 0.072 |
+| `mn_tail_cascode` | nfet_01v8_lvt | 12.915 | 0.5 | 7 | 1 | 20 | 18.0 | 0.575 | 0.088 |
+| `mp_tail` | pfet_01v8_lvt | 1722 | 8 | 861 | 1 | 20 | 16.0 | 0.466 | 0.075 |
 | `mn_rep` | nfet_01v8_lvt | 18.45 | 2 | 10 | 2 | 2.5 | 21.5 | 0.456 | 0.057 |
-| `mp_rep` | pfet_01v8_lvt | 19.25 | 1 | 10 | 2 | 2.5 | 15.0 | 0.444 | 0.081 |
-| `mn_rep_tail` | nfet_01v8_lvt | 85.785 | 8 | 43 | 1 | 5 | 20.0 | 0.468 | 0.072 |
-| `mp_rep_tail` | pfet_01v8_lvt | 212 | 8 | 106 | 1 | 5 | 14.0 | 0.513 | 0.096 |
+| `mp_rep` | pfet_01v8_lvt | 12.92 | 1 | 8 | 2 | 2.5 | 14.0 | 0.471 | 0.094 |
+| `mn_rep_tail` | nfet_01v8_lvt | 42.678 | 4 | 22 | 1 | 5 | 20.0 | 0.475 | 0.072 |
+| `mn_rep_tail_cascode` | nfet_01v8_lvt | 3.229 | 0.5 | 2 | 1 | 5 | 18.0 | 0.575 | 0.088 |
+| `mp_rep_tail` | pfet_01v8_lvt | 430.5 | 8 | 215 | 1 | 5 | 16.0 | 0.466 | 0.075 |
 | `ccda1_sense` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_copy` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_ref` | pfet_01v8_lvt | 98.5 | 8 | 50 | 1 | 4.25 | 12.0 | 0.559 | 0.122 |
-| `ccda1_unit` | nfet_01v8_lvt | 0.73 | 2 | 1 | 37 | 0.5312 | 15.0 | 0.553 | 0.104 |
-| `ccda1_cascode` | nfet_01v8_lvt | 9.95 | 0.5 | 5 | 1 | 15.41 | 18.0 | 0.575 | 0.088 |
+| `ccda1_unit` | nfet_01v8_lvt | 1.04 | 8 | 1 | 35 | 0.5312 | 10.0 | 0.618 | 0.169 |
+| `ccda1_cascode` | nfet_01v8_lvt | 9.275 | 0.5 | 5 | 1 | 14.34 | 18.0 | 0.575 | 0.088 |
 | `ccda1_ref_cascode` | pfet_01v8_lvt | 12.985 | 0.5 | 7 | 1 | 4.25 | 14.0 | 0.414 | 0.101 |
 | `ccda2_sense` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_copy` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_ref` | nfet_01v8_lvt | 12.705 | 8 | 7 | 1 | 4.25 | 12.0 | 0.579 | 0.140 |
-| `ccda2_unit` | pfet_01v8_lvt | 33.235 | 2 | 17 | 21 | 2.125 | 15.0 | 0.464 | 0.088 |
-| `ccda2_cascode` | pfet_01v8_lvt | 123.38 | 0.5 | 62 | 1 | 40.38 | 14.0 | 0.414 | 0.101 |
+| `ccda2_unit` | pfet_01v8_lvt | 14.96 | 8 | 8 | 25 | 2.125 | 8.0 | 0.681 | 0.201 |
+| `ccda2_cascode` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 1 | 48.88 | 14.0 | 0.414 | 0.101 |
 | `ccda2_ref_cascode` | nfet_01v8_lvt | 2.75 | 0.5 | 2 | 1 | 4.25 | 18.0 | 0.575 | 0.088 |
-| `mp_fold` | pfet_01v8_lvt | 116.525 | 4 | 59 | 2 | 22.7 | 9.0 | 0.626 | 0.175 |
-| `mp_fold_cascode` | pfet_01v8_lvt | 92.59 | 0.5 | 47 | 2 | 12.7 | 16.0 | 0.356 | 0.075 |
-| `mn_fold` | nfet_01v8_lvt | 16.515 | 8 | 9 | 2 | 22.7 | 6.0 | 0.746 | 0.267 |
-| `mn_fold_cascode` | nfet_01v8_lvt | 8.2 | 0.5 | 5 | 2 | 12.7 | 18.0 | 0.575 | 0.088 |
+| `mp_fold` | pfet_01v8_lvt | 113.715 | 4 | 57 | 2 | 22.17 | 9.0 | 0.626 | 0.175 |
+| `mp_fold_cascode` | pfet_01v8_lvt | 88.65 | 0.5 | 45 | 2 | 12.17 | 16.0 | 0.356 | 0.075 |
+| `mn_fold` | nfet_01v8_lvt | 43.34 | 8 | 22 | 2 | 22.17 | 10.0 | 0.618 | 0.169 |
+| `mn_fold_cascode` | nfet_01v8_lvt | 7.86 | 0.5 | 4 | 2 | 12.17 | 18.0 | 0.575 | 0.088 |
 | `mp_out` | pfet_01v8_lvt | 19.35 | 0.5 | 10 | 1 | 50 | 8.0 | 0.579 | 0.215 |
 | `mn_out` | nfet_01v8_lvt | 15.64 | 0.5 | 8 | 1 | 50 | 15.0 | 0.612 | 0.109 |
-| `mp_ab` | pfet_01v8_lvt | 152.46 | 0.5 | 77 | 2 | 6.352 | 18.0 | 0.286 | 0.055 |
-| `mn_ab` | nfet_01v8_lvt | 34.38 | 0.5 | 18 | 2 | 6.352 | 23.1 | 0.473 | 0.051 |
+| `mp_ab` | pfet_01v8_lvt | 146.15 | 0.5 | 74 | 2 | 6.086 | 18.0 | 0.286 | 0.055 |
+| `mn_ab` | nfet_01v8_lvt | 32.98 | 0.5 | 17 | 2 | 6.086 | 23.1 | 0.473 | 0.051 |
 | `mp_stack_out` | pfet_01v8_lvt | 0.968 | 0.5 | 1 | 1 | 2.5 | 8.0 | 0.579 | 0.215 |
-| `mp_stack_ab` | pfet_01v8_lvt | 60.009 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
+| `mp_stack_ab` | pfet_01v8_lvt | 60.036 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
 | `mn_stack_out` | nfet_01v8_lvt | 0.782 | 0.5 | 1 | 1 | 2.5 | 15.0 | 0.612 | 0.109 |
-| `mn_stack_ab` | nfet_01v8_lvt | 13.532 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
+| `mn_stack_ab` | nfet_01v8_lvt | 13.548 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
 | `mn_stack_source` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
 | `mp_stack_source` | pfet_01v8_lvt | 57.855 | 8 | 29 | 1 | 2.5 | 12.0 | 0.560 | 0.122 |
-| `dac_unit` | pfet_01v8_lvt | 0.5 | 8 | 1 | 95 | 0.0646 | 8.3 | 0.669 | 0.193 |
+| `dac_unit` | pfet_01v8_lvt | 0.5 | 8 | 1 | 95 | 0.0693 | 8.1 | 0.678 | 0.198 |
 | `mn_beta_unit` | nfet_01v8_lvt | 52.515 | 8 | 27 | 5 | 5 | 18.0 | 0.494 | 0.085 |
 <!-- end devices -->
 
@@ -92,6 +94,12 @@ density, so they turn off at the same common mode. The beta multiplier, the bias
 lines and the start-up are step 2's, and `mn_beta_unit` with `[resistor.beta]` only
 fixes the reference's scale.
 
+Note the size of the PMOS tails. `mp_tail` is 1722 um wide at L = 8 um, because it
+must stay within 5 % of I0 with only 0.15 V across it at VDD/2 at ss, -40 °C and
+1.62 V, and still not pass its ceiling with 1.1 V across it at VCM = 0 V. Together
+with its replica's tail it holds about 17,000 um² of gate, so the stretch row on
+the op-amp's area is at risk.
+
 ## Constant gm
 
 With both pairs on, Gm = gmn(I0) + gmp(I0). Once a pair turns off, its replica
@@ -100,40 +108,41 @@ gm((1 + K) I0) = gmn(I0) + gmp(I0). In weak inversion that gives K = 1, and in
 square law K = 3 (both are unit tests of `constant_gm_k`). The table gives K solved
 from the study at every corner, for the NMOS pair at VCM = VDD (K1) and the PMOS
 pair at VCM = 0 V (K2). K1 is below one because the NMOS pair carries the larger
-share of Gm (about 200 uS against 150 uS at tt), so it needs less help on its own.
+share of Gm (about 220 uS against 140 uS at tt), so it needs less help on its own,
+and K2 is above two for the same reason.
 
 <!-- begin constant-gm -->
 | Corner | Process | Temp (C) | VDD (V) | K for the NMOS pair | K for the PMOS pair |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | tt | -40 | 1.62 | 0.765 | 2.014 |
-| tt_m40_1v80 | tt | -40 | 1.8 | 0.756 | 2.018 |
-| tt_m40_1v98 | tt | -40 | 1.98 | 0.748 | 2.022 |
-| tt_27_1v62 | tt | 27 | 1.62 | 0.785 | 2.104 |
-| tt | tt | 27 | 1.8 | 0.776 | 2.110 |
-| tt_27_1v98 | tt | 27 | 1.98 | 0.767 | 2.115 |
-| tt_85_1v62 | tt | 85 | 1.62 | 0.796 | 2.065 |
-| tt_85_1v80 | tt | 85 | 1.8 | 0.788 | 2.070 |
-| tt_85_1v98 | tt | 85 | 1.98 | 0.780 | 2.075 |
-| ss_cold_low | ss | -40 | 1.62 | 0.782 | 1.944 |
-| ss_m40_1v80 | ss | -40 | 1.8 | 0.772 | 1.948 |
-| ss_m40_1v98 | ss | -40 | 1.98 | 0.764 | 1.952 |
-| ss_27_1v62 | ss | 27 | 1.62 | 0.803 | 2.038 |
-| ss_27_1v80 | ss | 27 | 1.8 | 0.794 | 2.044 |
-| ss_27_1v98 | ss | 27 | 1.98 | 0.785 | 2.049 |
-| ss_hot | ss | 85 | 1.62 | 0.814 | 2.005 |
-| ss_85_1v80 | ss | 85 | 1.8 | 0.805 | 2.010 |
-| ss_85_1v98 | ss | 85 | 1.98 | 0.797 | 2.016 |
-| ff_m40_1v62 | ff | -40 | 1.62 | 0.746 | 2.100 |
-| ff_m40_1v80 | ff | -40 | 1.8 | 0.738 | 2.104 |
-| ff_cold | ff | -40 | 1.98 | 0.731 | 2.108 |
-| ff_27_1v62 | ff | 27 | 1.62 | 0.766 | 2.183 |
-| ff_27_1v80 | ff | 27 | 1.8 | 0.757 | 2.189 |
-| ff_27_1v98 | ff | 27 | 1.98 | 0.749 | 2.194 |
-| ff_hot_low | ff | 85 | 1.62 | 0.778 | 2.135 |
-| ff_85_1v80 | ff | 85 | 1.8 | 0.770 | 2.140 |
-| ff_85_1v98 | ff | 85 | 1.98 | 0.762 | 2.145 |
+| tt_m40_1v62 | tt | -40 | 1.62 | 0.716 | 2.397 |
+| tt_m40_1v80 | tt | -40 | 1.8 | 0.708 | 2.399 |
+| tt_m40_1v98 | tt | -40 | 1.98 | 0.701 | 2.401 |
+| tt_27_1v62 | tt | 27 | 1.62 | 0.726 | 2.509 |
+| tt | tt | 27 | 1.8 | 0.719 | 2.513 |
+| tt_27_1v98 | tt | 27 | 1.98 | 0.711 | 2.517 |
+| tt_85_1v62 | tt | 85 | 1.62 | 0.737 | 2.473 |
+| tt_85_1v80 | tt | 85 | 1.8 | 0.730 | 2.477 |
+| tt_85_1v98 | tt | 85 | 1.98 | 0.722 | 2.482 |
+| ss_cold_low | ss | -40 | 1.62 | 0.734 | 2.303 |
+| ss_m40_1v80 | ss | -40 | 1.8 | 0.725 | 2.305 |
+| ss_m40_1v98 | ss | -40 | 1.98 | 0.718 | 2.307 |
+| ss_27_1v62 | ss | 27 | 1.62 | 0.745 | 2.421 |
+| ss_27_1v80 | ss | 27 | 1.8 | 0.737 | 2.425 |
+| ss_27_1v98 | ss | 27 | 1.98 | 0.729 | 2.429 |
+| ss_hot | ss | 85 | 1.62 | 0.754 | 2.392 |
+| ss_85_1v80 | ss | 85 | 1.8 | 0.747 | 2.397 |
+| ss_85_1v98 | ss | 85 | 1.98 | 0.740 | 2.401 |
+| ff_m40_1v62 | ff | -40 | 1.62 | 0.696 | 2.515 |
+| ff_m40_1v80 | ff | -40 | 1.8 | 0.689 | 2.517 |
+| ff_cold | ff | -40 | 1.98 | 0.682 | 2.519 |
+| ff_27_1v62 | ff | 27 | 1.62 | 0.707 | 2.616 |
+| ff_27_1v80 | ff | 27 | 1.8 | 0.700 | 2.620 |
+| ff_27_1v98 | ff | 27 | 1.98 | 0.693 | 2.624 |
+| ff_hot_low | ff | 85 | 1.62 | 0.719 | 2.570 |
+| ff_85_1v80 | ff | 85 | 1.8 | 0.712 | 2.574 |
+| ff_85_1v98 | ff | 85 | 1.98 | 0.705 | 2.578 |
 
-Chosen: K1 = 0.770 (8:29 units at a replica fraction of 0.25), K2 = 2.019 (2:19). Minimax values before rounding to units: 0.770 and 2.060.
+Chosen: K1 = 0.717 (8:27 units at a replica fraction of 0.25), K2 = 2.444 (2:23). Minimax values before rounding to units: 0.720 and 2.460.
 <!-- end constant-gm -->
 
 Each CCDA compares its replica's drain current with a reference. The reference sits
@@ -145,40 +154,41 @@ row.
 
 ## Input overlap
 
-The NMOS pair runs above VGSn + VDSAT of its tail, with VGSn read at a source-to-body
-voltage equal to that VDSAT. The PMOS pair runs below VDD - VSGp - VDSAT. The worst
-case is the ss, -40 °C, 1.62 V crossing, with 288 mV of overlap.
+The NMOS pair runs above VGSn plus what its cascoded tail needs, the lower
+device's VDS (`tail_vds_v`, 0.12 V) and the cascode's VDSAT. VGSn is read at that
+source-to-body voltage. The PMOS pair runs below VDD - VSGp - VDSAT of its tail. The
+worst case is the ss, -40 °C, 1.62 V crossing, with 124 mV of overlap.
 
 <!-- begin overlap -->
 | Corner | NMOS pair runs above (V) | PMOS pair runs below (V) | Overlap (mV) |
 |---|---|---|---|
-| tt_m40_1v62 | 0.573 | 0.967 | 393 |
-| tt_m40_1v80 | 0.573 | 1.148 | 575 |
-| tt_m40_1v98 | 0.572 | 1.329 | 758 |
-| tt_27_1v62 | 0.542 | 1.078 | 537 |
-| tt | 0.541 | 1.260 | 719 |
-| tt_27_1v98 | 0.540 | 1.441 | 901 |
-| tt_85_1v62 | 0.518 | 1.169 | 651 |
-| tt_85_1v80 | 0.517 | 1.350 | 833 |
-| tt_85_1v98 | 0.516 | 1.531 | 1015 |
-| ss_cold_low | 0.595 | 0.884 | 288 |
-| ss_m40_1v80 | 0.594 | 1.065 | 471 |
-| ss_m40_1v98 | 0.594 | 1.246 | 653 |
-| ss_27_1v62 | 0.564 | 0.995 | 432 |
-| ss_27_1v80 | 0.563 | 1.177 | 614 |
-| ss_27_1v98 | 0.562 | 1.358 | 796 |
-| ss_hot | 0.540 | 1.086 | 546 |
-| ss_85_1v80 | 0.539 | 1.267 | 728 |
-| ss_85_1v98 | 0.539 | 1.449 | 910 |
-| ff_m40_1v62 | 0.552 | 1.049 | 497 |
-| ff_m40_1v80 | 0.551 | 1.230 | 679 |
-| ff_cold | 0.550 | 1.412 | 861 |
-| ff_27_1v62 | 0.520 | 1.161 | 641 |
-| ff_27_1v80 | 0.519 | 1.342 | 823 |
-| ff_27_1v98 | 0.518 | 1.523 | 1005 |
-| ff_hot_low | 0.496 | 1.251 | 755 |
-| ff_85_1v80 | 0.495 | 1.432 | 937 |
-| ff_85_1v98 | 0.494 | 1.613 | 1119 |
+| tt_m40_1v62 | 0.730 | 0.961 | 231 |
+| tt_m40_1v80 | 0.729 | 1.142 | 413 |
+| tt_m40_1v98 | 0.728 | 1.323 | 595 |
+| tt_27_1v62 | 0.703 | 1.073 | 370 |
+| tt | 0.702 | 1.254 | 552 |
+| tt_27_1v98 | 0.701 | 1.435 | 734 |
+| tt_85_1v62 | 0.683 | 1.163 | 480 |
+| tt_85_1v80 | 0.682 | 1.345 | 662 |
+| tt_85_1v98 | 0.681 | 1.526 | 844 |
+| ss_cold_low | 0.752 | 0.877 | 124 |
+| ss_m40_1v80 | 0.752 | 1.058 | 307 |
+| ss_m40_1v98 | 0.751 | 1.240 | 489 |
+| ss_27_1v62 | 0.726 | 0.989 | 263 |
+| ss_27_1v80 | 0.725 | 1.170 | 445 |
+| ss_27_1v98 | 0.724 | 1.351 | 628 |
+| ss_hot | 0.706 | 1.080 | 374 |
+| ss_85_1v80 | 0.706 | 1.261 | 556 |
+| ss_85_1v98 | 0.705 | 1.442 | 738 |
+| ff_m40_1v62 | 0.708 | 1.044 | 336 |
+| ff_m40_1v80 | 0.707 | 1.225 | 518 |
+| ff_cold | 0.706 | 1.406 | 701 |
+| ff_27_1v62 | 0.680 | 1.156 | 476 |
+| ff_27_1v80 | 0.679 | 1.337 | 658 |
+| ff_27_1v98 | 0.678 | 1.518 | 840 |
+| ff_hot_low | 0.660 | 1.246 | 587 |
+| ff_85_1v80 | 0.659 | 1.428 | 769 |
+| ff_85_1v98 | 0.658 | 1.609 | 951 |
 <!-- end overlap -->
 
 ## Tail currents
@@ -195,66 +205,71 @@ still carries 99 % of its mid-supply current.
 <!-- begin tails -->
 | Corner | NMOS tail at VDD/2 (uA) | PMOS tail at VDD/2 (uA) | Largest tail / I0 |
 |---|---|---|---|
-| tt_m40_1v62 | 19.14 | 19.56 | 2.620 |
-| tt_m40_1v80 | 19.42 | 19.73 | 2.640 |
-| tt_m40_1v98 | 19.69 | 19.83 | 2.657 |
-| tt_27_1v62 | 19.53 | 19.89 | 2.639 |
-| tt | 19.76 | 19.97 | 2.658 |
-| tt_27_1v98 | 19.98 | 20.04 | 2.675 |
-| tt_85_1v62 | 19.75 | 20.27 | 2.615 |
-| tt_85_1v80 | 19.95 | 20.33 | 2.633 |
-| tt_85_1v98 | 20.14 | 20.38 | 2.650 |
-| ss_cold_low | 19.01 | 19.10 | 2.579 |
-| ss_m40_1v80 | 19.29 | 19.51 | 2.599 |
-| ss_m40_1v98 | 19.56 | 19.67 | 2.618 |
-| ss_27_1v62 | 19.43 | 19.70 | 2.600 |
-| ss_27_1v80 | 19.65 | 19.83 | 2.620 |
-| ss_27_1v98 | 19.87 | 19.91 | 2.637 |
-| ss_hot | 19.66 | 19.95 | 2.592 |
-| ss_85_1v80 | 19.85 | 20.03 | 2.610 |
-| ss_85_1v98 | 20.04 | 20.09 | 2.628 |
-| ff_m40_1v62 | 19.26 | 19.78 | 2.661 |
-| ff_m40_1v80 | 19.54 | 19.88 | 2.679 |
-| ff_cold | 19.81 | 19.96 | 2.696 |
-| ff_27_1v62 | 19.64 | 20.11 | 2.675 |
-| ff_27_1v80 | 19.86 | 20.17 | 2.693 |
-| ff_27_1v98 | 20.08 | 20.23 | 2.710 |
-| ff_hot_low | 19.85 | 21.24 | 2.552 |
-| ff_85_1v80 | 20.04 | 21.28 | 2.569 |
-| ff_85_1v98 | 20.23 | 21.32 | 2.584 |
+| tt_m40_1v62 | 19.95 | 19.50 | 3.311 |
+| tt_m40_1v80 | 19.97 | 19.69 | 3.323 |
+| tt_m40_1v98 | 19.99 | 19.81 | 3.334 |
+| tt_27_1v62 | 19.96 | 19.88 | 3.326 |
+| tt | 19.98 | 19.98 | 3.338 |
+| tt_27_1v98 | 20.00 | 20.06 | 3.348 |
+| tt_85_1v62 | 19.96 | 20.12 | 3.298 |
+| tt_85_1v80 | 19.99 | 20.19 | 3.309 |
+| tt_85_1v98 | 20.01 | 20.26 | 3.320 |
+| ss_cold_low | 19.94 | 19.00 | 3.296 |
+| ss_m40_1v80 | 19.96 | 19.44 | 3.308 |
+| ss_m40_1v98 | 19.98 | 19.61 | 3.320 |
+| ss_27_1v62 | 19.94 | 19.67 | 3.314 |
+| ss_27_1v80 | 19.97 | 19.81 | 3.326 |
+| ss_27_1v98 | 19.99 | 19.91 | 3.337 |
+| ss_hot | 19.95 | 19.93 | 3.312 |
+| ss_85_1v80 | 19.98 | 20.02 | 3.324 |
+| ss_85_1v98 | 20.00 | 20.09 | 3.335 |
+| ff_m40_1v62 | 19.96 | 19.76 | 3.325 |
+| ff_m40_1v80 | 19.98 | 19.88 | 3.337 |
+| ff_cold | 19.99 | 19.98 | 3.348 |
+| ff_27_1v62 | 19.97 | 20.06 | 3.332 |
+| ff_27_1v80 | 19.99 | 20.14 | 3.343 |
+| ff_27_1v98 | 20.00 | 20.21 | 3.353 |
+| ff_hot_low | 19.98 | 20.41 | 3.150 |
+| ff_85_1v80 | 20.00 | 20.48 | 3.160 |
+| ff_85_1v98 | 20.02 | 20.54 | 3.169 |
 <!-- end tails -->
 
-This budget is not held. `make sizing` lists ten refusals under `[refused]` in
-`sizing.toml`, and `signoff/pending` carries them. There are three kinds.
+The budget holds at every corner, but it took most of the design work. The kit's
+`nfet_01v8_lvt` changes its current by 10 to 15 % a volt at any length, and the NMOS
+tail sees from 0.24 V (VDD/2 at ss, -40 °C, 1.62 V) to 1.3 V (VCM = VDD). The NMOS
+tails are therefore cascoded, with a wide-swing reference that holds both lower
+devices at 0.12 V. The PMOS tail has no room for a cascode, because it sees only
+0.15 V at VDD/2 at the same crossing. It is instead long and near weak inversion,
+where the kit's `pfet_01v8_lvt` is much stiffer. Even so it sits on the edge there,
+at 19.00 uA against a floor of 19.00 uA, so this crossing is the first place to look
+when a later step moves the PMOS pair.
 
-| Where | Tail | Seen | Limit |
-|---|---|---|---|
-| ss, -40 °C, 1.62 V, near VDD/2 | NMOS | 18.86 uA | 19.00 uA |
-| ff, -40 °C, 1.98 V, VCM = VDD | NMOS | 35.46 uA | (1 + K1) I0 = 35.41 uA |
-| ff, 85 °C, any supply, VDD/2 | PMOS | 21.24 to 21.32 uA | 21.00 uA |
+Each CCDA is a current subtractor whose error is multiplied by N/M. Four choices
+keep that error out of the tails. The reference sits 15 % below the replica's
+current (the dead band), so that the output stays off while both pairs run. The
+references are cascoded. The output units run at a VDS of 0.25 V behind their
+cascode, below the diode's VGS at every corner, so that the mirror error lowers K
+rather than raising it. The units are long and in strong inversion, so that the node
+X diode does not conduct at the small VSG that it sees at ff and 85 °C.
 
-The first two come from the NMOS tail's channel-length modulation over the input
-range. Its drain sits 0.16 V above vss at ss, -40 °C and 1.62 V, and about 1.3 V
-above it at the top of the range, so one mirror cannot stay within a few percent of
-I0 at both ends. The third comes from CCDA2 at ff and 85 °C. There the node X diode
-conducts at so small a VSG that the copy device loses saturation, and its current
-falls below the reference despite the dead band.
+These were the runs of `make sizing` that led here, each on the targets of its row
+(run 1 is `make input-stage` on the first sizes).
 
-These are the attempts, each a `make sizing` on the targets of its row.
-
-| Attempt | Change | Refusals |
+| Run | Change | Refusals |
 |---|---|---|
-| 1 | subtractor without dead band, fixed cascode gates (study bench on the first sizes) | tails 9 to 18 % high at VDD/2 at every CI corner |
+| 1 | subtractor without dead band, fixed cascode gates (study bench on the first sizes) | tails 9 to 18 % high at VDD/2 |
 | 2 | dead band of 10 %, cascode gates that track the corner | 39 |
 | 3 | cascoded CCDA references, tails at L = 8 um | 10 |
 | 4 | dead band of 15 %, output units at a VDS of 0.2 V, NMOS tail at gm/ID 18 | 10 |
 | 5 | CCDA units at L = 1 um, NMOS tail at gm/ID 22 | 30 |
-| 6 | output units at a VDS of 0.12 V, NMOS tail at gm/ID 20, NMOS pair at gm/ID 22 | 5, but with a CCDA2 sense device 4980 um wide |
-| 7 | sense devices and PMOS cascodes at practical widths (today's sizing) | 10 |
-
-Two remedies remain for step 2. A cascoded NMOS tail costs about 0.1 V of the
-288 mV overlap at the worst crossing. A node X diode in a device with a higher
-threshold keeps the copy saturated at ff and 85 °C.
+| 6 | output units at 0.12 to 0.15 V, NMOS tail at gm/ID 20, NMOS pair at gm/ID 22 | 5, with a CCDA2 sense device 4980 um wide |
+| 7 | practical widths for the CCDA2 sense devices and the PMOS cascodes | 10 |
+| 8 | cascoded NMOS tails, long CCDA units in strong inversion, output units at 0.25 V | none, but a Gm spread of 39 % at ff, 85 °C |
+| 9 | a Gm spread budget of 25 % at every corner, PMOS pair at gm/ID 13, bottom folding devices at gm/ID 10 | 2, the PMOS tail at ss, -40 °C, 1.62 V |
+| 10 | PMOS tail reference held at a VDS of 0.12 V | 50 |
+| 11 | PMOS pair at gm/ID 14, diode reference again | 2 |
+| 12 | PMOS tail at gm/ID 16 and L = 8 um | none |
+| 13 | the same PMOS tail at L = 4 um | 2, so L = 8 um stays |
 
 ## Class-AB stack
 
@@ -282,10 +297,10 @@ its source at the output device's VGS, and the study reads it there.
 | ss_m40_1v98 | 1.408 | 1.414 | 1.88 |
 | ss_27_1v62 | 1.194 | 1.352 | 1.52 |
 | ss_27_1v80 | 1.191 | 1.351 | 1.70 |
-| ss_27_1v98 | 1.187 | 1.350 | 1.88 |
+| ss_27_1v98 | 1.187 | 1.349 | 1.88 |
 | ss_hot | 1.011 | 1.302 | 1.52 |
 | ss_85_1v80 | 1.008 | 1.301 | 1.70 |
-| ss_85_1v98 | 1.005 | 1.300 | 1.88 |
+| ss_85_1v98 | 1.004 | 1.300 | 1.88 |
 | ff_m40_1v62 | 1.045 | 1.316 | 1.52 |
 | ff_m40_1v80 | 1.042 | 1.315 | 1.70 |
 | ff_cold | 1.039 | 1.314 | 1.88 |
@@ -307,33 +322,33 @@ still clears both VDSATs.
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 480 | 361 |
-| tt_m40_1v80 | 477 | 360 |
-| tt_m40_1v98 | 474 | 359 |
-| tt_27_1v62 | 333 | 258 |
-| tt | 330 | 257 |
-| tt_27_1v98 | 327 | 256 |
-| tt_85_1v62 | 209 | 171 |
-| tt_85_1v80 | 206 | 170 |
-| tt_85_1v98 | 202 | 169 |
-| ss_cold_low | 580 | 383 |
-| ss_m40_1v80 | 577 | 382 |
-| ss_m40_1v98 | 574 | 381 |
-| ss_27_1v62 | 433 | 279 |
-| ss_27_1v80 | 429 | 278 |
-| ss_27_1v98 | 426 | 277 |
-| ss_hot | 309 | 191 |
-| ss_85_1v80 | 306 | 190 |
-| ss_85_1v98 | 302 | 189 |
-| ff_m40_1v62 | 381 | 338 |
-| ff_m40_1v80 | 378 | 337 |
-| ff_cold | 374 | 336 |
-| ff_27_1v62 | 234 | 236 |
-| ff_27_1v80 | 230 | 235 |
-| ff_27_1v98 | 227 | 234 |
-| ff_hot_low | 109 | 151 |
-| ff_85_1v80 | 106 | 150 |
-| ff_85_1v98 | 102 | 149 |
+| tt_m40_1v62 | 480 | 439 |
+| tt_m40_1v80 | 477 | 438 |
+| tt_m40_1v98 | 474 | 437 |
+| tt_27_1v62 | 333 | 356 |
+| tt | 330 | 355 |
+| tt_27_1v98 | 326 | 354 |
+| tt_85_1v62 | 209 | 289 |
+| tt_85_1v80 | 206 | 288 |
+| tt_85_1v98 | 202 | 287 |
+| ss_cold_low | 580 | 462 |
+| ss_m40_1v80 | 577 | 461 |
+| ss_m40_1v98 | 573 | 460 |
+| ss_27_1v62 | 433 | 379 |
+| ss_27_1v80 | 429 | 378 |
+| ss_27_1v98 | 426 | 377 |
+| ss_hot | 309 | 311 |
+| ss_85_1v80 | 306 | 310 |
+| ss_85_1v98 | 302 | 310 |
+| ff_m40_1v62 | 381 | 415 |
+| ff_m40_1v80 | 378 | 414 |
+| ff_cold | 374 | 413 |
+| ff_27_1v62 | 234 | 333 |
+| ff_27_1v80 | 230 | 332 |
+| ff_27_1v98 | 227 | 331 |
+| ff_hot_low | 109 | 267 |
+| ff_85_1v80 | 106 | 266 |
+| ff_85_1v98 | 102 | 265 |
 <!-- end headroom -->
 
 ## Noise
@@ -347,39 +362,42 @@ devices under them. The tails are common mode. The CCDAs carry no current at VDD
 The class-AB control and the output stage lie behind the first stage's gain.
 
 The bottom folding devices dominate after the pairs, because the kit's
-`nfet_01v8_lvt` flicker noise is high. They run at L = 8 um and gm/ID 6, so their gm
-is well below Gm (DR3). The NMOS pair runs at L = 2 um for the same reason.
+`nfet_01v8_lvt` flicker noise is high. They run at L = 8 um and gm/ID 10, so their gm
+stays below Gm (DR3). The NMOS pair runs at L = 2 um for the same reason. A lower
+gm/ID for them would cut their noise but raise the bottom folding node, which the
+PMOS pair needs low at VCM = 0 V (see the Gm spread below). The budget is tightest
+at ss_hot, with 22.6 nV/√Hz against 24.
 
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | 419 | 17.2 | 0.95 | 4.78 | 0.154 |
-| tt_m40_1v80 | 419 | 17.2 | 0.95 | 4.78 | 0.154 |
-| tt_m40_1v98 | 419 | 17.2 | 0.95 | 4.78 | 0.154 |
-| tt_27_1v62 | 369 | 19.7 | 0.93 | 5.43 | 0.175 |
-| tt | 369 | 19.7 | 0.93 | 5.42 | 0.175 |
-| tt_27_1v98 | 369 | 19.7 | 0.93 | 5.42 | 0.175 |
-| tt_85_1v62 | 336 | 21.8 | 0.93 | 5.97 | 0.192 |
-| tt_85_1v80 | 336 | 21.8 | 0.93 | 5.96 | 0.192 |
-| tt_85_1v98 | 336 | 21.8 | 0.93 | 5.96 | 0.192 |
-| ss_cold_low | 420 | 17.4 | 0.96 | 4.77 | 0.154 |
-| ss_m40_1v80 | 420 | 17.4 | 0.96 | 4.77 | 0.154 |
-| ss_m40_1v98 | 420 | 17.4 | 0.96 | 4.77 | 0.154 |
-| ss_27_1v62 | 370 | 19.8 | 0.94 | 5.42 | 0.175 |
-| ss_27_1v80 | 370 | 19.8 | 0.94 | 5.41 | 0.175 |
-| ss_27_1v98 | 370 | 19.8 | 0.94 | 5.41 | 0.175 |
-| ss_hot | 336 | 21.9 | 0.94 | 5.96 | 0.192 |
-| ss_85_1v80 | 336 | 22.0 | 0.94 | 5.95 | 0.192 |
-| ss_85_1v98 | 337 | 22.0 | 0.94 | 5.95 | 0.192 |
-| ff_m40_1v62 | 418 | 17.0 | 0.94 | 4.79 | 0.155 |
-| ff_m40_1v80 | 418 | 17.0 | 0.94 | 4.79 | 0.155 |
-| ff_cold | 418 | 17.1 | 0.94 | 4.80 | 0.155 |
-| ff_27_1v62 | 368 | 19.5 | 0.92 | 5.44 | 0.175 |
-| ff_27_1v80 | 368 | 19.5 | 0.92 | 5.44 | 0.175 |
-| ff_27_1v98 | 369 | 19.5 | 0.92 | 5.43 | 0.175 |
-| ff_hot_low | 335 | 21.7 | 0.92 | 5.98 | 0.193 |
-| ff_85_1v80 | 335 | 21.7 | 0.92 | 5.98 | 0.193 |
-| ff_85_1v98 | 335 | 21.7 | 0.92 | 5.97 | 0.193 |
+| tt_m40_1v62 | 409 | 17.2 | 1.05 | 5.25 | 0.169 |
+| tt_m40_1v80 | 409 | 17.2 | 1.05 | 5.25 | 0.169 |
+| tt_m40_1v98 | 409 | 17.3 | 1.05 | 5.25 | 0.169 |
+| tt_27_1v62 | 359 | 20.0 | 1.04 | 5.98 | 0.193 |
+| tt | 359 | 20.0 | 1.04 | 5.98 | 0.193 |
+| tt_27_1v98 | 360 | 20.0 | 1.03 | 5.97 | 0.193 |
+| tt_85_1v62 | 326 | 22.5 | 1.04 | 6.58 | 0.212 |
+| tt_85_1v80 | 327 | 22.5 | 1.04 | 6.58 | 0.212 |
+| tt_85_1v98 | 327 | 22.5 | 1.04 | 6.57 | 0.212 |
+| ss_cold_low | 410 | 17.4 | 1.06 | 5.23 | 0.169 |
+| ss_m40_1v80 | 410 | 17.4 | 1.06 | 5.23 | 0.169 |
+| ss_m40_1v98 | 410 | 17.5 | 1.06 | 5.24 | 0.169 |
+| ss_27_1v62 | 360 | 20.1 | 1.05 | 5.97 | 0.193 |
+| ss_27_1v80 | 360 | 20.2 | 1.05 | 5.97 | 0.192 |
+| ss_27_1v98 | 360 | 20.2 | 1.05 | 5.96 | 0.192 |
+| ss_hot | 327 | 22.6 | 1.05 | 6.57 | 0.212 |
+| ss_85_1v80 | 327 | 22.6 | 1.05 | 6.56 | 0.212 |
+| ss_85_1v98 | 328 | 22.6 | 1.05 | 6.56 | 0.212 |
+| ff_m40_1v62 | 407 | 17.0 | 1.04 | 5.27 | 0.170 |
+| ff_m40_1v80 | 407 | 17.1 | 1.04 | 5.27 | 0.170 |
+| ff_cold | 407 | 17.1 | 1.04 | 5.27 | 0.170 |
+| ff_27_1v62 | 358 | 19.9 | 1.03 | 6.00 | 0.194 |
+| ff_27_1v80 | 358 | 19.9 | 1.02 | 6.00 | 0.193 |
+| ff_27_1v98 | 358 | 19.9 | 1.02 | 5.99 | 0.193 |
+| ff_hot_low | 325 | 22.4 | 1.03 | 6.60 | 0.213 |
+| ff_85_1v80 | 326 | 22.4 | 1.03 | 6.59 | 0.213 |
+| ff_85_1v98 | 326 | 22.4 | 1.03 | 6.59 | 0.213 |
 <!-- end noise-offset -->
 
 ## Offset and trim
@@ -405,32 +423,32 @@ corner (DR6). The slew rate is 2 I0 / Cc.
 <!-- begin compensation -->
 | Corner | GBW (MHz) | Output gm (uS) | Output pole (MHz) | Pole / GBW |
 |---|---|---|---|---|
-| tt_m40_1v62 | 9.14 | 1332 | 41.7 | 4.57 |
-| tt_m40_1v80 | 9.14 | 1333 | 41.8 | 4.57 |
-| tt_m40_1v98 | 9.13 | 1333 | 41.8 | 4.57 |
+| tt_m40_1v62 | 9.17 | 1332 | 41.7 | 4.55 |
+| tt_m40_1v80 | 9.17 | 1333 | 41.8 | 4.55 |
+| tt_m40_1v98 | 9.17 | 1333 | 41.8 | 4.56 |
 | tt_27_1v62 | 8.05 | 1149 | 36.0 | 4.47 |
-| tt | 8.05 | 1150 | 36.0 | 4.48 |
-| tt_27_1v98 | 8.05 | 1151 | 36.1 | 4.48 |
+| tt | 8.05 | 1150 | 36.0 | 4.47 |
+| tt_27_1v98 | 8.06 | 1151 | 36.1 | 4.47 |
 | tt_85_1v62 | 7.32 | 1038 | 32.5 | 4.44 |
 | tt_85_1v80 | 7.32 | 1039 | 32.5 | 4.44 |
 | tt_85_1v98 | 7.33 | 1039 | 32.6 | 4.44 |
-| ss_cold_low | 9.16 | 1332 | 41.7 | 4.56 |
-| ss_m40_1v80 | 9.16 | 1333 | 41.8 | 4.56 |
-| ss_m40_1v98 | 9.15 | 1333 | 41.8 | 4.57 |
-| ss_27_1v62 | 8.06 | 1148 | 36.0 | 4.46 |
-| ss_27_1v80 | 8.06 | 1149 | 36.0 | 4.46 |
-| ss_27_1v98 | 8.07 | 1150 | 36.0 | 4.47 |
+| ss_cold_low | 9.20 | 1332 | 41.7 | 4.54 |
+| ss_m40_1v80 | 9.20 | 1333 | 41.8 | 4.54 |
+| ss_m40_1v98 | 9.20 | 1333 | 41.8 | 4.54 |
+| ss_27_1v62 | 8.07 | 1148 | 36.0 | 4.46 |
+| ss_27_1v80 | 8.07 | 1149 | 36.0 | 4.46 |
+| ss_27_1v98 | 8.08 | 1150 | 36.0 | 4.46 |
 | ss_hot | 7.33 | 1036 | 32.5 | 4.43 |
-| ss_85_1v80 | 7.33 | 1037 | 32.5 | 4.43 |
+| ss_85_1v80 | 7.34 | 1037 | 32.5 | 4.43 |
 | ss_85_1v98 | 7.34 | 1038 | 32.5 | 4.43 |
-| ff_m40_1v62 | 9.11 | 1329 | 41.6 | 4.57 |
-| ff_m40_1v80 | 9.11 | 1329 | 41.6 | 4.57 |
-| ff_cold | 9.10 | 1330 | 41.7 | 4.58 |
-| ff_27_1v62 | 8.03 | 1149 | 36.0 | 4.48 |
+| ff_m40_1v62 | 9.13 | 1329 | 41.6 | 4.56 |
+| ff_m40_1v80 | 9.13 | 1329 | 41.6 | 4.56 |
+| ff_cold | 9.13 | 1330 | 41.7 | 4.56 |
+| ff_27_1v62 | 8.02 | 1149 | 36.0 | 4.48 |
 | ff_27_1v80 | 8.03 | 1149 | 36.0 | 4.48 |
 | ff_27_1v98 | 8.04 | 1150 | 36.0 | 4.48 |
 | ff_hot_low | 7.30 | 1037 | 32.5 | 4.45 |
-| ff_85_1v80 | 7.31 | 1038 | 32.5 | 4.45 |
+| ff_85_1v80 | 7.30 | 1038 | 32.5 | 4.45 |
 | ff_85_1v98 | 7.31 | 1039 | 32.5 | 4.45 |
 <!-- end compensation -->
 
@@ -439,18 +457,19 @@ corner (DR6). The slew rate is 2 I0 / Cc.
 <!-- begin current -->
 | Part | Current at tt (uA) |
 |---|---|
-| folding sources (two) | 45.4 |
+| folding sources (two) | 44.3 |
 | PMOS pair tail | 20.0 |
 | replica tails and CCDA branches | 18.5 |
 | output stage | 50.0 |
 | class-AB stacks (two) | 5.0 |
-| cascode bias (two lines) | 5.0 |
+| cascode bias (three lines) | 7.5 |
 | beta multiplier and three bias lines | 25.0 |
-| trim DAC at code 32 | 4.1 |
-| Total | 173.0 |
+| trim DAC at code 32 | 4.4 |
+| Total | 174.8 |
 <!-- end current -->
 
-The total stays under the 200 uA budget at tt. The folding branches carry
+The total stays under the 200 uA budget at tt. The bias items are the budget that
+step 2's bias network must keep. The folding branches carry
 (1 + K1) I0 / 2 plus 5 uA, so that the NMOS pair at its largest tail still leaves
 5 uA in each branch.
 
@@ -470,30 +489,29 @@ maxima come from the input-stage runs, and the rest comes from the study.
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_low | ff_hot_low |
 |---|---|---|---|---|---|
-| iq_ua | 173 | 173 | 173 | 173 | 173 |
-| gm_us | 369.3 | 336.2 | 417.6 | 420.2 | 334.9 |
-| gbw_mhz | 8.051 | 7.329 | 9.104 | 9.161 | 7.301 |
+| iq_ua | 174.8 | 174.8 | 174.8 | 174.8 | 174.8 |
+| gm_us | 359.3 | 327 | 407.4 | 410.4 | 325.4 |
+| gbw_mhz | 8.054 | 7.331 | 9.131 | 9.2 | 7.295 |
 | output_pole_mhz | 36.03 | 32.47 | 41.66 | 41.74 | 32.49 |
-| noise_10k_nv | 19.68 | 21.93 | 17.06 | 17.38 | 21.66 |
-| offset_sigma_mv | 0.9315 | 0.9383 | 0.9351 | 0.9586 | 0.9218 |
-| trim_reach_mv | 5.423 | 5.957 | 4.796 | 4.766 | 5.98 |
-| gm_spread_pct | 14.22 | 15.25 | 10.84 | 5.947 | 43.88 |
-| gm_spread_k1_pct | 53.75 | 54.13 | 51.98 | 49.66 | 70.93 |
-| tail_max_ratio | 2.658 | 2.592 | 2.696 | 2.579 | 2.552 |
+| noise_10k_nv | 20.01 | 22.58 | 17.09 | 17.41 | 22.36 |
+| offset_sigma_mv | 1.036 | 1.052 | 1.035 | 1.065 | 1.031 |
+| trim_reach_mv | 5.979 | 6.569 | 5.274 | 5.234 | 6.601 |
+| gm_spread_pct | 7.603 | 8.682 | 8.508 | 8.059 | 22.78 |
+| gm_spread_k1_pct | 54.18 | 53.68 | 53.44 | 52.31 | 62.71 |
+| tail_max_ratio | 3.338 | 3.312 | 3.348 | 3.296 | 3.15 |
 | classab_stack_v | 1.3 | 1.302 | 1.314 | 1.416 | 1.202 |
-| output_headroom_mv | 256.7 | 191.3 | 336.3 | 382.9 | 109.1 |
+| output_headroom_mv | 329.8 | 308.9 | 374.2 | 462.1 | 109 |
 <!-- end predicted -->
 
 ## The factor of two
 
 `make input-stage` runs the plain complementary stage (pairs and tails only) and the
 flattened stage (with replicas and CCDAs at the chosen K) at the three CI corners.
-The plain stage's Gm falls to 0.40 to 0.42 of its mid-supply value near VCM = 0 V,
-where the PMOS pair runs alone, and to about 0.65 to 0.7 near VDD, where the NMOS
-pair runs alone. Its largest over least Gm is 2.44 to 2.51. The flattened stage stays
-within 10.8 to 15.2 % of its mid-supply Gm. The dips at about 0.45 V and 1.3 V are
-the turn-off regions of the pairs, where a replica has not yet lost the 15 % dead
-band.
+The plain stage's Gm falls to about 0.4 of its mid-supply value near VCM = 0 V,
+where the PMOS pair runs alone, and to about 0.65 near VDD, where the NMOS pair runs
+alone. Its largest over least Gm is 2.48 to 2.52. The flattened stage stays within
+7.6 to 8.7 % of its mid-supply Gm. The dips at about 0.5 V and 1.3 V are the
+turn-off regions of the pairs, where a replica has not yet lost the 15 % dead band.
 
 ![Gm against input common mode](sizing/gm_vcm.png)
 
@@ -501,19 +519,21 @@ Run by `make input-stage` on the committed `sizing.toml`.
 
 | Corner | Variant | Gm at VDD/2 (uS) | Spread (%) | Largest over least |
 |---|---|---|---|---|
-| tt | plain | 364.9 | 59.6 | 2.51 |
-| tt | flat | 364.9 | 14.2 | |
-| tt | ratio 1 | 364.9 | 53.8 | |
-| ss_hot | plain | 331.2 | 59.9 | 2.51 |
-| ss_hot | flat | 331.4 | 15.2 | |
-| ss_hot | ratio 1 | 331.2 | 54.1 | |
-| ff_cold | plain | 412.6 | 58.1 | 2.44 |
-| ff_cold | flat | 412.6 | 10.8 | |
-| ff_cold | ratio 1 | 412.6 | 52.0 | |
+| tt | plain | 355.9 | 60.2 | 2.52 |
+| tt | flat | 355.9 | 7.6 | |
+| tt | ratio 1 | 355.9 | 54.2 | |
+| ss_hot | plain | 323.4 | 59.8 | 2.49 |
+| ss_hot | flat | 323.5 | 8.7 | |
+| ss_hot | ratio 1 | 323.4 | 53.7 | |
+| ff_cold | plain | 403.8 | 59.6 | 2.48 |
+| ff_cold | flat | 403.8 | 8.5 | |
+| ff_cold | ratio 1 | 403.8 | 53.4 | |
 
 The study bench holds the pair drains at ideal folding-node voltages, so its Gm at
-VDD/2 is a little below the study's sum of the two pairs' gm (365 uS against 369 uS at
-tt).
+VDD/2 is a little below the study's sum of the two pairs' gm (356 uS against
+359 uS at tt). Note that those voltages are the tt values at every corner. In the
+op-amp the bottom folding node follows the VDSAT of `mn_fold`, which is larger at
+ff and 85 °C, so the bench is slightly kind to the PMOS pair there.
 
 ## Supply ramp
 
@@ -528,18 +548,22 @@ Run by `make input-stage`. Tails in uA.
 
 | Corner | Ramp | Tail | At 0.8 V | At 1.0 V | At 1.2 V | At 1.4 V | End | Operating point | End over operating point |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 us | NMOS | 4.07 | 15.30 | 19.10 | 19.45 | 19.76 | 19.76 | 100.0 % |
-| tt | 10 us | PMOS | 7.62 | 19.30 | 19.25 | 19.76 | 19.97 | 19.97 | 100.0 % |
-| tt | 10 ms | NMOS | 4.05 | 14.68 | 18.71 | 19.22 | 19.76 | 19.76 | 100.0 % |
-| tt | 10 ms | PMOS | 7.46 | 16.33 | 19.14 | 19.71 | 19.97 | 19.97 | 100.0 % |
-| ss_hot | 10 us | NMOS | 6.20 | 15.95 | 19.26 | 19.58 | 19.66 | 19.66 | 100.0 % |
-| ss_hot | 10 us | PMOS | 10.15 | 18.80 | 19.39 | 19.85 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 ms | NMOS | 6.07 | 15.51 | 18.92 | 19.39 | 19.66 | 19.66 | 100.0 % |
-| ss_hot | 10 ms | PMOS | 9.75 | 16.44 | 19.32 | 19.80 | 19.95 | 19.95 | 100.0 % |
-| ff_cold | 10 us | NMOS | 1.51 | 13.21 | 18.75 | 19.09 | 19.81 | 19.81 | 100.0 % |
-| ff_cold | 10 us | PMOS | 3.27 | 16.33 | 18.78 | 19.59 | 19.96 | 19.96 | 100.0 % |
-| ff_cold | 10 ms | NMOS | 1.60 | 12.82 | 18.22 | 18.89 | 19.81 | 19.81 | 100.0 % |
-| ff_cold | 10 ms | PMOS | 3.25 | 13.81 | 18.46 | 19.54 | 19.96 | 19.96 | 100.0 % |
+| tt | 10 us | NMOS | 3.84 | 14.28 | 19.10 | 19.93 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | PMOS | 5.79 | 20.34 | 23.80 | 20.10 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 ms | NMOS | 3.84 | 13.85 | 18.96 | 19.87 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 ms | PMOS | 6.07 | 17.48 | 19.08 | 19.68 | 19.98 | 19.98 | 100.0 % |
+| ss_hot | 10 us | NMOS | 5.79 | 14.52 | 18.79 | 20.00 | 19.95 | 19.95 | 100.0 % |
+| ss_hot | 10 us | PMOS | 7.86 | 21.93 | 23.36 | 20.18 | 19.93 | 19.93 | 100.0 % |
+| ss_hot | 10 ms | NMOS | 5.62 | 14.11 | 18.79 | 19.82 | 19.95 | 19.95 | 100.0 % |
+| ss_hot | 10 ms | PMOS | 8.14 | 18.77 | 19.26 | 19.76 | 19.93 | 19.93 | 100.0 % |
+| ff_cold | 10 us | NMOS | 1.54 | 12.30 | 19.20 | 19.92 | 19.99 | 19.99 | 100.0 % |
+| ff_cold | 10 us | PMOS | 2.45 | 13.59 | 24.80 | 19.95 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 ms | NMOS | 1.56 | 12.12 | 18.87 | 19.88 | 19.99 | 19.99 | 100.0 % |
+| ff_cold | 10 ms | PMOS | 2.58 | 12.53 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
+
+On the fast ramp the PMOS tail passes I0 by up to a quarter near 1.2 V. There the
+NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it should while
+the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0.
 
 The ideal references of this bench collapse with the supply, like a real bias would.
 The real bias, with its start-up, is step 2's. Its `startup_currents` row repeats
@@ -551,38 +575,44 @@ The plan's fault "CCDA mirror ratio set to 1" cuts each CCDA's N output units to
 With the replica fraction and the dead band, the CCDA then adds only 0.85 × 0.25 I0
 instead of K I0, so the pair left alone carries 1.21 I0 rather than 2 I0 as in DR2's
 case. The spread below is the input stage's Gm spread from the sizing's runs, which
-is also the GBW spread as long as Cc is fixed.
+is also the GBW spread as long as Cc is fixed. The sizing holds the nominal spread
+to the specification's 25 % at every corner.
+
+The widest nominal spread is at ff and 85 °C (22.8 % at 1.62 V). There the lvt PMOS
+pair's VSG at VCM = 0 V is so small that its drains, at the bottom folding node,
+leave it little VDS, and its gm falls. The PMOS pair at gm/ID 14 and the bottom
+folding devices at gm/ID 10 are the trade between this and the noise budget.
 
 <!-- begin spread -->
 | Corner | Gm spread (%) | Gm spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt_m40_1v62 | 7.2 | 50.3 |
-| tt_m40_1v80 | 8.3 | 50.6 |
-| tt_m40_1v98 | 8.9 | 50.8 |
-| tt_27_1v62 | 14.0 | 53.6 |
-| tt | 14.2 | 53.8 |
-| tt_27_1v98 | 14.4 | 53.9 |
-| tt_85_1v62 | 26.1 | 61.2 |
-| tt_85_1v80 | 26.2 | 61.3 |
-| tt_85_1v98 | 26.3 | 61.4 |
-| ss_cold_low | 5.9 | 49.7 |
-| ss_m40_1v80 | 6.6 | 50.1 |
-| ss_m40_1v98 | 7.4 | 50.3 |
-| ss_27_1v62 | 10.1 | 51.2 |
-| ss_27_1v80 | 10.4 | 51.4 |
-| ss_27_1v98 | 10.6 | 51.6 |
-| ss_hot | 15.2 | 54.1 |
-| ss_85_1v80 | 15.4 | 54.3 |
-| ss_85_1v98 | 15.5 | 54.4 |
-| ff_m40_1v62 | 10.1 | 51.5 |
-| ff_m40_1v80 | 10.5 | 51.8 |
-| ff_cold | 10.8 | 52.0 |
-| ff_27_1v62 | 23.1 | 59.6 |
-| ff_27_1v80 | 23.3 | 59.8 |
-| ff_27_1v98 | 23.4 | 59.9 |
-| ff_hot_low | 43.9 | 70.9 |
-| ff_85_1v80 | 43.9 | 71.0 |
-| ff_85_1v98 | 44.0 | 71.1 |
+| tt_m40_1v62 | 6.5 | 53.0 |
+| tt_m40_1v80 | 8.1 | 52.9 |
+| tt_m40_1v98 | 8.3 | 52.8 |
+| tt_27_1v62 | 8.8 | 54.2 |
+| tt | 7.6 | 54.2 |
+| tt_27_1v98 | 7.4 | 54.1 |
+| tt_85_1v62 | 10.5 | 56.4 |
+| tt_85_1v80 | 10.5 | 56.4 |
+| tt_85_1v98 | 10.6 | 56.3 |
+| ss_cold_low | 8.1 | 52.3 |
+| ss_m40_1v80 | 7.3 | 52.4 |
+| ss_m40_1v98 | 6.4 | 52.3 |
+| ss_27_1v62 | 8.1 | 53.2 |
+| ss_27_1v80 | 9.0 | 53.2 |
+| ss_27_1v98 | 9.2 | 53.1 |
+| ss_hot | 8.7 | 53.7 |
+| ss_85_1v80 | 7.9 | 53.7 |
+| ss_85_1v98 | 7.8 | 53.6 |
+| ff_m40_1v62 | 9.4 | 53.7 |
+| ff_m40_1v80 | 8.7 | 53.6 |
+| ff_cold | 8.5 | 53.4 |
+| ff_27_1v62 | 10.5 | 56.4 |
+| ff_27_1v80 | 10.6 | 56.3 |
+| ff_27_1v98 | 10.6 | 56.3 |
+| ff_hot_low | 22.8 | 62.7 |
+| ff_85_1v80 | 22.8 | 62.7 |
+| ff_85_1v98 | 22.8 | 62.6 |
 <!-- end spread -->
 
 At the CI corners:
@@ -590,14 +620,14 @@ At the CI corners:
 <!-- begin gbw-flat -->
 | CI corner | Nominal spread (%) | Spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt | 14.2 | 53.8 |
-| ss_hot | 15.2 | 54.1 |
-| ff_cold | 10.8 | 52.0 |
+| tt | 7.6 | 54.2 |
+| ss_hot | 8.7 | 53.7 |
+| ff_cold | 8.5 | 53.4 |
 
-Largest nominal spread 15.2 %, least spread with the ratio at 1 52.0 %, margin 5 points on each side. The band for `gbw_flat` runs from 20.2 % to 47.0 %.
+Largest nominal spread 8.7 %, least spread with the ratio at 1 53.4 %, margin 5 points on each side. The band for `gbw_flat` runs from 13.7 % to 48.4 %.
 <!-- end gbw-flat -->
 
 The fault's predicted spread is about twice the specification's 25 % row, so
-`gbw_spread` is predicted to catch it. The project's own row `gbw_flat` can sit
+`gbw_spread` is predicted to catch it at every CI corner. The project's own row `gbw_flat` can sit
 inside the band above, tighter than 25 %. Step 3a fixes its limit from the loop
 bench's nominal spread, which includes the output pole.
