@@ -269,3 +269,46 @@ def test_gm_spread_limit():
     sizing.check_gm_spread(25.0, 25, "here")
     with pytest.raises(SizingRefused, match="gm spread"):
         sizing.check_gm_spread(25.1, 25, "here")
+
+
+# Input-stage figures, on made-up sweeps
+
+def stage_runs(tail_n_mid=20.0, tail_n_top=38.0, tail_p_low=60.0, ramp_peak=30.0):
+    from types import SimpleNamespace
+
+    from tilemint.input_stage import MID, VCM_STEPS
+
+    points = VCM_STEPS + 1
+    low, high = 10, 26
+    tail_n = np.array([0.0] * low + [tail_n_mid] * (high - low) + [tail_n_top] * (points - high))
+    tail_p = np.array([tail_p_low] * low + [20.0] * (high - low) + [0.0] * (points - high))
+    replica_n = np.array([0.0] * low + [5.0] * (points - low))
+    replica_p = np.array([5.0] * high + [0.0] * (points - high))
+    gm = np.full(points, 400.0)
+    gm[0] = 300.0
+    flat = SimpleNamespace(tail_n_ua=tail_n, tail_p_ua=tail_p, replica_n_ua=replica_n, replica_p_ua=replica_p, gm_us=gm)
+    ratio1 = SimpleNamespace(gm_us=np.full(points, 400.0) * np.linspace(0.5, 1.0, points))
+    ramp = SimpleNamespace(tail_n_ua=np.array([5.0, ramp_peak, 20.0]), tail_p_ua=np.array([5.0, 15.0, 20.0]))
+    assert low < MID < high
+    return flat, ratio1, ramp
+
+
+def test_stage_figures_by_hand():
+    figures, problems = sizing.stage_figures(20.0, 1.0, 2.0, *stage_runs(), 0.05, "here")
+    assert problems == []
+    assert figures["tail_max_ratio"] == pytest.approx(3.0)
+    assert figures["gm_spread_pct"] == pytest.approx(25.0)
+    # the ratio-1 Gm runs from 0.5 to 1.0 of 400 uS and is 0.75 of it at VDD/2
+    assert figures["gm_spread_k1_pct"] == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("change, where", [
+    ({"tail_n_top": 40.4}, "NMOS tail over common mode"),
+    ({"tail_n_mid": 18.9}, "NMOS tail over common mode"),
+    ({"tail_p_low": 60.7}, "PMOS tail over common mode"),
+    ({"ramp_peak": 40.5}, "NMOS tail on the supply ramp"),
+])
+def test_stage_figures_refuse_just_past(change, where):
+    _, problems = sizing.stage_figures(20.0, 1.0, 2.0, *stage_runs(**change), 0.05, "here")
+    assert [problem.budget for problem in problems] == ["tail current"]
+    assert where in str(problems[0])

@@ -338,10 +338,6 @@ def spread_pct(values, reference):
     return max(abs(value / reference - 1) for value in values) * 100
 
 
-def device_table(devices):
-    return {device.name: device for device in devices}
-
-
 def scaled(device, name, factor, about, nf=None):
     """A copy of `device` at `factor` of its width and current (replicas, mirror units)."""
     new_nf = nf if nf is not None else max(1, round(device.nf * factor))
@@ -939,8 +935,8 @@ def doc_sections(result, figures, corners, items, total, table, targets):
     sections["current"] = markdown_table(["Part", "Current at tt (uA)"], [[name, f"{value:.1f}"] for name, value in items.items()] + [["Total", f"{total:.1f}"]])
     sections["spread"] = markdown_table(["Corner", "Gm spread (%)", "Gm spread with the CCDA ratio at 1 (%)"],
                                         corner_rows(["gm_spread_pct", "gm_spread_k1_pct"], [".1f", ".1f"]))
-    nominal = max(figures[c.name]["gm_spread_pct"] for c in CI_CORNERS)
-    fault = min(figures[c.name]["gm_spread_k1_pct"] for c in CI_CORNERS)
+    nominal = figures[worst(CI_CORNERS, key=lambda c: figures[c.name]["gm_spread_pct"], lowest=False).name]["gm_spread_pct"]
+    fault = figures[worst(CI_CORNERS, key=lambda c: figures[c.name]["gm_spread_k1_pct"]).name]["gm_spread_k1_pct"]
     low, high = gbw_flat_band(nominal, fault)
     ci_rows = [[c.name, f"{figures[c.name]['gm_spread_pct']:.1f}", f"{figures[c.name]['gm_spread_k1_pct']:.1f}"] for c in CI_CORNERS]
     band = (f"The band for `gbw_flat` runs from {low:.1f} % to {high:.1f} %." if low is not None
