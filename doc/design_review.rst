@@ -3,7 +3,10 @@ Design review findings
 
 This table follows each finding of the design review of the tilemint plan, and of
 its two later readings, to its fix and to the test or run that covers it. Where that
-test is still to be built, the row names the build step that will build it.
+test is still to be built, the row names the build step that will build it. The rows
+R4-1 to R4-8 come from a review of the sizing's changes to the input stage (the CCDA
+dead band, the cascoded NMOS tails, the stiff CCDA units, the replica fraction and
+the Gm spread budget), run by simulating the input stage and reading the study.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +254,68 @@ test is still to be built, the row names the build step that will build it.
        −40 °C.
      - The reset supply near 1.3 V and the column bench with its terminal-voltage
        checks, built in phase 2.
+   * - R4-1
+     - At ff, 85 °C and 1.62 V, with the folding nodes at the voltages that the
+       corner's bias gives, the input stage's Gm spread reaches 26 %, past the
+       25 % spread row. The lvt PMOS pair leaves saturation near VCM = 0 V.
+     - high
+     - The sizing's input-stage runs use each corner's folding-node voltages, and
+       each CCDA's output count is chosen from those runs (CCDA2 went from 2:23 to
+       2:30). The worst spread over every corner is now 13 %.
+     - The unit table in the section "Constant gm" and the spread tables of
+       ``doc/sizing.md``, from ``make sizing``. The loop bench at that crossing
+       follows in ``make characterise`` (step 3a).
+   * - R4-2
+     - At VCM = 0 V the bottom folding devices carry the folding current plus the
+       PMOS pair's whole tail, 2.5 times the current they were sized for, and leave
+       saturation.
+     - medium
+     - ``mn_fold`` is sized at that largest current (``fold_bottom_largest_ua`` in
+       ``sizing.toml``) and runs lighter at mid-supply.
+     - The device table of ``doc/sizing.md``. The op-amp's operating point at
+       VCM = 0 V follows with the ``dc`` bench in step 2.
+   * - R4-3
+     - With long CCDA2 units in strong inversion, node X2 held 14 pF, charged by
+       4.25 uA. After a common-mode step from 0.9 V to 0.1 V the PMOS tail took
+       2.1 us to reach 90 % of its step.
+     - medium
+     - The CCDA units are now 2 um long, which cuts that gate capacitance by about
+       four.
+     - Not rerun yet. The step bench of step 3a must cross a pair's turn-off region
+       to show the settling.
+   * - R4-4
+     - A ratio-1 fault on CCDA1 alone gives 24.5 to 26.1 % of spread, on the 25 %
+       line, so it can be missed at ff_cold.
+     - low
+     - The fault's patch cuts the output units of both CCDAs, which gives 53 to
+       54 %.
+     - The fault entries of step 3a. The pending row of that fault says so.
+   * - R4-5
+     - The ``gbw_flat`` band is drawn from the CI corners only. At ff and 85 °C the
+       clean stage's spread is larger, so a limit inside the band could fail the
+       clean design if that crossing is added as a corner.
+     - low
+     - The band is stated for the CI corners, where the row is judged. The spread
+       at every corner stands beside it in ``doc/sizing.md``.
+     - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md``.
+   * - R4-6
+     - The PMOS tail stays only about 3 % below its ceiling of (1 + K2) I0, and the
+       3 σ mismatch of K2 is about the same, so a mismatched sample can pass it.
+     - low
+     - None in this step. The ceiling guards against a loop, which the replicas
+       remove, and a mismatched CCDA only moves Gm at the rail. Mismatch runs of
+       the op-amp come with the offset and trim steps.
+     - The offset and trim steps.
+   * - R4-7
+     - The devices hold about 28,400 um² of gate and the Miller capacitors about
+       3,550 um², so the 30,000 um² ``area`` stretch row cannot be met.
+     - low
+     - None yet. The PMOS tails take most of it, because they must stay stiff with
+       0.15 V across them at ss, -40 °C and 1.62 V.
+     - The pending row of the ``area`` row.
+   * - R4-8
+     - The sizing needs five cascode bias lines, but its current budget counted
+       three.
+     - low
+     - The budget counts five cascode lines and six mirror lines, 180 uA in all.
+     - The section "Current budget" of ``doc/sizing.md``.

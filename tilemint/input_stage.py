@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -638,6 +638,20 @@ def _timed(function, *arguments):
     return result, time.monotonic() - start
 
 
+def corner_sizes(sizes, path):
+    """The sizes with each CI corner's folding-node voltages, from the sizing's
+    [predicted.CORNER] tables where they give them."""
+    predicted = tomllib.loads(Path(path).read_text()).get("predicted", {})
+    found = {}
+    for name in CORNERS:
+        table = predicted.get(name, {})
+        if "fold_top_v" in table and "fold_bottom_v" in table:
+            found[name] = replace(sizes, fold_top_v=table["fold_top_v"], fold_bottom_v=table["fold_bottom_v"])
+        else:
+            found[name] = sizes
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tilemint.input_stage", description=__doc__)
     parser.add_argument("sizing", help="sizing file, design/opamp/sizing.toml")
@@ -647,6 +661,7 @@ def main(argv=None):
     command = "python -m tilemint.input_stage " + " ".join(argv if argv is not None else sys.argv[1:])
 
     sizes = load_sizes(options.sizing)
+    per_corner = corner_sizes(sizes, options.sizing)
     out, build = Path(options.out), Path(options.build)
     out.mkdir(parents=True, exist_ok=True)
     print(f"I0 {sizes.i0_ua:g} uA, f {sizes.replica_fraction:g}, "
@@ -656,7 +671,7 @@ def main(argv=None):
     jobs = [(corner, variant) for corner in CORNERS for variant in VARIANTS]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {job: pool.submit(_timed, sweep, sizes, *CORNERS[job[0]], job[1], build / f"{job[0]}_{job[1]}")
+        futures = {job: pool.submit(_timed, sweep, per_corner[job[0]], *CORNERS[job[0]], job[1], build / f"{job[0]}_{job[1]}")
                    for job in jobs}
         done = {job: future.result() for job, future in futures.items()}
     sweeps = {job: result for job, (result, _) in done.items()}
@@ -679,7 +694,7 @@ def main(argv=None):
     jobs = [(corner, ramp_us) for corner in CORNERS for ramp_us in RAMP_TIMES_US]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {job: pool.submit(_timed, ramp_transient, sizes, *CORNERS[job[0]], job[1],
+        futures = {job: pool.submit(_timed, ramp_transient, per_corner[job[0]], *CORNERS[job[0]], job[1],
                                     build / f"ramp_{job[0]}_{job[1]:g}us") for job in jobs}
         done = {job: future.result() for job, future in futures.items()}
     ramps = {job: result for job, (result, _) in done.items()}

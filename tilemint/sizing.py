@@ -373,9 +373,10 @@ def pair_gm_us(table, device, corner, tail_ua, vcm_v):
     return gm_us(table, device, corner, tail_ua / 2, vsb)
 
 
-def size(targets, table):
+def size(targets, table, units=None):
     """Sizes from targets.toml and the study: widths at tt, K by minimax over the
-    corner grid, folding and output currents, trim LSB. Returns a Design."""
+    corner grid, folding and output currents, trim LSB. Returns a Design. `units`
+    ((M1, N1), (M2, N2)) replaces the CCDA unit counts that the minimax rounds to."""
     design = targets["design"]
     groups = targets["group"]
     budget = targets["budget"]
@@ -438,6 +439,9 @@ def size(targets, table):
     reference = (1 - dead_band) * fraction
     m1, n1, k1 = ccda_units(k1_best, reference)
     m2, n2, k2 = ccda_units(k2_best, reference)
+    if units is not None:
+        (m1, n1), (m2, n2) = units
+        k1, k2 = reference * n1 / m1, reference * n2 / m2
 
     # CCDAs: sense and copy at f I0, reference a dead band lower, M + N units
     f_i0 = fraction * i0
@@ -459,7 +463,11 @@ def size(targets, table):
     branch = fold - i0 / 2
     add(make("mp_fold", "mp_fold", fold, "top folding source, one a side", count=2))
     add(make("mp_fold_cascode", "mp_fold_cascode", branch, "top folding cascode", count=2))
-    add(make("mn_fold", "mn_fold", fold, "bottom folding mirror, one a side", count=2))
+    # The bottom devices also take the PMOS pair's whole tail at VCM = 0 V, so they
+    # are sized at that current and run lighter at mid-supply.
+    largest = fold + (1 + k2) * i0 / 2
+    mn_fold = make("mn_fold", "mn_fold", largest, "bottom folding mirror, one a side, sized at its VCM = 0 V current", count=2)
+    add(replace(mn_fold, id_ua=fold))
     add(make("mn_fold_cascode", "mn_fold_cascode", branch, "bottom folding cascode", count=2))
 
     # Output and class-AB control: floating devices share the branch current
@@ -492,11 +500,13 @@ def size(targets, table):
         "ccda1_units": [m1, n1],
         "ccda2_units": [m2, n2],
         "fold_ua": round(fold, 3),
+        "fold_bottom_largest_ua": round(largest, 3),
         "branch_ua": round(branch, 3),
         "output_quiescent_ua": quiescent,
         "classab_bias_ua": bias_ab,
         "cascode_bias_ua": design["cascode_bias_ua"],
         "reference_ua": design["reference_ua"],
+        "line_ua": design["line_ua"],
         "cc_pf": cc,
         "k1_per_corner": {name: round(value, 4) for name, value in k1_per_corner.items()},
         "k2_per_corner": {name: round(value, 4) for name, value in k2_per_corner.items()},
@@ -679,8 +689,9 @@ def quiescent_items(result):
         "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
         "output stage": v["output_quiescent_ua"],
         "class-AB stacks (two)": 2 * v["classab_bias_ua"],
-        "cascode bias (three lines)": 3 * v["cascode_bias_ua"],
-        "beta multiplier and three bias lines": 5 * v["reference_ua"],
+        "cascode bias (five lines)": 5 * v["cascode_bias_ua"],
+        "beta multiplier (two branches)": 2 * v["reference_ua"],
+        "mirror bias lines (six)": 6 * v["line_ua"],
         "trim DAC at code 32": bits_lsb * v["dac_lsb_ua"],
     }
 
@@ -795,27 +806,93 @@ PREDICTED_KEYS = ("iq_ua", "gm_us", "gbw_mhz", "output_pole_mhz", "noise_10k_nv"
                   "gm_spread_pct", "gm_spread_k1_pct", "tail_max_ratio", "classab_stack_v", "output_headroom_mv")
 
 
-def run_stage(sizes_path, corners, folder, jobs):
-    """Flat and ratio1 sweeps and the quasi-static ramp at every corner, in parallel."""
+def folding_nodes(result, table, corner, margin):
+    """Folding-node voltages at `corner`, by the bias rule of the tt design: each
+    folding device's VDSAT at that corner plus the cascode margin. The top one is
+    given as its distance below VDD."""
+    d = result.devices
+    return (operating(table, d["mp_fold"], corner).vdsat_v + margin,
+            operating(table, d["mn_fold"], corner).vdsat_v + margin)
+
+
+def run_stage(sizes_path, corners, nodes, folder, jobs, kinds=("flat", "ratio1", "ramp"), candidates=None):
+    """Input-stage runs at every corner, in parallel, with the folding nodes of each
+    corner (`nodes`: corner name -> (top, bottom)). `candidates` maps a label to
+    CCDA unit counts ((M1, N1), (M2, N2)) to try instead of the file's."""
     from concurrent.futures import ThreadPoolExecutor
 
     from tilemint import input_stage
 
-    sizes = input_stage.load_sizes(sizes_path)
+    base_sizes = input_stage.load_sizes(sizes_path)
+    variants = candidates or {"": None}
     work = []
-    for corner in corners:
-        base = Path(folder) / corner.name
-        work += [
-            (corner.name, "flat", input_stage.sweep, (sizes, corner.process, corner.temp_c, corner.vdd_v, "flat", base / "flat")),
-            (corner.name, "ratio1", input_stage.sweep, (sizes, corner.process, corner.temp_c, corner.vdd_v, "ratio1", base / "ratio1")),
-            (corner.name, "ramp", input_stage.ramp_dc, (sizes, corner.process, corner.temp_c, corner.vdd_v, base / "ramp")),
-        ]
+    for label, units in variants.items():
+        sizes = base_sizes if units is None else replace(base_sizes, ccda1_units=tuple(units[0]), ccda2_units=tuple(units[1]))
+        for corner in corners:
+            top, bottom = nodes[corner.name]
+            here = replace(sizes, fold_top_v=round(top, 4), fold_bottom_v=round(bottom, 4))
+            base = Path(folder) / (label or "design") / corner.name
+            arguments = (here, corner.process, corner.temp_c, corner.vdd_v)
+            for kind in kinds:
+                if kind == "ramp":
+                    work.append(((label, corner.name, kind), input_stage.ramp_dc, arguments + (base / kind,)))
+                else:
+                    work.append(((label, corner.name, kind), input_stage.sweep, arguments + (kind, base / kind)))
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(name, kind): pool.submit(function, *arguments) for name, kind, function, arguments in work}
-        for key, future in futures.items():
-            results[key] = future.result()
+        futures = {key: pool.submit(function, *arguments) for key, function, arguments in work}
+        for (label, name, kind), future in futures.items():
+            results[(name, kind) if candidates is None else (label, name, kind)] = future.result()
     return results
+
+
+def half_spreads(sweep):
+    """Gm spread below and above VDD/2, in percent: the PMOS pair's side, which CCDA2
+    holds up, and the NMOS pair's side, which CCDA1 holds up."""
+    from tilemint.input_stage import MID
+
+    reference = sweep.gm_us[MID]
+    return spread_pct(sweep.gm_us[: MID + 1], reference), spread_pct(sweep.gm_us[MID:], reference)
+
+
+def unit_candidates(m, n, span=(-2, 4)):
+    """Output unit counts around N for a CCDA of M diode units, never both odd."""
+    return [candidate for candidate in range(max(1, n + span[0]), n + span[1]) if not (m % 2 and candidate % 2)]
+
+
+def refine_units(result, targets, table, corners, nodes, work, jobs):
+    """The minimax K comes from the study's gm alone. Here each CCDA's output count is
+    chosen again from input-stage runs at every corner, which also see a pair leaving
+    saturation near its rail: CCDA2's count by the worst spread below VDD/2, CCDA1's
+    by the worst above it."""
+    v = result.values
+    (m1, n1), (m2, n2) = v["ccda1_units"], v["ccda2_units"]
+    candidate = work / "candidate.toml"
+    candidate.write_text(toml_text(sizing_tables(result)))
+    high, low = {}, {}
+    table_rows = []
+
+    # A batch of counts around the centres; while a side's best count sits at the
+    # batch's edge, one more batch is run past it, three batches at most.
+    for batch in range(3):
+        ones, twos = unit_candidates(m1, n1), unit_candidates(m2, n2)
+        count = max(len(ones), len(twos))
+        candidates = {f"try_{batch}_{index}": ((m1, ones[min(index, len(ones) - 1)]), (m2, twos[min(index, len(twos) - 1)]))
+                      for index in range(count)}
+        runs = run_stage(candidate, corners, nodes, work / "units", jobs, kinds=("flat",), candidates=candidates)
+        for label, units in candidates.items():
+            high[units[0]] = max(half_spreads(runs[(label, c.name, "flat")])[1] for c in corners)
+            low[units[1]] = max(half_spreads(runs[(label, c.name, "flat")])[0] for c in corners)
+            table_rows.append([label, f"{units[0][0]}:{units[0][1]}", f"{high[units[0]]:.1f}", f"{units[1][0]}:{units[1][1]}", f"{low[units[1]]:.1f}"])
+        best_one = worst(high, key=lambda units: high[units])
+        best_two = worst(low, key=lambda units: low[units])
+        edge_one = best_one[1] in (min(n for _, n in high), max(n for _, n in high))
+        edge_two = best_two[1] in (min(n for _, n in low), max(n for _, n in low))
+        if not (edge_one or edge_two):
+            break
+        n1 = best_one[1] + (3 if best_one[1] == max(n for _, n in high) else -3)
+        n2 = best_two[1] + (3 if best_two[1] == max(n for _, n in low) else -3)
+    return (best_one, best_two), table_rows
 
 
 def main(argv=None):
@@ -838,6 +915,14 @@ def main(argv=None):
     grid = corner_grid(supplies=tuple(budget["vdd_v"]))
     corners = grid + [c for c in CROSSINGS if c not in grid]
 
+    # CCDA unit counts from the input-stage runs, then every figure on the result
+    work = Path(options.work)
+    work.mkdir(parents=True, exist_ok=True)
+    margin = targets["design"]["cascode_margin_v"]
+    nodes = {c.name: folding_nodes(result, table, c, margin) for c in corners}
+    chosen, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
+    result = size(targets, table, units=chosen)
+
     figures = {c.name: evaluate(result, table, c, targets) for c in corners}
     problems = [problem for c in corners for problem in refusals(figures[c.name], c, targets)]
     items = quiescent_items(result)
@@ -846,12 +931,10 @@ def main(argv=None):
         check_quiescent(total, budget["iq_ua"])
     except SizingRefused as refusal:
         problems.append(refusal)
-
-    work = Path(options.work)
-    work.mkdir(parents=True, exist_ok=True)
+    nodes = {c.name: folding_nodes(result, table, c, margin) for c in corners}
     candidate = work / "candidate.toml"
     candidate.write_text(toml_text(sizing_tables(result)))
-    runs = run_stage(candidate, corners, work / "runs", options.jobs)
+    runs = run_stage(candidate, corners, nodes, work / "runs", options.jobs)
     v = result.values
     for c in corners:
         stage, found = stage_figures(v["i0_ua"], v["k1"], v["k2"], runs[(c.name, "flat")], runs[(c.name, "ratio1")],
@@ -866,6 +949,8 @@ def main(argv=None):
 
     named = {c.name: c for c in CI_CORNERS + CROSSINGS}
     predicted = {name: {key: round(float(figures[name][key]), 4) for key in PREDICTED_KEYS} for name in named}
+    for name in named:
+        predicted[name]["fold_top_v"], predicted[name]["fold_bottom_v"] = (round(value, 4) for value in nodes[name])
     constant_gm = {f"k1_{name}": value for name, value in v["k1_per_corner"].items()}
     constant_gm.update({f"k2_{name}": value for name, value in v["k2_per_corner"].items()})
     tables = sizing_tables(result, predicted, constant_gm)
@@ -878,6 +963,8 @@ def main(argv=None):
     if refused:
         tables["refused"] = refused
     report = doc_sections(result, figures, corners, items, total, table, targets)
+    report["units"] = markdown_table(["Try", "CCDA1 M:N", "Worst spread above VDD/2 (%)", "CCDA2 M:N", "Worst spread below VDD/2 (%)"], unit_rows) + (
+        f"\n\nChosen: CCDA1 {chosen[0][0]}:{chosen[0][1]}, CCDA2 {chosen[1][0]}:{chosen[1][1]}.")
     (work / "report.md").write_text("\n\n".join(f"## {name}\n\n{body}" for name, body in report.items()) + "\n")
     Path(options.out).write_text(toml_text(tables))
     if Path(options.doc).is_file():

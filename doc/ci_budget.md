@@ -19,8 +19,9 @@ The device study and the sizing came next. `taskset -c 0,1 make test` on the wor
 tree before the sizing commit took 63 s. That time includes rebuilding the primitive
 GDS, which depends on every `tilemint` module, and building the study's tt subset
 once (11 s). pytest alone took 45 s. CI does not run the full study or the sizing.
-Outside CI, `make study` took 34 to 62 s and `make sizing` about 60 s on eight cores
-here.
+Outside CI, `make study` took 34 to 62 s and `make sizing` about 6.5 minutes on
+eight cores here. Most of the sizing's time goes to the input-stage runs that choose
+the CCDA unit counts, two batches of six tries at 27 corners.
 
 ## ngspice runs
 

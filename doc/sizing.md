@@ -16,7 +16,7 @@ Three commands make everything on this page.
 | Command | What it runs | What it writes |
 |---|---|---|
 | `make study` | `tilemint.study`, two ngspice runs per device model and corner, nine corners | `build/study/*.csv`, gm/ID, VGS, VDSAT, gds, noise against current density |
-| `make sizing` | `tilemint.sizing`, the design equations over the study, then the input-stage sweeps at 29 corners | `design/opamp/sizing.toml` and the tables on this page between the `begin` and `end` markers |
+| `make sizing` | `tilemint.sizing`, the design equations over the study, then the input-stage sweeps at 27 corners | `design/opamp/sizing.toml` and the tables on this page between the `begin` and `end` markers |
 | `make input-stage` | `tilemint.input_stage`, the study benches of the input stage at the three CI corners | `doc/sizing/gm_vcm.png`, `doc/sizing/ramp.png` and the tables it prints |
 
 Our design choices live in `design/opamp/targets.toml`. Each device group there
@@ -61,30 +61,30 @@ kept, so none is studied.
 | `ccda1_sense` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_copy` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_ref` | pfet_01v8_lvt | 98.5 | 8 | 50 | 1 | 4.25 | 12.0 | 0.559 | 0.122 |
-| `ccda1_unit` | nfet_01v8_lvt | 1.04 | 8 | 1 | 35 | 0.5312 | 10.0 | 0.618 | 0.169 |
-| `ccda1_cascode` | nfet_01v8_lvt | 9.275 | 0.5 | 5 | 1 | 14.34 | 18.0 | 0.575 | 0.088 |
+| `ccda1_unit` | nfet_01v8_lvt | 0.42 | 2 | 1 | 36 | 0.5312 | 12.3 | 0.594 | 0.129 |
+| `ccda1_cascode` | nfet_01v8_lvt | 9.625 | 0.5 | 5 | 1 | 14.88 | 18.0 | 0.575 | 0.088 |
 | `ccda1_ref_cascode` | pfet_01v8_lvt | 12.985 | 0.5 | 7 | 1 | 4.25 | 14.0 | 0.414 | 0.101 |
 | `ccda2_sense` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_copy` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_ref` | nfet_01v8_lvt | 12.705 | 8 | 7 | 1 | 4.25 | 12.0 | 0.579 | 0.140 |
-| `ccda2_unit` | pfet_01v8_lvt | 14.96 | 8 | 8 | 25 | 2.125 | 8.0 | 0.681 | 0.201 |
-| `ccda2_cascode` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 1 | 48.88 | 14.0 | 0.414 | 0.101 |
+| `ccda2_unit` | pfet_01v8_lvt | 4.02 | 2 | 3 | 32 | 2.125 | 8.0 | 0.653 | 0.206 |
+| `ccda2_cascode` | pfet_01v8_lvt | 195.02 | 0.5 | 98 | 1 | 63.75 | 14.0 | 0.413 | 0.101 |
 | `ccda2_ref_cascode` | nfet_01v8_lvt | 2.75 | 0.5 | 2 | 1 | 4.25 | 18.0 | 0.575 | 0.088 |
-| `mp_fold` | pfet_01v8_lvt | 113.715 | 4 | 57 | 2 | 22.17 | 9.0 | 0.626 | 0.175 |
-| `mp_fold_cascode` | pfet_01v8_lvt | 88.65 | 0.5 | 45 | 2 | 12.17 | 16.0 | 0.356 | 0.075 |
-| `mn_fold` | nfet_01v8_lvt | 43.34 | 8 | 22 | 2 | 22.17 | 10.0 | 0.618 | 0.169 |
-| `mn_fold_cascode` | nfet_01v8_lvt | 7.86 | 0.5 | 4 | 2 | 12.17 | 18.0 | 0.575 | 0.088 |
+| `mp_fold` | pfet_01v8_lvt | 115.13 | 4 | 58 | 2 | 22.44 | 9.0 | 0.626 | 0.175 |
+| `mp_fold_cascode` | pfet_01v8_lvt | 90.62 | 0.5 | 46 | 2 | 12.44 | 16.0 | 0.356 | 0.075 |
+| `mn_fold` | nfet_01v8_lvt | 78.8 | 8 | 40 | 2 | 22.44 | 12.8 | 0.566 | 0.131 |
+| `mn_fold_cascode` | nfet_01v8_lvt | 8.05 | 0.5 | 5 | 2 | 12.44 | 18.0 | 0.575 | 0.088 |
 | `mp_out` | pfet_01v8_lvt | 19.35 | 0.5 | 10 | 1 | 50 | 8.0 | 0.579 | 0.215 |
 | `mn_out` | nfet_01v8_lvt | 15.64 | 0.5 | 8 | 1 | 50 | 15.0 | 0.612 | 0.109 |
-| `mp_ab` | pfet_01v8_lvt | 146.15 | 0.5 | 74 | 2 | 6.086 | 18.0 | 0.286 | 0.055 |
-| `mn_ab` | nfet_01v8_lvt | 32.98 | 0.5 | 17 | 2 | 6.086 | 23.1 | 0.473 | 0.051 |
+| `mp_ab` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 2 | 6.219 | 18.0 | 0.286 | 0.055 |
+| `mn_ab` | nfet_01v8_lvt | 33.66 | 0.5 | 17 | 2 | 6.219 | 23.1 | 0.473 | 0.051 |
 | `mp_stack_out` | pfet_01v8_lvt | 0.968 | 0.5 | 1 | 1 | 2.5 | 8.0 | 0.579 | 0.215 |
-| `mp_stack_ab` | pfet_01v8_lvt | 60.036 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
+| `mp_stack_ab` | pfet_01v8_lvt | 60 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
 | `mn_stack_out` | nfet_01v8_lvt | 0.782 | 0.5 | 1 | 1 | 2.5 | 15.0 | 0.612 | 0.109 |
-| `mn_stack_ab` | nfet_01v8_lvt | 13.548 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
+| `mn_stack_ab` | nfet_01v8_lvt | 13.532 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
 | `mn_stack_source` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
 | `mp_stack_source` | pfet_01v8_lvt | 57.855 | 8 | 29 | 1 | 2.5 | 12.0 | 0.560 | 0.122 |
-| `dac_unit` | pfet_01v8_lvt | 0.5 | 8 | 1 | 95 | 0.0693 | 8.1 | 0.678 | 0.198 |
+| `dac_unit` | pfet_01v8_lvt | 0.5 | 8 | 1 | 95 | 0.0692 | 8.1 | 0.678 | 0.198 |
 | `mn_beta_unit` | nfet_01v8_lvt | 52.515 | 8 | 27 | 5 | 5 | 18.0 | 0.494 | 0.085 |
 <!-- end devices -->
 
@@ -97,8 +97,13 @@ fixes the reference's scale.
 Note the size of the PMOS tails. `mp_tail` is 1722 um wide at L = 8 um, because it
 must stay within 5 % of I0 with only 0.15 V across it at VDD/2 at ss, -40 °C and
 1.62 V, and still not pass its ceiling with 1.1 V across it at VCM = 0 V. Together
-with its replica's tail it holds about 17,000 um² of gate, so the stretch row on
-the op-amp's area is at risk.
+with its replica's tail it holds about 17,000 um² of gate. All devices hold about
+28,400 um² and the Miller capacitors about 3,550 um², so the 30,000 um² stretch row
+on the op-amp's area cannot be met, and `signoff/pending` says so.
+
+The bottom folding devices `mn_fold` are sized at their largest current, which flows
+at VCM = 0 V, where they take the folding current and the PMOS pair's whole tail
+(`fold_bottom_largest_ua`, 64 uA). At mid-supply they carry 22 uA.
 
 ## Constant gm
 
@@ -142,8 +147,33 @@ and K2 is above two for the same reason.
 | ff_85_1v80 | ff | 85 | 1.8 | 0.712 | 2.574 |
 | ff_85_1v98 | ff | 85 | 1.98 | 0.705 | 2.578 |
 
-Chosen: K1 = 0.717 (8:27 units at a replica fraction of 0.25), K2 = 2.444 (2:23). Minimax values before rounding to units: 0.720 and 2.460.
+Chosen: K1 = 0.744 (8:28 units at a replica fraction of 0.25), K2 = 3.188 (2:30). Minimax values before rounding to units: 0.720 and 2.460.
 <!-- end constant-gm -->
+
+The study's gm does not see a pair that leaves saturation near its rail, as the
+lvt PMOS pair does at VCM = 0 V at ff and 85 °C. So `make sizing` tries output
+counts around the rounded minimax on the input stage at every corner, with the
+folding nodes that each corner's bias gives, and keeps the count with the least
+worst spread on each CCDA's side of VDD/2.
+
+<!-- begin units -->
+| Try | CCDA1 M:N | Worst spread above VDD/2 (%) | CCDA2 M:N | Worst spread below VDD/2 (%) |
+|---|---|---|---|---|
+| try_0_0 | 8:25 | 5.0 | 2:21 | 25.6 |
+| try_0_1 | 8:26 | 3.9 | 2:22 | 24.0 |
+| try_0_2 | 8:27 | 3.8 | 2:23 | 22.5 |
+| try_0_3 | 8:28 | 3.7 | 2:24 | 20.9 |
+| try_0_4 | 8:29 | 4.3 | 2:25 | 19.4 |
+| try_0_5 | 8:30 | 5.6 | 2:26 | 17.9 |
+| try_1_0 | 8:23 | 7.4 | 2:27 | 16.5 |
+| try_1_1 | 8:24 | 6.2 | 2:28 | 15.0 |
+| try_1_2 | 8:25 | 5.0 | 2:29 | 13.6 |
+| try_1_3 | 8:26 | 3.9 | 2:30 | 12.6 |
+| try_1_4 | 8:27 | 3.8 | 2:31 | 14.4 |
+| try_1_5 | 8:28 | 3.7 | 2:32 | 16.2 |
+
+Chosen: CCDA1 8:28, CCDA2 2:30.
+<!-- end units -->
 
 Each CCDA compares its replica's drain current with a reference. The reference sits
 15 % below the replica's current (`ccda_dead_band`), so that the subtractor's own
@@ -205,33 +235,33 @@ still carries 99 % of its mid-supply current.
 <!-- begin tails -->
 | Corner | NMOS tail at VDD/2 (uA) | PMOS tail at VDD/2 (uA) | Largest tail / I0 |
 |---|---|---|---|
-| tt_m40_1v62 | 19.95 | 19.50 | 3.311 |
-| tt_m40_1v80 | 19.97 | 19.69 | 3.323 |
-| tt_m40_1v98 | 19.99 | 19.81 | 3.334 |
-| tt_27_1v62 | 19.96 | 19.88 | 3.326 |
-| tt | 19.98 | 19.98 | 3.338 |
-| tt_27_1v98 | 20.00 | 20.06 | 3.348 |
-| tt_85_1v62 | 19.96 | 20.12 | 3.298 |
-| tt_85_1v80 | 19.99 | 20.19 | 3.309 |
-| tt_85_1v98 | 20.01 | 20.26 | 3.320 |
-| ss_cold_low | 19.94 | 19.00 | 3.296 |
-| ss_m40_1v80 | 19.96 | 19.44 | 3.308 |
-| ss_m40_1v98 | 19.98 | 19.61 | 3.320 |
-| ss_27_1v62 | 19.94 | 19.67 | 3.314 |
-| ss_27_1v80 | 19.97 | 19.81 | 3.326 |
-| ss_27_1v98 | 19.99 | 19.91 | 3.337 |
-| ss_hot | 19.95 | 19.93 | 3.312 |
-| ss_85_1v80 | 19.98 | 20.02 | 3.324 |
-| ss_85_1v98 | 20.00 | 20.09 | 3.335 |
-| ff_m40_1v62 | 19.96 | 19.76 | 3.325 |
-| ff_m40_1v80 | 19.98 | 19.88 | 3.337 |
-| ff_cold | 19.99 | 19.98 | 3.348 |
-| ff_27_1v62 | 19.97 | 20.06 | 3.332 |
-| ff_27_1v80 | 19.99 | 20.14 | 3.343 |
-| ff_27_1v98 | 20.00 | 20.21 | 3.353 |
-| ff_hot_low | 19.98 | 20.41 | 3.150 |
-| ff_85_1v80 | 20.00 | 20.48 | 3.160 |
-| ff_85_1v98 | 20.02 | 20.54 | 3.169 |
+| tt_m40_1v62 | 19.95 | 19.51 | 3.885 |
+| tt_m40_1v80 | 19.97 | 19.69 | 3.901 |
+| tt_m40_1v98 | 19.99 | 19.81 | 3.916 |
+| tt_27_1v62 | 19.96 | 19.88 | 3.922 |
+| tt | 19.98 | 19.98 | 3.938 |
+| tt_27_1v98 | 20.00 | 20.06 | 3.953 |
+| tt_85_1v62 | 19.96 | 20.16 | 3.902 |
+| tt_85_1v80 | 19.99 | 20.24 | 3.918 |
+| tt_85_1v98 | 20.01 | 20.30 | 3.933 |
+| ss_cold_low | 19.94 | 19.01 | 3.852 |
+| ss_m40_1v80 | 19.96 | 19.44 | 3.869 |
+| ss_m40_1v98 | 19.98 | 19.61 | 3.884 |
+| ss_27_1v62 | 19.94 | 19.68 | 3.895 |
+| ss_27_1v80 | 19.97 | 19.81 | 3.911 |
+| ss_27_1v98 | 19.99 | 19.91 | 3.926 |
+| ss_hot | 19.95 | 19.94 | 3.907 |
+| ss_85_1v80 | 19.98 | 20.03 | 3.923 |
+| ss_85_1v98 | 20.00 | 20.10 | 3.939 |
+| ff_m40_1v62 | 19.96 | 19.76 | 3.915 |
+| ff_m40_1v80 | 19.98 | 19.88 | 3.931 |
+| ff_cold | 19.99 | 19.98 | 3.947 |
+| ff_27_1v62 | 19.97 | 20.08 | 3.942 |
+| ff_27_1v80 | 19.99 | 20.16 | 3.958 |
+| ff_27_1v98 | 20.00 | 20.23 | 3.972 |
+| ff_hot_low | 19.98 | 20.59 | 3.737 |
+| ff_85_1v80 | 20.00 | 20.66 | 3.751 |
+| ff_85_1v98 | 20.02 | 20.72 | 3.764 |
 <!-- end tails -->
 
 The budget holds at every corner, but it took most of the design work. The kit's
@@ -241,7 +271,7 @@ tails are therefore cascoded, with a wide-swing reference that holds both lower
 devices at 0.12 V. The PMOS tail has no room for a cascode, because it sees only
 0.15 V at VDD/2 at the same crossing. It is instead long and near weak inversion,
 where the kit's `pfet_01v8_lvt` is much stiffer. Even so it sits on the edge there,
-at 19.00 uA against a floor of 19.00 uA, so this crossing is the first place to look
+at 19.01 uA against a floor of 19.00 uA, so this crossing is the first place to look
 when a later step moves the PMOS pair.
 
 Each CCDA is a current subtractor whose error is multiplied by N/M. Four choices
@@ -249,8 +279,11 @@ keep that error out of the tails. The reference sits 15 % below the replica's
 current (the dead band), so that the output stays off while both pairs run. The
 references are cascoded. The output units run at a VDS of 0.25 V behind their
 cascode, below the diode's VGS at every corner, so that the mirror error lowers K
-rather than raising it. The units are long and in strong inversion, so that the node
-X diode does not conduct at the small VSG that it sees at ff and 85 °C.
+rather than raising it. The units are in strong inversion, so that the node X diode
+does not conduct at the small VSG that it sees at ff and 85 °C. They are 2 um long
+rather than 8 um, so that node X2 charges quickly. In a scratch run of a common-mode
+step from 0.9 V to 0.1 V at tt, the PMOS tail reached 90 % of its step 0.63 us after
+it (0.69 us at ss_hot), against about 1.1 us with 8 um units.
 
 These were the runs of `make sizing` that led here, each on the targets of its row
 (run 1 is `make input-stage` on the first sizes).
@@ -270,6 +303,7 @@ These were the runs of `make sizing` that led here, each on the targets of its r
 | 11 | PMOS pair at gm/ID 14, diode reference again | 2 |
 | 12 | PMOS tail at gm/ID 16 and L = 8 um | none |
 | 13 | the same PMOS tail at L = 4 um | 2, so L = 8 um stays |
+| 14 | folding nodes of each corner in the input-stage runs, `mn_fold` sized at its VCM = 0 V current, CCDA units 2 um long, output counts chosen from the runs | none |
 
 ## Class-AB stack
 
@@ -297,10 +331,10 @@ its source at the output device's VGS, and the study reads it there.
 | ss_m40_1v98 | 1.408 | 1.414 | 1.88 |
 | ss_27_1v62 | 1.194 | 1.352 | 1.52 |
 | ss_27_1v80 | 1.191 | 1.351 | 1.70 |
-| ss_27_1v98 | 1.187 | 1.349 | 1.88 |
+| ss_27_1v98 | 1.187 | 1.350 | 1.88 |
 | ss_hot | 1.011 | 1.302 | 1.52 |
 | ss_85_1v80 | 1.008 | 1.301 | 1.70 |
-| ss_85_1v98 | 1.004 | 1.300 | 1.88 |
+| ss_85_1v98 | 1.005 | 1.300 | 1.88 |
 | ff_m40_1v62 | 1.045 | 1.316 | 1.52 |
 | ff_m40_1v80 | 1.042 | 1.315 | 1.70 |
 | ff_cold | 1.039 | 1.314 | 1.88 |
@@ -322,33 +356,33 @@ still clears both VDSATs.
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 480 | 439 |
-| tt_m40_1v80 | 477 | 438 |
-| tt_m40_1v98 | 474 | 437 |
-| tt_27_1v62 | 333 | 356 |
-| tt | 330 | 355 |
-| tt_27_1v98 | 326 | 354 |
-| tt_85_1v62 | 209 | 289 |
-| tt_85_1v80 | 206 | 288 |
-| tt_85_1v98 | 202 | 287 |
-| ss_cold_low | 580 | 462 |
-| ss_m40_1v80 | 577 | 461 |
-| ss_m40_1v98 | 573 | 460 |
-| ss_27_1v62 | 433 | 379 |
-| ss_27_1v80 | 429 | 378 |
-| ss_27_1v98 | 426 | 377 |
-| ss_hot | 309 | 311 |
-| ss_85_1v80 | 306 | 310 |
-| ss_85_1v98 | 302 | 310 |
-| ff_m40_1v62 | 381 | 415 |
-| ff_m40_1v80 | 378 | 414 |
-| ff_cold | 374 | 413 |
-| ff_27_1v62 | 234 | 333 |
-| ff_27_1v80 | 230 | 332 |
-| ff_27_1v98 | 227 | 331 |
-| ff_hot_low | 109 | 267 |
-| ff_85_1v80 | 106 | 266 |
-| ff_85_1v98 | 102 | 265 |
+| tt_m40_1v62 | 480 | 469 |
+| tt_m40_1v80 | 477 | 468 |
+| tt_m40_1v98 | 474 | 467 |
+| tt_27_1v62 | 333 | 394 |
+| tt | 330 | 393 |
+| tt_27_1v98 | 327 | 392 |
+| tt_85_1v62 | 209 | 333 |
+| tt_85_1v80 | 206 | 332 |
+| tt_85_1v98 | 202 | 331 |
+| ss_cold_low | 580 | 493 |
+| ss_m40_1v80 | 577 | 492 |
+| ss_m40_1v98 | 573 | 491 |
+| ss_27_1v62 | 433 | 417 |
+| ss_27_1v80 | 429 | 416 |
+| ss_27_1v98 | 426 | 415 |
+| ss_hot | 309 | 356 |
+| ss_85_1v80 | 306 | 355 |
+| ss_85_1v98 | 302 | 354 |
+| ff_m40_1v62 | 381 | 445 |
+| ff_m40_1v80 | 378 | 444 |
+| ff_cold | 374 | 443 |
+| ff_27_1v62 | 234 | 370 |
+| ff_27_1v80 | 230 | 369 |
+| ff_27_1v98 | 227 | 368 |
+| ff_hot_low | 109 | 310 |
+| ff_85_1v80 | 106 | 309 |
+| ff_85_1v98 | 102 | 308 |
 <!-- end headroom -->
 
 ## Noise
@@ -362,42 +396,43 @@ devices under them. The tails are common mode. The CCDAs carry no current at VDD
 The class-AB control and the output stage lie behind the first stage's gain.
 
 The bottom folding devices dominate after the pairs, because the kit's
-`nfet_01v8_lvt` flicker noise is high. They run at L = 8 um and gm/ID 10, so their gm
-stays below Gm (DR3). The NMOS pair runs at L = 2 um for the same reason. A lower
-gm/ID for them would cut their noise but raise the bottom folding node, which the
-PMOS pair needs low at VCM = 0 V (see the Gm spread below). The budget is tightest
-at ss_hot, with 22.6 nV/√Hz against 24.
+`nfet_01v8_lvt` flicker noise is high. They run at L = 8 um, at gm/ID 8 at their
+largest current and about 12 at mid-supply, so their gm stays below Gm (DR3). The
+NMOS pair runs at L = 2 um for the same reason. A lower gm/ID for them would cut
+their noise but raise the bottom folding node, which the PMOS pair needs low at
+VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
+23.2 nV/√Hz against 24.
 
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | 409 | 17.2 | 1.05 | 5.25 | 0.169 |
-| tt_m40_1v80 | 409 | 17.2 | 1.05 | 5.25 | 0.169 |
-| tt_m40_1v98 | 409 | 17.3 | 1.05 | 5.25 | 0.169 |
-| tt_27_1v62 | 359 | 20.0 | 1.04 | 5.98 | 0.193 |
-| tt | 359 | 20.0 | 1.04 | 5.98 | 0.193 |
-| tt_27_1v98 | 360 | 20.0 | 1.03 | 5.97 | 0.193 |
-| tt_85_1v62 | 326 | 22.5 | 1.04 | 6.58 | 0.212 |
-| tt_85_1v80 | 327 | 22.5 | 1.04 | 6.58 | 0.212 |
-| tt_85_1v98 | 327 | 22.5 | 1.04 | 6.57 | 0.212 |
-| ss_cold_low | 410 | 17.4 | 1.06 | 5.23 | 0.169 |
-| ss_m40_1v80 | 410 | 17.4 | 1.06 | 5.23 | 0.169 |
-| ss_m40_1v98 | 410 | 17.5 | 1.06 | 5.24 | 0.169 |
-| ss_27_1v62 | 360 | 20.1 | 1.05 | 5.97 | 0.193 |
-| ss_27_1v80 | 360 | 20.2 | 1.05 | 5.97 | 0.192 |
-| ss_27_1v98 | 360 | 20.2 | 1.05 | 5.96 | 0.192 |
-| ss_hot | 327 | 22.6 | 1.05 | 6.57 | 0.212 |
-| ss_85_1v80 | 327 | 22.6 | 1.05 | 6.56 | 0.212 |
-| ss_85_1v98 | 328 | 22.6 | 1.05 | 6.56 | 0.212 |
-| ff_m40_1v62 | 407 | 17.0 | 1.04 | 5.27 | 0.170 |
-| ff_m40_1v80 | 407 | 17.1 | 1.04 | 5.27 | 0.170 |
-| ff_cold | 407 | 17.1 | 1.04 | 5.27 | 0.170 |
-| ff_27_1v62 | 358 | 19.9 | 1.03 | 6.00 | 0.194 |
-| ff_27_1v80 | 358 | 19.9 | 1.02 | 6.00 | 0.193 |
-| ff_27_1v98 | 358 | 19.9 | 1.02 | 5.99 | 0.193 |
-| ff_hot_low | 325 | 22.4 | 1.03 | 6.60 | 0.213 |
-| ff_85_1v80 | 326 | 22.4 | 1.03 | 6.59 | 0.213 |
-| ff_85_1v98 | 326 | 22.4 | 1.03 | 6.59 | 0.213 |
+| tt_m40_1v62 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
+| tt_m40_1v80 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
+| tt_m40_1v98 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
+| tt_27_1v62 | 359 | 20.4 | 1.04 | 5.97 | 0.193 |
+| tt | 359 | 20.4 | 1.03 | 5.97 | 0.193 |
+| tt_27_1v98 | 360 | 20.4 | 1.03 | 5.97 | 0.192 |
+| tt_85_1v62 | 326 | 23.1 | 1.04 | 6.57 | 0.212 |
+| tt_85_1v80 | 327 | 23.1 | 1.04 | 6.57 | 0.212 |
+| tt_85_1v98 | 327 | 23.1 | 1.04 | 6.56 | 0.212 |
+| ss_cold_low | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
+| ss_m40_1v80 | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
+| ss_m40_1v98 | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
+| ss_27_1v62 | 360 | 20.5 | 1.05 | 5.96 | 0.192 |
+| ss_27_1v80 | 360 | 20.5 | 1.05 | 5.96 | 0.192 |
+| ss_27_1v98 | 360 | 20.5 | 1.04 | 5.95 | 0.192 |
+| ss_hot | 327 | 23.2 | 1.05 | 6.56 | 0.212 |
+| ss_85_1v80 | 327 | 23.2 | 1.05 | 6.55 | 0.211 |
+| ss_85_1v98 | 328 | 23.2 | 1.05 | 6.55 | 0.211 |
+| ff_m40_1v62 | 407 | 17.2 | 1.04 | 5.27 | 0.170 |
+| ff_m40_1v80 | 407 | 17.2 | 1.03 | 5.27 | 0.170 |
+| ff_cold | 407 | 17.3 | 1.03 | 5.27 | 0.170 |
+| ff_27_1v62 | 358 | 20.2 | 1.02 | 5.99 | 0.193 |
+| ff_27_1v80 | 358 | 20.2 | 1.02 | 5.99 | 0.193 |
+| ff_27_1v98 | 358 | 20.3 | 1.02 | 5.98 | 0.193 |
+| ff_hot_low | 325 | 23.0 | 1.03 | 6.59 | 0.213 |
+| ff_85_1v80 | 326 | 23.0 | 1.03 | 6.58 | 0.212 |
+| ff_85_1v98 | 326 | 23.0 | 1.03 | 6.58 | 0.212 |
 <!-- end noise-offset -->
 
 ## Offset and trim
@@ -457,15 +492,16 @@ corner (DR6). The slew rate is 2 I0 / Cc.
 <!-- begin current -->
 | Part | Current at tt (uA) |
 |---|---|
-| folding sources (two) | 44.3 |
+| folding sources (two) | 44.9 |
 | PMOS pair tail | 20.0 |
 | replica tails and CCDA branches | 18.5 |
 | output stage | 50.0 |
 | class-AB stacks (two) | 5.0 |
-| cascode bias (three lines) | 7.5 |
-| beta multiplier and three bias lines | 25.0 |
+| cascode bias (five lines) | 12.5 |
+| beta multiplier (two branches) | 10.0 |
+| mirror bias lines (six) | 15.0 |
 | trim DAC at code 32 | 4.4 |
-| Total | 174.8 |
+| Total | 180.3 |
 <!-- end current -->
 
 The total stays under the 200 uA budget at tt. The bias items are the budget that
@@ -489,18 +525,18 @@ maxima come from the input-stage runs, and the rest comes from the study.
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_low | ff_hot_low |
 |---|---|---|---|---|---|
-| iq_ua | 174.8 | 174.8 | 174.8 | 174.8 | 174.8 |
+| iq_ua | 180.3 | 180.3 | 180.3 | 180.3 | 180.3 |
 | gm_us | 359.3 | 327 | 407.4 | 410.4 | 325.4 |
 | gbw_mhz | 8.054 | 7.331 | 9.131 | 9.2 | 7.295 |
 | output_pole_mhz | 36.03 | 32.47 | 41.66 | 41.74 | 32.49 |
-| noise_10k_nv | 20.01 | 22.58 | 17.09 | 17.41 | 22.36 |
-| offset_sigma_mv | 1.036 | 1.052 | 1.035 | 1.065 | 1.031 |
-| trim_reach_mv | 5.979 | 6.569 | 5.274 | 5.234 | 6.601 |
-| gm_spread_pct | 7.603 | 8.682 | 8.508 | 8.059 | 22.78 |
-| gm_spread_k1_pct | 54.18 | 53.68 | 53.44 | 52.31 | 62.71 |
-| tail_max_ratio | 3.338 | 3.312 | 3.348 | 3.296 | 3.15 |
+| noise_10k_nv | 20.37 | 23.16 | 17.25 | 17.55 | 22.96 |
+| offset_sigma_mv | 1.035 | 1.051 | 1.032 | 1.062 | 1.03 |
+| trim_reach_mv | 5.97 | 6.559 | 5.266 | 5.227 | 6.592 |
+| gm_spread_pct | 7.317 | 8.644 | 8.303 | 12.97 | 10.91 |
+| gm_spread_k1_pct | 53.99 | 53.59 | 53.56 | 52.54 | 61.33 |
+| tail_max_ratio | 3.938 | 3.907 | 3.947 | 3.852 | 3.737 |
 | classab_stack_v | 1.3 | 1.302 | 1.314 | 1.416 | 1.202 |
-| output_headroom_mv | 329.8 | 308.9 | 374.2 | 462.1 | 109 |
+| output_headroom_mv | 329.9 | 308.9 | 374.3 | 493.1 | 109.1 |
 <!-- end predicted -->
 
 ## The factor of two
@@ -509,8 +545,8 @@ maxima come from the input-stage runs, and the rest comes from the study.
 flattened stage (with replicas and CCDAs at the chosen K) at the three CI corners.
 The plain stage's Gm falls to about 0.4 of its mid-supply value near VCM = 0 V,
 where the PMOS pair runs alone, and to about 0.65 near VDD, where the NMOS pair runs
-alone. Its largest over least Gm is 2.48 to 2.52. The flattened stage stays within
-7.6 to 8.7 % of its mid-supply Gm. The dips at about 0.5 V and 1.3 V are the
+alone. Its largest over least Gm is 2.48 to 2.50. The flattened stage stays within
+7.3 to 8.6 % of its mid-supply Gm. The dips at about 0.5 V and 1.3 V are the
 turn-off regions of the pairs, where a replica has not yet lost the 15 % dead band.
 
 ![Gm against input common mode](sizing/gm_vcm.png)
@@ -519,21 +555,21 @@ Run by `make input-stage` on the committed `sizing.toml`.
 
 | Corner | Variant | Gm at VDD/2 (uS) | Spread (%) | Largest over least |
 |---|---|---|---|---|
-| tt | plain | 355.9 | 60.2 | 2.52 |
-| tt | flat | 355.9 | 7.6 | |
-| tt | ratio 1 | 355.9 | 54.2 | |
-| ss_hot | plain | 323.4 | 59.8 | 2.49 |
-| ss_hot | flat | 323.5 | 8.7 | |
-| ss_hot | ratio 1 | 323.4 | 53.7 | |
-| ff_cold | plain | 403.8 | 59.6 | 2.48 |
-| ff_cold | flat | 403.8 | 8.5 | |
-| ff_cold | ratio 1 | 403.8 | 53.4 | |
+| tt | plain | 355.8 | 60.0 | 2.50 |
+| tt | flat | 355.8 | 7.3 | |
+| tt | ratio 1 | 355.8 | 54.0 | |
+| ss_hot | plain | 323.4 | 59.7 | 2.48 |
+| ss_hot | flat | 323.5 | 8.6 | |
+| ss_hot | ratio 1 | 323.4 | 53.6 | |
+| ff_cold | plain | 403.5 | 59.6 | 2.48 |
+| ff_cold | flat | 403.5 | 8.3 | |
+| ff_cold | ratio 1 | 403.5 | 53.6 | |
 
-The study bench holds the pair drains at ideal folding-node voltages, so its Gm at
-VDD/2 is a little below the study's sum of the two pairs' gm (356 uS against
-359 uS at tt). Note that those voltages are the tt values at every corner. In the
-op-amp the bottom folding node follows the VDSAT of `mn_fold`, which is larger at
-ff and 85 °C, so the bench is slightly kind to the PMOS pair there.
+The study bench holds the pair drains at ideal folding-node voltages, each corner's
+by the bias rule of the design (each folding device's VDSAT at that corner plus
+50 mV, written as `fold_top_v` and `fold_bottom_v` in the predicted tables). Its Gm
+at VDD/2 is a little below the study's sum of the two pairs' gm (356 uS against
+359 uS at tt).
 
 ## Supply ramp
 
@@ -548,20 +584,20 @@ Run by `make input-stage`. Tails in uA.
 
 | Corner | Ramp | Tail | At 0.8 V | At 1.0 V | At 1.2 V | At 1.4 V | End | Operating point | End over operating point |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 us | NMOS | 3.84 | 14.28 | 19.10 | 19.93 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 us | PMOS | 5.79 | 20.34 | 23.80 | 20.10 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 ms | NMOS | 3.84 | 13.85 | 18.96 | 19.87 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 ms | PMOS | 6.07 | 17.48 | 19.08 | 19.68 | 19.98 | 19.98 | 100.0 % |
-| ss_hot | 10 us | NMOS | 5.79 | 14.52 | 18.79 | 20.00 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 us | PMOS | 7.86 | 21.93 | 23.36 | 20.18 | 19.93 | 19.93 | 100.0 % |
-| ss_hot | 10 ms | NMOS | 5.62 | 14.11 | 18.79 | 19.82 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 ms | PMOS | 8.14 | 18.77 | 19.26 | 19.76 | 19.93 | 19.93 | 100.0 % |
-| ff_cold | 10 us | NMOS | 1.54 | 12.30 | 19.20 | 19.92 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 us | PMOS | 2.45 | 13.59 | 24.80 | 19.95 | 19.98 | 19.98 | 100.0 % |
-| ff_cold | 10 ms | NMOS | 1.56 | 12.12 | 18.87 | 19.88 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 ms | PMOS | 2.58 | 12.53 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | NMOS | 3.86 | 14.01 | 19.03 | 19.94 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | PMOS | 6.28 | 19.32 | 19.25 | 19.77 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 ms | NMOS | 3.87 | 13.89 | 18.96 | 19.87 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 ms | PMOS | 6.21 | 17.94 | 19.09 | 19.69 | 19.98 | 19.98 | 100.0 % |
+| ss_hot | 10 us | NMOS | 5.77 | 14.14 | 18.78 | 19.97 | 19.95 | 19.95 | 100.0 % |
+| ss_hot | 10 us | PMOS | 8.48 | 20.60 | 19.43 | 19.85 | 19.94 | 19.94 | 100.0 % |
+| ss_hot | 10 ms | NMOS | 5.65 | 14.10 | 18.79 | 19.82 | 19.95 | 19.95 | 100.0 % |
+| ss_hot | 10 ms | PMOS | 8.30 | 19.26 | 19.28 | 19.77 | 19.94 | 19.94 | 100.0 % |
+| ff_cold | 10 us | NMOS | 1.54 | 12.36 | 19.00 | 19.93 | 19.99 | 19.99 | 100.0 % |
+| ff_cold | 10 us | PMOS | 2.67 | 14.13 | 18.56 | 19.59 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 ms | NMOS | 1.58 | 12.28 | 18.88 | 19.88 | 19.99 | 19.99 | 100.0 % |
+| ff_cold | 10 ms | PMOS | 2.66 | 12.88 | 18.36 | 19.50 | 19.98 | 19.98 | 100.0 % |
 
-On the fast ramp the PMOS tail passes I0 by up to a quarter near 1.2 V. There the
+On the fast ramp at ss_hot the PMOS tail passes I0 by 3 % near 1.0 V. There the
 NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it should while
 the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0.
 
@@ -578,41 +614,42 @@ case. The spread below is the input stage's Gm spread from the sizing's runs, wh
 is also the GBW spread as long as Cc is fixed. The sizing holds the nominal spread
 to the specification's 25 % at every corner.
 
-The widest nominal spread is at ff and 85 °C (22.8 % at 1.62 V). There the lvt PMOS
-pair's VSG at VCM = 0 V is so small that its drains, at the bottom folding node,
-leave it little VDS, and its gm falls. The PMOS pair at gm/ID 14 and the bottom
-folding devices at gm/ID 10 are the trade between this and the noise budget.
+At ff and 85 °C the lvt PMOS pair's VSG at VCM = 0 V is so small that its drains,
+at the bottom folding node, leave it little VDS, and its gm falls. The output count
+of CCDA2 is chosen to balance that corner against the cold ones, where the same
+count lifts Gm above its mid-supply value. The widest nominal spread is 13.0 % at
+ss, -40 °C and 1.62 V, and 10.9 % at ff, 85 °C and 1.62 V.
 
 <!-- begin spread -->
 | Corner | Gm spread (%) | Gm spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt_m40_1v62 | 6.5 | 53.0 |
-| tt_m40_1v80 | 8.1 | 52.9 |
-| tt_m40_1v98 | 8.3 | 52.8 |
-| tt_27_1v62 | 8.8 | 54.2 |
-| tt | 7.6 | 54.2 |
-| tt_27_1v98 | 7.4 | 54.1 |
-| tt_85_1v62 | 10.5 | 56.4 |
-| tt_85_1v80 | 10.5 | 56.4 |
-| tt_85_1v98 | 10.6 | 56.3 |
-| ss_cold_low | 8.1 | 52.3 |
-| ss_m40_1v80 | 7.3 | 52.4 |
-| ss_m40_1v98 | 6.4 | 52.3 |
-| ss_27_1v62 | 8.1 | 53.2 |
-| ss_27_1v80 | 9.0 | 53.2 |
-| ss_27_1v98 | 9.2 | 53.1 |
-| ss_hot | 8.7 | 53.7 |
-| ss_85_1v80 | 7.9 | 53.7 |
-| ss_85_1v98 | 7.8 | 53.6 |
-| ff_m40_1v62 | 9.4 | 53.7 |
-| ff_m40_1v80 | 8.7 | 53.6 |
-| ff_cold | 8.5 | 53.4 |
-| ff_27_1v62 | 10.5 | 56.4 |
-| ff_27_1v80 | 10.6 | 56.3 |
-| ff_27_1v98 | 10.6 | 56.3 |
-| ff_hot_low | 22.8 | 62.7 |
-| ff_85_1v80 | 22.8 | 62.7 |
-| ff_85_1v98 | 22.8 | 62.6 |
+| tt_m40_1v62 | 10.2 | 53.2 |
+| tt_m40_1v80 | 10.1 | 53.1 |
+| tt_m40_1v98 | 10.0 | 53.0 |
+| tt_27_1v62 | 8.4 | 54.0 |
+| tt | 7.3 | 54.0 |
+| tt_27_1v98 | 7.2 | 53.9 |
+| tt_85_1v62 | 8.5 | 55.9 |
+| tt_85_1v80 | 9.0 | 55.9 |
+| tt_85_1v98 | 9.0 | 55.8 |
+| ss_cold_low | 13.0 | 52.5 |
+| ss_m40_1v80 | 12.3 | 52.7 |
+| ss_m40_1v98 | 12.2 | 52.5 |
+| ss_27_1v62 | 9.1 | 53.3 |
+| ss_27_1v80 | 9.0 | 53.3 |
+| ss_27_1v98 | 9.0 | 53.2 |
+| ss_hot | 8.6 | 53.6 |
+| ss_85_1v80 | 8.6 | 53.6 |
+| ss_85_1v98 | 8.6 | 53.5 |
+| ff_m40_1v62 | 8.2 | 53.8 |
+| ff_m40_1v80 | 8.4 | 53.7 |
+| ff_cold | 8.3 | 53.6 |
+| ff_27_1v62 | 7.8 | 55.6 |
+| ff_27_1v80 | 8.6 | 55.5 |
+| ff_27_1v98 | 8.4 | 55.5 |
+| ff_hot_low | 10.9 | 61.3 |
+| ff_85_1v80 | 10.9 | 61.3 |
+| ff_85_1v98 | 10.9 | 61.2 |
 <!-- end spread -->
 
 At the CI corners:
@@ -620,11 +657,11 @@ At the CI corners:
 <!-- begin gbw-flat -->
 | CI corner | Nominal spread (%) | Spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt | 7.6 | 54.2 |
-| ss_hot | 8.7 | 53.7 |
-| ff_cold | 8.5 | 53.4 |
+| tt | 7.3 | 54.0 |
+| ss_hot | 8.6 | 53.6 |
+| ff_cold | 8.3 | 53.6 |
 
-Largest nominal spread 8.7 %, least spread with the ratio at 1 53.4 %, margin 5 points on each side. The band for `gbw_flat` runs from 13.7 % to 48.4 %.
+Largest nominal spread 8.6 %, least spread with the ratio at 1 53.6 %, margin 5 points on each side. The band for `gbw_flat` runs from 13.6 % to 48.6 %.
 <!-- end gbw-flat -->
 
 The fault's predicted spread is about twice the specification's 25 % row, so
