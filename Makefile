@@ -60,5 +60,20 @@ $(STUDY_SUBSET): tilemint/study.py tilemint/spice.py design/opamp/targets.toml $
 	$(PY) -m tilemint.study --subset --out build/study/subset
 	touch $@
 
+# Schematic views of the op-amp: `make schematics` types them out from opamp.spice,
+# `make check-schematic` netlists them with xschem and compares them with it in netgen
+.PHONY: schematics check-schematic
+schematics: $(STAMP)
+	$(PY) design/opamp/write_schematics.py
+
+check-schematic: $(STAMP)
+	$(PY) -m tilemint.schematic design/opamp/opamp.sch design/opamp/opamp.spice --out build/schematic
+
+# Corner crossings outside CI: dc, startup and the supply dip on the schematic at
+# the corners of signoff/opamp_crossings.toml, three runs at a time, table in doc/opamp.md
+.PHONY: crossings
+crossings: $(STAMP)
+	$(PY) benches/opamp/crossings.py
+
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        sizing budgets the thermal and flicker noise of every device from the study's
        noise tables.
      - The noise budget in the section "Noise" of ``doc/sizing.md`` from
-       ``make sizing``, which refuses a sizing above 24 nV/√Hz (20.0 nV/√Hz at tt),
+       ``make sizing``, which refuses a sizing above 24 nV/√Hz (20.4 nV/√Hz at tt),
        and its second simulation in ``tests/test_sizing_simulated.py``. The noise
        bench at tt, which must agree with that budget within 20 %, follows in
        step 3a.
@@ -66,7 +66,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        The DAC feeds a binary array into one folding node and a fixed 32-LSB current
        into the other.
      - The section "Offset and trim" of ``doc/sizing.md`` from ``make sizing``, which
-       gives σ(Vos) and the reach and LSB it needs (1.04 mV, 6.0 mV and 0.19 mV at
+       gives σ(Vos) and the reach and LSB it needs (1.03 mV, 6.0 mV and 0.19 mV at
        tt). The 40-sample untrimmed offset
        run and the ``offset_trimmed`` row follow in the offset and trim steps.
    * - DR5
@@ -142,7 +142,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        sizing that leaves a gap. The crossings run outside CI in
        ``make characterise``.
      - The section "Input overlap" of ``doc/sizing.md`` from ``make sizing``, over
-       every corner and crossing (124 mV at this crossing, with the NMOS tail
+       every corner and crossing (155 mV at this crossing, with the NMOS tail
        cascoded). The loop bench at that crossing follows in
        ``make characterise``, built in step 3a.
    * - R2-1
@@ -156,8 +156,10 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        reference. This replaces the first fix, which R3-2 and R3-3 broke.
      - The sections "Tail currents" (``make sizing``) and "Supply ramp"
        (``make input-stage``) of ``doc/sizing.md``. The tail budget holds at every
-       corner, and both ramps end at the operating point. The
-       ``startup_currents`` row follows in step 2.
+       corner, and both ramps end at the operating point. On the op-amp's
+       schematic, ``signoff run signoff/opamp.toml`` holds both tails to their
+       operating point after ramps of 10 us and 10 ms (row ``startup_currents``) at
+       the three CI corners.
    * - R2-2
      - At ss, −40 °C and 1.62 V the translinear loop stacks the VGS of a standard
        ``pfet_01v8`` output (near 1 V), that of the floating device (0.69 V) and a
@@ -167,10 +169,12 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The output and the class-AB control use ``pfet_01v8_lvt`` and
        ``nfet_01v8_lvt``, and the sizing refuses a stack above VDD − 0.1 V at any
        corner or crossing.
-     - The section "Class-AB stack" of ``doc/sizing.md`` from ``make sizing`` (1.416 V
+     - The section "Class-AB stack" of ``doc/sizing.md`` from ``make sizing`` (1.388 V
        against 1.52 V at that crossing), and its second simulation in
        ``tests/test_sizing_simulated.py``. The dc bench at the ss, 1.62 V, −40 °C
-       crossing follows in step 2.
+       crossing runs in ``make crossings`` (``doc/opamp.md``), and
+       ``tests/test_opamp_netlist.py`` compares the op-amp's stack at both crossings
+       with the sizing.
    * - R2-3
      - A beta multiplier left in its zero-current state is settled from the start,
        so the ``startup`` row passes with the bias off. A 10 us ramp also couples
@@ -181,8 +185,10 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        against their operating-point values at ramps of 10 us and 10 ms, held by the
        ``startup_currents`` row. ``make characterise`` adds a 1 us dip of VDD to
        0.8 V at every corner and crossing.
-     - The start-up bench at both ramps, the ``startup_currents`` row and the fault
-       that removes the start-up device, all built in step 2.
+     - ``benches/opamp/startup.sp`` at both ramps, the rows ``startup_currents``
+       and ``bias_op``, and the fault ``startup_removed`` in ``signoff/opamp.toml``,
+       which ``startup_currents`` catches and ``startup`` alone does not. The 1 us
+       dip to 0.8 V runs at the crossings in ``make crossings``.
    * - R2-4
      - A 3.3 V pixel whose native ``nfet_03v3_nvt`` follower is reset near 3 V puts
        the column line above 2 V, beyond the op-amp's input range and across the
@@ -204,9 +210,11 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        and crossing. A longer output device such as 40/0.5 meets this bound and the
        stack bound.
      - The section "Output headroom" of ``doc/sizing.md`` from ``make sizing``
-       (109 mV at ff, 85 °C, 1.62 V), and its second simulation in
-       ``tests/test_sizing_simulated.py``. The dc bench operating point at the
-       crossings follows in step 2.
+       (112 mV at ff, 85 °C, 1.62 V), and its second simulation in
+       ``tests/test_sizing_simulated.py``. ``tests/test_opamp_netlist.py`` reads the
+       op-amp's operating point at both crossings. At ff, 85 °C it gives 134 mV,
+       more than the sizing's figure by more than the test's 10 %, and stands as a
+       listed miss.
    * - R3-2
      - A loop-gain bound of 0.5 still lets both switches divert a fraction of 0.31 at
        K = 2.3, where each pair carries 2.4 I0 and Gm is 1.7 to 2.2 times its design
@@ -223,8 +231,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - high
      - The replica switches of R2-1, which run on their own tails.
      - The section "Supply ramp" of ``doc/sizing.md`` from ``make input-stage``, with
-       ramps of 10 us and 10 ms. The ``startup_currents`` row at both ramps follows
-       in step 2.
+       ramps of 10 us and 10 ms, and the ``startup_currents`` row at both ramps in
+       ``signoff run signoff/opamp.toml``.
    * - R3-4
      - ngspice solves the operating point from 0 V, the beta multiplier's dead state.
        With the start-up device removed, the operating point and the end of the
@@ -233,8 +241,9 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The operating point is pinned with ``.nodeset`` at the sizing's bias
        voltages, and the deck prints ``bias_ua``, which a project row holds within
        20 % of the sizing's value.
-     - The ``.nodeset``-pinned operating point, the ``bias_op`` row and the
-       start-up-removed fault on ``startup_currents``, all built in step 2.
+     - The ``.nodeset``-pinned operating point of ``benches/opamp/startup.sp``, the
+       ``bias_op`` row and the fault ``startup_removed`` on ``startup_currents`` in
+       ``signoff/opamp.toml``.
    * - R3-5
      - At the 10 ns step that ``settle_us`` needs, a 10 ms ramp is a million time
        points, about 33 minutes on an extracted netlist of 300 devices, at each of
@@ -242,8 +251,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - medium
      - The deck scales its time step with the ramp to about a thousand points, and
        ``doc/ci_budget.md`` records the start-up runs and the fault's reruns.
-     - The start-up deck's scaled step and the start-up rows of
-       ``doc/ci_budget.md``, built in step 2.
+     - The start-up deck's step, which keeps both ramps near a thousand points, and
+       the start-up rows of ``doc/ci_budget.md``.
    * - R3-6
      - The native follower sits 0.16 V above its gate at ff and 85 °C, so a reset
        supply that puts the column line at the op-amp's VDD clips dark pixels by the
@@ -307,8 +316,9 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        the op-amp come with the offset and trim steps.
      - The offset and trim steps.
    * - R4-7
-     - The devices hold about 28,400 um² of gate and the Miller capacitors about
-       3,550 um², so the 30,000 um² ``area`` stretch row cannot be met.
+     - The devices hold about 36,500 um² of gate, the bias network's included, and
+       the Miller capacitors about 3,550 um², so the 30,000 um² ``area`` stretch
+       row cannot be met.
      - low
      - None yet. The PMOS tails take most of it, because they must stay stiff with
        0.15 V across them at ss, -40 °C and 1.62 V.
@@ -317,5 +327,6 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The sizing needs five cascode bias lines, but its current budget counted
        three.
      - low
-     - The budget counts five cascode lines and six mirror lines, 180 uA in all.
+     - The budget counts five cascode lines and six mirror lines, 180 uA in all at
+       tt, and the op-amp's ``dc`` bench reads 183 uA there.
      - The section "Current budget" of ``doc/sizing.md``.

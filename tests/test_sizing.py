@@ -312,3 +312,24 @@ def test_stage_figures_refuse_just_past(change, where):
     _, problems = sizing.stage_figures(20.0, 1.0, 2.0, *stage_runs(**change), 0.05, "here")
     assert [problem.budget for problem in problems] == ["tail current"]
     assert where in str(problems[0])
+
+
+def test_mim_side_by_hand():
+    # 3.55 pF at 2 fF/um2 with 0.15 um added to each side: sqrt(1775) - 0.15 = 41.98 um
+    assert sizing.mim_side_um(3.55) == pytest.approx(41.98, abs=0.01)
+
+
+def test_mim_parameters_missing_or_garbled(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        sizing.mim_side_um(1.0, tmp_path / "none.spice")
+    garbled = tmp_path / "cap.spice"
+    garbled.write_text(".param sw_cap_mim_ca = two\n")
+    with pytest.raises(SizingError, match="sw_cap_mim_ca"):
+        sizing.mim_side_um(1.0, garbled)
+
+
+def test_resistor_length_by_hand():
+    # 100 kOhm on 200 Ohm of ends at 3,000 Ohm/um is 33.27 um, on the 5 nm grid
+    assert sizing.resistor_length(100e3, (200.0, 3000.0)) == pytest.approx(33.265, abs=0.003)
+    with pytest.raises(SizingError):
+        sizing.resistor_length(150.0, (200.0, 3000.0))

@@ -173,8 +173,10 @@ def bias_deck(sized, corner):
     bodies on the sources as in the study."""
     design, device = sized["design"], sized["device"]
     vdd = corner.vdd_v
-    bias = design["classab_bias_ua"]
-    quiescent = design["output_quiescent_ua"]
+    # Every current follows the beta multiplier's, which the sizing gives per corner.
+    scale = sized["predicted"][corner.name]["bias_ua"] / sized["bias"]["bias_ua_tt"]
+    bias = design["classab_bias_ua"] * scale
+    quiescent = design["output_quiescent_ua"] * scale
     body = [
         "* PMOS class-AB stack",
         mos("mp_stack_out", "p1", "p1", "vdd", "vdd", device["mp_stack_out"]),
@@ -187,10 +189,10 @@ def bias_deck(sized, corner):
         "* output devices and folding devices, each on its own held drain",
         *held("mp_out", vdd / 2, device["mp_out"], quiescent, vdd - 0.7),
         *held("mn_out", vdd / 2, device["mn_out"], quiescent, 0.6),
-        *held("mp_fold", vdd - 0.3, device["mp_fold"], device["mp_fold"]["id_ua"], vdd - 0.7),
-        *held("mp_fold_cascode", vdd - 0.3, device["mp_fold_cascode"], device["mp_fold_cascode"]["id_ua"], vdd - 0.5),
-        *held("mn_fold", 0.3, device["mn_fold"], device["mn_fold"]["id_ua"], 0.7),
-        *held("mn_fold_cascode", 0.3, device["mn_fold_cascode"], device["mn_fold_cascode"]["id_ua"], 0.5),
+        *held("mp_fold", vdd - 0.3, device["mp_fold"], device["mp_fold"]["id_ua"] * scale, vdd - 0.7),
+        *held("mp_fold_cascode", vdd - 0.3, device["mp_fold_cascode"], device["mp_fold_cascode"]["id_ua"] * scale, vdd - 0.5),
+        *held("mn_fold", 0.3, device["mn_fold"], device["mn_fold"]["id_ua"] * scale, 0.7),
+        *held("mn_fold_cascode", 0.3, device["mn_fold_cascode"], device["mn_fold_cascode"]["id_ua"] * scale, 0.5),
     ]
 
     def vdsat(name):

@@ -1,6 +1,7 @@
 """Hand sizing of the op-amp: design equations over the device study, and the budgets that refuse a sizing."""
 
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, replace
@@ -339,9 +340,11 @@ def spread_pct(values, reference):
 
 
 def scaled(device, name, factor, about, nf=None):
-    """A copy of `device` at `factor` of its width and current (replicas, mirror units)."""
+    """A copy of `device` at `factor` of its width and current (replicas, mirror units),
+    each finger kept on the 5 nm grid and at least 0.42 um."""
     new_nf = nf if nf is not None else max(1, round(device.nf * factor))
-    return replace(device, name=name, w=round(device.w * factor, 3), nf=new_nf, id_ua=device.id_ua * factor, about=about, count=1)
+    per_finger = max(0.42, round(device.w * factor / new_nf / 0.005) * 0.005)
+    return replace(device, name=name, w=round(per_finger * new_nf, 3), nf=new_nf, id_ua=device.id_ua * factor, about=about, count=1)
 
 
 # The design procedure
@@ -475,8 +478,8 @@ def size(targets, table, units=None):
     mp_out = add(make("mp_out", "mp_out", quiescent, "output PMOS"))
     mn_out = add(make("mn_out", "mn_out", quiescent, "output NMOS"))
     vgs_out_n = operating(table, mn_out, tt).vgs_v
-    mp_ab = add(make("mp_ab", "mp_ab", branch / 2, "floating PMOS of the class-AB control (and its twin in the other branch), n-well at its source", count=2))
-    mn_ab = add(make("mn_ab", "mn_ab", branch / 2, "floating NMOS of the class-AB control (and its twin in the other branch)", count=2, vsb=vgs_out_n))
+    mp_ab = add(make("mp_ab", "mp_ab", branch / 2, "floating PMOS of the class-AB control, n-well at its source"))
+    mn_ab = add(make("mn_ab", "mn_ab", branch / 2, "floating NMOS of the class-AB control", vsb=vgs_out_n))
     bias_ab = design["classab_bias_ua"]
     add(scaled(mp_out, "mp_stack_out", bias_ab / quiescent, "class-AB stack diode matching mp_out, n-well at its source"))
     add(scaled(mp_ab, "mp_stack_ab", bias_ab / mp_ab.id_ua, "class-AB stack diode matching mp_ab, n-well at its source"))
@@ -507,14 +510,18 @@ def size(targets, table, units=None):
         "cascode_bias_ua": design["cascode_bias_ua"],
         "reference_ua": design["reference_ua"],
         "line_ua": design["line_ua"],
+        "dac_bits": design["dac_bits"],
         "cc_pf": cc,
         "k1_per_corner": {name: round(value, 4) for name, value in k1_per_corner.items()},
         "k2_per_corner": {name: round(value, 4) for name, value in k2_per_corner.items()},
     }
-    result = Design(values, devices, {"cc": {"model": "cap_mim_m3_1", "pf": cc / 2, "count": 2, "about": "Miller capacitor, half on each cascode node"}}, {})
+    side = mim_side_um(cc / 2)
+    result = Design(values, devices, {"cc": {"model": "cap_mim_m3_1", "pf": cc / 2, "w": side, "l": side, "count": 2,
+                                             "about": "Miller capacitor, half on each cascode node of the output branch"}}, {})
     _size_bias_points(result, table, targets)
     _size_trim(result, table, targets, grid)
     _size_reference(result, table, targets)
+    _size_bias(result, table, targets)
     return result
 
 
@@ -569,6 +576,174 @@ def _size_reference(result, table, targets):
                                 "about": "beta multiplier resistor, VGS(1 unit) - VGS(4 units) over the reference current at tt"}
 
 
+def mim_side_um(pf, path=None):
+    """Side of a square cap_mim_m3_1 of `pf`, from the kit's nominal area capacitance
+    and its drawn-to-effective width offset (C = ca (w + dw) (l + dw))."""
+    path = Path(path) if path else kit_root() / "libs.tech/combined/continuous/parameters_cap_nom.spice"
+    if not path.is_file():
+        raise SizingError(f"the kit's nominal capacitor parameters are missing: {path}")
+    found = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"\b{key}\s*=\s*\{{\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", path.read_text())
+        if match is None:
+            raise SizingError(f"{key} not found in {path}")
+        found[key] = float(match.group(1))
+    area_per_um2 = found["sw_cap_mim_ca"]
+    offset_um = found["sw_cap_mim_dw"] * 1e6
+    side = math.sqrt(pf * 1e-12 / area_per_um2) - offset_um
+    return round(side / 0.005) * 0.005
+
+
+RESISTOR_WIDTH_UM = 0.69
+
+
+def resistor_fit(folder="build/sizing/resistor"):
+    """Ohms = ends + per_um x L of the kit's res_xhigh_po at 0.69 um width, at tt and
+    27 C, from one ngspice run at two lengths."""
+    from tilemint import spice
+
+    deck = "\n".join([
+        "* res_xhigh_po fit",
+        f".lib {spice.model_library('tt')} tt",
+        "Va a 0 1",
+        "Vb b 0 1",
+        "Xa a 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=10",
+        "Xb b 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=50",
+        ".control", "op", "let ra = -1 / i(Va)", "let rb = -1 / i(Vb)",
+        'echo "ra = $&ra"', 'echo "rb = $&rb"', ".endc", ".end", ""])
+    found = spice.read_figures(spice.run(deck, folder), ["ra", "rb"])
+    per_um = (found["rb"] - found["ra"]) / 40
+    return found["ra"] - 10 * per_um, per_um
+
+
+def resistor_length(ohms, fit):
+    ends, per_um = fit
+    if ohms <= ends:
+        raise SizingError(f"{ohms:.0f} ohm is below the ends of a res_xhigh_po segment ({ends:.0f} ohm)")
+    return round((ohms - ends) / per_um / 0.005) * 0.005
+
+
+def _size_bias(result, table, targets, fit=None):
+    """The bias network's devices: beta multiplier mirror, start-up, the six mirror
+    lines and the five cascode lines, each line at line_ua. A mirror line's diode has
+    the density of the devices it feeds, and a cascode line stands a diode of its
+    cascode's density on a resistor that sets the VDS below the cascode."""
+    d = result.devices
+    v = result.values
+    design = targets["design"]
+    line = design["line_ua"]
+    reference = design["reference_ua"]
+    fit = fit or resistor_fit()
+
+    def copy(source, name, current, about, count=1):
+        device = scaled(d[source], name, current / d[source].id_ua, about)
+        d[name] = replace(device, count=count)
+
+    # Beta multiplier mirror and the line sources
+    spec = targets["group"]["mp_source"]
+    w = width_for(table, spec["model"], spec["l"], spec["gm_id"], reference, 0.3)
+    nf, w = fingers(w)
+    d["mp_beta"] = Device("mp_beta", spec["model"], w, spec["l"], nf, 2, reference, "rail", "beta multiplier PMOS mirror")
+    copy("mp_beta", "mp_line", line, "line source from the beta multiplier's PMOS gate, one a line fed from vdd", count=5)
+    copy("mn_beta_unit", "mn_line", line, "line sink from the beta multiplier's NMOS gate, one a line fed from vss", count=6)
+
+    # Mirror lines
+    copy("mn_tail", "mn_tail_reference", line, "lower device of the NMOS tails' wide-swing reference")
+    copy("mn_tail_cascode", "mn_tail_reference_cascode", line, "cascode of the NMOS tails' wide-swing reference")
+    copy("ccda2_ref", "mn_source_diode", line, "diode of the NMOS source line (CCDA2 reference, PMOS class-AB stack source)")
+    copy("mp_tail", "mp_tail_diode", line, "diode of the PMOS tail line")
+    copy("ccda1_ref", "mp_source_diode", line, "diode of the PMOS source line (CCDA1 reference, NMOS class-AB stack source)")
+    copy("mp_fold", "mp_fold_diode", line, "diode of the top folding source line")
+    units = max(1, round(line / v["dac_lsb_ua"]))
+    v["dac_reference_units"] = units
+    v["dac_lsb_ua"] = round(line / units, 5)
+    d["dac_unit"] = replace(d["dac_unit"], id_ua=line / units)
+
+    # Cascode lines: the cascode's diode on a resistor of VDS / line current
+    targets_v = {
+        "tail_ncascode": ("mn_tail_cascode", v["tail_vds_v"], "NMOS tail cascodes"),
+        "ccda_ncascode": ("ccda1_cascode", v["ccda_cascode_vds_v"], "CCDA1 output and CCDA2 reference cascodes"),
+        "fold_ncascode": ("mn_fold_cascode", v["fold_bottom_v"], "bottom folding cascodes"),
+        "ccda_pcascode": ("ccda2_cascode", v["ccda_cascode_vds_v"], "CCDA2 output and CCDA1 reference cascodes"),
+        "fold_pcascode": ("mp_fold_cascode", v["fold_top_v"], "top folding cascodes"),
+    }
+    for name, (source, vds, about) in targets_v.items():
+        copy(source, f"{name}_diode", line, f"diode of the {about}' gate line")
+    # The NMOS line sinks see about a volt, against the beta diode's half volt, and the
+    # kit's nfet moves 10 % a volt, so each sits under a cascode on the 0.25 V line.
+    copy("ccda_ncascode_diode", "mn_line_cascode", line, "cascode over each NMOS line sink", count=6)
+    for name, (source, vds, about) in targets_v.items():
+        ohms = vds / (line * 1e-6)
+        result.resistors[name] = {"model": "res_xhigh_po_0p69", "w": RESISTOR_WIDTH_UM, "l": resistor_length(ohms, fit),
+                                  "ohms": round(ohms, -1), "about": f"sets {vds:.3f} V under the {about}"}
+
+    # Beta multiplier resistor as a segment
+    beta = result.resistors["beta"]
+    beta.update({"model": "res_xhigh_po_0p69", "w": RESISTOR_WIDTH_UM, "l": resistor_length(beta["ohms"], fit)})
+
+    # Start-up: a weak inverter senses the NMOS gate and pulls the PMOS gate down while it is low
+    d["mn_startup"] = Device("mn_startup", "nfet_01v8_lvt", 1.0, 2.0, 1, 1, 0.0, "rail", "start-up device, pulls the beta multiplier's PMOS gate down while the bias is off")
+    d["mn_startup_sense"] = Device("mn_startup_sense", "nfet_01v8_lvt", 8.0, 0.5, 4, 1, 0.0, "rail", "start-up inverter's pull-down, gate on the beta multiplier's NMOS gate")
+    d["mp_startup_pull"] = Device("mp_startup_pull", "pfet_01v8_lvt", 0.42, 8.0, 1, 4, 0.0, "rail", "start-up inverter's weak pull-up, four in series")
+
+    # Trim DAC switches and bit inverters
+    d["dac_switch"] = Device("dac_switch", "pfet_01v8_lvt", 1.0, 0.5, 1, 13, 0.0, "rail", "trim DAC switch: two a bit (to the folding node or to vss) and one always on in the fixed source")
+    d["dac_inverter_n"] = Device("dac_inverter_n", "nfet_01v8_lvt", 0.42, 0.15, 1, 6, 0.0, "rail", "trim bit inverter, pull-down")
+    d["dac_inverter_p"] = Device("dac_inverter_p", "pfet_01v8_lvt", 0.84, 0.35, 1, 6, 0.0, "rail", "trim bit inverter, pull-up")
+
+
+def beta_deck(result, corner, length):
+    """The beta multiplier alone, as the op-amp draws it, pinned near its running
+    state; prints its current and both gate voltages."""
+    from tilemint import spice
+
+    d = result.devices
+
+    def mos(instance, drain, gate, source, body, name):
+        device = d[name]
+        return f"X{instance} {drain} {gate} {source} {body} sky130_fd_pr__{device.model} W={device.w:g} L={device.l:g} nf={device.nf}"
+
+    lines = [f"* beta multiplier at {corner.name}", f".lib {spice.model_library(corner.process)} {corner.process}",
+             f".temp {corner.temp_c}", f"Vdd vdd 0 {corner.vdd_v}",
+             mos("mp_a", "nbeta", "pbeta", "vdd", "vdd", "mp_beta"), mos("mp_b", "pbeta", "pbeta", "vdd", "vdd", "mp_beta"),
+             mos("mn_diode", "nbeta", "nbeta", "0", "0", "mn_beta_unit")]
+    lines += [mos(f"mn_leg_{index}", "pbeta", "nbeta", "beta_r", "0", "mn_beta_unit") for index in range(4)]
+    lines += [f"Xbeta beta_r 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={length:g}", f".nodeset v(nbeta)=0.5 v(pbeta)={corner.vdd_v - 0.6:.3f}",
+              ".control", "op", "let bias = @m.xmn_diode.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6",
+              'echo "bias_ua = $&bias"', "let vn = v(nbeta)", "let vp = v(pbeta)",
+              'echo "nbeta_v = $&vn"', 'echo "pbeta_v = $&vp"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tune_beta(result, targets, corners, fit, folder, jobs):
+    """The beta multiplier's resistor, trimmed in three runs at tt so that the
+    reference current is reference_ua (the current goes as 1 / R near weak
+    inversion), then the current and gate voltages at every corner, with the kit's
+    res_xhigh_po segment as drawn."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from tilemint import spice
+
+    target = targets["design"]["reference_ua"]
+    beta = result.resistors["beta"]
+    ends, per_um = fit
+    for step in range(3):
+        found = spice.read_figures(spice.run(beta_deck(result, CI_CORNERS[0], beta["l"]), Path(folder) / f"tune_{step}"),
+                                   ["bias_ua", "nbeta_v", "pbeta_v"])
+        ohms = (ends + per_um * beta["l"]) * found["bias_ua"] / target
+        beta.update({"ohms": round(ohms, -1), "l": resistor_length(ohms, fit)})
+    beta["about"] = "beta multiplier resistor, trimmed in simulation to the reference current at tt"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {c.name: pool.submit(spice.run, beta_deck(result, c, beta["l"]), Path(folder) / c.name) for c in corners}
+        runs = {name: spice.read_figures(future.result(), ["bias_ua", "nbeta_v", "pbeta_v"]) for name, future in futures.items()}
+    currents = [run["bias_ua"] for run in runs.values()]
+    tt = runs[CI_CORNERS[0].name]
+    table = {"bias_ua_tt": round(tt["bias_ua"], 4), "nbeta_v": round(tt["nbeta_v"], 4), "pbeta_v": round(tt["pbeta_v"], 4),
+             "bias_ua_min": round(min(currents), 4), "bias_ua_max": round(max(currents), 4),
+             "about": "beta multiplier current at tt, its gate voltages there, and its least and largest current over the corner grid"}
+    return table, {name: run["bias_ua"] for name, run in runs.items()}
+
+
 def signal_path(result, table, corner):
     """Gm, noise and offset at VDD/2 at one corner, from the study."""
     d = result.devices
@@ -604,6 +779,20 @@ def signal_path(result, table, corner):
         "noise_10k_nv": input_noise_nv(terms, gm_total),
         "offset_sigma_mv": offset_sigma_mv(mismatch, gm_total),
     }
+
+
+SCALED_VALUES = ("i0_ua", "fold_ua", "fold_bottom_largest_ua", "branch_ua", "output_quiescent_ua", "classab_bias_ua",
+                 "cascode_bias_ua", "reference_ua", "line_ua", "dac_lsb_ua")
+
+
+def with_bias(result, scale):
+    """The design with every current scaled by `scale`, the beta multiplier's current
+    at a corner over its current at tt: all of the op-amp's currents follow it."""
+    values = dict(result.values)
+    for key in SCALED_VALUES:
+        values[key] = values[key] * scale
+    devices = {name: replace(device, id_ua=device.id_ua * scale) for name, device in result.devices.items()}
+    return Design(values, devices, result.capacitors, result.resistors)
 
 
 def evaluate(result, table, corner, targets):
@@ -906,6 +1095,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/sizing.md")
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--units", help="M1:N1,M2:N2 to skip the search for the CCDA unit counts while working")
     options = parser.parse_args(argv)
 
     targets = load_targets(options.targets)
@@ -920,10 +1110,17 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     margin = targets["design"]["cascode_margin_v"]
     nodes = {c.name: folding_nodes(result, table, c, margin) for c in corners}
-    chosen, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
+    if options.units:
+        chosen = tuple(tuple(int(count) for count in pair.split(":")) for pair in options.units.split(","))
+        unit_rows = [["given", f"{chosen[0][0]}:{chosen[0][1]}", "", f"{chosen[1][0]}:{chosen[1][1]}", ""]]
+    else:
+        chosen, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
     result = size(targets, table, units=chosen)
 
-    figures = {c.name: evaluate(result, table, c, targets) for c in corners}
+    bias_table, bias_by_corner = tune_beta(result, targets, corners, resistor_fit(work / "resistor"), work / "beta", options.jobs)
+
+    scales = {c.name: bias_by_corner[c.name] / bias_table["bias_ua_tt"] for c in corners}
+    figures = {c.name: evaluate(with_bias(result, scales[c.name]), table, c, targets) for c in corners}
     problems = [problem for c in corners for problem in refusals(figures[c.name], c, targets)]
     items = quiescent_items(result)
     total = sum(items.values())
@@ -944,16 +1141,20 @@ def main(argv=None):
         except SizingRefused as refusal:
             found.append(refusal)
         figures[c.name].update(stage)
-        figures[c.name]["iq_ua"] = total
+        figures[c.name]["iq_ua"] = total * scales[c.name]
         problems += found
 
     named = {c.name: c for c in CI_CORNERS + CROSSINGS}
     predicted = {name: {key: round(float(figures[name][key]), 4) for key in PREDICTED_KEYS} for name in named}
     for name in named:
         predicted[name]["fold_top_v"], predicted[name]["fold_bottom_v"] = (round(value, 4) for value in nodes[name])
+        predicted[name]["bias_ua"] = round(bias_by_corner[name], 4)
+        for key in ("tail_mid_n_ua", "tail_mid_p_ua"):
+            predicted[name][key] = round(figures[name][key] * scales[name], 4)
     constant_gm = {f"k1_{name}": value for name, value in v["k1_per_corner"].items()}
     constant_gm.update({f"k2_{name}": value for name, value in v["k2_per_corner"].items()})
     tables = sizing_tables(result, predicted, constant_gm)
+    tables["bias"] = bias_table
 
     # A broken budget is named in the file and on the terminal; every one must
     # stand in signoff/pending, which the tests hold the file to.
@@ -987,9 +1188,13 @@ def doc_sections(result, figures, corners, items, total, table, targets):
 
     rows = []
     for device in result.devices.values():
-        point = operating(table, device, tt, vsb_v=0.45 if device.name == "mn_in" else 0.0)
+        if device.id_ua > 0:
+            point = operating(table, device, tt, vsb_v=0.45 if device.name == "mn_in" else 0.0)
+            figures_tt = [f"{point.gm_id:.1f}", f"{point.vgs_v:.3f}", f"{point.vdsat_v:.3f}"]
+        else:
+            figures_tt = ["switch", "", ""]
         rows.append([f"`{device.name}`", device.model, f"{device.w:g}", f"{device.l:g}", device.nf, device.count,
-                     f"{device.id_ua:.4g}", f"{point.gm_id:.1f}", f"{point.vgs_v:.3f}", f"{point.vdsat_v:.3f}"])
+                     f"{device.id_ua:.4g}", *figures_tt])
     sections["devices"] = markdown_table(["Device", "Model", "W (um)", "L (um)", "Fingers", "Count", "ID (uA)", "gm/ID at tt (1/V)", "VGS at tt (V)", "VDSAT at tt (V)"], rows)
 
     rows = [[c.name, c.process, f"{c.temp_c:g}", f"{c.vdd_v:g}", f"{v['k1_per_corner'][c.name]:.3f}", f"{v['k2_per_corner'][c.name]:.3f}"]

@@ -13,15 +13,47 @@ faults included. The times below were seen in this workplace on a machine of the
 | Whole CI on a clean clone, empty HOME | `bash .ci/run` | 54 s | 60 min |
 
 The whole CI run includes creating `.venv` and installing its packages from PyPI,
-which took most of its time. The op-amp's sign-off does not exist yet.
+which took most of its time.
 
 The device study and the sizing came next. `taskset -c 0,1 make test` on the working
 tree before the sizing commit took 63 s. That time includes rebuilding the primitive
 GDS, which depends on every `tilemint` module, and building the study's tt subset
 once (11 s). pytest alone took 45 s. CI does not run the full study or the sizing.
+With the op-amp's netlist, schematic views and benches, `taskset -c 0,1 make test`
+took 1 min 45 s on the working tree of that step, pytest alone 88 s, and `make
+check-schematic` under a second.
+
 Outside CI, `make study` took 34 to 62 s and `make sizing` about 6.5 minutes on
-eight cores here. Most of the sizing's time goes to the input-stage runs that choose
-the CCDA unit counts, two batches of six tries at 27 corners.
+eight cores here, and about 9 minutes once it also trimmed the beta multiplier at
+every corner. Most of its time goes to the input-stage runs that choose the CCDA
+unit counts, two batches of six tries at 27 corners.
+
+## The op-amp's sign-off
+
+The op-amp is signed off on its schematic until its layout exists. The run below was
+seen on the working tree that added the dc and startup benches, on top of commit
+efc782f, with two cores of a shared eight-core machine.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Op-amp's sign-off, fault included | `taskset -c 0,1 signoff run signoff/opamp.toml` | 31 s in each of two runs, of which the fault took 11 s and 13 s | 30 min |
+| One dc run at tt | `ngspice -b run.sp` in `build/signoff/opamp/spec/dc/tt`, one core | 1.1 s | |
+| One startup run at tt, 10 us ramp | the same in `spec/startup/tt_ramp_us_10` | 2.9 s | |
+| One startup run at tt, 10 ms ramp | the same in `spec/startup/tt_ramp_us_10000` | 3.2 s | |
+
+Each startup run is an operating point and one transient. The transient's step is
+a thousandth of the ramp and the 50 us hold after it, so both ramps come to between
+1,014 and 1,063 time points at the three corners. A 10 ns step would make the 10 ms
+ramp about a million points.
+
+The fault `startup_removed` deletes the start-up device from the netlist. After the
+10 us ramp the bias and both tail currents stay below 0.03 % of their operating-point
+values at all three corners, so `startup_currents` catches it. The startup row alone
+does not. A copy of the configuration with `fails = "spec:startup/schematic"`, run
+with `signoff run COPY --only faults`, reported that no item went from pass to fail.
+Its `settle_us` was 0 us at tt and ff_cold and 16.1 us at ss_hot, because a dead bias
+is settled from the start. After the 10 ms ramp the bias started at tt and ss_hot
+without the device, and stayed off at ff_cold.
 
 ## ngspice runs
 
@@ -33,6 +65,14 @@ the CCDA unit counts, two batches of six tries at 27 corners.
 | `tests/test_study.py` | 1 | a single-device run against the subset's table |
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
+| `tests/test_opamp_netlist.py` | 14 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 11 codes |
+| `signoff/opamp.toml` | 18 | the dc bench at three corners (3), the startup bench at three corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (9), and the start-up fault, which reruns startup_currents alone (6) |
+| `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
+
+The startup row's run and the startup_currents run at `ramp_us` 10 are the same
+simulation, because the locked startup row sets no `ramp_us`. That costs three runs
+a sign-off. The fault compares with the clean sign-off's own results and runs no
+clean copy.
 
 Neither fault of the primitives simulates. The poly-spacing fault is judged by DRC,
 and the ring fault by `make check-geometry`.

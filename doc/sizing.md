@@ -55,9 +55,9 @@ kept, so none is studied.
 | `mp_tail` | pfet_01v8_lvt | 1722 | 8 | 861 | 1 | 20 | 16.0 | 0.466 | 0.075 |
 | `mn_rep` | nfet_01v8_lvt | 18.45 | 2 | 10 | 2 | 2.5 | 21.5 | 0.456 | 0.057 |
 | `mp_rep` | pfet_01v8_lvt | 12.92 | 1 | 8 | 2 | 2.5 | 14.0 | 0.471 | 0.094 |
-| `mn_rep_tail` | nfet_01v8_lvt | 42.678 | 4 | 22 | 1 | 5 | 20.0 | 0.475 | 0.072 |
-| `mn_rep_tail_cascode` | nfet_01v8_lvt | 3.229 | 0.5 | 2 | 1 | 5 | 18.0 | 0.575 | 0.088 |
-| `mp_rep_tail` | pfet_01v8_lvt | 430.5 | 8 | 215 | 1 | 5 | 16.0 | 0.466 | 0.075 |
+| `mn_rep_tail` | nfet_01v8_lvt | 42.68 | 4 | 22 | 1 | 5 | 20.0 | 0.475 | 0.072 |
+| `mn_rep_tail_cascode` | nfet_01v8_lvt | 3.23 | 0.5 | 2 | 1 | 5 | 18.0 | 0.575 | 0.088 |
+| `mp_rep_tail` | pfet_01v8_lvt | 430 | 8 | 215 | 1 | 5 | 16.0 | 0.466 | 0.075 |
 | `ccda1_sense` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_copy` | nfet_01v8_lvt | 94.32 | 2 | 48 | 1 | 5 | 24.0 | 0.421 | 0.048 |
 | `ccda1_ref` | pfet_01v8_lvt | 98.5 | 8 | 50 | 1 | 4.25 | 12.0 | 0.559 | 0.122 |
@@ -76,16 +76,37 @@ kept, so none is studied.
 | `mn_fold_cascode` | nfet_01v8_lvt | 8.05 | 0.5 | 5 | 2 | 12.44 | 18.0 | 0.575 | 0.088 |
 | `mp_out` | pfet_01v8_lvt | 19.35 | 0.5 | 10 | 1 | 50 | 8.0 | 0.579 | 0.215 |
 | `mn_out` | nfet_01v8_lvt | 15.64 | 0.5 | 8 | 1 | 50 | 15.0 | 0.612 | 0.109 |
-| `mp_ab` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 2 | 6.219 | 18.0 | 0.286 | 0.055 |
-| `mn_ab` | nfet_01v8_lvt | 33.66 | 0.5 | 17 | 2 | 6.219 | 23.1 | 0.473 | 0.051 |
-| `mp_stack_out` | pfet_01v8_lvt | 0.968 | 0.5 | 1 | 1 | 2.5 | 8.0 | 0.579 | 0.215 |
+| `mp_ab` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 1 | 6.219 | 18.0 | 0.286 | 0.055 |
+| `mn_ab` | nfet_01v8_lvt | 33.66 | 0.5 | 17 | 1 | 6.219 | 23.1 | 0.473 | 0.051 |
+| `mp_stack_out` | pfet_01v8_lvt | 0.97 | 0.5 | 1 | 1 | 2.5 | 8.0 | 0.579 | 0.215 |
 | `mp_stack_ab` | pfet_01v8_lvt | 60 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
-| `mn_stack_out` | nfet_01v8_lvt | 0.782 | 0.5 | 1 | 1 | 2.5 | 15.0 | 0.612 | 0.109 |
-| `mn_stack_ab` | nfet_01v8_lvt | 13.532 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
+| `mn_stack_out` | nfet_01v8_lvt | 0.78 | 0.5 | 1 | 1 | 2.5 | 15.0 | 0.612 | 0.109 |
+| `mn_stack_ab` | nfet_01v8_lvt | 13.545 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
 | `mn_stack_source` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
 | `mp_stack_source` | pfet_01v8_lvt | 57.855 | 8 | 29 | 1 | 2.5 | 12.0 | 0.560 | 0.122 |
-| `dac_unit` | pfet_01v8_lvt | 0.5 | 8 | 1 | 95 | 0.0692 | 8.1 | 0.678 | 0.198 |
+| `dac_unit` | pfet_01v8_lvt | 2 | 4 | 1 | 95 | 0.06944 | 14.7 | 0.478 | 0.087 |
 | `mn_beta_unit` | nfet_01v8_lvt | 52.515 | 8 | 27 | 5 | 5 | 18.0 | 0.494 | 0.085 |
+| `mp_beta` | pfet_01v8_lvt | 115.71 | 8 | 58 | 2 | 5 | 12.0 | 0.560 | 0.122 |
+| `mp_line` | pfet_01v8_lvt | 57.855 | 8 | 29 | 5 | 2.5 | 12.0 | 0.560 | 0.122 |
+| `mn_line` | nfet_01v8_lvt | 26.25 | 8 | 14 | 6 | 2.5 | 18.0 | 0.494 | 0.085 |
+| `mn_tail_reference` | nfet_01v8_lvt | 21.34 | 4 | 11 | 1 | 2.5 | 20.0 | 0.475 | 0.072 |
+| `mn_tail_reference_cascode` | nfet_01v8_lvt | 1.615 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `mn_source_diode` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
+| `mp_tail_diode` | pfet_01v8_lvt | 215.46 | 8 | 108 | 1 | 2.5 | 16.0 | 0.466 | 0.075 |
+| `mp_source_diode` | pfet_01v8_lvt | 58 | 8 | 29 | 1 | 2.5 | 12.0 | 0.559 | 0.122 |
+| `mp_fold_diode` | pfet_01v8_lvt | 12.84 | 4 | 6 | 1 | 2.5 | 9.0 | 0.626 | 0.174 |
+| `tail_ncascode_diode` | nfet_01v8_lvt | 1.615 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `ccda_ncascode_diode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `fold_ncascode_diode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `ccda_pcascode_diode` | pfet_01v8_lvt | 7.64 | 0.5 | 4 | 1 | 2.5 | 14.0 | 0.414 | 0.101 |
+| `fold_pcascode_diode` | pfet_01v8_lvt | 18.225 | 0.5 | 9 | 1 | 2.5 | 16.0 | 0.356 | 0.075 |
+| `mn_line_cascode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 6 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `mn_startup` | nfet_01v8_lvt | 1 | 2 | 1 | 1 | 0 | switch |  |  |
+| `mn_startup_sense` | nfet_01v8_lvt | 8 | 0.5 | 4 | 1 | 0 | switch |  |  |
+| `mp_startup_pull` | pfet_01v8_lvt | 0.42 | 8 | 1 | 4 | 0 | switch |  |  |
+| `dac_switch` | pfet_01v8_lvt | 1 | 0.5 | 1 | 13 | 0 | switch |  |  |
+| `dac_inverter_n` | nfet_01v8_lvt | 0.42 | 0.15 | 1 | 6 | 0 | switch |  |  |
+| `dac_inverter_p` | pfet_01v8_lvt | 0.84 | 0.35 | 1 | 6 | 0 | switch |  |  |
 <!-- end devices -->
 
 The pairs, replicas and tails are drawn in units that the layout step can split into
@@ -97,9 +118,10 @@ fixes the reference's scale.
 Note the size of the PMOS tails. `mp_tail` is 1722 um wide at L = 8 um, because it
 must stay within 5 % of I0 with only 0.15 V across it at VDD/2 at ss, -40 °C and
 1.62 V, and still not pass its ceiling with 1.1 V across it at VCM = 0 V. Together
-with its replica's tail it holds about 17,000 um² of gate. All devices hold about
-28,400 um² and the Miller capacitors about 3,550 um², so the 30,000 um² stretch row
-on the op-amp's area cannot be met, and `signoff/pending` says so.
+with its replica's tail it holds about 17,000 um² of gate. All devices, the bias
+network's included, hold about 36,500 um² and the Miller capacitors about 3,550 um²,
+so the 30,000 um² stretch row on the op-amp's area cannot be met, and
+`signoff/pending` says so.
 
 The bottom folding devices `mn_fold` are sized at their largest current, which flows
 at VCM = 0 V, where they take the folding current and the PMOS pair's whole tail
@@ -187,38 +209,38 @@ row.
 The NMOS pair runs above VGSn plus what its cascoded tail needs, the lower
 device's VDS (`tail_vds_v`, 0.12 V) and the cascode's VDSAT. VGSn is read at that
 source-to-body voltage. The PMOS pair runs below VDD - VSGp - VDSAT of its tail. The
-worst case is the ss, -40 °C, 1.62 V crossing, with 124 mV of overlap.
+worst case is the ss, -40 °C, 1.62 V crossing, with 155 mV of overlap.
 
 <!-- begin overlap -->
 | Corner | NMOS pair runs above (V) | PMOS pair runs below (V) | Overlap (mV) |
 |---|---|---|---|
-| tt_m40_1v62 | 0.730 | 0.961 | 231 |
-| tt_m40_1v80 | 0.729 | 1.142 | 413 |
-| tt_m40_1v98 | 0.728 | 1.323 | 595 |
-| tt_27_1v62 | 0.703 | 1.073 | 370 |
+| tt_m40_1v62 | 0.717 | 0.976 | 259 |
+| tt_m40_1v80 | 0.718 | 1.155 | 437 |
+| tt_m40_1v98 | 0.720 | 1.334 | 614 |
+| tt_27_1v62 | 0.700 | 1.075 | 375 |
 | tt | 0.702 | 1.254 | 552 |
-| tt_27_1v98 | 0.701 | 1.435 | 734 |
-| tt_85_1v62 | 0.683 | 1.163 | 480 |
-| tt_85_1v80 | 0.682 | 1.345 | 662 |
-| tt_85_1v98 | 0.681 | 1.526 | 844 |
-| ss_cold_low | 0.752 | 0.877 | 124 |
-| ss_m40_1v80 | 0.752 | 1.058 | 307 |
-| ss_m40_1v98 | 0.751 | 1.240 | 489 |
-| ss_27_1v62 | 0.726 | 0.989 | 263 |
-| ss_27_1v80 | 0.725 | 1.170 | 445 |
-| ss_27_1v98 | 0.724 | 1.351 | 628 |
-| ss_hot | 0.706 | 1.080 | 374 |
-| ss_85_1v80 | 0.706 | 1.261 | 556 |
-| ss_85_1v98 | 0.705 | 1.442 | 738 |
-| ff_m40_1v62 | 0.708 | 1.044 | 336 |
-| ff_m40_1v80 | 0.707 | 1.225 | 518 |
-| ff_cold | 0.706 | 1.406 | 701 |
-| ff_27_1v62 | 0.680 | 1.156 | 476 |
-| ff_27_1v80 | 0.679 | 1.337 | 658 |
-| ff_27_1v98 | 0.678 | 1.518 | 840 |
-| ff_hot_low | 0.660 | 1.246 | 587 |
-| ff_85_1v80 | 0.659 | 1.428 | 769 |
-| ff_85_1v98 | 0.658 | 1.609 | 951 |
+| tt_27_1v98 | 0.703 | 1.433 | 729 |
+| tt_85_1v62 | 0.693 | 1.152 | 460 |
+| tt_85_1v80 | 0.694 | 1.331 | 637 |
+| tt_85_1v98 | 0.695 | 1.510 | 814 |
+| ss_cold_low | 0.738 | 0.893 | 155 |
+| ss_m40_1v80 | 0.740 | 1.072 | 332 |
+| ss_m40_1v98 | 0.741 | 1.250 | 509 |
+| ss_27_1v62 | 0.722 | 0.993 | 270 |
+| ss_27_1v80 | 0.724 | 1.171 | 447 |
+| ss_27_1v98 | 0.726 | 1.350 | 624 |
+| ss_hot | 0.715 | 1.070 | 355 |
+| ss_85_1v80 | 0.717 | 1.249 | 532 |
+| ss_85_1v98 | 0.718 | 1.427 | 709 |
+| ff_m40_1v62 | 0.696 | 1.059 | 363 |
+| ff_m40_1v80 | 0.697 | 1.237 | 540 |
+| ff_cold | 0.698 | 1.416 | 718 |
+| ff_27_1v62 | 0.678 | 1.157 | 479 |
+| ff_27_1v80 | 0.680 | 1.336 | 656 |
+| ff_27_1v98 | 0.681 | 1.515 | 834 |
+| ff_hot_low | 0.670 | 1.234 | 564 |
+| ff_85_1v80 | 0.672 | 1.413 | 741 |
+| ff_85_1v98 | 0.673 | 1.591 | 918 |
 <!-- end overlap -->
 
 ## Tail currents
@@ -317,33 +339,33 @@ its source at the output device's VGS, and the study reads it there.
 <!-- begin stack -->
 | Corner | PMOS stack (V) | NMOS stack (V) | VDD - 0.1 V |
 |---|---|---|---|
-| tt_m40_1v62 | 1.229 | 1.365 | 1.52 |
-| tt_m40_1v80 | 1.226 | 1.364 | 1.70 |
-| tt_m40_1v98 | 1.222 | 1.363 | 1.88 |
-| tt_27_1v62 | 1.008 | 1.301 | 1.52 |
-| tt | 1.005 | 1.300 | 1.70 |
-| tt_27_1v98 | 1.001 | 1.299 | 1.88 |
-| tt_85_1v62 | 0.824 | 1.252 | 1.52 |
-| tt_85_1v80 | 0.821 | 1.251 | 1.70 |
-| tt_85_1v98 | 0.818 | 1.250 | 1.88 |
-| ss_cold_low | 1.414 | 1.416 | 1.52 |
-| ss_m40_1v80 | 1.411 | 1.415 | 1.70 |
-| ss_m40_1v98 | 1.408 | 1.414 | 1.88 |
-| ss_27_1v62 | 1.194 | 1.352 | 1.52 |
-| ss_27_1v80 | 1.191 | 1.351 | 1.70 |
-| ss_27_1v98 | 1.187 | 1.350 | 1.88 |
-| ss_hot | 1.011 | 1.302 | 1.52 |
-| ss_85_1v80 | 1.008 | 1.301 | 1.70 |
-| ss_85_1v98 | 1.005 | 1.300 | 1.88 |
-| ff_m40_1v62 | 1.045 | 1.316 | 1.52 |
-| ff_m40_1v80 | 1.042 | 1.315 | 1.70 |
-| ff_cold | 1.039 | 1.314 | 1.88 |
-| ff_27_1v62 | 0.823 | 1.252 | 1.52 |
-| ff_27_1v80 | 0.820 | 1.251 | 1.70 |
-| ff_27_1v98 | 0.816 | 1.250 | 1.88 |
-| ff_hot_low | 0.638 | 1.202 | 1.52 |
-| ff_85_1v80 | 0.635 | 1.201 | 1.70 |
-| ff_85_1v98 | 0.631 | 1.200 | 1.88 |
+| tt_m40_1v62 | 1.191 | 1.340 | 1.52 |
+| tt_m40_1v80 | 1.194 | 1.343 | 1.70 |
+| tt_m40_1v98 | 1.197 | 1.346 | 1.88 |
+| tt_27_1v62 | 1.001 | 1.297 | 1.52 |
+| tt | 1.004 | 1.300 | 1.70 |
+| tt_27_1v98 | 1.008 | 1.304 | 1.88 |
+| tt_85_1v62 | 0.853 | 1.272 | 1.52 |
+| tt_85_1v80 | 0.856 | 1.276 | 1.70 |
+| tt_85_1v98 | 0.859 | 1.279 | 1.88 |
+| ss_cold_low | 1.374 | 1.388 | 1.52 |
+| ss_m40_1v80 | 1.377 | 1.392 | 1.70 |
+| ss_m40_1v98 | 1.381 | 1.395 | 1.88 |
+| ss_27_1v62 | 1.184 | 1.346 | 1.52 |
+| ss_27_1v80 | 1.188 | 1.349 | 1.70 |
+| ss_27_1v98 | 1.192 | 1.353 | 1.88 |
+| ss_hot | 1.037 | 1.321 | 1.52 |
+| ss_85_1v80 | 1.040 | 1.324 | 1.70 |
+| ss_85_1v98 | 1.043 | 1.328 | 1.88 |
+| ff_m40_1v62 | 1.009 | 1.292 | 1.52 |
+| ff_m40_1v80 | 1.012 | 1.295 | 1.70 |
+| ff_cold | 1.015 | 1.298 | 1.88 |
+| ff_27_1v62 | 0.819 | 1.249 | 1.52 |
+| ff_27_1v80 | 0.822 | 1.253 | 1.70 |
+| ff_27_1v98 | 0.825 | 1.256 | 1.88 |
+| ff_hot_low | 0.670 | 1.225 | 1.52 |
+| ff_85_1v80 | 0.673 | 1.228 | 1.70 |
+| ff_85_1v98 | 0.676 | 1.231 | 1.88 |
 <!-- end stack -->
 
 ## Output headroom
@@ -356,33 +378,33 @@ still clears both VDSATs.
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 480 | 469 |
-| tt_m40_1v80 | 477 | 468 |
-| tt_m40_1v98 | 474 | 467 |
-| tt_27_1v62 | 333 | 394 |
+| tt_m40_1v62 | 475 | 471 |
+| tt_m40_1v80 | 473 | 470 |
+| tt_m40_1v98 | 471 | 469 |
+| tt_27_1v62 | 332 | 394 |
 | tt | 330 | 393 |
 | tt_27_1v98 | 327 | 392 |
-| tt_85_1v62 | 209 | 333 |
-| tt_85_1v80 | 206 | 332 |
-| tt_85_1v98 | 202 | 331 |
-| ss_cold_low | 580 | 493 |
-| ss_m40_1v80 | 577 | 492 |
-| ss_m40_1v98 | 573 | 491 |
-| ss_27_1v62 | 433 | 417 |
-| ss_27_1v80 | 429 | 416 |
-| ss_27_1v98 | 426 | 415 |
-| ss_hot | 309 | 356 |
-| ss_85_1v80 | 306 | 355 |
-| ss_85_1v98 | 302 | 354 |
-| ff_m40_1v62 | 381 | 445 |
-| ff_m40_1v80 | 378 | 444 |
-| ff_cold | 374 | 443 |
-| ff_27_1v62 | 234 | 370 |
+| tt_85_1v62 | 212 | 331 |
+| tt_85_1v80 | 209 | 329 |
+| tt_85_1v98 | 207 | 328 |
+| ss_cold_low | 574 | 495 |
+| ss_m40_1v80 | 572 | 494 |
+| ss_m40_1v98 | 570 | 493 |
+| ss_27_1v62 | 431 | 418 |
+| ss_27_1v80 | 429 | 417 |
+| ss_27_1v98 | 427 | 415 |
+| ss_hot | 312 | 354 |
+| ss_85_1v80 | 309 | 353 |
+| ss_85_1v98 | 307 | 351 |
+| ff_m40_1v62 | 377 | 447 |
+| ff_m40_1v80 | 374 | 446 |
+| ff_cold | 372 | 444 |
+| ff_27_1v62 | 233 | 370 |
 | ff_27_1v80 | 230 | 369 |
-| ff_27_1v98 | 227 | 368 |
-| ff_hot_low | 109 | 310 |
-| ff_85_1v80 | 106 | 309 |
-| ff_85_1v98 | 102 | 308 |
+| ff_27_1v98 | 228 | 368 |
+| ff_hot_low | 112 | 308 |
+| ff_85_1v80 | 109 | 306 |
+| ff_85_1v98 | 106 | 304 |
 <!-- end headroom -->
 
 ## Noise
@@ -401,38 +423,38 @@ largest current and about 12 at mid-supply, so their gm stays below Gm (DR3). Th
 NMOS pair runs at L = 2 um for the same reason. A lower gm/ID for them would cut
 their noise but raise the bottom folding node, which the PMOS pair needs low at
 VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
-23.2 nV/√Hz against 24.
+22.5 nV/√Hz against 24.
 
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
-| tt_m40_1v80 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
-| tt_m40_1v98 | 409 | 17.4 | 1.05 | 5.24 | 0.169 |
-| tt_27_1v62 | 359 | 20.4 | 1.04 | 5.97 | 0.193 |
-| tt | 359 | 20.4 | 1.03 | 5.97 | 0.193 |
-| tt_27_1v98 | 360 | 20.4 | 1.03 | 5.97 | 0.192 |
-| tt_85_1v62 | 326 | 23.1 | 1.04 | 6.57 | 0.212 |
-| tt_85_1v80 | 327 | 23.1 | 1.04 | 6.57 | 0.212 |
-| tt_85_1v98 | 327 | 23.1 | 1.04 | 6.56 | 0.212 |
-| ss_cold_low | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
-| ss_m40_1v80 | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
-| ss_m40_1v98 | 410 | 17.6 | 1.06 | 5.23 | 0.169 |
-| ss_27_1v62 | 360 | 20.5 | 1.05 | 5.96 | 0.192 |
-| ss_27_1v80 | 360 | 20.5 | 1.05 | 5.96 | 0.192 |
-| ss_27_1v98 | 360 | 20.5 | 1.04 | 5.95 | 0.192 |
-| ss_hot | 327 | 23.2 | 1.05 | 6.56 | 0.212 |
-| ss_85_1v80 | 327 | 23.2 | 1.05 | 6.55 | 0.211 |
-| ss_85_1v98 | 328 | 23.2 | 1.05 | 6.55 | 0.211 |
-| ff_m40_1v62 | 407 | 17.2 | 1.04 | 5.27 | 0.170 |
-| ff_m40_1v80 | 407 | 17.2 | 1.03 | 5.27 | 0.170 |
-| ff_cold | 407 | 17.3 | 1.03 | 5.27 | 0.170 |
-| ff_27_1v62 | 358 | 20.2 | 1.02 | 5.99 | 0.193 |
-| ff_27_1v80 | 358 | 20.2 | 1.02 | 5.99 | 0.193 |
-| ff_27_1v98 | 358 | 20.3 | 1.02 | 5.98 | 0.193 |
-| ff_hot_low | 325 | 23.0 | 1.03 | 6.59 | 0.213 |
-| ff_85_1v80 | 326 | 23.0 | 1.03 | 6.58 | 0.212 |
-| ff_85_1v98 | 326 | 23.0 | 1.03 | 6.58 | 0.212 |
+| tt_m40_1v62 | 347 | 18.5 | 1.06 | 5.13 | 0.166 |
+| tt_m40_1v80 | 357 | 18.3 | 1.06 | 5.15 | 0.166 |
+| tt_m40_1v98 | 367 | 18.2 | 1.06 | 5.17 | 0.167 |
+| tt_27_1v62 | 351 | 20.6 | 1.04 | 5.97 | 0.193 |
+| tt | 359 | 20.4 | 1.03 | 5.99 | 0.193 |
+| tt_27_1v98 | 368 | 20.3 | 1.03 | 6.01 | 0.194 |
+| tt_85_1v62 | 356 | 22.3 | 1.03 | 6.71 | 0.216 |
+| tt_85_1v80 | 363 | 22.2 | 1.03 | 6.72 | 0.217 |
+| tt_85_1v98 | 371 | 22.0 | 1.03 | 6.74 | 0.217 |
+| ss_cold_low | 343 | 18.8 | 1.08 | 5.10 | 0.165 |
+| ss_m40_1v80 | 354 | 18.6 | 1.07 | 5.13 | 0.165 |
+| ss_m40_1v98 | 365 | 18.4 | 1.07 | 5.15 | 0.166 |
+| ss_27_1v62 | 349 | 20.8 | 1.05 | 5.95 | 0.192 |
+| ss_27_1v80 | 357 | 20.6 | 1.05 | 5.97 | 0.193 |
+| ss_27_1v98 | 366 | 20.5 | 1.04 | 5.99 | 0.193 |
+| ss_hot | 354 | 22.5 | 1.04 | 6.68 | 0.216 |
+| ss_85_1v80 | 362 | 22.3 | 1.04 | 6.70 | 0.216 |
+| ss_85_1v98 | 369 | 22.2 | 1.04 | 6.72 | 0.217 |
+| ff_m40_1v62 | 350 | 18.3 | 1.05 | 5.16 | 0.166 |
+| ff_m40_1v80 | 360 | 18.1 | 1.04 | 5.18 | 0.167 |
+| ff_cold | 370 | 17.9 | 1.04 | 5.20 | 0.168 |
+| ff_27_1v62 | 353 | 20.4 | 1.03 | 6.00 | 0.194 |
+| ff_27_1v80 | 361 | 20.2 | 1.02 | 6.02 | 0.194 |
+| ff_27_1v98 | 369 | 20.1 | 1.02 | 6.04 | 0.195 |
+| ff_hot_low | 358 | 22.1 | 1.02 | 6.74 | 0.217 |
+| ff_85_1v80 | 366 | 22.0 | 1.02 | 6.75 | 0.218 |
+| ff_85_1v98 | 373 | 21.8 | 1.01 | 6.77 | 0.218 |
 <!-- end noise-offset -->
 
 ## Offset and trim
@@ -458,34 +480,60 @@ corner (DR6). The slew rate is 2 I0 / Cc.
 <!-- begin compensation -->
 | Corner | GBW (MHz) | Output gm (uS) | Output pole (MHz) | Pole / GBW |
 |---|---|---|---|---|
-| tt_m40_1v62 | 9.17 | 1332 | 41.7 | 4.55 |
-| tt_m40_1v80 | 9.17 | 1333 | 41.8 | 4.55 |
-| tt_m40_1v98 | 9.17 | 1333 | 41.8 | 4.56 |
-| tt_27_1v62 | 8.05 | 1149 | 36.0 | 4.47 |
+| tt_m40_1v62 | 7.78 | 1169 | 36.6 | 4.71 |
+| tt_m40_1v80 | 8.00 | 1195 | 37.5 | 4.68 |
+| tt_m40_1v98 | 8.23 | 1223 | 38.3 | 4.66 |
+| tt_27_1v62 | 7.86 | 1128 | 35.3 | 4.49 |
 | tt | 8.05 | 1150 | 36.0 | 4.47 |
-| tt_27_1v98 | 8.06 | 1151 | 36.1 | 4.47 |
-| tt_85_1v62 | 7.32 | 1038 | 32.5 | 4.44 |
-| tt_85_1v80 | 7.32 | 1039 | 32.5 | 4.44 |
-| tt_85_1v98 | 7.33 | 1039 | 32.6 | 4.44 |
-| ss_cold_low | 9.20 | 1332 | 41.7 | 4.54 |
-| ss_m40_1v80 | 9.20 | 1333 | 41.8 | 4.54 |
-| ss_m40_1v98 | 9.20 | 1333 | 41.8 | 4.54 |
-| ss_27_1v62 | 8.07 | 1148 | 36.0 | 4.46 |
-| ss_27_1v80 | 8.07 | 1149 | 36.0 | 4.46 |
-| ss_27_1v98 | 8.08 | 1150 | 36.0 | 4.46 |
-| ss_hot | 7.33 | 1036 | 32.5 | 4.43 |
-| ss_85_1v80 | 7.34 | 1037 | 32.5 | 4.43 |
-| ss_85_1v98 | 7.34 | 1038 | 32.5 | 4.43 |
-| ff_m40_1v62 | 9.13 | 1329 | 41.6 | 4.56 |
-| ff_m40_1v80 | 9.13 | 1329 | 41.6 | 4.56 |
-| ff_cold | 9.13 | 1330 | 41.7 | 4.56 |
-| ff_27_1v62 | 8.02 | 1149 | 36.0 | 4.48 |
-| ff_27_1v80 | 8.03 | 1149 | 36.0 | 4.48 |
-| ff_27_1v98 | 8.04 | 1150 | 36.0 | 4.48 |
-| ff_hot_low | 7.30 | 1037 | 32.5 | 4.45 |
-| ff_85_1v80 | 7.30 | 1038 | 32.5 | 4.45 |
-| ff_85_1v98 | 7.31 | 1039 | 32.5 | 4.45 |
+| tt_27_1v98 | 8.24 | 1172 | 36.7 | 4.45 |
+| tt_85_1v62 | 7.98 | 1112 | 34.8 | 4.36 |
+| tt_85_1v80 | 8.15 | 1131 | 35.4 | 4.34 |
+| tt_85_1v98 | 8.31 | 1149 | 36.0 | 4.33 |
+| ss_cold_low | 7.69 | 1156 | 36.2 | 4.71 |
+| ss_m40_1v80 | 7.93 | 1185 | 37.2 | 4.68 |
+| ss_m40_1v98 | 8.19 | 1216 | 38.1 | 4.66 |
+| ss_27_1v62 | 7.81 | 1119 | 35.1 | 4.49 |
+| ss_27_1v80 | 8.01 | 1142 | 35.8 | 4.47 |
+| ss_27_1v98 | 8.21 | 1164 | 36.5 | 4.44 |
+| ss_hot | 7.94 | 1104 | 34.6 | 4.35 |
+| ss_85_1v80 | 8.11 | 1122 | 35.1 | 4.33 |
+| ss_85_1v98 | 8.28 | 1141 | 35.7 | 4.32 |
+| ff_m40_1v62 | 7.84 | 1175 | 36.8 | 4.70 |
+| ff_m40_1v80 | 8.07 | 1203 | 37.7 | 4.67 |
+| ff_cold | 8.29 | 1231 | 38.6 | 4.65 |
+| ff_27_1v62 | 7.91 | 1136 | 35.6 | 4.50 |
+| ff_27_1v80 | 8.10 | 1157 | 36.2 | 4.48 |
+| ff_27_1v98 | 8.28 | 1178 | 36.9 | 4.46 |
+| ff_hot_low | 8.03 | 1121 | 35.1 | 4.37 |
+| ff_85_1v80 | 8.20 | 1139 | 35.7 | 4.35 |
+| ff_85_1v98 | 8.36 | 1157 | 36.2 | 4.33 |
 <!-- end compensation -->
+
+## Bias
+
+A beta multiplier sets every current. One `mn_beta_unit` runs as a diode, four more
+sit over a `res_xhigh_po` resistor, and a PMOS pair mirrors them. `make sizing`
+trims the resistor's length in three runs of the multiplier alone at tt, with the
+kit's resistor as drawn, until it carries `reference_ua`. It then runs the
+multiplier at every corner and writes the current and the two gate voltages to the
+`[bias]` table of `sizing.toml`. The current runs from about 4.1 uA (ss, -40 °C) to
+5.9 uA (ff, 85 °C), because near weak inversion it goes as the thermal voltage over
+the resistor. Every current of the op-amp follows it, so the sizing evaluates each
+corner with its currents scaled by that corner's bias current. This is also why GBW
+stays between 7.7 and 8.3 MHz at the named corners. Gm in weak inversion falls with
+temperature, and the bias current rises with it.
+
+From the multiplier's two gates, eleven lines of `line_ua` each feed the rest. Six are
+mirror lines, each a diode of the same length and density as the devices it biases.
+The NMOS tails get a wide-swing reference, whose lower device sits at `tail_vds_v`
+like the tails' own. Five are cascode lines, each the diode of its cascode's density
+standing on a `res_xhigh_po` resistor of VDS over `line_ua`, which sets the VDS under
+the cascodes it feeds. The NMOS sinks that feed the PMOS lines sit under cascodes of
+their own, because they see about a volt against the beta diode's half volt.
+
+A start-up device pulls the PMOS gate down while the NMOS gate is low. Its gate is
+driven by an inverter of four long PMOS devices in series over a wide NMOS whose
+gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 
 ## Current budget
 
@@ -518,25 +566,25 @@ This sizing does not compute that change. Step 2's `dc` bench measures it, and
 
 ## Predicted figures
 
-These are the `[predicted.CORNER]` tables of `sizing.toml`. `iq_ua` is the sum of the
-design currents, which the bias holds at every corner. The Gm spreads and tail
-maxima come from the input-stage runs, and the rest comes from the study.
+These are the `[predicted.CORNER]` tables of `sizing.toml`, with each corner's
+currents scaled by its bias current. The Gm spreads and tail maxima come from the
+input-stage runs at the design currents, and the rest comes from the study.
 
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_low | ff_hot_low |
 |---|---|---|---|---|---|
-| iq_ua | 180.3 | 180.3 | 180.3 | 180.3 | 180.3 |
-| gm_us | 359.3 | 327 | 407.4 | 410.4 | 325.4 |
-| gbw_mhz | 8.054 | 7.331 | 9.131 | 9.2 | 7.295 |
-| output_pole_mhz | 36.03 | 32.47 | 41.66 | 41.74 | 32.49 |
-| noise_10k_nv | 20.37 | 23.16 | 17.25 | 17.55 | 22.96 |
-| offset_sigma_mv | 1.035 | 1.051 | 1.032 | 1.062 | 1.03 |
-| trim_reach_mv | 5.97 | 6.559 | 5.266 | 5.227 | 6.592 |
-| gm_spread_pct | 7.317 | 8.644 | 8.303 | 12.97 | 10.91 |
+| iq_ua | 180.3 | 198.3 | 161.3 | 146.7 | 202.2 |
+| gm_us | 359.3 | 354.3 | 370 | 343 | 358.4 |
+| gbw_mhz | 8.054 | 7.941 | 8.294 | 7.689 | 8.034 |
+| output_pole_mhz | 36.03 | 34.57 | 38.57 | 36.23 | 35.09 |
+| noise_10k_nv | 20.43 | 22.49 | 17.93 | 18.78 | 22.13 |
+| offset_sigma_mv | 1.035 | 1.045 | 1.04 | 1.076 | 1.021 |
+| trim_reach_mv | 5.991 | 6.682 | 5.204 | 5.105 | 6.737 |
+| gm_spread_pct | 7.318 | 8.644 | 8.303 | 12.97 | 10.91 |
 | gm_spread_k1_pct | 53.99 | 53.59 | 53.56 | 52.54 | 61.33 |
 | tail_max_ratio | 3.938 | 3.907 | 3.947 | 3.852 | 3.737 |
-| classab_stack_v | 1.3 | 1.302 | 1.314 | 1.416 | 1.202 |
-| output_headroom_mv | 329.9 | 308.9 | 374.3 | 493.1 | 109.1 |
+| classab_stack_v | 1.3 | 1.321 | 1.298 | 1.388 | 1.225 |
+| output_headroom_mv | 329.9 | 311.8 | 371.5 | 495.3 | 112.2 |
 <!-- end predicted -->
 
 ## The factor of two
@@ -630,7 +678,7 @@ ss, -40 °C and 1.62 V, and 10.9 % at ff, 85 °C and 1.62 V.
 | tt | 7.3 | 54.0 |
 | tt_27_1v98 | 7.2 | 53.9 |
 | tt_85_1v62 | 8.5 | 55.9 |
-| tt_85_1v80 | 9.0 | 55.9 |
+| tt_85_1v80 | 9.1 | 55.9 |
 | tt_85_1v98 | 9.0 | 55.8 |
 | ss_cold_low | 13.0 | 52.5 |
 | ss_m40_1v80 | 12.3 | 52.7 |
