@@ -20,9 +20,10 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
-# The schematics are committed; this target types them out again from their script.
+# The schematics are committed; this target types them out again from their scripts.
 netlists: $(STAMP)
 	$(PY) design/primitives/write_netlists.py
+	$(PY) design/opamp/write_netlist.py
 
 gds: $(STAMP) $(PRIMITIVE_GDS)
 

@@ -5,14 +5,16 @@ and the blocks that prove it. The anchor block is a rail-to-rail-input op-amp wi
 constant transconductance and a class-AB output, the 1.8 V column buffer of a test
 imager. A 3T pixel and a column circuit tiled over eight columns follow.
 
-Today the project holds the layout primitives and the op-amp's device study and
-hand sizing. These are unit MOS cells of
+Today the project holds the layout primitives and the op-amp's device study, hand
+sizing and transistor-level netlist, which is signed off on its schematic until its
+layout exists. These are unit MOS cells of
 `nfet_01v8_lvt` and `pfet_01v8_lvt` with shorted dummies, closed guard rings,
 common-centroid ABBA pairs, and the geometric check that holds matched groups and
 rings. Each cell is generated from its SPICE subcircuit in `design/primitives/`,
 which is also its schematic for LVS. `doc/primitives.md` describes the cells and
 their results. `doc/sizing.md` explains the op-amp's sizes, which
-`design/opamp/sizing.toml` holds, and `doc/design_review.rst` follows each finding
+`design/opamp/sizing.toml` holds, `doc/opamp.md` describes the op-amp's netlist,
+benches and corner crossings, and `doc/design_review.rst` follows each finding
 of the plan's review to the run that covers it. `signoff/pending` lists everything
 of the specification that is not built or not met yet.
 
@@ -30,10 +32,16 @@ Other targets are these.
 | Target | What it does |
 |---|---|
 | `make check-geometry` | checks centroids and guard rings of every built cell |
-| `make netlists` | types the primitive schematics out again from `design/primitives/write_netlists.py` |
+| `make netlists` | types the primitive schematics and the op-amp's netlist out again from their scripts |
 | `make study` | runs the device study of both lvt models at every corner into `build/study/` |
 | `make sizing` | sizes the op-amp from the study, writing `design/opamp/sizing.toml` and the tables of `doc/sizing.md` |
 | `make input-stage` | runs the input stage's study benches and writes the plots in `doc/sizing/` |
+| `make schematics` | types the op-amp's xschem views out again from `design/opamp/opamp.spice` |
+| `make check-schematic` | netlists the xschem views and compares them with `design/opamp/opamp.spice` in netgen |
+| `make crossings` | runs the op-amp's benches at the corner crossings outside CI and writes their table into `doc/opamp.md` |
+
+The op-amp's netlist is typed out from the sizing by `design/opamp/write_netlist.py`,
+which `make netlists` runs.
 
 `make test` builds a small part of the study (tt at 27 °C) once and reuses it. CI runs `.ci/run`, which calls both
 commands, then the sign-off, then prints the pending list.
@@ -48,9 +56,11 @@ These must be on the machine, because no registry serves them.
 | ngspice 45 | every simulation, one thread a run |
 | Magic 8.3 and netgen | extraction and LVS, called by `signoff` |
 | KLayout | the kit's DRC deck, called by `signoff` |
+| xschem | the op-amp's schematic views, netlisted by `make check-schematic` |
 | the sky130A PDK in `$PDK_ROOT` | models, layer map and rule decks |
 
-`signoff run signoff/primitives.toml` judges the primitives. Only a run whose last
+`signoff run signoff/primitives.toml` judges the primitives and `signoff run
+signoff/opamp.toml` the op-amp. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which is not a sign-off.
 
