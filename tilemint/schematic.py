@@ -402,6 +402,8 @@ XSCHEM_CHATTER = (
     r"open_pdks installation: using .*",
     r"SKYWATER_MODELS: .*",
     r"SKYWATER_STDCELLS: .*",
+    # first run under a new HOME, as in CI
+    r"Created \S+/\.xschem dir with template xschemrc",
 )
 
 
