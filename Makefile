@@ -76,5 +76,15 @@ check-schematic: $(STAMP)
 crossings: $(STAMP)
 	$(PY) benches/opamp/crossings.py
 
+# Characterisation outside CI: the loop, gm, step, startup, noise and dc benches on the
+# schematic at every corner of signoff/opamp_characterise.toml, three runs at a time,
+# tables and the Gm plot in doc/opamp.md. INPUT_STAGE_RUNS=build/input_stage adds the
+# plain input stage's Gm from the runs of `make input-stage` to the plot.
+.PHONY: characterise
+INPUT_STAGE_RUNS ?=
+
+characterise: $(STAMP)
+	$(PY) benches/opamp/characterise.py $(if $(INPUT_STAGE_RUNS),--study $(INPUT_STAGE_RUNS))
+
 clean:
 	rm -rf build

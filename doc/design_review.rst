@@ -26,8 +26,11 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - A DC source of VCM − VDD/2 in the feedback path, in series with the probe,
        holds the output at VDD/2 while both inputs sit at VCM. Common-mode steps of
        VDD/36 land on 0 V, VDD/2 and VDD at every supply.
-     - The loop bench at tt on the schematic, where every step must cross unity,
-       built in step 3a.
+     - The loop bench in ``signoff/opamp.toml`` at tt, ss_hot and ff_cold on the
+       schematic, whose deck refuses a step more than 50 mV from VDD/2 or without a
+       single crossing. Every step crossed once, with the least GBW 5.78 to
+       6.23 MHz (``doc/opamp.md``, section "Loop gain"). Planted op-amps in
+       ``tests/test_loop_bench.py`` check the refusals.
    * - DR2
      - With the pairs in moderate inversion, the CCDA ratio set to 1 moves the
        rail-end Gm by only 10 to 23 %, so the fault can stay inside the 25 %
@@ -40,9 +43,14 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md`` from
        ``make sizing``, with the predicted spread nominal and with the ratio at 1 per
        CI corner, and the band for ``gbw_flat``. With the replica fraction and the
-       dead band, the ratio-1 fault is predicted at 53 to 54 % against 8 to 9 %
-       nominal, a band of 13.7 to 48.4 %. The loop bench and both fault entries follow
-       in step 3a.
+       dead band, the ratio-1 fault is predicted at 53.5 to 55.5 % against 13.6 to
+       14.9 % nominal. On the loop bench at the CI corners, the fault's spread is 46.7 to
+       48.1 % against 15.8 to 20.7 % nominal, so ``gbw_spread`` catches it, and the
+       fault entry ``ccda_ratio`` holds that. The loop's nominal spread includes the
+       higher poles, so the band with the sizing's 5 points each side shrank to 25.7
+       to 41.7 %. The ``gbw_flat`` row sits at 23 %, 2.3 points above the nominal
+       worst, with the fault entry ``ccda_ratio_flat`` (``doc/opamp.md``, section
+       "Sign-off configurations").
    * - DR3
      - With the first plan's Gm of 150 uS, the folding devices have about the gm of
        the pairs, so their noise reaches the input at about unit gain and the input
@@ -53,7 +61,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        sizing budgets the thermal and flicker noise of every device from the study's
        noise tables.
      - The noise budget in the section "Noise" of ``doc/sizing.md`` from
-       ``make sizing``, which refuses a sizing above 24 nV/√Hz (20.4 nV/√Hz at tt),
+       ``make sizing``, which refuses a sizing above 24 nV/√Hz (21.5 nV/√Hz at tt),
        and its second simulation in ``tests/test_sizing_simulated.py``. The noise
        bench at tt, which must agree with that budget within 20 %, follows in
        step 3a.
@@ -91,8 +99,11 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        gm is at least 1 mS at ss_hot and the output pole sits above
        3 × 1.25 × GBW. The sizing checks this at ss_hot.
      - The section "Compensation and output pole" of ``doc/sizing.md`` from
-       ``make sizing``, which gives the output pole at ss_hot (4.4 times GBW). The ``phase_margin``
-       row at every CI corner follows in step 3a.
+       ``make sizing``, which gives the output pole at ss_hot (3.9 times GBW). The
+       loop bench's least phase margin over the input range is 55.9 to 56.2° at the
+       CI corners, and a quarter of the Miller capacitance takes it to 33.9 to 34.5°,
+       which the fault entry ``miller_quarter`` holds (``doc/opamp.md``, sections
+       "Loop gain" and "Sign-off configurations").
    * - DR7
      - Forty samples of 64 operating points each on the extracted netlist, run once
        for the row and again for the trim-MSB fault, take 13 to 35 minutes for the
@@ -143,8 +154,10 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        ``make characterise``.
      - The section "Input overlap" of ``doc/sizing.md`` from ``make sizing``, over
        every corner and crossing (155 mV at this crossing, with the NMOS tail
-       cascoded). The loop bench at that crossing follows in
-       ``make characterise``, built in step 3a.
+       cascoded). ``make characterise`` ran the loop bench there: the least GBW
+       is 5.44 MHz and the least phase margin 56.0°, but the GBW spread is
+       25.4 %, past its row, which stands in ``signoff/pending``
+       (``doc/opamp.md``, section "Characterisation").
    * - R2-1
      - Switches that divert current out of the pairs' own tails close a positive
        loop through the two CCDAs, with gain K1 · K2 · a · b. It is 1.32 at a
@@ -270,19 +283,25 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - high
      - The sizing's input-stage runs use each corner's folding-node voltages, and
        each CCDA's output count is chosen from those runs (CCDA2 went from 2:23 to
-       2:30). The worst spread over every corner is now 13 %.
+       2:30, and to 2:34 once the bottom folding node was raised in step 3a). The
+       worst spread over every corner is now 20.1 %, at ss, -40 °C and 1.62 V.
      - The unit table in the section "Constant gm" and the spread tables of
-       ``doc/sizing.md``, from ``make sizing``. The loop bench at that crossing
-       follows in ``make characterise`` (step 3a).
+       ``doc/sizing.md``, from ``make sizing``. ``make characterise`` ran the
+       loop bench at that crossing: a GBW spread of 15.8 % and a least GBW of
+       6.04 MHz (``doc/opamp.md``, section "Characterisation").
    * - R4-2
      - At VCM = 0 V the bottom folding devices carry the folding current plus the
        PMOS pair's whole tail, 2.5 times the current they were sized for, and leave
        saturation.
      - medium
      - ``mn_fold`` is sized at that largest current (``fold_bottom_largest_ua`` in
-       ``sizing.toml``) and runs lighter at mid-supply.
-     - The device table of ``doc/sizing.md``. The op-amp's operating point at
-       VCM = 0 V follows with the ``dc`` bench in step 2.
+       ``sizing.toml``) and runs lighter at mid-supply. The loop bench still found
+       it out of saturation at VCM = 0 V, 0.149 V across it against a VDSAT of
+       0.219 V at tt, because the bottom node was set at its mid-supply VDSAT.
+       The node is now set at the VDSAT of the largest current, 0.259 V at tt.
+     - The device table of ``doc/sizing.md``, and the loop bench at the CI
+       corners, whose least DC gain and GBW near VCM = 0 V are in
+       ``doc/opamp.md``, section "What the loop bench changed".
    * - R4-3
      - With long CCDA2 units in strong inversion, node X2 held 14 pF, charged by
        4.25 uA. After a common-mode step from 0.9 V to 0.1 V the PMOS tail took
@@ -290,15 +309,18 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - medium
      - The CCDA units are now 2 um long, which cuts that gate capacitance by about
        four.
-     - Not rerun yet. The step bench of step 3a must cross a pair's turn-off region
-       to show the settling.
+     - Not rerun yet. The step bench of step 3a swings the input from 2/9 to 7/9 of
+       VDD and reads the slew rate, not the tail's settling, so it does not show
+       this case.
    * - R4-4
      - A ratio-1 fault on CCDA1 alone gives 24.5 to 26.1 % of spread, on the 25 %
        line, so it can be missed at ff_cold.
      - low
      - The fault's patch cuts the output units of both CCDAs, which gives 53 to
        54 %.
-     - The fault entries of step 3a. The pending row of that fault says so.
+     - The fault entries ``ccda_ratio`` and ``ccda_ratio_flat`` of
+       ``signoff/opamp.toml``. With the patch, the loop bench gives a spread of
+       46.7 to 48.1 % at the CI corners (``doc/opamp.md``).
    * - R4-5
      - The ``gbw_flat`` band is drawn from the CI corners only. At ff and 85 °C the
        clean stage's spread is larger, so a limit inside the band could fail the
@@ -306,7 +328,10 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - low
      - The band is stated for the CI corners, where the row is judged. The spread
        at every corner stands beside it in ``doc/sizing.md``.
-     - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md``.
+     - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md``. The
+       case happened: ``make characterise`` gives a loop spread of 25.4 % at ss,
+       -40 °C and 1.62 V, past both ``gbw_flat`` (23 %) and ``gbw_spread``, so
+       that crossing would fail either row (``doc/opamp.md``).
    * - R4-6
      - The PMOS tail stays only about 3 % below its ceiling of (1 + K2) I0, and the
        3 σ mismatch of K2 is about the same, so a mismatched sample can pass it.
@@ -317,7 +342,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The offset and trim steps.
    * - R4-7
      - The devices hold about 36,500 um² of gate, the bias network's included, and
-       the Miller capacitors about 3,550 um², so the 30,000 um² ``area`` stretch
+       the Miller capacitors about 3,550 um² (about 37,000 and 3,200 um² since
+       step 3a), so the 30,000 um² ``area`` stretch
        row cannot be met.
      - low
      - None yet. The PMOS tails take most of it, because they must stay stiff with
@@ -327,6 +353,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The sizing needs five cascode bias lines, but its current budget counted
        three.
      - low
-     - The budget counts five cascode lines and six mirror lines, 180 uA in all at
-       tt, and the op-amp's ``dc`` bench reads 183 uA there.
+     - The budget counts five cascode lines and six mirror lines, 190 uA in all at
+       tt since step 3a, and the op-amp's ``dc`` bench in ``signoff/opamp.toml``
+       reads 192.7 uA there.
      - The section "Current budget" of ``doc/sizing.md``.

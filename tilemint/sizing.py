@@ -525,6 +525,13 @@ def size(targets, table, units=None):
     return result
 
 
+def bottom_fold_vdsat(result, table, corner):
+    """VDSAT of the bottom folding mirror at its largest current, at VCM = 0 V. The
+    bottom node is held by its cascode at one voltage over the whole input range, so
+    it must keep the mirror saturated where the PMOS pair's whole tail joins it."""
+    return operating(table, result.devices["mn_fold"], corner, id_ua=result.values["fold_bottom_largest_ua"]).vdsat_v
+
+
 def _size_bias_points(result, table, targets):
     """Folding-node and cascode gate voltages at tt, for the study benches and step 2."""
     tt = CI_CORNERS[0]
@@ -534,7 +541,7 @@ def _size_bias_points(result, table, targets):
     vdsat = {name: operating(table, devices[name], tt).vdsat_v for name in devices}
     vgs = {name: operating(table, devices[name], tt).vgs_v for name in devices}
     v["fold_top_v"] = round(vdsat["mp_fold"] + margin, 3)
-    v["fold_bottom_v"] = round(vdsat["mn_fold"] + margin, 3)
+    v["fold_bottom_v"] = round(bottom_fold_vdsat(result, table, tt) + margin, 3)
     v["ccda_cascode_vds_v"] = targets["design"]["ccda_cascode_vds_v"]
     v["tail_vds_v"] = targets["design"]["tail_vds_v"]
     v["fold_pcascode_bias_v"] = round(vgs["mp_fold_cascode"] + v["fold_top_v"], 3)
@@ -1001,7 +1008,7 @@ def folding_nodes(result, table, corner, margin):
     given as its distance below VDD."""
     d = result.devices
     return (operating(table, d["mp_fold"], corner).vdsat_v + margin,
-            operating(table, d["mn_fold"], corner).vdsat_v + margin)
+            bottom_fold_vdsat(result, table, corner) + margin)
 
 
 def run_stage(sizes_path, corners, nodes, folder, jobs, kinds=("flat", "ratio1", "ramp"), candidates=None):

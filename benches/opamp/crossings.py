@@ -161,14 +161,15 @@ def judge(figures, bench_bars):
 
 # Running
 
-def command(corner, run, out):
-    return ["signoff", "sim", CONFIG, run.bench, "--corner", corner, "--schematic", "-j", "1",
+def command(corner, run, out, config=CONFIG):
+    return ["signoff", "sim", config, run.bench, "--corner", corner, "--schematic", "-j", "1",
             "--out", str(out), *run.arguments]
 
 
-def simulate(corner, run, out_root, bench_bars):
+def sim_run(corner, run, out_root, config=CONFIG):
+    """One signoff sim run in out_root/CORNER/RUN, its figures read and not yet judged."""
     out = Path(out_root) / corner / run.name
-    words = command(corner, run, out)
+    words = command(corner, run, out, config)
     start = time.monotonic()
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -180,21 +181,26 @@ def simulate(corner, run, out_root, bench_bars):
     except CrossingError as error:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise CrossingError(f"{corner} {run.name}: {error} (signoff sim exited {done.returncode}: {' | '.join(tail)})") from error
-    result.misses = judge(result.figures, bench_bars[run.bench])
-    if done.returncode != 0 and not result.misses:
-        result.misses.append(f"signoff sim exited {done.returncode}")
     return result
 
 
-def run_all(corners, out_root, jobs=JOBS, bench_bars=None):
+def simulate(corner, run, out_root, bench_bars):
+    result = sim_run(corner, run, out_root)
+    result.misses = judge(result.figures, bench_bars[run.bench])
+    if result.exit_code != 0 and not result.misses:
+        result.misses.append(f"signoff sim exited {result.exit_code}")
+    return result
+
+
+def parallel(function, tasks, jobs=JOBS):
+    """function(*task) for every task, `jobs` at a time, in the order of the tasks.
+    Every CrossingError is gathered, and together they fail the whole set."""
     if shutil.which("signoff") is None:
         raise CrossingError("signoff is not on PATH")
     if not 1 <= jobs <= JOBS:
         raise CrossingError(f"jobs must be 1 to {JOBS}, not {jobs}")
-    bench_bars = bench_bars or bars()
-    tasks = [(corner["name"], run) for corner in corners for run in RUNS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, name, run, out_root, bench_bars) for name, run in tasks]
+        futures = [pool.submit(function, *task) for task in tasks]
     results, errors = [], []
     for future in futures:
         try:
@@ -204,6 +210,12 @@ def run_all(corners, out_root, jobs=JOBS, bench_bars=None):
     if errors:
         raise CrossingError("\n".join(errors))
     return results
+
+
+def run_all(corners, out_root, jobs=JOBS, bench_bars=None):
+    bench_bars = bench_bars or bars()
+    tasks = [(corner["name"], run, out_root, bench_bars) for corner in corners for run in RUNS]
+    return parallel(simulate, tasks, jobs)
 
 
 # The table
@@ -254,17 +266,17 @@ def runs_text():
     ]
 
 
-def write_block(doc, lines):
-    """Replaces the text between the crossings markers of `doc`."""
+def write_block(doc, lines, begin=BEGIN, end=END):
+    """Replaces the text between the markers `begin` and `end` of `doc`."""
     doc = Path(doc)
     if not doc.is_file():
         raise CrossingError(f"{doc} is missing")
     text = doc.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise CrossingError(f"{doc} must hold {BEGIN} and then {END}, once each")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    doc.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise CrossingError(f"{doc} must hold {begin} and then {end}, once each")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    doc.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 def main(argv=None):

@@ -30,8 +30,8 @@ Xmp_line_4 vbn_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
 Xccda_ncascode_diode vbn_cas vbn_cas ccda_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
 Xr_ccda_ncascode ccda_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=31.705
 Xmp_line_5 vbn_fold_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xfold_ncascode_diode vbn_fold_cas vbn_fold_cas fold_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xr_fold_ncascode fold_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=22.96
+Xfold_ncascode_diode vbn_fold_cas vbn_fold_cas fold_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.615 L=0.5 nf=1
+Xr_fold_ncascode fold_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=32.845
 * PMOS lines fed from nbeta, each sink under a cascode
 Xmn_line_cascode_1 vbp_tail vbn_cas line_1 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
 Xmn_line_1 line_1 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
@@ -41,7 +41,7 @@ Xmn_line_2 line_2 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
 Xmp_source_diode vbp_src vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=58 L=8 nf=29
 Xmn_line_cascode_3 vbp_fold vbn_cas line_3 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
 Xmn_line_3 line_3 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xmp_fold_diode vbp_fold vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.84 L=4 nf=6
+Xmp_fold_diode vbp_fold vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.81 L=4 nf=6
 Xmn_line_cascode_4 vbp_dac vbn_cas line_4 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
 Xmn_line_4 line_4 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
 Xdac_reference_1 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
@@ -79,7 +79,6 @@ Xdac_reference_32 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf
 Xdac_reference_33 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_34 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_35 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_36 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xmn_line_cascode_5 vbp_cas vbn_cas line_5 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
 Xmn_line_5 line_5 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
 Xccda_pcascode_diode vbp_cas vbp_cas ccda_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=7.64 L=0.5 nf=4
@@ -151,7 +150,7 @@ Xccda1_out_26 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_27 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_28 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_cascode csn vbn_cas y1 vss sky130_fd_pr__nfet_01v8_lvt W=9.625 L=0.5 nf=5
-* CCDA2: sense, copy, cascoded reference, 2:30 units, output cascode
+* CCDA2: sense, copy, cascoded reference, 2:34 units, output cascode
 Xccda2_sense sense2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_copy x2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_ref x2_ref vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=12.705 L=8 nf=7
@@ -188,23 +187,27 @@ Xccda2_out_27 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_28 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_29 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_30 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=195.02 L=0.5 nf=98
+Xccda2_out_31 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
+Xccda2_out_32 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
+Xccda2_out_33 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
+Xccda2_out_34 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
+Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=220.89 L=0.5 nf=111
 .ends
 
 .subckt opamp_summing vdd vss fold_na fold_nb fold_pa fold_pb gate_p gate_n vbp_fold vbp_fold_cas vbn_fold_cas vbp_ab vbn_ab
 * top folding sources and cascodes; side a is the output branch
-Xmp_fold_a fold_na vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=115.13 L=4 nf=58
-Xmp_fold_b fold_nb vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=115.13 L=4 nf=58
-Xmp_fold_cascode_a gate_p vbp_fold_cas fold_na vdd sky130_fd_pr__pfet_01v8_lvt W=90.62 L=0.5 nf=46
-Xmp_fold_cascode_b mirror vbp_fold_cas fold_nb vdd sky130_fd_pr__pfet_01v8_lvt W=90.62 L=0.5 nf=46
+Xmp_fold_a fold_na vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=140.58 L=4 nf=71
+Xmp_fold_b fold_nb vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=140.58 L=4 nf=71
+Xmp_fold_cascode_a gate_p vbp_fold_cas fold_na vdd sky130_fd_pr__pfet_01v8_lvt W=127.04 L=0.5 nf=64
+Xmp_fold_cascode_b mirror vbp_fold_cas fold_nb vdd sky130_fd_pr__pfet_01v8_lvt W=127.04 L=0.5 nf=64
 * floating class-AB control between the output devices' gates
-Xmp_ab gate_n vbp_ab gate_p gate_p sky130_fd_pr__pfet_01v8_lvt W=149.25 L=0.5 nf=75
-Xmn_ab gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8_lvt W=33.66 L=0.5 nf=17
+Xmp_ab gate_n vbp_ab gate_p gate_p sky130_fd_pr__pfet_01v8_lvt W=209.475 L=0.5 nf=105
+Xmn_ab gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8_lvt W=47.16 L=0.5 nf=24
 * bottom cascodes and the mirror, whose input is side b
-Xmn_fold_cascode_a gate_n vbn_fold_cas fold_pa vss sky130_fd_pr__nfet_01v8_lvt W=8.05 L=0.5 nf=5
-Xmn_fold_cascode_b mirror vbn_fold_cas fold_pb vss sky130_fd_pr__nfet_01v8_lvt W=8.05 L=0.5 nf=5
-Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=78.8 L=8 nf=40
-Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=78.8 L=8 nf=40
+Xmn_fold_cascode_a gate_n vbn_fold_cas fold_pa vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
+Xmn_fold_cascode_b mirror vbn_fold_cas fold_pb vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
+Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90.16 L=8 nf=46
+Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90.16 L=8 nf=46
 .ends
 
 .subckt opamp_classab_bias vdd vss vbp_ab vbn_ab vbn_src vbp_src
@@ -214,7 +217,7 @@ Xmp_stack_ab vbp_ab vbp_ab stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=60 L=0.
 Xmn_stack_source vbp_ab vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=7.48 L=8 nf=4
 * NMOS stack: diodes matching mn_out and mn_ab under a PMOS source
 Xmn_stack_out stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt W=0.78 L=0.5 nf=1
-Xmn_stack_ab vbn_ab vbn_ab stack_n vss sky130_fd_pr__nfet_01v8_lvt W=13.545 L=0.5 nf=7
+Xmn_stack_ab vbn_ab vbn_ab stack_n vss sky130_fd_pr__nfet_01v8_lvt W=13.51 L=0.5 nf=7
 Xmp_stack_source vbn_ab vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
 .ends
 
@@ -361,6 +364,6 @@ xclassab vdd vss vbp_ab vbn_ab vbn_src vbp_src opamp_classab_bias
 xout vdd vss gate_p gate_n out opamp_output
 xdac vdd vss trim0 trim1 trim2 trim3 trim4 trim5 fold_na fold_nb vbp_dac opamp_trim_dac
 * Miller capacitors from the output to the output branch's cascode nodes
-xcc_p out fold_na sky130_fd_pr__cap_mim_m3_1 W=41.98 L=41.98
-xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=41.98 L=41.98
+xcc_p out fold_na sky130_fd_pr__cap_mim_m3_1 W=39.85 L=39.85
+xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=39.85 L=39.85
 .ends

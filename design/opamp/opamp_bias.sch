@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 600 780 0 1 {name=l98 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 560 750 0 0 {name=l99 lab=pbeta}
 C {devices/lab_pin.sym} 600 720 0 1 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 750 0 0 {name=fold_ncascode_diode W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 750 0 0 {name=fold_ncascode_diode W=1.615 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 720 0 1 {name=l102 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 840 750 0 0 {name=l103 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 880 780 0 1 {name=l104 lab=fold_ncascode_r}
 C {devices/lab_pin.sym} 880 750 0 1 {name=l105 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 750 0 0 {name=r_fold_ncascode L=22.96 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 750 0 0 {name=r_fold_ncascode L=32.845 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 780 0 1 {name=l106 lab=fold_ncascode_r}
 C {devices/lab_pin.sym} 1140 720 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1120 750 0 0 {name=l108 lab=vss}
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 1720 900 0 1 {name=l137 lab=line_3}
 C {devices/lab_pin.sym} 1680 930 0 0 {name=l138 lab=nbeta}
 C {devices/lab_pin.sym} 1720 960 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1110 0 0 {name=mp_fold_diode W=12.84 L=4 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1110 0 0 {name=mp_fold_diode W=12.81 L=4 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1140 0 1 {name=l141 lab=vbp_fold}
 C {devices/lab_pin.sym} 280 1110 0 0 {name=l142 lab=vbp_fold}
 C {devices/lab_pin.sym} 320 1080 0 1 {name=l143 lab=vdd}
@@ -385,46 +385,41 @@ C {devices/lab_pin.sym} 600 2220 0 1 {name=l289 lab=vbp_dac}
 C {devices/lab_pin.sym} 560 2190 0 0 {name=l290 lab=vbp_dac}
 C {devices/lab_pin.sym} 600 2160 0 1 {name=l291 lab=vdd}
 C {devices/lab_pin.sym} 600 2190 0 1 {name=l292 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2190 0 0 {name=dac_reference_36 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2220 0 1 {name=l293 lab=vbp_dac}
-C {devices/lab_pin.sym} 840 2190 0 0 {name=l294 lab=vbp_dac}
-C {devices/lab_pin.sym} 880 2160 0 1 {name=l295 lab=vdd}
-C {devices/lab_pin.sym} 880 2190 0 1 {name=l296 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 2190 0 0 {name=mn_line_cascode_5 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2160 0 1 {name=l297 lab=vbp_cas}
-C {devices/lab_pin.sym} 1120 2190 0 0 {name=l298 lab=vbn_cas}
-C {devices/lab_pin.sym} 1160 2220 0 1 {name=l299 lab=line_5}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2190 0 0 {name=mn_line_cascode_5 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 2160 0 1 {name=l293 lab=vbp_cas}
+C {devices/lab_pin.sym} 840 2190 0 0 {name=l294 lab=vbn_cas}
+C {devices/lab_pin.sym} 880 2220 0 1 {name=l295 lab=line_5}
+C {devices/lab_pin.sym} 880 2190 0 1 {name=l296 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 2190 0 0 {name=mn_line_5 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 2160 0 1 {name=l297 lab=line_5}
+C {devices/lab_pin.sym} 1120 2190 0 0 {name=l298 lab=nbeta}
+C {devices/lab_pin.sym} 1160 2220 0 1 {name=l299 lab=vss}
 C {devices/lab_pin.sym} 1160 2190 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2190 0 0 {name=mn_line_5 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 2160 0 1 {name=l301 lab=line_5}
-C {devices/lab_pin.sym} 1400 2190 0 0 {name=l302 lab=nbeta}
-C {devices/lab_pin.sym} 1440 2220 0 1 {name=l303 lab=vss}
-C {devices/lab_pin.sym} 1440 2190 0 1 {name=l304 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2190 0 0 {name=ccda_pcascode_diode W=7.64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2220 0 1 {name=l305 lab=vbp_cas}
-C {devices/lab_pin.sym} 1680 2190 0 0 {name=l306 lab=vbp_cas}
-C {devices/lab_pin.sym} 1720 2160 0 1 {name=l307 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 1720 2190 0 1 {name=l308 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 2370 0 0 {name=r_ccda_pcascode L=31.705 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2400 0 1 {name=l309 lab=vdd}
-C {devices/lab_pin.sym} 300 2340 0 1 {name=l310 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 280 2370 0 0 {name=l311 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 2370 0 0 {name=mn_line_cascode_6 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2340 0 1 {name=l312 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 560 2370 0 0 {name=l313 lab=vbn_cas}
-C {devices/lab_pin.sym} 600 2400 0 1 {name=l314 lab=line_6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2190 0 0 {name=ccda_pcascode_diode W=7.64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2220 0 1 {name=l301 lab=vbp_cas}
+C {devices/lab_pin.sym} 1400 2190 0 0 {name=l302 lab=vbp_cas}
+C {devices/lab_pin.sym} 1440 2160 0 1 {name=l303 lab=ccda_pcascode_r}
+C {devices/lab_pin.sym} 1440 2190 0 1 {name=l304 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2190 0 0 {name=r_ccda_pcascode L=31.705 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2220 0 1 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} 1700 2160 0 1 {name=l306 lab=ccda_pcascode_r}
+C {devices/lab_pin.sym} 1680 2190 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2370 0 0 {name=mn_line_cascode_6 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2340 0 1 {name=l308 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 280 2370 0 0 {name=l309 lab=vbn_cas}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=l310 lab=line_6}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 2370 0 0 {name=mn_line_6 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 600 2340 0 1 {name=l312 lab=line_6}
+C {devices/lab_pin.sym} 560 2370 0 0 {name=l313 lab=nbeta}
+C {devices/lab_pin.sym} 600 2400 0 1 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 600 2370 0 1 {name=l315 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2370 0 0 {name=mn_line_6 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2340 0 1 {name=l316 lab=line_6}
-C {devices/lab_pin.sym} 840 2370 0 0 {name=l317 lab=nbeta}
-C {devices/lab_pin.sym} 880 2400 0 1 {name=l318 lab=vss}
-C {devices/lab_pin.sym} 880 2370 0 1 {name=l319 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2370 0 0 {name=fold_pcascode_diode W=18.225 L=0.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2400 0 1 {name=l320 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 1120 2370 0 0 {name=l321 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 1160 2340 0 1 {name=l322 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 1160 2370 0 1 {name=l323 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1420 2370 0 0 {name=r_fold_pcascode L=28.535 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2400 0 1 {name=l324 lab=vdd}
-C {devices/lab_pin.sym} 1420 2340 0 1 {name=l325 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 1400 2370 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2370 0 0 {name=fold_pcascode_diode W=18.225 L=0.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 2400 0 1 {name=l316 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 840 2370 0 0 {name=l317 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 880 2340 0 1 {name=l318 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 880 2370 0 1 {name=l319 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 2370 0 0 {name=r_fold_pcascode L=28.535 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 2400 0 1 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 1140 2340 0 1 {name=l321 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 1120 2370 0 0 {name=l322 lab=vss}

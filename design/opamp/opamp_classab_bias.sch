@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 1160 0 0 1 {name=l13 lab=stack_n}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l14 lab=stack_n}
 C {devices/lab_pin.sym} 1160 60 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1160 30 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 30 0 0 {name=mn_stack_ab W=13.545 L=0.5 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 30 0 0 {name=mn_stack_ab W=13.51 L=0.5 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l17 lab=vbn_ab}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l18 lab=vbn_ab}
 C {devices/lab_pin.sym} 1440 60 0 1 {name=l19 lab=stack_n}

@@ -1,0 +1,567 @@
+"""Characterisation of the op-amp outside CI: the loop, gm, step, startup, noise and dc
+benches on the schematic at every corner of signoff/opamp_characterise.toml, judged
+against the rows they feed and written with a plot of Gm and GBW into doc/opamp.md."""
+
+import argparse
+import hashlib
+import math
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import crossings  # noqa: E402
+from crossings import CURRENTS, CrossingError, Run  # noqa: E402
+
+ROOT = crossings.ROOT
+CONFIG = "signoff/opamp_characterise.toml"
+LIMITS = crossings.LIMITS
+PROJECT = crossings.PROJECT
+DOC = crossings.DOC
+PLOT = ROOT / "doc" / "opamp" / "gm_gbw_vcm.png"
+OUT = ROOT / "build" / "characterise"
+JOBS = crossings.JOBS
+BEGIN = "<!-- begin characterise -->"
+END = "<!-- end characterise -->"
+MAKE = "make characterise"
+
+# Common-mode steps of the loop and gm benches, 0 V to VDD in steps of VDD/36
+STEPS = 36
+MID = STEPS // 2
+PLOT_CORNERS = ("tt", "ss_hot", "ff_cold")
+PROCESSES = ("tt", "ss", "ff")
+
+# A summary line is printed to six digits like the steps it sums up, so it must
+# agree with them to within this
+MIN_TOLERANCE = 1e-5
+SPREAD_TOLERANCE_PCT = 0.01
+
+
+def steps(name):
+    return {f"{name}_{step}": 1 for step in range(STEPS + 1)}
+
+
+def crossing_run(name):
+    return next(run for run in crossings.RUNS if run.name == name)
+
+
+# The two common-mode sweeps take most of the time, so they go first
+RUNS = (
+    Run("loop", "loop", (), {**steps("gbw_mhz"), **steps("pm_deg"), **steps("dc_gain_db"),
+                             "gbw_min_mhz": 1, "gbw_spread_pct": 1, "pm_min_deg": 1, "dc_gain_db": 1}),
+    Run("gm", "gm", (), {**steps("gm_cc_mhz"), "gm_spread_pct": 1}),
+    Run("step", "step", (), {"tau_ns": 1, "slew_vus": 1}),
+    crossing_run("startup_10us"),
+    Run("noise", "noise", (), {"vn_10k_nv": 1}),
+    crossing_run("dc"),
+)
+
+# Files whose state names the run, beside the decks of RUNS
+INPUTS = (
+    "design/opamp/opamp.spice",
+    "benches/opamp/characterise.py",
+    "benches/opamp/crossings.py",
+    CONFIG,
+    crossings.CONFIG,
+    "signoff/opamp.limits.toml",
+    "signoff/opamp.toml",
+)
+
+
+@dataclass(frozen=True)
+class Row:
+    """A [[spec]] row that one of RUNS feeds."""
+
+    name: str
+    source: str
+    run: Run
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    stretch: bool
+    at: dict
+
+
+@dataclass(frozen=True)
+class Value:
+    corner: str
+    where: str
+    value: float
+
+
+@dataclass(frozen=True)
+class Verdict:
+    row: Row
+    worst: Value
+    met: bool
+    left_out: str
+
+
+# Corners
+
+def config_corners(config):
+    """[(corner, file)] of a configuration and of every file it includes. Each file
+    is read once and the locked limits go first, as signoff merges them, and a
+    corner named twice keeps its first entry."""
+    seen, found = set(), {}
+
+    def read(path):
+        path = (ROOT / path).resolve() if not Path(path).is_absolute() else Path(path).resolve()
+        if path in seen:
+            return []
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"cannot read {path}: {error}") from error
+        included = data.get("include", [])
+        parts = [read(other) for other in ([included] if isinstance(included, str) else included)]
+        parts.sort(key=lambda part: not any(source.name.endswith(".limits.toml") for _, source in part))
+        return [entry for part in parts for entry in part] + [(corner, path) for corner in data.get("corner", [])]
+
+    for corner, path in read(config):
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise CrossingError(f"a corner of {path} has no {key}")
+        found.setdefault(corner["name"], (corner, path))
+    return list(found.values())
+
+
+def characterise_corners(config=ROOT / CONFIG):
+    """The corners to run, as two lists: the locked ones with the configuration's own,
+    by process and supply, and those of the other included files (the crossings) as
+    they stand."""
+    config = Path(config).resolve()
+    found = config_corners(config)
+    own = [corner for corner, path in found if path == config or path.name.endswith(".limits.toml")]
+    others = [corner for corner, path in found if not (path == config or path.name.endswith(".limits.toml"))]
+    own.sort(key=lambda corner: (PROCESSES.index(corner["process"]) if corner["process"] in PROCESSES else len(PROCESSES), corner["vdd"]))
+    missing = [name for name in PLOT_CORNERS if name not in [corner["name"] for corner in own]]
+    if missing:
+        raise CrossingError(f"{config} has no corner {', '.join(missing)}, which the plot needs")
+    return own, others
+
+
+# Rows
+
+def run_conditions(run):
+    """{name: [values]} of the run's --at arguments."""
+    found = {}
+    words = list(run.arguments)
+    for flag, value in zip(words[::2], words[1::2]):
+        if flag == "--at":
+            name, _, values = value.partition("=")
+            found[name] = [float(word) for word in values.split(",")]
+    return found
+
+
+def rows_fed(paths=(LIMITS, PROJECT), runs=RUNS):
+    """Every [[spec]] row of the files whose bench is one of `runs`. A row whose
+    figure the run does not read, or that asks for mismatch samples, raises."""
+    by_bench = {run.bench: run for run in runs}
+    rows = []
+    for path in paths:
+        for name, row in crossings.spec_rows(path).items():
+            bench, _, figure = str(row.get("figure", "")).partition(".")
+            if bench not in by_bench:
+                continue
+            run = by_bench[bench]
+            if figure not in run.counts:
+                raise CrossingError(f"row {name} of {path} wants {row['figure']}, which the {run.name} run does not read")
+            if row.get("samples"):
+                raise CrossingError(f"row {name} of {path} asks for mismatch samples, which these runs do not make")
+            if "min" not in row and "max" not in row:
+                raise CrossingError(f"row {name} of {path} has neither min nor max")
+            rows.append(Row(name, Path(path).name, run, figure, row.get("min"), row.get("max"), row.get("unit", ""),
+                            bool(row.get("stretch", False)), dict(row.get("at", {}))))
+    return rows
+
+
+def margin(row, value):
+    """Distance inside the nearer bound, negative past it."""
+    room = []
+    if row.low is not None:
+        room.append(value - row.low)
+    if row.high is not None:
+        room.append(row.high - value)
+    return min(room)
+
+
+def values_of(row, results):
+    """Every value of the row's figure, in the order of the results, with the
+    current named for current_pct."""
+    values = []
+    for result in results:
+        if result.run != row.run:
+            continue
+        numbers = result.figures.get(row.figure)
+        if not numbers:
+            raise CrossingError(f"{result.corner} {result.run.name} has no {row.figure} for row {row.name}")
+        for index, number in enumerate(numbers):
+            where = CURRENTS[index] if row.figure == "current_pct" else ""
+            values.append(Value(result.corner, where, number))
+    return values
+
+
+def worst(row, values):
+    """The value with the least margin, the first of equals."""
+    if not values:
+        raise CrossingError(f"row {row.name} has no values")
+    return min(values, key=lambda value: margin(row, value.value))
+
+
+def left_out(row):
+    """The row's conditions that its run does not cover, as words, or ""."""
+    given = run_conditions(row.run)
+    missing = []
+    for name, wanted in row.at.items():
+        wanted = wanted if isinstance(wanted, list) else [wanted]
+        others = [value for value in wanted if value not in given.get(name, [])]
+        if others:
+            missing.append(f"{name} = {', '.join(f'{value:g}' for value in others)}")
+    return "; ".join(missing)
+
+
+def judge_rows(rows, results):
+    verdicts = []
+    for row in rows:
+        chosen = worst(row, values_of(row, results))
+        verdicts.append(Verdict(row, chosen, margin(row, chosen.value) >= 0, left_out(row)))
+    return verdicts
+
+
+def check_exit(result, rows):
+    """signoff sim exits non-zero exactly when a binding row of its configuration
+    misses at this run. Any other exit, or a miss it did not see, leaves the run
+    undecided and raises. The project's own rows are not in that configuration."""
+    locked = [row for row in rows if row.run == result.run and row.source == LIMITS.name and not row.stretch]
+    missed = [row.name for row in locked for value in result.figures[row.figure] if margin(row, value) < 0]
+    if result.exit_code != 0 and not missed:
+        raise CrossingError(f"{result.corner} {result.run.name}: signoff sim exited {result.exit_code}, though every row is met")
+    if result.exit_code == 0 and missed:
+        raise CrossingError(f"{result.corner} {result.run.name}: {', '.join(dict.fromkeys(missed))} missed, though signoff sim exited 0")
+
+
+# Sweeps
+
+def sweep(result, name):
+    return [result.figures[f"{name}_{step}"][0] for step in range(STEPS + 1)]
+
+
+def spread_pct(values):
+    if values[MID] <= 0:
+        raise CrossingError(f"the value at VDD/2 is {values[MID]:g}, not positive")
+    return max(abs(value / values[MID] - 1) for value in values) * 100
+
+
+def check_summaries(result):
+    """The loop and gm runs' summary lines against their steps."""
+    figures = result.figures
+    if result.run.bench == "loop":
+        pairs = [("gbw_min_mhz", min(sweep(result, "gbw_mhz"))), ("pm_min_deg", min(sweep(result, "pm_deg"))),
+                 ("dc_gain_db", min(sweep(result, "dc_gain_db")))]
+        spreads = [("gbw_spread_pct", spread_pct(sweep(result, "gbw_mhz")))]
+    elif result.run.bench == "gm":
+        pairs, spreads = [], [("gm_spread_pct", spread_pct(sweep(result, "gm_cc_mhz")))]
+    else:
+        return
+    wrong = [f"{name} {figures[name][0]:g} against {value:g} from the steps" for name, value in pairs
+             if not math.isclose(figures[name][0], value, rel_tol=MIN_TOLERANCE)]
+    wrong += [f"{name} {figures[name][0]:g} against {value:g} from the steps" for name, value in spreads
+              if abs(figures[name][0] - value) > SPREAD_TOLERANCE_PCT]
+    if wrong:
+        raise CrossingError(f"{result.corner} {result.run.name}: " + ", ".join(wrong))
+
+
+# The study's plain input stage
+
+def read_study(folder, corners):
+    """{corner: (vcm_v, Gm / Gm(VDD/2))} of the plain input stage, from the runs
+    that `make input-stage` leaves in folder/CORNER_plain. Each must be there and
+    readable, and at the corner's process, temperature and supply."""
+    from tilemint import input_stage
+
+    curves = {}
+    for corner in corners:
+        name = corner["name"]
+        if input_stage.CORNERS.get(name) != (corner["process"], float(corner["temp"]), float(corner["vdd"])):
+            raise CrossingError(f"the input-stage study has no corner {name} at {corner['process']}, {corner['temp']} C, {corner['vdd']} V")
+        log = Path(folder) / f"{name}_plain" / "ngspice.log"
+        try:
+            found = input_stage.parse_sweep(log.read_text(), *input_stage.CORNERS[name], "plain")
+        except (OSError, input_stage.InputStageError) as error:
+            raise CrossingError(f"plain input stage at {name}: {error}") from error
+        curves[name] = (list(found.vcm_v), list(found.gm_ratio()))
+    return curves
+
+
+# The run's name
+
+def git(*words):
+    try:
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CrossingError(f"cannot run git: {error}") from error
+    if done.returncode != 0:
+        raise CrossingError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def inputs(runs=RUNS):
+    return sorted(set(INPUTS) | {f"benches/opamp/{run.bench}.sp" for run in runs})
+
+
+def contents(paths):
+    """{path: sha256 of its content}."""
+    found = {}
+    for path in paths:
+        file = ROOT / path
+        if not file.is_file():
+            raise CrossingError(f"{path} is missing")
+        found[path] = hashlib.sha256(file.read_bytes()).hexdigest()
+    return found
+
+
+def digest(paths):
+    """sha256 of the files' names and contents."""
+    return hashlib.sha256("".join(f"{path} {sha}\n" for path, sha in contents(paths).items()).encode()).hexdigest()
+
+
+def tree(paths):
+    """The commit, or the working tree on it, that the runs read."""
+    files = digest(paths)
+    commit = git("rev-parse", "--short=12", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all", "--", *paths).splitlines()]
+    if not changed:
+        return f"commit {commit}"
+    return (f"the working tree on commit {commit}, with {', '.join(f'`{path}`' for path in changed)} "
+            f"changed or new (sha256 of the files read: {files[:16]})")
+
+
+# The page
+
+def cell(number):
+    return f"{number:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.low is not None and row.high is not None:
+        return f"{row.low:g} to {row.high:g}{unit}"
+    return f"at least {row.low:g}{unit}" if row.low is not None else f"at most {row.high:g}{unit}"
+
+
+def rows_table(verdicts):
+    lines = ["| Row | Kind | Figure | Limit | Worst | Where | Result |", "|---|---|---|---|---|---|---|"]
+    for verdict in verdicts:
+        row, chosen = verdict.row, verdict.worst
+        name = f"`{row.name}`" + (f" (`signoff/{row.source}`)" if row.source != LIMITS.name else "")
+        figure = f"`{row.run.bench}.{row.figure}`" + (f", not at {verdict.left_out}" if verdict.left_out else "")
+        where = f"`{chosen.corner}`" + (f", {chosen.where}" if chosen.where else "")
+        result = ("met" if verdict.met else "missed") + (" (stretch)" if row.stretch else "")
+        unit = f" {row.unit}" if row.unit else ""
+        lines.append(f"| {name} | {'stretch' if row.stretch else 'binding'} | {figure} | {limit_text(row)} "
+                     f"| {cell(chosen.value)}{unit} | {where} | {result} |")
+    return lines
+
+
+# (heading, run, figure) of the corner table
+COLUMNS = (
+    ("iq (uA)", "dc", "iq_ua"),
+    ("GBW least (MHz)", "loop", "gbw_min_mhz"),
+    ("GBW spread (%)", "loop", "gbw_spread_pct"),
+    ("Phase margin least (deg)", "loop", "pm_min_deg"),
+    ("DC gain least (dB)", "loop", "dc_gain_db"),
+    ("Gm spread (%)", "gm", "gm_spread_pct"),
+    ("Noise at 10 kHz (nV/rtHz)", "noise", "vn_10k_nv"),
+    ("Slew (V/us)", "step", "slew_vus"),
+    ("Time constant (ns)", "step", "tau_ns"),
+    ("Settling (us)", "startup_10us", "settle_us"),
+    ("Currents (%)", "startup_10us", "current_pct"),
+)
+
+
+def corners_table(corners, results):
+    by_run = {(result.corner, result.run.name): result for result in results}
+    lines = ["| Corner | Process, VDD, temperature | " + " | ".join(heading for heading, _, _ in COLUMNS) + " |",
+             "|---|---|" + "---|" * len(COLUMNS)]
+    for corner in corners:
+        name = corner["name"]
+        passives = f", R and C {corner['res']}" if "res" in corner else ""
+        cells = [f"`{name}`", f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C{passives}"]
+        for _, run, figure in COLUMNS:
+            if (name, run) not in by_run:
+                raise CrossingError(f"no result for {name} {run}")
+            cells.append(crossings.span(by_run[name, run].figures[figure]))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def names(corners):
+    return ", ".join(f"`{corner['name']}`" for corner in corners)
+
+
+def page(main, others, results, verdicts, plot, study_note, record, seconds, jobs):
+    """The lines between the characterise markers."""
+    corners = main + others
+    count = len(corners) * len(RUNS)
+    return [
+        "## Characterisation",
+        "",
+        f"`{MAKE}` runs `benches/opamp/characterise.py`. It makes one `signoff sim` run for each "
+        f"corner of `{CONFIG}` and each of the `loop`, `gm`, `step`, `startup` (with a 10 us ramp), "
+        f"`noise` and `dc` benches on the schematic, which is {count} runs, {jobs} at a time with one "
+        "ngspice thread each, in `build/characterise/CORNER/RUN`. The configuration includes the locked "
+        f"limits and `{crossings.CONFIG}`, which brings the cell, the `dc` and `startup` benches and the "
+        "crossing corners. It adds the `loop`, `gm`, `noise` and `step` benches and the corners at the "
+        "other supply. The script writes this section and its plot.",
+        "",
+        "Each process runs at 1.62 V and at 1.98 V, tt at 27 °C, ss at 85 °C and ff at -40 °C, because "
+        "those temperatures pair with the locked corners `ss_hot` and `ff_cold`. Together with the locked "
+        f"`tt` at 1.8 V these are {names(main)}, and the crossing "
+        f"corners {names(others)} follow them.",
+        "",
+        "A run that fails, a figure that is missing or a line that cannot be read fails the command and "
+        "leaves this section alone. So does a run whose exit disagrees with our own judgement of the "
+        "locked rows. A binding row that is missed is written into the table, and the command then fails.",
+        "",
+        "### Rows",
+        "",
+        "The worst value of a row is the one with the least room to its nearer bound, over every corner.",
+        "",
+        *rows_table(verdicts),
+        "",
+        "### Corners",
+        "",
+        "A cell with two numbers gives the least and the greatest of the values printed at that corner. "
+        "The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share "
+        "of their operating-point values.",
+        "",
+        *corners_table(corners, results),
+        "",
+        "### Gm and GBW against input common mode",
+        "",
+        f"![Gm and GBW against input common mode](opamp/{plot.name})",
+        "",
+        "The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain "
+        "frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both "
+        "as a share of their value at VDD/2. " + study_note,
+        "",
+        f"Every figure in this section comes from `{MAKE}` with `{CONFIG}`, each run "
+        f"`signoff sim {CONFIG} BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the "
+        f"startup bench, on {record}. The {count} runs took {seconds:.0f} s, {jobs} at a time.",
+    ]
+
+
+def plot(corners, results, rows, study, path, caption):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    by_run = {(result.corner, result.run.name): result for result in results}
+    named = {corner["name"]: corner for corner in corners}
+    bounds = {row.name: row for row in rows}
+    figure, axes = plt.subplots(2, len(PLOT_CORNERS), figsize=(11, 6.4), sharex="col", sharey="row")
+    for column, name in enumerate(PLOT_CORNERS):
+        corner = named[name]
+        vcm = [corner["vdd"] * step / STEPS for step in range(STEPS + 1)]
+        gm = sweep(by_run[name, "gm"], "gm_cc_mhz")
+        gbw = sweep(by_run[name, "loop"], "gbw_mhz")
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(vcm, gm, color="C0", label="Gm / (2 pi Cc)")
+        top.plot(vcm, gbw, color="C3", label="GBW")
+        if "gbw_min" in bounds:
+            top.axhline(bounds["gbw_min"].low, color="0.5", linestyle=":", label="gbw_min")
+        bottom.plot(vcm, [value / gm[MID] for value in gm], color="C0", label="Gm")
+        bottom.plot(vcm, [value / gbw[MID] for value in gbw], color="C3", label="GBW")
+        if name in study:
+            bottom.plot(*study[name], color="C2", linestyle="--", label="plain stage (study)")
+        if "gbw_spread" in bounds:
+            for level, label in ((1 - bounds["gbw_spread"].high / 100, "gbw_spread"), (1 + bounds["gbw_spread"].high / 100, None)):
+                bottom.axhline(level, color="0.5", linestyle=":", label=label)
+        top.set_title(f"{name}: {corner['process']}, {corner['temp']:g} °C, {corner['vdd']:g} V", fontsize=9)
+        bottom.set_xlabel("input common mode (V)")
+        for axis in (top, bottom):
+            axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("MHz")
+    axes[1][0].set_ylabel("share of the value at VDD/2")
+    axes[0][0].legend(fontsize=7)
+    axes[1][0].legend(fontsize=7)
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial.png")
+    figure.savefig(partial, dpi=100)
+    plt.close(figure)
+    partial.replace(path)
+
+
+# Running
+
+def measure(corner, run, out_root, rows):
+    result = crossings.sim_run(corner, run, out_root, CONFIG)
+    check_summaries(result)
+    check_exit(result, rows)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"signoff sim runs at a time, at most {JOBS}")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs")
+    parser.add_argument("--doc", type=Path, default=DOC, help="page that takes the section")
+    parser.add_argument("--plot", type=Path, default=PLOT, help="PNG of Gm and GBW against common mode, beside the page")
+    parser.add_argument("--study", type=Path, help="folder of `make input-stage` runs, for the plain stage's Gm")
+    options = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        main_corners, crossing_corners = characterise_corners()
+        corners = main_corners + crossing_corners
+        rows = rows_fed()
+        study = read_study(options.study, [corner for corner in main_corners if corner["name"] in PLOT_CORNERS]) if options.study else {}
+        before, record = contents(inputs()), tree(inputs())
+        tasks = [(corner["name"], run, options.out, rows) for corner in corners for run in RUNS]
+        results = crossings.parallel(measure, tasks, options.jobs)
+
+        # The design may be edited while the runs go on, which would mix two designs
+        after = contents(inputs())
+        if after != before:
+            changed = [path for path in before if after[path] != before[path]]
+            raise CrossingError(f"{', '.join(changed)} changed while the runs ran, so they may mix two designs")
+        verdicts = judge_rows(rows, results)
+        seconds = time.monotonic() - start
+        if study:
+            study_note = (f"The dashed curve is the plain input stage's Gm of the study, read from `{options.study}`, "
+                          "where `make input-stage` left it.")
+        else:
+            study_note = "The study's plain input stage is not plotted, because no `--study` folder was given."
+        caption = f"made by {MAKE} with {CONFIG} on " + record.replace("`", "")
+        plot(corners, results, rows, study, options.plot, caption)
+        lines = page(main_corners, crossing_corners, results, verdicts, options.plot, study_note, record, seconds, options.jobs)
+        crossings.write_block(options.doc, lines, BEGIN, END)
+    except CrossingError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+
+    for result in results:
+        print(f"{result.corner:16} {result.run.name:13} {result.seconds:6.1f} s")
+    for verdict in verdicts:
+        state = "met" if verdict.met else "missed"
+        print(f"{verdict.row.name:16} {state:7} worst {verdict.worst.value:.4g} at {verdict.worst.corner} {verdict.worst.where}".rstrip()
+              + (" (stretch)" if verdict.row.stretch else ""))
+    missed = [verdict.row.name for verdict in verdicts if not verdict.met and not verdict.row.stretch]
+    if missed:
+        print(f"characterise: {', '.join(missed)} missed; the table in {options.doc} says where", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

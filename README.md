@@ -39,6 +39,7 @@ Other targets are these.
 | `make schematics` | types the op-amp's xschem views out again from `design/opamp/opamp.spice` |
 | `make check-schematic` | netlists the xschem views and compares them with `design/opamp/opamp.spice` in netgen |
 | `make crossings` | runs the op-amp's benches at the corner crossings outside CI and writes their table into `doc/opamp.md` |
+| `make characterise` | runs the op-amp's benches at tt, ss and ff at both supplies and at the crossings, and writes the tables and the Gm and GBW plot into `doc/opamp.md` |
 
 The op-amp's netlist is typed out from the sizing by `design/opamp/write_netlist.py`,
 which `make netlists` runs.

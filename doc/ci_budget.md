@@ -55,6 +55,21 @@ Its `settle_us` was 0 us at tt and ff_cold and 16.1 us at ss_hot, because a dead
 is settled from the start. After the 10 ms ramp the bias started at tt and ss_hot
 without the device, and stayed off at ff_cold.
 
+With the loop, noise and step benches of step 3a and four faults, the same command
+on the working tree of that step took 6 min 26 s, of which the spec check took 106 s
+and the faults 279 s. `make test` on two cores (`taskset -c 2,3 make test`) took
+2 min 1 s, pytest alone 1 min 59 s for 567 tests. The three test files of step 3a
+(`tests/test_loop_bench.py`, `tests/test_noise_step.py` and
+`tests/test_characterise.py`) took 32 s together on two cores. Both ran while other
+jobs used the machine's other cores.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Op-amp's sign-off, four faults included | `taskset -c 0,1 signoff run signoff/opamp.toml` | 6 min 26 s | 30 min |
+| One loop run at tt | `signoff sim` of the loop bench, one core | 45 to 50 s | |
+| One gm run at tt | the same for the gm bench | 42 to 45 s | |
+| Tests | `taskset -c 2,3 make test` | 2 min 1 s | 5 min |
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |
@@ -66,8 +81,11 @@ without the device, and stayed off at ff_cold.
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
 | `tests/test_opamp_netlist.py` | 14 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 11 codes |
-| `signoff/opamp.toml` | 18 | the dc bench at three corners (3), the startup bench at three corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (9), and the start-up fault, which reruns startup_currents alone (6) |
+| `signoff/opamp.toml` | 36 | the dc, loop, noise and step benches at three corners (12), the startup bench at three corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (9), the start-up fault, which reruns startup_currents alone (6), and the three faults on the loop bench, each at three corners (9); the gm bench feeds no row and does not run |
 | `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
+| `tests/test_loop_bench.py` | 37 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
+| `tests/test_noise_step.py` | 17 | the noise and step benches, a loop deck at VDD/2 and its planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
+| `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
 
 The startup row's run and the startup_currents run at `ramp_us` 10 are the same
 simulation, because the locked startup row sets no `ramp_us`. That costs three runs

@@ -45,15 +45,20 @@ The subcircuit declares the ports in this order.
 
 Each bench is an ngspice deck under `benches/opamp/`. It instantiates `opamp` by
 name, takes the supply from `{vdd}` and prints its figures as `name = number`, and
-`signoff` supplies the models, the temperature and the cell. All three benches run
-the op-amp as a follower at VDD/2 into 5 pF in parallel with 15 kOhm to VDD/2, at trim
-code 32.
+`signoff` supplies the models, the temperature and the cell. Every bench runs the
+op-amp as a follower into 5 pF in parallel with 15 kOhm to VDD/2, at trim code 32.
+The loop and gm benches step the input common mode over the whole range, and the
+others hold it at VDD/2.
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
 | `dc` | operating point | `iq_ua` | `iq` |
 | `startup` | operating point, then a transient with VDD ramped from 0 V in `ramp_us` and held for 50 us | `bias_ua`, `settle_us`, `current_pct` three times | `bias_op`, `startup`, `startup_currents` |
 | `dip` | operating point, then a transient from it with VDD at 0.8 V for 1 us | `bias_ua`, `current_pct` three times, `recover_us` | none in `signoff`, judged by `make crossings` |
+| `loop` | at each of 37 common-mode steps, an operating point and two AC runs from 1 mHz to 1 GHz | `gbw_min_mhz`, `gbw_spread_pct`, `pm_min_deg`, `dc_gain_db`, and each step's `gbw_mhz_K`, `pm_deg_K`, `dc_gain_db_K` | `gbw_min`, `gbw_spread`, `gbw_flat`, `phase_margin`, `dc_gain` |
+| `gm` | at each of 37 common-mode steps, an operating point and two AC points at 100 kHz | `gm_spread_pct`, and each step's `gm_cc_mhz_K` | none, printed by `make characterise` |
+| `noise` | noise analysis at 10 kHz | `vn_10k_nv` | `noise` |
+| `step` | transient of a 10 mV step at VDD/2, then a swing from 2/9 to 7/9 of VDD and back | `tau_ns`, `slew_vus` | `slew`, and `tau_ns` in the GBW cross-check |
 
 The `dc` bench feeds the op-amp through a source of its own, `Viq`, so `iq_ua` leaves
 out the load current and the VDD/2 source.
@@ -77,14 +82,125 @@ transient begins with the op-amp running. VDD holds for 2 us, falls to 0.8 V in
 end of the run, and `recover_us`, the time from VDD's return until all three currents
 are within 5 % of their operating-point values and stay there.
 
+## Loop gain
+
+The loop bench breaks the follower at the output with Middlebrook's probe. A voltage
+injection and a current injection, in two AC runs a step, give a loop gain that holds
+whatever loads either side of the break, so the input capacitance and the load stay
+in place. A DC source of VCM − VDD/2 in the feedback path, in series with the probe,
+keeps the output at VDD/2 while both inputs sit at VCM (DR1). The deck refuses a run,
+with an `Error:` line that `signoff` counts as a failed run, when the output sits more
+than 50 mV from VDD/2, when a step does not fall through unity exactly once, or when
+the loop gain at 1 mHz is more than 10° from positive. A step without a crossing also
+reads 0 MHz and 0°, so it fails the rows even without its error line.
+
+The gm bench runs the same circuit and reads the loop gain at 100 kHz alone, where it
+is that of an integrator, T = Gm / (j 2π f Cc). It prints Gm / (2π Cc), the unity-gain
+frequency that the input stage and the Miller capacitors would give without the
+higher poles.
+
+The table gives the loop's figures on the schematic at the three CI corners. They come
+from `signoff sim` of the loop and gm benches, on a copy of `signoff/opamp.toml` with
+the same benches, on the working tree of step 3a, and the sign-off run below agrees
+with them. A step K is at VCM = K × VDD/36.
+
+| Corner | GBW at VDD/2 (MHz) | Least GBW (MHz) | GBW spread (%) | Least phase margin (deg) | Least DC gain (dB) | Gm / (2π Cc) at VDD/2 (MHz) | Gm spread (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.11 | 5.99 at step 33 | 15.8, low at step 33 | 56.0 at step 27 | 67.2 at step 0 | 8.67 | 12.7, high at step 7 |
+| ss_hot | 6.93 | 5.78 at step 34 | 16.5, low at step 34 | 55.9 at step 26 | 64.9 at step 0 | 8.55 | 11.5, high at step 8 |
+| ff_cold | 7.40 | 6.23 at step 32 | 20.7, high at step 3 | 56.2 at step 28 | 69.4 at step 0 | 8.89 | 16.2, high at step 7 |
+| Row | | `gbw_min`, at least 5 | `gbw_spread`, at most 25, and `gbw_flat`, at most 23 | `phase_margin`, at least 50 | `dc_gain` (stretch), at least 75 | | |
+
+The crossing sits 13 % to 30 % below Gm / (2π Cc). The folding cascodes and the
+floating class-AB control carry the signal from the folding nodes to the output
+devices' gates, and they add phase and take gain near the crossing. Their gm follows
+the branch current, which is least with the NMOS pair alone near VDD, so the GBW is
+least there although Gm stays within 4 % of its mid-supply value. The DC gain is least
+at VCM = 0 V, where the bottom folding mirror carries the PMOS pair's whole tail and
+its output resistance is lowest. It misses the stretch row at every corner and stands
+in `signoff/pending`.
+
+### What the loop bench changed
+
+The first netlist (commit b44a556) missed two binding rows at ss_hot. We found two
+causes in operating points along the input range and changed the sizing in three
+recorded attempts, each run with `signoff sim` of the loop bench on an edited copy of
+the netlist.
+
+| Netlist | tt: least GBW, spread, margin | ss_hot | ff_cold |
+|---|---|---|---|
+| Commit b44a556 | 5.03 MHz, 19.6 %, 57.0° | 4.51 MHz, 25.5 %, 56.9° | not run |
+| 1: bottom folding node about 0.1 V higher (its cascode line's resistor 37 um long instead of 22.96 um) | 5.05 MHz, 22.7 %, 57.0° | 4.88 MHz, 23.4 %, 57.1° | 5.23 MHz, 23.3 %, 56.5° |
+| 2: as 1, with the top folding sources widened for 5 uA more | 5.57 MHz, 15.7 %, 58.8° | 5.39 MHz, 16.3 %, 58.7° | not run |
+| 3: as 2, with both Miller capacitors at 0.88 of their area | 6.10 MHz, 16.5 %, 56.8° | 5.90 MHz, 17.1 %, 56.7° | not run |
+| `make sizing` with the changes below | 5.99 MHz, 15.8 %, 56.0° | 5.78 MHz, 16.5 %, 55.9° | 6.23 MHz, 20.7 %, 56.2° |
+
+The first cause was the bottom folding mirror. At VCM = 0 V it carries the folding
+current and half the PMOS pair's tail, 60.8 uA at tt, and its drain sat at 0.149 V
+against a VDSAT of 0.219 V. Its output conductance, 199 uS against the cascode's
+343 uS of gm, took about a third of the PMOS pair's signal current, and the loop's DC
+gain fell to 60.5 dB there. The sizing had set the bottom node at the mirror's VDSAT
+at its mid-supply current. It now takes the VDSAT at the VCM = 0 V current, which puts
+the node at 0.259 V at tt instead of 0.181 V.
+
+The second cause was the branch current with the NMOS pair alone. At VCM = 3 VDD/4 the
+top cascode carried 10.6 uA at tt, against 21.8 uA at VCM = 0 V, and the crossing fell
+with it. The sizing's `fold_extra_ua` is now 10 uA instead of 5 uA, which costs about
+10 uA of supply current.
+
+The third change sets the Miller capacitors for a Gm / (2π Cc) of 9 MHz at tt instead
+of 8 MHz, because the crossing lands well below that figure. Cc is now 6.4 pF, which
+also moves the slew rate up. The sizing run also chose CCDA2's units afresh from its
+input-stage runs, 2:34 instead of 2:30, because the raised bottom node changes the
+PMOS pair's drains near 0 V, and the input-stage runs now see it.
+
+### Output quiescent current over the input range
+
+The floating class-AB control holds the output devices' gates by a translinear loop,
+but its own current follows the branch current, which moves with VCM. Operating points
+of the loop bench's circuit (ngspice on the working tree of step 3a, at VCM = 0,
+VDD/4, VDD/2, 3 VDD/4 and VDD) gave this output current, drawn for 50 uA.
+
+| Corner | 0 | VDD/4 | VDD/2 | 3 VDD/4 | VDD |
+|---|---|---|---|---|---|
+| tt | 45.8 uA | 49.6 uA | 56.0 uA | 59.1 uA | 67.9 uA |
+| ss_hot | 48.8 uA | 51.4 uA | 59.5 uA | 65.0 uA | 72.2 uA |
+
+The output branch's share of the supply current therefore runs about 12 uA above
+its VDD/2 value with the input near VDD. The `iq` row is defined at VDD/2, and the loop bench holds the phase margin
+over the whole range, where the output pole moves with this current.
+
+## Noise and step response
+
+The noise bench gives the input-referred noise at 10 kHz as 21.79 nV/√Hz at tt, 23.95
+at ss_hot and 19.11 at ff_cold, against the 30 nV/√Hz row. The sizing's budget at tt
+is 21.47 nV/√Hz, 1.5 % below the bench, and `make test` holds the two within 20 %.
+
+The step bench gives a small-step time constant of 18.34 ns at tt, 18.58 ns at ss_hot
+and 17.89 ns at ff_cold. At tt, 1 / (2π τ) is 8.68 MHz, close to the gm bench's
+Gm / (2π Cc) of 8.67 MHz, because the first moment of the settling follows the
+integrator and not the crossing. The loop's crossing at VDD/2 sits below it, and
+`make test` holds the two within 25 % (the GBW cross-check below). The slew rate is
+5.45 V/us at tt, 6.53 V/us at ss_hot and 4.67 V/us at ff_cold. The falling edge is
+the slower one at every corner, and at ff_cold it misses the 5 V/us stretch row,
+which stands in `signoff/pending`.
+
+The GBW cross-check in `tests/test_noise_step.py` runs its own small deck at tt, which
+breaks the same loop at VDD/2 with a voltage probe alone, because the loop bench's 37
+steps do not fit the test time. A planted copy of that deck reads the frequency where
+the loop gain is 2 instead of 1, and the check must refuse it.
+
 ## Sign-off configurations
 
 `signoff/opamp.toml` is the one that CI runs. It holds the locked limits of
-`signoff/opamp.limits.toml` at their three corners, the `dc` and `startup` benches, the
-`bias_op` row and the start-up-removed fault. `signoff/opamp_crossings.toml` holds the
-same limits, cell and benches, adds the `dip` bench and the six crossing corners below,
-and has no rows of its own. CI does not run it, and `make crossings` runs it at these
-six corners only.
+`signoff/opamp.limits.toml` at their three corners, the `dc`, `startup`, `loop`, `gm`,
+`noise` and `step` benches, the project's `bias_op` and `gbw_flat` rows and four
+faults. `signoff` runs no bench that feeds no row, so the `gm` bench is listed for
+`signoff sim` and `make characterise` only. `signoff/opamp_crossings.toml` holds the
+same limits and cell, the `dc`, `startup` and `dip` benches and the six crossing
+corners below, and has no rows of its own. CI does not run it, and `make crossings`
+runs it at these six corners only. `signoff/opamp_characterise.toml` adds the other
+benches and four corners to it for `make characterise`.
 
 | Corner | Process | VDD (V) | Temperature (°C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -94,6 +210,25 @@ six corners only.
 | `ss_hot_rc_high` | ss | 1.62 | 85 | both high |
 | `ff_cold_rc_low` | ff | 1.98 | -40 | both low |
 | `ff_cold_rc_high` | ff | 1.98 | -40 | both high |
+
+Each fault of `signoff/opamp.toml` applies a patch from `tests/faults/` to a copy of
+the netlist and reruns one row, which must then fail. The loop figures with the
+faults below come from `signoff sim` of the loop bench on patched copies of the
+netlist, at tt, ss_hot and ff_cold, and the start-up figures from the sign-off run,
+both on the working tree of step 3a. The sign-off run reported all four faults
+caught.
+
+| Fault | What the patch does | Row that must fail | Nominal | With the fault |
+|---|---|---|---|---|
+| `startup_removed` | deletes the start-up device | `startup_currents` | 100 % | 12 of the 15 values outside the row, the least 2e-6 % |
+| `miller_quarter` | halves both Miller capacitors' width and length | `phase_margin` | 56.0, 55.9 and 56.2° | 34.5, 33.9 and 34.1° |
+| `ccda_ratio` | leaves both CCDAs as many output units as diode units | `gbw_spread` | 15.8, 16.5 and 20.7 % | 47.7, 48.1 and 46.7 % |
+| `ccda_ratio_flat` | the same patch | `gbw_flat` | as above | as above |
+
+The project's `gbw_flat` row holds the same figure as `gbw_spread` to 23 %. The
+sizing's margin of 5 points each side of the nominal and fault spreads would put it
+between 25.7 and 41.7 %, all above the specification's 25 %, so the row takes the
+tighter 23 %, with 2.3 points of room at ff_cold.
 
 ## Corner crossings
 
@@ -111,12 +246,12 @@ leaves this page alone. The table between the markers below is written by the sc
 <!-- begin crossings -->
 | Corner | iq (uA) | Bias (uA) | Settling, 10 us and 10 ms ramps (us) | Currents, 10 us ramp (%) | Currents, 10 ms ramp (%) | Currents after the dip (%) | Recovery (us) | Result |
 |---|---|---|---|---|---|---|---|---|
-| `ss_cold_low` | 137.8 | 4.069 | 0 and 0 | 100 | 100 | 100 | 0.6262 | met |
-| `ff_hot_low` | 210.4 | 5.609 | 0 and 0 | 100 | 100 | 100 | 0.179 | met |
-| `ss_hot_rc_low` | 239.4 | 6.657 | 0 and 0 | 100 | 100 | 100 | 0.2326 | met |
-| `ss_hot_rc_high` | 170.5 | 4.686 | 0 and 0 | 100 | 100 | 100 | 0.2759 | met |
-| `ff_cold_rc_low` | 195.4 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.5458 | met |
-| `ff_cold_rc_high` | 141.9 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.6938 | met |
+| `ss_cold_low` | 145.3 | 4.069 | 0 and 0 | 100 | 100 | 100 | 0.6286 | met |
+| `ff_hot_low` | 222 | 5.609 | 0 and 0 | 100 | 100 | 100 | 0.184 | met |
+| `ss_hot_rc_low` | 252.7 | 6.657 | 0 and 0 | 100 | 100 | 100 | 0.2299 | missed: dc: iq_ua 252.7 above 250 (iq) |
+| `ss_hot_rc_high` | 180 | 4.686 | 0 and 0 | 100 | 100 | 100 | 0.2763 | met |
+| `ff_cold_rc_low` | 205.8 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.5339 | met |
+| `ff_cold_rc_high` | 149.4 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.682 | met |
 
 Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run.
 <!-- end crossings -->
@@ -138,8 +273,80 @@ The supply current is the figure with the least room. It follows the beta multip
 which runs higher with low resistors and at 85 °C, and it rises with VDD. We ran the
 dc bench past the six corners above with `signoff sim signoff/opamp_crossings.toml dc
 --corner ss_hot_rc_low,ff_cold_rc_low --schematic --at vdd=1.62,1.98 --at
-temp=-40,85`. At 85 °C with low resistors and capacitors, iq passed the 250 uA row in
-three of the four runs. It was 262.1 uA at ss and 1.98 V, 251.2 uA at ff and 1.62 V
-and 273.9 uA at ff and 1.98 V. With typical resistors and capacitors, `signoff sim
+temp=-40,85` on the working tree of step 3a. At 85 °C with low resistors and
+capacitors, iq passed the 250 uA row in all four runs. It was 252.7 uA at ss and
+1.62 V, 276.3 uA at ss and 1.98 V, 265.0 uA at ff and 1.62 V and 288.5 uA at ff and
+1.98 V. With typical resistors and capacitors, `signoff sim
 signoff/opamp_crossings.toml dc --corner tt,ss_hot,ff_hot_low --schematic --at
-vdd=1.98 --at temp=85` gave 222.4, 218.7 and 230.4 uA.
+vdd=1.98 --at temp=85` gave 234.4, 230.6 and 242.6 uA. The heavier folding branches
+of step 3a added about 10 uA everywhere, and at ss, 85 °C and 1.62 V with low
+resistors the crossing itself now misses the row.
+
+<!-- begin characterise -->
+## Characterisation
+
+`make characterise` runs `benches/opamp/characterise.py`. It makes one `signoff sim` run for each corner of `signoff/opamp_characterise.toml` and each of the `loop`, `gm`, `step`, `startup` (with a 10 us ramp), `noise` and `dc` benches on the schematic, which is 78 runs, 3 at a time with one ngspice thread each, in `build/characterise/CORNER/RUN`. The configuration includes the locked limits and `signoff/opamp_crossings.toml`, which brings the cell, the `dc` and `startup` benches and the crossing corners. It adds the `loop`, `gm`, `noise` and `step` benches and the corners at the other supply. The script writes this section and its plot.
+
+Each process runs at 1.62 V and at 1.98 V, tt at 27 °C, ss at 85 °C and ff at -40 °C, because those temperatures pair with the locked corners `ss_hot` and `ff_cold`. Together with the locked `tt` at 1.8 V these are `tt_low`, `tt`, `tt_high`, `ss_hot`, `ss_hot_high`, `ff_cold_low`, `ff_cold`, and the crossing corners `ss_cold_low`, `ff_hot_low`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_low`, `ff_cold_rc_high` follow them.
+
+A run that fails, a figure that is missing or a line that cannot be read fails the command and leaves this section alone. So does a run whose exit disagrees with our own judgement of the locked rows. A binding row that is missed is written into the table, and the command then fails.
+
+### Rows
+
+The worst value of a row is the one with the least room to its nearer bound, over every corner.
+
+| Row | Kind | Figure | Limit | Worst | Where | Result |
+|---|---|---|---|---|---|---|
+| `iq` | binding | `dc.iq_ua` | at most 250 uA | 252.7 uA | `ss_hot_rc_low` | missed |
+| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.726 MHz | `ss_hot_rc_high` | missed |
+| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 25.38 % | `ss_cold_low` | missed |
+| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.26 deg | `ss_hot_rc_low` | met |
+| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.33 nV/rtHz | `ss_hot_rc_high` | met |
+| `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
+| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `tt_low`, NMOS tail | met |
+| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.69 dB | `ff_hot_low` | missed (stretch) |
+| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.504 V/us | `ff_cold_rc_high` | missed (stretch) |
+| `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 3.25608 to 7.03944 uA | 6.657 uA | `ss_hot_rc_low` | met |
+| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 25.38 % | `ss_cold_low` | missed |
+
+### Corners
+
+A cell with two numbers gives the least and the greatest of the values printed at that corner. The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share of their operating-point values.
+
+| Corner | Process, VDD, temperature | iq (uA) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Noise at 10 kHz (nV/rtHz) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `tt_low` | tt, 1.62 V, 27 °C | 182.4 | 5.79 | 16.21 | 55.95 | 65.79 | 13.13 | 21.95 | 5.575 | 18.88 | 0 | 100 |
+| `tt` | tt, 1.8 V, 27 °C | 192.7 | 5.985 | 15.77 | 56.02 | 67.24 | 12.74 | 21.79 | 5.448 | 18.34 | 0 | 100 |
+| `tt_high` | tt, 1.98 V, 27 °C | 202.9 | 6.175 | 15.23 | 55.98 | 68.55 | 12.31 | 21.63 | 5.336 | 17.85 | 0 | 100 |
+| `ss_hot` | ss, 1.62 V, 85 °C | 210.2 | 5.784 | 16.48 | 55.86 | 64.86 | 11.53 | 23.95 | 6.53 | 18.58 | 0 | 100 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C | 230.6 | 6.117 | 15.56 | 55.86 | 67.02 | 10.65 | 23.65 | 6.073 | 17.71 | 0 | 100 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C | 152.2 | 5.756 | 21.02 | 55.94 | 65.83 | 16.95 | 19.46 | 4.676 | 19.15 | 0 | 100 |
+| `ff_cold` | ff, 1.98 V, -40 °C | 173 | 6.23 | 20.66 | 56.2 | 69.36 | 16.19 | 19.11 | 4.674 | 17.89 | 0 | 100 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C | 145.3 | 5.435 | 25.38 | 55.98 | 67.04 | 22.62 | 19.77 | 4.611 | 19.74 | 0 | 100 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C | 222 | 6.044 | 15.8 | 55.82 | 56.69 | 21.39 | 23.76 | 6.184 | 18.13 | 0 | 100 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low | 252.7 | 7.237 | 16.95 | 53.26 | 64.25 | 8.114 | 22.51 | 9.635 | 14.05 | 0 | 100 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high | 180 | 4.726 | 15.9 | 58.19 | 65.26 | 14.88 | 25.33 | 4.699 | 23.82 | 0 | 100 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low | 205.8 | 7.828 | 16.33 | 53.88 | 69.23 | 12.31 | 18.07 | 6.556 | 13.58 | 0 | 100 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high | 149.4 | 5.074 | 24.09 | 58.22 | 69.42 | 19.48 | 20.08 | 3.504 | 22.89 | 0 | 100 |
+
+### Gm and GBW against input common mode
+
+![Gm and GBW against input common mode](opamp/gm_gbw_vcm.png)
+
+The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The dashed curve is the plain input stage's Gm of the study, read from `build/input_stage`, where `make input-stage` left it.
+
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on the working tree on commit b44a556d7928, with `benches/opamp/crossings.py`, `design/opamp/opamp.spice`, `signoff/opamp.toml`, `benches/opamp/characterise.py`, `benches/opamp/gm.sp`, `benches/opamp/loop.sp`, `benches/opamp/noise.sp`, `benches/opamp/step.sp`, `signoff/opamp_characterise.toml` changed or new (sha256 of the files read: 47c85c88c3fdbd5f). The 78 runs took 480 s, 3 at a time.
+<!-- end characterise -->
+
+### Misses at the crossings
+
+The three CI corners hold every binding row, but three figures miss at crossings
+that CI does not run, and each stands in `signoff/pending`. The supply current
+passes 250 uA at 85 °C with low resistors, as above. The least GBW falls to 4.73 MHz
+with high resistors and capacitors at ss and 85 °C, because Gm follows the beta
+multiplier's resistor and Cc follows the capacitors. A smaller Cc would raise it, at
+the cost of phase margin, whose least, 53.3°, is at the low resistors and capacitors.
+Attempt 3 above gave up 2° for 9.5 % more GBW, so a Cc about 10 % smaller should
+leave about 51° there. That attempt has not been run. The GBW spread reaches 25.4 % at ss, -40 °C
+and 1.62 V, where CCDA2's 2:34 units lift the PMOS pair's Gm 22 % above its
+mid-supply value below about 0.45 V.

@@ -67,24 +67,24 @@ kept, so none is studied.
 | `ccda2_sense` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_copy` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_ref` | nfet_01v8_lvt | 12.705 | 8 | 7 | 1 | 4.25 | 12.0 | 0.579 | 0.140 |
-| `ccda2_unit` | pfet_01v8_lvt | 4.02 | 2 | 3 | 32 | 2.125 | 8.0 | 0.653 | 0.206 |
-| `ccda2_cascode` | pfet_01v8_lvt | 195.02 | 0.5 | 98 | 1 | 63.75 | 14.0 | 0.413 | 0.101 |
+| `ccda2_unit` | pfet_01v8_lvt | 4.02 | 2 | 3 | 36 | 2.125 | 8.0 | 0.653 | 0.206 |
+| `ccda2_cascode` | pfet_01v8_lvt | 220.89 | 0.5 | 111 | 1 | 72.25 | 14.0 | 0.413 | 0.101 |
 | `ccda2_ref_cascode` | nfet_01v8_lvt | 2.75 | 0.5 | 2 | 1 | 4.25 | 18.0 | 0.575 | 0.088 |
-| `mp_fold` | pfet_01v8_lvt | 115.13 | 4 | 58 | 2 | 22.44 | 9.0 | 0.626 | 0.175 |
-| `mp_fold_cascode` | pfet_01v8_lvt | 90.62 | 0.5 | 46 | 2 | 12.44 | 16.0 | 0.356 | 0.075 |
-| `mn_fold` | nfet_01v8_lvt | 78.8 | 8 | 40 | 2 | 22.44 | 12.8 | 0.566 | 0.131 |
-| `mn_fold_cascode` | nfet_01v8_lvt | 8.05 | 0.5 | 5 | 2 | 12.44 | 18.0 | 0.575 | 0.088 |
+| `mp_fold` | pfet_01v8_lvt | 140.58 | 4 | 71 | 2 | 27.44 | 9.0 | 0.626 | 0.175 |
+| `mp_fold_cascode` | pfet_01v8_lvt | 127.04 | 0.5 | 64 | 2 | 17.44 | 16.0 | 0.356 | 0.075 |
+| `mn_fold` | nfet_01v8_lvt | 90.16 | 8 | 46 | 2 | 27.44 | 12.5 | 0.571 | 0.135 |
+| `mn_fold_cascode` | nfet_01v8_lvt | 11.28 | 0.5 | 6 | 2 | 17.44 | 18.0 | 0.575 | 0.088 |
 | `mp_out` | pfet_01v8_lvt | 19.35 | 0.5 | 10 | 1 | 50 | 8.0 | 0.579 | 0.215 |
 | `mn_out` | nfet_01v8_lvt | 15.64 | 0.5 | 8 | 1 | 50 | 15.0 | 0.612 | 0.109 |
-| `mp_ab` | pfet_01v8_lvt | 149.25 | 0.5 | 75 | 1 | 6.219 | 18.0 | 0.286 | 0.055 |
-| `mn_ab` | nfet_01v8_lvt | 33.66 | 0.5 | 17 | 1 | 6.219 | 23.1 | 0.473 | 0.051 |
+| `mp_ab` | pfet_01v8_lvt | 209.475 | 0.5 | 105 | 1 | 8.719 | 18.0 | 0.286 | 0.055 |
+| `mn_ab` | nfet_01v8_lvt | 47.16 | 0.5 | 24 | 1 | 8.719 | 23.1 | 0.473 | 0.051 |
 | `mp_stack_out` | pfet_01v8_lvt | 0.97 | 0.5 | 1 | 1 | 2.5 | 8.0 | 0.579 | 0.215 |
 | `mp_stack_ab` | pfet_01v8_lvt | 60 | 0.5 | 30 | 1 | 2.5 | 18.0 | 0.286 | 0.055 |
 | `mn_stack_out` | nfet_01v8_lvt | 0.78 | 0.5 | 1 | 1 | 2.5 | 15.0 | 0.612 | 0.109 |
-| `mn_stack_ab` | nfet_01v8_lvt | 13.545 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
+| `mn_stack_ab` | nfet_01v8_lvt | 13.51 | 0.5 | 7 | 1 | 2.5 | 23.1 | 0.473 | 0.051 |
 | `mn_stack_source` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
 | `mp_stack_source` | pfet_01v8_lvt | 57.855 | 8 | 29 | 1 | 2.5 | 12.0 | 0.560 | 0.122 |
-| `dac_unit` | pfet_01v8_lvt | 2 | 4 | 1 | 95 | 0.06944 | 14.7 | 0.478 | 0.087 |
+| `dac_unit` | pfet_01v8_lvt | 2 | 4 | 1 | 95 | 0.07143 | 14.6 | 0.480 | 0.088 |
 | `mn_beta_unit` | nfet_01v8_lvt | 52.515 | 8 | 27 | 5 | 5 | 18.0 | 0.494 | 0.085 |
 | `mp_beta` | pfet_01v8_lvt | 115.71 | 8 | 58 | 2 | 5 | 12.0 | 0.560 | 0.122 |
 | `mp_line` | pfet_01v8_lvt | 57.855 | 8 | 29 | 5 | 2.5 | 12.0 | 0.560 | 0.122 |
@@ -94,10 +94,10 @@ kept, so none is studied.
 | `mn_source_diode` | nfet_01v8_lvt | 7.48 | 8 | 4 | 1 | 2.5 | 12.0 | 0.579 | 0.140 |
 | `mp_tail_diode` | pfet_01v8_lvt | 215.46 | 8 | 108 | 1 | 2.5 | 16.0 | 0.466 | 0.075 |
 | `mp_source_diode` | pfet_01v8_lvt | 58 | 8 | 29 | 1 | 2.5 | 12.0 | 0.559 | 0.122 |
-| `mp_fold_diode` | pfet_01v8_lvt | 12.84 | 4 | 6 | 1 | 2.5 | 9.0 | 0.626 | 0.174 |
+| `mp_fold_diode` | pfet_01v8_lvt | 12.81 | 4 | 6 | 1 | 2.5 | 9.0 | 0.626 | 0.175 |
 | `tail_ncascode_diode` | nfet_01v8_lvt | 1.615 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
 | `ccda_ncascode_diode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
-| `fold_ncascode_diode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
+| `fold_ncascode_diode` | nfet_01v8_lvt | 1.615 | 0.5 | 1 | 1 | 2.5 | 18.0 | 0.575 | 0.088 |
 | `ccda_pcascode_diode` | pfet_01v8_lvt | 7.64 | 0.5 | 4 | 1 | 2.5 | 14.0 | 0.414 | 0.101 |
 | `fold_pcascode_diode` | pfet_01v8_lvt | 18.225 | 0.5 | 9 | 1 | 2.5 | 16.0 | 0.356 | 0.075 |
 | `mn_line_cascode` | nfet_01v8_lvt | 1.62 | 0.5 | 1 | 6 | 2.5 | 18.0 | 0.575 | 0.088 |
@@ -119,13 +119,21 @@ Note the size of the PMOS tails. `mp_tail` is 1722 um wide at L = 8 um, because 
 must stay within 5 % of I0 with only 0.15 V across it at VDD/2 at ss, -40 °C and
 1.62 V, and still not pass its ceiling with 1.1 V across it at VCM = 0 V. Together
 with its replica's tail it holds about 17,000 um² of gate. All devices, the bias
-network's included, hold about 36,500 um² and the Miller capacitors about 3,550 um²,
+network's included, hold about 37,000 um² and the Miller capacitors about 3,200 um²,
 so the 30,000 um² stretch row on the op-amp's area cannot be met, and
 `signoff/pending` says so.
 
 The bottom folding devices `mn_fold` are sized at their largest current, which flows
 at VCM = 0 V, where they take the folding current and the PMOS pair's whole tail
-(`fold_bottom_largest_ua`, 64 uA). At mid-supply they carry 22 uA.
+(`fold_bottom_largest_ua`, 74 uA). At mid-supply they carry 27 uA (`fold_ua`).
+
+Each folding node sits 50 mV (`cascode_margin_v`) past the VDSAT of its folding
+device. The top node is set at the VDSAT of `mp_fold`, 0.225 V below VDD at tt
+(`fold_top_v`). The bottom node is held by its cascode at one voltage over the whole
+input range, so it is set at the VDSAT of `mn_fold` at its largest current, which
+puts it at 0.259 V at tt (`fold_bottom_v`). Set at the mid-supply VDSAT, it left the
+mirror out of saturation at VCM = 0 V on the loop bench (doc/opamp.md, section "What
+the loop bench changed").
 
 ## Constant gm
 
@@ -169,7 +177,7 @@ and K2 is above two for the same reason.
 | ff_85_1v80 | ff | 85 | 1.8 | 0.712 | 2.574 |
 | ff_85_1v98 | ff | 85 | 1.98 | 0.705 | 2.578 |
 
-Chosen: K1 = 0.744 (8:28 units at a replica fraction of 0.25), K2 = 3.188 (2:30). Minimax values before rounding to units: 0.720 and 2.460.
+Chosen: K1 = 0.744 (8:28 units at a replica fraction of 0.25), K2 = 3.612 (2:34). Minimax values before rounding to units: 0.720 and 2.460.
 <!-- end constant-gm -->
 
 The study's gm does not see a pair that leaves saturation near its rail, as the
@@ -181,20 +189,26 @@ worst spread on each CCDA's side of VDD/2.
 <!-- begin units -->
 | Try | CCDA1 M:N | Worst spread above VDD/2 (%) | CCDA2 M:N | Worst spread below VDD/2 (%) |
 |---|---|---|---|---|
-| try_0_0 | 8:25 | 5.0 | 2:21 | 25.6 |
-| try_0_1 | 8:26 | 3.9 | 2:22 | 24.0 |
-| try_0_2 | 8:27 | 3.8 | 2:23 | 22.5 |
-| try_0_3 | 8:28 | 3.7 | 2:24 | 20.9 |
-| try_0_4 | 8:29 | 4.3 | 2:25 | 19.4 |
-| try_0_5 | 8:30 | 5.6 | 2:26 | 17.9 |
-| try_1_0 | 8:23 | 7.4 | 2:27 | 16.5 |
-| try_1_1 | 8:24 | 6.2 | 2:28 | 15.0 |
-| try_1_2 | 8:25 | 5.0 | 2:29 | 13.6 |
-| try_1_3 | 8:26 | 3.9 | 2:30 | 12.6 |
-| try_1_4 | 8:27 | 3.8 | 2:31 | 14.4 |
-| try_1_5 | 8:28 | 3.7 | 2:32 | 16.2 |
+| try_0_0 | 8:25 | 5.1 | 2:21 | 36.4 |
+| try_0_1 | 8:26 | 4.0 | 2:22 | 34.9 |
+| try_0_2 | 8:27 | 3.9 | 2:23 | 33.4 |
+| try_0_3 | 8:28 | 3.8 | 2:24 | 32.0 |
+| try_0_4 | 8:29 | 4.2 | 2:25 | 30.6 |
+| try_0_5 | 8:30 | 5.5 | 2:26 | 29.2 |
+| try_1_0 | 8:23 | 7.5 | 2:27 | 27.8 |
+| try_1_1 | 8:24 | 6.3 | 2:28 | 26.4 |
+| try_1_2 | 8:25 | 5.1 | 2:29 | 25.0 |
+| try_1_3 | 8:26 | 4.0 | 2:30 | 23.7 |
+| try_1_4 | 8:27 | 3.9 | 2:31 | 22.4 |
+| try_1_5 | 8:28 | 3.8 | 2:32 | 21.1 |
+| try_2_0 | 8:23 | 7.5 | 2:33 | 19.8 |
+| try_2_1 | 8:24 | 6.3 | 2:34 | 19.5 |
+| try_2_2 | 8:25 | 5.1 | 2:35 | 21.2 |
+| try_2_3 | 8:26 | 4.0 | 2:36 | 22.8 |
+| try_2_4 | 8:27 | 3.9 | 2:37 | 24.5 |
+| try_2_5 | 8:28 | 3.8 | 2:38 | 26.2 |
 
-Chosen: CCDA1 8:28, CCDA2 2:30.
+Chosen: CCDA1 8:28, CCDA2 2:34.
 <!-- end units -->
 
 Each CCDA compares its replica's drain current with a reference. The reference sits
@@ -257,33 +271,33 @@ still carries 99 % of its mid-supply current.
 <!-- begin tails -->
 | Corner | NMOS tail at VDD/2 (uA) | PMOS tail at VDD/2 (uA) | Largest tail / I0 |
 |---|---|---|---|
-| tt_m40_1v62 | 19.95 | 19.51 | 3.885 |
-| tt_m40_1v80 | 19.97 | 19.69 | 3.901 |
-| tt_m40_1v98 | 19.99 | 19.81 | 3.916 |
-| tt_27_1v62 | 19.96 | 19.88 | 3.922 |
-| tt | 19.98 | 19.98 | 3.938 |
-| tt_27_1v98 | 20.00 | 20.06 | 3.953 |
-| tt_85_1v62 | 19.96 | 20.16 | 3.902 |
-| tt_85_1v80 | 19.99 | 20.24 | 3.918 |
-| tt_85_1v98 | 20.01 | 20.30 | 3.933 |
-| ss_cold_low | 19.94 | 19.01 | 3.852 |
-| ss_m40_1v80 | 19.96 | 19.44 | 3.869 |
-| ss_m40_1v98 | 19.98 | 19.61 | 3.884 |
-| ss_27_1v62 | 19.94 | 19.68 | 3.895 |
-| ss_27_1v80 | 19.97 | 19.81 | 3.911 |
-| ss_27_1v98 | 19.99 | 19.91 | 3.926 |
-| ss_hot | 19.95 | 19.94 | 3.907 |
-| ss_85_1v80 | 19.98 | 20.03 | 3.923 |
-| ss_85_1v98 | 20.00 | 20.10 | 3.939 |
-| ff_m40_1v62 | 19.96 | 19.76 | 3.915 |
-| ff_m40_1v80 | 19.98 | 19.88 | 3.931 |
-| ff_cold | 19.99 | 19.98 | 3.947 |
-| ff_27_1v62 | 19.97 | 20.08 | 3.942 |
-| ff_27_1v80 | 19.99 | 20.16 | 3.958 |
-| ff_27_1v98 | 20.00 | 20.23 | 3.972 |
-| ff_hot_low | 19.98 | 20.59 | 3.737 |
-| ff_85_1v80 | 20.00 | 20.66 | 3.751 |
-| ff_85_1v98 | 20.02 | 20.72 | 3.764 |
+| tt_m40_1v62 | 19.95 | 19.51 | 4.266 |
+| tt_m40_1v80 | 19.97 | 19.69 | 4.284 |
+| tt_m40_1v98 | 19.99 | 19.81 | 4.300 |
+| tt_27_1v62 | 19.96 | 19.88 | 4.308 |
+| tt | 19.98 | 19.98 | 4.325 |
+| tt_27_1v98 | 20.00 | 20.06 | 4.341 |
+| tt_85_1v62 | 19.96 | 20.17 | 4.284 |
+| tt_85_1v80 | 19.99 | 20.24 | 4.301 |
+| tt_85_1v98 | 20.01 | 20.31 | 4.317 |
+| ss_cold_low | 19.94 | 19.00 | 4.230 |
+| ss_m40_1v80 | 19.96 | 19.44 | 4.248 |
+| ss_m40_1v98 | 19.98 | 19.61 | 4.265 |
+| ss_27_1v62 | 19.94 | 19.67 | 4.278 |
+| ss_27_1v80 | 19.97 | 19.81 | 4.296 |
+| ss_27_1v98 | 19.99 | 19.91 | 4.312 |
+| ss_hot | 19.95 | 19.94 | 4.290 |
+| ss_85_1v80 | 19.98 | 20.03 | 4.308 |
+| ss_85_1v98 | 20.00 | 20.10 | 4.325 |
+| ff_m40_1v62 | 19.96 | 19.76 | 4.300 |
+| ff_m40_1v80 | 19.98 | 19.88 | 4.317 |
+| ff_cold | 19.99 | 19.98 | 4.334 |
+| ff_27_1v62 | 19.97 | 20.08 | 4.329 |
+| ff_27_1v80 | 19.99 | 20.16 | 4.346 |
+| ff_27_1v98 | 20.00 | 20.24 | 4.362 |
+| ff_hot_low | 19.98 | 20.63 | 4.094 |
+| ff_85_1v80 | 20.00 | 20.70 | 4.110 |
+| ff_85_1v98 | 20.02 | 20.76 | 4.124 |
 <!-- end tails -->
 
 The budget holds at every corner, but it took most of the design work. The kit's
@@ -293,7 +307,7 @@ tails are therefore cascoded, with a wide-swing reference that holds both lower
 devices at 0.12 V. The PMOS tail has no room for a cascode, because it sees only
 0.15 V at VDD/2 at the same crossing. It is instead long and near weak inversion,
 where the kit's `pfet_01v8_lvt` is much stiffer. Even so it sits on the edge there,
-at 19.01 uA against a floor of 19.00 uA, so this crossing is the first place to look
+at 19.00 uA against a floor of 19.00 uA, so this crossing is the first place to look
 when a later step moves the PMOS pair.
 
 Each CCDA is a current subtractor whose error is multiplied by N/M. Four choices
@@ -303,9 +317,10 @@ references are cascoded. The output units run at a VDS of 0.25 V behind their
 cascode, below the diode's VGS at every corner, so that the mirror error lowers K
 rather than raising it. The units are in strong inversion, so that the node X diode
 does not conduct at the small VSG that it sees at ff and 85 °C. They are 2 um long
-rather than 8 um, so that node X2 charges quickly. In a scratch run of a common-mode
-step from 0.9 V to 0.1 V at tt, the PMOS tail reached 90 % of its step 0.63 us after
-it (0.69 us at ss_hot), against about 1.1 us with 8 um units.
+rather than 8 um, so that node X2 charges quickly. In a scratch run before run 15
+below, of a common-mode step from 0.9 V to 0.1 V at tt, the PMOS tail reached 90 %
+of its step 0.63 us after it (0.69 us at ss_hot), against about 1.1 us with 8 um
+units.
 
 These were the runs of `make sizing` that led here, each on the targets of its row
 (run 1 is `make input-stage` on the first sizes).
@@ -326,6 +341,7 @@ These were the runs of `make sizing` that led here, each on the targets of its r
 | 12 | PMOS tail at gm/ID 16 and L = 8 um | none |
 | 13 | the same PMOS tail at L = 4 um | 2, so L = 8 um stays |
 | 14 | folding nodes of each corner in the input-stage runs, `mn_fold` sized at its VCM = 0 V current, CCDA units 2 um long, output counts chosen from the runs | none |
+| 15 | bottom folding node at the VDSAT of `mn_fold` at its VCM = 0 V current, `fold_extra_ua` of 10 uA, Cc for 9 MHz, CCDA2 at 2:34 from the runs | none |
 
 ## Class-AB stack
 
@@ -355,11 +371,11 @@ its source at the output device's VGS, and the study reads it there.
 | ss_27_1v80 | 1.188 | 1.349 | 1.70 |
 | ss_27_1v98 | 1.192 | 1.353 | 1.88 |
 | ss_hot | 1.037 | 1.321 | 1.52 |
-| ss_85_1v80 | 1.040 | 1.324 | 1.70 |
+| ss_85_1v80 | 1.040 | 1.325 | 1.70 |
 | ss_85_1v98 | 1.043 | 1.328 | 1.88 |
 | ff_m40_1v62 | 1.009 | 1.292 | 1.52 |
 | ff_m40_1v80 | 1.012 | 1.295 | 1.70 |
-| ff_cold | 1.015 | 1.298 | 1.88 |
+| ff_cold | 1.015 | 1.299 | 1.88 |
 | ff_27_1v62 | 0.819 | 1.249 | 1.52 |
 | ff_27_1v80 | 0.822 | 1.253 | 1.70 |
 | ff_27_1v98 | 0.825 | 1.256 | 1.88 |
@@ -375,36 +391,41 @@ cascode, plus 50 mV (R3-1), and likewise on the NMOS side. The output PMOS runs 
 gm/ID 8, higher in density than the first plan's, so that its VSG at ff and 85 °C
 still clears both VDSATs.
 
+Both sides take the folding devices' VDSAT at their mid-supply current, the op-amp's
+operating point at VDD/2. Note that the bottom folding node is set for the larger
+VCM = 0 V current (see Devices), so at tt it sits 74 mV above the mid-supply VDSAT
+plus the 50 mV cascode margin, and the NMOS side below does not count that.
+
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 475 | 471 |
-| tt_m40_1v80 | 473 | 470 |
-| tt_m40_1v98 | 471 | 469 |
-| tt_27_1v62 | 332 | 394 |
-| tt | 330 | 393 |
-| tt_27_1v98 | 327 | 392 |
-| tt_85_1v62 | 212 | 331 |
-| tt_85_1v80 | 209 | 329 |
-| tt_85_1v98 | 207 | 328 |
-| ss_cold_low | 574 | 495 |
-| ss_m40_1v80 | 572 | 494 |
-| ss_m40_1v98 | 570 | 493 |
-| ss_27_1v62 | 431 | 418 |
-| ss_27_1v80 | 429 | 417 |
-| ss_27_1v98 | 427 | 415 |
-| ss_hot | 312 | 354 |
-| ss_85_1v80 | 309 | 353 |
-| ss_85_1v98 | 307 | 351 |
-| ff_m40_1v62 | 377 | 447 |
-| ff_m40_1v80 | 374 | 446 |
-| ff_cold | 372 | 444 |
-| ff_27_1v62 | 233 | 370 |
-| ff_27_1v80 | 230 | 369 |
-| ff_27_1v98 | 228 | 368 |
-| ff_hot_low | 112 | 308 |
-| ff_85_1v80 | 109 | 306 |
-| ff_85_1v98 | 106 | 304 |
+| tt_m40_1v62 | 475 | 468 |
+| tt_m40_1v80 | 473 | 467 |
+| tt_m40_1v98 | 471 | 466 |
+| tt_27_1v62 | 332 | 391 |
+| tt | 330 | 389 |
+| tt_27_1v98 | 327 | 388 |
+| tt_85_1v62 | 212 | 326 |
+| tt_85_1v80 | 209 | 325 |
+| tt_85_1v98 | 207 | 323 |
+| ss_cold_low | 574 | 492 |
+| ss_m40_1v80 | 572 | 491 |
+| ss_m40_1v98 | 570 | 490 |
+| ss_27_1v62 | 431 | 414 |
+| ss_27_1v80 | 429 | 413 |
+| ss_27_1v98 | 427 | 412 |
+| ss_hot | 312 | 349 |
+| ss_85_1v80 | 309 | 348 |
+| ss_85_1v98 | 306 | 346 |
+| ff_m40_1v62 | 377 | 444 |
+| ff_m40_1v80 | 374 | 443 |
+| ff_cold | 371 | 442 |
+| ff_27_1v62 | 233 | 367 |
+| ff_27_1v80 | 230 | 366 |
+| ff_27_1v98 | 228 | 364 |
+| ff_hot_low | 112 | 303 |
+| ff_85_1v80 | 109 | 301 |
+| ff_85_1v98 | 106 | 300 |
 <!-- end headroom -->
 
 ## Noise
@@ -419,42 +440,42 @@ The class-AB control and the output stage lie behind the first stage's gain.
 
 The bottom folding devices dominate after the pairs, because the kit's
 `nfet_01v8_lvt` flicker noise is high. They run at L = 8 um, at gm/ID 8 at their
-largest current and about 12 at mid-supply, so their gm stays below Gm (DR3). The
+largest current and 12.5 at mid-supply, so their gm stays below Gm (DR3). The
 NMOS pair runs at L = 2 um for the same reason. A lower gm/ID for them would cut
 their noise but raise the bottom folding node, which the PMOS pair needs low at
 VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
-22.5 nV/√Hz against 24.
+23.6 nV/√Hz against 24.
 
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | 347 | 18.5 | 1.06 | 5.13 | 0.166 |
-| tt_m40_1v80 | 357 | 18.3 | 1.06 | 5.15 | 0.166 |
-| tt_m40_1v98 | 367 | 18.2 | 1.06 | 5.17 | 0.167 |
-| tt_27_1v62 | 351 | 20.6 | 1.04 | 5.97 | 0.193 |
-| tt | 359 | 20.4 | 1.03 | 5.99 | 0.193 |
-| tt_27_1v98 | 368 | 20.3 | 1.03 | 6.01 | 0.194 |
-| tt_85_1v62 | 356 | 22.3 | 1.03 | 6.71 | 0.216 |
-| tt_85_1v80 | 363 | 22.2 | 1.03 | 6.72 | 0.217 |
-| tt_85_1v98 | 371 | 22.0 | 1.03 | 6.74 | 0.217 |
-| ss_cold_low | 343 | 18.8 | 1.08 | 5.10 | 0.165 |
-| ss_m40_1v80 | 354 | 18.6 | 1.07 | 5.13 | 0.165 |
-| ss_m40_1v98 | 365 | 18.4 | 1.07 | 5.15 | 0.166 |
-| ss_27_1v62 | 349 | 20.8 | 1.05 | 5.95 | 0.192 |
-| ss_27_1v80 | 357 | 20.6 | 1.05 | 5.97 | 0.193 |
-| ss_27_1v98 | 366 | 20.5 | 1.04 | 5.99 | 0.193 |
-| ss_hot | 354 | 22.5 | 1.04 | 6.68 | 0.216 |
-| ss_85_1v80 | 362 | 22.3 | 1.04 | 6.70 | 0.216 |
-| ss_85_1v98 | 369 | 22.2 | 1.04 | 6.72 | 0.217 |
-| ff_m40_1v62 | 350 | 18.3 | 1.05 | 5.16 | 0.166 |
-| ff_m40_1v80 | 360 | 18.1 | 1.04 | 5.18 | 0.167 |
-| ff_cold | 370 | 17.9 | 1.04 | 5.20 | 0.168 |
-| ff_27_1v62 | 353 | 20.4 | 1.03 | 6.00 | 0.194 |
-| ff_27_1v80 | 361 | 20.2 | 1.02 | 6.02 | 0.194 |
-| ff_27_1v98 | 369 | 20.1 | 1.02 | 6.04 | 0.195 |
-| ff_hot_low | 358 | 22.1 | 1.02 | 6.74 | 0.217 |
-| ff_85_1v80 | 366 | 22.0 | 1.02 | 6.75 | 0.218 |
-| ff_85_1v98 | 373 | 21.8 | 1.01 | 6.77 | 0.218 |
+| tt_m40_1v62 | 347 | 19.5 | 1.09 | 5.28 | 0.170 |
+| tt_m40_1v80 | 357 | 19.3 | 1.09 | 5.30 | 0.171 |
+| tt_m40_1v98 | 367 | 19.1 | 1.08 | 5.32 | 0.172 |
+| tt_27_1v62 | 351 | 21.7 | 1.06 | 6.14 | 0.198 |
+| tt | 359 | 21.5 | 1.06 | 6.16 | 0.199 |
+| tt_27_1v98 | 368 | 21.3 | 1.06 | 6.18 | 0.199 |
+| tt_85_1v62 | 356 | 23.5 | 1.06 | 6.90 | 0.222 |
+| tt_85_1v80 | 363 | 23.3 | 1.05 | 6.92 | 0.223 |
+| tt_85_1v98 | 371 | 23.1 | 1.05 | 6.93 | 0.224 |
+| ss_cold_low | 343 | 19.8 | 1.11 | 5.25 | 0.169 |
+| ss_m40_1v80 | 354 | 19.6 | 1.10 | 5.28 | 0.170 |
+| ss_m40_1v98 | 365 | 19.4 | 1.10 | 5.30 | 0.171 |
+| ss_27_1v62 | 349 | 21.9 | 1.08 | 6.12 | 0.197 |
+| ss_27_1v80 | 357 | 21.7 | 1.07 | 6.14 | 0.198 |
+| ss_27_1v98 | 366 | 21.5 | 1.07 | 6.16 | 0.199 |
+| ss_hot | 354 | 23.6 | 1.07 | 6.87 | 0.222 |
+| ss_85_1v80 | 362 | 23.5 | 1.06 | 6.89 | 0.222 |
+| ss_85_1v98 | 369 | 23.3 | 1.06 | 6.91 | 0.223 |
+| ff_m40_1v62 | 350 | 19.3 | 1.07 | 5.31 | 0.171 |
+| ff_m40_1v80 | 360 | 19.1 | 1.07 | 5.33 | 0.172 |
+| ff_cold | 370 | 18.9 | 1.07 | 5.35 | 0.173 |
+| ff_27_1v62 | 353 | 21.5 | 1.05 | 6.17 | 0.199 |
+| ff_27_1v80 | 361 | 21.3 | 1.05 | 6.19 | 0.200 |
+| ff_27_1v98 | 369 | 21.1 | 1.04 | 6.21 | 0.200 |
+| ff_hot_low | 358 | 23.3 | 1.04 | 6.93 | 0.224 |
+| ff_85_1v80 | 366 | 23.1 | 1.04 | 6.95 | 0.224 |
+| ff_85_1v98 | 373 | 22.9 | 1.04 | 6.96 | 0.225 |
 <!-- end noise-offset -->
 
 ## Offset and trim
@@ -471,42 +492,44 @@ every corner. The LSB stays far below 0.6 mV everywhere.
 
 ## Compensation and output pole
 
-Cc = Gm / (2π GBW) at tt for 8 MHz, split into two `cap_mim_m3_1` capacitors, one
-on each cascode node. The output pole is gm_out / (2π (CL + gate load)), with gm_out
-the sum of both output devices' gm at the quiescent current and the gate load their
-gate capacitance from the study. The pole must sit above 3 × 1.25 × GBW at every
+Cc = Gm / (2π GBW) at tt for 9 MHz, 6.4 pF, split into two `cap_mim_m3_1`
+capacitors, one on each cascode node. The target stands well above the
+specification's 5 MHz because the loop bench's unity-gain crossing lands well below
+Gm / (2π Cc) (doc/opamp.md, section "Loop gain"). The output pole is
+gm_out / (2π (CL + gate load)), with gm_out the sum of both output devices' gm at
+the quiescent current and the gate load their gate capacitance from the study. The pole must sit above 3 × 1.25 × GBW at every
 corner (DR6). The slew rate is 2 I0 / Cc.
 
 <!-- begin compensation -->
 | Corner | GBW (MHz) | Output gm (uS) | Output pole (MHz) | Pole / GBW |
 |---|---|---|---|---|
-| tt_m40_1v62 | 7.78 | 1169 | 36.6 | 4.71 |
-| tt_m40_1v80 | 8.00 | 1195 | 37.5 | 4.68 |
-| tt_m40_1v98 | 8.23 | 1223 | 38.3 | 4.66 |
-| tt_27_1v62 | 7.86 | 1128 | 35.3 | 4.49 |
-| tt | 8.05 | 1150 | 36.0 | 4.47 |
-| tt_27_1v98 | 8.24 | 1172 | 36.7 | 4.45 |
-| tt_85_1v62 | 7.98 | 1112 | 34.8 | 4.36 |
-| tt_85_1v80 | 8.15 | 1131 | 35.4 | 4.34 |
-| tt_85_1v98 | 8.31 | 1149 | 36.0 | 4.33 |
-| ss_cold_low | 7.69 | 1156 | 36.2 | 4.71 |
-| ss_m40_1v80 | 7.93 | 1185 | 37.2 | 4.68 |
-| ss_m40_1v98 | 8.19 | 1216 | 38.1 | 4.66 |
-| ss_27_1v62 | 7.81 | 1119 | 35.1 | 4.49 |
-| ss_27_1v80 | 8.01 | 1142 | 35.8 | 4.47 |
-| ss_27_1v98 | 8.21 | 1164 | 36.5 | 4.44 |
-| ss_hot | 7.94 | 1104 | 34.6 | 4.35 |
-| ss_85_1v80 | 8.11 | 1122 | 35.1 | 4.33 |
-| ss_85_1v98 | 8.28 | 1141 | 35.7 | 4.32 |
-| ff_m40_1v62 | 7.84 | 1175 | 36.8 | 4.70 |
-| ff_m40_1v80 | 8.07 | 1203 | 37.7 | 4.67 |
-| ff_cold | 8.29 | 1231 | 38.6 | 4.65 |
-| ff_27_1v62 | 7.91 | 1136 | 35.6 | 4.50 |
-| ff_27_1v80 | 8.10 | 1157 | 36.2 | 4.48 |
-| ff_27_1v98 | 8.28 | 1178 | 36.9 | 4.46 |
-| ff_hot_low | 8.03 | 1121 | 35.1 | 4.37 |
-| ff_85_1v80 | 8.20 | 1139 | 35.7 | 4.35 |
-| ff_85_1v98 | 8.36 | 1157 | 36.2 | 4.33 |
+| tt_m40_1v62 | 8.64 | 1169 | 36.6 | 4.24 |
+| tt_m40_1v80 | 8.88 | 1195 | 37.5 | 4.22 |
+| tt_m40_1v98 | 9.14 | 1223 | 38.3 | 4.20 |
+| tt_27_1v62 | 8.72 | 1128 | 35.3 | 4.05 |
+| tt | 8.94 | 1150 | 36.0 | 4.03 |
+| tt_27_1v98 | 9.14 | 1172 | 36.7 | 4.01 |
+| tt_85_1v62 | 8.86 | 1112 | 34.8 | 3.93 |
+| tt_85_1v80 | 9.04 | 1131 | 35.4 | 3.92 |
+| tt_85_1v98 | 9.22 | 1149 | 36.0 | 3.90 |
+| ss_cold_low | 8.53 | 1156 | 36.2 | 4.25 |
+| ss_m40_1v80 | 8.80 | 1185 | 37.2 | 4.22 |
+| ss_m40_1v98 | 9.08 | 1216 | 38.1 | 4.20 |
+| ss_27_1v62 | 8.67 | 1119 | 35.1 | 4.04 |
+| ss_27_1v80 | 8.89 | 1142 | 35.8 | 4.03 |
+| ss_27_1v98 | 9.10 | 1164 | 36.5 | 4.01 |
+| ss_hot | 8.81 | 1104 | 34.6 | 3.92 |
+| ss_85_1v80 | 9.00 | 1122 | 35.1 | 3.91 |
+| ss_85_1v98 | 9.18 | 1141 | 35.7 | 3.89 |
+| ff_m40_1v62 | 8.69 | 1175 | 36.8 | 4.24 |
+| ff_m40_1v80 | 8.95 | 1203 | 37.7 | 4.21 |
+| ff_cold | 9.20 | 1231 | 38.6 | 4.19 |
+| ff_27_1v62 | 8.78 | 1136 | 35.6 | 4.05 |
+| ff_27_1v80 | 8.98 | 1157 | 36.2 | 4.04 |
+| ff_27_1v98 | 9.19 | 1178 | 36.9 | 4.02 |
+| ff_hot_low | 8.91 | 1121 | 35.1 | 3.94 |
+| ff_85_1v80 | 9.09 | 1139 | 35.7 | 3.92 |
+| ff_85_1v98 | 9.27 | 1157 | 36.2 | 3.91 |
 <!-- end compensation -->
 
 ## Bias
@@ -520,7 +543,7 @@ multiplier at every corner and writes the current and the two gate voltages to t
 5.9 uA (ff, 85 °C), because near weak inversion it goes as the thermal voltage over
 the resistor. Every current of the op-amp follows it, so the sizing evaluates each
 corner with its currents scaled by that corner's bias current. This is also why GBW
-stays between 7.7 and 8.3 MHz at the named corners. Gm in weak inversion falls with
+stays between 8.5 and 9.2 MHz at the named corners. Gm in weak inversion falls with
 temperature, and the bias current rises with it.
 
 From the multiplier's two gates, eleven lines of `line_ua` each feed the rest. Six are
@@ -540,7 +563,7 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 <!-- begin current -->
 | Part | Current at tt (uA) |
 |---|---|
-| folding sources (two) | 44.9 |
+| folding sources (two) | 54.9 |
 | PMOS pair tail | 20.0 |
 | replica tails and CCDA branches | 18.5 |
 | output stage | 50.0 |
@@ -548,21 +571,25 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 | cascode bias (five lines) | 12.5 |
 | beta multiplier (two branches) | 10.0 |
 | mirror bias lines (six) | 15.0 |
-| trim DAC at code 32 | 4.4 |
-| Total | 180.3 |
+| trim DAC at code 32 | 4.6 |
+| Total | 190.4 |
 <!-- end current -->
 
 The total stays under the 200 uA budget at tt. The bias items are the budget that
 step 2's bias network must keep. The folding branches carry
-(1 + K1) I0 / 2 plus 5 uA, so that the NMOS pair at its largest tail still leaves
-5 uA in each branch.
+(1 + K1) I0 / 2 plus 10 uA (`fold_extra_ua`), so that the NMOS pair at its largest
+tail still leaves 10 uA in each branch. That current sets the gm of the cascodes and
+of the class-AB control, whose poles lie near the loop's crossing, and at 5 uA the
+crossing fell too far with the NMOS pair alone (doc/opamp.md, section "What the loop
+bench changed").
 
 Note that the branch current, and with it the class-AB control's current, moves
-with the input common mode. It ranges from 5 uA with the NMOS pair carrying
+with the input common mode. It ranges from 10 uA with the NMOS pair carrying
 (1 + K1) I0 to the full folding current with the NMOS pair off. The translinear
 loop turns that into an output quiescent current that changes with common mode.
-This sizing does not compute that change. Step 2's `dc` bench measures it, and
-`signoff/pending` holds the item until then.
+This sizing does not compute that change. Operating points of the loop bench's
+circuit measure it (doc/opamp.md, section "Output quiescent current over the input
+range").
 
 ## Predicted figures
 
@@ -573,18 +600,18 @@ input-stage runs at the design currents, and the rest comes from the study.
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_low | ff_hot_low |
 |---|---|---|---|---|---|
-| iq_ua | 180.3 | 198.3 | 161.3 | 146.7 | 202.2 |
+| iq_ua | 190.4 | 209.4 | 170.3 | 154.9 | 213.6 |
 | gm_us | 359.3 | 354.3 | 370 | 343 | 358.4 |
-| gbw_mhz | 8.054 | 7.941 | 8.294 | 7.689 | 8.034 |
+| gbw_mhz | 8.935 | 8.81 | 9.201 | 8.53 | 8.912 |
 | output_pole_mhz | 36.03 | 34.57 | 38.57 | 36.23 | 35.09 |
-| noise_10k_nv | 20.43 | 22.49 | 17.93 | 18.78 | 22.13 |
-| offset_sigma_mv | 1.035 | 1.045 | 1.04 | 1.076 | 1.021 |
-| trim_reach_mv | 5.991 | 6.682 | 5.204 | 5.105 | 6.737 |
-| gm_spread_pct | 7.318 | 8.644 | 8.303 | 12.97 | 10.91 |
-| gm_spread_k1_pct | 53.99 | 53.59 | 53.56 | 52.54 | 61.33 |
-| tail_max_ratio | 3.938 | 3.907 | 3.947 | 3.852 | 3.737 |
-| classab_stack_v | 1.3 | 1.321 | 1.298 | 1.388 | 1.225 |
-| output_headroom_mv | 329.9 | 311.8 | 371.5 | 495.3 | 112.2 |
+| noise_10k_nv | 21.47 | 23.64 | 18.88 | 19.78 | 23.27 |
+| offset_sigma_mv | 1.059 | 1.068 | 1.066 | 1.105 | 1.043 |
+| trim_reach_mv | 6.163 | 6.873 | 5.353 | 5.251 | 6.93 |
+| gm_spread_pct | 13.56 | 14.89 | 14.16 | 20.08 | 17.77 |
+| gm_spread_k1_pct | 54.72 | 55.51 | 53.54 | 52.48 | 69.18 |
+| tail_max_ratio | 4.325 | 4.29 | 4.334 | 4.23 | 4.094 |
+| classab_stack_v | 1.3 | 1.321 | 1.299 | 1.388 | 1.225 |
+| output_headroom_mv | 329.8 | 311.7 | 371.4 | 492.5 | 112.1 |
 <!-- end predicted -->
 
 ## The factor of two
@@ -593,9 +620,12 @@ input-stage runs at the design currents, and the rest comes from the study.
 flattened stage (with replicas and CCDAs at the chosen K) at the three CI corners.
 The plain stage's Gm falls to about 0.4 of its mid-supply value near VCM = 0 V,
 where the PMOS pair runs alone, and to about 0.65 near VDD, where the NMOS pair runs
-alone. Its largest over least Gm is 2.48 to 2.50. The flattened stage stays within
-7.3 to 8.6 % of its mid-supply Gm. The dips at about 0.5 V and 1.3 V are the
-turn-off regions of the pairs, where a replica has not yet lost the 15 % dead band.
+alone. Its largest over least Gm is 2.48 to 2.59. The flattened stage stays within
+13.6 to 14.9 % of its mid-supply Gm. Its widest departure is the rise below about
+0.4 V, where CCDA2's 2:34 count gives the PMOS pair more tail than the study's K2
+asks for at these corners (see the Gm spread section below for why). The dips at
+about 0.5 V and 1.3 V are the turn-off regions of the pairs, where a replica has not
+yet lost the 15 % dead band.
 
 ![Gm against input common mode](sizing/gm_vcm.png)
 
@@ -603,19 +633,19 @@ Run by `make input-stage` on the committed `sizing.toml`.
 
 | Corner | Variant | Gm at VDD/2 (uS) | Spread (%) | Largest over least |
 |---|---|---|---|---|
-| tt | plain | 355.8 | 60.0 | 2.50 |
-| tt | flat | 355.8 | 7.3 | |
-| tt | ratio 1 | 355.8 | 54.0 | |
-| ss_hot | plain | 323.4 | 59.7 | 2.48 |
-| ss_hot | flat | 323.5 | 8.6 | |
-| ss_hot | ratio 1 | 323.4 | 53.6 | |
-| ff_cold | plain | 403.5 | 59.6 | 2.48 |
-| ff_cold | flat | 403.5 | 8.3 | |
-| ff_cold | ratio 1 | 403.5 | 53.6 | |
+| tt | plain | 356.0 | 60.6 | 2.54 |
+| tt | flat | 356.0 | 13.6 | |
+| tt | ratio 1 | 356.0 | 54.7 | |
+| ss_hot | plain | 323.6 | 61.4 | 2.59 |
+| ss_hot | flat | 323.7 | 14.9 | |
+| ss_hot | ratio 1 | 323.7 | 55.5 | |
+| ff_cold | plain | 403.7 | 59.6 | 2.48 |
+| ff_cold | flat | 403.7 | 14.2 | |
+| ff_cold | ratio 1 | 403.7 | 53.5 | |
 
 The study bench holds the pair drains at ideal folding-node voltages, each corner's
-by the bias rule of the design (each folding device's VDSAT at that corner plus
-50 mV, written as `fold_top_v` and `fold_bottom_v` in the predicted tables). Its Gm
+by the bias rule of the folding nodes (see Devices) with that corner's VDSATs,
+written as `fold_top_v` and `fold_bottom_v` in the predicted tables. Its Gm
 at VDD/2 is a little below the study's sum of the two pairs' gm (356 uS against
 359 uS at tt).
 
@@ -632,20 +662,20 @@ Run by `make input-stage`. Tails in uA.
 
 | Corner | Ramp | Tail | At 0.8 V | At 1.0 V | At 1.2 V | At 1.4 V | End | Operating point | End over operating point |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 us | NMOS | 3.86 | 14.01 | 19.03 | 19.94 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 us | PMOS | 6.28 | 19.32 | 19.25 | 19.77 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | NMOS | 3.86 | 14.01 | 19.03 | 19.93 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | PMOS | 6.19 | 19.59 | 19.26 | 19.77 | 19.98 | 19.98 | 100.0 % |
 | tt | 10 ms | NMOS | 3.87 | 13.89 | 18.96 | 19.87 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 ms | PMOS | 6.21 | 17.94 | 19.09 | 19.69 | 19.98 | 19.98 | 100.0 % |
-| ss_hot | 10 us | NMOS | 5.77 | 14.14 | 18.78 | 19.97 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 us | PMOS | 8.48 | 20.60 | 19.43 | 19.85 | 19.94 | 19.94 | 100.0 % |
+| tt | 10 ms | PMOS | 6.12 | 18.10 | 19.07 | 19.69 | 19.98 | 19.98 | 100.0 % |
+| ss_hot | 10 us | NMOS | 5.77 | 14.15 | 18.79 | 19.96 | 19.95 | 19.95 | 100.0 % |
+| ss_hot | 10 us | PMOS | 8.37 | 20.92 | 19.45 | 19.85 | 19.94 | 19.94 | 100.0 % |
 | ss_hot | 10 ms | NMOS | 5.65 | 14.10 | 18.79 | 19.82 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 ms | PMOS | 8.30 | 19.26 | 19.28 | 19.77 | 19.94 | 19.94 | 100.0 % |
+| ss_hot | 10 ms | PMOS | 8.20 | 19.47 | 19.26 | 19.77 | 19.94 | 19.94 | 100.0 % |
 | ff_cold | 10 us | NMOS | 1.54 | 12.36 | 19.00 | 19.93 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 us | PMOS | 2.67 | 14.13 | 18.56 | 19.59 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 us | PMOS | 2.62 | 14.16 | 18.57 | 19.59 | 19.98 | 19.98 | 100.0 % |
 | ff_cold | 10 ms | NMOS | 1.58 | 12.28 | 18.88 | 19.88 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 ms | PMOS | 2.66 | 12.88 | 18.36 | 19.50 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 ms | PMOS | 2.61 | 12.91 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
 
-On the fast ramp at ss_hot the PMOS tail passes I0 by 3 % near 1.0 V. There the
+On the fast ramp at ss_hot the PMOS tail passes I0 by 5 % near 1.0 V. There the
 NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it should while
 the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0.
 
@@ -665,39 +695,39 @@ to the specification's 25 % at every corner.
 At ff and 85 °C the lvt PMOS pair's VSG at VCM = 0 V is so small that its drains,
 at the bottom folding node, leave it little VDS, and its gm falls. The output count
 of CCDA2 is chosen to balance that corner against the cold ones, where the same
-count lifts Gm above its mid-supply value. The widest nominal spread is 13.0 % at
-ss, -40 °C and 1.62 V, and 10.9 % at ff, 85 °C and 1.62 V.
+count lifts Gm above its mid-supply value. The widest nominal spread is 20.1 % at
+ss, -40 °C and 1.62 V, and 17.8 % at ff, 85 °C and 1.62 V.
 
 <!-- begin spread -->
 | Corner | Gm spread (%) | Gm spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt_m40_1v62 | 10.2 | 53.2 |
-| tt_m40_1v80 | 10.1 | 53.1 |
-| tt_m40_1v98 | 10.0 | 53.0 |
-| tt_27_1v62 | 8.4 | 54.0 |
-| tt | 7.3 | 54.0 |
-| tt_27_1v98 | 7.2 | 53.9 |
-| tt_85_1v62 | 8.5 | 55.9 |
-| tt_85_1v80 | 9.1 | 55.9 |
-| tt_85_1v98 | 9.0 | 55.8 |
-| ss_cold_low | 13.0 | 52.5 |
-| ss_m40_1v80 | 12.3 | 52.7 |
-| ss_m40_1v98 | 12.2 | 52.5 |
-| ss_27_1v62 | 9.1 | 53.3 |
-| ss_27_1v80 | 9.0 | 53.3 |
-| ss_27_1v98 | 9.0 | 53.2 |
-| ss_hot | 8.6 | 53.6 |
-| ss_85_1v80 | 8.6 | 53.6 |
-| ss_85_1v98 | 8.6 | 53.5 |
-| ff_m40_1v62 | 8.2 | 53.8 |
-| ff_m40_1v80 | 8.4 | 53.7 |
-| ff_cold | 8.3 | 53.6 |
-| ff_27_1v62 | 7.8 | 55.6 |
-| ff_27_1v80 | 8.6 | 55.5 |
-| ff_27_1v98 | 8.4 | 55.5 |
-| ff_hot_low | 10.9 | 61.3 |
-| ff_85_1v80 | 10.9 | 61.3 |
-| ff_85_1v98 | 10.9 | 61.2 |
+| tt_m40_1v62 | 16.9 | 53.2 |
+| tt_m40_1v80 | 16.8 | 53.1 |
+| tt_m40_1v98 | 16.8 | 53.0 |
+| tt_27_1v62 | 13.6 | 54.8 |
+| tt | 13.6 | 54.7 |
+| tt_27_1v98 | 13.6 | 54.6 |
+| tt_85_1v62 | 12.0 | 60.8 |
+| tt_85_1v80 | 12.0 | 60.8 |
+| tt_85_1v98 | 12.0 | 60.7 |
+| ss_cold_low | 20.1 | 52.5 |
+| ss_m40_1v80 | 19.4 | 52.6 |
+| ss_m40_1v98 | 19.3 | 52.5 |
+| ss_27_1v62 | 15.7 | 53.4 |
+| ss_27_1v80 | 15.6 | 53.4 |
+| ss_27_1v98 | 15.6 | 53.3 |
+| ss_hot | 14.9 | 55.5 |
+| ss_85_1v80 | 14.9 | 55.5 |
+| ss_85_1v98 | 14.9 | 55.4 |
+| ff_m40_1v62 | 14.0 | 53.8 |
+| ff_m40_1v80 | 14.0 | 53.7 |
+| ff_cold | 14.2 | 53.5 |
+| ff_27_1v62 | 10.9 | 57.8 |
+| ff_27_1v80 | 10.9 | 57.7 |
+| ff_27_1v98 | 11.0 | 57.7 |
+| ff_hot_low | 17.8 | 69.2 |
+| ff_85_1v80 | 17.8 | 69.1 |
+| ff_85_1v98 | 17.7 | 69.1 |
 <!-- end spread -->
 
 At the CI corners:
@@ -705,14 +735,15 @@ At the CI corners:
 <!-- begin gbw-flat -->
 | CI corner | Nominal spread (%) | Spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt | 7.3 | 54.0 |
-| ss_hot | 8.6 | 53.6 |
-| ff_cold | 8.3 | 53.6 |
+| tt | 13.6 | 54.7 |
+| ss_hot | 14.9 | 55.5 |
+| ff_cold | 14.2 | 53.5 |
 
-Largest nominal spread 8.6 %, least spread with the ratio at 1 53.6 %, margin 5 points on each side. The band for `gbw_flat` runs from 13.6 % to 48.6 %.
+Largest nominal spread 14.9 %, least spread with the ratio at 1 53.5 %, margin 5 points on each side. The band for `gbw_flat` runs from 19.9 % to 48.5 %.
 <!-- end gbw-flat -->
 
 The fault's predicted spread is about twice the specification's 25 % row, so
 `gbw_spread` is predicted to catch it at every CI corner. The project's own row `gbw_flat` can sit
-inside the band above, tighter than 25 %. Step 3a fixes its limit from the loop
-bench's nominal spread, which includes the output pole.
+inside the band above, tighter than 25 %. Step 3a set its limit to 23 % from the loop
+bench's nominal spread, which includes the higher poles (doc/opamp.md, section
+"Sign-off configurations").
