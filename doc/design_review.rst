@@ -28,8 +28,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        VDD/36 land on 0 V, VDD/2 and VDD at every supply.
      - The loop bench in ``signoff/opamp.toml`` at tt, ss_hot and ff_cold on the
        schematic, whose deck refuses a step more than 50 mV from VDD/2 or without a
-       single crossing. Every step crossed once, with the least GBW 5.78 to
-       6.23 MHz (``doc/opamp.md``, section "Loop gain"). Planted op-amps in
+       single crossing. Every step crossed once, with the least GBW 5.82 to
+       6.27 MHz (``doc/opamp.md``, section "Loop gain"). Planted op-amps in
        ``tests/test_loop_bench.py`` check the refusals.
    * - DR2
      - With the pairs in moderate inversion, the CCDA ratio set to 1 moves the
@@ -43,14 +43,14 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md`` from
        ``make sizing``, with the predicted spread nominal and with the ratio at 1 per
        CI corner, and the band for ``gbw_flat``. With the replica fraction and the
-       dead band, the ratio-1 fault is predicted at 53.5 to 55.5 % against 13.6 to
-       14.9 % nominal. On the loop bench at the CI corners, the fault's spread is 46.7 to
-       48.1 % against 15.8 to 20.7 % nominal, so ``gbw_spread`` catches it, and the
-       fault entry ``ccda_ratio`` holds that. The loop's nominal spread includes the
-       higher poles, so the band with the sizing's 5 points each side shrank to 25.7
-       to 41.7 %. The ``gbw_flat`` row sits at 23 %, 2.3 points above the nominal
-       worst, with the fault entry ``ccda_ratio_flat`` (``doc/opamp.md``, section
-       "Sign-off configurations").
+       dead band, the ratio-1 fault is predicted at 53.5 to 55.5 % against 10.4 to
+       11.7 % nominal. On the loop bench at the CI corners, the fault's spread is
+       46.8 to 48.2 % against 15.6 to 17.4 % nominal, so ``gbw_spread`` catches
+       it, and the fault entry ``ccda_ratio`` holds that. The loop's nominal spread
+       includes the higher poles, so the band with the sizing's 5 points each side
+       narrowed to 22.4 to 41.8 %. The ``gbw_flat`` row sits at 23 %, with the
+       fault entry ``ccda_ratio_flat`` (``doc/opamp.md``, section "Sign-off
+       configurations").
    * - DR3
      - With the first plan's Gm of 150 uS, the folding devices have about the gm of
        the pairs, so their noise reaches the input at about unit gain and the input
@@ -100,8 +100,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        3 × 1.25 × GBW. The sizing checks this at ss_hot.
      - The section "Compensation and output pole" of ``doc/sizing.md`` from
        ``make sizing``, which gives the output pole at ss_hot (3.9 times GBW). The
-       loop bench's least phase margin over the input range is 55.9 to 56.2° at the
-       CI corners, and a quarter of the Miller capacitance takes it to 33.9 to 34.5°,
+       loop bench's least phase margin over the input range is 56.0 to 56.3° at the
+       CI corners, and a quarter of the Miller capacitance takes it to 33.8 to 34.5°,
        which the fault entry ``miller_quarter`` holds (``doc/opamp.md``, sections
        "Loop gain" and "Sign-off configurations").
    * - DR7
@@ -155,9 +155,9 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The section "Input overlap" of ``doc/sizing.md`` from ``make sizing``, over
        every corner and crossing (155 mV at this crossing, with the NMOS tail
        cascoded). ``make characterise`` ran the loop bench there: the least GBW
-       is 5.44 MHz and the least phase margin 56.0°, but the GBW spread is
-       25.4 %, past its row, which stands in ``signoff/pending``
-       (``doc/opamp.md``, section "Characterisation").
+       is 5.47 MHz, the least phase margin 56.1° and the GBW spread 22.1 %, the
+       largest over its corners, after CCDA2 went to 2:32 (``doc/opamp.md``,
+       sections "Characterisation" and "Misses at the crossings").
    * - R2-1
      - Switches that divert current out of the pairs' own tails close a positive
        loop through the two CCDAs, with gain K1 · K2 · a · b. It is 1.32 at a
@@ -284,11 +284,12 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The sizing's input-stage runs use each corner's folding-node voltages, and
        each CCDA's output count is chosen from those runs (CCDA2 went from 2:23 to
        2:30, and to 2:34 once the bottom folding node was raised in step 3a). The
-       worst spread over every corner is now 20.1 %, at ss, -40 °C and 1.62 V.
+       loop bench's spread then set CCDA2 at 2:32 in the targets. The worst
+       predicted Gm spread over every corner is now 20.5 %, at this crossing.
      - The unit table in the section "Constant gm" and the spread tables of
        ``doc/sizing.md``, from ``make sizing``. ``make characterise`` ran the
-       loop bench at that crossing: a GBW spread of 15.8 % and a least GBW of
-       6.04 MHz (``doc/opamp.md``, section "Characterisation").
+       loop bench at that crossing: a GBW spread of 18.2 % and a least GBW of
+       5.89 MHz (``doc/opamp.md``, section "Characterisation").
    * - R4-2
      - At VCM = 0 V the bottom folding devices carry the folding current plus the
        PMOS pair's whole tail, 2.5 times the current they were sized for, and leave
@@ -320,7 +321,7 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        54 %.
      - The fault entries ``ccda_ratio`` and ``ccda_ratio_flat`` of
        ``signoff/opamp.toml``. With the patch, the loop bench gives a spread of
-       46.7 to 48.1 % at the CI corners (``doc/opamp.md``).
+       46.8 to 48.2 % at the CI corners (``doc/opamp.md``).
    * - R4-5
      - The ``gbw_flat`` band is drawn from the CI corners only. At ff and 85 °C the
        clean stage's spread is larger, so a limit inside the band could fail the
@@ -329,9 +330,10 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The band is stated for the CI corners, where the row is judged. The spread
        at every corner stands beside it in ``doc/sizing.md``.
      - The section "Gm spread with the CCDA ratio at 1" of ``doc/sizing.md``. The
-       case happened: ``make characterise`` gives a loop spread of 25.4 % at ss,
-       -40 °C and 1.62 V, past both ``gbw_flat`` (23 %) and ``gbw_spread``, so
-       that crossing would fail either row (``doc/opamp.md``).
+       case happened with CCDA2 at 2:34: ``make characterise`` gave a loop spread
+       of 25.4 % at ss, -40 °C and 1.62 V, past both rows. At 2:32 the largest
+       spread over every corner it runs is 22.1 %, 0.9 points inside
+       ``gbw_flat`` (``doc/opamp.md``).
    * - R4-6
      - The PMOS tail stays only about 3 % below its ceiling of (1 + K2) I0, and the
        3 σ mismatch of K2 is about the same, so a mismatched sample can pass it.

@@ -333,3 +333,44 @@ def test_resistor_length_by_hand():
     assert sizing.resistor_length(100e3, (200.0, 3000.0)) == pytest.approx(33.265, abs=0.003)
     with pytest.raises(SizingError):
         sizing.resistor_length(150.0, (200.0, 3000.0))
+
+
+# CCDA2 counts given by the targets
+
+def test_chosen_units_keep_the_search_without_a_target():
+    assert sizing.chosen_units(((8, 28), (2, 34)), {}) == ((8, 28), (2, 34))
+
+
+def test_chosen_units_take_ccda2_from_the_targets():
+    assert sizing.chosen_units(((8, 28), (2, 34)), {"ccda2_units": [2, 32]}) == ((8, 28), (2, 32))
+
+
+@pytest.mark.parametrize("given", [[2], [2, 32, 1], [0, 32], [3, 2], [2.0, 32], ["2", "32"], [True, 32], "2:32"])
+def test_chosen_units_refuse_a_garbled_target(given):
+    with pytest.raises(SizingError):
+        sizing.chosen_units(((8, 28), (2, 34)), {"ccda2_units": given})
+
+
+# Bottom folding node
+
+class DensityTable:
+    """A stand-in study whose VDSAT is the current density in A/m, so that the
+    current a lookup used can be read back."""
+
+    def point(self, model, process, temp_c, l, density, vds_v, vsb_v):
+        return type("Point", (), {"vdsat_v": density})()
+
+
+@pytest.mark.parametrize("largest, mid", [(73.5, 27.4), (27.4, 73.5)])
+def test_bottom_fold_vdsat_is_read_at_the_largest_current(largest, mid):
+    device = sizing.Device("mn_fold", "nfet_01v8_lvt", 10.0, 8.0, 5, 2, mid)
+    result = sizing.Design({"fold_bottom_largest_ua": largest}, {"mn_fold": device}, {}, {})
+    found = sizing.bottom_fold_vdsat(result, DensityTable(), sizing.CI_CORNERS[0])
+    assert found == pytest.approx(largest * 1e-6 / 10.0)
+
+
+def test_bottom_fold_vdsat_needs_the_largest_current():
+    device = sizing.Device("mn_fold", "nfet_01v8_lvt", 10.0, 8.0, 5, 2, 27.4)
+    result = sizing.Design({}, {"mn_fold": device}, {}, {})
+    with pytest.raises(KeyError):
+        sizing.bottom_fold_vdsat(result, DensityTable(), sizing.CI_CORNERS[0])

@@ -1056,6 +1056,18 @@ def unit_candidates(m, n, span=(-2, 4)):
     return [candidate for candidate in range(max(1, n + span[0]), n + span[1]) if not (m % 2 and candidate % 2)]
 
 
+def chosen_units(searched, design):
+    """The searched CCDA counts, with CCDA2's taken from the targets where they give
+    it as [M, N], N at least M."""
+    given = design.get("ccda2_units")
+    if given is None:
+        return searched
+    if (not isinstance(given, list) or len(given) != 2 or not all(isinstance(count, int) and not isinstance(count, bool) for count in given)
+            or given[0] < 1 or given[1] < given[0]):
+        raise SizingError(f"ccda2_units must be [M, N] with 1 <= M <= N, got {given!r}")
+    return (tuple(searched[0]), tuple(given))
+
+
 def refine_units(result, targets, table, corners, nodes, work, jobs):
     """The minimax K comes from the study's gm alone. Here each CCDA's output count is
     chosen again from input-stage runs at every corner, which also see a pair leaving
@@ -1121,7 +1133,10 @@ def main(argv=None):
         chosen = tuple(tuple(int(count) for count in pair.split(":")) for pair in options.units.split(","))
         unit_rows = [["given", f"{chosen[0][0]}:{chosen[0][1]}", "", f"{chosen[1][0]}:{chosen[1][1]}", ""]]
     else:
-        chosen, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
+        searched, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
+        chosen = chosen_units(searched, targets["design"])
+        if chosen != searched:
+            unit_rows.append(["targets", f"{chosen[0][0]}:{chosen[0][1]}", "", f"{chosen[1][0]}:{chosen[1][1]}", ""])
     result = size(targets, table, units=chosen)
 
     bias_table, bias_by_corner = tune_beta(result, targets, corners, resistor_fit(work / "resistor"), work / "beta", options.jobs)

@@ -150,7 +150,7 @@ Xccda1_out_26 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_27 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_28 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_cascode csn vbn_cas y1 vss sky130_fd_pr__nfet_01v8_lvt W=9.625 L=0.5 nf=5
-* CCDA2: sense, copy, cascoded reference, 2:34 units, output cascode
+* CCDA2: sense, copy, cascoded reference, 2:32 units, output cascode
 Xccda2_sense sense2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_copy x2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_ref x2_ref vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=12.705 L=8 nf=7
@@ -189,9 +189,7 @@ Xccda2_out_29 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_30 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_31 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_32 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_out_33 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_out_34 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=220.89 L=0.5 nf=111
+Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=0.5 nf=104
 .ends
 
 .subckt opamp_summing vdd vss fold_na fold_nb fold_pa fold_pb gate_p gate_n vbp_fold vbp_fold_cas vbn_fold_cas vbp_ab vbn_ab
@@ -206,8 +204,8 @@ Xmn_ab gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8_lvt W=47.16 L=0.5 nf=24
 * bottom cascodes and the mirror, whose input is side b
 Xmn_fold_cascode_a gate_n vbn_fold_cas fold_pa vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
 Xmn_fold_cascode_b mirror vbn_fold_cas fold_pb vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
-Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90.16 L=8 nf=46
-Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90.16 L=8 nf=46
+Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=87.56 L=8 nf=44
+Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=87.56 L=8 nf=44
 .ends
 
 .subckt opamp_classab_bias vdd vss vbp_ab vbn_ab vbn_src vbp_src

@@ -486,18 +486,8 @@ C {devices/lab_pin.sym} 880 2760 0 1 {name=l369 lab=y2}
 C {devices/lab_pin.sym} 840 2730 0 0 {name=l370 lab=x2}
 C {devices/lab_pin.sym} 880 2700 0 1 {name=l371 lab=vdd}
 C {devices/lab_pin.sym} 880 2730 0 1 {name=l372 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2730 0 0 {name=ccda2_out_33 W=4.02 L=2 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2760 0 1 {name=l373 lab=y2}
-C {devices/lab_pin.sym} 1120 2730 0 0 {name=l374 lab=x2}
-C {devices/lab_pin.sym} 1160 2700 0 1 {name=l375 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2730 0 0 {name=ccda2_cascode W=208 L=0.5 nf=104 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 2760 0 1 {name=l373 lab=csp}
+C {devices/lab_pin.sym} 1120 2730 0 0 {name=l374 lab=vbp_cas}
+C {devices/lab_pin.sym} 1160 2700 0 1 {name=l375 lab=y2}
 C {devices/lab_pin.sym} 1160 2730 0 1 {name=l376 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2730 0 0 {name=ccda2_out_34 W=4.02 L=2 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 2760 0 1 {name=l377 lab=y2}
-C {devices/lab_pin.sym} 1400 2730 0 0 {name=l378 lab=x2}
-C {devices/lab_pin.sym} 1440 2700 0 1 {name=l379 lab=vdd}
-C {devices/lab_pin.sym} 1440 2730 0 1 {name=l380 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2730 0 0 {name=ccda2_cascode W=220.89 L=0.5 nf=111 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2760 0 1 {name=l381 lab=csp}
-C {devices/lab_pin.sym} 1680 2730 0 0 {name=l382 lab=vbp_cas}
-C {devices/lab_pin.sym} 1720 2700 0 1 {name=l383 lab=y2}
-C {devices/lab_pin.sym} 1720 2730 0 1 {name=l384 lab=vdd}

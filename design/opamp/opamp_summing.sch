@@ -59,12 +59,12 @@ C {devices/lab_pin.sym} 600 180 0 1 {name=l29 lab=mirror}
 C {devices/lab_pin.sym} 560 210 0 0 {name=l30 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 600 240 0 1 {name=l31 lab=fold_pb}
 C {devices/lab_pin.sym} 600 210 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 210 0 0 {name=mn_fold_a W=90.16 L=8 nf=46 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 210 0 0 {name=mn_fold_a W=87.56 L=8 nf=44 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 180 0 1 {name=l33 lab=fold_pa}
 C {devices/lab_pin.sym} 840 210 0 0 {name=l34 lab=mirror}
 C {devices/lab_pin.sym} 880 240 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 880 210 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 210 0 0 {name=mn_fold_b W=90.16 L=8 nf=46 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 210 0 0 {name=mn_fold_b W=87.56 L=8 nf=44 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 180 0 1 {name=l37 lab=fold_pb}
 C {devices/lab_pin.sym} 1120 210 0 0 {name=l38 lab=mirror}
 C {devices/lab_pin.sym} 1160 240 0 1 {name=l39 lab=vss}

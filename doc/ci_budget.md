@@ -56,19 +56,21 @@ is settled from the start. After the 10 ms ramp the bias started at tt and ss_ho
 without the device, and stayed off at ff_cold.
 
 With the loop, noise and step benches of step 3a and four faults, the same command
-on the working tree of that step took 6 min 26 s, of which the spec check took 106 s
-and the faults 279 s. `make test` on two cores (`taskset -c 2,3 make test`) took
-2 min 1 s, pytest alone 1 min 59 s for 567 tests. The three test files of step 3a
+on the working tree of that step took 5 min 39 s, of which the spec check took 104 s
+and the faults 234 s. `make test` on two cores (`taskset -c 0,1 make test`) took
+2 min 2 s, pytest alone 1 min 49 s for 580 tests. The three test files of step 3a
 (`tests/test_loop_bench.py`, `tests/test_noise_step.py` and
 `tests/test_characterise.py`) took 32 s together on two cores. Both ran while other
-jobs used the machine's other cores.
+jobs used the machine's other cores. The whole of `.ci/run` on a clean clone of commit
+8faf5f7, which held the step's first sizing (CCDA2 at 2:34), took 8 min 9 s with an
+empty HOME, pinned to two cores.
 
 | Step | Command | Time seen | Budget |
 |---|---|---|---|
-| Op-amp's sign-off, four faults included | `taskset -c 0,1 signoff run signoff/opamp.toml` | 6 min 26 s | 30 min |
+| Op-amp's sign-off, four faults included | `taskset -c 0,1 signoff run signoff/opamp.toml` | 5 min 39 s | 30 min |
 | One loop run at tt | `signoff sim` of the loop bench, one core | 45 to 50 s | |
 | One gm run at tt | the same for the gm bench | 42 to 45 s | |
-| Tests | `taskset -c 2,3 make test` | 2 min 1 s | 5 min |
+| Tests | `taskset -c 0,1 make test` | 2 min 2 s | 5 min |
 
 ## ngspice runs
 

@@ -17,12 +17,12 @@ The top cell `opamp` joins six subcircuits and the two Miller capacitors.
 | Instance | Subcircuit | What it holds |
 |---|---|---|
 | `xbias` | `opamp_bias` | The beta multiplier (a PMOS mirror over one NMOS diode unit and four NMOS units on an `res_xhigh_po` resistor), its start-up, and the bias lines. Five lines are fed from `pbeta` for the NMOS side and six from `nbeta` for the PMOS side, the trim DAC's reference among them. The cascode lines set their voltage with a diode over a resistor. |
-| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:30 units) takes the NMOS replica's and feeds the PMOS tail. |
+| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:34 units) takes the NMOS replica's and feeds the PMOS tail. |
 | `xsum` | `opamp_summing` | The folded cascode. PMOS folding sources and cascodes sit on top, NMOS cascodes over a mirror sit below, and the floating class-AB control (`mp_ab` and `mn_ab`) sits between the output devices' gates in branch a. |
 | `xclassab` | `opamp_classab_bias` | Two diode stacks, each matching an output device and its floating device, which set `vbp_ab` and `vbn_ab`. |
 | `xout` | `opamp_output` | The push-pull output, `mp_out` and `mn_out` at L = 0.5 um. |
 | `xdac` | `opamp_trim_dac` | The 6-bit trim DAC. Bit n steers 2^n unit sources into `fold_na` when it is high and into `vss` when it is low, and a fixed source of 32 units always feeds `fold_nb`. |
-| `xcc_p`, `xcc_n` | `cap_mim_m3_1` | The Miller capacitors, 41.98 um by 41.98 um each, from `out` to the cascode nodes `fold_na` and `fold_pa`. |
+| `xcc_p`, `xcc_n` | `cap_mim_m3_1` | The Miller capacitors, 39.85 um by 39.85 um each, from `out` to the cascode nodes `fold_na` and `fold_pa`. |
 
 The start-up is a weak inverter of four long PMOS devices in series, pulled down by a
 sense device on `nbeta`. While `nbeta` is low, the inverter's output turns on
@@ -100,18 +100,18 @@ frequency that the input stage and the Miller capacitors would give without the
 higher poles.
 
 The table gives the loop's figures on the schematic at the three CI corners. They come
-from `signoff sim` of the loop and gm benches, on a copy of `signoff/opamp.toml` with
-the same benches, on the working tree of step 3a, and the sign-off run below agrees
-with them. A step K is at VCM = K × VDD/36.
+from the loop and gm runs of `make characterise` on the working tree of step 3a, and
+the sign-off run of `signoff/opamp.toml` on the same tree gave the same row figures.
+A step K is at VCM = K × VDD/36.
 
 | Corner | GBW at VDD/2 (MHz) | Least GBW (MHz) | GBW spread (%) | Least phase margin (deg) | Least DC gain (dB) | Gm / (2π Cc) at VDD/2 (MHz) | Gm spread (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 7.11 | 5.99 at step 33 | 15.8, low at step 33 | 56.0 at step 27 | 67.2 at step 0 | 8.67 | 12.7, high at step 7 |
-| ss_hot | 6.93 | 5.78 at step 34 | 16.5, low at step 34 | 55.9 at step 26 | 64.9 at step 0 | 8.55 | 11.5, high at step 8 |
-| ff_cold | 7.40 | 6.23 at step 32 | 20.7, high at step 3 | 56.2 at step 28 | 69.4 at step 0 | 8.89 | 16.2, high at step 7 |
+| tt | 7.13 | 6.02 at step 33 | 15.6, low at step 33 | 56.2 at step 27 | 67.1 at step 0 | 8.67 | 9.6, high at step 7 |
+| ss_hot | 6.95 | 5.82 at step 34 | 16.3, low at step 34 | 56.0 at step 26 | 64.7 at step 0 | 8.55 | 8.7, high at step 8 |
+| ff_cold | 7.43 | 6.27 at step 32 | 17.4, high at step 3 | 56.3 at step 28 | 69.2 at step 0 | 8.89 | 12.9, high at step 7 |
 | Row | | `gbw_min`, at least 5 | `gbw_spread`, at most 25, and `gbw_flat`, at most 23 | `phase_margin`, at least 50 | `dc_gain` (stretch), at least 75 | | |
 
-The crossing sits 13 % to 30 % below Gm / (2π Cc). The folding cascodes and the
+The crossing sits 12 % to 29 % below Gm / (2π Cc). The folding cascodes and the
 floating class-AB control carry the signal from the folding nodes to the output
 devices' gates, and they add phase and take gain near the crossing. Their gm follows
 the branch current, which is least with the NMOS pair alone near VDD, so the GBW is
@@ -125,7 +125,8 @@ in `signoff/pending`.
 The first netlist (commit b44a556) missed two binding rows at ss_hot. We found two
 causes in operating points along the input range and changed the sizing in three
 recorded attempts, each run with `signoff sim` of the loop bench on an edited copy of
-the netlist.
+the netlist. Two more attempts, on the Miller capacitors and on the CCDA2 count,
+followed the corner crossings (section "Misses at the crossings").
 
 | Netlist | tt: least GBW, spread, margin | ss_hot | ff_cold |
 |---|---|---|---|
@@ -133,7 +134,8 @@ the netlist.
 | 1: bottom folding node about 0.1 V higher (its cascode line's resistor 37 um long instead of 22.96 um) | 5.05 MHz, 22.7 %, 57.0° | 4.88 MHz, 23.4 %, 57.1° | 5.23 MHz, 23.3 %, 56.5° |
 | 2: as 1, with the top folding sources widened for 5 uA more | 5.57 MHz, 15.7 %, 58.8° | 5.39 MHz, 16.3 %, 58.7° | not run |
 | 3: as 2, with both Miller capacitors at 0.88 of their area | 6.10 MHz, 16.5 %, 56.8° | 5.90 MHz, 17.1 %, 56.7° | not run |
-| `make sizing` with the changes below | 5.99 MHz, 15.8 %, 56.0° | 5.78 MHz, 16.5 %, 55.9° | 6.23 MHz, 20.7 %, 56.2° |
+| `make sizing` with the changes below, CCDA2 at 2:34 | 5.99 MHz, 15.8 %, 56.0° | 5.78 MHz, 16.5 %, 55.9° | 6.23 MHz, 20.7 %, 56.2° |
+| `make sizing` with CCDA2 at 2:32 from the targets | 6.02 MHz, 15.6 %, 56.2° | 5.82 MHz, 16.3 %, 56.0° | 6.27 MHz, 17.4 %, 56.3° |
 
 The first cause was the bottom folding mirror. At VCM = 0 V it carries the folding
 current and half the PMOS pair's tail, 60.8 uA at tt, and its drain sat at 0.149 V
@@ -152,7 +154,8 @@ The third change sets the Miller capacitors for a Gm / (2π Cc) of 9 MHz at tt i
 of 8 MHz, because the crossing lands well below that figure. Cc is now 6.4 pF, which
 also moves the slew rate up. The sizing run also chose CCDA2's units afresh from its
 input-stage runs, 2:34 instead of 2:30, because the raised bottom node changes the
-PMOS pair's drains near 0 V, and the input-stage runs now see it.
+PMOS pair's drains near 0 V, and the input-stage runs now see it. The crossings then
+showed that count too strong at the cold corners, and the targets now give 2:32.
 
 ### Output quiescent current over the input range
 
@@ -172,23 +175,26 @@ over the whole range, where the output pole moves with this current.
 
 ## Noise and step response
 
-The noise bench gives the input-referred noise at 10 kHz as 21.79 nV/√Hz at tt, 23.95
-at ss_hot and 19.11 at ff_cold, against the 30 nV/√Hz row. The sizing's budget at tt
-is 21.47 nV/√Hz, 1.5 % below the bench, and `make test` holds the two within 20 %.
+The noise bench gives the input-referred noise at 10 kHz as 21.77 nV/√Hz at tt, 23.92
+at ss_hot and 19.10 at ff_cold, against the 30 nV/√Hz row (sign-off run of step 3a).
+The sizing's budget at tt is 21.44 nV/√Hz, 1.5 % below the bench, and `make test`
+holds the two within 20 %.
 
 The step bench gives a small-step time constant of 18.34 ns at tt, 18.58 ns at ss_hot
-and 17.89 ns at ff_cold. At tt, 1 / (2π τ) is 8.68 MHz, close to the gm bench's
-Gm / (2π Cc) of 8.67 MHz, because the first moment of the settling follows the
-integrator and not the crossing. The loop's crossing at VDD/2 sits below it, and
-`make test` holds the two within 25 % (the GBW cross-check below). The slew rate is
-5.45 V/us at tt, 6.53 V/us at ss_hot and 4.67 V/us at ff_cold. The falling edge is
+and 17.89 ns at ff_cold (`make characterise`). At tt, 1 / (2π τ) is 8.68 MHz, close to
+the gm bench's Gm / (2π Cc) of 8.67 MHz, because the first moment of the settling
+follows the integrator and not the crossing. The loop's crossing at VDD/2 sits below
+it, and `make test` holds the two within 25 % (the GBW cross-check below). The slew
+rate is 5.44 V/us at tt, 6.50 V/us at ss_hot and 4.67 V/us at ff_cold (sign-off run). The falling edge is
 the slower one at every corner, and at ff_cold it misses the 5 V/us stretch row,
 which stands in `signoff/pending`.
 
 The GBW cross-check in `tests/test_noise_step.py` runs its own small deck at tt, which
 breaks the same loop at VDD/2 with a voltage probe alone, because the loop bench's 37
 steps do not fit the test time. A planted copy of that deck reads the frequency where
-the loop gain is 2 instead of 1, and the check must refuse it.
+the loop gain is 2 instead of 1, and the check must refuse it. Run by hand on the
+working tree of step 3a, the deck gave 7.12 MHz at tt, 17.9 % below 1 / (2π τ), and
+the loop bench 7.13 MHz at step 18.
 
 ## Sign-off configurations
 
@@ -212,23 +218,22 @@ benches and four corners to it for `make characterise`.
 | `ff_cold_rc_high` | ff | 1.98 | -40 | both high |
 
 Each fault of `signoff/opamp.toml` applies a patch from `tests/faults/` to a copy of
-the netlist and reruns one row, which must then fail. The loop figures with the
-faults below come from `signoff sim` of the loop bench on patched copies of the
-netlist, at tt, ss_hot and ff_cold, and the start-up figures from the sign-off run,
-both on the working tree of step 3a. The sign-off run reported all four faults
-caught.
+the netlist and reruns one row, which must then fail. The figures below, at tt,
+ss_hot and ff_cold, come from the sign-off run on the working tree of step 3a, which
+reported all four faults caught.
 
 | Fault | What the patch does | Row that must fail | Nominal | With the fault |
 |---|---|---|---|---|
 | `startup_removed` | deletes the start-up device | `startup_currents` | 100 % | 12 of the 15 values outside the row, the least 2e-6 % |
-| `miller_quarter` | halves both Miller capacitors' width and length | `phase_margin` | 56.0, 55.9 and 56.2° | 34.5, 33.9 and 34.1° |
-| `ccda_ratio` | leaves both CCDAs as many output units as diode units | `gbw_spread` | 15.8, 16.5 and 20.7 % | 47.7, 48.1 and 46.7 % |
+| `miller_quarter` | halves both Miller capacitors' width and length | `phase_margin` | 56.2, 56.0 and 56.3° | 34.5, 33.8 and 34.1° |
+| `ccda_ratio` | leaves both CCDAs as many output units as diode units | `gbw_spread` | 15.6, 16.3 and 17.4 % | 47.8, 48.2 and 46.8 % |
 | `ccda_ratio_flat` | the same patch | `gbw_flat` | as above | as above |
 
-The project's `gbw_flat` row holds the same figure as `gbw_spread` to 23 %. The
-sizing's margin of 5 points each side of the nominal and fault spreads would put it
-between 25.7 and 41.7 %, all above the specification's 25 %, so the row takes the
-tighter 23 %, with 2.3 points of room at ff_cold.
+The project's `gbw_flat` row holds the same figure as `gbw_spread` to 23 %. With the
+sizing's margin of 5 points each side of the nominal and fault spreads, the band runs
+from 22.4 to 41.8 %, and 23 % is the round figure nearest its low end. With CCDA2 at
+2:34 the band started at 25.7 %, above the specification's 25 %, which was one reason
+for the count of 2:32.
 
 ## Corner crossings
 
@@ -246,12 +251,12 @@ leaves this page alone. The table between the markers below is written by the sc
 <!-- begin crossings -->
 | Corner | iq (uA) | Bias (uA) | Settling, 10 us and 10 ms ramps (us) | Currents, 10 us ramp (%) | Currents, 10 ms ramp (%) | Currents after the dip (%) | Recovery (us) | Result |
 |---|---|---|---|---|---|---|---|---|
-| `ss_cold_low` | 145.3 | 4.069 | 0 and 0 | 100 | 100 | 100 | 0.6286 | met |
-| `ff_hot_low` | 222 | 5.609 | 0 and 0 | 100 | 100 | 100 | 0.184 | met |
-| `ss_hot_rc_low` | 252.7 | 6.657 | 0 and 0 | 100 | 100 | 100 | 0.2299 | missed: dc: iq_ua 252.7 above 250 (iq) |
-| `ss_hot_rc_high` | 180 | 4.686 | 0 and 0 | 100 | 100 | 100 | 0.2763 | met |
-| `ff_cold_rc_low` | 205.8 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.5339 | met |
-| `ff_cold_rc_high` | 149.4 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.682 | met |
+| `ss_cold_low` | 145.3 | 4.069 | 0 and 0 | 100 | 100 | 100 | 0.6265 | met |
+| `ff_hot_low` | 221.9 | 5.609 | 0 and 0 | 100 | 100 | 100 | 0.1835 | met |
+| `ss_hot_rc_low` | 252.7 | 6.657 | 0 and 0 | 100 | 100 | 100 | 0.2284 | missed: dc: iq_ua 252.7 above 250 (iq) |
+| `ss_hot_rc_high` | 180 | 4.686 | 0 and 0 | 100 | 100 | 100 | 0.2785 | met |
+| `ff_cold_rc_low` | 205.8 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.533 | met |
+| `ff_cold_rc_high` | 149.4 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.6818 | met |
 
 Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run.
 <!-- end crossings -->
@@ -298,16 +303,16 @@ The worst value of a row is the one with the least room to its nearer bound, ove
 | Row | Kind | Figure | Limit | Worst | Where | Result |
 |---|---|---|---|---|---|---|
 | `iq` | binding | `dc.iq_ua` | at most 250 uA | 252.7 uA | `ss_hot_rc_low` | missed |
-| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.726 MHz | `ss_hot_rc_high` | missed |
-| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 25.38 % | `ss_cold_low` | missed |
-| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.26 deg | `ss_hot_rc_low` | met |
-| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.33 nV/rtHz | `ss_hot_rc_high` | met |
+| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.754 MHz | `ss_hot_rc_high` | missed |
+| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 22.11 % | `ss_cold_low` | met |
+| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.38 deg | `ss_hot_rc_low` | met |
+| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.29 nV/rtHz | `ss_hot_rc_high` | met |
 | `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
-| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `tt_low`, NMOS tail | met |
-| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.69 dB | `ff_hot_low` | missed (stretch) |
-| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.504 V/us | `ff_cold_rc_high` | missed (stretch) |
+| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_hot_high`, NMOS tail | met |
+| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.46 dB | `ff_hot_low` | missed (stretch) |
+| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.508 V/us | `ff_cold_rc_high` | missed (stretch) |
 | `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 3.25608 to 7.03944 uA | 6.657 uA | `ss_hot_rc_low` | met |
-| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 25.38 % | `ss_cold_low` | missed |
+| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 22.11 % | `ss_cold_low` | met |
 
 ### Corners
 
@@ -315,19 +320,19 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 | Corner | Process, VDD, temperature | iq (uA) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Noise at 10 kHz (nV/rtHz) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_low` | tt, 1.62 V, 27 °C | 182.4 | 5.79 | 16.21 | 55.95 | 65.79 | 13.13 | 21.95 | 5.575 | 18.88 | 0 | 100 |
-| `tt` | tt, 1.8 V, 27 °C | 192.7 | 5.985 | 15.77 | 56.02 | 67.24 | 12.74 | 21.79 | 5.448 | 18.34 | 0 | 100 |
-| `tt_high` | tt, 1.98 V, 27 °C | 202.9 | 6.175 | 15.23 | 55.98 | 68.55 | 12.31 | 21.63 | 5.336 | 17.85 | 0 | 100 |
-| `ss_hot` | ss, 1.62 V, 85 °C | 210.2 | 5.784 | 16.48 | 55.86 | 64.86 | 11.53 | 23.95 | 6.53 | 18.58 | 0 | 100 |
-| `ss_hot_high` | ss, 1.98 V, 85 °C | 230.6 | 6.117 | 15.56 | 55.86 | 67.02 | 10.65 | 23.65 | 6.073 | 17.71 | 0 | 100 |
-| `ff_cold_low` | ff, 1.62 V, -40 °C | 152.2 | 5.756 | 21.02 | 55.94 | 65.83 | 16.95 | 19.46 | 4.676 | 19.15 | 0 | 100 |
-| `ff_cold` | ff, 1.98 V, -40 °C | 173 | 6.23 | 20.66 | 56.2 | 69.36 | 16.19 | 19.11 | 4.674 | 17.89 | 0 | 100 |
-| `ss_cold_low` | ss, 1.62 V, -40 °C | 145.3 | 5.435 | 25.38 | 55.98 | 67.04 | 22.62 | 19.77 | 4.611 | 19.74 | 0 | 100 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C | 222 | 6.044 | 15.8 | 55.82 | 56.69 | 21.39 | 23.76 | 6.184 | 18.13 | 0 | 100 |
-| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low | 252.7 | 7.237 | 16.95 | 53.26 | 64.25 | 8.114 | 22.51 | 9.635 | 14.05 | 0 | 100 |
-| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high | 180 | 4.726 | 15.9 | 58.19 | 65.26 | 14.88 | 25.33 | 4.699 | 23.82 | 0 | 100 |
-| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low | 205.8 | 7.828 | 16.33 | 53.88 | 69.23 | 12.31 | 18.07 | 6.556 | 13.58 | 0 | 100 |
-| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high | 149.4 | 5.074 | 24.09 | 58.22 | 69.42 | 19.48 | 20.08 | 3.504 | 22.89 | 0 | 100 |
+| `tt_low` | tt, 1.62 V, 27 °C | 182.4 | 5.824 | 16.04 | 56.11 | 65.6 | 10.07 | 21.93 | 5.559 | 18.88 | 0 | 100 |
+| `tt` | tt, 1.8 V, 27 °C | 192.7 | 6.021 | 15.58 | 56.19 | 67.05 | 9.642 | 21.77 | 5.436 | 18.34 | 0 | 100 |
+| `tt_high` | tt, 1.98 V, 27 °C | 202.9 | 6.213 | 15.05 | 56.14 | 68.37 | 9.458 | 21.61 | 5.329 | 17.85 | 0 | 100 |
+| `ss_hot` | ss, 1.62 V, 85 °C | 210.2 | 5.817 | 16.29 | 56.02 | 64.7 | 8.71 | 23.92 | 6.5 | 18.58 | 0 | 100 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C | 230.6 | 6.152 | 15.37 | 56.01 | 66.87 | 8.373 | 23.62 | 6.061 | 17.71 | 0 | 100 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C | 152.2 | 5.793 | 17.79 | 56.09 | 65.61 | 13.65 | 19.44 | 4.666 | 19.15 | 0 | 100 |
+| `ff_cold` | ff, 1.98 V, -40 °C | 173 | 6.27 | 17.37 | 56.35 | 69.15 | 12.95 | 19.1 | 4.669 | 17.89 | 0 | 100 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C | 145.3 | 5.471 | 22.11 | 56.14 | 66.81 | 18.9 | 19.76 | 4.603 | 19.74 | 0 | 100 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C | 221.9 | 5.894 | 18.15 | 55.97 | 56.46 | 23.78 | 23.73 | 6.245 | 18.13 | 0 | 100 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low | 252.7 | 7.278 | 16.77 | 53.38 | 64.1 | 7.339 | 22.48 | 9.601 | 14.05 | 0 | 100 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high | 180 | 4.754 | 15.7 | 58.37 | 65.1 | 11.71 | 25.29 | 4.686 | 23.82 | 0 | 100 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low | 205.8 | 7.879 | 15.91 | 54.02 | 69.02 | 9.229 | 18.06 | 6.544 | 13.58 | 0 | 100 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high | 149.4 | 5.105 | 20.57 | 58.4 | 69.2 | 15.9 | 20.07 | 3.508 | 22.89 | 0 | 100 |
 
 ### Gm and GBW against input common mode
 
@@ -335,18 +340,33 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The dashed curve is the plain input stage's Gm of the study, read from `build/input_stage`, where `make input-stage` left it.
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on the working tree on commit b44a556d7928, with `benches/opamp/crossings.py`, `design/opamp/opamp.spice`, `signoff/opamp.toml`, `benches/opamp/characterise.py`, `benches/opamp/gm.sp`, `benches/opamp/loop.sp`, `benches/opamp/noise.sp`, `benches/opamp/step.sp`, `signoff/opamp_characterise.toml` changed or new (sha256 of the files read: 47c85c88c3fdbd5f). The 78 runs took 480 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on the working tree on commit 8faf5f73928e, with `design/opamp/opamp.spice`, `signoff/opamp.toml` changed or new (sha256 of the files read: b44605aa9cc64020). The 78 runs took 458 s, 3 at a time.
 <!-- end characterise -->
 
 ### Misses at the crossings
 
-The three CI corners hold every binding row, but three figures miss at crossings
-that CI does not run, and each stands in `signoff/pending`. The supply current
-passes 250 uA at 85 °C with low resistors, as above. The least GBW falls to 4.73 MHz
-with high resistors and capacitors at ss and 85 °C, because Gm follows the beta
-multiplier's resistor and Cc follows the capacitors. A smaller Cc would raise it, at
-the cost of phase margin, whose least, 53.3°, is at the low resistors and capacitors.
-Attempt 3 above gave up 2° for 9.5 % more GBW, so a Cc about 10 % smaller should
-leave about 51° there. That attempt has not been run. The GBW spread reaches 25.4 % at ss, -40 °C
-and 1.62 V, where CCDA2's 2:34 units lift the PMOS pair's Gm 22 % above its
-mid-supply value below about 0.45 V.
+The three CI corners hold every binding row, but two figures miss at crossings that CI
+does not run, and each stands in `signoff/pending`. The supply current passes 250 uA
+at 85 °C with low resistors, as above. The least GBW falls to 4.75 MHz with high
+resistors and capacitors at ss and 85 °C, because Gm follows the beta multiplier's
+resistor and Cc follows the capacitors. A smaller Cc raises it, at the cost of phase
+margin, whose least, 53.4°, is at the low resistors and capacitors. We tried both
+Miller capacitors at 0.9 of their area (37.81 um square, with CCDA2 at 2:34) with
+`signoff sim` of the loop bench on a copy of the repository. The least GBW became
+5.09 MHz with both high, and the least phase margin 51.8° at ss and 52.3° at ff with
+both low, and 54.8° at ff_cold. `make sizing` with a target of 10.1 MHz, which gives
+5.7 pF, refused that Cc at 21 of its 27 corners, because the output pole then sits
+below 3.75 times the predicted GBW (DR6). We kept 6.4 pF, so the miss stands.
+
+With CCDA2 at 2:34, as the sizing's search chose it, the GBW spread reached 25.4 % at
+ss, -40 °C and 1.62 V, past both `gbw_spread` and `gbw_flat`. There the count lifted
+the PMOS pair's Gm 22 % above its mid-supply value below about 0.45 V. The search
+balances that corner against ff, 85 °C and 1.62 V, where the same pair's Gm at 0 V is
+21 % below its mid-supply value, because its VSG is small and the raised bottom
+folding node leaves it little VDS (R4-1). It balances the input stage's Gm spread,
+though, while the loop's GBW spread at ff, 85 °C and 1.62 V was only 15.8 %. We
+removed two output units from a copy of the netlist and ran the loop bench at every
+corner of `make characterise` but the four at the other supply. The largest spread
+was 22.5 %, so the targets now give CCDA2 as 2:32, and `make sizing` keeps the search
+only for its table. On the resized netlist the largest spread over every corner is
+22.1 %, at ss, -40 °C and 1.62 V (section "Characterisation").

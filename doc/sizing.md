@@ -67,12 +67,12 @@ kept, so none is studied.
 | `ccda2_sense` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_copy` | pfet_01v8_lvt | 654.36 | 2 | 328 | 1 | 5 | 19.0 | 0.341 | 0.048 |
 | `ccda2_ref` | nfet_01v8_lvt | 12.705 | 8 | 7 | 1 | 4.25 | 12.0 | 0.579 | 0.140 |
-| `ccda2_unit` | pfet_01v8_lvt | 4.02 | 2 | 3 | 36 | 2.125 | 8.0 | 0.653 | 0.206 |
-| `ccda2_cascode` | pfet_01v8_lvt | 220.89 | 0.5 | 111 | 1 | 72.25 | 14.0 | 0.413 | 0.101 |
+| `ccda2_unit` | pfet_01v8_lvt | 4.02 | 2 | 3 | 34 | 2.125 | 8.0 | 0.653 | 0.206 |
+| `ccda2_cascode` | pfet_01v8_lvt | 208 | 0.5 | 104 | 1 | 68 | 14.0 | 0.413 | 0.101 |
 | `ccda2_ref_cascode` | nfet_01v8_lvt | 2.75 | 0.5 | 2 | 1 | 4.25 | 18.0 | 0.575 | 0.088 |
 | `mp_fold` | pfet_01v8_lvt | 140.58 | 4 | 71 | 2 | 27.44 | 9.0 | 0.626 | 0.175 |
 | `mp_fold_cascode` | pfet_01v8_lvt | 127.04 | 0.5 | 64 | 2 | 17.44 | 16.0 | 0.356 | 0.075 |
-| `mn_fold` | nfet_01v8_lvt | 90.16 | 8 | 46 | 2 | 27.44 | 12.5 | 0.571 | 0.135 |
+| `mn_fold` | nfet_01v8_lvt | 87.56 | 8 | 44 | 2 | 27.44 | 12.3 | 0.573 | 0.136 |
 | `mn_fold_cascode` | nfet_01v8_lvt | 11.28 | 0.5 | 6 | 2 | 17.44 | 18.0 | 0.575 | 0.088 |
 | `mp_out` | pfet_01v8_lvt | 19.35 | 0.5 | 10 | 1 | 50 | 8.0 | 0.579 | 0.215 |
 | `mn_out` | nfet_01v8_lvt | 15.64 | 0.5 | 8 | 1 | 50 | 15.0 | 0.612 | 0.109 |
@@ -124,8 +124,9 @@ so the 30,000 um² stretch row on the op-amp's area cannot be met, and
 `signoff/pending` says so.
 
 The bottom folding devices `mn_fold` are sized at their largest current, which flows
-at VCM = 0 V, where they take the folding current and the PMOS pair's whole tail
-(`fold_bottom_largest_ua`, 74 uA). At mid-supply they carry 27 uA (`fold_ua`).
+at VCM = 0 V, where each takes the folding current and half the PMOS pair's whole
+tail, (1 + K2) I0 / 2 (`fold_bottom_largest_ua`, 71 uA). At mid-supply they carry
+27 uA (`fold_ua`).
 
 Each folding node sits 50 mV (`cascode_margin_v`) past the VDSAT of its folding
 device. The top node is set at the VDSAT of `mp_fold`, 0.225 V below VDD at tt
@@ -177,14 +178,22 @@ and K2 is above two for the same reason.
 | ff_85_1v80 | ff | 85 | 1.8 | 0.712 | 2.574 |
 | ff_85_1v98 | ff | 85 | 1.98 | 0.705 | 2.578 |
 
-Chosen: K1 = 0.744 (8:28 units at a replica fraction of 0.25), K2 = 3.612 (2:34). Minimax values before rounding to units: 0.720 and 2.460.
+Chosen: K1 = 0.744 (8:28 units at a replica fraction of 0.25), K2 = 3.400 (2:32). Minimax values before rounding to units: 0.720 and 2.460.
 <!-- end constant-gm -->
 
 The study's gm does not see a pair that leaves saturation near its rail, as the
 lvt PMOS pair does at VCM = 0 V at ff and 85 °C. So `make sizing` tries output
 counts around the rounded minimax on the input stage at every corner, with the
 folding nodes that each corner's bias gives, and keeps the count with the least
-worst spread on each CCDA's side of VDD/2.
+worst spread on each CCDA's side of VDD/2. CCDA1 keeps the search's count, 8:28.
+CCDA2's count is given by the targets (`ccda2_units`, 2:32), and the search still
+runs for its rows, with the count taken in the row `targets`. The search picks 2:34,
+which on the loop bench left a GBW spread of 25.4 % at ss, -40 °C and 1.62 V, past
+both `gbw_spread` and `gbw_flat`. With 2:32, `make characterise` gives at most 22.1 %,
+at the same corner (doc/opamp.md, section "Misses at the crossings"). The search
+runs on the sizes and folding nodes of the first sizing, at the minimax counts, so
+its figure for 2:32 (21.1 %) differs a little from the final runs' in the Gm spread
+section (20.5 %).
 
 <!-- begin units -->
 | Try | CCDA1 M:N | Worst spread above VDD/2 (%) | CCDA2 M:N | Worst spread below VDD/2 (%) |
@@ -207,8 +216,9 @@ worst spread on each CCDA's side of VDD/2.
 | try_2_3 | 8:26 | 4.0 | 2:36 | 22.8 |
 | try_2_4 | 8:27 | 3.9 | 2:37 | 24.5 |
 | try_2_5 | 8:28 | 3.8 | 2:38 | 26.2 |
+| targets | 8:28 |  | 2:32 |  |
 
-Chosen: CCDA1 8:28, CCDA2 2:34.
+Chosen: CCDA1 8:28, CCDA2 2:32.
 <!-- end units -->
 
 Each CCDA compares its replica's drain current with a reference. The reference sits
@@ -271,33 +281,33 @@ still carries 99 % of its mid-supply current.
 <!-- begin tails -->
 | Corner | NMOS tail at VDD/2 (uA) | PMOS tail at VDD/2 (uA) | Largest tail / I0 |
 |---|---|---|---|
-| tt_m40_1v62 | 19.95 | 19.51 | 4.266 |
-| tt_m40_1v80 | 19.97 | 19.69 | 4.284 |
-| tt_m40_1v98 | 19.99 | 19.81 | 4.300 |
-| tt_27_1v62 | 19.96 | 19.88 | 4.308 |
-| tt | 19.98 | 19.98 | 4.325 |
-| tt_27_1v98 | 20.00 | 20.06 | 4.341 |
-| tt_85_1v62 | 19.96 | 20.17 | 4.284 |
-| tt_85_1v80 | 19.99 | 20.24 | 4.301 |
-| tt_85_1v98 | 20.01 | 20.31 | 4.317 |
-| ss_cold_low | 19.94 | 19.00 | 4.230 |
-| ss_m40_1v80 | 19.96 | 19.44 | 4.248 |
-| ss_m40_1v98 | 19.98 | 19.61 | 4.265 |
-| ss_27_1v62 | 19.94 | 19.67 | 4.278 |
-| ss_27_1v80 | 19.97 | 19.81 | 4.296 |
-| ss_27_1v98 | 19.99 | 19.91 | 4.312 |
-| ss_hot | 19.95 | 19.94 | 4.290 |
-| ss_85_1v80 | 19.98 | 20.03 | 4.308 |
-| ss_85_1v98 | 20.00 | 20.10 | 4.325 |
-| ff_m40_1v62 | 19.96 | 19.76 | 4.300 |
-| ff_m40_1v80 | 19.98 | 19.88 | 4.317 |
-| ff_cold | 19.99 | 19.98 | 4.334 |
-| ff_27_1v62 | 19.97 | 20.08 | 4.329 |
-| ff_27_1v80 | 19.99 | 20.16 | 4.346 |
-| ff_27_1v98 | 20.00 | 20.24 | 4.362 |
-| ff_hot_low | 19.98 | 20.63 | 4.094 |
-| ff_85_1v80 | 20.00 | 20.70 | 4.110 |
-| ff_85_1v98 | 20.02 | 20.76 | 4.124 |
+| tt_m40_1v62 | 19.95 | 19.51 | 4.075 |
+| tt_m40_1v80 | 19.97 | 19.69 | 4.092 |
+| tt_m40_1v98 | 19.99 | 19.81 | 4.108 |
+| tt_27_1v62 | 19.96 | 19.88 | 4.115 |
+| tt | 19.98 | 19.98 | 4.131 |
+| tt_27_1v98 | 20.00 | 20.06 | 4.147 |
+| tt_85_1v62 | 19.96 | 20.17 | 4.092 |
+| tt_85_1v80 | 19.99 | 20.24 | 4.109 |
+| tt_85_1v98 | 20.01 | 20.31 | 4.124 |
+| ss_cold_low | 19.94 | 19.00 | 4.041 |
+| ss_m40_1v80 | 19.96 | 19.44 | 4.059 |
+| ss_m40_1v98 | 19.98 | 19.61 | 4.075 |
+| ss_27_1v62 | 19.94 | 19.67 | 4.086 |
+| ss_27_1v80 | 19.97 | 19.81 | 4.103 |
+| ss_27_1v98 | 19.99 | 19.91 | 4.119 |
+| ss_hot | 19.95 | 19.94 | 4.099 |
+| ss_85_1v80 | 19.98 | 20.03 | 4.116 |
+| ss_85_1v98 | 20.00 | 20.10 | 4.131 |
+| ff_m40_1v62 | 19.96 | 19.76 | 4.108 |
+| ff_m40_1v80 | 19.98 | 19.88 | 4.124 |
+| ff_cold | 19.99 | 19.98 | 4.140 |
+| ff_27_1v62 | 19.97 | 20.08 | 4.135 |
+| ff_27_1v80 | 19.99 | 20.16 | 4.151 |
+| ff_27_1v98 | 20.00 | 20.23 | 4.167 |
+| ff_hot_low | 19.98 | 20.61 | 3.915 |
+| ff_85_1v80 | 20.00 | 20.68 | 3.930 |
+| ff_85_1v98 | 20.02 | 20.74 | 3.943 |
 <!-- end tails -->
 
 The budget holds at every corner, but it took most of the design work. The kit's
@@ -342,6 +352,7 @@ These were the runs of `make sizing` that led here, each on the targets of its r
 | 13 | the same PMOS tail at L = 4 um | 2, so L = 8 um stays |
 | 14 | folding nodes of each corner in the input-stage runs, `mn_fold` sized at its VCM = 0 V current, CCDA units 2 um long, output counts chosen from the runs | none |
 | 15 | bottom folding node at the VDSAT of `mn_fold` at its VCM = 0 V current, `fold_extra_ua` of 10 uA, Cc for 9 MHz, CCDA2 at 2:34 from the runs | none |
+| 16 | CCDA2 given as 2:32 by the targets (`ccda2_units`) after the loop bench, the search kept for its table | none |
 
 ## Class-AB stack
 
@@ -393,39 +404,39 @@ still clears both VDSATs.
 
 Both sides take the folding devices' VDSAT at their mid-supply current, the op-amp's
 operating point at VDD/2. Note that the bottom folding node is set for the larger
-VCM = 0 V current (see Devices), so at tt it sits 74 mV above the mid-supply VDSAT
+VCM = 0 V current (see Devices), so at tt it sits 72 mV above the mid-supply VDSAT
 plus the 50 mV cascode margin, and the NMOS side below does not count that.
 
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 475 | 468 |
-| tt_m40_1v80 | 473 | 467 |
-| tt_m40_1v98 | 471 | 466 |
-| tt_27_1v62 | 332 | 391 |
-| tt | 330 | 389 |
-| tt_27_1v98 | 327 | 388 |
-| tt_85_1v62 | 212 | 326 |
-| tt_85_1v80 | 209 | 325 |
-| tt_85_1v98 | 207 | 323 |
-| ss_cold_low | 574 | 492 |
-| ss_m40_1v80 | 572 | 491 |
-| ss_m40_1v98 | 570 | 490 |
-| ss_27_1v62 | 431 | 414 |
-| ss_27_1v80 | 429 | 413 |
-| ss_27_1v98 | 427 | 412 |
-| ss_hot | 312 | 349 |
-| ss_85_1v80 | 309 | 348 |
-| ss_85_1v98 | 306 | 346 |
-| ff_m40_1v62 | 377 | 444 |
-| ff_m40_1v80 | 374 | 443 |
-| ff_cold | 371 | 442 |
-| ff_27_1v62 | 233 | 367 |
-| ff_27_1v80 | 230 | 366 |
-| ff_27_1v98 | 228 | 364 |
-| ff_hot_low | 112 | 303 |
-| ff_85_1v80 | 109 | 301 |
-| ff_85_1v98 | 106 | 300 |
+| tt_m40_1v62 | 475 | 467 |
+| tt_m40_1v80 | 473 | 466 |
+| tt_m40_1v98 | 471 | 464 |
+| tt_27_1v62 | 332 | 389 |
+| tt | 330 | 388 |
+| tt_27_1v98 | 327 | 386 |
+| tt_85_1v62 | 212 | 324 |
+| tt_85_1v80 | 209 | 322 |
+| tt_85_1v98 | 207 | 321 |
+| ss_cold_low | 574 | 491 |
+| ss_m40_1v80 | 572 | 490 |
+| ss_m40_1v98 | 570 | 489 |
+| ss_27_1v62 | 431 | 413 |
+| ss_27_1v80 | 429 | 411 |
+| ss_27_1v98 | 427 | 410 |
+| ss_hot | 312 | 347 |
+| ss_85_1v80 | 309 | 346 |
+| ss_85_1v98 | 306 | 344 |
+| ff_m40_1v62 | 377 | 443 |
+| ff_m40_1v80 | 374 | 442 |
+| ff_cold | 371 | 440 |
+| ff_27_1v62 | 233 | 365 |
+| ff_27_1v80 | 230 | 364 |
+| ff_27_1v98 | 228 | 363 |
+| ff_hot_low | 112 | 301 |
+| ff_85_1v80 | 109 | 299 |
+| ff_85_1v98 | 106 | 297 |
 <!-- end headroom -->
 
 ## Noise
@@ -440,7 +451,7 @@ The class-AB control and the output stage lie behind the first stage's gain.
 
 The bottom folding devices dominate after the pairs, because the kit's
 `nfet_01v8_lvt` flicker noise is high. They run at L = 8 um, at gm/ID 8 at their
-largest current and 12.5 at mid-supply, so their gm stays below Gm (DR3). The
+largest current and 12.3 at mid-supply, so their gm stays below Gm (DR3). The
 NMOS pair runs at L = 2 um for the same reason. A lower gm/ID for them would cut
 their noise but raise the bottom folding node, which the PMOS pair needs low at
 VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
@@ -452,28 +463,28 @@ VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
 | tt_m40_1v62 | 347 | 19.5 | 1.09 | 5.28 | 0.170 |
 | tt_m40_1v80 | 357 | 19.3 | 1.09 | 5.30 | 0.171 |
 | tt_m40_1v98 | 367 | 19.1 | 1.08 | 5.32 | 0.172 |
-| tt_27_1v62 | 351 | 21.7 | 1.06 | 6.14 | 0.198 |
-| tt | 359 | 21.5 | 1.06 | 6.16 | 0.199 |
+| tt_27_1v62 | 351 | 21.6 | 1.06 | 6.14 | 0.198 |
+| tt | 359 | 21.4 | 1.06 | 6.16 | 0.199 |
 | tt_27_1v98 | 368 | 21.3 | 1.06 | 6.18 | 0.199 |
-| tt_85_1v62 | 356 | 23.5 | 1.06 | 6.90 | 0.222 |
+| tt_85_1v62 | 356 | 23.4 | 1.06 | 6.90 | 0.222 |
 | tt_85_1v80 | 363 | 23.3 | 1.05 | 6.92 | 0.223 |
 | tt_85_1v98 | 371 | 23.1 | 1.05 | 6.93 | 0.224 |
 | ss_cold_low | 343 | 19.8 | 1.11 | 5.25 | 0.169 |
 | ss_m40_1v80 | 354 | 19.6 | 1.10 | 5.28 | 0.170 |
 | ss_m40_1v98 | 365 | 19.4 | 1.10 | 5.30 | 0.171 |
-| ss_27_1v62 | 349 | 21.9 | 1.08 | 6.12 | 0.197 |
-| ss_27_1v80 | 357 | 21.7 | 1.07 | 6.14 | 0.198 |
+| ss_27_1v62 | 349 | 21.8 | 1.08 | 6.12 | 0.197 |
+| ss_27_1v80 | 357 | 21.6 | 1.07 | 6.14 | 0.198 |
 | ss_27_1v98 | 366 | 21.5 | 1.07 | 6.16 | 0.199 |
 | ss_hot | 354 | 23.6 | 1.07 | 6.87 | 0.222 |
-| ss_85_1v80 | 362 | 23.5 | 1.06 | 6.89 | 0.222 |
+| ss_85_1v80 | 362 | 23.4 | 1.06 | 6.89 | 0.222 |
 | ss_85_1v98 | 369 | 23.3 | 1.06 | 6.91 | 0.223 |
-| ff_m40_1v62 | 350 | 19.3 | 1.07 | 5.31 | 0.171 |
+| ff_m40_1v62 | 350 | 19.3 | 1.08 | 5.31 | 0.171 |
 | ff_m40_1v80 | 360 | 19.1 | 1.07 | 5.33 | 0.172 |
 | ff_cold | 370 | 18.9 | 1.07 | 5.35 | 0.173 |
-| ff_27_1v62 | 353 | 21.5 | 1.05 | 6.17 | 0.199 |
-| ff_27_1v80 | 361 | 21.3 | 1.05 | 6.19 | 0.200 |
+| ff_27_1v62 | 353 | 21.4 | 1.05 | 6.17 | 0.199 |
+| ff_27_1v80 | 361 | 21.2 | 1.05 | 6.19 | 0.200 |
 | ff_27_1v98 | 369 | 21.1 | 1.04 | 6.21 | 0.200 |
-| ff_hot_low | 358 | 23.3 | 1.04 | 6.93 | 0.224 |
+| ff_hot_low | 358 | 23.2 | 1.04 | 6.93 | 0.224 |
 | ff_85_1v80 | 366 | 23.1 | 1.04 | 6.95 | 0.224 |
 | ff_85_1v98 | 373 | 22.9 | 1.04 | 6.96 | 0.225 |
 <!-- end noise-offset -->
@@ -604,14 +615,14 @@ input-stage runs at the design currents, and the rest comes from the study.
 | gm_us | 359.3 | 354.3 | 370 | 343 | 358.4 |
 | gbw_mhz | 8.935 | 8.81 | 9.201 | 8.53 | 8.912 |
 | output_pole_mhz | 36.03 | 34.57 | 38.57 | 36.23 | 35.09 |
-| noise_10k_nv | 21.47 | 23.64 | 18.88 | 19.78 | 23.27 |
-| offset_sigma_mv | 1.059 | 1.068 | 1.066 | 1.105 | 1.043 |
+| noise_10k_nv | 21.44 | 23.61 | 18.87 | 19.77 | 23.25 |
+| offset_sigma_mv | 1.059 | 1.068 | 1.067 | 1.106 | 1.043 |
 | trim_reach_mv | 6.163 | 6.873 | 5.353 | 5.251 | 6.93 |
-| gm_spread_pct | 13.56 | 14.89 | 14.16 | 20.08 | 17.77 |
+| gm_spread_pct | 10.37 | 11.66 | 10.96 | 16.48 | 20.51 |
 | gm_spread_k1_pct | 54.72 | 55.51 | 53.54 | 52.48 | 69.18 |
-| tail_max_ratio | 4.325 | 4.29 | 4.334 | 4.23 | 4.094 |
+| tail_max_ratio | 4.131 | 4.099 | 4.14 | 4.041 | 3.915 |
 | classab_stack_v | 1.3 | 1.321 | 1.299 | 1.388 | 1.225 |
-| output_headroom_mv | 329.8 | 311.7 | 371.4 | 492.5 | 112.1 |
+| output_headroom_mv | 329.8 | 311.7 | 371.4 | 491.2 | 112.1 |
 <!-- end predicted -->
 
 ## The factor of two
@@ -621,26 +632,26 @@ flattened stage (with replicas and CCDAs at the chosen K) at the three CI corner
 The plain stage's Gm falls to about 0.4 of its mid-supply value near VCM = 0 V,
 where the PMOS pair runs alone, and to about 0.65 near VDD, where the NMOS pair runs
 alone. Its largest over least Gm is 2.48 to 2.59. The flattened stage stays within
-13.6 to 14.9 % of its mid-supply Gm. Its widest departure is the rise below about
-0.4 V, where CCDA2's 2:34 count gives the PMOS pair more tail than the study's K2
-asks for at these corners (see the Gm spread section below for why). The dips at
-about 0.5 V and 1.3 V are the turn-off regions of the pairs, where a replica has not
-yet lost the 15 % dead band.
+10.4 to 11.7 % of its mid-supply Gm. Its widest departure is the rise below about
+0.4 V, where CCDA2's 2:32 count (K2 = 3.4) gives the PMOS pair more tail than the
+study's K2 of 2.39 to 2.52 asks for at these corners (see the Gm spread section
+below for why). The dips at about 0.5 V and 1.3 V are the turn-off regions of the
+pairs, where a replica has not yet lost the 15 % dead band.
 
 ![Gm against input common mode](sizing/gm_vcm.png)
 
-Run by `make input-stage` on the committed `sizing.toml`.
+Run by `make input-stage` on the `sizing.toml` of this page, with CCDA2 at 2:32.
 
 | Corner | Variant | Gm at VDD/2 (uS) | Spread (%) | Largest over least |
 |---|---|---|---|---|
 | tt | plain | 356.0 | 60.6 | 2.54 |
-| tt | flat | 356.0 | 13.6 | |
+| tt | flat | 356.0 | 10.4 | |
 | tt | ratio 1 | 356.0 | 54.7 | |
 | ss_hot | plain | 323.6 | 61.4 | 2.59 |
-| ss_hot | flat | 323.7 | 14.9 | |
+| ss_hot | flat | 323.7 | 11.7 | |
 | ss_hot | ratio 1 | 323.7 | 55.5 | |
 | ff_cold | plain | 403.7 | 59.6 | 2.48 |
-| ff_cold | flat | 403.7 | 14.2 | |
+| ff_cold | flat | 403.7 | 11.0 | |
 | ff_cold | ratio 1 | 403.7 | 53.5 | |
 
 The study bench holds the pair drains at ideal folding-node voltages, each corner's
@@ -663,21 +674,22 @@ Run by `make input-stage`. Tails in uA.
 | Corner | Ramp | Tail | At 0.8 V | At 1.0 V | At 1.2 V | At 1.4 V | End | Operating point | End over operating point |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 10 us | NMOS | 3.86 | 14.01 | 19.03 | 19.93 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 us | PMOS | 6.19 | 19.59 | 19.26 | 19.77 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 us | PMOS | 6.17 | 19.36 | 19.25 | 19.77 | 19.98 | 19.98 | 100.0 % |
 | tt | 10 ms | NMOS | 3.87 | 13.89 | 18.96 | 19.87 | 19.98 | 19.98 | 100.0 % |
-| tt | 10 ms | PMOS | 6.12 | 18.10 | 19.07 | 19.69 | 19.98 | 19.98 | 100.0 % |
+| tt | 10 ms | PMOS | 6.10 | 17.94 | 19.07 | 19.69 | 19.98 | 19.98 | 100.0 % |
 | ss_hot | 10 us | NMOS | 5.77 | 14.15 | 18.79 | 19.96 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 us | PMOS | 8.37 | 20.92 | 19.45 | 19.85 | 19.94 | 19.94 | 100.0 % |
+| ss_hot | 10 us | PMOS | 8.33 | 20.67 | 19.44 | 19.84 | 19.94 | 19.94 | 100.0 % |
 | ss_hot | 10 ms | NMOS | 5.65 | 14.10 | 18.79 | 19.82 | 19.95 | 19.95 | 100.0 % |
-| ss_hot | 10 ms | PMOS | 8.20 | 19.47 | 19.26 | 19.77 | 19.94 | 19.94 | 100.0 % |
+| ss_hot | 10 ms | PMOS | 8.16 | 19.29 | 19.26 | 19.77 | 19.94 | 19.94 | 100.0 % |
 | ff_cold | 10 us | NMOS | 1.54 | 12.36 | 19.00 | 19.93 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 us | PMOS | 2.62 | 14.16 | 18.57 | 19.59 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 us | PMOS | 2.61 | 14.05 | 18.56 | 19.59 | 19.98 | 19.98 | 100.0 % |
 | ff_cold | 10 ms | NMOS | 1.58 | 12.28 | 18.88 | 19.88 | 19.99 | 19.99 | 100.0 % |
-| ff_cold | 10 ms | PMOS | 2.61 | 12.91 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
+| ff_cold | 10 ms | PMOS | 2.60 | 12.82 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
 
-On the fast ramp at ss_hot the PMOS tail passes I0 by 5 % near 1.0 V. There the
-NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it should while
-the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0.
+On the fast ramp at ss_hot the PMOS tail reaches 20.67 uA near 1.0 V, 3 % above I0.
+There the NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it
+should while the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0,
+88 uA.
 
 The ideal references of this bench collapse with the supply, like a real bias would.
 The real bias, with its start-up, is step 2's. Its `startup_currents` row repeats
@@ -689,45 +701,49 @@ The plan's fault "CCDA mirror ratio set to 1" cuts each CCDA's N output units to
 With the replica fraction and the dead band, the CCDA then adds only 0.85 × 0.25 I0
 instead of K I0, so the pair left alone carries 1.21 I0 rather than 2 I0 as in DR2's
 case. The spread below is the input stage's Gm spread from the sizing's runs, which
-is also the GBW spread as long as Cc is fixed. The sizing holds the nominal spread
-to the specification's 25 % at every corner.
+is the spread of Gm / (2π Cc) with Cc fixed. The loop bench's GBW spread also moves
+with the poles near the crossing, so it is not the same figure. The sizing holds
+the nominal spread to the specification's 25 % at every corner.
 
 At ff and 85 °C the lvt PMOS pair's VSG at VCM = 0 V is so small that its drains,
-at the bottom folding node, leave it little VDS, and its gm falls. The output count
-of CCDA2 is chosen to balance that corner against the cold ones, where the same
-count lifts Gm above its mid-supply value. The widest nominal spread is 20.1 % at
-ss, -40 °C and 1.62 V, and 17.8 % at ff, 85 °C and 1.62 V.
+at the bottom folding node, leave it little VDS, and its gm falls. At the cold
+corners the same CCDA2 count lifts Gm above its mid-supply value instead. The
+sizing's search balances the two on this spread and picks 2:34, but on the loop
+bench that count took the GBW spread to 25.4 % at ss, -40 °C and 1.62 V. The
+targets therefore give CCDA2 as 2:32, which favours the cold corners (doc/opamp.md,
+section "Misses at the crossings"). The widest nominal spread is now 20.5 % at ff
+and 85 °C, at all three supplies, and 16.5 % at ss, -40 °C and 1.62 V.
 
 <!-- begin spread -->
 | Corner | Gm spread (%) | Gm spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt_m40_1v62 | 16.9 | 53.2 |
-| tt_m40_1v80 | 16.8 | 53.1 |
-| tt_m40_1v98 | 16.8 | 53.0 |
-| tt_27_1v62 | 13.6 | 54.8 |
-| tt | 13.6 | 54.7 |
-| tt_27_1v98 | 13.6 | 54.6 |
-| tt_85_1v62 | 12.0 | 60.8 |
-| tt_85_1v80 | 12.0 | 60.8 |
-| tt_85_1v98 | 12.0 | 60.7 |
-| ss_cold_low | 20.1 | 52.5 |
-| ss_m40_1v80 | 19.4 | 52.6 |
-| ss_m40_1v98 | 19.3 | 52.5 |
-| ss_27_1v62 | 15.7 | 53.4 |
-| ss_27_1v80 | 15.6 | 53.4 |
-| ss_27_1v98 | 15.6 | 53.3 |
-| ss_hot | 14.9 | 55.5 |
-| ss_85_1v80 | 14.9 | 55.5 |
-| ss_85_1v98 | 14.9 | 55.4 |
-| ff_m40_1v62 | 14.0 | 53.8 |
-| ff_m40_1v80 | 14.0 | 53.7 |
-| ff_cold | 14.2 | 53.5 |
-| ff_27_1v62 | 10.9 | 57.8 |
-| ff_27_1v80 | 10.9 | 57.7 |
-| ff_27_1v98 | 11.0 | 57.7 |
-| ff_hot_low | 17.8 | 69.2 |
-| ff_85_1v80 | 17.8 | 69.1 |
-| ff_85_1v98 | 17.7 | 69.1 |
+| tt_m40_1v62 | 13.5 | 53.2 |
+| tt_m40_1v80 | 13.5 | 53.1 |
+| tt_m40_1v98 | 13.5 | 53.0 |
+| tt_27_1v62 | 10.3 | 54.8 |
+| tt | 10.4 | 54.7 |
+| tt_27_1v98 | 10.4 | 54.6 |
+| tt_85_1v62 | 9.0 | 60.8 |
+| tt_85_1v80 | 9.0 | 60.8 |
+| tt_85_1v98 | 8.8 | 60.7 |
+| ss_cold_low | 16.5 | 52.5 |
+| ss_m40_1v80 | 15.8 | 52.6 |
+| ss_m40_1v98 | 15.7 | 52.5 |
+| ss_27_1v62 | 12.4 | 53.4 |
+| ss_27_1v80 | 12.3 | 53.4 |
+| ss_27_1v98 | 12.3 | 53.3 |
+| ss_hot | 11.7 | 55.5 |
+| ss_85_1v80 | 11.6 | 55.5 |
+| ss_85_1v98 | 11.6 | 55.4 |
+| ff_m40_1v62 | 10.8 | 53.8 |
+| ff_m40_1v80 | 10.9 | 53.7 |
+| ff_cold | 11.0 | 53.5 |
+| ff_27_1v62 | 7.8 | 57.8 |
+| ff_27_1v80 | 8.4 | 57.7 |
+| ff_27_1v98 | 8.0 | 57.7 |
+| ff_hot_low | 20.5 | 69.2 |
+| ff_85_1v80 | 20.5 | 69.1 |
+| ff_85_1v98 | 20.5 | 69.1 |
 <!-- end spread -->
 
 At the CI corners:
@@ -735,11 +751,11 @@ At the CI corners:
 <!-- begin gbw-flat -->
 | CI corner | Nominal spread (%) | Spread with the CCDA ratio at 1 (%) |
 |---|---|---|
-| tt | 13.6 | 54.7 |
-| ss_hot | 14.9 | 55.5 |
-| ff_cold | 14.2 | 53.5 |
+| tt | 10.4 | 54.7 |
+| ss_hot | 11.7 | 55.5 |
+| ff_cold | 11.0 | 53.5 |
 
-Largest nominal spread 14.9 %, least spread with the ratio at 1 53.5 %, margin 5 points on each side. The band for `gbw_flat` runs from 19.9 % to 48.5 %.
+Largest nominal spread 11.7 %, least spread with the ratio at 1 53.5 %, margin 5 points on each side. The band for `gbw_flat` runs from 16.7 % to 48.5 %.
 <!-- end gbw-flat -->
 
 The fault's predicted spread is about twice the specification's 25 % row, so
