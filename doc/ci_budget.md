@@ -63,7 +63,7 @@ and the faults 234 s. `make test` on two cores (`taskset -c 0,1 make test`) took
 `tests/test_characterise.py`) took 32 s together on two cores. Both ran while other
 jobs used the machine's other cores. The whole of `.ci/run` on a clean clone of commit
 8faf5f7, which held the step's first sizing (CCDA2 at 2:34), took 8 min 9 s with an
-empty HOME, pinned to two cores.
+empty HOME, pinned to two cores, and on commit 86bd72e, with CCDA2 at 2:32, 8 min 4 s.
 
 | Step | Command | Time seen | Budget |
 |---|---|---|---|

@@ -192,7 +192,7 @@ which stands in `signoff/pending`.
 The GBW cross-check in `tests/test_noise_step.py` runs its own small deck at tt, which
 breaks the same loop at VDD/2 with a voltage probe alone, because the loop bench's 37
 steps do not fit the test time. A planted copy of that deck reads the frequency where
-the loop gain is 2 instead of 1, and the check must refuse it. Run by hand on the
+the loop gain is 2 instead of 1, and the check must refuse it. In a separate run on the
 working tree of step 3a, the deck gave 7.12 MHz at tt, 17.9 % below 1 / (2π τ), and
 the loop bench 7.13 MHz at step 18.
 
