@@ -216,9 +216,7 @@ def planted_by_gbw(low_mhz, mid_mhz, high_mhz, rout=1e3, r1=1e8, offset="0"):
 def run_planted(bench, planted, folder):
     """The bench, less its title, on the planted op-amp at 1.8 V and 27 C. Returns
     ngspice's output; an Error line raises."""
-    title, body = bench.read_text().split("\n", 1)
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    deck = "\n".join([f"* {bench.name} on a planted op-amp", ".temp 27", f".param vdd={VDD}", planted.cells(), body, ".end", ""])
+    deck = spice.bench_deck(bench.read_text(), planted.cells(), VDD, 27, title=f"* {bench.name} on a planted op-amp")
     return spice.run(deck, folder)
 
 

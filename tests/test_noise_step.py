@@ -107,10 +107,7 @@ def limit(name, bound):
 
 
 def deck(bench_text, cells, corner):
-    """The bench as signoff runs it: its title, then the corner, the cells and the rest."""
-    title, body = bench_text.split("\n", 1)
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    return "\n".join([title, f".temp {corner['temp']}", f".param vdd={corner['vdd']}", cells, body, ".end", ""])
+    return spice.bench_deck(bench_text, cells, corner["vdd"], corner["temp"])
 
 
 def schematic_cells(corner):

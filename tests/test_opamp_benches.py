@@ -316,14 +316,12 @@ def planted_opamp(iq_ua=100.0, bias=None, tail_n=None, tail_p=None, diode="xmn_b
 def run_planted(bench, cells, folder, ramp_us=None, extra=""):
     """The bench, less its title, on the planted cells at 1.8 V and 27 C, and a
     later ramp_us as signoff sets it. Returns ngspice's output."""
-    body = bench.read_text().split("\n", 1)[1]
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    text = bench.read_text()
     if extra:
-        body = body.replace("\n.endc", "\n" + extra + "\n.endc")
-    lines = [f"* {bench.name} on planted currents", f".param vdd={VDD}", ".temp 27", cells, body]
-    if ramp_us is not None:
-        lines.append(f".param ramp_us={ramp_us}")
-    return spice.run("\n".join(lines) + "\n.end\n", folder)
+        text = text.replace("\n.endc", "\n" + extra + "\n.endc")
+    params = [] if ramp_us is None else [("ramp_us", ramp_us)]
+    deck = spice.bench_deck(text, cells, VDD, 27, title=f"* {bench.name} on planted currents", params=params)
+    return spice.run(deck, folder)
 
 
 @pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])

@@ -76,6 +76,20 @@ def run(deck, folder, name="deck.sp"):
     return output
 
 
+def bench_deck(bench_text, cells, vdd, temp, title=None, params=()):
+    """A bench as signoff runs it: its title line (or `title`), the temperature, the
+    supply, the cells, the bench's body less its .end, and any further (name, value)
+    parameters. These come after the body, as signoff's do, so that they override the
+    bench's own defaults."""
+    head, _, body = bench_text.partition("\n")
+    if not head.startswith("*") or not body.strip():
+        raise SpiceError("a bench starts with a title line and holds a body")
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    lines = [title or head, f".temp {temp}", f".param vdd={vdd}", cells, body]
+    lines += [f".param {name}={value}" for name, value in params]
+    return "\n".join(lines + [".end", ""])
+
+
 def read_figures(text, names):
     """Reads `name = number` lines. Each named figure must appear exactly once
     and be finite; a line that starts with the name but is garbled raises."""

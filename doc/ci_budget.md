@@ -88,6 +88,7 @@ empty HOME, pinned to two cores, and on commit 86bd72e, with CCDA2 at 2:32, 8 mi
 | `tests/test_loop_bench.py` | 37 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
 | `tests/test_noise_step.py` | 17 | the noise and step benches, a loop deck at VDD/2 and its planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
+| `tests/test_spice.py` | 2 | a tiny bench built by `tilemint.spice.bench_deck`, with a parameter's default and with it overridden |
 
 The startup row's run and the startup_currents run at `ramp_us` 10 are the same
 simulation, because the locked startup row sets no `ramp_us`. That costs three runs
