@@ -78,10 +78,11 @@ crossings: $(STAMP)
 
 # Characterisation outside CI: the loop, gm, step, startup, noise and dc benches on the
 # schematic at every corner of signoff/opamp_characterise.toml, three runs at a time,
-# tables and the Gm plot in doc/opamp.md. INPUT_STAGE_RUNS=build/input_stage adds the
-# plain input stage's Gm from the runs of `make input-stage` to the plot.
+# tables and the Gm plot in doc/opamp.md. The plot takes the plain input stage's Gm
+# from the runs that `make input-stage` leaves in INPUT_STAGE_RUNS. With
+# INPUT_STAGE_RUNS= it is left out of the plot.
 .PHONY: characterise
-INPUT_STAGE_RUNS ?=
+INPUT_STAGE_RUNS ?= build/input_stage
 
 characterise: $(STAMP)
 	$(PY) benches/opamp/characterise.py $(if $(INPUT_STAGE_RUNS),--study $(INPUT_STAGE_RUNS))

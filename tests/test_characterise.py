@@ -414,7 +414,18 @@ def test_stretch_row_past_its_limit_passes_and_is_tabled(tmp_path, stand_in, mon
 def test_study_curve_is_named(tmp_path, stand_in, monkeypatch):
     folder = study_folder(tmp_path)
     assert run_script(tmp_path, stand_in, monkeypatch, "met", "--study", str(folder)) == 0
-    assert f"read from `{folder}`" in stand_in.read_text()
+    page = stand_in.read_text()
+    assert f"read from `{folder}`" in page
+    assert f"sha256 of its three logs: {characterise.study_logs(folder, plot_corners())[:16]}" in page
+
+
+def test_study_logs_hash_follows_every_log(tmp_path):
+    folder = study_folder(tmp_path)
+    corners = plot_corners()
+    before = characterise.study_logs(folder, corners)
+    log = folder / f"{corners[-1]['name']}_plain" / "ngspice.log"
+    log.write_text(log.read_text() + "\n")
+    assert characterise.study_logs(folder, corners) != before
 
 
 @pytest.mark.parametrize(

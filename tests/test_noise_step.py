@@ -4,7 +4,7 @@ at tt, and the benches' readings on a planted op-amp of known noise, time consta
 and slew rates."""
 
 import math
-import re
+import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +16,8 @@ from tilemint import spice
 ROOT = Path(__file__).resolve().parents[1]
 NOISE = ROOT / "benches" / "opamp" / "noise.sp"
 STEP = ROOT / "benches" / "opamp" / "step.sp"
+LOOP = ROOT / "benches" / "opamp" / "loop.sp"
+LOOP_FAULT = ROOT / "tests" / "faults" / "loop_gain_two.patch"
 NETLIST = ROOT / "design" / "opamp" / "opamp.spice"
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
@@ -24,34 +26,9 @@ NOISE_TOLERANCE = 0.20
 GBW_TOLERANCE = 0.25
 READ_TOLERANCE = 1e-3
 
-# Loop gain of the follower at VDD/2, for the GBW cross-check. The loop bench sweeps
-# 37 common-mode steps with two AC runs each, which does not fit the test time, so
-# this deck breaks the same loop at the same place at VDD/2 alone. A probe source
-# between out and inn carries the drive, and the loop gain is minus the voltage on
-# the output side over the voltage on the input side. Only gates load the input
-# side, so a voltage probe alone is enough up to the unity-gain frequency.
-LOOP = """\
-* loop at VDD/2: follower loop gain by a voltage probe between out and inn
-Vsup vdd 0 {vdd}
-Vinp inp 0 {vdd / 2}
-Vmid mid 0 {vdd / 2}
-Xdut vdd 0 inp inn out 0 0 0 0 0 vdd opamp
-Vprobe inn out DC 0 AC 1
-Cload out mid 5p
-Rload out mid 15k
-
-.control
-ac dec 50 10k 100meg
-let loop_db = db(-v(out) / v(inn))
-meas ac gbw_hz when loop_db=0 fall=1
-let gbw_mhz = gbw_hz / 1e6
-echo "gbw_mhz = $&gbw_mhz"
-.endc
-.end
-"""
-
-# Gain of 2 in dB, where the planted copy of the loop deck reads
-GAIN_TWO_DB = 20 * math.log10(2)
+# The loop bench's step at VDD/2, where the GBW cross-check reads it
+MID_STEP = 18
+GBW_AT_MID = f"gbw_mhz_{MID_STEP}"
 
 
 class CrossCheckError(ValueError):
@@ -114,28 +91,35 @@ def schematic_cells(corner):
     return f".lib {spice.model_library(corner['process'])} {corner['process']}\n.include {NETLIST}"
 
 
-def planted_loop(loop=LOOP):
-    """A copy of the loop deck that reads where the loop gain is 2 instead of 1."""
-    copy, count = re.subn(r"(?m)^(meas ac gbw_hz when loop_db=)0 ", rf"\g<1>{GAIN_TWO_DB:.4f} ", loop)
-    if count != 1:
-        raise CrossCheckError(f"expected one unity-gain measure in the loop deck, found {count}")
-    return ("* Deliberate test bug: this copy of the loop deck reads the unity-gain frequency\n"
-            "* where the loop gain is 2 instead of 1, which the GBW cross-check must refuse.\n" + copy)
+def planted_loop(folder, bench=LOOP):
+    """A copy of the loop bench in `folder` with tests/faults/loop_gain_two.patch
+    applied, which reads where the loop gain is 2 instead of 1. Returns its text."""
+    if not LOOP_FAULT.read_text().startswith("Deliberate test bug"):
+        raise CrossCheckError(f"{LOOP_FAULT.name} does not start by saying it is a deliberate test bug")
+    copy = folder / LOOP.relative_to(ROOT)
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(bench.read_text())
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(folder),
+                           "-i", str(LOOP_FAULT)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossCheckError(f"{LOOP_FAULT.name} does not apply to {bench.name}:\n{done.stdout}{done.stderr}")
+    return copy.read_text()
 
 
 # Schematic at tt
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    """The noise and step benches, the loop deck and its planted copy at tt, two at a time."""
+    """The noise, step and loop benches and the loop bench's planted copy at tt, two
+    at a time. The two loop runs take most of the time, so they start first."""
     base = tmp_path_factory.mktemp("noise_step")
     corner = tt_corner()
     cells = schematic_cells(corner)
     jobs = {
+        "loop": (LOOP.read_text(), [GBW_AT_MID]),
+        "planted_loop": (planted_loop(base / "planted"), [GBW_AT_MID]),
         "step": (STEP.read_text(), ["tau_ns", "slew_vus"]),
         "noise": (NOISE.read_text(), ["vn_10k_nv"]),
-        "loop": (LOOP, ["gbw_mhz"]),
-        "planted_loop": (planted_loop(), ["gbw_mhz"]),
     }
 
     def run(name):
@@ -155,17 +139,13 @@ def test_noise_matches_the_sizing_budget(schematic):
 
 
 def test_loop_gbw_agrees_with_the_small_step(schematic):
-    gbw, tau = schematic["loop"]["gbw_mhz"], schematic["step"]["tau_ns"]
+    gbw, tau = schematic["loop"][GBW_AT_MID], schematic["step"]["tau_ns"]
     assert gbw_agrees(gbw, tau), \
         f"loop GBW at VDD/2 {gbw:.3f} MHz, small step tau {tau:.3f} ns or {step_gbw_mhz(tau):.3f} MHz"
 
 
 def test_planted_loop_fails_the_cross_check(schematic):
-    assert not gbw_agrees(schematic["planted_loop"]["gbw_mhz"], schematic["step"]["tau_ns"])
-
-
-def test_planted_loop_says_it_is_a_test_bug():
-    assert planted_loop().startswith("* Deliberate test bug")
+    assert not gbw_agrees(schematic["planted_loop"][GBW_AT_MID], schematic["step"]["tau_ns"])
 
 
 # The comparisons, on made-up figures
@@ -213,9 +193,11 @@ def test_figure_reader_refuses(text):
         spice.read_figures(text, ["tau_ns", "slew_vus"])
 
 
-def test_planted_copy_refuses_a_loop_deck_without_its_measure():
+def test_planted_copy_refuses_a_loop_bench_without_the_patched_line(tmp_path):
+    moved = tmp_path / "moved.sp"
+    moved.write_text(LOOP.read_text().replace("  let gain = db(loop)\n", "  let gain = db(loop) + 0\n"))
     with pytest.raises(CrossCheckError):
-        planted_loop(LOOP.replace("loop_db=0 ", "loop_db = 0 "))
+        planted_loop(tmp_path / "copy", moved)
 
 
 # Planted op-amp
@@ -224,7 +206,9 @@ def test_planted_copy_refuses_a_loop_deck_without_its_measure():
 # ideal buffer copies it to `out`. The drive is clipped at +rise and -fall, so each
 # edge slews at its own rate, and the small signal settles with tau = C / gm. The
 # input's noise is a resistor's, filtered by a pole at 10 kHz, so a reading at
-# another frequency shows. The leak is noiseless.
+# another frequency shows. The leak is noiseless. The loop bench's current
+# injection needs a finite impedance on both sides of its break, so the buffer
+# drives through 1 Ohm and inn carries 1 pF.
 
 PLANTED_GAIN = 1e6
 PLANTED_CORNER = {"temp": 27, "vdd": 1.8}
@@ -247,7 +231,9 @@ def planted_opamp(tau_ns=20.0, rise_vus=50.0, fall_vus=50.0, noise_nv=10.0, gm_m
         f" {-fall_vus * 1e6 * capacitance:.10g}), {rise_vus * 1e6 * capacitance:.10g})",
         f"Cheld held vss {capacitance:.10g}",
         f"Rleak held vss {PLANTED_GAIN / (gm_ms * 1e-3):.10g} noisy=0",
-        "Ebuffer out vss held vss 1",
+        "Ebuffer drive vss held vss 1",
+        "Rout drive out 1",
+        "Cin inn vss 1p",
         ".ends",
     ])
 
@@ -286,15 +272,16 @@ def test_tau_is_the_planted_time_constant(tmp_path, tau_ns):
 
 def test_loop_agrees_with_the_step_on_a_planted_pole(tmp_path):
     cells = planted_opamp(tau_ns=20.0)
-    loop = run_planted(LOOP, cells, tmp_path / "loop", ["gbw_mhz"])
+    loop = run_planted(LOOP.read_text(), cells, tmp_path / "loop", [GBW_AT_MID])
     step = run_planted(STEP.read_text(), cells, tmp_path / "step", ["tau_ns"])
-    assert loop["gbw_mhz"] == pytest.approx(step_gbw_mhz(20.0), rel=5e-3)
-    assert abs(deviation(loop["gbw_mhz"], step_gbw_mhz(step["tau_ns"]))) < 0.01
+    assert loop[GBW_AT_MID] == pytest.approx(step_gbw_mhz(20.0), rel=5e-3)
+    assert abs(deviation(loop[GBW_AT_MID], step_gbw_mhz(step["tau_ns"]))) < 0.01
 
 
 def test_planted_loop_reads_half_the_gbw_on_a_planted_pole(tmp_path):
-    loop = run_planted(planted_loop(), planted_opamp(tau_ns=20.0), tmp_path, ["gbw_mhz"])
-    assert loop["gbw_mhz"] == pytest.approx(step_gbw_mhz(20.0) / 2, rel=0.01)
+    planted = planted_loop(tmp_path / "copy")
+    loop = run_planted(planted, planted_opamp(tau_ns=20.0), tmp_path / "run", [GBW_AT_MID])
+    assert loop[GBW_AT_MID] == pytest.approx(step_gbw_mhz(20.0) / 2, rel=0.01)
 
 
 def test_step_bench_fails_when_the_output_never_crosses(tmp_path):
@@ -306,4 +293,4 @@ def test_step_bench_fails_when_the_output_never_crosses(tmp_path):
 def test_loop_deck_fails_when_the_gain_never_reaches_one(tmp_path):
     """A 1 ps time constant puts the unity-gain frequency far above the sweep."""
     with pytest.raises(spice.SpiceError):
-        run_planted(LOOP, planted_opamp(tau_ns=1e-3), tmp_path, ["gbw_mhz"])
+        run_planted(LOOP.read_text(), planted_opamp(tau_ns=1e-3), tmp_path, [GBW_AT_MID])

@@ -63,6 +63,7 @@ RUNS = (
 # Files whose state names the run, beside the decks of RUNS
 INPUTS = (
     "design/opamp/opamp.spice",
+    "design/opamp/sizing.toml",
     "benches/opamp/characterise.py",
     "benches/opamp/crossings.py",
     CONFIG,
@@ -295,9 +296,15 @@ def read_study(folder, corners):
         try:
             found = input_stage.parse_sweep(log.read_text(), *input_stage.CORNERS[name], "plain")
         except (OSError, input_stage.InputStageError) as error:
-            raise CrossingError(f"plain input stage at {name}: {error}") from error
+            raise CrossingError(f"plain input stage at {name}: {error} (`make input-stage` makes these runs)") from error
         curves[name] = (list(found.vcm_v), list(found.gm_ratio()))
     return curves
+
+
+def study_logs(folder, corners):
+    """sha256 of the plain input stage's logs that read_study reads, in corner order."""
+    logs = [Path(folder) / f"{corner['name']}_plain" / "ngspice.log" for corner in corners]
+    return hashlib.sha256(b"".join(log.read_bytes() for log in logs)).hexdigest()
 
 
 # The run's name
@@ -525,7 +532,8 @@ def main(argv=None):
         main_corners, crossing_corners = characterise_corners()
         corners = main_corners + crossing_corners
         rows = rows_fed()
-        study = read_study(options.study, [corner for corner in main_corners if corner["name"] in PLOT_CORNERS]) if options.study else {}
+        plotted = [corner for corner in main_corners if corner["name"] in PLOT_CORNERS]
+        study = read_study(options.study, plotted) if options.study else {}
         before, record = contents(inputs()), tree(inputs())
         tasks = [(corner["name"], run, options.out, rows) for corner in corners for run in RUNS]
         results = crossings.parallel(measure, tasks, options.jobs)
@@ -539,7 +547,7 @@ def main(argv=None):
         seconds = time.monotonic() - start
         if study:
             study_note = (f"The dashed curve is the plain input stage's Gm of the study, read from `{options.study}`, "
-                          "where `make input-stage` left it.")
+                          f"where `make input-stage` left it (sha256 of its three logs: {study_logs(options.study, plotted)[:16]}).")
         else:
             study_note = "The study's plain input stage is not plotted, because no `--study` folder was given."
         caption = f"made by {MAKE} with {CONFIG} on " + record.replace("`", "")

@@ -58,6 +58,7 @@ These must be on the machine, because no registry serves them.
 | Magic 8.3 and netgen | extraction and LVS, called by `signoff` |
 | KLayout | the kit's DRC deck, called by `signoff` |
 | xschem | the op-amp's schematic views, netlisted by `make check-schematic` |
+| GNU patch | applies planted test bugs from `tests/faults/` to copies in `make test` (`.ci/run` installs it when it is missing) |
 | the sky130A PDK in `$PDK_ROOT` | models, layer map and rule decks |
 
 `signoff run signoff/primitives.toml` judges the primitives and `signoff run
