@@ -1,14 +1,19 @@
 """Design equations and budgets of tilemint.sizing against hand calculations."""
 
+import itertools
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from tilemint import sizing
+from tilemint import sizing, study
+from tilemint.input_stage import MID, VCM_STEPS
 from tilemint.sizing import SizingError, SizingRefused
 
 I0 = 20.0
+TARGETS = sizing.load_targets(Path(__file__).resolve().parents[1] / "design" / "opamp" / "targets.toml")
 
 
 # Constant gm
@@ -34,6 +39,33 @@ def test_square_law_needs_k_of_three():
 def test_constant_gm_refuses_a_pair_already_too_strong():
     with pytest.raises(SizingRefused, match="constant gm"):
         sizing.constant_gm_k(weak_gm, 0.9 * weak_gm(I0), I0)
+
+
+def test_constant_gm_pair_just_short_of_both_passes_and_just_over_fails():
+    assert sizing.constant_gm_k(weak_gm, 1.01 * weak_gm(I0), I0) == pytest.approx(0.01, abs=1e-4)
+    with pytest.raises(SizingRefused, match="already gives"):
+        sizing.constant_gm_k(weak_gm, 0.99 * weak_gm(I0), I0)
+
+
+def test_constant_gm_k_just_inside_and_just_past_k_max():
+    # In weak inversion gm goes with the tail, so the K needed is the gm ratio less 1.
+    assert sizing.constant_gm_k(weak_gm, 8.99 * weak_gm(I0), I0) == pytest.approx(7.99, abs=1e-4)
+    with pytest.raises(SizingRefused, match="no K up to 8"):
+        sizing.constant_gm_k(weak_gm, 9.01 * weak_gm(I0), I0)
+    # The square law needs 3, against a k_max given on either side of it
+    assert sizing.constant_gm_k(square_gm, 2 * square_gm(I0), I0, k_max=3.01) == pytest.approx(3.0, abs=1e-4)
+    with pytest.raises(SizingRefused, match="no K up to 2.99"):
+        sizing.constant_gm_k(square_gm, 2 * square_gm(I0), I0, k_max=2.99)
+
+
+def test_constant_gm_k_fails_on_a_garbled_gm():
+    def gm_lost_at_high_current(tail_ua):
+        return weak_gm(tail_ua) if tail_ua < 100 else math.nan
+
+    with pytest.raises(ValueError, match="NaN"):
+        sizing.constant_gm_k(gm_lost_at_high_current, 2 * weak_gm(I0), I0)
+    with pytest.raises(ValueError, match="NaN"):
+        sizing.constant_gm_k(weak_gm, math.nan, I0)
 
 
 def test_minimax_k_sits_between_the_corners_in_either_order():
@@ -125,6 +157,14 @@ def test_tail_starved_where_the_pair_runs_fails_and_off_is_allowed():
         sizing.check_tails(I0, 1.75, [0.9 * I0, I0], [True, True], None, 0.05, "here")
 
 
+def test_tail_floor_where_the_pair_runs_just_inside_and_just_past():
+    tolerance = TARGETS["budget"]["tail_mid_tolerance"]
+    floor = (1 - tolerance) * I0
+    sizing.check_tails(I0, 1.75, [I0, floor + 0.01], [True, True], None, tolerance, "here")
+    with pytest.raises(SizingRefused, match="where the pair runs"):
+        sizing.check_tails(I0, 1.75, [I0, floor - 0.01], [True, True], None, tolerance, "here")
+
+
 def test_tail_max_ratio_picks_the_largest_in_either_order():
     assert sizing.tail_max_ratio(I0, [20, 55], [30]) == pytest.approx(2.75)
     assert sizing.tail_max_ratio(I0, [30], [55, 20]) == pytest.approx(2.75)
@@ -185,6 +225,25 @@ def test_trim_limits():
         sizing.check_trim(4.49, 0.2, 1.0, 4, 0.5, 0.6, "here")
     with pytest.raises(SizingRefused, match="trim LSB"):
         sizing.check_trim(20, 0.601, 1.0, 4, 0.5, 0.6, "here")
+
+
+def test_trim_lsb_just_inside_and_just_past_the_target():
+    budget = TARGETS["budget"]
+    limit = budget["trim_lsb_mv"]
+    rules = (budget["trim_sigmas"], budget["trim_extra_mv"], limit, "here")
+    sizing.check_trim(20, limit - 0.001, 1.0, *rules)
+    with pytest.raises(SizingRefused, match="trim LSB"):
+        sizing.check_trim(20, limit + 0.001, 1.0, *rules)
+
+
+def test_trim_reach_just_inside_and_just_past_the_target():
+    budget = TARGETS["budget"]
+    sigma = 1.2
+    need = budget["trim_sigmas"] * sigma + budget["trim_extra_mv"]
+    rules = (budget["trim_sigmas"], budget["trim_extra_mv"], budget["trim_lsb_mv"], "here")
+    sizing.check_trim(need + 0.01, 0.1, sigma, *rules)
+    with pytest.raises(SizingRefused, match="trim reach"):
+        sizing.check_trim(need - 0.01, 0.1, sigma, *rules)
 
 
 def test_quiescent_limit():
@@ -274,10 +333,6 @@ def test_gm_spread_limit():
 # Input-stage figures, on made-up sweeps
 
 def stage_runs(tail_n_mid=20.0, tail_n_top=38.0, tail_p_low=60.0, ramp_peak=30.0):
-    from types import SimpleNamespace
-
-    from tilemint.input_stage import MID, VCM_STEPS
-
     points = VCM_STEPS + 1
     low, high = 10, 26
     tail_n = np.array([0.0] * low + [tail_n_mid] * (high - low) + [tail_n_top] * (points - high))
@@ -312,6 +367,25 @@ def test_stage_figures_refuse_just_past(change, where):
     _, problems = sizing.stage_figures(20.0, 1.0, 2.0, *stage_runs(**change), 0.05, "here")
     assert [problem.budget for problem in problems] == ["tail current"]
     assert where in str(problems[0])
+
+
+@pytest.mark.parametrize("side, index, where", [
+    ("tail_n_ua", MID + 2, "NMOS tail over common mode"),
+    ("tail_p_ua", MID - 2, "PMOS tail over common mode"),
+], ids=["nmos", "pmos"])
+def test_stage_tail_floor_off_mid_just_inside_and_just_past(side, index, where):
+    """A running tail a step away from VDD/2, so that the floor and not the mid-supply
+    rule decides."""
+    floor = (1 - 0.05) * 20.0
+    for value, refused in ((floor + 0.01, False), (floor - 0.01, True)):
+        flat, ratio1, ramp = stage_runs()
+        getattr(flat, side)[index] = value
+        _, problems = sizing.stage_figures(20.0, 1.0, 2.0, flat, ratio1, ramp, 0.05, "here")
+        if refused:
+            assert [problem.budget for problem in problems] == ["tail current"]
+            assert where in str(problems[0]) and "where the pair runs" in str(problems[0])
+        else:
+            assert problems == []
 
 
 def test_mim_side_by_hand():
@@ -374,3 +448,138 @@ def test_bottom_fold_vdsat_needs_the_largest_current():
     result = sizing.Design({}, {"mn_fold": device}, {}, {})
     with pytest.raises(KeyError):
         sizing.bottom_fold_vdsat(result, DensityTable(), sizing.CI_CORNERS[0])
+
+
+# Worst picks inside the procedure, on stub tables
+
+class NamedDevices(dict):
+    """Devices made on first use, each at a length of its own, so that a stub table
+    can tell which device a lookup is for."""
+
+    def __missing__(self, name):
+        model = "pfet_01v8_lvt" if name.startswith("mp") else "nfet_01v8_lvt"
+        device = sizing.Device(name, model, 10.0, 1.0 + len(self) / 64, 1, 1, 10.0)
+        self[name] = device
+        return device
+
+
+DEFAULT_POINT = {"vgs_v": 0.5, "gm_id": 15.0, "vdsat_v": 0.1, "gds_id": 0.05, "vth_v": 0.4,
+                 "cgg_f_per_um": 1e-15, "noise_floor_v2_um": 1e-15, "noise_10k_v2_um": 1e-13}
+
+
+class NamedTable:
+    """A stand-in study giving each device the figures named for it, DEFAULT_POINT's
+    otherwise, whatever its current or bias."""
+
+    def __init__(self, devices, given):
+        self.devices, self.given = devices, given
+
+    def point(self, model, process, temp_c, l, density, vds_v, vsb_v=0.0):
+        name = next(name for name, device in self.devices.items() if device.l == l)
+        figures = {**DEFAULT_POINT, **self.given.get(name, {})}
+        return study.DevicePoint(model, process, temp_c, l, density, vds_v, vsb_v, **figures)
+
+
+def evaluate_stub(given):
+    values = {"i0_ua": I0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07}
+    result = sizing.Design(values, NamedDevices(), {}, {})
+    return sizing.evaluate(result, NamedTable(result.devices, given), sizing.CI_CORNERS[0], TARGETS)
+
+
+@pytest.mark.parametrize("vgs_p, vgs_n, expected", [(0.45, 0.55, 100.0), (0.62, 0.40, 30.0)], ids=["pmos_less", "nmos_less"])
+def test_evaluate_reports_the_lesser_headroom_side(vgs_p, vgs_n, expected):
+    # PMOS side leaves VSG - 0.20 - 0.15 V, NMOS side VGS - 0.25 - 0.12 V
+    figures = evaluate_stub({
+        "mp_out": {"vgs_v": vgs_p}, "mp_fold": {"vdsat_v": 0.20}, "mp_fold_cascode": {"vdsat_v": 0.15},
+        "mn_out": {"vgs_v": vgs_n}, "mn_fold": {"vdsat_v": 0.25}, "mn_fold_cascode": {"vdsat_v": 0.12},
+    })
+    assert figures["output_headroom_p_mv"] == pytest.approx((vgs_p - 0.35) * 1e3)
+    assert figures["output_headroom_n_mv"] == pytest.approx((vgs_n - 0.37) * 1e3)
+    assert figures["output_headroom_mv"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("stack_p, stack_n, expected", [
+    ((0.70, 0.60, 0.10), (0.65, 0.55, 0.12), 1.40),
+    ((0.60, 0.50, 0.10), (0.72, 0.60, 0.13), 1.45),
+], ids=["pmos_greater", "nmos_greater"])
+def test_evaluate_reports_the_greater_stack_side(stack_p, stack_n, expected):
+    """Each stack is the output diode's VGS, the floating diode's VGS and the
+    source's VDSAT."""
+    figures = evaluate_stub({
+        "mp_stack_out": {"vgs_v": stack_p[0]}, "mp_stack_ab": {"vgs_v": stack_p[1]}, "mn_stack_source": {"vdsat_v": stack_p[2]},
+        "mn_stack_out": {"vgs_v": stack_n[0]}, "mn_stack_ab": {"vgs_v": stack_n[1]}, "mp_stack_source": {"vdsat_v": stack_n[2]},
+    })
+    assert figures["classab_stack_p_v"] == pytest.approx(sum(stack_p))
+    assert figures["classab_stack_n_v"] == pytest.approx(sum(stack_n))
+    assert figures["classab_stack_v"] == pytest.approx(expected)
+
+
+# sigma (mV) and Gm (uS) per corner: b has neither the largest sigma nor the largest
+# Gm, but the largest need, (4 x 0.5 + 0.5) mV x 800 uS / 31 = 64.5 nA.
+TRIM_CORNERS = {"a": (1.0, 400.0), "b": (0.5, 800.0), "c": (0.1, 1000.0)}
+TRIM_TARGETS = {"budget": {"trim_sigmas": 4.0, "trim_extra_mv": 0.5}, "design": {"dac_bits": 6},
+                "group": {"dac_unit": {"model": "pfet_01v8_lvt", "w": 2.0, "l": 4.0, "nf": 1}}}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(TRIM_CORNERS)), ids="".join)
+def test_size_trim_takes_the_largest_need_over_the_grid(monkeypatch, order):
+    def made_up_signal_path(result, table, corner):
+        sigma, gm = TRIM_CORNERS[corner.name]
+        return {"offset_sigma_mv": sigma, "gm_us": gm}
+
+    monkeypatch.setattr(sizing, "signal_path", made_up_signal_path)
+    result = sizing.Design({"i0_ua": I0}, {}, {}, {})
+    grid = [sizing.Corner(name, "tt", 27, 1.8) for name in order]
+    sizing._size_trim(result, None, TRIM_TARGETS, grid)
+    # 64.5 nA with a tenth to spare
+    assert result.values["dac_lsb_ua"] == pytest.approx(0.071)
+    assert result.devices["dac_unit"].id_ua == pytest.approx(0.071)
+
+
+def gm_sweep(changes):
+    gm = np.full(VCM_STEPS + 1, 400.0)
+    for index, value in changes.items():
+        gm[index] = value
+    return SimpleNamespace(gm_us=gm)
+
+
+@pytest.mark.parametrize("low_side, high_side", [((340.0, 470.0), (380.0, 430.0)), ((470.0, 340.0), (430.0, 380.0))],
+                         ids=["dip_first", "rise_first"])
+def test_half_spreads_take_the_largest_on_each_side_in_either_order(low_side, high_side):
+    # Below VDD/2 a 15 % dip and a 17.5 % rise, above it a 5 % dip and a 7.5 % rise
+    sweep = gm_sweep({2: low_side[0], MID - 3: low_side[1], MID + 3: high_side[0], VCM_STEPS - 1: high_side[1]})
+    below, above = sizing.half_spreads(sweep)
+    assert below == pytest.approx(17.5)
+    assert above == pytest.approx(7.5)
+
+
+# Made-up spreads (%) of each candidate count at corners a and b. The least worst
+# over both corners is CCDA1 8:29 (11 %) and CCDA2 2:33 (11 %). Corner a alone would
+# pick the top count of each batch and corner b the bottom one.
+def spread_above(n, corner):
+    return 12 + 4 * (28 - n) if corner == "a" else 8 + 3 * (n - 28)
+
+
+def spread_below(n, corner):
+    return 5 + 2 * (n - 30) if corner == "a" else 18 - 3 * (n - 30)
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_refine_units_takes_the_least_worst_spread_over_corners(monkeypatch, tmp_path, order):
+    """refine_units runs the input stage for every count; here a made-up run_stage
+    stands in for those ngspice runs."""
+    def made_up_runs(sizes_path, corners, nodes, folder, jobs, kinds, candidates):
+        runs = {}
+        for label, ((_, n1), (_, n2)) in candidates.items():
+            for corner in corners:
+                changes = {0: 400 * (1 - spread_below(n2, corner.name) / 100),
+                           VCM_STEPS: 400 * (1 + spread_above(n1, corner.name) / 100)}
+                runs[(label, corner.name, "flat")] = gm_sweep(changes)
+        return runs
+
+    monkeypatch.setattr(sizing, "run_stage", made_up_runs)
+    result = sizing.Design({"ccda1_units": [8, 28], "ccda2_units": [2, 32]}, {}, {}, {})
+    corners = [sizing.Corner(name, "tt", 27, 1.8) for name in order]
+    (one, two), rows = sizing.refine_units(result, TARGETS, None, corners, {}, tmp_path, 1)
+    assert (one, two) == ((8, 29), (2, 33))
+    assert len(rows) == 6

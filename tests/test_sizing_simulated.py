@@ -1,15 +1,19 @@
-"""The sizing's noise, Gm, class-AB stack and output headroom against a second simulation."""
+"""The sizing's figures at tt against hand calculations from the study, and its noise,
+Gm, class-AB stack and output headroom against a second simulation."""
 
+import math
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from tilemint import sizing, spice
+from tilemint import sizing, spice, study
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
+TARGETS = ROOT / "design" / "opamp" / "targets.toml"
+SUBSET = ROOT / "build" / "study" / "subset"
 PENDING = ROOT / "signoff" / "pending"
 
 NOISE_TOLERANCE = 0.12
@@ -22,6 +26,14 @@ PAIR_ONLY_MAX_SHARE = 0.9
 DAC_GROUP = 32
 HELD_GAIN = 1000
 HELD_TOLERANCE_MV = 2.0
+# The hand figures read the same study as the sizing, so they agree to rounding. The
+# offset's tolerance must stay below the change that one device dropped, or one pair's
+# factor of 2 lost, would make, and the offset test checks that it does.
+OFFSET_TOLERANCE = 0.005
+HAND_TOLERANCE = 0.002
+POLE_TOLERANCE = 0.05
+CC_STEP_PF = 0.1
+OFFSET_DEVICES = ("mn_in", "mp_in", "mp_fold", "mn_fold")
 UNMET_PREFIX = "tilemint:unmet:sizing_"
 
 CORNERS = {corner.name: corner for corner in sizing.CI_CORNERS + sizing.CROSSINGS}
@@ -159,8 +171,16 @@ def noise_deck(sized, corner):
 # Class-AB stacks and output headroom
 
 HELD = ("mp_out", "mn_out", "mp_fold", "mp_fold_cascode", "mn_fold", "mn_fold_cascode")
+OUTPUTS = ("mp_out", "mn_out")
 BIAS_FIGURES = ["stack_p_v", "stack_n_v", "stack_source_p_ua", "stack_source_n_ua", "headroom_p_mv", "headroom_n_mv",
-                *(f"held_{name}_mv" for name in HELD)]
+                *(f"held_{name}_mv" for name in HELD),
+                *(f"{name}_gm_us" for name in OUTPUTS), *(f"{name}_cgg_ff" for name in OUTPUTS)]
+
+
+def output_current_ua(sized, corner_name):
+    """The output stage's quiescent current at a corner as the sizing predicts it from
+    its class-AB loop."""
+    return sized["predicted"][corner_name]["output_quiescent_ua"]
 
 
 def bias_deck(sized, corner):
@@ -168,7 +188,7 @@ def bias_deck(sized, corner):
     with its n-well on its source, and mn_stack_source mirroring the class-AB bias
     under both. The NMOS stack is its mirror image, mn_stack_ab's body at vss.
 
-    Headroom: the output devices at the quiescent current with their drains at VDD/2,
+    Headroom: the output devices at the sizing's quiescent current with their drains at VDD/2,
     the folding sources and their cascodes at their currents 0.3 V from their rails,
     bodies on the sources as in the study."""
     design, device = sized["design"], sized["device"]
@@ -176,7 +196,7 @@ def bias_deck(sized, corner):
     # Every current follows the beta multiplier's, which the sizing gives per corner.
     scale = sized["predicted"][corner.name]["bias_ua"] / sized["bias"]["bias_ua_tt"]
     bias = design["classab_bias_ua"] * scale
-    quiescent = design["output_quiescent_ua"] * scale
+    quiescent = output_current_ua(sized, corner.name)
     body = [
         "* PMOS class-AB stack",
         mos("mp_stack_out", "p1", "p1", "vdd", "vdd", device["mp_stack_out"]),
@@ -209,6 +229,9 @@ def bias_deck(sized, corner):
     ]
     for name in HELD:
         control += echo(f"held_{name}_mv", f"(v({name}_d) - v({name}_t)) * 1e3")
+    for name in OUTPUTS:
+        control += echo(f"{name}_gm_us", f"abs({op_value(name, device[name], 'gm')}) * 1e6")
+        control += echo(f"{name}_cgg_ff", f"abs({op_value(name, device[name], 'cgg')}) * 1e15")
     return deck("class-AB stacks and output headroom", corner, body, control)
 
 
@@ -236,6 +259,19 @@ def unmet_problems(sizing_text, pending_text):
 @pytest.fixture(scope="module")
 def sized():
     return tomllib.loads(SIZING.read_text())
+
+
+@pytest.fixture(scope="module")
+def targets():
+    return tomllib.loads(TARGETS.read_text())
+
+
+@pytest.fixture(scope="module")
+def subset():
+    """The tt, 27 C study tables that `make test` builds first; built here when absent."""
+    if not any(SUBSET.glob("*.csv")):
+        study.run_study(SUBSET, subset=True, jobs=2)
+    return study.load(SUBSET)
 
 
 @pytest.fixture(scope="module")
@@ -273,6 +309,116 @@ def test_gm_matches_the_sizing(runs, sized):
     simulated = runs["noise", "tt"]["gm_us"]
     predicted = sized["predicted"]["tt"]["gm_us"]
     assert abs(simulated / predicted - 1) <= GM_TOLERANCE, f"Gm: simulated {simulated:.1f} uS, sizing {predicted:.1f} uS"
+
+
+def test_output_pole_matches_the_sizing(runs, sized, targets):
+    """gm and gate capacitance of both output devices as the simulator gives them,
+    on the specification's load."""
+    figures = runs["bias", "tt"]
+    gm = sum(figures[f"{name}_gm_us"] for name in OUTPUTS)
+    gate_pf = sum(figures[f"{name}_cgg_ff"] for name in OUTPUTS) / 1e3
+    simulated = sizing.output_pole_mhz(gm, targets["budget"]["load_pf"], gate_pf)
+    predicted = sized["predicted"]["tt"]["output_pole_mhz"]
+    assert abs(simulated / predicted - 1) <= POLE_TOLERANCE, \
+        f"output pole at tt: simulated {simulated:.2f} MHz ({gm:.0f} uS on {gate_pf:.3f} pF of gates), sizing {predicted:.2f} MHz"
+
+
+# Hand figures at tt, from the study subset
+
+def hand_point(table, sized, targets, name, vsb_v=0.0, id_ua=None):
+    """The study point of a device at tt, at its own current or at `id_ua`, and at the
+    VDS its group names (0.3 V by a rail, VDD/2 otherwise)."""
+    corner = CORNERS["tt"]
+    device = sized["device"][name]
+    current = device["id_ua"] if id_ua is None else id_ua
+    vds = 0.3 if targets["group"][name]["vds"] == "rail" else corner.vdd_v / 2
+    return table.point(device["model"], corner.process, corner.temp_c, device["l"], current * 1e-6 / device["w"], vds, vsb_v)
+
+
+def nmos_pair_vsb(table, sized, targets):
+    """The NMOS pair's source sits a VGS below VDD/2 and its body is vss, settled to
+    a microvolt."""
+    mid = CORNERS["tt"].vdd_v / 2
+    vsb = 0.0
+    for _ in range(50):
+        settled = mid - hand_point(table, sized, targets, "mn_in", vsb).vgs_v
+        if abs(settled - vsb) < 1e-6:
+            return settled
+        vsb = settled
+    raise AssertionError(f"the NMOS pair's VSB did not settle, last {vsb:.4f} V")
+
+
+def hand_gm(table, sized, targets):
+    """gm (uS) of one device of each offset pair at VDD/2."""
+    vsb = nmos_pair_vsb(table, sized, targets)
+    return {name: hand_point(table, sized, targets, name, vsb if name == "mn_in" else 0.0).gm_id * sized["device"][name]["id_ua"]
+            for name in OFFSET_DEVICES}
+
+
+def hand_sigma_mv(gm, sigma_vt, factors):
+    """sigma(Vos): each pair's two devices add `factors[name]` (2) times one device's
+    threshold variance, weighted by its gm over the input pairs' Gm."""
+    total = gm["mn_in"] + gm["mp_in"]
+    return math.sqrt(sum(factors[name] * (gm[name] / total * sigma_vt[name]) ** 2 for name in gm)) * 1e3
+
+
+def test_gm_at_tt_by_hand(sized, subset, targets):
+    gm = hand_gm(subset, sized, targets)
+    hand = gm["mn_in"] + gm["mp_in"]
+    predicted = sized["predicted"]["tt"]["gm_us"]
+    assert abs(predicted / hand - 1) <= HAND_TOLERANCE, f"Gm at tt: by hand {hand:.2f} uS, sizing {predicted:.2f} uS"
+
+
+def test_offset_sigma_at_tt_by_hand(sized, subset, targets):
+    gm = hand_gm(subset, sized, targets)
+    a_vt = sizing.mismatch_coefficients()
+    device = sized["device"]
+    sigma_vt = {name: a_vt[device[name]["model"]] / math.sqrt(device[name]["w"] * device[name]["l"]) for name in gm}
+    pairs = {name: 2 for name in gm}
+    hand = hand_sigma_mv(gm, sigma_vt, pairs)
+    predicted = sized["predicted"]["tt"]["offset_sigma_mv"]
+    assert abs(predicted / hand - 1) <= OFFSET_TOLERANCE, f"sigma(Vos) at tt: by hand {hand:.4f} mV, sizing {predicted:.4f} mV"
+
+    # Each pair with its factor of 2 lost, and each device dropped
+    wrong = {f"{name} x {factor}": hand_sigma_mv(gm, sigma_vt, {**pairs, name: factor}) for name in gm for factor in (1, 0)}
+    blind = {label: value for label, value in wrong.items() if abs(value / hand - 1) <= 2 * OFFSET_TOLERANCE}
+    assert not blind, f"the offset tolerance cannot tell these from {hand:.4f} mV: {blind}"
+
+
+def test_output_pole_at_tt_by_hand(sized, subset, targets):
+    current = output_current_ua(sized, "tt")
+    gm = gate_f = 0.0
+    for name in OUTPUTS:
+        point = hand_point(subset, sized, targets, name, id_ua=current)
+        gm += point.gm_id * current
+        gate_f += point.cgg_f_per_um * sized["device"][name]["w"]
+    load_f = targets["budget"]["load_pf"] * 1e-12
+    hand = gm * 1e-6 / (2 * math.pi * (load_f + gate_f)) / 1e6
+    predicted = sized["predicted"]["tt"]["output_pole_mhz"]
+    assert abs(predicted / hand - 1) <= POLE_TOLERANCE, \
+        f"output pole at tt: by hand {hand:.2f} MHz ({gm:.0f} uS on {gate_f * 1e12:.3f} pF of gates), sizing {predicted:.2f} MHz"
+
+
+def test_miller_capacitance_at_tt_by_hand(sized, subset, targets):
+    """Cc = Gm / (2 pi GBW) at tt, rounded to 0.1 pF."""
+    gm = hand_gm(subset, sized, targets)
+    total = gm["mn_in"] + gm["mp_in"]
+    target = targets["budget"]["gbw_mhz"]
+    hand = total * 1e-6 / (2 * math.pi * target * 1e6) * 1e12
+    cc = sized["design"]["cc_pf"]
+    assert abs(cc - hand) <= CC_STEP_PF / 2 + hand * HAND_TOLERANCE, f"Cc: by hand {hand:.3f} pF before rounding, sizing {cc} pF"
+    assert round(cc / CC_STEP_PF) == pytest.approx(cc / CC_STEP_PF, abs=1e-9), f"Cc {cc} pF is not on the {CC_STEP_PF} pF step"
+    gbw = sized["predicted"]["tt"]["gbw_mhz"]
+    assert abs(gbw / (total / (2 * math.pi * cc)) - 1) <= HAND_TOLERANCE, f"GBW at tt: sizing {gbw:.3f} MHz on {cc} pF"
+
+
+def test_trim_reach_at_tt_by_hand(sized, subset, targets):
+    """The short side of the DAC reaches 2^(bits - 1) - 1 LSB into Gm."""
+    gm = hand_gm(subset, sized, targets)
+    design = sized["design"]
+    hand = (2 ** (design["dac_bits"] - 1) - 1) * design["dac_lsb_ua"] / (gm["mn_in"] + gm["mp_in"]) * 1e3
+    predicted = sized["predicted"]["tt"]["trim_reach_mv"]
+    assert abs(predicted / hand - 1) <= HAND_TOLERANCE, f"trim reach at tt: by hand {hand:.3f} mV, sizing {predicted:.3f} mV"
 
 
 # Class-AB stacks and output headroom

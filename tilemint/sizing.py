@@ -120,11 +120,13 @@ def vds_of(device, corner):
     return 0.3 if device.vds == "rail" else corner.vdd_v / 2
 
 
-def operating(table, device, corner, id_ua=None, vsb_v=0.0):
-    """The study point of `device` at `corner`, at its own current or at `id_ua`."""
+def operating(table, device, corner, id_ua=None, vsb_v=0.0, vds_v=None):
+    """The study point of `device` at `corner`, at its own current or at `id_ua`, and at
+    its group's VDS or at `vds_v`."""
     current = device.id_ua if id_ua is None else id_ua
     density = current * 1e-6 / device.w
-    return table.point(device.model, corner.process, corner.temp_c, device.l, density, vds_of(device, corner), vsb_v)
+    vds = vds_of(device, corner) if vds_v is None else vds_v
+    return table.point(device.model, corner.process, corner.temp_c, device.l, density, vds, vsb_v)
 
 
 def gm_us(table, device, corner, id_ua=None, vsb_v=0.0):
@@ -271,6 +273,104 @@ def output_headroom_mv(vgs_out, vdsat_source, vdsat_cascode):
 def check_headroom(headroom_mv, margin_mv, where):
     if headroom_mv < margin_mv:
         raise SizingRefused("output headroom", f"{headroom_mv:.1f} mV is below {margin_mv} mV at {where}")
+
+
+# Class-AB loop
+
+LOOP_RANGE = 8.0  # the loop is solved within this factor of each drawn current
+LOOP_STEPS = 40
+
+
+@dataclass(frozen=True)
+class ClassAB:
+    """Currents (uA) that the class-AB loop sets at one corner."""
+
+    output_ua: float
+    floating_p_ua: float
+    floating_n_ua: float
+
+
+def bisect_log(rising, target, low, high, steps=LOOP_STEPS):
+    """The x between `low` and `high` where the rising function `rising(x)` meets
+    `target`, halving the range on a log scale. A target outside the range gives
+    the nearer end."""
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if rising(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def held_vds(vds_v, grid):
+    """`vds_v` held inside the study's VDS grid. mp_stack_ab at ff and 85 C, whose VGS
+    is near 0.1 V, and the floating devices at ss, -40 C and 1.62 V sit below the
+    grid's least VDS and are read there, which puts their VGS up to a few tens of
+    millivolts off."""
+    return min(max(vds_v, min(grid)), max(grid))
+
+
+def diode_vgs(table, device, corner, grid, vsb_v=0.0):
+    """VGS of a diode-connected device at its own current, read at VDS = VGS. Each
+    fixed-point step shrinks the error by the DIBL factor, near 0.05 in the kit at
+    L = 0.5 um, so eight steps leave far less than a microvolt."""
+    vgs = corner.vdd_v / 2
+    for _ in range(8):
+        vgs = operating(table, device, corner, vsb_v=vsb_v, vds_v=held_vds(vgs, grid)).vgs_v
+    return vgs
+
+
+def class_ab_loop(result, table, corner, grid):
+    """Output quiescent current from the two translinear loops of the class-AB control.
+
+    Around the PMOS loop VSG(mp_out) + VSG(mp_ab) = VSG(mp_stack_out) + VSG(mp_stack_ab),
+    and around the NMOS loop VGS(mn_out) + VGS(mn_ab) = VGS(mn_stack_out) + VGS(mn_stack_ab),
+    each floating NMOS with its source one output VGS above its body. mp_ab and mn_ab
+    share the branch current, their two drawn currents together. Each device is read at
+    its own VDS from `grid`, the study's VDS values: the outputs at VDD/2, where the
+    follower holds the output, the stack diodes at their VGS, and the floating devices
+    at the voltage between the two output gates.
+
+    A trial output current leaves each floating device the rest of its stack, which
+    sets its current. Their sum falls as the output current rises, and the bisection
+    finds where it equals the branch current."""
+    d = result.devices
+    names = ("mp_out", "mn_out", "mp_ab", "mn_ab", "mp_stack_out", "mp_stack_ab", "mn_stack_out", "mn_stack_ab")
+    missing = [name for name in names if name not in d]
+    if missing:
+        raise SizingError(f"the class-AB loop needs {', '.join(missing)}")
+    for name in names:
+        if not (math.isfinite(d[name].id_ua) and d[name].id_ua > 0):
+            raise SizingError(f"the class-AB loop needs a positive current in {name}, not {d[name].id_ua!r}")
+
+    stack_p = diode_vgs(table, d["mp_stack_out"], corner, grid) + diode_vgs(table, d["mp_stack_ab"], corner, grid)
+    stack_out_n = diode_vgs(table, d["mn_stack_out"], corner, grid)
+    stack_n = stack_out_n + diode_vgs(table, d["mn_stack_ab"], corner, grid, vsb_v=stack_out_n)
+    branch = d["mp_ab"].id_ua + d["mn_ab"].id_ua
+    mid = corner.vdd_v / 2
+
+    def span(device):
+        return device.id_ua / LOOP_RANGE, device.id_ua * LOOP_RANGE
+
+    def floating(output_ua):
+        vsg_out = operating(table, d["mp_out"], corner, output_ua, vds_v=mid).vgs_v
+        vgs_out = operating(table, d["mn_out"], corner, output_ua, vds_v=mid).vgs_v
+        vds = held_vds(corner.vdd_v - vsg_out - vgs_out, grid)
+        p = bisect_log(lambda i: operating(table, d["mp_ab"], corner, i, vds_v=vds).vgs_v, stack_p - vsg_out, *span(d["mp_ab"]))
+        n = bisect_log(lambda i: operating(table, d["mn_ab"], corner, i, vgs_out, vds).vgs_v, stack_n - vgs_out, *span(d["mn_ab"]))
+        return p, n
+
+    output = bisect_log(lambda i: -sum(floating(i)), -branch, *span(d["mp_out"]))
+    p, n = floating(output)
+
+    # An answer at the end of a range means the loop has no solution inside it
+    for name, value in (("mp_out", output), ("mp_ab", p), ("mn_ab", n)):
+        low, high = span(d[name])
+        if not low * 1.001 < value < high / 1.001:
+            raise SizingError(f"the class-AB loop puts {name} at {value:.3g} uA at {corner.name}, "
+                              f"outside {LOOP_RANGE:g} times its drawn {d[name].id_ua:.3g} uA either way")
+    return ClassAB(output, p, n)
 
 
 # Noise
@@ -802,18 +902,23 @@ def with_bias(result, scale):
     return Design(values, devices, result.capacitors, result.resistors)
 
 
-def evaluate(result, table, corner, targets):
-    """Every figure of one corner that the study alone gives (no input-stage run)."""
+def evaluate(result, table, corner, targets, output_ua=None):
+    """Every figure of one corner that the study alone gives (no input-stage run).
+    `output_ua` is the output stage's quiescent current there, from class_ab_loop;
+    without it the drawn current stands in."""
     d = result.devices
     v = result.values
     budget = targets["budget"]
     figures = signal_path(result, table, corner)
     figures["gbw_mhz"] = gbw_mhz(figures["gm_us"], v["cc_pf"])
 
-    out_p = operating(table, d["mp_out"], corner)
-    out_n = operating(table, d["mn_out"], corner)
-    gm_out = (out_p.gm_id + out_n.gm_id) * v["output_quiescent_ua"]
+    # Output stage at the quiescent current
+    quiescent = v["output_quiescent_ua"] if output_ua is None else output_ua
+    out_p = operating(table, d["mp_out"], corner, quiescent)
+    out_n = operating(table, d["mn_out"], corner, quiescent)
+    gm_out = (out_p.gm_id + out_n.gm_id) * quiescent
     gate_pf = (out_p.cgg_f_per_um * d["mp_out"].w + out_n.cgg_f_per_um * d["mn_out"].w) * 1e12
+    figures["output_quiescent_ua"] = quiescent
     figures["output_gm_us"] = gm_out
     figures["output_pole_mhz"] = output_pole_mhz(gm_out, budget["load_pf"], gate_pf)
 
@@ -873,8 +978,10 @@ def refusals(figures, corner, targets):
     return found
 
 
-def quiescent_items(result):
-    """Supply current at tt, part by part, in uA."""
+def quiescent_items(result, output_ua=None):
+    """Supply current, part by part, in uA: at tt for the drawn design, at a corner for
+    one scaled by with_bias. `output_ua` is the output stage's current from
+    class_ab_loop; without it the drawn current stands in."""
     v = result.values
     f_i0 = v["replica_fraction"] * v["i0_ua"]
     reference = (1 - v["ccda_dead_band"]) * f_i0
@@ -883,7 +990,7 @@ def quiescent_items(result):
         "folding sources (two)": 2 * v["fold_ua"],
         "PMOS pair tail": v["i0_ua"],
         "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
-        "output stage": v["output_quiescent_ua"],
+        "output stage": v["output_quiescent_ua"] if output_ua is None else output_ua,
         "class-AB stacks (two)": 2 * v["classab_bias_ua"],
         "cascode bias (five lines)": 5 * v["cascode_bias_ua"],
         "beta multiplier (two branches)": 2 * v["reference_ua"],
@@ -998,7 +1105,7 @@ def fill_doc(path, sections):
     Path(path).write_text(text)
 
 
-PREDICTED_KEYS = ("iq_ua", "gm_us", "gbw_mhz", "output_pole_mhz", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv",
+PREDICTED_KEYS = ("iq_ua", "gm_us", "gbw_mhz", "output_quiescent_ua", "output_pole_mhz", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv",
                   "gm_spread_pct", "gm_spread_k1_pct", "tail_max_ratio", "classab_stack_v", "output_headroom_mv")
 
 
@@ -1141,10 +1248,13 @@ def main(argv=None):
 
     bias_table, bias_by_corner = tune_beta(result, targets, corners, resistor_fit(work / "resistor"), work / "beta", options.jobs)
 
+    # Every current follows the bias, and the class-AB loop sets the output's
     scales = {c.name: bias_by_corner[c.name] / bias_table["bias_ua_tt"] for c in corners}
-    figures = {c.name: evaluate(with_bias(result, scales[c.name]), table, c, targets) for c in corners}
+    scaled_designs = {c.name: with_bias(result, scales[c.name]) for c in corners}
+    loops = {c.name: class_ab_loop(scaled_designs[c.name], table, c, targets["study"]["vds_v"]) for c in corners}
+    figures = {c.name: evaluate(scaled_designs[c.name], table, c, targets, loops[c.name].output_ua) for c in corners}
     problems = [problem for c in corners for problem in refusals(figures[c.name], c, targets)]
-    items = quiescent_items(result)
+    items = quiescent_items(result, loops[CI_CORNERS[0].name].output_ua)
     total = sum(items.values())
     try:
         check_quiescent(total, budget["iq_ua"])
@@ -1163,7 +1273,7 @@ def main(argv=None):
         except SizingRefused as refusal:
             found.append(refusal)
         figures[c.name].update(stage)
-        figures[c.name]["iq_ua"] = total * scales[c.name]
+        figures[c.name]["iq_ua"] = sum(quiescent_items(scaled_designs[c.name], loops[c.name].output_ua).values())
         problems += found
 
     named = {c.name: c for c in CI_CORNERS + CROSSINGS}
@@ -1242,10 +1352,11 @@ def doc_sections(result, figures, corners, items, total, table, targets):
     sections["noise-offset"] = markdown_table(["Corner", "Gm (uS)", "Noise at 10 kHz (nV/rtHz)", "sigma(Vos) (mV)", "Trim reach (mV)", "LSB (mV)"],
                                               corner_rows(["gm_us", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv", "trim_lsb_mv"],
                                                           [".0f", ".1f", ".2f", ".2f", ".3f"]))
-    sections["compensation"] = markdown_table(["Corner", "GBW (MHz)", "Output gm (uS)", "Output pole (MHz)", "Pole / GBW"],
-                                              [[c.name, f"{figures[c.name]['gbw_mhz']:.2f}", f"{figures[c.name]['output_gm_us']:.0f}",
-                                                f"{figures[c.name]['output_pole_mhz']:.1f}",
-                                                f"{figures[c.name]['output_pole_mhz'] / figures[c.name]['gbw_mhz']:.2f}"] for c in corners])
+    sections["compensation"] = markdown_table(["Corner", "GBW (MHz)", "Output current (uA)", "Output gm (uS)", "Output pole (MHz)", "Pole / GBW", "Slew (V/us)"],
+                                              [[c.name, f"{figures[c.name]['gbw_mhz']:.2f}", f"{figures[c.name]['output_quiescent_ua']:.1f}",
+                                                f"{figures[c.name]['output_gm_us']:.0f}", f"{figures[c.name]['output_pole_mhz']:.1f}",
+                                                f"{figures[c.name]['output_pole_mhz'] / figures[c.name]['gbw_mhz']:.2f}",
+                                                f"{figures[c.name]['slew_vus']:.2f}"] for c in corners])
     sections["current"] = markdown_table(["Part", "Current at tt (uA)"], [[name, f"{value:.1f}"] for name, value in items.items()] + [["Total", f"{total:.1f}"]])
     sections["spread"] = markdown_table(["Corner", "Gm spread (%)", "Gm spread with the CCDA ratio at 1 (%)"],
                                         corner_rows(["gm_spread_pct", "gm_spread_k1_pct"], [".1f", ".1f"]))

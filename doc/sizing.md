@@ -310,6 +310,12 @@ still carries 99 % of its mid-supply current.
 | ff_85_1v98 | 20.02 | 20.74 | 3.943 |
 <!-- end tails -->
 
+The table gives each tail as the input-stage run found it, with its reference at the
+sizing's I0. In the op-amp every current follows the beta multiplier, so the
+`tail_mid_n_ua` and `tail_mid_p_ua` of each `[predicted.CORNER]` table in `sizing.toml`
+hold the same tails scaled by that corner's bias current over its tt value. At ss_hot,
+for example, the NMOS tail reads 19.95 uA here and 21.94 uA there.
+
 The budget holds at every corner, but it took most of the design work. The kit's
 `nfet_01v8_lvt` changes its current by 10 to 15 % a volt at any length, and the NMOS
 tail sees from 0.24 V (VDD/2 at ss, -40 °C, 1.62 V) to 1.3 V (VCM = VDD). The NMOS
@@ -363,6 +369,26 @@ a diode matching the floating device, and the VDSAT of the current source under 
 in n-wells tied to their sources. The NMOS floating device sees the body effect of
 its source at the output device's VGS, and the study reads it there.
 
+The same loop sets the output quiescent current. Around the PMOS side,
+VSG(mp_out) + VSG(mp_ab) = VSG(mp_stack_out) + VSG(mp_stack_ab), the NMOS side is its
+mirror image, and mp_ab and mn_ab share the branch current. `class_ab_loop` solves
+the two loops by bisection, with each device read at its own VDS: the output devices
+at VDD/2, where the follower holds the output, the stack diodes at their VGS, and the
+floating devices at the voltage between the two output gates. The stack's diodes are
+scaled copies of the loop's devices, so at one VDS the loop would give back the drawn
+current. At L = 0.5 um the kit's devices carry noticeably more current at a higher
+VDS, and the output and floating devices run at a higher VDS than their diodes, so
+the output current sits above the drawn current at most corners, and most at 1.98 V
+and 85 °C. The PMOS side gains more than the NMOS side, so mp_ab takes more than half
+of the branch. The headroom, the output gm and pole and the supply current all use
+this current, and the compensation table below gives it per corner.
+
+Note that mp_stack_out is a single finger of 0.97 um, half the finger width of
+mp_out, and the kit's model puts such a narrow finger in another bin with a lower VSG
+at the same current density. The study's 2 um fingers cannot show that, so the
+loop's current comes out a few per cent high. `tests/test_classab.py` holds it
+within 8 % of the dc bench's operating point at tt.
+
 <!-- begin stack -->
 | Corner | PMOS stack (V) | NMOS stack (V) | VDD - 0.1 V |
 |---|---|---|---|
@@ -411,32 +437,32 @@ plus the 50 mV cascode margin, and the NMOS side below does not count that.
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
 | tt_m40_1v62 | 475 | 467 |
-| tt_m40_1v80 | 473 | 466 |
-| tt_m40_1v98 | 471 | 464 |
-| tt_27_1v62 | 332 | 389 |
-| tt | 330 | 388 |
-| tt_27_1v98 | 327 | 386 |
-| tt_85_1v62 | 212 | 324 |
-| tt_85_1v80 | 209 | 322 |
-| tt_85_1v98 | 207 | 321 |
-| ss_cold_low | 574 | 491 |
-| ss_m40_1v80 | 572 | 490 |
-| ss_m40_1v98 | 570 | 489 |
-| ss_27_1v62 | 431 | 413 |
-| ss_27_1v80 | 429 | 411 |
-| ss_27_1v98 | 427 | 410 |
-| ss_hot | 312 | 347 |
-| ss_85_1v80 | 309 | 346 |
-| ss_85_1v98 | 306 | 344 |
-| ff_m40_1v62 | 377 | 443 |
-| ff_m40_1v80 | 374 | 442 |
-| ff_cold | 371 | 440 |
-| ff_27_1v62 | 233 | 365 |
-| ff_27_1v80 | 230 | 364 |
-| ff_27_1v98 | 228 | 363 |
-| ff_hot_low | 112 | 301 |
-| ff_85_1v80 | 109 | 299 |
-| ff_85_1v98 | 106 | 297 |
+| tt_m40_1v80 | 482 | 471 |
+| tt_m40_1v98 | 489 | 474 |
+| tt_27_1v62 | 344 | 395 |
+| tt | 350 | 399 |
+| tt_27_1v98 | 357 | 402 |
+| tt_85_1v62 | 232 | 334 |
+| tt_85_1v80 | 239 | 338 |
+| tt_85_1v98 | 246 | 341 |
+| ss_cold_low | 568 | 488 |
+| ss_m40_1v80 | 571 | 490 |
+| ss_m40_1v98 | 578 | 493 |
+| ss_27_1v62 | 433 | 414 |
+| ss_27_1v80 | 439 | 417 |
+| ss_27_1v98 | 446 | 421 |
+| ss_hot | 322 | 353 |
+| ss_85_1v80 | 329 | 356 |
+| ss_85_1v98 | 336 | 360 |
+| ff_m40_1v62 | 386 | 448 |
+| ff_m40_1v80 | 393 | 452 |
+| ff_cold | 400 | 455 |
+| ff_27_1v62 | 253 | 376 |
+| ff_27_1v80 | 260 | 379 |
+| ff_27_1v98 | 267 | 382 |
+| ff_hot_low | 142 | 316 |
+| ff_85_1v80 | 149 | 319 |
+| ff_85_1v98 | 156 | 322 |
 <!-- end headroom -->
 
 ## Noise
@@ -508,39 +534,40 @@ capacitors, one on each cascode node. The target stands well above the
 specification's 5 MHz because the loop bench's unity-gain crossing lands well below
 Gm / (2π Cc) (doc/opamp.md, section "Loop gain"). The output pole is
 gm_out / (2π (CL + gate load)), with gm_out the sum of both output devices' gm at
-the quiescent current and the gate load their gate capacitance from the study. The pole must sit above 3 × 1.25 × GBW at every
-corner (DR6). The slew rate is 2 I0 / Cc.
+the output current of the class-AB loop and the gate load their gate capacitance from
+the study. The pole must sit above 3 × 1.25 × GBW at every corner (DR6). The slew
+rate is 2 I0 / Cc, with I0 scaled by each corner's bias current.
 
 <!-- begin compensation -->
-| Corner | GBW (MHz) | Output gm (uS) | Output pole (MHz) | Pole / GBW |
-|---|---|---|---|---|
-| tt_m40_1v62 | 8.64 | 1169 | 36.6 | 4.24 |
-| tt_m40_1v80 | 8.88 | 1195 | 37.5 | 4.22 |
-| tt_m40_1v98 | 9.14 | 1223 | 38.3 | 4.20 |
-| tt_27_1v62 | 8.72 | 1128 | 35.3 | 4.05 |
-| tt | 8.94 | 1150 | 36.0 | 4.03 |
-| tt_27_1v98 | 9.14 | 1172 | 36.7 | 4.01 |
-| tt_85_1v62 | 8.86 | 1112 | 34.8 | 3.93 |
-| tt_85_1v80 | 9.04 | 1131 | 35.4 | 3.92 |
-| tt_85_1v98 | 9.22 | 1149 | 36.0 | 3.90 |
-| ss_cold_low | 8.53 | 1156 | 36.2 | 4.25 |
-| ss_m40_1v80 | 8.80 | 1185 | 37.2 | 4.22 |
-| ss_m40_1v98 | 9.08 | 1216 | 38.1 | 4.20 |
-| ss_27_1v62 | 8.67 | 1119 | 35.1 | 4.04 |
-| ss_27_1v80 | 8.89 | 1142 | 35.8 | 4.03 |
-| ss_27_1v98 | 9.10 | 1164 | 36.5 | 4.01 |
-| ss_hot | 8.81 | 1104 | 34.6 | 3.92 |
-| ss_85_1v80 | 9.00 | 1122 | 35.1 | 3.91 |
-| ss_85_1v98 | 9.18 | 1141 | 35.7 | 3.89 |
-| ff_m40_1v62 | 8.69 | 1175 | 36.8 | 4.24 |
-| ff_m40_1v80 | 8.95 | 1203 | 37.7 | 4.21 |
-| ff_cold | 9.20 | 1231 | 38.6 | 4.19 |
-| ff_27_1v62 | 8.78 | 1136 | 35.6 | 4.05 |
-| ff_27_1v80 | 8.98 | 1157 | 36.2 | 4.04 |
-| ff_27_1v98 | 9.19 | 1178 | 36.9 | 4.02 |
-| ff_hot_low | 8.91 | 1121 | 35.1 | 3.94 |
-| ff_85_1v80 | 9.09 | 1139 | 35.7 | 3.92 |
-| ff_85_1v98 | 9.27 | 1157 | 36.2 | 3.91 |
+| Corner | GBW (MHz) | Output current (uA) | Output gm (uS) | Output pole (MHz) | Pole / GBW | Slew (V/us) |
+|---|---|---|---|---|---|---|
+| tt_m40_1v62 | 8.64 | 41.4 | 1169 | 36.6 | 4.24 | 5.17 |
+| tt_m40_1v80 | 8.88 | 46.7 | 1271 | 39.8 | 4.49 | 5.34 |
+| tt_m40_1v98 | 9.14 | 52.3 | 1375 | 43.1 | 4.72 | 5.52 |
+| tt_27_1v62 | 8.72 | 53.2 | 1198 | 37.5 | 4.30 | 6.08 |
+| tt | 8.94 | 58.7 | 1280 | 40.1 | 4.49 | 6.25 |
+| tt_27_1v98 | 9.14 | 64.6 | 1364 | 42.7 | 4.67 | 6.42 |
+| tt_85_1v62 | 8.86 | 63.5 | 1215 | 38.0 | 4.30 | 6.93 |
+| tt_85_1v80 | 9.04 | 68.9 | 1283 | 40.2 | 4.44 | 7.10 |
+| tt_85_1v98 | 9.22 | 74.7 | 1352 | 42.3 | 4.59 | 7.26 |
+| ss_cold_low | 8.53 | 38.3 | 1108 | 34.8 | 4.07 | 5.08 |
+| ss_m40_1v80 | 8.80 | 42.0 | 1181 | 37.0 | 4.21 | 5.27 |
+| ss_m40_1v98 | 9.08 | 47.4 | 1285 | 40.3 | 4.44 | 5.46 |
+| ss_27_1v62 | 8.67 | 48.9 | 1130 | 35.4 | 4.09 | 6.02 |
+| ss_27_1v80 | 8.89 | 53.8 | 1207 | 37.8 | 4.25 | 6.19 |
+| ss_27_1v98 | 9.10 | 59.4 | 1288 | 40.3 | 4.43 | 6.37 |
+| ss_hot | 8.81 | 59.4 | 1160 | 36.3 | 4.12 | 6.87 |
+| ss_85_1v80 | 9.00 | 64.6 | 1228 | 38.4 | 4.27 | 7.04 |
+| ss_85_1v98 | 9.18 | 70.0 | 1294 | 40.5 | 4.41 | 7.20 |
+| ff_m40_1v62 | 8.69 | 46.1 | 1256 | 39.4 | 4.53 | 5.24 |
+| ff_m40_1v80 | 8.95 | 51.8 | 1361 | 42.6 | 4.76 | 5.42 |
+| ff_cold | 9.20 | 58.0 | 1469 | 46.0 | 5.00 | 5.59 |
+| ff_27_1v62 | 8.78 | 57.2 | 1257 | 39.3 | 4.48 | 6.15 |
+| ff_27_1v80 | 8.98 | 63.1 | 1342 | 42.0 | 4.68 | 6.31 |
+| ff_27_1v98 | 9.19 | 69.0 | 1424 | 44.6 | 4.85 | 6.48 |
+| ff_hot_low | 8.91 | 68.0 | 1272 | 39.8 | 4.47 | 7.01 |
+| ff_85_1v80 | 9.09 | 73.7 | 1342 | 42.0 | 4.62 | 7.17 |
+| ff_85_1v98 | 9.27 | 79.6 | 1411 | 44.1 | 4.76 | 7.33 |
 <!-- end compensation -->
 
 ## Bias
@@ -577,13 +604,13 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 | folding sources (two) | 54.9 |
 | PMOS pair tail | 20.0 |
 | replica tails and CCDA branches | 18.5 |
-| output stage | 50.0 |
+| output stage | 58.7 |
 | class-AB stacks (two) | 5.0 |
 | cascode bias (five lines) | 12.5 |
 | beta multiplier (two branches) | 10.0 |
 | mirror bias lines (six) | 15.0 |
 | trim DAC at code 32 | 4.6 |
-| Total | 190.4 |
+| Total | 199.2 |
 <!-- end current -->
 
 The total stays under the 200 uA budget at tt. The bias items are the budget that
@@ -611,10 +638,11 @@ input-stage runs at the design currents, and the rest comes from the study.
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_low | ff_hot_low |
 |---|---|---|---|---|---|
-| iq_ua | 190.4 | 209.4 | 170.3 | 154.9 | 213.6 |
+| iq_ua | 199.2 | 213.8 | 183.6 | 152.6 | 225.5 |
 | gm_us | 359.3 | 354.3 | 370 | 343 | 358.4 |
 | gbw_mhz | 8.935 | 8.81 | 9.201 | 8.53 | 8.912 |
-| output_pole_mhz | 36.03 | 34.57 | 38.57 | 36.23 | 35.09 |
+| output_quiescent_ua | 58.73 | 59.36 | 57.96 | 38.31 | 67.96 |
+| output_pole_mhz | 40.08 | 36.33 | 46.01 | 34.75 | 39.82 |
 | noise_10k_nv | 21.44 | 23.61 | 18.87 | 19.77 | 23.25 |
 | offset_sigma_mv | 1.059 | 1.068 | 1.067 | 1.106 | 1.043 |
 | trim_reach_mv | 6.163 | 6.873 | 5.353 | 5.251 | 6.93 |
@@ -622,7 +650,7 @@ input-stage runs at the design currents, and the rest comes from the study.
 | gm_spread_k1_pct | 54.72 | 55.51 | 53.54 | 52.48 | 69.18 |
 | tail_max_ratio | 4.131 | 4.099 | 4.14 | 4.041 | 3.915 |
 | classab_stack_v | 1.3 | 1.321 | 1.299 | 1.388 | 1.225 |
-| output_headroom_mv | 329.8 | 311.7 | 371.4 | 491.2 | 112.1 |
+| output_headroom_mv | 350.4 | 322.4 | 400.3 | 487.8 | 142.2 |
 <!-- end predicted -->
 
 ## The factor of two
