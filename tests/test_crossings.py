@@ -1,9 +1,12 @@
 """benches/opamp/crossings.py: its reader, its judgement just past each limit it
 applies, and its refusal of failed runs and of garbled or missing input."""
 
+import hashlib
 import importlib.util
 import os
+import shutil
 import stat
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -187,6 +190,9 @@ bench, out = words[2], Path(words[words.index("--out") + 1])
 mode = os.environ["CROSSINGS_FAKE"]
 if mode == "crash":
     sys.exit(2)
+if mode == "edit" and bench == "dc":
+    with open(os.environ["CROSSINGS_EDITED"], "a") as stream:
+        stream.write("* edited\\n")
 text = {{
     "dc": "iq_ua = 190\\n",
     "startup": "bias_ua = 5\\nsettle_us = 0\\ncurrent_pct = 100\\ncurrent_pct = 100\\ncurrent_pct = 100\\n",
@@ -223,9 +229,12 @@ def run_script(tmp_path, doc, monkeypatch, mode):
 
 def test_all_met_passes(tmp_path, stand_in, monkeypatch):
     assert run_script(tmp_path, stand_in, monkeypatch, "met") == 0
-    rows = [line for line in stand_in.read_text().splitlines() if line.startswith("| `")]
+    text = stand_in.read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| `")]
     assert len(rows) == len(crossings.crossing_corners())
     assert all(row.endswith("| met |") for row in rows)
+    assert "made by `make crossings` on " in text and f" commit {head()}" in text
+    assert text.count(f"(sha256 of the files read: {files_digest(crossings.inputs())})") == 1
 
 
 def test_current_past_its_limit_fails_and_is_tabled(tmp_path, stand_in, monkeypatch):
@@ -244,9 +253,75 @@ def test_unreadable_run_fails_and_leaves_the_page(tmp_path, stand_in, monkeypatc
     assert stand_in.read_text() == PAGE
 
 
-def test_missing_signoff_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
+def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "git_only"
+    tools.mkdir()
+    (tools / "git").symlink_to(shutil.which("git"))
+    monkeypatch.setenv("PATH", str(tools))
     doc = tmp_path / "opamp.md"
     doc.write_text(PAGE)
     assert crossings.main(["--out", str(tmp_path / "out"), "--doc", str(doc)]) == 2
+    assert "signoff is not on PATH" in capsys.readouterr().err
     assert doc.read_text() == PAGE
+
+
+def test_missing_git_fails(tmp_path, stand_in, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "tools"))
+    assert run_script(tmp_path, stand_in, monkeypatch, "met") == 2
+    assert "cannot run git" in capsys.readouterr().err
+    assert stand_in.read_text() == PAGE
+
+
+def test_missing_input_fails(tmp_path, stand_in, monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "INPUTS", crossings.INPUTS + ("benches/opamp/nothing.sp",))
+    assert run_script(tmp_path, stand_in, monkeypatch, "met") == 2
+    assert "benches/opamp/nothing.sp is missing" in capsys.readouterr().err
+    assert stand_in.read_text() == PAGE
+
+
+def test_file_edited_during_the_runs_fails(tmp_path, stand_in, monkeypatch, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    monkeypatch.setenv("CROSSINGS_EDITED", str(deck))
+    monkeypatch.setattr(crossings, "inputs", lambda: [str(deck)])
+    monkeypatch.setattr(crossings, "record", lambda paths: "a stand-in tree")
+    assert run_script(tmp_path, stand_in, monkeypatch, "edit") == 2
+    assert "deck.sp changed while the runs ran" in capsys.readouterr().err
+    assert stand_in.read_text() == PAGE
+
+
+# The record of the tree
+
+def head():
+    return subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def files_digest(paths):
+    """The files' hash computed again here: sha256 over `path sha256-of-content` lines."""
+    lines = "".join(f"{path} {hashlib.sha256((ROOT / path).read_bytes()).hexdigest()}\n" for path in paths)
+    return hashlib.sha256(lines.encode()).hexdigest()[:16]
+
+
+def test_inputs_are_the_configuration_its_files_and_the_decks():
+    config = tomllib.loads((ROOT / crossings.CONFIG).read_text())
+    expected = {config["include"], crossings.CONFIG, "signoff/opamp.toml", "benches/opamp/crossings.py",
+                *(cell["schematic"] for cell in config["cell"]), *(bench["deck"] for bench in config["bench"])}
+    assert set(crossings.inputs()) == expected
+
+
+def test_record_of_a_clean_tree_names_the_commit_and_the_hash():
+    """The locked limits file is never edited, so its tree is clean."""
+    paths = ["signoff/opamp.limits.toml"]
+    status = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert status.stdout == "", "the locked limits file is changed in this tree"
+    assert crossings.record(paths) == f"commit {head()} (sha256 of the files read: {files_digest(paths)})"
+
+
+def test_record_of_a_changed_tree_names_the_hash_once(monkeypatch):
+    paths = ["signoff/opamp.limits.toml"]
+    crossings.contents(paths)  # loads characterise
+    characterise = sys.modules["characterise"]
+    answers = {"rev-parse": "0123456789ab\n", "status": " M signoff/opamp.limits.toml\n"}
+    monkeypatch.setattr(characterise, "git", lambda *words: answers[words[0]])
+    assert crossings.record(paths) == ("the working tree on commit 0123456789ab, with `signoff/opamp.limits.toml` "
+                                       f"changed or new (sha256 of the files read: {files_digest(paths)})")

@@ -3,6 +3,7 @@
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -290,3 +291,107 @@ def test_tail_on_the_rising_supply_or_none_where_not_reached():
     assert input_stage.rising_value(run, run.tail_n_ua, 1.35) == pytest.approx(14.5)
     assert input_stage.rising_value(run, run.tail_n_ua, 1.8) == pytest.approx(20.0)
     assert input_stage.rising_value(run, run.tail_n_ua, 1.81) is None
+
+
+# Tail ceilings on the supply ramp
+
+def _ramp_run(tail_n, tail_p, ramp_us=10.0):
+    """A ramp run of len(tail_n) points, VDD rising to 1.8 V at the midpoint and held."""
+    count = len(tail_n)
+    time_us = np.linspace(0.0, 2 * ramp_us, count)
+    return input_stage.RampRun(
+        process=PROCESS, temp_c=TEMP_C, ramp_us=ramp_us, time_us=time_us, vdd_v=np.minimum(1.8, 1.8 * time_us / ramp_us),
+        tail_n_ua=np.asarray(tail_n, dtype=float), tail_p_ua=np.asarray(tail_p, dtype=float),
+        end_tail_n_ua=float(tail_n[-1]), end_tail_p_ua=float(tail_p[-1]), op_tail_n_ua=20.0, op_tail_p_ua=20.0)
+
+
+def _hump(peak, at=3, count=9, level=20.0):
+    values = np.full(count, level)
+    values[at] = peak
+    return values
+
+
+@pytest.mark.parametrize("k1, k2", [(0.5, 2.0), (2.0, 0.5)], ids=["pmos_higher", "nmos_higher"])
+def test_ceilings_take_k1_for_the_nmos_tail_and_k2_for_the_pmos_tail(sizes, k1, k2):
+    here = replace(sizes, k1=k1, k2=k2)
+    peaks = {peak.tail: peak for peak in input_stage.ramp_peaks(_ramp_run(_hump(25.0), _hump(21.0)), here)}
+    assert peaks["NMOS"].ceiling_ua == pytest.approx((1 + k1) * sizes.i0_ua)
+    assert peaks["PMOS"].ceiling_ua == pytest.approx((1 + k2) * sizes.i0_ua)
+    assert (peaks["NMOS"].peak_ua, peaks["PMOS"].peak_ua) == (25.0, 21.0)
+
+
+@pytest.mark.parametrize("k1, k2", [(0.5, 2.0), (2.0, 0.5)], ids=["pmos_higher", "nmos_higher"])
+@pytest.mark.parametrize("tail", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
+def test_tail_just_past_its_ceiling_fails(sizes, k1, k2, tail, past):
+    """The tail under test sits 0.1 % inside or past its ceiling, the other at I0,
+    with either ceiling the higher."""
+    here = replace(sizes, k1=k1, k2=k2)
+    ceiling = (1 + (k1 if tail == "NMOS" else k2)) * sizes.i0_ua
+    tested, other = _hump(ceiling * (1.001 if past else 0.999)), _hump(sizes.i0_ua)
+    run = _ramp_run(tested, other) if tail == "NMOS" else _ramp_run(other, tested)
+    peaks = input_stage.ramp_peaks(run, here)
+    if not past:
+        input_stage.check_peaks(peaks, "ss_hot", 10.0)
+        return
+    with pytest.raises(InputStageError, match=rf"^{tail} tail at ss_hot on the 10 us ramp reaches [\d.]+ uA at [\d.]+ us, above"):
+        input_stage.check_peaks(peaks, "ss_hot", 10.0)
+
+
+def test_both_tails_past_are_both_named(sizes):
+    run = _ramp_run(_hump(2 * (1 + sizes.k1) * sizes.i0_ua), _hump(2 * (1 + sizes.k2) * sizes.i0_ua))
+    with pytest.raises(InputStageError, match="NMOS tail at ff_cold on the 10 ms ramp .*; PMOS tail at ff_cold on the 10 ms ramp"):
+        input_stage.check_peaks(input_stage.ramp_peaks(run, sizes), "ff_cold", 10000.0)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 25.0), (25.0, 30.0)], ids=["first_larger", "second_larger"])
+def test_peak_is_the_largest_point_and_where_it_falls(sizes, first, second):
+    values = _hump(first, at=2)
+    values[6] = second
+    run = _ramp_run(values, values[::-1].copy())
+    peaks = {peak.tail: peak for peak in input_stage.ramp_peaks(run, sizes)}
+    at = 2 if first > second else 6
+    assert peaks["NMOS"].peak_ua == 30.0
+    assert (peaks["NMOS"].time_us, peaks["NMOS"].vdd_v) == (run.time_us[at], run.vdd_v[at])
+    assert peaks["PMOS"].peak_ua == 30.0 and peaks["PMOS"].time_us == run.time_us[8 - at]
+
+
+@pytest.mark.parametrize("change", [
+    {"tail_p_ua": None}, {"tail_n_ua": np.array([])}, {"tail_n_ua": _hump(np.nan)}, {"tail_p_ua": np.full(8, 20.0)},
+    {"vdd_v": None}, {"time_us": np.full(10, 1.0)},
+], ids=["no_pmos_series", "empty_nmos_series", "nan", "short", "no_vdd", "long_time"])
+def test_missing_or_garbled_ramp_series_fails(sizes, change):
+    run = replace(_ramp_run(_hump(20.0), _hump(20.0)), **change)
+    with pytest.raises(InputStageError):
+        input_stage.ramp_peaks(run, sizes)
+
+
+def _fake_sweep(sizes, process, temp_c, vdd_v, variant, folder):
+    flat = np.full(VCM_STEPS + 1, 20.0)
+    return input_stage.Sweep(process=process, temp_c=temp_c, vdd_v=vdd_v, variant=variant,
+                             vcm_v=vdd_v * np.arange(VCM_STEPS + 1) / VCM_STEPS, gm_us=np.full(VCM_STEPS + 1, 300.0),
+                             tail_n_ua=flat, tail_p_ua=flat, replica_n_ua=flat / 4, replica_p_ua=flat / 4)
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
+def test_command_fails_on_a_tail_past_its_ceiling(sizes, tmp_path, monkeypatch, capsys, past):
+    """The whole command with stand-in runs: one PMOS tail at ss_hot on the 10 us
+    ramp sits 0.1 % inside or past its ceiling."""
+    ceiling = (1 + sizes.k2) * sizes.i0_ua
+
+    def fake_ramp(sizes, process, temp_c, vdd_v, ramp_us, folder):
+        peak = ceiling * (1.001 if past else 0.999) if (process, ramp_us) == ("ss", 10.0) else 25.0
+        return _ramp_run(_hump(22.0), _hump(peak), ramp_us)
+
+    monkeypatch.setattr(input_stage, "sweep", _fake_sweep)
+    monkeypatch.setattr(input_stage, "ramp_transient", fake_ramp)
+    monkeypatch.setattr(input_stage, "_plot_gm", lambda *arguments: None)
+    monkeypatch.setattr(input_stage, "_plot_ramps", lambda *arguments: None)
+    code = input_stage.main([str(SIZING), "--out", str(tmp_path / "doc"), "--build", str(tmp_path / "build")])
+    output = capsys.readouterr()
+    assert f"| ss_hot | 10 us | PMOS | {ceiling * (1.001 if past else 0.999):.2f} |" in output.out
+    if past:
+        assert code == 1
+        assert output.err.startswith("input stage: PMOS tail at ss_hot on the 10 us ramp reaches")
+    else:
+        assert code == 0 and output.err == ""

@@ -16,7 +16,6 @@ NETLIST = ROOT / "design" / "opamp" / "opamp.spice"
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
 SUBSET = ROOT / "build" / "study" / "subset"
 CROSSINGS = {"ss_cold_low": ("ss", -40, 1.62), "ff_hot_low": ("ff", 85, 1.62)}
-BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 def sizing():
@@ -62,6 +61,8 @@ def operating_point_deck(process, temp, vdd):
         "bias": ("xbias.xmn_beta_diode", "nfet"), "tn_a": ("xinput.xmn_in_a", "nfet"), "tn_b": ("xinput.xmn_in_b", "nfet"),
         "tp_a": ("xinput.xmp_in_a", "pfet"), "tp_b": ("xinput.xmp_in_b", "pfet"),
     }
+    # start-up device, and its pull-up chain for the share of the bias quoted in doc/opamp.md
+    probes |= {"startup": ("xbias.xmn_startup", "nfet"), "startup_pull": ("xbias.xmp_startup_pull_1", "pfet")}
     for name, (path, kind) in probes.items():
         lines += [f"let {name} = abs(@m.xdut.{path}.msky130_fd_pr__{kind}_01v8_lvt[id]) * 1e6", f'echo "{name} = $&{name}"']
     vdsat = {"vdsat_mn_stack_source": ("xclassab.xmn_stack_source", "nfet"), "vdsat_mp_stack_source": ("xclassab.xmp_stack_source", "pfet"),
@@ -94,7 +95,7 @@ def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("opamp_netlist")
     jobs = {name: operating_point_deck(*corner) for name, corner in CROSSINGS.items()}
     jobs["tt"] = operating_point_deck("tt", 27, 1.8)
-    codes = [0, 31, 32, 33, 63] + [32 + (1 << bit) if bit < 5 else 63 for bit in range(5)]
+    codes = [0, 31, 32, 33, 63] + [32 + (1 << bit) for bit in range(5)]
     with ThreadPoolExecutor(max_workers=3) as pool:
         ops = {name: pool.submit(run, deck, base / name) for name, (deck, _) in jobs.items()}
         dacs = {code: pool.submit(run, dac_deck(code), base / f"dac_{code}") for code in sorted(set(codes))}
@@ -120,6 +121,23 @@ def test_bias_current_against_the_beta_multiplier_equation(runs):
     assert simulated == pytest.approx(size["bias"]["bias_ua_tt"], rel=0.05)
 
 
+# Start-up at rest
+
+STARTUP_SHARE = 1e-3
+
+
+@pytest.mark.parametrize("corner", ["tt", *sorted(CROSSINGS)])
+def test_startup_device_lets_go_once_the_bias_runs(runs, corner):
+    """With the bias running, mn_startup must be off. Its drain is pbeta, so any
+    current it carries joins the four legs' current in the PMOS diode. In weak
+    inversion the loop then moves the bias current by 1 + 1/ln(4), about 1.7 times
+    that current. We allow 0.1 % of the bias current, so the shift stays far under
+    the 5 % to which the test above holds the bias to the sizing."""
+    found = runs[corner]
+    assert found["startup"] < STARTUP_SHARE * found["bias"], (
+        f"mn_startup carries {found['startup']:.3g} uA at {corner}, the bias {found['bias']:.4g} uA")
+
+
 # Trim DAC
 
 def test_dac_code_32_injects_nothing(runs):
@@ -128,11 +146,13 @@ def test_dac_code_32_injects_nothing(runs):
     assert abs(code["ia_ua"] - code["ib_ua"]) < 0.1 * lsb
 
 
-@pytest.mark.parametrize("bit", range(5))
+@pytest.mark.parametrize("bit", range(6))
 def test_dac_step_per_bit(runs, bit):
-    """Raising bit k above code 32 adds 2^k LSB into fold_na."""
+    """Raising bit k alone adds 2^k LSB into fold_na: above code 32 for bits 0 to 4,
+    and for the MSB from code 31 to 63, with the five lower bits held high."""
     lsb = sizing()["design"]["dac_lsb_ua"]
-    step = runs[("dac", 32 + (1 << bit))]["ia_ua"] - runs[("dac", 32)]["ia_ua"]
+    low, high = (31, 63) if bit == 5 else (32, 32 + (1 << bit))
+    step = runs[("dac", high)]["ia_ua"] - runs[("dac", low)]["ia_ua"]
     assert step == pytest.approx((1 << bit) * lsb, rel=0.1)
 
 

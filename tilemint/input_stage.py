@@ -122,6 +122,17 @@ class Ramp:
 
 
 @dataclass(frozen=True)
+class Peak:
+    """A tail's largest current over a supply-ramp run, against its ceiling."""
+
+    tail: str
+    peak_ua: float
+    time_us: float
+    vdd_v: float
+    ceiling_ua: float
+
+
+@dataclass(frozen=True)
 class RampRun:
     process: str
     temp_c: float
@@ -575,6 +586,51 @@ def rising_value(run, values, vdd_v):
     return float(values[index - 1] + share * (values[index] - values[index - 1]))
 
 
+# Tail ceilings on a supply ramp
+
+# tail, RampRun field, the CCDA that adds to it
+TAILS = (("NMOS", "tail_n_ua", 1), ("PMOS", "tail_p_ua", 2))
+
+
+def tail_ceiling_ua(sizes, ccda):
+    """(1 + K) I0 with the sizing file's K1 or K2, the ceiling that the sizing's
+    check_tails holds each tail to."""
+    k = sizes.k1 if ccda == 1 else sizes.k2
+    return (1 + k) * sizes.i0_ua
+
+
+def ramp_peaks(run, sizes):
+    """Each tail's largest current over the whole run, the ramp and the hold after
+    it. A missing, empty, short or non-finite series raises."""
+    def series(name):
+        values = getattr(run, name, None)
+        if values is None:
+            raise InputStageError(f"the ramp run has no {name} series")
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise InputStageError(f"the ramp run's {name} series is empty or not finite")
+        return values
+
+    time_us, vdd_v = series("time_us"), series("vdd_v")
+    peaks = []
+    for tail, name, ccda in TAILS:
+        values = series(name)
+        if not values.size == time_us.size == vdd_v.size:
+            raise InputStageError(f"the ramp run's {name} has {values.size} points, its time {time_us.size} and VDD {vdd_v.size}")
+        index = int(np.argmax(values))
+        peaks.append(Peak(tail, float(values[index]), float(time_us[index]), float(vdd_v[index]), tail_ceiling_ua(sizes, ccda)))
+    return peaks
+
+
+def check_peaks(peaks, corner, ramp_us):
+    """A tail above its ceiling raises, naming the tail, the corner and the ramp."""
+    over = [f"{peak.tail} tail at {corner} on the {_ramp_name(ramp_us)} ramp reaches {peak.peak_ua:.2f} uA "
+            f"at {peak.time_us:.4g} us, above (1 + K) I0 = {peak.ceiling_ua:.2f} uA" for peak in peaks
+            if peak.peak_ua > peak.ceiling_ua]
+    if over:
+        raise InputStageError("; ".join(over))
+
+
 # Command line
 
 def _plot_gm(sweeps, path, command):
@@ -712,7 +768,22 @@ def main(argv=None):
                          f"{end:.2f}", f"{op:.2f}", f"{100 * end / op:.1f}" if op else "no op current"])
     print("\nTail currents on a supply ramp from 0 V, inputs at VDD/2 (uA)\n")
     print(_table(["corner", "ramp", "tail", *(f"at {vdd_v:g} V" for vdd_v in RAMP_REPORT_V), "end", "op", "end/op %"], rows))
+
+    rows, over = [], []
+    for corner, ramp_us in jobs:
+        peaks = ramp_peaks(ramps[corner, ramp_us], sizes)
+        rows += [[corner, _ramp_name(ramp_us), peak.tail, f"{peak.peak_ua:.2f}", f"{peak.time_us:.4g}", f"{peak.vdd_v:.3f}",
+                  f"{peak.ceiling_ua:.2f}", f"{100 * peak.peak_ua / peak.ceiling_ua:.1f}"] for peak in peaks]
+        try:
+            check_peaks(peaks, corner, ramp_us)
+        except InputStageError as error:
+            over.append(str(error))
+    print("\nLargest tail current over each ramp run, ramp and hold, against (1 + K) I0\n")
+    print(_table(["corner", "ramp", "tail", "peak uA", "at us", "VDD there V", "(1 + K) I0 uA", "peak/ceiling %"], rows))
     print(f"\nwrote {out / 'gm_vcm.png'} and {out / 'ramp.png'}")
+    if over:
+        print("input stage: " + "\n".join(over), file=sys.stderr)
+        return 1
     return 0
 
 

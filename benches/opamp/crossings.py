@@ -218,6 +218,61 @@ def run_all(corners, out_root, jobs=JOBS, bench_bars=None):
     return parallel(simulate, tasks, jobs)
 
 
+# The record of what the runs read
+
+INPUTS = (
+    "design/opamp/opamp.spice",
+    "benches/opamp/crossings.py",
+    CONFIG,
+    "signoff/opamp.limits.toml",
+    "signoff/opamp.toml",
+)
+
+
+def inputs(runs=RUNS):
+    """The files the runs read, each bench's deck among them."""
+    return sorted(set(INPUTS) | {f"benches/opamp/{run.bench}.sp" for run in runs})
+
+
+def _borrowed(name, *arguments):
+    """characterise.NAME(*arguments), from benches/opamp/characterise.py, which keeps
+    the record's code. That script imports this one, so we import it on first use.
+    Its CrossingError is raised again as ours, because it may hold another module
+    object of this file than ours (this one runs as __main__ under make, and the
+    tests load it by path)."""
+    folder = str(Path(__file__).resolve().parent)
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import characterise
+
+    try:
+        return getattr(characterise, name)(*arguments)
+    except characterise.CrossingError as error:
+        raise CrossingError(str(error)) from error
+
+
+def contents(paths):
+    """{path: sha256 of its content}. A missing file raises."""
+    return _borrowed("contents", paths)
+
+
+def record(paths):
+    """The commit, or the working tree on it, that the runs read, with the sha256 of
+    the files read. characterise names that hash only for a changed tree, so we add
+    it for a clean one."""
+    tree = _borrowed("tree", paths)
+    files = _borrowed("digest", paths)[:16]
+    return tree if files in tree else f"{tree} (sha256 of the files read: {files})"
+
+
+def check_unchanged(before, paths):
+    """A file edited while the runs went on would mix two designs in one table."""
+    after = contents(paths)
+    changed = [path for path in before if after.get(path) != before[path]]
+    if changed:
+        raise CrossingError(f"{', '.join(changed)} changed while the runs ran, so they may mix two designs")
+
+
 # The table
 
 def span(values):
@@ -255,14 +310,15 @@ def table(corners, results):
     return lines
 
 
-def runs_text():
-    """The sentence that names the run behind each column."""
+def runs_text(tree):
+    """The sentences that name the run behind each column, and the tree it ran on."""
     return [
         "",
         f"Each figure comes from `signoff sim {CONFIG} BENCH --corner CORNER --schematic`, "
         "with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` "
         "for the two ramps, and `dip` for the dip. "
-        "The bias column spans the operating points of the two startup runs and the dip run.",
+        "The bias column spans the operating points of the two startup runs and the dip run. "
+        f"The runs were made by `make crossings` on {tree}.",
     ]
 
 
@@ -288,8 +344,11 @@ def main(argv=None):
 
     try:
         corners = crossing_corners()
+        paths = inputs()
+        before, tree = contents(paths), record(paths)
         results = run_all(corners, options.out, options.jobs)
-        write_block(options.doc, table(corners, results) + runs_text())
+        check_unchanged(before, paths)
+        write_block(options.doc, table(corners, results) + runs_text(tree))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
