@@ -6,7 +6,8 @@ its two later readings, to its fix and to the test or run that covers it. Where 
 test is still to be built, the row names the build step that will build it. The rows
 R4-1 to R4-8 come from a review of the sizing's changes to the input stage (the CCDA
 dead band, the cascoded NMOS tails, the stiff CCDA units, the replica fraction and
-the Gm spread budget), run by simulating the input stage and reading the study.
+the Gm spread budget), run by simulating the input stage and reading the study. R4-9
+came from comparing the sizing's class-AB loop with the op-amp's operating point.
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +62,11 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        sizing budgets the thermal and flicker noise of every device from the study's
        noise tables.
      - The noise budget in the section "Noise" of ``doc/sizing.md`` from
-       ``make sizing``, which refuses a sizing above 24 nV/√Hz (21.5 nV/√Hz at tt),
+       ``make sizing``, which refuses a sizing above 24 nV/√Hz (21.44 nV/√Hz at tt),
        and its second simulation in ``tests/test_sizing_simulated.py``. The noise
-       bench at tt, which must agree with that budget within 20 %, follows in
-       step 3a.
+       bench at tt agrees with that budget within 20 % in
+       ``tests/test_noise_step.py`` (21.77 nV/√Hz), and holds the ``noise`` row in
+       ``signoff/opamp.toml``.
    * - DR4
      - With the first sizes, σ(Vos) at VDD/2 is 2.5 to 3.2 mV, so a trim reach of
        ±4.16 mV leaves any sample above about 4.7 mV untrimmed.
@@ -74,9 +76,11 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        The DAC feeds a binary array into one folding node and a fixed 32-LSB current
        into the other.
      - The section "Offset and trim" of ``doc/sizing.md`` from ``make sizing``, which
-       gives σ(Vos) and the reach and LSB it needs (1.03 mV, 6.0 mV and 0.19 mV at
-       tt). The 40-sample untrimmed offset
-       run and the ``offset_trimmed`` row follow in the offset and trim steps.
+       gives σ(Vos), the reach and the LSB (1.06 mV, 6.16 mV and 0.199 mV at tt).
+       In ``tests/test_opamp_netlist.py`` the DAC's units give 0.94 of their LSB
+       at tt, which takes the same share off the reach (``doc/opamp.md``). The
+       40-sample untrimmed offset run and the ``offset_trimmed`` row follow in the
+       offset and trim steps.
    * - DR5
      - Just past the end of the trim range every trial code leaves an offset of one
        sign, so a search that keeps a bit while the sign holds ends on the worst
@@ -196,8 +200,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - high
      - The start-up bench prints ``current_pct`` for the bias and both tail currents
        against their operating-point values at ramps of 10 us and 10 ms, held by the
-       ``startup_currents`` row. ``make characterise`` adds a 1 us dip of VDD to
-       0.8 V at every corner and crossing.
+       ``startup_currents`` row. ``make crossings`` adds a 1 us dip of VDD to 0.8 V
+       at the six crossings.
      - ``benches/opamp/startup.sp`` at both ramps, the rows ``startup_currents``
        and ``bias_op``, and the fault ``startup_removed`` in ``signoff/opamp.toml``,
        which ``startup_currents`` catches and ``startup`` alone does not. The 1 us
@@ -223,11 +227,12 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        and crossing. A longer output device such as 40/0.5 meets this bound and the
        stack bound.
      - The section "Output headroom" of ``doc/sizing.md`` from ``make sizing``
-       (112 mV at ff, 85 °C, 1.62 V), and its second simulation in
-       ``tests/test_sizing_simulated.py``. ``tests/test_opamp_netlist.py`` reads the
-       op-amp's operating point at both crossings. At ff, 85 °C it gives 134 mV,
-       more than the sizing's figure by more than the test's 10 %, and stands as a
-       listed miss.
+       (142 mV at ff, 85 °C, 1.62 V, the least over the corners), and its second
+       simulation in ``tests/test_sizing_simulated.py``.
+       ``tests/test_opamp_netlist.py`` holds the op-amp's operating point at both
+       crossings within 10 % of the sizing. At ff, 85 °C the operating point gives
+       136 mV. The sizing gave 112 mV there until it solved the class-AB loop for
+       the output current, and the case stood as a listed miss until then.
    * - R3-2
      - A loop-gain bound of 0.5 still lets both switches divert a fraction of 0.31 at
        K = 2.3, where each pair carries 2.4 I0 and Gm is 1.7 to 2.2 times its design
@@ -235,8 +240,8 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - high
      - The replica switches of R2-1 remove the loop, so its gain needs no bound.
      - The sections "Tail currents" (``make sizing``) and "Supply ramp"
-       (``make input-stage``) of ``doc/sizing.md``. The ``startup_currents`` row
-       follows in step 2.
+       (``make input-stage``) of ``doc/sizing.md``, and the ``startup_currents``
+       row at both ramps in ``signoff run signoff/opamp.toml``.
    * - R3-3
      - During a supply ramp below VGSn + \|VGSp\| + 2 VDSAT (1.15 V at tt, 1.44 to
        1.6 V at ss and −40 °C) neither pair conducts, so diverting switches carry
@@ -252,8 +257,9 @@ the Gm spread budget), run by simulating the input stage and reading the study.
        transient can both be dead, and their ratio can fall within 95 to 105 %.
      - medium
      - The operating point is pinned with ``.nodeset`` at the sizing's bias
-       voltages, and the deck prints ``bias_ua``, which a project row holds within
-       20 % of the sizing's value.
+       voltages, and the deck prints ``bias_ua``, which the project row ``bias_op``
+       holds within the sizing's range over the corners, widened by 20 % at each
+       end.
      - The ``.nodeset``-pinned operating point of ``benches/opamp/startup.sp``, the
        ``bias_op`` row and the fault ``startup_removed`` on ``startup_currents`` in
        ``signoff/opamp.toml``.
@@ -355,7 +361,24 @@ the Gm spread budget), run by simulating the input stage and reading the study.
      - The sizing needs five cascode bias lines, but its current budget counted
        three.
      - low
-     - The budget counts five cascode lines and six mirror lines, 190 uA in all at
-       tt since step 3a, and the op-amp's ``dc`` bench in ``signoff/opamp.toml``
-       reads 192.7 uA there.
+     - The budget counts five cascode lines and six mirror lines, 199.2 uA in all at
+       tt with the class-AB loop's output current, and the op-amp's ``dc`` bench in
+       ``signoff/opamp.toml`` reads 192.7 uA there.
      - The section "Current budget" of ``doc/sizing.md``.
+   * - R4-9
+     - The class-AB stack diodes are narrower than the devices they copy.
+       ``mp_stack_out`` is one finger 0.97 um wide and ``mn_stack_out`` one of
+       0.78 um, against fingers of about 1.94 um in ``mp_out`` and ``mn_out``, and
+       the kit models them from other size bins. In single-device ngspice runs at
+       the same current density, ``mp_stack_out`` showed a VSG 13 mV (tt) to 21 mV
+       (ff, −40 °C) below an output finger's, so the loop does not copy the stack's current ratio, and a layout
+       cannot draw the two as matched units.
+     - medium
+     - None in this step. The sizing's class-AB loop reads the study, which holds
+       one width for each length, so it predicts the output current up to 12.8 %
+       high at ff_cold. Diodes of a whole output finger at the same density would
+       need twice the stack current, about 5 uA more in all, and the supply-current
+       budget at tt has less than that to spare (section "Current budget" of
+       ``doc/sizing.md``). The choice is left to the op-amp's layout step.
+     - ``tests/test_classab.py`` holds the loop's output current within 8 % of the
+       operating point at tt. The op-amp's layout step must draw the stack.

@@ -82,11 +82,11 @@ empty HOME, pinned to two cores, and on commit 86bd72e, with CCDA2 at 2:32, 8 mi
 | `tests/test_study.py` | 1 | a single-device run against the subset's table |
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
-| `tests/test_opamp_netlist.py` | 14 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 11 codes |
+| `tests/test_opamp_netlist.py` | 12 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 9 codes |
 | `signoff/opamp.toml` | 36 | the dc, loop, noise and step benches at three corners (12), the startup bench at three corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (9), the start-up fault, which reruns startup_currents alone (6), and the three faults on the loop bench, each at three corners (9); the gm bench feeds no row and does not run |
 | `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
 | `tests/test_loop_bench.py` | 37 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
-| `tests/test_noise_step.py` | 17 | the noise and step benches, a loop deck at VDD/2 and its planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
+| `tests/test_noise_step.py` | 17 | the noise, step and loop benches and the loop bench's planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
 | `tests/test_spice.py` | 2 | a tiny bench built by `tilemint.spice.bench_deck`, with a parameter's default and with it overridden |
 

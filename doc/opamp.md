@@ -17,7 +17,7 @@ The top cell `opamp` joins six subcircuits and the two Miller capacitors.
 | Instance | Subcircuit | What it holds |
 |---|---|---|
 | `xbias` | `opamp_bias` | The beta multiplier (a PMOS mirror over one NMOS diode unit and four NMOS units on an `res_xhigh_po` resistor), its start-up, and the bias lines. Five lines are fed from `pbeta` for the NMOS side and six from `nbeta` for the PMOS side, the trim DAC's reference among them. The cascode lines set their voltage with a diode over a resistor. |
-| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:34 units) takes the NMOS replica's and feeds the PMOS tail. |
+| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:32 units) takes the NMOS replica's and feeds the PMOS tail. |
 | `xsum` | `opamp_summing` | The folded cascode. PMOS folding sources and cascodes sit on top, NMOS cascodes over a mirror sit below, and the floating class-AB control (`mp_ab` and `mn_ab`) sits between the output devices' gates in branch a. |
 | `xclassab` | `opamp_classab_bias` | Two diode stacks, each matching an output device and its floating device, which set `vbp_ab` and `vbn_ab`. |
 | `xout` | `opamp_output` | The push-pull output, `mp_out` and `mn_out` at L = 0.5 um. |
@@ -27,7 +27,20 @@ The top cell `opamp` joins six subcircuits and the two Miller capacitors.
 The start-up is a weak inverter of four long PMOS devices in series, pulled down by a
 sense device on `nbeta`. While `nbeta` is low, the inverter's output turns on
 `mn_startup`, which pulls `pbeta` down and starts the loop. Once the bias runs, the
-sense device turns `mn_startup` off again.
+sense device turns `mn_startup` off again. In the operating points of
+`tests/test_opamp_netlist.py` it then carries 0.34 pA at tt, 0.42 fA at ss, -40 °C and
+1.62 V, and 12.8 pA at ff, 85 °C and 1.62 V, and the test holds it below 0.1 % of the
+bias current. The inverter's four PMOS devices draw a steady 0.73 uA at tt through the
+sense device, 14.5 % of the 5.00 uA bias current. The sizing's supply-current budget
+has no line for it.
+
+The trim DAC's unit sources run short of the sizing's LSB. In the same test at tt, each
+of bits 0 to 4 moves the folding node's current by 0.94 of its nominal count of LSBs,
+and bit 5 by 29.9 LSB against 32. Code 32 still injects nothing, because the fixed
+source is short by the same share, but the trim reach shrinks with it. The sizing's
+reach at ss, -40 °C and 1.62 V is 5.25 mV against the 4.92 mV that the offset budget
+needs (`doc/sizing.md`), so a shortfall of 6 % there would leave almost no margin.
+The trim bench of the next step measures the reach directly.
 
 ## Ports
 
@@ -100,8 +113,9 @@ frequency that the input stage and the Miller capacitors would give without the
 higher poles.
 
 The table gives the loop's figures on the schematic at the three CI corners. They come
-from the loop and gm runs of `make characterise` on the working tree of step 3a, and
-the sign-off run of `signoff/opamp.toml` on the same tree gave the same row figures.
+from the loop and gm runs of `make characterise` on the working tree that became
+commit 86bd72e, and the sign-off run of `signoff/opamp.toml` in CI on a clean clone of
+commit 21e2d7e, whose netlist and benches are the same, gave the same row figures.
 A step K is at VCM = K × VDD/36.
 
 | Corner | GBW at VDD/2 (MHz) | Least GBW (MHz) | GBW spread (%) | Least phase margin (deg) | Least DC gain (dB) | Gm / (2π Cc) at VDD/2 (MHz) | Gm spread (%) |
@@ -161,22 +175,25 @@ showed that count too strong at the cold corners, and the targets now give 2:32.
 
 The floating class-AB control holds the output devices' gates by a translinear loop,
 but its own current follows the branch current, which moves with VCM. Operating points
-of the loop bench's circuit (ngspice on the working tree of step 3a, at VCM = 0,
-VDD/4, VDD/2, 3 VDD/4 and VDD) gave this output current, drawn for 50 uA.
+of the loop bench's circuit (ngspice on commit 21e2d7e, at VCM = 0, VDD/4, VDD/2,
+3 VDD/4 and VDD) gave this output current, drawn for 50 uA.
 
 | Corner | 0 | VDD/4 | VDD/2 | 3 VDD/4 | VDD |
 |---|---|---|---|---|---|
 | tt | 45.8 uA | 49.6 uA | 56.0 uA | 59.1 uA | 67.9 uA |
 | ss_hot | 48.8 uA | 51.4 uA | 59.5 uA | 65.0 uA | 72.2 uA |
 
-The output branch's share of the supply current therefore runs about 12 uA above
-its VDD/2 value with the input near VDD. The `iq` row is defined at VDD/2, and the loop bench holds the phase margin
+At VDD/2 the sizing's class-AB loop predicts 58.7 uA at tt and 59.4 uA at ss_hot
+(`doc/sizing.md`, section "Class-AB stack"), 4.9 % above and 0.3 % below these operating points.
+The output branch's share of the supply current runs about 12 uA above its VDD/2
+value with the input near VDD. The `iq` row is defined at VDD/2, and the loop bench holds the phase margin
 over the whole range, where the output pole moves with this current.
 
 ## Noise and step response
 
 The noise bench gives the input-referred noise at 10 kHz as 21.77 nV/√Hz at tt, 23.92
-at ss_hot and 19.10 at ff_cold, against the 30 nV/√Hz row (sign-off run of step 3a).
+at ss_hot and 19.10 at ff_cold, against the 30 nV/√Hz row (sign-off run of CI on a
+clean clone of commit 21e2d7e).
 The sizing's budget at tt is 21.44 nV/√Hz, 1.5 % below the bench, and `make test`
 holds the two within 20 %.
 
@@ -189,12 +206,18 @@ rate is 5.44 V/us at tt, 6.50 V/us at ss_hot and 4.67 V/us at ff_cold (sign-off 
 the slower one at every corner, and at ff_cold it misses the 5 V/us stretch row,
 which stands in `signoff/pending`.
 
-The GBW cross-check in `tests/test_noise_step.py` runs its own small deck at tt, which
-breaks the same loop at VDD/2 with a voltage probe alone, because the loop bench's 37
-steps do not fit the test time. A planted copy of that deck reads the frequency where
-the loop gain is 2 instead of 1, and the check must refuse it. In a separate run on the
-working tree of step 3a, the deck gave 7.12 MHz at tt, 17.9 % below 1 / (2π τ), and
-the loop bench 7.13 MHz at step 18.
+The GBW cross-check in `tests/test_noise_step.py` runs the loop bench and the step bench
+at tt and holds the loop's crossing at VDD/2 (step 18) within 25 % of 1 / (2π τ). A
+planted copy of the loop bench, made by applying `tests/faults/loop_gain_two.patch`,
+reads the frequency where the loop gain is 2 instead of 1, and the check must refuse
+it. With the netlist of commit 21e2d7e, the loop bench gave 7.13 MHz at step 18, 17.8 %
+below 1 / (2π τ), and the planted copy 4.01 MHz, 53.8 % below.
+
+The gap is what a second pole gives. For a loop gain of ωu / (s (1 + s / p2)), the
+follower's step settles with a first moment of 1 / ωu, while the loop crosses unity
+at ωu sin(PM). With the 61.9° that the loop bench gives at step 18, that puts the
+crossing at 0.88 of 1 / (2π τ), or 7.65 MHz. The op-amp has more than one pole above
+the crossing, and the bench reads 7 % below that estimate.
 
 ## Sign-off configurations
 
@@ -219,8 +242,8 @@ benches and four corners to it for `make characterise`.
 
 Each fault of `signoff/opamp.toml` applies a patch from `tests/faults/` to a copy of
 the netlist and reruns one row, which must then fail. The figures below, at tt,
-ss_hot and ff_cold, come from the sign-off run on the working tree of step 3a, which
-reported all four faults caught.
+ss_hot and ff_cold, come from the sign-off run of CI on a clean clone of commit
+21e2d7e, which reported all four faults caught.
 
 | Fault | What the patch does | Row that must fail | Nominal | With the fault |
 |---|---|---|---|---|
@@ -258,7 +281,7 @@ leaves this page alone. The table between the markers below is written by the sc
 | `ff_cold_rc_low` | 205.8 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.533 | met |
 | `ff_cold_rc_high` | 149.4 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.6818 | met |
 
-Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run.
+Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run. The runs were made by `make crossings` on commit 1054844d138a (sha256 of the files read: 89c69294cf447490).
 <!-- end crossings -->
 
 On the working tree that added the crossings, `make crossings` took 44 s and 48 s in
@@ -278,7 +301,7 @@ The supply current is the figure with the least room. It follows the beta multip
 which runs higher with low resistors and at 85 °C, and it rises with VDD. We ran the
 dc bench past the six corners above with `signoff sim signoff/opamp_crossings.toml dc
 --corner ss_hot_rc_low,ff_cold_rc_low --schematic --at vdd=1.62,1.98 --at
-temp=-40,85` on the working tree of step 3a. At 85 °C with low resistors and
+temp=-40,85` on commit 21e2d7e. At 85 °C with low resistors and
 capacitors, iq passed the 250 uA row in all four runs. It was 252.7 uA at ss and
 1.62 V, 276.3 uA at ss and 1.98 V, 265.0 uA at ff and 1.62 V and 288.5 uA at ff and
 1.98 V. With typical resistors and capacitors, `signoff sim
@@ -338,9 +361,9 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 ![Gm and GBW against input common mode](opamp/gm_gbw_vcm.png)
 
-The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The dashed curve is the plain input stage's Gm of the study, read from `build/input_stage`, where `make input-stage` left it.
+The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The dashed curve is the plain input stage's Gm of the study, read from `build/input_stage`, where `make input-stage` left it (sha256 of its three logs: f92e816908c60af5).
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on the working tree on commit 8faf5f73928e, with `design/opamp/opamp.spice`, `signoff/opamp.toml` changed or new (sha256 of the files read: b44605aa9cc64020). The 78 runs took 458 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on commit 1054844d138a. The 78 runs took 459 s, 3 at a time.
 <!-- end characterise -->
 
 ### Misses at the crossings
@@ -356,7 +379,11 @@ Miller capacitors at 0.9 of their area (37.81 um square, with CCDA2 at 2:34) wit
 5.09 MHz with both high, and the least phase margin 51.8° at ss and 52.3° at ff with
 both low, and 54.8° at ff_cold. `make sizing` with a target of 10.1 MHz, which gives
 5.7 pF, refused that Cc at 21 of its 27 corners, because the output pole then sits
-below 3.75 times the predicted GBW (DR6). We kept 6.4 pF, so the miss stands.
+below 3.75 times the predicted GBW (DR6). That run took the output devices at their
+drawn current. The sizing now solves the class-AB loop for it, which raises the
+least output pole over GBW at 6.4 pF to 4.07 (ss, -40 °C, 1.62 V). Since the GBW
+scales with 1 / Cc, 0.9 of the area would give about 3.66 there, still short of
+3.75. We kept 6.4 pF, so the miss stands.
 
 With CCDA2 at 2:34, as the sizing's search chose it, the GBW spread reached 25.4 % at
 ss, -40 °C and 1.62 V, past both `gbw_spread` and `gbw_flat`. There the count lifted

@@ -359,6 +359,7 @@ These were the runs of `make sizing` that led here, each on the targets of its r
 | 14 | folding nodes of each corner in the input-stage runs, `mn_fold` sized at its VCM = 0 V current, CCDA units 2 um long, output counts chosen from the runs | none |
 | 15 | bottom folding node at the VDSAT of `mn_fold` at its VCM = 0 V current, `fold_extra_ua` of 10 uA, Cc for 9 MHz, CCDA2 at 2:34 from the runs | none |
 | 16 | CCDA2 given as 2:32 by the targets (`ccda2_units`) after the loop bench, the search kept for its table | none |
+| 17 | output quiescent current from the class-AB loop in the headroom, output pole and supply-current budget, sizes unchanged | none, with 0.8 uA left in the supply-current budget at tt |
 
 ## Class-AB stack
 
@@ -383,11 +384,13 @@ and 85 °C. The PMOS side gains more than the NMOS side, so mp_ab takes more tha
 of the branch. The headroom, the output gm and pole and the supply current all use
 this current, and the compensation table below gives it per corner.
 
-Note that mp_stack_out is a single finger of 0.97 um, half the finger width of
-mp_out, and the kit's model puts such a narrow finger in another bin with a lower VSG
-at the same current density. The study's 2 um fingers cannot show that, so the
-loop's current comes out a few per cent high. `tests/test_classab.py` holds it
-within 8 % of the dc bench's operating point at tt.
+Note that mp_stack_out is a single finger of 0.97 um and mn_stack_out one of 0.78 um,
+against fingers of about 1.94 um in the output devices, and the kit's model puts such
+narrow fingers in other bins, with a lower VSG at the same current density. The
+study's 2 um fingers cannot show that, so the loop's current comes out a few per cent
+high, 58.7 uA at tt against 56.0 uA in the op-amp's operating point.
+`tests/test_classab.py` holds the two within 8 % at tt. Design review finding R4-9
+follows the choice this leaves for the layout.
 
 <!-- begin stack -->
 | Corner | PMOS stack (V) | NMOS stack (V) | VDD - 0.1 V |
@@ -464,6 +467,12 @@ plus the 50 mV cascode margin, and the NMOS side below does not count that.
 | ff_85_1v80 | 149 | 319 |
 | ff_85_1v98 | 156 | 322 |
 <!-- end headroom -->
+
+The output device's VSG is read at the class-AB loop's current. Before the sizing
+solved that loop it took the drawn 50 uA, scaled with the bias, and gave 112 mV at ff,
+85 °C and 1.62 V, while the op-amp's operating point there gives 136 mV. With the loop's
+68.0 uA the sizing gives 142 mV, and `tests/test_opamp_netlist.py` holds the two
+within 10 %.
 
 ## Noise
 
@@ -613,7 +622,10 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 | Total | 199.2 |
 <!-- end current -->
 
-The total stays under the 200 uA budget at tt. The bias items are the budget that
+The total stays under the 200 uA budget at tt, by 0.8 uA. The output stage's line
+is the class-AB loop's current, which runs 2.7 uA above the operating point at tt
+(section "Class-AB stack"), and the op-amp's dc bench reads 192.7 uA in all there
+(doc/opamp.md). The bias items are the budget that
 step 2's bias network must keep. The folding branches carry
 (1 + K1) I0 / 2 plus 10 uA (`fold_extra_ua`), so that the NMOS pair at its largest
 tail still leaves 10 uA in each branch. That current sets the gm of the cascodes and
@@ -714,10 +726,30 @@ Run by `make input-stage`. Tails in uA.
 | ff_cold | 10 ms | NMOS | 1.58 | 12.28 | 18.88 | 19.88 | 19.99 | 19.99 | 100.0 % |
 | ff_cold | 10 ms | PMOS | 2.60 | 12.82 | 18.34 | 19.49 | 19.98 | 19.98 | 100.0 % |
 
-On the fast ramp at ss_hot the PMOS tail reaches 20.67 uA near 1.0 V, 3 % above I0.
-There the NMOS replica has not yet turned on, so CCDA2 helps the PMOS pair, as it
-should while the NMOS pair is off. It stays far below its ceiling of (1 + K2) I0,
-88 uA.
+`make input-stage` also prints each tail's largest current over the whole run, ramp
+and hold, and fails when a tail passes its ceiling of (1 + K) I0, 34.88 uA for the
+NMOS tail and 88.00 uA for the PMOS tail. These peaks are read on the saved time
+points, a thousandth of the ramp apart.
+
+| Corner | Ramp | NMOS peak (uA) | PMOS peak (uA) |
+|---|---|---|---|
+| tt | 10 us | 20.06 at the end of the ramp | 20.84 at 5.87 us, VDD 1.06 V |
+| tt | 10 ms | 19.98 at the end | 19.98 at the end |
+| ss_hot | 10 us | 20.14 at the end of the ramp | 21.52 at 6.43 us, VDD 1.04 V |
+| ss_hot | 10 ms | 19.95 at the end | 19.94 at the end |
+| ff_cold | 10 us | 20.02 at the end | 20.03 at the end of the ramp |
+| ff_cold | 10 ms | 19.99 at the end | 19.98 at the end |
+
+On the fast ramp at ss_hot the PMOS tail peaks at 21.52 uA, 8 % above I0, with VDD
+at 1.04 V. There the NMOS replica has not yet turned on, so CCDA2 helps the PMOS
+pair, as it should while the NMOS pair is off. It stays at a quarter of its ceiling.
+
+In the same run the NMOS tail alternates between neighbouring time points by up to
+0.44 uA while VDD rises, and stops when the ramp ends. This is the thick trace in
+the plot. It is the trapezoidal integrator ringing, not the circuit. A copy of the
+deck run once with `.options method=gear` gave a smooth NMOS tail with a peak of
+19.96 uA, and the same PMOS peak of 21.52 uA. The bench keeps ngspice's default
+method.
 
 The ideal references of this bench collapse with the supply, like a real bias would.
 The real bias, with its start-up, is step 2's. Its `startup_currents` row repeats
