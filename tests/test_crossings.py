@@ -284,7 +284,7 @@ def test_file_edited_during_the_runs_fails(tmp_path, stand_in, monkeypatch, caps
     deck.write_text("* deck\n")
     monkeypatch.setenv("CROSSINGS_EDITED", str(deck))
     monkeypatch.setattr(crossings, "inputs", lambda: [str(deck)])
-    monkeypatch.setattr(crossings, "record", lambda paths: "a stand-in tree")
+    monkeypatch.setattr(crossings, "tree", lambda paths: "a stand-in tree")
     assert run_script(tmp_path, stand_in, monkeypatch, "edit") == 2
     assert "deck.sp changed while the runs ran" in capsys.readouterr().err
     assert stand_in.read_text() == PAGE
@@ -314,14 +314,12 @@ def test_record_of_a_clean_tree_names_the_commit_and_the_hash():
     paths = ["signoff/opamp.limits.toml"]
     status = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True, check=True)
     assert status.stdout == "", "the locked limits file is changed in this tree"
-    assert crossings.record(paths) == f"commit {head()} (sha256 of the files read: {files_digest(paths)})"
+    assert crossings.tree(paths) == f"commit {head()} (sha256 of the files read: {files_digest(paths)})"
 
 
 def test_record_of_a_changed_tree_names_the_hash_once(monkeypatch):
     paths = ["signoff/opamp.limits.toml"]
-    crossings.contents(paths)  # loads characterise
-    characterise = sys.modules["characterise"]
     answers = {"rev-parse": "0123456789ab\n", "status": " M signoff/opamp.limits.toml\n"}
-    monkeypatch.setattr(characterise, "git", lambda *words: answers[words[0]])
-    assert crossings.record(paths) == ("the working tree on commit 0123456789ab, with `signoff/opamp.limits.toml` "
+    monkeypatch.setattr(crossings, "git", lambda *words: answers[words[0]])
+    assert crossings.tree(paths) == ("the working tree on commit 0123456789ab, with `signoff/opamp.limits.toml` "
                                        f"changed or new (sha256 of the files read: {files_digest(paths)})")

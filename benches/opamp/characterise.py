@@ -5,7 +5,6 @@ against the rows they feed and written with a plot of Gm and GBW into doc/opamp.
 import argparse
 import hashlib
 import math
-import subprocess
 import sys
 import time
 import tomllib
@@ -15,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import crossings  # noqa: E402
-from crossings import CURRENTS, CrossingError, Run  # noqa: E402
+from crossings import CURRENTS, CrossingError, Run, check_unchanged, contents, tree  # noqa: E402
 
 ROOT = crossings.ROOT
 CONFIG = "signoff/opamp_characterise.toml"
@@ -309,45 +308,8 @@ def study_logs(folder, corners):
 
 # The run's name
 
-def git(*words):
-    try:
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise CrossingError(f"cannot run git: {error}") from error
-    if done.returncode != 0:
-        raise CrossingError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
 def inputs(runs=RUNS):
     return sorted(set(INPUTS) | {f"benches/opamp/{run.bench}.sp" for run in runs})
-
-
-def contents(paths):
-    """{path: sha256 of its content}."""
-    found = {}
-    for path in paths:
-        file = ROOT / path
-        if not file.is_file():
-            raise CrossingError(f"{path} is missing")
-        found[path] = hashlib.sha256(file.read_bytes()).hexdigest()
-    return found
-
-
-def digest(paths):
-    """sha256 of the files' names and contents."""
-    return hashlib.sha256("".join(f"{path} {sha}\n" for path, sha in contents(paths).items()).encode()).hexdigest()
-
-
-def tree(paths):
-    """The commit, or the working tree on it, that the runs read."""
-    files = digest(paths)
-    commit = git("rev-parse", "--short=12", "HEAD").strip()
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all", "--", *paths).splitlines()]
-    if not changed:
-        return f"commit {commit}"
-    return (f"the working tree on commit {commit}, with {', '.join(f'`{path}`' for path in changed)} "
-            f"changed or new (sha256 of the files read: {files[:16]})")
 
 
 # The page
@@ -538,11 +500,7 @@ def main(argv=None):
         tasks = [(corner["name"], run, options.out, rows) for corner in corners for run in RUNS]
         results = crossings.parallel(measure, tasks, options.jobs)
 
-        # The design may be edited while the runs go on, which would mix two designs
-        after = contents(inputs())
-        if after != before:
-            changed = [path for path in before if after[path] != before[path]]
-            raise CrossingError(f"{', '.join(changed)} changed while the runs ran, so they may mix two designs")
+        check_unchanged(before, inputs())
         verdicts = judge_rows(rows, results)
         seconds = time.monotonic() - start
         if study:

@@ -3,6 +3,7 @@ schematic at every corner of signoff/opamp_crossings.toml, judged and written as
 table into doc/opamp.md."""
 
 import argparse
+import hashlib
 import math
 import re
 import shutil
@@ -234,35 +235,42 @@ def inputs(runs=RUNS):
     return sorted(set(INPUTS) | {f"benches/opamp/{run.bench}.sp" for run in runs})
 
 
-def _borrowed(name, *arguments):
-    """characterise.NAME(*arguments), from benches/opamp/characterise.py, which keeps
-    the record's code. That script imports this one, so we import it on first use.
-    Its CrossingError is raised again as ours, because it may hold another module
-    object of this file than ours (this one runs as __main__ under make, and the
-    tests load it by path)."""
-    folder = str(Path(__file__).resolve().parent)
-    if folder not in sys.path:
-        sys.path.insert(0, folder)
-    import characterise
-
+def git(*words):
     try:
-        return getattr(characterise, name)(*arguments)
-    except characterise.CrossingError as error:
-        raise CrossingError(str(error)) from error
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CrossingError(f"cannot run git: {error}") from error
+    if done.returncode != 0:
+        raise CrossingError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+    return done.stdout
 
 
 def contents(paths):
     """{path: sha256 of its content}. A missing file raises."""
-    return _borrowed("contents", paths)
+    found = {}
+    for path in paths:
+        file = ROOT / path
+        if not file.is_file():
+            raise CrossingError(f"{path} is missing")
+        found[path] = hashlib.sha256(file.read_bytes()).hexdigest()
+    return found
 
 
-def record(paths):
+def digest(paths):
+    """sha256 of the files' names and contents."""
+    return hashlib.sha256("".join(f"{path} {sha}\n" for path, sha in contents(paths).items()).encode()).hexdigest()
+
+
+def tree(paths):
     """The commit, or the working tree on it, that the runs read, with the sha256 of
-    the files read. characterise names that hash only for a changed tree, so we add
-    it for a clean one."""
-    tree = _borrowed("tree", paths)
-    files = _borrowed("digest", paths)[:16]
-    return tree if files in tree else f"{tree} (sha256 of the files read: {files})"
+    the files read."""
+    files = digest(paths)[:16]
+    commit = git("rev-parse", "--short=12", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all", "--", *paths).splitlines()]
+    if not changed:
+        return f"commit {commit} (sha256 of the files read: {files})"
+    return (f"the working tree on commit {commit}, with {', '.join(f'`{path}`' for path in changed)} "
+            f"changed or new (sha256 of the files read: {files})")
 
 
 def check_unchanged(before, paths):
@@ -310,7 +318,7 @@ def table(corners, results):
     return lines
 
 
-def runs_text(tree):
+def runs_text(record):
     """The sentences that name the run behind each column, and the tree it ran on."""
     return [
         "",
@@ -318,7 +326,7 @@ def runs_text(tree):
         "with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` "
         "for the two ramps, and `dip` for the dip. "
         "The bias column spans the operating points of the two startup runs and the dip run. "
-        f"The runs were made by `make crossings` on {tree}.",
+        f"The runs were made by `make crossings` on {record}.",
     ]
 
 
@@ -345,10 +353,10 @@ def main(argv=None):
     try:
         corners = crossing_corners()
         paths = inputs()
-        before, tree = contents(paths), record(paths)
+        before, record = contents(paths), tree(paths)
         results = run_all(corners, options.out, options.jobs)
         check_unchanged(before, paths)
-        write_block(options.doc, table(corners, results) + runs_text(tree))
+        write_block(options.doc, table(corners, results) + runs_text(record))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
