@@ -25,8 +25,10 @@ check-schematic` under a second.
 
 Outside CI, `make study` took 34 to 62 s and `make sizing` about 6.5 minutes on
 eight cores here, and about 9 minutes once it also trimmed the beta multiplier at
-every corner. Most of its time goes to the input-stage runs that choose the CCDA
-unit counts, two batches of six tries at 27 corners.
+every corner. With the class-AB loop solved at every corner, `make sizing` took
+9 min 8 s on the working tree that became commit 996cabc, the device study's 32 s
+included. Most of its time goes to the input-stage runs that choose the CCDA unit
+counts, two batches of six tries at 27 corners.
 
 ## The op-amp's sign-off
 
@@ -71,6 +73,13 @@ empty HOME, pinned to two cores, and on commit 86bd72e, with CCDA2 at 2:32, 8 mi
 | One loop run at tt | `signoff sim` of the loop bench, one core | 45 to 50 s | |
 | One gm run at tt | the same for the gm bench | 42 to 45 s | |
 | Tests | `taskset -c 0,1 make test` | 2 min 2 s | 5 min |
+
+The GBW cross-check then moved onto the loop bench itself, which runs all 37 steps
+at tt in about 50 s, once plain and once as its planted copy. On the working tree
+that became commit 1054844, `taskset -c 0,1 make test` took 2 min 52 s, pytest alone
+2 min 49 s for 669 tests, with the machine's other cores idle. The whole of `.ci/run` on a clean clone of
+commit d6ad47c, which differs from it only in the documents, took 9 min 25 s with an
+empty HOME, pinned to two cores. Its pytest took 2 min 57 s.
 
 ## ngspice runs
 
