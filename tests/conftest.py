@@ -1,10 +1,13 @@
-"""Listed misses: failing cases kept in the suite, reported without failing the run."""
+"""Listed misses: failing cases kept in the suite, reported without failing the run; and the study subset that several test files read."""
 
 from pathlib import Path
 
 import pytest
 
+from tilemint import study
+
 MISSES = Path(__file__).resolve().parent / "misses.txt"
+SUBSET = Path(__file__).resolve().parents[1] / "build" / "study" / "subset"
 
 
 def read_misses(path=MISSES):
@@ -57,3 +60,11 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
             terminalreporter.write_line(f"MISS {name}: {reason}")
             for line in last:
                 terminalreporter.write_line(f"     {line}")
+
+
+@pytest.fixture(scope="session")
+def subset():
+    """The tt, 27 C study tables that `make test` builds first; built here when absent."""
+    if not any(SUBSET.glob("*.csv")):
+        study.run_study(SUBSET, subset=True, jobs=2)
+    return study.load(SUBSET)

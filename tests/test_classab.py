@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "opamp" / "opamp.spice"
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
 DC_BENCH = ROOT / "benches" / "opamp" / "dc.sp"
-SUBSET = ROOT / "build" / "study" / "subset"
 TARGETS = sizing.load_targets(ROOT / "design" / "opamp" / "targets.toml")
 GRID = TARGETS["study"]["vds_v"]
 TT = sizing.CI_CORNERS[0]
@@ -239,14 +238,6 @@ def operating_point_deck(sized):
         raise AssertionError(f"{DC_BENCH} must hold one .endc")
     body = bench.replace(".endc", "\n".join(probes) + "\n.endc")
     return spice.bench_deck(body, cells, TT.vdd_v, TT.temp_c), [f"{name}_ua" for name in paths]
-
-
-@pytest.fixture(scope="module")
-def subset():
-    """The tt, 27 C study tables that `make test` builds first; built here when absent."""
-    if not any(SUBSET.glob("*.csv")):
-        study.run_study(SUBSET, subset=True, jobs=2)
-    return study.load(SUBSET)
 
 
 def test_loop_against_the_operating_point_at_tt(subset, tmp_path):

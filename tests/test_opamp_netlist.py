@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from tilemint import spice, study
+from tilemint import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "opamp" / "opamp.spice"
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
-SUBSET = ROOT / "build" / "study" / "subset"
 CROSSINGS = {"ss_cold_low": ("ss", -40, 1.62), "ff_hot_low": ("ff", 85, 1.62)}
 
 
@@ -106,16 +105,15 @@ def runs(tmp_path_factory):
 
 # Bias current against the beta multiplier's equation
 
-def test_bias_current_against_the_beta_multiplier_equation(runs):
+def test_bias_current_against_the_beta_multiplier_equation(runs, subset):
     """I R = VGS(1 unit) - VGS(4 units). Near weak inversion that difference is
     ln(4) / (gm/ID), with gm/ID taken at the geometric mean of the two densities."""
     size = sizing()
     unit = size["device"]["mn_beta_unit"]
     ohms = size["resistor"]["beta"]["ohms"]
-    table = study.load(SUBSET)
     simulated = runs["tt"]["bias"]
     density = simulated * 1e-6 / unit["w"] / 2
-    gm_id = table.point(unit["model"], "tt", 27, unit["l"], density, 0.3).gm_id
+    gm_id = subset.point(unit["model"], "tt", 27, unit["l"], density, 0.3).gm_id
     expected = math.log(4) / gm_id / ohms * 1e6
     assert simulated == pytest.approx(expected, rel=0.15), f"{simulated:.3f} uA simulated, {expected:.3f} uA from the equation"
     assert simulated == pytest.approx(size["bias"]["bias_ua_tt"], rel=0.05)

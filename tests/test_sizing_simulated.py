@@ -8,12 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from tilemint import sizing, spice, study
+from tilemint import sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "opamp" / "sizing.toml"
 TARGETS = ROOT / "design" / "opamp" / "targets.toml"
-SUBSET = ROOT / "build" / "study" / "subset"
 PENDING = ROOT / "signoff" / "pending"
 
 NOISE_TOLERANCE = 0.12
@@ -264,14 +263,6 @@ def sized():
 @pytest.fixture(scope="module")
 def targets():
     return tomllib.loads(TARGETS.read_text())
-
-
-@pytest.fixture(scope="module")
-def subset():
-    """The tt, 27 C study tables that `make test` builds first; built here when absent."""
-    if not any(SUBSET.glob("*.csv")):
-        study.run_study(SUBSET, subset=True, jobs=2)
-    return study.load(SUBSET)
 
 
 @pytest.fixture(scope="module")
