@@ -87,5 +87,12 @@ INPUT_STAGE_RUNS ?= build/input_stage
 characterise: $(STAMP)
 	$(PY) benches/opamp/characterise.py $(if $(INPUT_STAGE_RUNS),--study $(INPUT_STAGE_RUNS))
 
+# Supply-current study outside CI: the current branch by branch at tt and
+# ff_hot_rc_low, the shares of its spread over the box, and the least GBW split
+# into Gm, Cc and the crossing's share, written into doc/opamp.md
+.PHONY: supply
+supply: $(STAMP)
+	$(PY) benches/opamp/supply.py
+
 clean:
 	rm -rf build

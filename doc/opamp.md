@@ -397,3 +397,8 @@ corner of `make characterise` but the four at the other supply. The largest spre
 was 22.5 %, so the targets now give CCDA2 as 2:32, and `make sizing` keeps the search
 only for its table. On the resized netlist the largest spread over every corner is
 22.1 %, at ss, -40 °C and 1.62 V (section "Characterisation").
+
+## Supply current over the box
+
+<!-- begin supply -->
+<!-- end supply -->
