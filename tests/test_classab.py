@@ -205,7 +205,8 @@ class EveryLaw(LawTable):
 def test_evaluate_takes_the_output_stage_at_the_given_current(output_ua):
     design = loop_design(WIDTHS, CURRENTS)
     devices = EveryDevice(design.devices)
-    values = {"i0_ua": 20.0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07}
+    values = {"i0_ua": 20.0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07,
+              "fold_bottom_largest_ua": 60.0}
     table = EveryLaw(laws().laws)
     figures = sizing.evaluate(Design(values, devices, {}, {}), table, TT, TARGETS, output_ua)
     vsg_out = table.vgs(LENGTHS["mp_out"], output_ua * 1e-6 / WIDTHS["mp_out"], sizing.vds_of(devices["mp_out"], TT))

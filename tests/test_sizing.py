@@ -62,9 +62,9 @@ def test_constant_gm_k_fails_on_a_garbled_gm():
     def gm_lost_at_high_current(tail_ua):
         return weak_gm(tail_ua) if tail_ua < 100 else math.nan
 
-    with pytest.raises(ValueError, match="NaN"):
+    with pytest.raises(SizingError, match="NaN"):
         sizing.constant_gm_k(gm_lost_at_high_current, 2 * weak_gm(I0), I0)
-    with pytest.raises(ValueError, match="NaN"):
+    with pytest.raises(SizingError, match="NaN"):
         sizing.constant_gm_k(weak_gm, math.nan, I0)
 
 
@@ -480,10 +480,11 @@ class NamedTable:
         return study.DevicePoint(model, process, temp_c, l, density, vds_v, vsb_v, **figures)
 
 
-def evaluate_stub(given):
-    values = {"i0_ua": I0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07}
+def evaluate_stub(given, output_ua=50.0):
+    values = {"i0_ua": I0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07,
+              "fold_bottom_largest_ua": 60.0}
     result = sizing.Design(values, NamedDevices(), {}, {})
-    return sizing.evaluate(result, NamedTable(result.devices, given), sizing.CI_CORNERS[0], TARGETS)
+    return sizing.evaluate(result, NamedTable(result.devices, given), sizing.CI_CORNERS[0], TARGETS, output_ua)
 
 
 @pytest.mark.parametrize("vgs_p, vgs_n, expected", [(0.45, 0.55, 100.0), (0.62, 0.40, 30.0)], ids=["pmos_less", "nmos_less"])

@@ -152,15 +152,28 @@ def fingers(w, finger_um=2.0, multiple=1):
 
 def constant_gm_k(gm_side, gm_mid, i0_ua, k_max=8.0):
     """K with gm_side((1 + K) I0) = gm_mid. `gm_side` takes a tail current in uA and
-    returns the pair's gm (each device at half the tail)."""
+    returns the pair's gm (each device at half the tail). A gm that is NaN, infinite
+    or not positive, from either side, raises SizingError, because the study has no
+    point there and any K found past it would be wrong."""
+    if not (math.isfinite(gm_mid) and gm_mid > 0):
+        raise SizingError(f"the gm of both pairs is {_figure(gm_mid)} uS, not a positive number")
+
     def error(k):
-        return gm_side((1 + k) * i0_ua) - gm_mid
+        tail = (1 + k) * i0_ua
+        gm = gm_side(tail)
+        if not (math.isfinite(gm) and gm > 0):
+            raise SizingError(f"one pair's gm is {_figure(gm)} uS at a tail of {tail:.4g} uA, not a positive number")
+        return gm - gm_mid
 
     if error(0.0) >= 0:
         raise SizingRefused("constant gm", f"one pair alone already gives {gm_side(i0_ua):.1f} uS against {gm_mid:.1f} uS for both")
     if error(k_max) < 0:
         raise SizingRefused("constant gm", f"no K up to {k_max} brings one pair to {gm_mid:.1f} uS")
     return brentq(error, 0.0, k_max, xtol=1e-6)
+
+
+def _figure(value):
+    return "NaN" if isinstance(value, float) and math.isnan(value) else repr(value)
 
 
 def worst_deviation(k, sides, i0_ua):
@@ -655,6 +668,8 @@ def _size_trim(result, table, targets, grid):
     bits = targets["design"]["dac_bits"]
     worst_need = 0.0
     for corner in grid:
+        # dac_unit is added below, so this sigma leaves out the DAC's own groups. The
+        # tenth to spare covers them, and evaluate checks the reach with them counted.
         figures = signal_path(result, table, corner)
         need = (budget["trim_sigmas"] * figures["offset_sigma_mv"] + budget["trim_extra_mv"]) * figures["gm_us"] / (2 ** (bits - 1) - 1) / 1e3
         worst_need = max(worst_need, need)
@@ -851,8 +866,18 @@ def tune_beta(result, targets, corners, fit, folder, jobs):
     return table, {name: run["bias_ua"] for name, run in runs.items()}
 
 
+DAC_GROUP_UNITS = 32  # units in the bit-5 group and in the fixed group
+
+
+def dac_group(unit):
+    """One of the trim DAC's two 32-unit groups at code 32, as one device."""
+    return replace(unit, w=unit.w * DAC_GROUP_UNITS, id_ua=unit.id_ua * DAC_GROUP_UNITS)
+
+
 def signal_path(result, table, corner):
-    """Gm, noise and offset at VDD/2 at one corner, from the study."""
+    """Gm, noise and offset at VDD/2 at one corner, from the study. The noise and
+    sigma(Vos) count the trim DAC's two 32-unit groups once `dac_unit` is in the
+    design."""
     d = result.devices
     v = result.values
     i0 = v["i0_ua"]
@@ -867,9 +892,8 @@ def signal_path(result, table, corner):
         psd = point.noise_10k_v2_um / d[name].w
         gm = point.gm_id * d[name].id_ua
         terms += [(gm, psd), (gm, psd)]
-    if "dac_unit" in d:
-        unit = d["dac_unit"]
-        group = replace(unit, w=unit.w * 32, id_ua=unit.id_ua * 32)
+    group = dac_group(d["dac_unit"]) if "dac_unit" in d else None
+    if group is not None:
         point = operating(table, group, corner)
         terms += [(point.gm_id * group.id_ua, point.noise_10k_v2_um / group.w)] * 2
     a_vt = mismatch_coefficients()
@@ -879,6 +903,12 @@ def signal_path(result, table, corner):
         vsb = vsb_n if name == "mn_in" else 0.0
         gm = operating(table, device, corner, vsb_v=vsb).gm_id * device.id_ua
         mismatch.append((gm, a_vt[device.model], device.w, device.l))
+
+    # At code 32 the bit-5 group feeds fold_na and the fixed group fold_nb, a matched
+    # pair whose threshold mismatch reaches the input by the group's gm over Gm
+    if group is not None:
+        gm = operating(table, group, corner).gm_id * group.id_ua
+        mismatch.append((gm, a_vt[group.model], group.w, group.l))
     return {
         "gm_us": gm_total,
         "gm_n_us": gm_n,
@@ -902,18 +932,29 @@ def with_bias(result, scale):
     return Design(values, devices, result.capacitors, result.resistors)
 
 
-def evaluate(result, table, corner, targets, output_ua=None):
+def loop_current(output_ua):
+    """The class-AB loop's output current, which must be a positive number. The drawn
+    current never stands in for it, because the loop's current differs from it, by over
+    a third at ff, 85 C and 1.62 V."""
+    if output_ua is None or isinstance(output_ua, bool) or not isinstance(output_ua, (int, float)):
+        raise SizingError(f"the class-AB loop's output current is needed, not {output_ua!r}")
+    if not (math.isfinite(output_ua) and output_ua > 0):
+        raise SizingError(f"the class-AB loop's output current must be positive and finite, not {output_ua!r} uA")
+    return float(output_ua)
+
+
+def evaluate(result, table, corner, targets, output_ua):
     """Every figure of one corner that the study alone gives (no input-stage run).
-    `output_ua` is the output stage's quiescent current there, from class_ab_loop;
-    without it the drawn current stands in."""
+    `output_ua` is the output stage's quiescent current there, from class_ab_loop.
+    A missing, non-finite or non-positive current raises SizingError."""
     d = result.devices
     v = result.values
     budget = targets["budget"]
+    quiescent = loop_current(output_ua)
     figures = signal_path(result, table, corner)
     figures["gbw_mhz"] = gbw_mhz(figures["gm_us"], v["cc_pf"])
 
     # Output stage at the quiescent current
-    quiescent = v["output_quiescent_ua"] if output_ua is None else output_ua
     out_p = operating(table, d["mp_out"], corner, quiescent)
     out_n = operating(table, d["mn_out"], corner, quiescent)
     gm_out = (out_p.gm_id + out_n.gm_id) * quiescent
@@ -932,9 +973,10 @@ def evaluate(result, table, corner, targets, output_ua=None):
     figures["classab_stack_n_v"] = stack_n
     figures["classab_stack_v"] = max(stack_p, stack_n)
 
-    # Output headroom, both sides
+    # Output headroom, both sides. The bottom folding node sits at the mirror's VDSAT
+    # at its largest current (see folding_nodes), so the NMOS side counts that VDSAT.
     head_p = output_headroom_mv(out_p.vgs_v, operating(table, d["mp_fold"], corner).vdsat_v, operating(table, d["mp_fold_cascode"], corner).vdsat_v)
-    head_n = output_headroom_mv(out_n.vgs_v, operating(table, d["mn_fold"], corner).vdsat_v, operating(table, d["mn_fold_cascode"], corner).vdsat_v)
+    head_n = output_headroom_mv(out_n.vgs_v, bottom_fold_vdsat(result, table, corner), operating(table, d["mn_fold_cascode"], corner).vdsat_v)
     figures["output_headroom_p_mv"] = head_p
     figures["output_headroom_n_mv"] = head_n
     figures["output_headroom_mv"] = min(head_p, head_n)
@@ -978,10 +1020,11 @@ def refusals(figures, corner, targets):
     return found
 
 
-def quiescent_items(result, output_ua=None):
+def quiescent_items(result, output_ua):
     """Supply current, part by part, in uA: at tt for the drawn design, at a corner for
     one scaled by with_bias. `output_ua` is the output stage's current from
-    class_ab_loop; without it the drawn current stands in."""
+    class_ab_loop; a missing, non-finite or non-positive one raises SizingError."""
+    output = loop_current(output_ua)
     v = result.values
     f_i0 = v["replica_fraction"] * v["i0_ua"]
     reference = (1 - v["ccda_dead_band"]) * f_i0
@@ -990,7 +1033,7 @@ def quiescent_items(result, output_ua=None):
         "folding sources (two)": 2 * v["fold_ua"],
         "PMOS pair tail": v["i0_ua"],
         "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
-        "output stage": v["output_quiescent_ua"] if output_ua is None else output_ua,
+        "output stage": output,
         "class-AB stacks (two)": 2 * v["classab_bias_ua"],
         "cascode bias (five lines)": 5 * v["cascode_bias_ua"],
         "beta multiplier (two branches)": 2 * v["reference_ua"],
@@ -1175,11 +1218,51 @@ def chosen_units(searched, design):
     return (tuple(searched[0]), tuple(given))
 
 
+SEARCH_BATCHES = 3
+SEARCH_STEP = 3  # counts a batch moves past an edge
+
+
+def least_count(m):
+    """The least output count that unit_candidates gives for M diode units: 1, or 2
+    when M is odd, because both counts odd is refused."""
+    return 2 if m % 2 else 1
+
+
+def search_edge(spreads, floor=1):
+    """The best output count of one CCDA and where it sits among the counts tried.
+    `spreads` maps each count N tried to its worst Gm spread (%) over the corners. The
+    best count has the least worst spread, ties keeping the count tried first. Returns
+    (N, side), side +1 when N is the greatest count tried, -1 when it is the least and
+    0 inside. A best count at `floor`, the least count the search can reach, is inside,
+    because no batch can go below it. An empty table or a spread that is not a finite
+    number raises SizingError."""
+    if not spreads:
+        raise SizingError("no CCDA output counts were tried")
+    for count, spread in spreads.items():
+        if not isinstance(spread, (int, float)) or isinstance(spread, bool) or not math.isfinite(spread):
+            raise SizingError(f"the worst spread of output count {count} is {_figure(spread)}, not a number")
+    best = worst(spreads, key=lambda count: spreads[count])
+    if best == max(spreads):
+        return best, 1
+    if best == min(spreads) and best > floor:
+        return best, -1
+    return best, 0
+
+
 def refine_units(result, targets, table, corners, nodes, work, jobs):
     """The minimax K comes from the study's gm alone. Here each CCDA's output count is
     chosen again from input-stage runs at every corner, which also see a pair leaving
     saturation near its rail: CCDA2's count by the worst spread below VDD/2, CCDA1's
-    by the worst above it."""
+    by the worst above it.
+
+    A batch of counts is run around the centres, and while a side's best count sits
+    at the edge of the counts tried (search_edge), one more batch is run past it,
+    SEARCH_BATCHES at most. A side still at its edge after the last batch raises
+    SizingRefused with the budget "ccda units", because the spread still falls past
+    the counts tried and the count is undecided. It is raised, not gathered under
+    [refused] with the other budgets, because every later figure of the sizing rests
+    on the counts; the remedy is a wider search or counts given with --units or
+    ccda2_units."""
     v = result.values
     (m1, n1), (m2, n2) = v["ccda1_units"], v["ccda2_units"]
     candidate = work / "candidate.toml"
@@ -1187,27 +1270,32 @@ def refine_units(result, targets, table, corners, nodes, work, jobs):
     high, low = {}, {}
     table_rows = []
 
-    # A batch of counts around the centres; while a side's best count sits at the
-    # batch's edge, one more batch is run past it, three batches at most.
-    for batch in range(3):
+    for batch in range(SEARCH_BATCHES):
         ones, twos = unit_candidates(m1, n1), unit_candidates(m2, n2)
         count = max(len(ones), len(twos))
         candidates = {f"try_{batch}_{index}": ((m1, ones[min(index, len(ones) - 1)]), (m2, twos[min(index, len(twos) - 1)]))
                       for index in range(count)}
         runs = run_stage(candidate, corners, nodes, work / "units", jobs, kinds=("flat",), candidates=candidates)
         for label, units in candidates.items():
-            high[units[0]] = max(half_spreads(runs[(label, c.name, "flat")])[1] for c in corners)
-            low[units[1]] = max(half_spreads(runs[(label, c.name, "flat")])[0] for c in corners)
-            table_rows.append([label, f"{units[0][0]}:{units[0][1]}", f"{high[units[0]]:.1f}", f"{units[1][0]}:{units[1][1]}", f"{low[units[1]]:.1f}"])
-        best_one = worst(high, key=lambda units: high[units])
-        best_two = worst(low, key=lambda units: low[units])
-        edge_one = best_one[1] in (min(n for _, n in high), max(n for _, n in high))
-        edge_two = best_two[1] in (min(n for _, n in low), max(n for _, n in low))
+            high[units[0][1]] = max(half_spreads(runs[(label, c.name, "flat")])[1] for c in corners)
+            low[units[1][1]] = max(half_spreads(runs[(label, c.name, "flat")])[0] for c in corners)
+            table_rows.append([label, f"{units[0][0]}:{units[0][1]}", f"{high[units[0][1]]:.1f}",
+                               f"{units[1][0]}:{units[1][1]}", f"{low[units[1][1]]:.1f}"])
+        best_one, edge_one = search_edge(high, least_count(m1))
+        best_two, edge_two = search_edge(low, least_count(m2))
         if not (edge_one or edge_two):
-            break
-        n1 = best_one[1] + (3 if best_one[1] == max(n for _, n in high) else -3)
-        n2 = best_two[1] + (3 if best_two[1] == max(n for _, n in low) else -3)
-    return (best_one, best_two), table_rows
+            return ((m1, best_one), (m2, best_two)), table_rows
+
+        # Past the top edge the next batch moves up, otherwise down; a side already
+        # inside moves down too, so that its half of each run tries new counts.
+        n1 = best_one + (SEARCH_STEP if edge_one > 0 else -SEARCH_STEP)
+        n2 = best_two + (SEARCH_STEP if edge_two > 0 else -SEARCH_STEP)
+
+    stuck = [f"{name}'s best count {m}:{best} ({spreads[best]:.1f} %) is the {'greatest' if edge > 0 else 'least'} "
+             f"of {m}:{min(spreads)} to {m}:{max(spreads)}"
+             for name, m, best, edge, spreads in (("CCDA1", m1, best_one, edge_one, high), ("CCDA2", m2, best_two, edge_two, low))
+             if edge]
+    raise SizingRefused("ccda units", f"after {SEARCH_BATCHES} batches {' and '.join(stuck)}, so the spread may fall further past them")
 
 
 def main(argv=None):

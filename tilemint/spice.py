@@ -10,7 +10,16 @@ from pathlib import Path
 from tilemint.tech import kit_root
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-RUN_TIMEOUT_S = 900
+
+# Count limits of every run, as ngspice's own options. ngspice raises a Newton limit
+# below 100 to 100, so each solve of an op, a dc point or a transient point gives up
+# after 100 iterations. itl2 also paces the gmin and source stepping, so it keeps its
+# default of 50. gminsteps and itl6 (srcsteps) at 1 keep ngspice's adaptive stepping,
+# which gives up once its step shrinks below a fixed floor; after that ngspice 45 tries
+# a transient op, which ends at "timestep too small". itl3, itl5 and limpts are read
+# but not used by ngspice, so none is given. A run that still hangs is left to CI's
+# own time limit.
+RUN_LIMITS = (("itl1", 100), ("itl2", 50), ("itl4", 10), ("gminsteps", 1), ("itl6", 1))
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -41,31 +50,29 @@ def model_library(process):
 
 
 def spiceinit_text():
-    """The kit's spinit (ngbehavior=hsa and the rest) with one thread."""
+    """The kit's spinit (ngbehavior=hsa and the rest) with one thread and RUN_LIMITS.
+    An `option` line in .spiceinit applies to the circuit that the run loads."""
     try:
         spinit = kit_root() / "libs.tech" / "ngspice" / "spinit"
     except RuntimeError as error:
         raise SpiceError(str(error)) from error
     if not spinit.is_file():
         raise SpiceError(f"the kit's ngspice spinit is missing: {spinit}")
-    return spinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
+    limits = " ".join(f"{name}={value}" for name, value in RUN_LIMITS)
+    return spinit.read_text().rstrip("\n") + f"\nset num_threads=1\noption {limits}\n"
 
 
 def run(deck, folder, name="deck.sp"):
     """Writes the deck and a .spiceinit into `folder`, runs ngspice in batch mode
-    there and returns its output. A non-zero exit or an `Error` line raises."""
+    there and returns its output. A non-zero exit or an `Error` line raises. The run
+    is bounded by the counts of RUN_LIMITS only."""
     ngspice = ngspice_path()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / name).write_text(deck)
-    try:
-        done = subprocess.run(
-            [ngspice, "-b", name], cwd=folder, capture_output=True, text=True,
-            timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice ran past {RUN_TIMEOUT_S} s in {folder}") from error
+    done = subprocess.run([ngspice, "-b", name], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)
     if done.returncode != 0:

@@ -431,10 +431,16 @@ cascode, plus 50 mV (R3-1), and likewise on the NMOS side. The output PMOS runs 
 gm/ID 8, higher in density than the first plan's, so that its VSG at ff and 85 °C
 still clears both VDSATs.
 
-Both sides take the folding devices' VDSAT at their mid-supply current, the op-amp's
-operating point at VDD/2. Note that the bottom folding node is set for the larger
-VCM = 0 V current (see Devices), so at tt it sits 72 mV above the mid-supply VDSAT
-plus the 50 mV cascode margin, and the NMOS side below does not count that.
+The PMOS side takes the top folding source's VDSAT at its mid-supply current, the
+op-amp's operating point at VDD/2. The NMOS side takes the VDSAT that sets the bottom
+folding node at each corner, which is the mirror's VDSAT at its largest current, at
+VCM = 0 V (`bottom_fold_vdsat`, see Devices). That node is held by its cascode at one
+voltage over the whole input range, so this is where it really sits. At tt it is 72 mV
+above the mid-supply VDSAT, and the NMOS side is that much smaller than a reading at
+mid-supply would give. Both sides take the cascode's VDSAT at its mid-supply current.
+
+Note that the table below comes from a `make sizing` run before this rule, when the
+NMOS side still read the mirror's VDSAT at mid-supply. The next run brings it up to date.
 
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
@@ -528,13 +534,22 @@ VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
 
 σ(Vos) at VDD/2 sums, in quadrature, each matched pair's threshold mismatch
 referred to the input by its gm over Gm. The pairs counted are the two input pairs,
-the top folding sources and the bottom folding devices, with A_VT read from the kit's
-`sw_mm_vth0` parameters (5.456 mV·um for `nfet_01v8_lvt`, 10.89 mV·um for
-`pfet_01v8_lvt`). The trim DAC's binary array spans 0 to 63 LSB against a fixed 32
-LSB, so the shorter side reaches 31 LSB. The LSB current is set so that this reach is
-at least 4 σ + 0.5 mV at the corner of largest Gm, with a tenth to spare for the
-units' own mismatch. The table above gives σ, the reach and the LSB in millivolts at
-every corner. The LSB stays far below 0.6 mV everywhere.
+the top folding sources, the bottom folding devices and the trim DAC's two 32-unit
+groups, with A_VT read from the kit's `sw_mm_vth0` parameters (5.456 mV·um for
+`nfet_01v8_lvt`, 10.89 mV·um for `pfet_01v8_lvt`). At code 32 the bit-5 group of 32
+`dac_unit` devices feeds `fold_na` and the fixed group of 32 feeds `fold_nb`, so the
+two groups form a matched pair. Each group is counted as one device of W = 32 w and
+L = l at 32 LSB, and its gm over Gm refers its mismatch to the input. With the drawn
+unit of 2 um by 4 um, for example, each group's σ(VT) is 10.89 mV·um / 16 um, or 0.68 mV.
+
+The trim DAC's binary array spans 0 to 63 LSB against a fixed 32 LSB, so the shorter
+side reaches 31 LSB. The LSB current is set so that this reach is at least
+4 σ + 0.5 mV at the corner of largest Gm, with a tenth to spare for the units' own
+mismatch. The LSB is sized before the DAC exists, so the σ it is sized on leaves out
+the DAC's groups. The reach is then checked at every corner against the σ with them
+counted. The table above gives σ, the reach and the LSB in millivolts at every corner.
+The LSB stays far below 0.6 mV everywhere. Note that its σ column comes from a
+`make sizing` run before the DAC's groups were counted, and the next run adds them.
 
 ## Compensation and output pole
 
