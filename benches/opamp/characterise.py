@@ -1,10 +1,13 @@
-"""Characterisation of the op-amp outside CI: the loop, gm, step, startup, noise and dc
-benches on the schematic at every corner of signoff/opamp_characterise.toml, judged
-against the rows they feed and written with a plot of Gm and GBW into doc/opamp.md."""
+"""Characterisation of the op-amp outside CI: the dc, noise and loop benches on the
+schematic over the specification's operating box, the gm, step and startup benches at
+every corner of signoff/opamp_characterise.toml, judged against the rows they feed and
+written with a plot of Gm and GBW into doc/opamp.md."""
 
 import argparse
 import hashlib
 import math
+import re
+import subprocess
 import sys
 import time
 import tomllib
@@ -34,6 +37,13 @@ MID = STEPS // 2
 PLOT_CORNERS = ("tt", "ss_hot", "ff_cold")
 PROCESSES = ("tt", "ss", "ff")
 
+# The specification's operating box. Resistors and capacitors move together.
+SUPPLIES = (1.62, 1.98)
+TEMPERATURES = (-40.0, 85.0)
+PASSIVES = ("low", "typical", "high")
+BOX_ARGUMENTS = ("--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES),
+                 "--at", "temp=" + ",".join(f"{temp:g}" for temp in TEMPERATURES))
+
 # A summary line is printed to six digits like the steps it sums up, so it must
 # agree with them to within this
 MIN_TOLERANCE = 1e-5
@@ -58,6 +68,12 @@ RUNS = (
     Run("noise", "noise", (), {"vn_10k_nv": 1}),
     crossing_run("dc"),
 )
+
+# Where each run goes: over the box at these passive settings, at every corner of
+# the configurations, or at the plot's corners only
+BOX_RUNS = {"loop": ("low", "high"), "noise": PASSIVES, "dc": PASSIVES}
+NAMED_RUNS = ("gm", "step", "startup_10us")
+PLOT_RUNS = ("loop",)
 
 # Files whose state names the run, beside the decks of RUNS
 INPUTS = (
@@ -102,12 +118,41 @@ class Verdict:
     left_out: str
 
 
+@dataclass(frozen=True)
+class BoxCorner:
+    """One of the operating box's extreme corners."""
+
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+    @property
+    def name(self):
+        return describe(self.process, self.vdd, self.temp, self.passives)
+
+
+@dataclass(frozen=True)
+class Task:
+    """One signoff sim run: the run at a corner of the configurations, or, with box,
+    at the box corners that --at makes of it."""
+
+    corner: str
+    run: Run
+    box: tuple = ()
+
+    @property
+    def labels(self):
+        """The corner names its results carry."""
+        return [point.name for point in self.box] if self.box else [self.corner]
+
+
 # Corners
 
 def config_corners(config):
     """[(corner, file)] of a configuration and of every file it includes. Each file
-    is read once and the locked limits go first, as signoff merges them, and a
-    corner named twice keeps its first entry."""
+    is read once and the locked limits go first, as signoff merges them. A corner
+    name given in two files raises, as it does in signoff."""
     seen, found = set(), {}
 
     def read(path):
@@ -128,7 +173,9 @@ def config_corners(config):
         for key in ("name", "process", "vdd", "temp"):
             if key not in corner:
                 raise CrossingError(f"a corner of {path} has no {key}")
-        found.setdefault(corner["name"], (corner, path))
+        if corner["name"] in found:
+            raise CrossingError(f"corner {corner['name']} is named in {found[corner['name']][1]} and in {path}")
+        found[corner["name"]] = (corner, path)
     return list(found.values())
 
 
@@ -145,6 +192,70 @@ def characterise_corners(config=ROOT / CONFIG):
     if missing:
         raise CrossingError(f"{config} has no corner {', '.join(missing)}, which the plot needs")
     return own, others
+
+
+def passives(corner):
+    """low, typical or high for a corner whose resistors and capacitors move together,
+    else None."""
+    res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+    return res if res == cap else None
+
+
+def describe(process, vdd, temp, setting):
+    return f"{process}, {vdd:g} V, {temp:g} °C, R and C {setting}"
+
+
+def corner_text(corner):
+    setting = passives(corner)
+    if setting is None:
+        return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C, R {corner.get('res', 'typical')}, C {corner.get('cap', 'typical')}"
+    return describe(corner["process"], corner["vdd"], corner["temp"], setting)
+
+
+def box_bases(corners):
+    """{(process, passives): name} of the corner that each process and passive setting
+    of the box is run from, the first of the configurations' corners that sets
+    nothing else. Supply and temperature come from --at, so the base's own do not
+    matter."""
+    bases = {}
+    for corner in corners:
+        setting = passives(corner)
+        if setting is None or set(corner) - {"name", "process", "vdd", "temp", "res", "cap"}:
+            continue
+        bases.setdefault((corner["process"], setting), corner["name"])
+    wanted = [(process, setting) for process in PROCESSES for setting in PASSIVES
+              if any(setting in settings for settings in BOX_RUNS.values())]
+    missing = [f"{process} with R and C {setting}" for process, setting in wanted if (process, setting) not in bases]
+    if missing:
+        raise CrossingError(f"no corner to run the box from at {', '.join(missing)}")
+    return {key: bases[key] for key in wanted}
+
+
+def box_corners(process, setting):
+    return tuple(BoxCorner(process, vdd, temp, setting) for vdd in SUPPLIES for temp in TEMPERATURES)
+
+
+def plan(corners, runs=RUNS):
+    """The signoff sim runs, those that take longest first: each box run from its base
+    corners, each named run at every corner, and each plot run at the plot's corners."""
+    bases = box_bases(corners)
+    tasks = []
+    for run in runs:
+        if run.name in BOX_RUNS and run.arguments:
+            raise CrossingError(f"the {run.name} run sets {' '.join(run.arguments)}, which the box's folder names leave out")
+        for (process, setting), base in bases.items():
+            if setting in BOX_RUNS.get(run.name, ()):
+                tasks.append(Task(base, run, box_corners(process, setting)))
+        if run.name in PLOT_RUNS:
+            tasks += [Task(name, run) for name in PLOT_CORNERS]
+        if run.name in NAMED_RUNS:
+            tasks += [Task(corner["name"], run) for corner in corners]
+    return tasks
+
+
+def planned(tasks):
+    """{(corner, run name)} of every result the tasks make."""
+    return {(label, task.run.name) for task in tasks for label in task.labels}
 
 
 # Rows
@@ -235,16 +346,19 @@ def judge_rows(rows, results):
     return verdicts
 
 
-def check_exit(result, rows):
+def check_exit(results, rows):
     """signoff sim exits non-zero exactly when a binding row of its configuration
-    misses at this run. Any other exit, or a miss it did not see, leaves the run
-    undecided and raises. The project's own rows are not in that configuration."""
-    locked = [row for row in rows if row.run == result.run and row.source == LIMITS.name and not row.stretch]
-    missed = [row.name for row in locked for value in result.figures[row.figure] if margin(row, value) < 0]
-    if result.exit_code != 0 and not missed:
-        raise CrossingError(f"{result.corner} {result.run.name}: signoff sim exited {result.exit_code}, though every row is met")
-    if result.exit_code == 0 and missed:
-        raise CrossingError(f"{result.corner} {result.run.name}: {', '.join(dict.fromkeys(missed))} missed, though signoff sim exited 0")
+    misses at one of the results of its run. Any other exit, or a miss it did not
+    see, leaves the run undecided and raises. The project's own rows are not in that
+    configuration."""
+    first = results[0]
+    locked = [row for row in rows if row.run == first.run and row.source == LIMITS.name and not row.stretch]
+    missed = [row.name for result in results for row in locked for value in result.figures[row.figure] if margin(row, value) < 0]
+    where = f"{first.corner} {first.run.name}" if len(results) == 1 else f"{first.run.name} at {'; '.join(result.corner for result in results)}"
+    if first.exit_code != 0 and not missed:
+        raise CrossingError(f"{where}: signoff sim exited {first.exit_code}, though every row is met")
+    if first.exit_code == 0 and missed:
+        raise CrossingError(f"{where}: {', '.join(dict.fromkeys(missed))} missed, though signoff sim exited 0")
 
 
 # Sweeps
@@ -325,29 +439,39 @@ def limit_text(row):
     return f"at least {row.low:g}{unit}" if row.low is not None else f"at most {row.high:g}{unit}"
 
 
-def rows_table(verdicts):
+def where_text(value, named):
+    corner = f"`{value.corner}`" if value.corner in named else value.corner
+    return corner + (f", {value.where}" if value.where else "")
+
+
+def rows_table(verdicts, named):
     lines = ["| Row | Kind | Figure | Limit | Worst | Where | Result |", "|---|---|---|---|---|---|---|"]
     for verdict in verdicts:
         row, chosen = verdict.row, verdict.worst
         name = f"`{row.name}`" + (f" (`signoff/{row.source}`)" if row.source != LIMITS.name else "")
         figure = f"`{row.run.bench}.{row.figure}`" + (f", not at {verdict.left_out}" if verdict.left_out else "")
-        where = f"`{chosen.corner}`" + (f", {chosen.where}" if chosen.where else "")
         result = ("met" if verdict.met else "missed") + (" (stretch)" if row.stretch else "")
         unit = f" {row.unit}" if row.unit else ""
         lines.append(f"| {name} | {'stretch' if row.stretch else 'binding'} | {figure} | {limit_text(row)} "
-                     f"| {cell(chosen.value)}{unit} | {where} | {result} |")
+                     f"| {cell(chosen.value)}{unit} | {where_text(chosen, named)} | {result} |")
     return lines
 
 
-# (heading, run, figure) of the corner table
-COLUMNS = (
-    ("iq (uA)", "dc", "iq_ua"),
+# (heading, run, figure) of the corner tables
+LOOP_COLUMNS = (
     ("GBW least (MHz)", "loop", "gbw_min_mhz"),
     ("GBW spread (%)", "loop", "gbw_spread_pct"),
     ("Phase margin least (deg)", "loop", "pm_min_deg"),
     ("DC gain least (dB)", "loop", "dc_gain_db"),
-    ("Gm spread (%)", "gm", "gm_spread_pct"),
+)
+BOX_COLUMNS = (
+    ("iq (uA)", "dc", "iq_ua"),
     ("Noise at 10 kHz (nV/rtHz)", "noise", "vn_10k_nv"),
+    *LOOP_COLUMNS,
+)
+NAMED_COLUMNS = (
+    *LOOP_COLUMNS,
+    ("Gm spread (%)", "gm", "gm_spread_pct"),
     ("Slew (V/us)", "step", "slew_vus"),
     ("Time constant (ns)", "step", "tau_ns"),
     ("Settling (us)", "startup_10us", "settle_us"),
@@ -355,63 +479,115 @@ COLUMNS = (
 )
 
 
-def corners_table(corners, results):
+def figure_cells(label, columns, by_run, wanted):
+    """A cell for each column, empty where the plan makes no such result."""
+    cells = []
+    for _, run, figure in columns:
+        if (label, run) in by_run:
+            cells.append(crossings.span(by_run[label, run].figures[figure]))
+        elif (label, run) in wanted:
+            raise CrossingError(f"no result for {label} {run}")
+        else:
+            cells.append("")
+    return cells
+
+
+def header(first, columns):
+    return ["| " + " | ".join([*first, *(heading for heading, _, _ in columns)]) + " |",
+            "|" + "---|" * (len(first) + len(columns))]
+
+
+def box_table(tasks, results):
+    """A row for each box corner, by process, passives, supply and temperature."""
     by_run = {(result.corner, result.run.name): result for result in results}
-    lines = ["| Corner | Process, VDD, temperature | " + " | ".join(heading for heading, _, _ in COLUMNS) + " |",
-             "|---|---|" + "---|" * len(COLUMNS)]
-    for corner in corners:
-        name = corner["name"]
-        passives = f", R and C {corner['res']}" if "res" in corner else ""
-        cells = [f"`{name}`", f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C{passives}"]
-        for _, run, figure in COLUMNS:
-            if (name, run) not in by_run:
-                raise CrossingError(f"no result for {name} {run}")
-            cells.append(crossings.span(by_run[name, run].figures[figure]))
+    bases = {point: task.corner for task in tasks for point in task.box}
+    order = sorted(bases, key=lambda point: (PROCESSES.index(point.process), PASSIVES.index(point.passives), point.vdd, point.temp))
+    lines = header(("Corner", "Run from"), BOX_COLUMNS)
+    for point in order:
+        cells = [point.name, f"`{bases[point]}`", *figure_cells(point.name, BOX_COLUMNS, by_run, planned(tasks))]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
-def names(corners):
-    return ", ".join(f"`{corner['name']}`" for corner in corners)
+def corners_table(corners, tasks, results):
+    by_run = {(result.corner, result.run.name): result for result in results}
+    lines = header(("Corner", "Process, VDD, temperature, passives"), NAMED_COLUMNS)
+    for corner in corners:
+        cells = [f"`{corner['name']}`", corner_text(corner), *figure_cells(corner["name"], NAMED_COLUMNS, by_run, planned(tasks))]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
 
 
-def page(main, others, results, verdicts, plot, study_note, record, seconds, jobs):
+def names(words):
+    quoted = [f"`{word}`" for word in words]
+    return ", ".join(quoted[:-1]) + " and " + quoted[-1] if len(quoted) > 1 else "".join(quoted)
+
+
+def counts(tasks):
+    """signoff sim runs and the simulations they make."""
+    return len(tasks), sum(max(1, len(task.box)) for task in tasks)
+
+
+def page(main, others, tasks, results, verdicts, plot, study_note, record, seconds, jobs):
     """The lines between the characterise markers."""
     corners = main + others
-    count = len(corners) * len(RUNS)
+    runs, simulations = counts(tasks)
+    box = len({point for task in tasks for point in task.box})
+    loop_box = len({point for task in tasks if task.run.name == "loop" for point in task.box})
+    at = " ".join(BOX_ARGUMENTS)
     return [
         "## Characterisation",
         "",
-        f"`{MAKE}` runs `benches/opamp/characterise.py`. It makes one `signoff sim` run for each "
-        f"corner of `{CONFIG}` and each of the `loop`, `gm`, `step`, `startup` (with a 10 us ramp), "
-        f"`noise` and `dc` benches on the schematic, which is {count} runs, {jobs} at a time with one "
-        "ngspice thread each, in `build/characterise/CORNER/RUN`. The configuration includes the locked "
-        f"limits and `{crossings.CONFIG}`, which brings the cell, the `dc` and `startup` benches and the "
-        "crossing corners. It adds the `loop`, `gm`, `noise` and `step` benches and the corners at the "
-        "other supply. The script writes this section and its plot.",
+        f"`{MAKE}` runs `benches/opamp/characterise.py`, which simulates the op-amp's schematic over "
+        f"the specification's operating box and at the named corners of `{CONFIG}`, judges every row "
+        "that its benches feed, and writes this section and its plot.",
         "",
-        "Each process runs at 1.62 V and at 1.98 V, tt at 27 °C, ss at 85 °C and ff at -40 °C, because "
-        "those temperatures pair with the locked corners `ss_hot` and `ff_cold`. Together with the locked "
-        f"`tt` at 1.8 V these are {names(main)}, and the crossing "
-        f"corners {names(others)} follow them.",
+        f"The box spans VDD {SUPPLIES[0]:g} V and {SUPPLIES[-1]:g} V, {TEMPERATURES[0]:g} °C and "
+        f"{TEMPERATURES[-1]:g} °C, process tt, ss and ff, and the kit's resistors and capacitors both low, "
+        f"both typical or both high, which makes {box} extreme corners. The `dc` and `noise` benches run "
+        f"at all of them, and the `loop` bench at the {loop_box} with both passives low or both high. "
+        "Each process and passive setting is run from one base corner of the configurations, whose "
+        f"supply and temperature `{at}` replaces, so that one `signoff sim` run makes its four box "
+        "corners. The table of box corners names the base of each.",
+        "",
+        "The `gm`, `step` and `startup` (with a 10 us ramp) benches run at every named corner, and the "
+        f"`loop` bench also at {names(PLOT_CORNERS)} for the plot. The configuration includes "
+        f"the locked limits and `{crossings.CONFIG}`, which brings the cell, the `dc` and `startup` "
+        "benches and the crossing corners. It adds the other benches, each process at the other "
+        "supply, and the base corners that the box lacked. The locked and the configuration's own "
+        f"corners are {names(corner['name'] for corner in main)}, and the crossing corners "
+        f"{names(corner['name'] for corner in others)} follow them.",
+        "",
+        f"That is {runs} `signoff sim` runs making {simulations} simulations, {jobs} at a time with one "
+        "ngspice thread each, in `build/characterise/CORNER/RUN` for the named corners and "
+        "`build/characterise/box/BASE/RUN` for the box.",
         "",
         "A run that fails, a figure that is missing or a line that cannot be read fails the command and "
-        "leaves this section alone. So does a run whose exit disagrees with our own judgement of the "
-        "locked rows. A binding row that is missed is written into the table, and the command then fails.",
+        "leaves this section alone. So does a box run whose folders or decks are not at the corners "
+        "asked for, and a run whose exit disagrees with our own judgement of the locked rows. A binding "
+        "row that is missed is written into the table, and the command then fails.",
         "",
         "### Rows",
         "",
-        "The worst value of a row is the one with the least room to its nearer bound, over every corner.",
+        "The worst value of a row is the one with the least room to its nearer bound, over every run "
+        "of its bench, at the box corners and the named corners alike.",
         "",
-        *rows_table(verdicts),
+        *rows_table(verdicts, {corner["name"] for corner in corners}),
         "",
-        "### Corners",
+        "### Box corners",
+        "",
+        "The loop bench is not run with typical resistors and capacitors, so those rows have no loop "
+        "figures.",
+        "",
+        *box_table(tasks, results),
+        "",
+        "### Named corners",
         "",
         "A cell with two numbers gives the least and the greatest of the values printed at that corner. "
         "The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share "
-        "of their operating-point values.",
+        "of their operating-point values. The loop figures stand at the plot's corners only.",
         "",
-        *corners_table(corners, results),
+        *corners_table(corners, tasks, results),
         "",
         "### Gm and GBW against input common mode",
         "",
@@ -422,8 +598,9 @@ def page(main, others, results, verdicts, plot, study_note, record, seconds, job
         "as a share of their value at VDD/2. " + study_note,
         "",
         f"Every figure in this section comes from `{MAKE}` with `{CONFIG}`, each run "
-        f"`signoff sim {CONFIG} BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the "
-        f"startup bench, on {record}. The {count} runs took {seconds:.0f} s, {jobs} at a time.",
+        f"`signoff sim {CONFIG} BENCH --corner CORNER --schematic -j 1`, with `{at}` for the box and "
+        f"`--at ramp_us=10` for the startup bench, on {record}. The {runs} runs took {seconds:.0f} s, "
+        f"{jobs} at a time.",
     ]
 
 
@@ -473,11 +650,78 @@ def plot(corners, results, rows, study, path, caption):
 
 # Running
 
-def measure(corner, run, out_root, rows):
-    result = crossings.sim_run(corner, run, out_root, CONFIG)
-    check_summaries(result)
-    check_exit(result, rows)
-    return result
+# The first line of each run's deck, as signoff writes it
+TITLE = re.compile(r"\*\s*run at (\w+), ([-+]?\d+(?:\.\d*)?) V, ([-+]?\d+(?:\.\d*)?) C(?:, res (\w+), cap (\w+))?\s*", re.I)
+
+
+def point_folder(base, point):
+    """The folder that signoff sim names for one --at point of a corner: the corner,
+    then each value it sets, by name, as a float."""
+    return f"{base}_temp_{float(point.temp)}_vdd_{float(point.vdd)}"
+
+
+def check_title(text, point):
+    """The deck's first line must name the box corner's process, supply, temperature
+    and passives."""
+    first = text.splitlines()[0] if text else ""
+    match = TITLE.fullmatch(first)
+    if match is None:
+        raise CrossingError(f"unreadable title line {first!r}")
+    process, vdd, temp, res, cap = match.groups()
+    found = (process.lower(), float(vdd), float(temp), (res or "typical").lower(), (cap or "typical").lower())
+    if found != (point.process, point.vdd, point.temp, point.passives, point.passives):
+        raise CrossingError(f"the deck ran at {first.lstrip('* ')!r}, not at {point.name}")
+
+
+def point_logs(folder, base, points):
+    """[(point, log text)] of the runs that signoff sim left in folder for the box
+    corners made from base. A folder missing or extra, a deck at another corner and
+    an unreadable file raise."""
+    wanted = {point_folder(base, point): point for point in points}
+    found = {path.name for path in Path(folder).iterdir() if path.is_dir()} if Path(folder).is_dir() else set()
+    if found != set(wanted):
+        raise CrossingError(f"{folder} holds {', '.join(sorted(found)) or 'no run'}, not {', '.join(sorted(wanted))}")
+    logs = []
+    for name, point in wanted.items():
+        try:
+            check_title((Path(folder) / name / "run.sp").read_text(), point)
+            logs.append((point, (Path(folder) / name / "run.log").read_text()))
+        except OSError as error:
+            raise CrossingError(f"{name}: {error}") from error
+        except CrossingError as error:
+            raise CrossingError(f"{name}: {error}") from error
+    return logs
+
+
+def box_run(task, out_root, config=CONFIG):
+    """One signoff sim run of task.run from task.corner over the box, in
+    out_root/box/CORNER/RUN, its results read and not yet judged."""
+    out = Path(out_root) / "box" / task.corner / task.run.name
+    words = crossings.command(task.corner, task.run, out, config) + list(BOX_ARGUMENTS)
+    start = time.monotonic()
+    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff_sim.log").write_text(" ".join(words) + "\n" + done.stdout + done.stderr)
+    try:
+        return [crossings.Result(point.name, task.run, words, done.returncode, seconds,
+                                 crossings.read_figures(text, task.run.counts))
+                for point, text in point_logs(out / "spec" / task.run.bench, task.corner, task.box)]
+    except CrossingError as error:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise CrossingError(f"{task.corner} {task.run.name} over the box: {error} "
+                            f"(signoff sim exited {done.returncode}: {' | '.join(tail)})") from error
+
+
+def measure(task, out_root, rows):
+    if task.box:
+        results = box_run(task, out_root)
+    else:
+        results = [crossings.sim_run(task.corner, task.run, out_root, CONFIG)]
+    for result in results:
+        check_summaries(result)
+    check_exit(results, rows)
+    return results
 
 
 def main(argv=None):
@@ -494,11 +738,12 @@ def main(argv=None):
         main_corners, crossing_corners = characterise_corners()
         corners = main_corners + crossing_corners
         rows = rows_fed()
+        tasks = plan(corners)
         plotted = [corner for corner in main_corners if corner["name"] in PLOT_CORNERS]
         study = read_study(options.study, plotted) if options.study else {}
         before, record = contents(inputs()), tree(inputs())
-        tasks = [(corner["name"], run, options.out, rows) for corner in corners for run in RUNS]
-        results = crossings.parallel(measure, tasks, options.jobs)
+        groups = crossings.parallel(measure, [(task, options.out, rows) for task in tasks], options.jobs)
+        results = [result for group in groups for result in group]
 
         check_unchanged(before, inputs())
         verdicts = judge_rows(rows, results)
@@ -510,23 +755,38 @@ def main(argv=None):
             study_note = "The study's plain input stage is not plotted, because no `--study` folder was given."
         caption = f"made by {MAKE} with {CONFIG} on " + record.replace("`", "")
         plot(corners, results, rows, study, options.plot, caption)
-        lines = page(main_corners, crossing_corners, results, verdicts, options.plot, study_note, record, seconds, options.jobs)
+        lines = page(main_corners, crossing_corners, tasks, results, verdicts, options.plot, study_note, record,
+                     seconds, options.jobs)
         crossings.write_block(options.doc, lines, BEGIN, END)
     except CrossingError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
 
-    for result in results:
-        print(f"{result.corner:16} {result.run.name:13} {result.seconds:6.1f} s")
-    for verdict in verdicts:
-        state = "met" if verdict.met else "missed"
-        print(f"{verdict.row.name:16} {state:7} worst {verdict.worst.value:.4g} at {verdict.worst.corner} {verdict.worst.where}".rstrip()
-              + (" (stretch)" if verdict.row.stretch else ""))
+    for task, group in zip(tasks, groups):
+        print(f"{task.corner:16} {task.run.name:13} {'box, ' + str(len(group)) + ' corners' if task.box else '':16} "
+              f"{group[0].seconds:6.1f} s")
+    print()
+    for line in worst_lines(verdicts):
+        print(line)
+    runs, simulations = counts(tasks)
+    print(f"{runs} signoff sim runs, {simulations} simulations, {seconds:.0f} s")
     missed = [verdict.row.name for verdict in verdicts if not verdict.met and not verdict.row.stretch]
     if missed:
         print(f"characterise: {', '.join(missed)} missed; the table in {options.doc} says where", file=sys.stderr)
         return 1
     return 0
+
+
+def worst_lines(verdicts):
+    """Each row's worst corner as aligned text for the terminal."""
+    table = [("row", "figure", "limit", "worst", "where", "result")]
+    for verdict in verdicts:
+        row = verdict.row
+        unit = f" {row.unit}" if row.unit else ""
+        table.append((row.name, f"{row.run.bench}.{row.figure}", limit_text(row), f"{cell(verdict.worst.value)}{unit}",
+                      where_text(verdict.worst, ()), ("met" if verdict.met else "missed") + (" (stretch)" if row.stretch else "")))
+    widths = [max(len(line[column]) for line in table) for column in range(len(table[0]) - 1)]
+    return ["  ".join(word.ljust(width) for word, width in zip(line, widths)) + "  " + line[-1] for line in table]
 
 
 if __name__ == "__main__":

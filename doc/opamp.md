@@ -313,57 +313,108 @@ resistors the crossing itself now misses the row.
 <!-- begin characterise -->
 ## Characterisation
 
-`make characterise` runs `benches/opamp/characterise.py`. It makes one `signoff sim` run for each corner of `signoff/opamp_characterise.toml` and each of the `loop`, `gm`, `step`, `startup` (with a 10 us ramp), `noise` and `dc` benches on the schematic, which is 78 runs, 3 at a time with one ngspice thread each, in `build/characterise/CORNER/RUN`. The configuration includes the locked limits and `signoff/opamp_crossings.toml`, which brings the cell, the `dc` and `startup` benches and the crossing corners. It adds the `loop`, `gm`, `noise` and `step` benches and the corners at the other supply. The script writes this section and its plot.
+`make characterise` runs `benches/opamp/characterise.py`, which simulates the op-amp's schematic over the specification's operating box and at the named corners of `signoff/opamp_characterise.toml`, judges every row that its benches feed, and writes this section and its plot.
 
-Each process runs at 1.62 V and at 1.98 V, tt at 27 °C, ss at 85 °C and ff at -40 °C, because those temperatures pair with the locked corners `ss_hot` and `ff_cold`. Together with the locked `tt` at 1.8 V these are `tt_low`, `tt`, `tt_high`, `ss_hot`, `ss_hot_high`, `ff_cold_low`, `ff_cold`, and the crossing corners `ss_cold_low`, `ff_hot_low`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_low`, `ff_cold_rc_high` follow them.
+The box spans VDD 1.62 V and 1.98 V, -40 °C and 85 °C, process tt, ss and ff, and the kit's resistors and capacitors both low, both typical or both high, which makes 36 extreme corners. The `dc` and `noise` benches run at all of them, and the `loop` bench at the 24 with both passives low or both high. Each process and passive setting is run from one base corner of the configurations, whose supply and temperature `--at vdd=1.62,1.98 --at temp=-40,85` replaces, so that one `signoff sim` run makes its four box corners. The table of box corners names the base of each.
 
-A run that fails, a figure that is missing or a line that cannot be read fails the command and leaves this section alone. So does a run whose exit disagrees with our own judgement of the locked rows. A binding row that is missed is written into the table, and the command then fails.
+The `gm`, `step` and `startup` (with a 10 us ramp) benches run at every named corner, and the `loop` bench also at `tt`, `ss_hot` and `ff_cold` for the plot. The configuration includes the locked limits and `signoff/opamp_crossings.toml`, which brings the cell, the `dc` and `startup` benches and the crossing corners. It adds the other benches, each process at the other supply, and the base corners that the box lacked. The locked and the configuration's own corners are `tt_low`, `tt`, `tt_rc_low`, `tt_rc_high`, `tt_high`, `ss_hot`, `ss_cold_rc_high`, `ss_hot_high`, `ff_cold_low`, `ff_cold` and `ff_hot_rc_low`, and the crossing corners `ss_cold_low`, `ff_hot_low`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_low` and `ff_cold_rc_high` follow them.
+
+That is 78 `signoff sim` runs making 150 simulations, 3 at a time with one ngspice thread each, in `build/characterise/CORNER/RUN` for the named corners and `build/characterise/box/BASE/RUN` for the box.
+
+A run that fails, a figure that is missing or a line that cannot be read fails the command and leaves this section alone. So does a box run whose folders or decks are not at the corners asked for, and a run whose exit disagrees with our own judgement of the locked rows. A binding row that is missed is written into the table, and the command then fails.
 
 ### Rows
 
-The worst value of a row is the one with the least room to its nearer bound, over every corner.
+The worst value of a row is the one with the least room to its nearer bound, over every run of its bench, at the box corners and the named corners alike.
 
 | Row | Kind | Figure | Limit | Worst | Where | Result |
 |---|---|---|---|---|---|---|
-| `iq` | binding | `dc.iq_ua` | at most 250 uA | 252.7 uA | `ss_hot_rc_low` | missed |
-| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.754 MHz | `ss_hot_rc_high` | missed |
-| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 22.11 % | `ss_cold_low` | met |
-| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.38 deg | `ss_hot_rc_low` | met |
-| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.29 nV/rtHz | `ss_hot_rc_high` | met |
+| `iq` | binding | `dc.iq_ua` | at most 250 uA | 288.5 uA | ff, 1.98 V, 85 °C, R and C low | missed |
+| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.445 MHz | ss, 1.62 V, -40 °C, R and C high | missed |
+| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 25.66 % | ss, 1.62 V, -40 °C, R and C high | missed |
+| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.38 deg | ss, 1.62 V, 85 °C, R and C low | met |
+| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.29 nV/rtHz | ss, 1.62 V, 85 °C, R and C high | met |
 | `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
-| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_hot_high`, NMOS tail | met |
-| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.46 dB | `ff_hot_low` | missed (stretch) |
-| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.508 V/us | `ff_cold_rc_high` | missed (stretch) |
-| `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 3.25608 to 7.03944 uA | 6.657 uA | `ss_hot_rc_low` | met |
-| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 22.11 % | `ss_cold_low` | met |
+| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_cold_rc_high`, NMOS tail | met |
+| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.18 dB | ff, 1.62 V, 85 °C, R and C high | missed (stretch) |
+| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.395 V/us | `ss_cold_rc_high` | missed (stretch) |
+| `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 3.25608 to 7.03944 uA | 7.07 uA | `ff_hot_rc_low` | missed |
+| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 25.66 % | ss, 1.62 V, -40 °C, R and C high | missed |
 
-### Corners
+### Box corners
 
-A cell with two numbers gives the least and the greatest of the values printed at that corner. The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share of their operating-point values.
+The loop bench is not run with typical resistors and capacitors, so those rows have no loop figures.
 
-| Corner | Process, VDD, temperature | iq (uA) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Noise at 10 kHz (nV/rtHz) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_low` | tt, 1.62 V, 27 °C | 182.4 | 5.824 | 16.04 | 56.11 | 65.6 | 10.07 | 21.93 | 5.559 | 18.88 | 0 | 100 |
-| `tt` | tt, 1.8 V, 27 °C | 192.7 | 6.021 | 15.58 | 56.19 | 67.05 | 9.642 | 21.77 | 5.436 | 18.34 | 0 | 100 |
-| `tt_high` | tt, 1.98 V, 27 °C | 202.9 | 6.213 | 15.05 | 56.14 | 68.37 | 9.458 | 21.61 | 5.329 | 17.85 | 0 | 100 |
-| `ss_hot` | ss, 1.62 V, 85 °C | 210.2 | 5.817 | 16.29 | 56.02 | 64.7 | 8.71 | 23.92 | 6.5 | 18.58 | 0 | 100 |
-| `ss_hot_high` | ss, 1.98 V, 85 °C | 230.6 | 6.152 | 15.37 | 56.01 | 66.87 | 8.373 | 23.62 | 6.061 | 17.71 | 0 | 100 |
-| `ff_cold_low` | ff, 1.62 V, -40 °C | 152.2 | 5.793 | 17.79 | 56.09 | 65.61 | 13.65 | 19.44 | 4.666 | 19.15 | 0 | 100 |
-| `ff_cold` | ff, 1.98 V, -40 °C | 173 | 6.27 | 17.37 | 56.35 | 69.15 | 12.95 | 19.1 | 4.669 | 17.89 | 0 | 100 |
-| `ss_cold_low` | ss, 1.62 V, -40 °C | 145.3 | 5.471 | 22.11 | 56.14 | 66.81 | 18.9 | 19.76 | 4.603 | 19.74 | 0 | 100 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C | 221.9 | 5.894 | 18.15 | 55.97 | 56.46 | 23.78 | 23.73 | 6.245 | 18.13 | 0 | 100 |
-| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low | 252.7 | 7.278 | 16.77 | 53.38 | 64.1 | 7.339 | 22.48 | 9.601 | 14.05 | 0 | 100 |
-| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high | 180 | 4.754 | 15.7 | 58.37 | 65.1 | 11.71 | 25.29 | 4.686 | 23.82 | 0 | 100 |
-| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low | 205.8 | 7.879 | 15.91 | 54.02 | 69.02 | 9.229 | 18.06 | 6.544 | 13.58 | 0 | 100 |
-| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high | 149.4 | 5.105 | 20.57 | 58.4 | 69.2 | 15.9 | 20.07 | 3.508 | 22.89 | 0 | 100 |
+| Corner | Run from | iq (uA) | Noise at 10 kHz (nV/rtHz) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 178 | 18.47 | 7.093 | 17.78 | 53.95 | 66.35 |
+| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 256.8 | 22.38 | 7.435 | 16.23 | 53.49 | 61.31 |
+| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 202.2 | 18.16 | 7.684 | 16.76 | 54 | 69.82 |
+| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 280.1 | 22.17 | 7.847 | 15.15 | 53.59 | 63.07 |
+| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 148.7 | 19.58 |  |  |  |  |
+| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 214.1 | 23.83 |  |  |  |  |
+| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 169.7 | 19.2 |  |  |  |  |
+| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 234.4 | 23.55 |  |  |  |  |
+| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 127.7 | 20.61 | 4.578 | 23.51 | 58.34 | 66.17 |
+| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 183.8 | 25.2 | 4.862 | 15.12 | 58.48 | 61.84 |
+| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 146.3 | 20.18 | 4.974 | 22.97 | 58.57 | 70 |
+| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 201.9 | 24.86 | 5.14 | 14.25 | 58.47 | 63.8 |
+| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 174.1 | 18.65 | 6.894 | 18.24 | 54.01 | 66.87 |
+| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 252.7 | 22.48 | 7.278 | 16.77 | 53.38 | 64.1 |
+| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.3 | 18.29 | 7.489 | 17.61 | 54.03 | 70.46 |
+| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 276.3 | 22.24 | 7.689 | 15.82 | 53.66 | 66.1 |
+| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 145.3 | 19.76 |  |  |  |  |
+| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 210.2 | 23.92 |  |  |  |  |
+| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 167.1 | 19.34 |  |  |  |  |
+| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 230.6 | 23.62 |  |  |  |  |
+| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 124.8 | 20.8 | 4.445 | 25.66 | 58.45 | 66.69 |
+| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 180 | 25.29 | 4.754 | 15.7 | 58.37 | 65.1 |
+| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 143.9 | 20.33 | 4.841 | 24.79 | 58.44 | 70.64 |
+| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 198.2 | 24.94 | 5.034 | 14.77 | 58.7 | 67.39 |
+| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 181.9 | 18.34 | 7.288 | 17.02 | 53.77 | 65.68 |
+| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 264.9 | 22.3 | 7.171 | 20.72 | 53.6 | 56.57 |
+| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 205.8 | 18.06 | 7.879 | 15.91 | 54.02 | 69.02 |
+| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 288.5 | 22.11 | 7.378 | 21.73 | 53.71 | 58.14 |
+| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 152.2 | 19.44 |  |  |  |  |
+| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 221.9 | 23.73 |  |  |  |  |
+| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 173 | 19.1 |  |  |  |  |
+| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 242.6 | 23.47 |  |  |  |  |
+| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 130.8 | 20.47 | 4.712 | 21.14 | 58.29 | 65.5 |
+| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 191.4 | 25.08 | 4.878 | 16.64 | 58.56 | 56.18 |
+| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 149.4 | 20.07 | 5.105 | 20.57 | 58.4 | 69.2 |
+| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 209.9 | 24.77 | 4.992 | 18.45 | 58.76 | 57.85 |
+
+### Named corners
+
+A cell with two numbers gives the least and the greatest of the values printed at that corner. The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share of their operating-point values. The loop figures stand at the plot's corners only.
+
+| Corner | Process, VDD, temperature, passives | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 10.07 | 5.559 | 18.88 | 0 | 100 |
+| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.021 | 15.58 | 56.19 | 67.05 | 9.642 | 5.436 | 18.34 | 0 | 100 |
+| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.797 | 7.798 | 13.9 | 0 | 100 |
+| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 12.7 | 4.002 | 23.49 | 0 | 100 |
+| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 9.458 | 5.329 | 17.85 | 0 | 100 |
+| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 5.817 | 16.29 | 56.02 | 64.7 | 8.71 | 6.5 | 18.58 | 0 | 100 |
+| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 22.39 | 3.395 | 25.41 | 0 | 100 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 8.373 | 6.061 | 17.71 | 0 | 100 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 13.65 | 4.666 | 19.15 | 0 | 100 |
+| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 6.27 | 17.37 | 56.35 | 69.15 | 12.95 | 4.669 | 17.89 | 0 | 100 |
+| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 27.9 | 9.13 | 13.18 | 0 | 100 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 18.9 | 4.603 | 19.74 | 0 | 100 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 23.78 | 6.245 | 18.13 | 0 | 100 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.339 | 9.601 | 14.05 | 0 | 100 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 11.71 | 4.686 | 23.82 | 0 | 100 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 9.229 | 6.544 | 13.58 | 0 | 100 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 15.9 | 3.508 | 22.89 | 0 | 100 |
 
 ### Gm and GBW against input common mode
 
 ![Gm and GBW against input common mode](opamp/gm_gbw_vcm.png)
 
-The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The dashed curve is the plain input stage's Gm of the study, read from `build/input_stage`, where `make input-stage` left it (sha256 of its three logs: f92e816908c60af5).
+The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The study's plain input stage is not plotted, because no `--study` folder was given.
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at ramp_us=10` for the startup bench, on commit 1054844d138a. The 78 runs took 459 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on the working tree on commit 289d8d48ebf1, with `benches/opamp/characterise.py`, `signoff/opamp_characterise.toml` changed or new (sha256 of the files read: 1b53feefb322a3de). The 78 runs took 675 s, 3 at a time.
 <!-- end characterise -->
 
 ### Misses at the crossings
