@@ -452,4 +452,87 @@ only for its table. On the resized netlist the largest spread over every corner 
 ## Supply current over the box
 
 <!-- begin supply -->
+`make supply` runs `benches/opamp/supply.py`, which shows where the supply current goes, what moves it over the box of the specification (VDD 1.62 V to 1.98 V, -40 °C to 85 °C, process ss, tt and ff, resistors and capacitors low, typical and high), how it follows the supply, and what sets the least GBW. The script writes this section, and fails, leaving the page alone, when a run fails, a figure is missing or a line cannot be read.
+
+Every run is a `signoff sim` run on the schematic, with the configuration `build/supply/supply.toml` that the script writes. It includes `signoff/opamp.limits.toml`, names the cell and the study's benches, and adds the base corners that the lock lacks. The benches run under names of their own, so that no row judges them, and a non-zero exit of `signoff sim` is a failed run. The study's two decks are written from the dc bench (`benches/opamp/dc.sp`): one prints the drain current of every MOS after the operating point, and the other sweeps VDD in one `.dc` run.
+
+### Where the current goes
+
+The table gives the supply current line by line in the operating point of the dc bench's circuit (follower at VDD/2, trim code 32, into 5 pF and 15 kOhm to VDD/2) at `tt` and at `ff_hot_rc_low`, the lock's corner of the largest supply current. The script flattens the netlist itself and gives every device that touches `vdd` to one line, by its instance path. It stops with a message when such a device belongs to no line or to two.
+
+| Part | Line | `tt` (uA) | `tt` (%) | `ff_hot_rc_low` (uA) | `ff_hot_rc_low` (%) | Measured as |
+|---|---|---|---|---|---|---|
+| Bias | Beta multiplier | 9.92 | 5.1 | 13.98 | 4.8 | drain currents of `xbias.xmp_beta_*` |
+|  | Start-up chain | 0.73 | 0.4 | 1.06 | 0.4 | drain current of the `xbias.xmp_startup_pull_*` device on vdd |
+|  | NMOS lines fed from pbeta | 5.00 | 2.6 | 7.07 | 2.4 | drain currents of the `xbias.xmp_line_*` that feed no cascode diode |
+|  | PMOS line diodes | 7.24 | 3.8 | 10.40 | 3.6 | drain currents of `xbias.xmp_*_diode` |
+|  | Cascode lines | 12.28 | 6.4 | 17.48 | 6.1 | drain currents of the `xbias.xmp_line_*` that feed a cascode diode, and the currents of the resistors on vdd, each read as the drain current of the one MOS in series with it |
+|  | Trim DAC's reference line | 2.41 | 1.3 | 3.47 | 1.2 | drain currents of `xbias.xdac_reference_*` |
+|  | Bias, together | 37.57 | 19.5 | 53.45 | 18.5 |  |
+| Input stage | NMOS pair and its tail | 20.07 | 10.4 | 28.30 | 9.8 | drain currents of `xinput.xmn_in_*`, drawn through the top folding sources |
+|  | PMOS pair and its tail | 19.26 | 10.0 | 28.15 | 9.8 | drain current of `xinput.xmp_tail` |
+|  | Replicas and their tails | 9.81 | 5.1 | 14.10 | 4.9 | drain currents of `xinput.xmp_rep_tail` and of CCDA2's sense diode `xinput.xccda2_sense`, through which the NMOS replica draws its current |
+|  | CCDA1 | 4.05 | 2.1 | 5.87 | 2.0 | drain current of `xinput.xccda1_ref` |
+|  | CCDA2 | 4.11 | 2.1 | 6.23 | 2.2 | drain currents of `xinput.xccda2_copy`, `_diode_*` and `_out_*` |
+|  | Input stage, together | 57.29 | 29.7 | 82.64 | 28.6 |  |
+| Summing | Folding branches | 30.35 | 15.8 | 44.75 | 15.5 | drain currents of the top cascodes `xsum.xmp_fold_cascode_*`, less what the trim DAC feeds into the folding nodes |
+|  | Class-AB stacks | 4.98 | 2.6 | 7.19 | 2.5 | drain currents of `xclassab.xmp_stack_out` and `xclassab.xmp_stack_source` |
+|  | Summing, together | 35.33 | 18.3 | 51.95 | 18.0 |  |
+| Output | Output stage | 55.99 | 29.1 | 90.56 | 31.4 | drain current of `xout.xmp_out` |
+| Trim | Trim DAC | 6.48 | 3.4 | 9.92 | 3.4 | drain currents of the unit sources `xdac.xdac_*_unit_*` and the inverters, the current they feed into the folding nodes included |
+|  | Sum of the lines | 192.67 | 100.00 | 288.51 | 100.00 |  |
+|  | `iq_ua` of the dc bench | 192.67 | 100 | 288.51 | 100 | `benches/opamp/dc.sp`, the current through `Viq` |
+
+A MOS with its source on `vdd` draws its drain current from it. A device that touches `vdd` only with its body draws junction leakage alone, which is not read and counts as zero. The NMOS pair draws its current through the top folding sources `xsum.xmp_fold_*`, so their current is split in two. The pair's line is the pair devices' drain currents, and the folding line is the top cascodes' current less what the trim DAC feeds into the folding nodes, because the DAC's line already holds that current. The folding line also holds the floating class-AB control, which sits under the top cascode of branch a. In the same way the NMOS replica draws its current through CCDA2's sense diode, so that device stands in the replicas' line. The lines add up to the dc bench's `iq_ua` within 0.00037 uA at both corners, and the script fails when the lines of any operating point it reads are more than 1 % from its `iq_ua`.
+
+The start-up chain draws 0.73 uA at `tt`, 14.5 % of the 5.00 uA bias current in `xbias.xmn_beta_diode`, and the sizing's budget has no line for it. From `tt` to `ff_hot_rc_low` the supply current rises by 95.8 uA, 50 %, and the lines that grow most are the output stage (+34.6 uA), the folding branches (+14.4 uA) and the PMOS pair and its tail (+8.9 uA).
+
+From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+
+### What moves the current
+
+The box has 36 extreme corners, each process with each passive setting, both supplies and both temperatures. The resistors and capacitors move together, both low, both typical or both high. We run each process with each passive setting as a base corner, with `--at vdd=1.62,1.98 --at temp=-40,85`.
+
+A factor's share of the spread is the geometric mean, over every combination of the other factors' levels, of the current at the factor's high-current end over the current at its low-current end. The ends of process are ss and ff and those of the passives are low and high, with tt and typical taken among the other factors' levels. So temperature's and supply's shares are means of 18 ratios, and process's and the passives' of 12. The high-current end is the one with the larger mean, so a factor that lowers the current has its low end as its high-current end. The product of the four shares equals the largest over the least current only where the factors act independently, each scaling the current by its own ratio whatever the others are. Where the two columns differ, the factors interact.
+
+| Current | Temperature | Supply | Resistors and capacitors | Process | Product of the shares | Largest over least | Largest | Least |
+|---|---|---|---|---|---|---|---|---|
+| Beta multiplier (`xbias.xmn_beta_diode`) | 1.331, high at 85 °C | 1.058, high at 1.98 V | 1.408, high at R and C low | 1.023, high at ff | 2.029 | 2.031 | 7.07 uA at ff, 1.98 V, 85 °C, R and C low | 3.48 uA at ss, 1.62 V, -40 °C, R and C high |
+| Output stage (`xout.xmp_out`) | 1.520, high at 85 °C | 1.245, high at 1.98 V | 1.355, high at R and C low | 1.061, high at ff | 2.722 | 2.724 | 90.56 uA at ff, 1.98 V, 85 °C, R and C low | 33.25 uA at ss, 1.62 V, -40 °C, R and C high |
+| Whole supply current (`iq_ua`) | 1.419, high at 85 °C | 1.118, high at 1.98 V | 1.389, high at R and C low | 1.047, high at ff | 2.308 | 2.313 | 288.51 uA at ff, 1.98 V, 85 °C, R and C low | 124.76 uA at ss, 1.62 V, -40 °C, R and C high |
+
+Over the 36 corners the whole supply current runs from 124.8 uA to 288.5 uA, and 6 of them are past the 250 uA of the `iq` row: ff, 1.98 V, 85 °C, R and C low (288.5 uA); tt, 1.98 V, 85 °C, R and C low (280.1 uA); ss, 1.98 V, 85 °C, R and C low (276.3 uA); ff, 1.62 V, 85 °C, R and C low (264.9 uA); tt, 1.62 V, 85 °C, R and C low (256.8 uA); ss, 1.62 V, 85 °C, R and C low (252.7 uA).
+
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+
+### Supply coefficient
+
+The supply coefficient is dI/dVDD / I, from the operating points at 1.62 V and 1.98 V at `tt` and 27 °C, as their difference over 0.36 V and over the mean of both currents.
+
+| Current | At 1.62 V (uA) | At 1.98 V (uA) | Supply coefficient (%/V) |
+|---|---|---|---|
+| Whole supply current (`iq_ua`) | 182.41 | 202.86 | 29.48 |
+| Output stage (`xout.xmp_out`) | 50.18 | 61.82 | 57.78 |
+
+A DC sweep of VDD from 1.62 V to 1.98 V in steps of 10 mV, in one `.dc` run of the dc bench's circuit with its VDD/2 sources following the sweep, checks the first figure. Between the same two ends it rises by 56.79 uA/V, against 56.79 uA/V from the operating points, +0.000 % apart, and the script fails past 5 %. Its local slope is 57.50 uA/V over the first step and 56.60 uA/V over the last.
+
+From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
+
+### The least GBW
+
+At `ss_cold_rc_high` the loop bench's least GBW is 4.445 MHz, at step 28 (VCM = 28 VDD/36). The table splits it into Gm, Cc and the crossing's share of Gm / (2π Cc), and gives the same figures at the same step at `tt`. Gm / (2π Cc) is the gm bench's, and Cc comes from the kit's MIM parameters `sw_cap_mim_ca` and `sw_cap_mim_dw` of the file that each run's deck includes (`$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice`), with 2 capacitors drawn 39.85 um by 39.85 um (`design/opamp/sizing.toml` [capacitor.cc], the netlist checked against it). Gm is then (Gm / 2π Cc) × 2π Cc, and the crossing's share is the loop's GBW over Gm / (2π Cc). The last column gives each figure's effect on the GBW against `tt`, Cc as tt's over the corner's because the GBW falls as Cc grows. The first three multiply to the GBW's ratio, and the first two to that of Gm / (2π Cc).
+
+| Figure at step 28 | `tt` | `ss_cold_rc_high` | On the GBW, against `tt` |
+|---|---|---|---|
+| Gm (uS) | 343.1 | 269.8 | 0.786 |
+| Cc, both Miller capacitors (pF) | 6.400 | 7.170 | 0.893 |
+| Crossing's share of Gm / (2π Cc) | 0.741 | 0.742 | 1.002 |
+| Gm / (2π Cc) (MHz), from the gm bench | 8.532 | 5.988 | 0.702 |
+| GBW (MHz), from the loop bench | 6.322 | 4.445 | 0.703 |
+
+Of the fall from 6.32 MHz to 4.45 MHz at this step, Gm brings a factor of 0.786, Cc 0.893 and the crossing's share 1.002.
+
+From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+
+The 47 runs took 99 s, at most 3 at a time.
 <!-- end supply -->
