@@ -1,7 +1,9 @@
 """benches/opamp/supply.py: the flattener and the branches on made-up netlists, the
-shares, the supply coefficient, the sweep comparison and the GBW split on made-up
-figures, the refusal of missing or garbled runs, and, on the schematic at tt, the
-branches against the dc bench and the supply coefficient against a DC sweep."""
+shares, the supply coefficient, the sweep comparison, the GBW split and the crossing's
+measured share on made-up figures, the sizing's corner names and its class-AB output
+current against made-up measurements, the refusal of missing or garbled runs and
+sizing tables, and, on the schematic at tt, the branches against the dc bench and the
+supply coefficient against a DC sweep."""
 
 import importlib.util
 import math
@@ -26,6 +28,8 @@ _spec.loader.exec_module(supply)
 SupplyError = supply.SupplyError
 SMALL = (CASES / "supply_small.spice").read_text()
 UNCLAIMED = (CASES / "supply_unclaimed.spice").read_text()
+SIZING = (CASES / "supply_sizing.toml").read_text()
+TARGETS = (CASES / "supply_targets.toml").read_text()
 NETLIST = (ROOT / supply.NETLIST).read_text()
 DC = (ROOT / supply.DC_BENCH).read_text()
 
@@ -459,6 +463,202 @@ def test_corner_factor_refused(deck):
         supply.corner_factor(deck, "case")
 
 
+def test_crossing_share_is_the_least_gbw_over_the_middle_step():
+    values = [6.0] * 37
+    values[30] = 4.2
+    loop = steps(values) | {"gbw_min_mhz": 4.2}
+    found = supply.measured_share(loop, steps([5.0] * 18 + [6.0] + [5.0] * 18, "gm_cc_mhz"))
+    assert (found.step, found.least_mhz, found.mid_mhz) == (30, 4.2, 6.0)
+    assert found.share == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("loop, middle, message", [
+    ({"gbw_min_mhz": 4.6}, 6.0, "not the least step"),
+    ({}, 0.0, "not positive"),
+], ids=["printed_least_off", "flat_gm"])
+def test_crossing_share_refused(loop, middle, message):
+    values = [6.0] * 37
+    values[30] = 4.2
+    with pytest.raises(SupplyError, match=message):
+        supply.measured_share(steps(values) | {"gbw_min_mhz": 4.2} | loop, steps([middle] * 37, "gm_cc_mhz"))
+
+
+# The sizing's corners
+
+GRID = tuple(supply.sizing_grid())
+LOCKED = supply.locked_corners()
+
+
+@pytest.mark.parametrize("point, name", [
+    (("ff", "high", 1.62, 85), "ff_hot_low_rc_high"),
+    (("ff", "high", 1.98, 85), "ff_85_1v98_rc_high"),
+    (("ff", "high", 1.98, -40), "ff_cold_rc_high"),
+    (("ff", "high", 1.62, -40), "ff_m40_1v62_rc_high"),
+    (("ss", "typical", 1.62, 85), "ss_hot"),
+    (("ss", "typical", 1.62, -40), "ss_cold_low"),
+    (("ss", "low", 1.62, 85), "ss_hot_rc_low"),
+    (("ss", "high", 1.62, 85), "ss_hot_rc_high"),
+    (("tt", "typical", 1.8, 27), "tt"),
+])
+def test_box_point_to_sizing_name_and_back(point, name):
+    """Supplies, temperatures and passives in both orders give other names."""
+    assert supply.sizing_name(point, GRID) == name
+    assert supply.sizing_point(supply.sizing_corner(name, GRID)) == point
+
+
+def test_compared_points_are_the_sizings_tt_and_box_extremes():
+    names = [supply.sizing_name(point, GRID) for point in [("tt", "typical", 1.8, 27), *supply.box_keys()]]
+    assert len(set(names)) == 37
+    assert set(names) == {"tt"} | {corner.name for corner in supply.sizing.box_extremes(GRID)}
+
+
+def test_point_off_the_grid_or_unknown_name_fails():
+    with pytest.raises(SupplyError, match="0 corners of the sizing's grid"):
+        supply.sizing_name(("tt", "typical", 1.7, 27), GRID)
+    with pytest.raises(SupplyError, match="not a corner of the sizing's grid"):
+        supply.sizing_corner("ff_hot_hot", GRID)
+
+
+def test_predictions_of_the_made_up_sizing():
+    found = supply.read_predictions(SIZING, TARGETS, LOCKED)
+    assert found.slowest == supply.sizing.Corner("ff_hot_low_rc_high", "ff", 85, 1.62, "high")
+    assert len(found.outputs) == 37 and found.outputs["tt"] == 50.0
+    assert found.crossing_share == 0.7
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[box]\nslowest", "[crate]\nslowest", r"no \[box\] table"),
+    ('slowest = "ff_hot_low_rc_high"', "slowest = 5", "not a corner name"),
+    ('slowest = "ff_hot_low_rc_high"', 'slowest = "ff_hot_hot"', "not a corner of the sizing's grid"),
+    ("[classab]", "[class_ab]", r"no \[classab\] table"),
+    ("output_ua_ss_hot = 50.0\n", "", "output_ua_ss_hot is missing"),
+    ("output_ua_ss_hot = 50.0", 'output_ua_ss_hot = "50.0"', "'50.0' is not a positive current"),
+    ("output_ua_ss_hot = 50.0", "output_ua_ss_hot = nan", "nan is not a positive current"),
+    ("output_ua_ss_hot = 50.0", "output_ua_ss_hot = -50.0", "-50.0 is not a positive current"),
+    ("output_ua_ss_hot = 50.0", "output_ua_ss_hot = true", "True is not a positive current"),
+    ("output_ua_tt = 50.0", "output_ua_tt = 50.0\noutput_ua_ss_27_1v80 = 50.0", "output_ua_ss_27_1v80 is not the output current"),
+    ("output_ua_tt = 50.0", "output_ua_tt = 5O.0", "cannot read"),
+], ids=["no_box", "slowest_number", "slowest_unknown", "no_classab", "missing_key", "string", "nan", "negative",
+        "boolean", "other_corner", "garbled_toml"])
+def test_sizing_tables_refused(old, new, message):
+    assert old in SIZING
+    with pytest.raises(SupplyError, match=message):
+        supply.read_predictions(SIZING.replace(old, new, 1), TARGETS, LOCKED)
+
+
+@pytest.mark.parametrize("text", ["[budget]\n", "[budget]\ncrossing_share = 1.3\n", '[budget]\ncrossing_share = "0.7"\n'],
+                         ids=["missing", "past_one", "string"])
+def test_crossing_share_budget_refused(text):
+    with pytest.raises(SupplyError, match="crossing_share"):
+        supply.read_predictions(SIZING, text, LOCKED)
+
+
+def test_slowest_corner_is_a_base_corner_of_its_own():
+    corner = supply.sizing_corner("ff_hot_low_rc_high", GRID)
+    entry = supply.slowest_base(corner, LOCKED)
+    assert entry == {"name": "supply_box_slowest", "process": "ff", "vdd": 1.62, "temp": 85, "res": "high", "cap": "high"}
+    text = supply.config_text(ROOT / "build" / "supply", [entry])
+    assert '[[corner]]\nname = "supply_box_slowest"\nprocess = "ff"\nvdd = 1.62\ntemp = 85\nres = "high"\ncap = "high"' in text
+    typical = supply.slowest_base(supply.sizing_corner("ss_hot", GRID), LOCKED)
+    assert "res" not in typical and "cap" not in typical
+
+
+def test_no_file_of_the_lock_names_the_slowest_base():
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        names = [corner.get("name") for corner in tomllib.loads(path.read_text()).get("corner", [])]
+        assert supply.BOX_SLOWEST not in names, path.name
+    with pytest.raises(SupplyError, match="supply_box_slowest"):
+        supply.slowest_base(supply.sizing_corner("ss_hot", GRID), LOCKED + [{"name": "supply_box_slowest"}])
+
+
+# Output current against the sizing
+
+TT = ("tt", "typical", 1.8, 27)
+
+
+def measured(changes=None, value=50.0):
+    """Made-up measured output currents at tt and the box, `changes` {point: uA} applied."""
+    found = dict.fromkeys([TT, *supply.box_keys()], value)
+    found.update(changes or {})
+    return found
+
+
+PREDICTED = supply.read_predictions(SIZING, TARGETS, LOCKED).outputs
+
+
+@pytest.mark.parametrize("ratio, passes", [
+    (1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False),
+], ids=["inside_above", "past_above", "inside_below", "past_below"])
+def test_output_prediction_against_three_percent(ratio, passes):
+    point = ("ss", "high", 1.62, -40)
+    checks = supply.compare_outputs(PREDICTED, measured({point: 50.0 / ratio}), GRID)
+    assert checks[0].name == "ss_cold_rc_high" and checks[0].error == pytest.approx(ratio - 1)
+    assert [check.name for check in supply.outputs_past(checks)] == ([] if passes else ["ss_cold_rc_high"])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("errors", [(0.02, -0.025), (0.025, -0.02)], ids=["negative_worst", "positive_worst"])
+def test_worst_output_error_of_either_sign_in_both_orders(swap, errors):
+    first, second = ("ff", "low", 1.98, 85), ("ss", "typical", 1.62, -40)
+    changes = {first: 50.0 / (1 + errors[0]), second: 50.0 / (1 + errors[1])}
+    if swap:
+        changes = dict(reversed(changes.items()))
+    found = measured()
+    for point in changes:
+        del found[point]
+    checks = supply.compare_outputs(PREDICTED, found | changes, GRID)
+    worst = max(errors, key=abs)
+    assert checks[0].error == pytest.approx(worst)
+    assert checks[0].name == ("ff_hot_rc_low" if worst > 0 else "ss_cold_low")
+    above, below = supply.largest_by_sign(checks)
+    assert (above.name, below.name) == ("ff_hot_rc_low", "ss_cold_low")
+    assert above.error == pytest.approx(errors[0]) and below.error == pytest.approx(errors[1])
+
+
+def test_output_table_holds_the_ten_worst_and_each_signs_largest():
+    """Eleven positive errors, larger than the one negative, push it out of the ten worst."""
+    keys = supply.box_keys()
+    changes = {key: 50.0 / (1 + 0.01 + 0.001 * index) for index, key in enumerate(keys[:11])}
+    changes[keys[20]] = 50.0 / (1 - 0.005)
+    checks = supply.compare_outputs(PREDICTED, measured(changes), GRID)
+    lines = supply.output_table(checks)
+    assert len(lines) == 2 + 11
+    assert lines[-1].endswith("| -0.50 |") and lines[2].endswith("| +2.00 |")
+    text = supply.output_text(checks)
+    assert "The largest |error| is +2.00 %" in text and "most negative -0.50 %" in text
+    assert "Every one of the 37 corners is within 3 %." in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({TT: 0.0}, "measured at tt is 0.0"),
+    ({TT: math.nan}, "measured at tt is nan"),
+    ({("tt", "typical", 1.7, 27): 50.0}, "0 corners of the sizing's grid"),
+], ids=["zero", "nan", "off_the_grid"])
+def test_output_measurement_refused(change, message):
+    with pytest.raises(SupplyError, match=message):
+        supply.compare_outputs(PREDICTED, measured(change), GRID)
+
+
+def test_output_prediction_that_nothing_measures_fails():
+    found = measured()
+    del found["ss", "high", 1.62, -40]
+    with pytest.raises(SupplyError, match="no measured output current at ss_cold_rc_high"):
+        supply.compare_outputs(PREDICTED, found, GRID)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0299, True), (1.0301, False)])
+def test_corner_past_three_percent_writes_the_page_then_fails(tmp_path, ratio, passes):
+    doc = tmp_path / "opamp.md"
+    doc.write_text(PAGE)
+    checks = supply.compare_outputs(PREDICTED, measured({("ff", "high", 1.62, 85): 50.0 / ratio}), GRID)
+    missed = supply.conclude(doc, ["new"], checks)
+    assert "\nnew\n" in doc.read_text()
+    if passes:
+        assert missed is None
+    else:
+        assert "ff_hot_low_rc_high (+3.01 %)" in missed
+
+
 # The page
 
 PAGE = f"# Op-amp\n\n{supply.BEGIN}\nold\n{supply.END}\n\nAfter.\n"
@@ -496,6 +696,13 @@ for bench in words[2:words.index("--corner")]:
 """
 
 
+def made_up_sizing(monkeypatch, sizing=SIZING, targets=TARGETS):
+    """Serves made-up sizing and targets files to the script in place of the project's."""
+    original = supply.read_text
+    texts = {supply.SIZING: sizing, supply.TARGETS: targets}
+    monkeypatch.setattr(supply, "read_text", lambda path: texts[path] if path in texts else original(path))
+
+
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
     tools = tmp_path / "tools"
@@ -504,6 +711,7 @@ def stand_in(tmp_path, monkeypatch):
     fake.write_text(FAKE.format(python=sys.executable))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    made_up_sizing(monkeypatch)
     doc = tmp_path / "opamp.md"
     doc.write_text(PAGE)
     return doc
@@ -524,6 +732,16 @@ def test_page_without_markers_fails_before_any_run(tmp_path, stand_in, monkeypat
     stand_in.write_text("# Op-amp\n")
     assert supply.main(["--out", str(tmp_path / "out"), "--doc", str(stand_in)]) == 2
     assert "must hold" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("table", ["box", "classab"])
+def test_sizing_without_its_table_fails_before_any_run(tmp_path, stand_in, monkeypatch, capsys, table):
+    monkeypatch.setenv("SUPPLY_FAKE", "empty")
+    made_up_sizing(monkeypatch, SIZING.replace(f"[{table}]", "[other]", 1))
+    assert supply.main(["--out", str(tmp_path / "out"), "--doc", str(stand_in)]) == 2
+    assert f"no [{table}] table" in capsys.readouterr().err
+    assert stand_in.read_text() == PAGE
     assert not (tmp_path / "out").exists()
 
 

@@ -1,6 +1,7 @@
 """Supply-current study of the op-amp outside CI: the current branch by branch, the
-shares of its spread over the box, its supply coefficient and the least GBW split
-into Gm, Cc and the crossing's share, written into doc/opamp.md."""
+shares of its spread over the box, its supply coefficient, the least GBW split into
+Gm, Cc and the crossing's share, and the sizing's class-AB output current against the
+measured one, written into doc/opamp.md."""
 
 import argparse
 import math
@@ -17,9 +18,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings  # noqa: E402
 from crossings import CrossingError, check_unchanged, contents, tree, write_block  # noqa: E402
 
+from tilemint import sizing  # noqa: E402
+
 ROOT = crossings.ROOT
 NETLIST = "design/opamp/opamp.spice"
 SIZING = "design/opamp/sizing.toml"
+TARGETS = "design/opamp/targets.toml"
 DC_BENCH = "benches/opamp/dc.sp"
 LOOP_BENCH = "benches/opamp/loop.sp"
 GM_BENCH = "benches/opamp/gm.sp"
@@ -47,14 +51,23 @@ TABLE_CORNERS = ("tt", "ff_hot_rc_low")
 SLOW_CORNER = "ss_cold_rc_high"
 TYPICAL = "tt"
 
+# The sizing's slowest corner of the box runs as a base corner under this name,
+# which no corner of the lock may take
+BOX_SLOWEST = "supply_box_slowest"
+
 # Checks
 SUM_TOLERANCE = 0.01
 SLOPE_TOLERANCE = 0.05
 SWEEP_STEP_V = 0.01
 END_TOLERANCE_V = 1e-6
 
-# Common-mode steps of the loop and gm benches
+# Common-mode steps of the loop and gm benches, VDD/2 at the middle one
 STEPS = 36
+MID_STEP = STEPS // 2
+
+# The class-AB loop's output current against the measured one
+OUTPUT_TOLERANCE = 0.03
+OUTPUT_ROWS = 10
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -206,7 +219,8 @@ BRANCHES = (
     Branch("pmos_lines", "PMOS line diodes", "Bias", "drain currents of `xbias.xmp_*_diode`"),
     Branch("cascode_lines", "Cascode lines", "Bias",
            "drain currents of the `xbias.xmp_line_*` that feed a cascode diode, and the currents of the "
-           "resistors on vdd, each read as the drain current of the one MOS in series with it"),
+           "resistors on vdd, each read as the drain current of the one MOS in series with it, and the bypass "
+           "capacitors `xbias.xcascode_bypass_p_*`, whose drain, source and body are all on vdd"),
     Branch("dac_line", "Trim DAC's reference line", "Bias", "drain currents of `xbias.xdac_reference_*`"),
     Branch("nmos_pair", "NMOS pair and its tail", "Input stage",
            "drain currents of `xinput.xmn_in_*`, drawn through the top folding sources", "pair"),
@@ -232,7 +246,7 @@ CLAIMS = (
     ("startup", r"xbias\.xmp_startup_pull_\d+", None),
     ("nmos_lines", r"xbias\.xmp_line_\d+", "no cascode"),
     ("cascode_lines", r"xbias\.xmp_line_\d+", "cascode"),
-    ("cascode_lines", r"xbias\.x\w+_pcascode_diode|xbias\.xr_\w+_pcascode", None),
+    ("cascode_lines", r"xbias\.x\w+_pcascode_diode|xbias\.xr_\w+_pcascode|xbias\.xcascode_bypass_p_\d+", None),
     ("pmos_lines", r"xbias\.xmp_(?!line_|beta_|startup_)\w+_diode", None),
     ("dac_line", r"xbias\.xdac_reference_\d+", None),
     ("pmos_pair", r"xinput\.xmp_tail(_\d+)?", None),
@@ -574,6 +588,21 @@ def base_corners(locked):
     return found, added
 
 
+def slowest_base(corner, locked, added=()):
+    """The sizing's slowest corner of the box as a [[corner]] table under the study's
+    own name. signoff takes typical passives as the kit's default, so they are left out."""
+    taken = {entry["name"] for entry in [*locked, *added]}
+    if BOX_SLOWEST in taken:
+        raise SupplyError(f"a corner of {LIMITS} or of the study is named {BOX_SLOWEST}, the name the study "
+                          "gives the box's slowest corner")
+    if corner.passives not in PASSIVES:
+        raise SupplyError(f"the sizing's corner {corner.name} has passives {corner.passives!r}, not one of {PASSIVES}")
+    entry = {"name": BOX_SLOWEST, "process": corner.process, "vdd": corner.vdd_v, "temp": corner.temp_c}
+    if corner.passives != "typical":
+        entry |= {"res": corner.passives, "cap": corner.passives}
+    return entry
+
+
 def config_text(folder, added):
     lines = [f"# Supply-current study of the op-amp, written by {SCRIPT}; runs with --schematic only.",
              f'include = "{LIMITS}"', "", "[[cell]]", f'name = "{TOP}"', f'schematic = "{NETLIST}"', 'layout = ""']
@@ -585,9 +614,10 @@ def config_text(folder, added):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, netlist_text=None):
+def prepare(folder, netlist_text=None, slowest=None):
     """Writes the decks and the configuration into `folder`. Returns the
-    configuration's path, the flattened devices, their branches and the base corners."""
+    configuration's path, the flattened devices, their branches and the base corners.
+    `slowest`, the sizing's slowest corner of the box, is added as BOX_SLOWEST."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = netlist_text if netlist_text is not None else read_text(NETLIST)
@@ -596,7 +626,10 @@ def prepare(folder, netlist_text=None):
     dc_text = read_text(DC_BENCH)
     (folder / BENCHES["supply_branches"]).write_text(branches_deck(dc_text, devices))
     (folder / BENCHES["supply_sweep"]).write_text(sweep_deck(dc_text))
-    bases, added = base_corners(locked_corners())
+    locked = locked_corners()
+    bases, added = base_corners(locked)
+    if slowest is not None:
+        added = [*added, slowest_base(slowest, locked, added)]
     config = folder / "supply.toml"
     config.write_text(config_text(folder, added))
     return config, devices, assigned, bases
@@ -953,12 +986,195 @@ def check_least(figures, tolerance=1e-5):
     return step, value
 
 
+@dataclass(frozen=True)
+class CrossingShare:
+    """The loop's least GBW over the gm bench's Gm / (2 pi Cc) at VDD/2."""
+
+    step: int
+    least_mhz: float
+    mid_mhz: float
+    share: float
+
+
+def measured_share(loop, gm, mid=MID_STEP):
+    step, least = check_least(loop)
+    middle = gm[f"gm_cc_mhz_{mid}"]
+    for name, value in (("least GBW", least), (f"Gm / (2 pi Cc) at step {mid}", middle)):
+        if not (math.isfinite(value) and value > 0):
+            raise SupplyError(f"{name} is {value!r}, not positive")
+    return CrossingShare(step, least, middle, least / middle)
+
+
+# The sizing's predictions
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def sizing_grid():
+    """The sizing's corners, each process, temperature, supply and passive setting
+    under the name that sizing.toml gives it."""
+    grid = sizing.corner_grid(passives=sizing.PASSIVES)
+    names = [corner.name for corner in grid]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise SupplyError(f"the sizing's grid names two corners {', '.join(doubled)}")
+    return grid
+
+
+def sizing_point(corner):
+    """A corner of the sizing as the study's key (process, passives, vdd, temp)."""
+    return (corner.process, corner.passives, corner.vdd_v, corner.temp_c)
+
+
+def same_point(first, second):
+    return first[:2] == second[:2] and all(math.isclose(a, b, rel_tol=0, abs_tol=1e-9) for a, b in zip(first[2:], second[2:]))
+
+
+def sizing_name(point, grid):
+    """The sizing's name of one of the study's points."""
+    found = [corner.name for corner in grid if same_point(sizing_point(corner), point)]
+    if len(found) != 1:
+        raise SupplyError(f"{point_text(point)} is {len(found)} corners of the sizing's grid, not one")
+    return found[0]
+
+
+def sizing_corner(name, grid):
+    found = [corner for corner in grid if corner.name == name]
+    if len(found) != 1:
+        raise SupplyError(f"{name!r} is not a corner of the sizing's grid")
+    return found[0]
+
+
+def lock_point(corner):
+    return (corner["process"], passives(corner), corner["vdd"], corner["temp"])
+
+
+@dataclass(frozen=True)
+class Predictions:
+    """What the sizing predicts that the study measures: the box's slowest corner,
+    the crossing's share it takes for the least GBW, and the class-AB loop's output
+    current in uA by corner name, with the grid that names the corners."""
+
+    slowest: object
+    crossing_share: float
+    outputs: dict
+    grid: tuple
+
+
+def box_slowest(tables, grid):
+    box = tables.get("box")
+    if not isinstance(box, dict):
+        raise SupplyError(f"{SIZING} has no [box] table, which names the box's slowest corner; run make sizing")
+    name = box.get("slowest")
+    if not isinstance(name, str):
+        raise SupplyError(f"{SIZING} [box] slowest is {name!r}, not a corner name")
+    return sizing_corner(name, grid)
+
+
+def classab_outputs(tables, names):
+    """{name: uA} of [classab] output_ua_<name> for each of `names`. A missing table
+    or key, a value that is not a positive number and a key of any other corner raise."""
+    classab = tables.get("classab")
+    if not isinstance(classab, dict):
+        raise SupplyError(f"{SIZING} has no [classab] table, which holds the class-AB loop's output currents; run make sizing")
+    found, problems = {}, []
+    for name in names:
+        key = f"output_ua_{name}"
+        value = classab.get(key)
+        if value is None:
+            problems.append(f"{key} is missing")
+        elif not (number(value) and value > 0):
+            problems.append(f"{key} = {value!r} is not a positive current")
+        else:
+            found[name] = float(value)
+    others = [key for key in classab if key != "about" and key.removeprefix("output_ua_") not in names]
+    if others:
+        problems.append(f"{', '.join(others)} {'is' if len(others) == 1 else 'are'} not the output current of a corner the study measures")
+    if problems:
+        raise SupplyError(f"{SIZING} [classab]: " + "; ".join(problems))
+    return found
+
+
+def budget_share(targets_text):
+    try:
+        value = tomllib.loads(targets_text)["budget"]["crossing_share"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SupplyError(f"{TARGETS} has no readable [budget] crossing_share: {error}") from error
+    if not (number(value) and 0 < value <= 1):
+        raise SupplyError(f"{TARGETS} [budget] crossing_share is {value!r}, not a share in (0, 1]")
+    return float(value)
+
+
+def read_predictions(sizing_text, targets_text, locked):
+    """The sizing's predictions, checked before any run: the [box] table's slowest
+    corner and the [classab] output currents at tt and the 36 corners of the box."""
+    try:
+        tables = tomllib.loads(sizing_text)
+    except tomllib.TOMLDecodeError as error:
+        raise SupplyError(f"cannot read {SIZING}: {error}") from error
+    grid = tuple(sizing_grid())
+    slowest = box_slowest(tables, grid)
+    typical = [corner for corner in locked if corner["name"] == TYPICAL]
+    if len(typical) != 1:
+        raise SupplyError(f"{LIMITS} has {len(typical)} corners {TYPICAL}, not one")
+    names = [sizing_name(point, grid) for point in [lock_point(typical[0]), *box_keys()]]
+    return Predictions(slowest, budget_share(targets_text), classab_outputs(tables, names), grid)
+
+
+@dataclass(frozen=True)
+class OutputCheck:
+    """The class-AB loop's output current against the measured one at a corner."""
+
+    name: str
+    point: tuple
+    predicted_ua: float
+    measured_ua: float
+
+    @property
+    def error(self):
+        return self.predicted_ua / self.measured_ua - 1
+
+
+def compare_outputs(predicted, measured, grid):
+    """OutputChecks of `predicted` ({name: uA}) against `measured` ({point: uA}), the
+    largest |error| first. Equal errors keep the order of `measured`. A point that maps
+    to no prediction and a prediction that no point measures raise."""
+    checks = []
+    for point, value in measured.items():
+        name = sizing_name(point, grid)
+        if name not in predicted:
+            raise SupplyError(f"{SIZING} [classab] predicts no output current at {name}")
+        if not (number(value) and value > 0):
+            raise SupplyError(f"the output current measured at {name} is {value!r}, not a positive current")
+        checks.append(OutputCheck(name, point, predicted[name], float(value)))
+    unmeasured = sorted(set(predicted) - {check.name for check in checks})
+    if unmeasured:
+        raise SupplyError(f"no measured output current at {', '.join(unmeasured)}")
+    return sorted(checks, key=lambda check: -abs(check.error))
+
+
+def outputs_past(checks, tolerance=OUTPUT_TOLERANCE):
+    return [check for check in checks if abs(check.error) > tolerance]
+
+
+def largest_by_sign(checks):
+    """(largest positive error, most negative error); None where no error has that sign."""
+    above = [check for check in checks if check.error > 0]
+    below = [check for check in checks if check.error < 0]
+    return (max(above, key=lambda check: check.error, default=None),
+            min(below, key=lambda check: check.error, default=None))
+
+
 # The study
+
+GBW_CORNERS = (TYPICAL, SLOW_CORNER, BOX_SLOWEST)
+
 
 def calls(bases):
     box = tuple(bases[process, level] for process in PROCESSES for level in PASSIVES)
     return (
-        Call("gbw", ("supply_loop", "supply_gm"), (TYPICAL, SLOW_CORNER)),
+        Call("gbw", ("supply_loop", "supply_gm"), GBW_CORNERS),
         Call("table", ("supply_dc", "supply_branches"), TABLE_CORNERS),
         Call("box", ("supply_branches",), box, (("vdd", SUPPLIES), ("temp", TEMPERATURES))),
         Call("coefficient", ("supply_branches",), (TYPICAL,), (("vdd", SUPPLIES),)),
@@ -1002,7 +1218,11 @@ class Study:
     coefficient: dict = field(default_factory=dict)
     sweep: dict = field(default_factory=dict)
     gbw: dict = field(default_factory=dict)
+    shares: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
+    output: dict = field(default_factory=dict)
+    outputs: list = field(default_factory=list)
+    predictions: Predictions = None
     commands: dict = field(default_factory=dict)
     seconds: float = 0.0
     runs: int = 0
@@ -1015,8 +1235,10 @@ def check_point(run, process, passives_level, vdd=None, temp=None):
         raise SupplyError(f"{run.bench} {run.folder} ran at {point.text}, not where the study expects it")
 
 
-def evaluate(study, found, devices, assigned, locked, sizing_text):
-    """Fills the study's figures from the runs of every call, {call name: {bench: [Run]}}."""
+def evaluate(study, found, devices, assigned, locked, sizing_text, predictions):
+    """Fills the study's figures from the runs of every call, {call name: {bench: [Run]}},
+    and holds them against the sizing's `predictions`."""
+    study.predictions = predictions
     corners = {corner["name"]: corner for corner in locked}
     for name in (*TABLE_CORNERS, TYPICAL, SLOW_CORNER):
         if name not in corners or passives(corners[name]) is None:
@@ -1034,7 +1256,8 @@ def evaluate(study, found, devices, assigned, locked, sizing_text):
                               "they must be one circuit")
         check_sum(sum(currents.values()), dc[name].figures["iq_ua"], f"dc bench at {name}")
         study.table[name], study.iq[name] = currents, dc[name].figures["iq_ua"]
-        study.bias[name] = watched(branches[name], devices)["beta"]
+        figures = watched(branches[name], devices)
+        study.bias[name], study.output[name] = figures["beta"], figures["output"]
 
     # box
     points = by_point(found["box"]["supply_branches"])
@@ -1044,6 +1267,10 @@ def evaluate(study, found, devices, assigned, locked, sizing_text):
             study.box.setdefault(quantity, {})[key] = value
     for quantity in ("beta", "output", "iq"):
         check_box(study.box.get(quantity, {}))
+
+    # class-AB output current against the sizing
+    measured = {lock_point(corners[TYPICAL]): study.output[TYPICAL]} | {key: study.box["output"][key] for key in box_keys()}
+    study.outputs = compare_outputs(predictions.outputs, measured, predictions.grid)
 
     # supply coefficient
     typical = corners[TYPICAL]
@@ -1061,19 +1288,25 @@ def evaluate(study, found, devices, assigned, locked, sizing_text):
     check_point(sweep_run, typical["process"], passives(typical), temp=typical["temp"])
     study.sweep = compare_sweep(study.coefficient["iq"][:2], sweep_ends(sweep_run.figures))
 
-    # least GBW
-    loop = by_corner(found["gbw"]["supply_loop"], [TYPICAL, SLOW_CORNER])
-    gm = by_corner(found["gbw"]["supply_gm"], [TYPICAL, SLOW_CORNER])
-    step, _ = check_least(loop[SLOW_CORNER].figures)
+    # least GBW, each slow corner at its own least step against tt there
+    loop = by_corner(found["gbw"]["supply_loop"], GBW_CORNERS)
+    gm = by_corner(found["gbw"]["supply_gm"], GBW_CORNERS)
     width, length, count = miller(sizing_text, devices)
-    for name in (TYPICAL, SLOW_CORNER):
-        corner = corners[name]
-        check_point(loop[name], corner["process"], passives(corner), corner["vdd"], corner["temp"])
-        check_point(gm[name], corner["process"], passives(corner), corner["vdd"], corner["temp"])
+    points = {TYPICAL: lock_point(corners[TYPICAL]), SLOW_CORNER: lock_point(corners[SLOW_CORNER]),
+              BOX_SLOWEST: sizing_point(predictions.slowest)}
+    farads = {}
+    for name in GBW_CORNERS:
+        process, level, vdd, temp = points[name]
+        check_point(loop[name], process, level, vdd, temp)
+        check_point(gm[name], process, level, vdd, temp)
         where = f"supply_loop {name}"
         path = cap_file(loop[name].deck, where)
-        farads = miller_farads(cap_parameters(path.read_text(), path.name), corner_factor(loop[name].deck, where), width, length, count)
-        study.gbw[name] = split(loop[name].figures, gm[name].figures, farads, step)
+        farads[name] = miller_farads(cap_parameters(path.read_text(), path.name), corner_factor(loop[name].deck, where), width, length, count)
+        study.shares[name] = measured_share(loop[name].figures, gm[name].figures)
+    for name in (SLOW_CORNER, BOX_SLOWEST):
+        step = study.shares[name].step
+        study.gbw[name] = (split(loop[TYPICAL].figures, gm[TYPICAL].figures, farads[TYPICAL], step),
+                           split(loop[name].figures, gm[name].figures, farads[name], step))
     study.gbw["drawn"] = (width, length, count)
     return study
 
@@ -1204,25 +1437,98 @@ def coefficient_table(study):
     return lines
 
 
+def shown(study, name):
+    """A corner of the GBW split as the page names it."""
+    return study.predictions.slowest.name if name == BOX_SLOWEST else name
+
+
+# (label, format, figure of a Split, whether the GBW falls as the figure grows)
+SPLIT_ROWS = (
+    ("Gm (uS)", "{:.1f}", "gm_us", False),
+    ("Cc, both Miller capacitors (pF)", "{:.3f}", "cc_pf", True),
+    ("Crossing's share of Gm / (2π Cc)", "{:.3f}", "share", False),
+    ("Gm / (2π Cc) (MHz), from the gm bench", "{:.3f}", "gm_cc_mhz", False),
+    ("GBW (MHz), from the loop bench", "{:.3f}", "gbw_mhz", False),
+)
+
+
+def effect(typical, slow, figure, falls):
+    first, second = getattr(typical, figure), getattr(slow, figure)
+    return first / second if falls else second / first
+
+
 def gbw_table(study):
-    typical, slow = study.gbw[TYPICAL], study.gbw[SLOW_CORNER]
-    rows = (
-        ("Gm (uS)", "{:.1f}", typical.gm_us, slow.gm_us, slow.gm_us / typical.gm_us),
-        ("Cc, both Miller capacitors (pF)", "{:.3f}", typical.cc_pf, slow.cc_pf, typical.cc_pf / slow.cc_pf),
-        ("Crossing's share of Gm / (2π Cc)", "{:.3f}", typical.share, slow.share, slow.share / typical.share),
-        ("Gm / (2π Cc) (MHz), from the gm bench", "{:.3f}", typical.gm_cc_mhz, slow.gm_cc_mhz, slow.gm_cc_mhz / typical.gm_cc_mhz),
-        ("GBW (MHz), from the loop bench", "{:.3f}", typical.gbw_mhz, slow.gbw_mhz, slow.gbw_mhz / typical.gbw_mhz),
-    )
-    lines = [f"| Figure at step {slow.step} | `{TYPICAL}` | `{SLOW_CORNER}` | On the GBW, against `{TYPICAL}` |",
-             "|---|---|---|---|"]
-    for label, form, first, second, effect in rows:
-        lines.append(f"| {label} | {form.format(first)} | {form.format(second)} | {effect:.3f} |")
+    """Both slow corners at their own least step, each beside tt at that step."""
+    header, lines = ["Figure"], []
+    for name in (SLOW_CORNER, BOX_SLOWEST):
+        step = study.gbw[name][1].step
+        header += [f"`{TYPICAL}`, step {step}", f"`{shown(study, name)}`, step {step}", f"On the GBW, against `{TYPICAL}`"]
+    for label, form, figure, falls in SPLIT_ROWS:
+        cells = [label]
+        for name in (SLOW_CORNER, BOX_SLOWEST):
+            typical, slow = study.gbw[name]
+            cells += [form.format(getattr(typical, figure)), form.format(getattr(slow, figure)),
+                      f"{effect(typical, slow, figure, falls):.3f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return ["| " + " | ".join(header) + " |", "|---" * len(header) + "|", *lines]
+
+
+def fall_text(study, name):
+    typical, slow = study.gbw[name]
+    return (f"the fall from {typical.gbw_mhz:.2f} MHz to {slow.gbw_mhz:.2f} MHz at `{shown(study, name)}` splits into "
+            f"Gm {effect(typical, slow, 'gm_us', False):.3f}, Cc {effect(typical, slow, 'cc_pf', True):.3f} and the "
+            f"crossing's share {effect(typical, slow, 'share', False):.3f}")
+
+
+def share_table(study):
+    lines = [f"| Corner | Least GBW (MHz) | At step | Gm / (2π Cc) at step {MID_STEP} (MHz) | Crossing's measured share |",
+             "|---|---|---|---|---|"]
+    for name in GBW_CORNERS:
+        found = study.shares[name]
+        lines.append(f"| `{shown(study, name)}` | {found.least_mhz:.3f} | {found.step} | {found.mid_mhz:.3f} | {found.share:.3f} |")
     return lines
+
+
+def share_text(study):
+    budget = study.predictions.crossing_share
+    measured = study.shares[BOX_SLOWEST].share
+    return (f"At the box's slowest corner the measured share is {measured:.3f}, against the sizing's {budget:g}. With "
+            f"the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be "
+            f"{(budget / measured - 1) * 100:+.1f} % off the loop bench's there.")
+
+
+def output_table(checks, rows=OUTPUT_ROWS):
+    """The `rows` corners of the largest |error|, and the largest error of each sign."""
+    shown_checks = list(checks[:rows])
+    for extreme in largest_by_sign(checks):
+        if extreme is not None and extreme not in shown_checks:
+            shown_checks.append(extreme)
+    lines = ["| Corner | Where | Sizing (uA) | Measured (uA) | Error (%) |", "|---|---|---|---|---|"]
+    for check in sorted(shown_checks, key=lambda check: -abs(check.error)):
+        lines.append(f"| `{check.name}` | {point_text(check.point)} | {check.predicted_ua:.2f} | {check.measured_ua:.2f} "
+                     f"| {check.error * 100:+.2f} |")
+    return lines
+
+
+def output_text(checks, tolerance=OUTPUT_TOLERANCE):
+    worst = checks[0]
+    above, below = largest_by_sign(checks)
+    signs = [f"the largest positive error is {above.error * 100:+.2f} % at `{above.name}`" if above else "no error is positive",
+             f"the most negative {below.error * 100:+.2f} % at `{below.name}`" if below else "no error is negative"]
+    text = (f"The largest |error| is {worst.error * 100:+.2f} % at `{worst.name}` ({point_text(worst.point)}). Of the "
+            f"errors, {signs[0]} and {signs[1]}. ")
+    past = outputs_past(checks, tolerance)
+    if not past:
+        return text + f"Every one of the {len(checks)} corners is within {tolerance * 100:g} %."
+    return text + (f"{len(past)} of the {len(checks)} corners {'are' if len(past) != 1 else 'is'} past "
+                   f"{tolerance * 100:g} %, {', '.join(f'`{check.name}`' for check in past)}, so `{MAKE}` fails after "
+                   "writing this section.")
 
 
 def page(study, record, config):
     sweep = study.sweep
-    typical, slow = study.gbw[TYPICAL], study.gbw[SLOW_CORNER]
+    slow, slowest = study.shares[SLOW_CORNER], study.shares[BOX_SLOWEST]
+    corner = study.predictions.slowest
     width, length, count = study.gbw["drawn"]
     gap = max(abs(sum(study.table[name].values()) - study.iq[name]) for name in TABLE_CORNERS)
     startup = study.table[TYPICAL]["startup"]
@@ -1230,8 +1536,9 @@ def page(study, record, config):
     return [
         f"`{MAKE}` runs `{SCRIPT}`, which shows where the supply current goes, what moves it over the box of the "
         "specification (VDD 1.62 V to 1.98 V, -40 °C to 85 °C, process ss, tt and ff, resistors and capacitors "
-        "low, typical and high), how it follows the supply, and what sets the least GBW. The script writes this "
-        "section, and fails, leaving the page alone, when a run fails, a figure is missing or a line cannot be read.",
+        "low, typical and high), how it follows the supply, what sets the least GBW, and how the sizing's "
+        "class-AB output current holds against the measured one. The script writes this section, and fails, "
+        "leaving the page alone, when a run fails, a figure is missing or a line cannot be read.",
         "",
         f"Every run is a `signoff sim` run on the schematic, with the configuration `{relative(config)}` that the "
         f"script writes. It includes `{LIMITS}`, names the cell and the study's benches, and adds the base corners "
@@ -1286,6 +1593,23 @@ def page(study, record, config):
         "",
         made(study, "box", record),
         "",
+        "### Output current against the sizing",
+        "",
+        f"The sizing's class-AB loop predicts the output stage's quiescent current at `{TYPICAL}` and at the 36 "
+        f"corners of the box (`{SIZING}` [classab], `output_ua_` and the corner's name). We compare each with the "
+        f"drain current of `{OUTPUT_DEVICE}` in the operating point of the dc bench's circuit, from the box's runs "
+        f"above and, at `{TYPICAL}`, from the branch table's run. The error is the prediction over the measured "
+        f"current, less one, and the prediction must hold within {OUTPUT_TOLERANCE * 100:g} % at every corner. The "
+        f"corners go by the sizing's names. The table gives the {OUTPUT_ROWS} corners of the largest |error|, and the "
+        "largest error of each sign where it is not among them.",
+        "",
+        *output_table(study.outputs),
+        "",
+        output_text(study.outputs),
+        "",
+        f"From {command_text(study, 'box')} and, at `{TYPICAL}`, {command_text(study, 'table')}, run by `{MAKE}` on "
+        f"{record}.",
+        "",
         "### Supply coefficient",
         "",
         f"The supply coefficient is dI/dVDD / I, from the operating points at {SUPPLIES[0]:g} V and {SUPPLIES[1]:g} V "
@@ -1305,22 +1629,32 @@ def page(study, record, config):
         "",
         "### The least GBW",
         "",
-        f"At `{SLOW_CORNER}` the loop bench's least GBW is {slow.gbw_mhz:.3f} MHz, at step {slow.step} "
-        f"(VCM = {slow.step} VDD/{STEPS}). The table splits it into Gm, Cc and the crossing's share of "
-        "Gm / (2π Cc), and gives the same figures at the same step at `tt`. Gm / (2π Cc) is the gm bench's, "
+        f"At `{SLOW_CORNER}`, the lock's slow corner, the loop bench's least GBW is {slow.least_mhz:.3f} MHz, at "
+        f"step {slow.step} (VCM = {slow.step} VDD/{STEPS}). At `{corner.name}` ({point_text(sizing_point(corner))}), "
+        f"the box's slowest corner as the sizing predicts it (`{SIZING}` [box] slowest), it is "
+        f"{slowest.least_mhz:.3f} MHz, at step {slowest.step}. The study runs that corner as a base corner of its "
+        f"own, `{BOX_SLOWEST}`. The table splits both into Gm, Cc and the crossing's share of Gm / (2π Cc), each "
+        f"beside `{TYPICAL}` at the same step. Gm / (2π Cc) is the gm bench's, "
         "and Cc comes from the kit's MIM parameters `sw_cap_mim_ca` and `sw_cap_mim_dw` of the file that each "
         f"run's deck includes (`$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice`), with "
         f"{count} capacitors drawn {width:g} um by {length:g} um (`{SIZING}` [capacitor.cc], the netlist checked "
         "against it). Gm is then (Gm / 2π Cc) × 2π Cc, and the crossing's share is the loop's GBW over "
-        "Gm / (2π Cc). The last column gives each figure's effect on the GBW against `tt`, Cc as tt's over the "
-        "corner's because the GBW falls as Cc grows. The first three multiply to the GBW's ratio, and the first "
-        "two to that of Gm / (2π Cc).",
+        "Gm / (2π Cc). The columns \"On the GBW\" give each figure's effect on the GBW against `tt`, Cc as tt's "
+        "over the corner's because the GBW falls as Cc grows. The first three multiply to the GBW's ratio, and "
+        "the first two to that of Gm / (2π Cc).",
         "",
         *gbw_table(study),
         "",
-        f"Of the fall from {typical.gbw_mhz:.2f} MHz to {slow.gbw_mhz:.2f} MHz at this step, Gm brings a factor of "
-        f"{slow.gm_us / typical.gm_us:.3f}, Cc {typical.cc_pf / slow.cc_pf:.3f} and the crossing's share "
-        f"{slow.share / typical.share:.3f}.",
+        f"So {fall_text(study, SLOW_CORNER)}, and {fall_text(study, BOX_SLOWEST)}.",
+        "",
+        "The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, "
+        f"`crossing_share` in `{TARGETS}` [budget], {study.predictions.crossing_share:g}. The crossing's measured "
+        "share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm "
+        f"bench's Gm / (2π Cc) at step {MID_STEP} (VCM = VDD/2).",
+        "",
+        *share_table(study),
+        "",
+        share_text(study),
         "",
         made(study, "gbw", record),
         "",
@@ -1339,7 +1673,8 @@ def check_markers(doc, begin=BEGIN, end=END):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise SupplyError(f"{doc} must hold {begin} and then {end}, once each")
 
-INPUTS = (NETLIST, SIZING, DC_BENCH, LOOP_BENCH, GM_BENCH, LIMITS, SCRIPT, "benches/opamp/crossings.py")
+INPUTS = (NETLIST, SIZING, TARGETS, DC_BENCH, LOOP_BENCH, GM_BENCH, LIMITS, SCRIPT, "benches/opamp/crossings.py",
+          "tilemint/sizing.py")
 
 
 def run_calls(study, planned, config, out, devices, jobs):
@@ -1356,6 +1691,18 @@ def run_calls(study, planned, config, out, devices, jobs):
     return found
 
 
+def conclude(doc, lines, checks, tolerance=OUTPUT_TOLERANCE):
+    """Writes the section, then returns a message naming the corners where the
+    sizing's output current is past the tolerance, or None. Like a missed row of
+    make characterise, such a corner is written first and fails the command after."""
+    write_block(doc, lines, BEGIN, END)
+    past = outputs_past(checks, tolerance)
+    if not past:
+        return None
+    return (f"the sizing's class-AB output current is past {tolerance * 100:g} % of the measured one at "
+            + ", ".join(f"{check.name} ({check.error * 100:+.2f} %)" for check in past))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time, at most {JOBS}")
@@ -1370,17 +1717,24 @@ def main(argv=None):
         paths = list(INPUTS)
         before, record = contents(paths), tree(paths)
         netlist_text, sizing_text = read_text(NETLIST), read_text(SIZING)
-        config, devices, assigned, bases = prepare(options.out, netlist_text)
+        locked = locked_corners()
+        predictions = read_predictions(sizing_text, read_text(TARGETS), locked)
+        config, devices, assigned, bases = prepare(options.out, netlist_text, predictions.slowest)
         study = Study()
         found = run_calls(study, calls(bases), config, options.out / "runs", devices, options.jobs)
         check_unchanged(before, paths)
-        evaluate(study, found, devices, assigned, locked_corners(), sizing_text)
-        write_block(options.doc, page(study, record, config), BEGIN, END)
+        evaluate(study, found, devices, assigned, locked, sizing_text, predictions)
+        missed = conclude(options.doc, page(study, record, config), study.outputs)
     except CrossingError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 2
 
+    worst = study.outputs[0]
+    print(f"supply: the sizing's output current is off by at most {worst.error * 100:+.2f} %, at {worst.name}")
     print(f"supply: {study.runs} runs in {study.seconds:.0f} s; the section in {relative(options.doc)} is written")
+    if missed:
+        print(f"supply: {missed}", file=sys.stderr)
+        return 1
     return 0
 
 
