@@ -505,7 +505,7 @@ for point in points:
                 + [f"gbw_min_mhz = {{min(gbw):g}}", f"gbw_spread_pct = {{spread(gbw):g}}", "pm_min_deg = 60", "dc_gain_db = 80"],
         "gm": [f"gm_cc_mhz_{{s}} = {{gm[s]:g}}" for s in steps] + [f"gm_spread_pct = {{spread(gm):g}}"],
         "step": ["tau_ns = 20", "slew_vus = " + ("4.99" if mode == "slew_low" else "6")],
-        "startup": ["bias_ua = 5", "settle_us = 0", "current_pct = 100", "current_pct = 100", "current_pct = 100"],
+        "startup": ["bias_ua = 2.5", "settle_us = 0", "current_pct = 100", "current_pct = 100", "current_pct = 100"],
         "noise": ["vn_10k_nv = " + ("" if mode == "garbled" else "20")],
         "dc": [f"iq_ua = {{iq}}"],
     }}[bench]

@@ -41,7 +41,7 @@ def run_cli(*paths):
     """python3 -m tilemint.check FILE ..., as the Makefile runs it."""
     return subprocess.run(
         [sys.executable, "-m", "tilemint.check", *map(str, paths)],
-        cwd=REPO, capture_output=True, text=True, timeout=120,
+        cwd=REPO, capture_output=True, text=True,
     )
 
 

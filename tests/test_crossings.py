@@ -195,8 +195,8 @@ if mode == "edit" and bench == "dc":
         stream.write("* edited\\n")
 text = {{
     "dc": "iq_ua = 190\\n",
-    "startup": "bias_ua = 5\\nsettle_us = 0\\ncurrent_pct = 100\\ncurrent_pct = 100\\ncurrent_pct = 100\\n",
-    "dip": "bias_ua = 5\\nrecover_us = 0.5\\ncurrent_pct = 100\\ncurrent_pct = 100\\ncurrent_pct = 100\\n",
+    "startup": "bias_ua = 2.5\\nsettle_us = 0\\ncurrent_pct = 100\\ncurrent_pct = 100\\ncurrent_pct = 100\\n",
+    "dip": "bias_ua = 2.5\\nrecover_us = 0.5\\ncurrent_pct = 100\\ncurrent_pct = 100\\ncurrent_pct = 100\\n",
 }}[bench]
 if mode == "low" and bench == "dip":
     text = text.replace("recover_us = 0.5\\ncurrent_pct = 100", "recover_us = 0.5\\ncurrent_pct = 94.99")

@@ -150,11 +150,12 @@ def test_transient_starts_the_nodeset_nodes_at_zero():
     assert node_values(STARTUP.read_text(), ".ic") == dict.fromkeys(BIAS_NODES, 0.0)
 
 
-def test_bias_op_row_is_the_sizing_range_with_margins():
+def test_bias_op_row_is_the_sizing_window_over_the_ci_corners():
     bias, row = bias_table(), config_row("bias_op")
     assert row["figure"] == "startup.bias_ua"
-    assert row["min"] == pytest.approx(BIAS_OP_MARGINS[0] * bias["bias_ua_min"], rel=1e-6)
-    assert row["max"] == pytest.approx(BIAS_OP_MARGINS[1] * bias["bias_ua_max"], rel=1e-6)
+    assert row["min"] == pytest.approx(BIAS_OP_MARGINS[0] * bias["bias_ua_ci_min"], rel=1e-3)
+    assert row["max"] == pytest.approx(BIAS_OP_MARGINS[1] * bias["bias_ua_ci_max"], rel=1e-3)
+    assert (row["min"], row["max"]) == (bias["bias_op_min"], bias["bias_op_max"])
 
 
 # The readers, on written-out text

@@ -71,8 +71,13 @@ def operating_point_deck(process, temp, vdd):
         lines += [f"let {name} = abs(@m.xdut.{path}.msky130_fd_pr__{kind}_01v8_lvt[vdsat])", f'echo "{name} = $&{name}"']
     for name, node in (("gate_p", "xdut.gate_p"), ("gate_n", "xdut.gate_n"), ("vbp_ab", "xdut.vbp_ab"), ("vbn_ab", "xdut.vbn_ab")):
         lines += [f"let {name} = v({node})", f'echo "{name} = $&{name}"']
+    # The bottom folding node is set for the mirror's largest current, which flows at
+    # VCM = 0 V, so the NMOS side of the headroom takes the mirror's VDSAT there.
+    lines += ["alter Vin dc = 0", "op",
+              "let vdsat_mn_fold_largest = abs(@m.xdut.xsum.xmn_fold_b.msky130_fd_pr__nfet_01v8_lvt[vdsat])",
+              'echo "vdsat_mn_fold_largest = $&vdsat_mn_fold_largest"']
     lines += [".endc", ".end", ""]
-    names = list(probes) + list(vdsat) + ["gate_p", "gate_n", "vbp_ab", "vbn_ab"]
+    names = list(probes) + list(vdsat) + ["gate_p", "gate_n", "vbp_ab", "vbn_ab", "vdsat_mn_fold_largest"]
     return "\n".join(lines), names
 
 
@@ -179,7 +184,7 @@ def test_crossing_against_sizing(runs, corner):
     stack_n = found["vbn_ab"] + found["vdsat_mp_stack_source"]
     assert max(stack_p, stack_n) == pytest.approx(predicted["classab_stack_v"], rel=0.1)
     head_p = (vdd - found["gate_p"] - found["vdsat_mp_fold"] - found["vdsat_mp_fold_cascode"]) * 1e3
-    head_n = (found["gate_n"] - found["vdsat_mn_fold"] - found["vdsat_mn_fold_cascode"]) * 1e3
+    head_n = (found["gate_n"] - found["vdsat_mn_fold_largest"] - found["vdsat_mn_fold_cascode"]) * 1e3
     assert min(head_p, head_n) == pytest.approx(predicted["output_headroom_mv"], rel=0.1)
     assert found["tn_a"] + found["tn_b"] == pytest.approx(predicted["tail_mid_n_ua"], rel=0.1)
     assert found["tp_a"] + found["tp_b"] == pytest.approx(predicted["tail_mid_p_ua"], rel=0.1)

@@ -125,7 +125,7 @@ def run_bench(includes, folder):
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / "deck.sp").write_text(build_deck(includes))
     done = subprocess.run(
-        [ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+        [ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     output = done.stdout + done.stderr

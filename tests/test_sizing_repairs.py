@@ -83,21 +83,22 @@ def test_evaluate_takes_the_loop_current_not_the_drawn_one(output_ua):
 
 
 QUIESCENT_VALUES = {"replica_fraction": 0.25, "i0_ua": I0, "ccda_dead_band": 0.15, "fold_ua": 27.0,
-                    "output_quiescent_ua": 50.0, "classab_bias_ua": 5.0, "cascode_bias_ua": 2.0,
-                    "reference_ua": 2.0, "line_ua": 2.0, "dac_lsb_ua": 0.07}
+                    "output_quiescent_ua": 50.0, "classab_bias_p_ua": 5.0, "classab_bias_n_ua": 6.25,
+                    "cascode_bias_ua": 2.0, "reference_ua": 2.0, "line_ua": 2.0, "dac_lsb_ua": 0.07, "dac_bits": 6}
+STARTUP_UA = 0.73
 
 
 @pytest.mark.parametrize("output_ua", GARBLED_CURRENTS, ids=repr)
 def test_quiescent_items_refuse_a_missing_or_garbled_output_current(output_ua):
     with pytest.raises(SizingError, match="output current"):
-        sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), output_ua)
+        sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), output_ua, STARTUP_UA)
 
 
 @pytest.mark.parametrize("output_ua", [1e-6, 68.0])
 def test_quiescent_items_take_the_loop_current(output_ua):
-    items = sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), output_ua)
+    items = sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), output_ua, STARTUP_UA)
     assert items["output stage"] == output_ua
-    drawn = sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), 50.0)
+    drawn = sizing.quiescent_items(sizing.Design(QUIESCENT_VALUES, {}, {}, {}), 50.0, STARTUP_UA)
     assert sum(items.values()) - sum(drawn.values()) == pytest.approx(output_ua - 50.0)
 
 

@@ -194,17 +194,18 @@ def bias_deck(sized, corner):
     vdd = corner.vdd_v
     # Every current follows the beta multiplier's, which the sizing gives per corner.
     scale = sized["predicted"][corner.name]["bias_ua"] / sized["bias"]["bias_ua_tt"]
-    bias = design["classab_bias_ua"] * scale
+    bias_p = design["classab_bias_p_ua"] * scale
+    bias_n = design["classab_bias_n_ua"] * scale
     quiescent = output_current_ua(sized, corner.name)
     body = [
         "* PMOS class-AB stack",
         mos("mp_stack_out", "p1", "p1", "vdd", "vdd", device["mp_stack_out"]),
         mos("mp_stack_ab", "p2", "p2", "p1", "p1", device["mp_stack_ab"]),
-        *mirror("mn_stack_source", {"mn_stack_source": "p2"}, device["mn_stack_source"], bias),
+        *mirror("mn_stack_source", {"mn_stack_source": "p2"}, device["mn_stack_source"], bias_p),
         "* NMOS class-AB stack",
         mos("mn_stack_out", "n1", "n1", "0", "0", device["mn_stack_out"]),
         mos("mn_stack_ab", "n2", "n2", "n1", "0", device["mn_stack_ab"]),
-        *mirror("mp_stack_source", {"mp_stack_source": "n2"}, device["mp_stack_source"], bias),
+        *mirror("mp_stack_source", {"mp_stack_source": "n2"}, device["mp_stack_source"], bias_n),
         "* output devices and folding devices, each on its own held drain",
         *held("mp_out", vdd / 2, device["mp_out"], quiescent, vdd - 0.7),
         *held("mn_out", vdd / 2, device["mn_out"], quiescent, 0.6),
@@ -417,12 +418,12 @@ def test_trim_reach_at_tt_by_hand(sized, subset, targets):
 @pytest.mark.parametrize("corner", ["tt", "ss_cold_low"])
 def test_class_ab_stack_matches_the_sizing(runs, sized, corner):
     figures = runs["bias", corner]
-    bias = sized["design"]["classab_bias_ua"]
+    bias = f"{sized['design']['classab_bias_p_ua']:g} and {sized['design']['classab_bias_n_ua']:g}"
     simulated = max(figures["stack_p_v"], figures["stack_n_v"])
     predicted = sized["predicted"][corner]["classab_stack_v"]
     assert abs(simulated - predicted) <= STACK_TOLERANCE_V, (
         f"{corner}: stack simulated {simulated:.3f} V (PMOS {figures['stack_p_v']:.3f} V, NMOS {figures['stack_n_v']:.3f} V, "
-        f"sources at {figures['stack_source_p_ua']:.2f} and {figures['stack_source_n_ua']:.2f} uA of {bias:g}), sizing {predicted:.3f} V")
+        f"sources at {figures['stack_source_p_ua']:.2f} and {figures['stack_source_n_ua']:.2f} uA of {bias}), sizing {predicted:.3f} V")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot_low"])

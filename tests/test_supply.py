@@ -7,6 +7,7 @@ supply coefficient against a DC sweep."""
 
 import importlib.util
 import math
+import re
 import os
 import stat
 import sys
@@ -441,7 +442,8 @@ def test_cap_parameters_refused(text):
 
 def test_sizing_that_disagrees_with_the_netlist_fails():
     sizing = (ROOT / supply.SIZING).read_text()
-    devices = supply.flatten(NETLIST.replace("xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=39.85", "xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=30"))
+    drawn = re.search(r"xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=\S+", NETLIST).group(0)
+    devices = supply.flatten(NETLIST.replace(drawn, "xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=30"))
     with pytest.raises(SupplyError, match="the netlist holds"):
         supply.miller(sizing, devices)
     with pytest.raises(SupplyError, match=r"\[capacitor.cc\]"):

@@ -19,9 +19,6 @@ NAME = re.compile(r"[A-Za-z0-9_]+$")
 # numbers as text, so any difference above rounding is a real one.
 TOLERANCE = 1e-6
 
-# A guard against a hung tool, far above the second or so that a run takes
-RUN_TIMEOUT_S = 600
-
 
 class SchematicError(Exception):
     """A netlist, view or tool output that cannot be used. The check fails on it."""
@@ -52,6 +49,7 @@ KIT_DEVICES = {device.model: device for device in (
     KitDevice("pfet_01v8_lvt", MOS_PARAMETERS, "mult=1", ("nf",)),
     KitDevice("cap_mim_m3_1", {"w": "W", "l": "L"}, "MF=1"),
     *(KitDevice(f"res_xhigh_po_{width}", {"l": "L"}, "mult=1") for width in RESISTOR_WIDTHS),
+    KitDevice("res_generic_nd", {"w": "W", "l": "L"}, "mult=1"),
 )}
 
 
@@ -422,11 +420,9 @@ def _plain_path(path):
 
 
 def _run(command, folder):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SchematicError(f"{command[0]} ran past {RUN_TIMEOUT_S} s") from None
+    """Runs xschem or netgen in batch mode with no input. No time-out bounds it: a run
+    that hangs is left to CI's own time limit."""
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise SchematicError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
     return done.stdout + done.stderr

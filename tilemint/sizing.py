@@ -34,30 +34,57 @@ class Corner:
     process: str
     temp_c: float
     vdd_v: float
+    passives: str = "typical"  # the kit's resistors and capacitors, both low, typical or high
 
 
+# The five corners of the lock and the project's own, as signoff/opamp.toml runs them
 CI_CORNERS = (
     Corner("tt", "tt", 27, 1.8),
     Corner("ss_hot", "ss", 85, 1.62),
     Corner("ff_cold", "ff", -40, 1.98),
+    Corner("ss_cold_rc_high", "ss", -40, 1.62, "high"),
+    Corner("ff_hot_rc_low", "ff", 85, 1.98, "low"),
+    Corner("ss_hot_rc_low", "ss", 85, 1.62, "low"),
 )
 CROSSINGS = (
     Corner("ss_cold_low", "ss", -40, 1.62),
     Corner("ff_hot_low", "ff", 85, 1.62),
+    Corner("ss_hot_rc_high", "ss", 85, 1.62, "high"),
+    Corner("ff_cold_rc_low", "ff", -40, 1.98, "low"),
+    Corner("ff_cold_rc_high", "ff", -40, 1.98, "high"),
 )
+PASSIVES = ("typical", "low", "high")
 
 
-def corner_grid(processes=("tt", "ss", "ff"), temps=(-40, 27, 85), supplies=(1.62, 1.8, 1.98)):
-    """Every process, temperature and supply, the named corners keeping their names."""
-    named = {(c.process, c.temp_c, c.vdd_v): c for c in CI_CORNERS + CROSSINGS}
+def corner_grid(processes=("tt", "ss", "ff"), temps=(-40, 27, 85), supplies=(1.62, 1.8, 1.98), passives=("typical",)):
+    """Every process, temperature, supply and passive setting, the named corners keeping
+    their names. A corner with low or high passives is called after its typical one
+    with `_rc_low` or `_rc_high` added, unless it is named."""
+    named = {(c.process, c.temp_c, c.vdd_v, c.passives): c for c in CI_CORNERS + CROSSINGS}
     grid = []
-    for process in processes:
-        for temp in temps:
-            for vdd in supplies:
-                key = (process, temp, vdd)
-                label = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}_{vdd:.2f}".replace(".", "v")
-                grid.append(named.get(key, Corner(label, process, temp, vdd)))
+    for setting in passives:
+        for process in processes:
+            for temp in temps:
+                for vdd in supplies:
+                    key = (process, temp, vdd, setting)
+                    label = named[key[:3] + ("typical",)].name if key[:3] + ("typical",) in named else (
+                        f"{process}_{'m' if temp < 0 else ''}{abs(temp)}_{vdd:.2f}".replace(".", "v"))
+                    if setting != "typical":
+                        label += f"_rc_{setting}"
+                    grid.append(named.get(key, Corner(label, process, temp, vdd, setting)))
     return grid
+
+
+def box_extremes(corners):
+    """The operating box's extreme corners among `corners`: both supplies, both
+    temperature ends, every process and passive setting."""
+    return [c for c in corners if c.vdd_v in (1.62, 1.98) and c.temp_c in (-40, 85)]
+
+
+def mos_key(corner):
+    """What the device study and the input-stage runs see of a corner: the passives
+    move only the bias current and the Miller capacitance."""
+    return (corner.process, corner.temp_c, corner.vdd_v)
 
 
 @dataclass(frozen=True)
@@ -426,11 +453,45 @@ def check_trim(reach_mv, lsb_mv, sigma_mv, sigmas, extra_mv, lsb_max_mv, where):
         raise SizingRefused("trim LSB", f"{lsb_mv:.3f} mV passes {lsb_max_mv} mV at {where}")
 
 
-# Quiescent current
+# Quiescent current and the box's budgets
 
-def check_quiescent(total_ua, limit_ua):
+def corner_label(corner):
+    passives = "" if corner.passives == "typical" else f", resistors and capacitors {corner.passives}"
+    return f"{corner.name} ({corner.process}, {corner.temp_c} C, {corner.vdd_v} V{passives})"
+
+
+def check_quiescent(total_ua, limit_ua, where="tt"):
     if total_ua > limit_ua:
-        raise SizingRefused("quiescent current", f"{total_ua:.1f} uA passes {limit_ua} uA at tt")
+        raise SizingRefused("quiescent current", f"{total_ua:.1f} uA passes {limit_ua} uA at {where}")
+
+
+def least_gbw_mhz(gbw_mid_mhz, share):
+    """The loop's least unity-gain frequency over the input range, predicted from
+    Gm / (2 pi Cc) at VDD/2 and the crossing's measured share of it."""
+    if not (isinstance(share, (int, float)) and not isinstance(share, bool) and 0 < share <= 1):
+        raise SizingError(f"the crossing's share of Gm / (2 pi Cc) must lie in (0, 1], not {share!r}")
+    return gbw_mid_mhz * share
+
+
+def check_least_gbw(gbw_mhz_value, limit_mhz, where):
+    if gbw_mhz_value < limit_mhz:
+        raise SizingRefused("least GBW", f"{gbw_mhz_value:.2f} MHz is below {limit_mhz} MHz at {where}")
+
+
+def gbw_per_current(figures):
+    """Least predicted GBW over largest supply current across the corners of
+    `figures` (name -> figures with least_gbw_mhz and iq_ua): the figure, and the two
+    corners where the least GBW and the largest current fall."""
+    if not figures:
+        raise SizingError("no corners to take the GBW per supply current over")
+    slowest = worst(figures, key=lambda name: figures[name]["least_gbw_mhz"])
+    largest = worst(figures, key=lambda name: figures[name]["iq_ua"], lowest=False)
+    return figures[slowest]["least_gbw_mhz"] / figures[largest]["iq_ua"], slowest, largest
+
+
+def check_gbw_per_current(ratio, limit, slowest, largest):
+    if ratio < limit:
+        raise SizingRefused("GBW per current", f"{ratio:.4f} MHz/uA (least GBW at {slowest} over largest iq at {largest}) is below {limit}")
 
 
 # Worst picks
@@ -450,6 +511,12 @@ def worst(values, key=lambda item: item, lowest=True):
 def spread_pct(values, reference):
     """Largest |value / reference - 1| in percent."""
     return max(abs(value / reference - 1) for value in values) * 100
+
+
+def stack_finger(device, name, about):
+    """One finger of `device` at its share of the current: a class-AB stack diode in
+    the output device's own model bin."""
+    return replace(device, name=name, w=round(device.w / device.nf, 3), nf=1, count=1, id_ua=device.id_ua / device.nf, about=about)
 
 
 def scaled(device, name, factor, about, nf=None):
@@ -489,7 +556,7 @@ def pair_gm_us(table, device, corner, tail_ua, vcm_v):
     return gm_us(table, device, corner, tail_ua / 2, vsb)
 
 
-def size(targets, table, units=None):
+def size(targets, table, units=None, folder="build/sizing/resistor"):
     """Sizes from targets.toml and the study: widths at tt, K by minimax over the
     corner grid, folding and output currents, trim LSB. Returns a Design. `units`
     ((M1, N1), (M2, N2)) replaces the CCDA unit counts that the minimax rounds to."""
@@ -593,13 +660,17 @@ def size(targets, table, units=None):
     vgs_out_n = operating(table, mn_out, tt).vgs_v
     mp_ab = add(make("mp_ab", "mp_ab", branch / 2, "floating PMOS of the class-AB control, n-well at its source"))
     mn_ab = add(make("mn_ab", "mn_ab", branch / 2, "floating NMOS of the class-AB control", vsb=vgs_out_n))
-    bias_ab = design["classab_bias_ua"]
-    add(scaled(mp_out, "mp_stack_out", bias_ab / quiescent, "class-AB stack diode matching mp_out, n-well at its source"))
-    add(scaled(mp_ab, "mp_stack_ab", bias_ab / mp_ab.id_ua, "class-AB stack diode matching mp_ab, n-well at its source"))
-    add(scaled(mn_out, "mn_stack_out", bias_ab / quiescent, "class-AB stack diode matching mn_out"))
-    add(scaled(mn_ab, "mn_stack_ab", bias_ab / mn_ab.id_ua, "class-AB stack diode matching mn_ab"))
-    add(make("mn_stack_source", "mn_source", bias_ab, "current source under the PMOS class-AB stack"))
-    add(make("mp_stack_source", "mp_source", bias_ab, "current source over the NMOS class-AB stack"))
+    # Each stack's output diode is one finger of its output device at that finger's
+    # current, so that both sit in the same model bin (R4-9). The stack's current is
+    # therefore the output current over the output's finger count.
+    bias_p = quiescent / mp_out.nf
+    bias_n = quiescent / mn_out.nf
+    add(stack_finger(mp_out, "mp_stack_out", "class-AB stack diode, one finger of mp_out, n-well at its source"))
+    add(scaled(mp_ab, "mp_stack_ab", bias_p / mp_ab.id_ua, "class-AB stack diode matching mp_ab, n-well at its source"))
+    add(stack_finger(mn_out, "mn_stack_out", "class-AB stack diode, one finger of mn_out"))
+    add(scaled(mn_ab, "mn_stack_ab", bias_n / mn_ab.id_ua, "class-AB stack diode matching mn_ab"))
+    add(make("mn_stack_source", "mn_source", bias_p, "current source under the PMOS class-AB stack"))
+    add(make("mp_stack_source", "mp_source", bias_n, "current source over the NMOS class-AB stack"))
 
     # Compensation at tt
     cc = round(miller_cc_pf(mids["tt"], budget["gbw_mhz"]), 1)
@@ -619,7 +690,8 @@ def size(targets, table, units=None):
         "fold_bottom_largest_ua": round(largest, 3),
         "branch_ua": round(branch, 3),
         "output_quiescent_ua": quiescent,
-        "classab_bias_ua": bias_ab,
+        "classab_bias_p_ua": round(bias_p, 4),
+        "classab_bias_n_ua": round(bias_n, 4),
         "cascode_bias_ua": design["cascode_bias_ua"],
         "reference_ua": design["reference_ua"],
         "line_ua": design["line_ua"],
@@ -634,7 +706,7 @@ def size(targets, table, units=None):
     _size_bias_points(result, table, targets)
     _size_trim(result, table, targets, grid)
     _size_reference(result, table, targets)
-    _size_bias(result, table, targets)
+    _size_bias(result, table, targets, folder)
     return result
 
 
@@ -694,46 +766,77 @@ def _size_reference(result, table, targets):
     vgs_one = table.point(small.model, tt.process, tt.temp_c, small.l, reference * 1e-6 / w, 0.3).vgs_v
     vgs_four = table.point(small.model, tt.process, tt.temp_c, small.l, reference * 1e-6 / (4 * w), 0.3).vgs_v
     result.devices["mn_beta_unit"] = small
-    result.resistors["beta"] = {"model": "res_xhigh_po", "ohms": round((vgs_one - vgs_four) / (reference * 1e-6), -1),
+    result.resistors["beta"] = {"model": beta_resistor(targets)["model"], "ohms": round((vgs_one - vgs_four) / (reference * 1e-6), -1),
                                 "about": "beta multiplier resistor, VGS(1 unit) - VGS(4 units) over the reference current at tt"}
+
+
+CAP_FILES = {"typical": "nom", "low": "low", "high": "high"}
+_PARAMETER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
+def mim_parameters(setting="typical", path=None):
+    """The kit's cap_mim_m3_1 area capacitance (F/um2) and drawn-to-effective width
+    offset (um) at a capacitor corner. The corner files give each as
+    {nominal + corner_factor * shift}, and the kit runs corners with corner_factor = 1."""
+    if setting not in CAP_FILES:
+        raise SizingError(f"unknown capacitor corner {setting!r}; expected one of {tuple(CAP_FILES)}")
+    path = Path(path) if path else kit_root() / f"libs.tech/combined/continuous/parameters_cap_{CAP_FILES[setting]}.spice"
+    if not path.is_file():
+        raise SizingError(f"the kit's capacitor parameters are missing: {path}")
+    text = path.read_text()
+    found = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"\b{key}\s*=\s*\{{\s*{_PARAMETER}\s*(?:\+\s*corner_factor\s*\*\s*{_PARAMETER}\s*)?\}}", text)
+        if match is None:
+            raise SizingError(f"{key} not found in {path}")
+        found[key] = float(match.group(1)) + (float(match.group(2)) if match.group(2) else 0.0)
+    return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
 
 
 def mim_side_um(pf, path=None):
     """Side of a square cap_mim_m3_1 of `pf`, from the kit's nominal area capacitance
     and its drawn-to-effective width offset (C = ca (w + dw) (l + dw))."""
-    path = Path(path) if path else kit_root() / "libs.tech/combined/continuous/parameters_cap_nom.spice"
-    if not path.is_file():
-        raise SizingError(f"the kit's nominal capacitor parameters are missing: {path}")
-    found = {}
-    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        match = re.search(rf"\b{key}\s*=\s*\{{\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", path.read_text())
-        if match is None:
-            raise SizingError(f"{key} not found in {path}")
-        found[key] = float(match.group(1))
-    area_per_um2 = found["sw_cap_mim_ca"]
-    offset_um = found["sw_cap_mim_dw"] * 1e6
+    area_per_um2, offset_um = mim_parameters("typical", path)
     side = math.sqrt(pf * 1e-12 / area_per_um2) - offset_um
     return round(side / 0.005) * 0.005
 
 
+def mim_scale(side_um, setting):
+    """Capacitance of a square cap_mim_m3_1 of `side_um` at a capacitor corner over its
+    typical value."""
+    ca, dw = mim_parameters(setting)
+    ca_typical, dw_typical = mim_parameters("typical")
+    return ca * (side_um + dw) ** 2 / (ca_typical * (side_um + dw_typical) ** 2)
+
+
 RESISTOR_WIDTH_UM = 0.69
+LINE_RESISTOR = {"model": "res_xhigh_po_0p69", "w": RESISTOR_WIDTH_UM}
+# Resistor models that the sizing draws, and whether the netlist gives their width
+RESISTOR_MODELS = {"res_xhigh_po_0p69": False, "res_generic_nd": True}
 
 
-def resistor_fit(folder="build/sizing/resistor"):
-    """Ohms = ends + per_um x L of the kit's res_xhigh_po at 0.69 um width, at tt and
+def resistor_call(model, w, l):
+    """The kit call of a resistor segment, less its instance name and nets."""
+    if model not in RESISTOR_MODELS:
+        raise SizingError(f"no resistor model {model!r}; the sizing draws {', '.join(RESISTOR_MODELS)}")
+    return f"sky130_fd_pr__{model}" + (f" w={w:g}" if RESISTOR_MODELS[model] else "") + f" l={l:g}"
+
+
+def resistor_fit(folder="build/sizing/resistor", kind=LINE_RESISTOR):
+    """Ohms = ends + per_um x L of a resistor segment of the kit at its width, at tt and
     27 C, from one ngspice run at two lengths."""
     from tilemint import spice
 
     deck = "\n".join([
-        "* res_xhigh_po fit",
+        f"* {kind['model']} fit",
         f".lib {spice.model_library('tt')} tt",
         "Va a 0 1",
         "Vb b 0 1",
-        "Xa a 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=10",
-        "Xb b 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=50",
+        f"Xa a 0 0 {resistor_call(kind['model'], kind['w'], 10)}",
+        f"Xb b 0 0 {resistor_call(kind['model'], kind['w'], 50)}",
         ".control", "op", "let ra = -1 / i(Va)", "let rb = -1 / i(Vb)",
         'echo "ra = $&ra"', 'echo "rb = $&rb"', ".endc", ".end", ""])
-    found = spice.read_figures(spice.run(deck, folder), ["ra", "rb"])
+    found = spice.read_figures(spice.run(deck, Path(folder) / kind["model"]), ["ra", "rb"])
     per_um = (found["rb"] - found["ra"]) / 40
     return found["ra"] - 10 * per_um, per_um
 
@@ -741,21 +844,35 @@ def resistor_fit(folder="build/sizing/resistor"):
 def resistor_length(ohms, fit):
     ends, per_um = fit
     if ohms <= ends:
-        raise SizingError(f"{ohms:.0f} ohm is below the ends of a res_xhigh_po segment ({ends:.0f} ohm)")
+        raise SizingError(f"{ohms:.0f} ohm is below the ends of a resistor segment ({ends:.0f} ohm)")
     return round((ohms - ends) / per_um / 0.005) * 0.005
 
 
-def _size_bias(result, table, targets, fit=None):
-    """The bias network's devices: beta multiplier mirror, start-up, the six mirror
-    lines and the five cascode lines, each line at line_ua. A mirror line's diode has
-    the density of the devices it feeds, and a cascode line stands a diode of its
-    cascode's density on a resistor that sets the VDS below the cascode."""
+def beta_resistor(targets):
+    """The beta multiplier's resistor kind from the targets, with its width."""
+    design = targets["design"]
+    kind = {"model": design.get("beta_resistor", LINE_RESISTOR["model"]), "w": design.get("beta_resistor_w_um", RESISTOR_WIDTH_UM)}
+    resistor_call(kind["model"], kind["w"], 1.0)
+    if not kind["w"] > 0:
+        raise SizingError(f"the beta resistor's width must be positive, not {kind['w']!r}")
+    return kind
+
+
+def _size_bias(result, table, targets, folder="build/sizing/resistor"):
+    """The bias network's devices: beta multiplier mirror, start-up, the mirror lines
+    at line_ua (the trim DAC's reference line among them) and the five cascode lines at
+    cascode_bias_ua. A mirror line's diode has the density of the devices it feeds, and
+    a cascode line stands a diode of its cascode's density on a resistor that sets the
+    VDS below the cascode."""
     d = result.devices
     v = result.values
     design = targets["design"]
     line = design["line_ua"]
+    cascode = design["cascode_bias_ua"]
     reference = design["reference_ua"]
-    fit = fit or resistor_fit()
+    line_fit = resistor_fit(folder, LINE_RESISTOR)
+    beta_kind = beta_resistor(targets)
+    beta_fit = resistor_fit(folder, beta_kind)
 
     def copy(source, name, current, about, count=1):
         device = scaled(d[source], name, current / d[source].id_ua, about)
@@ -766,8 +883,10 @@ def _size_bias(result, table, targets, fit=None):
     w = width_for(table, spec["model"], spec["l"], spec["gm_id"], reference, 0.3)
     nf, w = fingers(w)
     d["mp_beta"] = Device("mp_beta", spec["model"], w, spec["l"], nf, 2, reference, "rail", "beta multiplier PMOS mirror")
-    copy("mp_beta", "mp_line", line, "line source from the beta multiplier's PMOS gate, one a line fed from vdd", count=5)
-    copy("mn_beta_unit", "mn_line", line, "line sink from the beta multiplier's NMOS gate, one a line fed from vss", count=6)
+    copy("mp_beta", "mp_line", line, "mirror line source from the beta multiplier's PMOS gate, fed from vdd", count=2)
+    copy("mp_beta", "mp_cascode_line", cascode, "cascode line source from the beta multiplier's PMOS gate, fed from vdd", count=3)
+    copy("mn_beta_unit", "mn_line", line, "mirror line sink from the beta multiplier's NMOS gate, the trim DAC's among them", count=4)
+    copy("mn_beta_unit", "mn_cascode_line", cascode, "cascode line sink from the beta multiplier's NMOS gate", count=2)
 
     # Mirror lines
     copy("mn_tail", "mn_tail_reference", line, "lower device of the NMOS tails' wide-swing reference")
@@ -790,18 +909,26 @@ def _size_bias(result, table, targets, fit=None):
         "fold_pcascode": ("mp_fold_cascode", v["fold_top_v"], "top folding cascodes"),
     }
     for name, (source, vds, about) in targets_v.items():
-        copy(source, f"{name}_diode", line, f"diode of the {about}' gate line")
+        copy(source, f"{name}_diode", cascode, f"diode of the {about}' gate line")
     # The NMOS line sinks see about a volt, against the beta diode's half volt, and the
     # kit's nfet moves 10 % a volt, so each sits under a cascode on the 0.25 V line.
-    copy("ccda_ncascode_diode", "mn_line_cascode", line, "cascode over each NMOS line sink", count=6)
+    copy("ccda_ncascode_diode", "mn_line_cascode", line, "cascode over each mirror line sink", count=4)
+    copy("ccda_ncascode_diode", "mn_cascode_line_cascode", cascode, "cascode over each cascode line sink", count=2)
     for name, (source, vds, about) in targets_v.items():
-        ohms = vds / (line * 1e-6)
-        result.resistors[name] = {"model": "res_xhigh_po_0p69", "w": RESISTOR_WIDTH_UM, "l": resistor_length(ohms, fit),
+        ohms = vds / (cascode * 1e-6)
+        result.resistors[name] = {"model": LINE_RESISTOR["model"], "w": LINE_RESISTOR["w"], "l": resistor_length(ohms, line_fit),
                                   "ohms": round(ohms, -1), "about": f"sets {vds:.3f} V under the {about}"}
+
+    # Each cascode gate gets a MOS capacitor to its rail. At a line current of 1.25 uA
+    # the gates' impedance alone cost about 2 degrees of phase margin.
+    for name, count in (("cascode_bypass_n", 3), ("cascode_bypass_p", 2)):
+        spec = targets["group"][name]
+        d[name] = Device(name, spec["model"], spec["w"], spec["l"], spec.get("nf", 1), count, 0.0, "rail",
+                         "bypass capacitor of a cascode gate line, gate on the line, the rest on " + ("vss" if name.endswith("_n") else "vdd"))
 
     # Beta multiplier resistor as a segment
     beta = result.resistors["beta"]
-    beta.update({"model": "res_xhigh_po_0p69", "w": RESISTOR_WIDTH_UM, "l": resistor_length(beta["ohms"], fit)})
+    beta.update({"model": beta_kind["model"], "w": beta_kind["w"], "l": resistor_length(beta["ohms"], beta_fit)})
 
     # Start-up: a weak inverter senses the NMOS gate and pulls the PMOS gate down while it is low
     d["mn_startup"] = Device("mn_startup", "nfet_01v8_lvt", 1.0, 2.0, 1, 1, 0.0, "rail", "start-up device, pulls the beta multiplier's PMOS gate down while the bias is off")
@@ -814,56 +941,84 @@ def _size_bias(result, table, targets, fit=None):
     d["dac_inverter_p"] = Device("dac_inverter_p", "pfet_01v8_lvt", 0.84, 0.35, 1, 6, 0.0, "rail", "trim bit inverter, pull-up")
 
 
-def beta_deck(result, corner, length):
-    """The beta multiplier alone, as the op-amp draws it, pinned near its running
-    state; prints its current and both gate voltages."""
+def beta_deck(result, corner):
+    """The beta multiplier with its start-up, as the op-amp draws them, pinned near its
+    running state at a corner, passives included; prints its current, both gate
+    voltages and the start-up inverter's current."""
     from tilemint import spice
 
     d = result.devices
+    beta = result.resistors["beta"]
 
     def mos(instance, drain, gate, source, body, name):
         device = d[name]
         return f"X{instance} {drain} {gate} {source} {body} sky130_fd_pr__{device.model} W={device.w:g} L={device.l:g} nf={device.nf}"
 
-    lines = [f"* beta multiplier at {corner.name}", f".lib {spice.model_library(corner.process)} {corner.process}",
+    chain = ["vdd", "pull_1", "pull_2", "pull_3", "startup"]
+    lines = [f"* beta multiplier at {corner.name}", *spice.model_lines(corner.process, corner.passives, corner.passives),
              f".temp {corner.temp_c}", f"Vdd vdd 0 {corner.vdd_v}",
              mos("mp_a", "nbeta", "pbeta", "vdd", "vdd", "mp_beta"), mos("mp_b", "pbeta", "pbeta", "vdd", "vdd", "mp_beta"),
              mos("mn_diode", "nbeta", "nbeta", "0", "0", "mn_beta_unit")]
     lines += [mos(f"mn_leg_{index}", "pbeta", "nbeta", "beta_r", "0", "mn_beta_unit") for index in range(4)]
-    lines += [f"Xbeta beta_r 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={length:g}", f".nodeset v(nbeta)=0.5 v(pbeta)={corner.vdd_v - 0.6:.3f}",
+    lines += [mos("mn_startup", "pbeta", "startup", "0", "0", "mn_startup"), mos("mn_sense", "startup", "nbeta", "0", "0", "mn_startup_sense")]
+    lines += [mos(f"mp_pull_{index + 1}", chain[index + 1], "0", chain[index], "vdd", "mp_startup_pull") for index in range(4)]
+    lines += [f"Xbeta beta_r 0 0 {resistor_call(beta['model'], beta['w'], beta['l'])}",
+              f".nodeset v(nbeta)=0.5 v(pbeta)={corner.vdd_v - 0.6:.3f}",
               ".control", "op", "let bias = @m.xmn_diode.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6",
-              'echo "bias_ua = $&bias"', "let vn = v(nbeta)", "let vp = v(pbeta)",
+              "let chain = @m.xmp_pull_1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6",
+              'echo "bias_ua = $&bias"', 'echo "startup_ua = $&chain"', "let vn = v(nbeta)", "let vp = v(pbeta)",
               'echo "nbeta_v = $&vn"', 'echo "pbeta_v = $&vp"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def tune_beta(result, targets, corners, fit, folder, jobs):
+BETA_FIGURES = ["bias_ua", "startup_ua", "nbeta_v", "pbeta_v"]
+
+
+def tune_beta(result, targets, corners, folder, jobs):
     """The beta multiplier's resistor, trimmed in three runs at tt so that the
     reference current is reference_ua (the current goes as 1 / R near weak
-    inversion), then the current and gate voltages at every corner, with the kit's
-    res_xhigh_po segment as drawn."""
+    inversion), then the current, the start-up inverter's current and the gate
+    voltages at every corner, with the kit's resistor segment as drawn and the
+    corner's passives. Returns the [bias] table and the runs by corner name."""
     from concurrent.futures import ThreadPoolExecutor
 
     from tilemint import spice
 
     target = targets["design"]["reference_ua"]
     beta = result.resistors["beta"]
+    fit = resistor_fit(Path(folder) / "fit", {"model": beta["model"], "w": beta["w"]})
     ends, per_um = fit
     for step in range(3):
-        found = spice.read_figures(spice.run(beta_deck(result, CI_CORNERS[0], beta["l"]), Path(folder) / f"tune_{step}"),
-                                   ["bias_ua", "nbeta_v", "pbeta_v"])
+        found = spice.read_figures(spice.run(beta_deck(result, CI_CORNERS[0]), Path(folder) / f"tune_{step}"), BETA_FIGURES)
         ohms = (ends + per_um * beta["l"]) * found["bias_ua"] / target
         beta.update({"ohms": round(ohms, -1), "l": resistor_length(ohms, fit)})
     beta["about"] = "beta multiplier resistor, trimmed in simulation to the reference current at tt"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {c.name: pool.submit(spice.run, beta_deck(result, c, beta["l"]), Path(folder) / c.name) for c in corners}
-        runs = {name: spice.read_figures(future.result(), ["bias_ua", "nbeta_v", "pbeta_v"]) for name, future in futures.items()}
+        futures = {c.name: pool.submit(spice.run, beta_deck(result, c), Path(folder) / c.name) for c in corners}
+        runs = {name: spice.read_figures(future.result(), BETA_FIGURES) for name, future in futures.items()}
+    return bias_table(runs, targets), runs
+
+
+def bias_table(runs, targets):
+    """The [bias] table: the current and gate voltages at tt, the least and largest
+    current over every corner run, and the window of the bias_op row, from the least
+    and largest current over the corners that CI runs (R5-4)."""
+    if CI_CORNERS[0].name not in runs:
+        raise SizingError("the bias runs hold no tt corner")
+    missing = [c.name for c in CI_CORNERS if c.name not in runs]
+    if missing:
+        raise SizingError(f"the bias runs miss the CI corners {', '.join(missing)}")
+    low, high = targets["budget"]["bias_op_margins"]
     currents = [run["bias_ua"] for run in runs.values()]
+    ci = [runs[c.name]["bias_ua"] for c in CI_CORNERS]
     tt = runs[CI_CORNERS[0].name]
-    table = {"bias_ua_tt": round(tt["bias_ua"], 4), "nbeta_v": round(tt["nbeta_v"], 4), "pbeta_v": round(tt["pbeta_v"], 4),
-             "bias_ua_min": round(min(currents), 4), "bias_ua_max": round(max(currents), 4),
-             "about": "beta multiplier current at tt, its gate voltages there, and its least and largest current over the corner grid"}
-    return table, {name: run["bias_ua"] for name, run in runs.items()}
+    return {"bias_ua_tt": round(tt["bias_ua"], 4), "nbeta_v": round(tt["nbeta_v"], 4), "pbeta_v": round(tt["pbeta_v"], 4),
+            "startup_ua_tt": round(tt["startup_ua"], 4),
+            "bias_ua_min": round(min(currents), 4), "bias_ua_max": round(max(currents), 4),
+            "bias_ua_ci_min": round(min(ci), 4), "bias_ua_ci_max": round(max(ci), 4),
+            "bias_op_min": round(low * min(ci), 4), "bias_op_max": round(high * max(ci), 4),
+            "about": ("beta multiplier current at tt, its gate voltages and the start-up inverter's current there, its least and "
+                      "largest current over the box, over the CI corners, and the bias_op window from the CI corners")}
 
 
 DAC_GROUP_UNITS = 32  # units in the bit-5 group and in the fixed group
@@ -918,7 +1073,7 @@ def signal_path(result, table, corner):
     }
 
 
-SCALED_VALUES = ("i0_ua", "fold_ua", "fold_bottom_largest_ua", "branch_ua", "output_quiescent_ua", "classab_bias_ua",
+SCALED_VALUES = ("i0_ua", "fold_ua", "fold_bottom_largest_ua", "branch_ua", "output_quiescent_ua", "classab_bias_p_ua", "classab_bias_n_ua",
                  "cascode_bias_ua", "reference_ua", "line_ua", "dac_lsb_ua")
 
 
@@ -952,7 +1107,8 @@ def evaluate(result, table, corner, targets, output_ua):
     budget = targets["budget"]
     quiescent = loop_current(output_ua)
     figures = signal_path(result, table, corner)
-    figures["gbw_mhz"] = gbw_mhz(figures["gm_us"], v["cc_pf"])
+    figures["cc_pf"] = miller_pf(result, corner)
+    figures["gbw_mhz"] = gbw_mhz(figures["gm_us"], figures["cc_pf"])
 
     # Output stage at the quiescent current
     out_p = operating(table, d["mp_out"], corner, quiescent)
@@ -994,14 +1150,21 @@ def evaluate(result, table, corner, targets, output_ua):
     bits = targets["design"]["dac_bits"]
     figures["trim_reach_mv"] = trim_reach_mv(v["dac_lsb_ua"], figures["gm_us"], bits)
     figures["trim_lsb_mv"] = trim_lsb_mv(v["dac_lsb_ua"], figures["gm_us"])
-    figures["slew_vus"] = slew_vus(v["i0_ua"], v["cc_pf"])
+    figures["slew_vus"] = slew_vus(v["i0_ua"], figures["cc_pf"])
     return figures
+
+
+def miller_pf(result, corner):
+    """The Miller capacitance at a corner's capacitor setting, both halves together."""
+    if corner.passives == "typical":
+        return result.values["cc_pf"]
+    return result.values["cc_pf"] * mim_scale(result.capacitors["cc"]["w"], corner.passives)
 
 
 def refusals(figures, corner, targets):
     """Every budget that `figures` of `corner` break, as SizingRefused."""
     budget = targets["budget"]
-    where = f"{corner.name} ({corner.process}, {corner.temp_c} C, {corner.vdd_v} V)"
+    where = corner_label(corner)
     checks = [
         lambda: check_overlap(figures["overlap_v"], where),
         lambda: check_stack(figures["classab_stack_v"], corner.vdd_v, budget["stack_margin_v"], where),
@@ -1020,25 +1183,30 @@ def refusals(figures, corner, targets):
     return found
 
 
-def quiescent_items(result, output_ua):
+def quiescent_items(result, output_ua, startup_ua):
     """Supply current, part by part, in uA: at tt for the drawn design, at a corner for
     one scaled by with_bias. `output_ua` is the output stage's current from
-    class_ab_loop; a missing, non-finite or non-positive one raises SizingError."""
+    class_ab_loop and `startup_ua` the start-up inverter's from the bias runs; a
+    missing, non-finite or non-positive output current raises SizingError."""
     output = loop_current(output_ua)
+    if isinstance(startup_ua, bool) or not isinstance(startup_ua, (int, float)) or not (math.isfinite(startup_ua) and startup_ua >= 0):
+        raise SizingError(f"the start-up inverter's current is needed, not {startup_ua!r}")
     v = result.values
     f_i0 = v["replica_fraction"] * v["i0_ua"]
     reference = (1 - v["ccda_dead_band"]) * f_i0
-    bits_lsb = 2 ** 6
+    bits = v["dac_bits"]
     return {
         "folding sources (two)": 2 * v["fold_ua"],
         "PMOS pair tail": v["i0_ua"],
         "replica tails and CCDA branches": 2 * f_i0 + 2 * reference,
         "output stage": output,
-        "class-AB stacks (two)": 2 * v["classab_bias_ua"],
+        "class-AB stacks (two)": v["classab_bias_p_ua"] + v["classab_bias_n_ua"],
         "cascode bias (five lines)": 5 * v["cascode_bias_ua"],
         "beta multiplier (two branches)": 2 * v["reference_ua"],
-        "mirror bias lines (six)": 6 * v["line_ua"],
-        "trim DAC at code 32": bits_lsb * v["dac_lsb_ua"],
+        "start-up inverter": startup_ua,
+        "mirror bias lines (six, the trim DAC's among them)": 6 * v["line_ua"],
+        # Every unit of the binary array runs, into fold_na or into vss, beside the fixed 32
+        "trim DAC units": (2 ** bits - 1 + 2 ** (bits - 1)) * v["dac_lsb_ua"],
     }
 
 
@@ -1149,7 +1317,8 @@ def fill_doc(path, sections):
 
 
 PREDICTED_KEYS = ("iq_ua", "gm_us", "gbw_mhz", "output_quiescent_ua", "output_pole_mhz", "noise_10k_nv", "offset_sigma_mv", "trim_reach_mv",
-                  "gm_spread_pct", "gm_spread_k1_pct", "tail_max_ratio", "classab_stack_v", "output_headroom_mv")
+                  "gm_spread_pct", "gm_spread_k1_pct", "tail_max_ratio", "classab_stack_v", "output_headroom_mv", "cc_pf",
+                  "least_gbw_mhz")
 
 
 def folding_nodes(result, table, corner, margin):
@@ -1315,66 +1484,100 @@ def main(argv=None):
     targets = load_targets(options.targets)
     budget = targets["budget"]
     table = study.load(options.study)
-    result = size(targets, table)
-    grid = corner_grid(supplies=tuple(budget["vdd_v"]))
-    corners = grid + [c for c in CROSSINGS if c not in grid]
-
-    # CCDA unit counts from the input-stage runs, then every figure on the result
     work = Path(options.work)
     work.mkdir(parents=True, exist_ok=True)
+    result = size(targets, table, folder=work / "resistor")
+
+    # The input stage sees only the transistors, so its runs cover the typical grid;
+    # the passives move the bias current and the Miller capacitance, which the box adds
+    grid = corner_grid(supplies=tuple(budget["vdd_v"]))
+    box = corner_grid(supplies=tuple(budget["vdd_v"]), passives=PASSIVES)
+    typical = {mos_key(c): c for c in grid}
+
+    # CCDA unit counts from the input-stage runs, then every figure on the result
     margin = targets["design"]["cascode_margin_v"]
-    nodes = {c.name: folding_nodes(result, table, c, margin) for c in corners}
+    nodes = {c.name: folding_nodes(result, table, c, margin) for c in grid}
     if options.units:
         chosen = tuple(tuple(int(count) for count in pair.split(":")) for pair in options.units.split(","))
         unit_rows = [["given", f"{chosen[0][0]}:{chosen[0][1]}", "", f"{chosen[1][0]}:{chosen[1][1]}", ""]]
     else:
-        searched, unit_rows = refine_units(result, targets, table, corners, nodes, work, options.jobs)
+        searched, unit_rows = refine_units(result, targets, table, grid, nodes, work, options.jobs)
         chosen = chosen_units(searched, targets["design"])
         if chosen != searched:
             unit_rows.append(["targets", f"{chosen[0][0]}:{chosen[0][1]}", "", f"{chosen[1][0]}:{chosen[1][1]}", ""])
-    result = size(targets, table, units=chosen)
+    result = size(targets, table, units=chosen, folder=work / "resistor")
 
-    bias_table, bias_by_corner = tune_beta(result, targets, corners, resistor_fit(work / "resistor"), work / "beta", options.jobs)
+    bias, beta_runs = tune_beta(result, targets, box, work / "beta", options.jobs)
 
     # Every current follows the bias, and the class-AB loop sets the output's
-    scales = {c.name: bias_by_corner[c.name] / bias_table["bias_ua_tt"] for c in corners}
-    scaled_designs = {c.name: with_bias(result, scales[c.name]) for c in corners}
-    loops = {c.name: class_ab_loop(scaled_designs[c.name], table, c, targets["study"]["vds_v"]) for c in corners}
-    figures = {c.name: evaluate(scaled_designs[c.name], table, c, targets, loops[c.name].output_ua) for c in corners}
-    problems = [problem for c in corners for problem in refusals(figures[c.name], c, targets)]
-    items = quiescent_items(result, loops[CI_CORNERS[0].name].output_ua)
+    scales = {c.name: beta_runs[c.name]["bias_ua"] / bias["bias_ua_tt"] for c in box}
+    scaled_designs = {c.name: with_bias(result, scales[c.name]) for c in box}
+    loops = {c.name: class_ab_loop(scaled_designs[c.name], table, c, targets["study"]["vds_v"]) for c in box}
+    figures = {c.name: evaluate(scaled_designs[c.name], table, c, targets, loops[c.name].output_ua) for c in box}
+    problems = [problem for c in box for problem in refusals(figures[c.name], c, targets)]
+    tt = CI_CORNERS[0]
+    items = quiescent_items(result, loops[tt.name].output_ua, beta_runs[tt.name]["startup_ua"])
     total = sum(items.values())
     try:
         check_quiescent(total, budget["iq_ua"])
     except SizingRefused as refusal:
         problems.append(refusal)
-    nodes = {c.name: folding_nodes(result, table, c, margin) for c in corners}
+    for c in box:
+        here = figures[c.name]
+        here["bias_ua"] = beta_runs[c.name]["bias_ua"]
+        here["iq_ua"] = sum(quiescent_items(scaled_designs[c.name], loops[c.name].output_ua, beta_runs[c.name]["startup_ua"]).values())
+        here["least_gbw_mhz"] = least_gbw_mhz(here["gbw_mhz"], budget["crossing_share"])
+        for check in (lambda: check_quiescent(here["iq_ua"], budget["iq_box_ua"], corner_label(c)),
+                      lambda: check_least_gbw(here["least_gbw_mhz"], budget["least_gbw_mhz"], corner_label(c))):
+            try:
+                check()
+            except SizingRefused as refusal:
+                problems.append(refusal)
+    ratio, slowest, largest = gbw_per_current({c.name: figures[c.name] for c in box})
+    try:
+        check_gbw_per_current(ratio, budget["gbw_per_ua"], slowest, largest)
+    except SizingRefused as refusal:
+        problems.append(refusal)
+
+    # Input-stage runs at the typical grid, their figures shared by the passive corners
+    nodes = {c.name: folding_nodes(result, table, c, margin) for c in grid}
     candidate = work / "candidate.toml"
     candidate.write_text(toml_text(sizing_tables(result)))
-    runs = run_stage(candidate, corners, nodes, work / "runs", options.jobs)
+    runs = run_stage(candidate, grid, nodes, work / "runs", options.jobs)
     v = result.values
-    for c in corners:
+    stages = {}
+    for c in grid:
         stage, found = stage_figures(v["i0_ua"], v["k1"], v["k2"], runs[(c.name, "flat")], runs[(c.name, "ratio1")],
                                      runs[(c.name, "ramp")], budget["tail_mid_tolerance"], c.name)
         try:
             check_gm_spread(stage["gm_spread_pct"], budget["gm_spread_pct"], c.name)
         except SizingRefused as refusal:
             found.append(refusal)
-        figures[c.name].update(stage)
-        figures[c.name]["iq_ua"] = sum(quiescent_items(scaled_designs[c.name], loops[c.name].output_ua).values())
+        stages[mos_key(c)] = stage
         problems += found
+    for c in box:
+        figures[c.name].update(stages[mos_key(c)])
 
     named = {c.name: c for c in CI_CORNERS + CROSSINGS}
     predicted = {name: {key: round(float(figures[name][key]), 4) for key in PREDICTED_KEYS} for name in named}
-    for name in named:
-        predicted[name]["fold_top_v"], predicted[name]["fold_bottom_v"] = (round(value, 4) for value in nodes[name])
-        predicted[name]["bias_ua"] = round(bias_by_corner[name], 4)
+    for name, c in named.items():
+        top, bottom = nodes[typical[mos_key(c)].name]
+        predicted[name]["fold_top_v"], predicted[name]["fold_bottom_v"] = round(top, 4), round(bottom, 4)
+        predicted[name]["bias_ua"] = round(beta_runs[name]["bias_ua"], 4)
         for key in ("tail_mid_n_ua", "tail_mid_p_ua"):
             predicted[name][key] = round(figures[name][key] * scales[name], 4)
     constant_gm = {f"k1_{name}": value for name, value in v["k1_per_corner"].items()}
     constant_gm.update({f"k2_{name}": value for name, value in v["k2_per_corner"].items()})
     tables = sizing_tables(result, predicted, constant_gm)
-    tables["bias"] = bias_table
+    tables["bias"] = bias
+    extremes = box_extremes(box)
+    tables["box"] = {"gbw_per_ua": round(ratio, 5), "slowest": slowest, "largest": largest,
+                     "least_gbw_mhz": round(figures[slowest]["least_gbw_mhz"], 4), "largest_iq_ua": round(figures[largest]["iq_ua"], 4),
+                     "about": "least predicted GBW over largest supply current across the box, and the corners where they fall"}
+    tables["classab"] = {f"output_ua_{c.name}": round(loops[c.name].output_ua, 4) for c in [tt] + extremes}
+    tables["classab"]["about"] = "output current of the class-AB loop at tt and at the box's extreme corners, for the operating-point check"
+    area = predicted_area(result)
+    tables["area"] = {key: round(value, 1) for key, value in area.items()}
 
     # A broken budget is named in the file and on the terminal; every one must
     # stand in signoff/pending, which the tests hold the file to.
@@ -1383,7 +1586,8 @@ def main(argv=None):
         refused.setdefault(problem.budget.replace(" ", "_").replace("-", "_"), []).append(str(problem))
     if refused:
         tables["refused"] = refused
-    report = doc_sections(result, figures, corners, items, total, table, targets)
+    report = doc_sections(result, figures, grid, items, total, table, targets)
+    report.update(box_sections(figures, box, extremes, ratio, slowest, largest, area, bias, targets))
     report["units"] = markdown_table(["Try", "CCDA1 M:N", "Worst spread above VDD/2 (%)", "CCDA2 M:N", "Worst spread below VDD/2 (%)"], unit_rows) + (
         f"\n\nChosen: CCDA1 {chosen[0][0]}:{chosen[0][1]}, CCDA2 {chosen[1][0]}:{chosen[1][1]}.")
     (work / "report.md").write_text("\n\n".join(f"## {name}\n\n{body}" for name, body in report.items()) + "\n")
@@ -1392,12 +1596,67 @@ def main(argv=None):
         fill_doc(options.doc, report)
     for problem in problems:
         print(f"sizing refused, {problem}", file=sys.stderr)
+    print(f"sizing: least GBW over largest iq {ratio:.4f} MHz/uA, least GBW {figures[slowest]['least_gbw_mhz']:.2f} MHz at {slowest}, "
+          f"largest iq {figures[largest]['iq_ua']:.1f} uA at {largest}, predicted area {area['total_um2']:.0f} um2")
     if problems:
         print(f"sizing: {len(problems)} refusal(s) in {len(refused)} budget(s), listed under [refused] in {options.out}")
     else:
-        print(f"sizing: every budget held at {len(corners)} corners")
+        print(f"sizing: every budget held at {len(box)} corners")
     print(f"sizing: wrote {options.out}")
     return 0
+
+
+def predicted_area(result):
+    """Areas in um2: the MOS gates as drawn, each device drawn as the library's unit
+    MOS cell (fingers, dummies, guard ring) and counted as often as it is repeated, the
+    Miller capacitors' plates and the resistors' bodies. No capacitor or resistor
+    primitive exists yet, so those two are counted as drawn, with no overhead."""
+    import klayout.db as db
+
+    from tilemint import device as unit_device
+    from tilemint import netlist, tech
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    gates = cells = 0.0
+    for d in result.devices.values():
+        # The library draws an even finger count, so an odd device gets one more finger
+        fingers = d.nf + d.nf % 2
+        circuit = netlist.Circuit(f"area_{d.name}", ["d", "g", "s", "b"],
+                                  [netlist.Device(d.name, d.model, d.w / d.nf * fingers, d.l, fingers, {"D": "d", "G": "g", "S": "s", "B": "b"})])
+        box = unit_device.unit_mos(layout, circuit).dbbox()
+        gates += d.w * d.l * d.count
+        cells += box.width() * box.height() * d.count
+    capacitors = sum(c["w"] * c["l"] * c["count"] for c in result.capacitors.values())
+    resistors = sum(r["w"] * r["l"] for r in result.resistors.values())
+    return {"gate_um2": gates, "mos_cells_um2": cells, "capacitor_um2": capacitors, "resistor_um2": resistors,
+            "total_um2": cells + capacitors + resistors}
+
+
+def box_sections(figures, box, extremes, ratio, slowest, largest, area, bias, targets):
+    """The tables of doc/sizing.md over the operating box."""
+    budget = targets["budget"]
+    sections = {}
+    rows = []
+    for c in extremes:
+        here = figures[c.name]
+        rows.append([c.name, c.process, f"{c.vdd_v:g}", f"{c.temp_c:g}", c.passives, f"{here['bias_ua']:.2f}", f"{here['iq_ua']:.1f}",
+                     f"{here['output_quiescent_ua']:.1f}", f"{here['cc_pf']:.2f}", f"{here['gbw_mhz']:.2f}", f"{here['least_gbw_mhz']:.2f}",
+                     f"{here['output_pole_mhz'] / here['gbw_mhz']:.2f}", f"{here['noise_10k_nv']:.1f}"])
+    sections["box"] = markdown_table(["Corner", "Process", "VDD (V)", "Temp (C)", "R and C", "Bias (uA)", "iq (uA)", "Output (uA)",
+                                      "Cc (pF)", "Gm / (2 pi Cc) (MHz)", "Least GBW (MHz)", "Pole / GBW", "Noise (nV/rtHz)"], rows) + (
+        f"\n\nLeast GBW over largest iq across all {len(box)} corners: {ratio:.4f} MHz/uA, with the least GBW "
+        f"({figures[slowest]['least_gbw_mhz']:.2f} MHz) at `{slowest}` and the largest iq ({figures[largest]['iq_ua']:.1f} uA) at "
+        f"`{largest}`, against {budget['gbw_per_ua']} MHz/uA. The least GBW is Gm / (2 pi Cc) at VDD/2 times the crossing's "
+        f"measured share, {budget['crossing_share']}. The bias current runs from {bias['bias_ua_min']:.2f} to "
+        f"{bias['bias_ua_max']:.2f} uA over the box, and from {bias['bias_ua_ci_min']:.2f} to {bias['bias_ua_ci_max']:.2f} uA "
+        f"over the CI corners, which gives the `bias_op` window of {bias['bias_op_min']:.3f} to {bias['bias_op_max']:.3f} uA.")
+    sections["area"] = markdown_table(["Part", "Drawn (um2)", "With the primitives' overhead (um2)"],
+                                      [["MOS gates", f"{area['gate_um2']:.0f}", f"{area['mos_cells_um2']:.0f}"],
+                                       ["Miller capacitors", f"{area['capacitor_um2']:.0f}", f"{area['capacitor_um2']:.0f}"],
+                                       ["Resistors", f"{area['resistor_um2']:.0f}", f"{area['resistor_um2']:.0f}"],
+                                       ["Total", f"{area['gate_um2'] + area['capacitor_um2'] + area['resistor_um2']:.0f}", f"{area['total_um2']:.0f}"]])
+    return sections
 
 
 def doc_sections(result, figures, corners, items, total, table, targets):

@@ -49,6 +49,33 @@ def model_library(process):
     raise SpiceError(f"no sky130.lib.spice with a `.lib {process}` section under {tech}")
 
 
+PASSIVES = {"typical": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
+
+
+def model_lines(process, res="typical", cap="typical"):
+    """The kit's model set for a process and a resistor and capacitor corner, as the
+    `.lib PROCESS` section of the combined library loads it but with the passives'
+    parameter and legacy files of the corner given. The combined library has no
+    section that moves the passives apart from the transistors."""
+    library = model_library(process)
+    if res not in PASSIVES or cap not in PASSIVES:
+        raise SpiceError(f"unknown passive corner res={res!r} cap={cap!r}; expected one of {tuple(PASSIVES)}")
+    folder = library.parent
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{PASSIVES[res][0]}.spice",
+             f"continuous/parameters_cap_{PASSIVES[cap][0]}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice", f"corners/{process}.spice",
+             f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{PASSIVES[res][1]}__cap_{PASSIVES[cap][1]}.spice",
+             f"rescap/res_{PASSIVES[res][1]}__cap_{PASSIVES[cap][1]}__lin.spice"]
+    missing = [name for name in files if not (folder / name).is_file()]
+    if missing:
+        raise SpiceError(f"the kit's model files are missing under {folder}: {', '.join(missing)}")
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+                ".param mismatch_factor=1"]
+    return switches + [f".include {folder / name}" for name in files]
+
+
 def spiceinit_text():
     """The kit's spinit (ngbehavior=hsa and the rest) with one thread and RUN_LIMITS.
     An `option` line in .spiceinit applies to the circuit that the run loads."""

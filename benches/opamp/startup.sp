@@ -33,7 +33,7 @@ Cload out mid 5p
 Rload out mid 15k
 
 * sizing.toml [bias], tt: nbeta_v and pbeta_v
-.nodeset v(xdut.xbias.nbeta) = 0.4929 v(xdut.xbias.pbeta) = 1.2428
+.nodeset v(xdut.xbias.nbeta) = 0.4932 v(xdut.xbias.pbeta) = 1.2429
 .ic v(xdut.xbias.nbeta) = 0 v(xdut.xbias.pbeta) = 0
 
 .control

@@ -86,9 +86,9 @@ C {devices/lab_pin.sym} 2680 20 0 1 {name=l60 lab=trim5}
 C {devices/lab_pin.sym} 2680 40 0 1 {name=l61 lab=fold_na}
 C {devices/lab_pin.sym} 2680 60 0 1 {name=l62 lab=fold_nb}
 C {devices/lab_pin.sym} 2680 80 0 1 {name=l63 lab=vbp_dac}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 290 0 0 {name=cc_p W=39.85 L=39.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 290 0 0 {name=cc_p W=37.265 L=37.265 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l64 lab=out}
 C {devices/lab_pin.sym} 280 320 0 1 {name=l65 lab=fold_na}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 290 0 0 {name=cc_n W=39.85 L=39.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 290 0 0 {name=cc_n W=37.265 L=37.265 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 260 0 1 {name=l66 lab=out}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l67 lab=fold_pa}

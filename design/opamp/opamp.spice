@@ -2,14 +2,14 @@
 
 .subckt opamp_bias vdd vss vbn_tail vbn_tail_cas vbn_src vbn_cas vbn_fold_cas vbp_tail vbp_src vbp_fold vbp_cas vbp_fold_cas vbp_dac
 * beta multiplier: one unit as the diode, four over the resistor
-Xmp_beta_a nbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=115.71 L=8 nf=58
-Xmp_beta_b pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=115.71 L=8 nf=58
-Xmn_beta_diode nbeta nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=52.515 L=8 nf=27
-Xmn_beta_leg_1 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=52.515 L=8 nf=27
-Xmn_beta_leg_2 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=52.515 L=8 nf=27
-Xmn_beta_leg_3 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=52.515 L=8 nf=27
-Xmn_beta_leg_4 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=52.515 L=8 nf=27
-Xr_beta beta_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.92
+Xmp_beta_a nbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
+Xmp_beta_b pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
+Xmn_beta_diode nbeta nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xmn_beta_leg_1 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xmn_beta_leg_2 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xmn_beta_leg_3 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xmn_beta_leg_4 pbeta nbeta beta_r vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xr_beta beta_r vss vss sky130_fd_pr__res_generic_nd w=2 l=416.02
 * start-up: while nbeta is low the weak inverter's output turns mn_startup on
 Xmn_startup pbeta startup vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1
 Xmn_startup_sense startup nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=4
@@ -18,32 +18,32 @@ Xmp_startup_pull_2 pull_2 vss pull_1 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 
 Xmp_startup_pull_3 pull_3 vss pull_2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1
 Xmp_startup_pull_4 startup vss pull_3 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1
 * NMOS lines fed from pbeta
-Xmp_line_1 vbn_tail pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xmn_tail_reference_cascode vbn_tail vbn_tail_cas tail_reference vss sky130_fd_pr__nfet_01v8_lvt W=1.615 L=0.5 nf=1
-Xmn_tail_reference tail_reference vbn_tail vss vss sky130_fd_pr__nfet_01v8_lvt W=21.34 L=4 nf=11
-Xmp_line_2 vbn_src pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xmn_source_diode vbn_src vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=7.48 L=8 nf=4
-Xmp_line_3 vbn_tail_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xtail_ncascode_diode vbn_tail_cas vbn_tail_cas tail_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.615 L=0.5 nf=1
-Xr_tail_ncascode tail_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=15.225
-Xmp_line_4 vbn_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xccda_ncascode_diode vbn_cas vbn_cas ccda_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xr_ccda_ncascode ccda_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=31.705
-Xmp_line_5 vbn_fold_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
-Xfold_ncascode_diode vbn_fold_cas vbn_fold_cas fold_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=1.615 L=0.5 nf=1
-Xr_fold_ncascode fold_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=32.845
+Xmp_line_1 vbn_tail pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.91 L=8 nf=14
+Xmn_tail_reference_cascode vbn_tail vbn_tail_cas tail_reference vss sky130_fd_pr__nfet_01v8_lvt W=0.805 L=0.5 nf=1
+Xmn_tail_reference tail_reference vbn_tail vss vss sky130_fd_pr__nfet_01v8_lvt W=10.675 L=4 nf=5
+Xmp_line_2 vbn_src pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.91 L=8 nf=14
+Xmn_source_diode vbn_src vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=3.74 L=8 nf=2
+Xmp_line_3 vbn_tail_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.91 L=8 nf=14
+Xtail_ncascode_diode vbn_tail_cas vbn_tail_cas tail_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=0.805 L=0.5 nf=1
+Xr_tail_ncascode tail_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=30.44
+Xmp_line_4 vbn_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.91 L=8 nf=14
+Xccda_ncascode_diode vbn_cas vbn_cas ccda_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xr_ccda_ncascode ccda_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=63.4
+Xmp_line_5 vbn_fold_cas pbeta vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.91 L=8 nf=14
+Xfold_ncascode_diode vbn_fold_cas vbn_fold_cas fold_ncascode_r vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xr_fold_ncascode fold_ncascode_r vss vss sky130_fd_pr__res_xhigh_po_0p69 l=65.43
 * PMOS lines fed from nbeta, each sink under a cascode
-Xmn_line_cascode_1 vbp_tail vbn_cas line_1 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_1 line_1 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xmp_tail_diode vbp_tail vbp_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt W=215.46 L=8 nf=108
-Xmn_line_cascode_2 vbp_src vbn_cas line_2 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_2 line_2 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xmp_source_diode vbp_src vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=58 L=8 nf=29
-Xmn_line_cascode_3 vbp_fold vbn_cas line_3 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_3 line_3 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xmp_fold_diode vbp_fold vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.81 L=4 nf=6
-Xmn_line_cascode_4 vbp_dac vbn_cas line_4 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_4 line_4 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
+Xmn_line_cascode_1 vbp_tail vbn_cas line_1 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_1 line_1 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
+Xmp_tail_diode vbp_tail vbp_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt W=107.73 L=8 nf=54
+Xmn_line_cascode_2 vbp_src vbn_cas line_2 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_2 line_2 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
+Xmp_source_diode vbp_src vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28.95 L=8 nf=15
+Xmn_line_cascode_3 vbp_fold vbn_cas line_3 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_3 line_3 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
+Xmp_fold_diode vbp_fold vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.405 L=4 nf=3
+Xmn_line_cascode_4 vbp_dac vbn_cas line_4 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_4 line_4 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
 Xdac_reference_1 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_2 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_3 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
@@ -61,32 +61,20 @@ Xdac_reference_14 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf
 Xdac_reference_15 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_16 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_17 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_18 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_19 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_20 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_21 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_22 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_23 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_24 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_25 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_26 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_27 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_28 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_29 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_30 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_31 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_32 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_33 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_34 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_35 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xmn_line_cascode_5 vbp_cas vbn_cas line_5 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_5 line_5 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xccda_pcascode_diode vbp_cas vbp_cas ccda_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=7.64 L=0.5 nf=4
-Xr_ccda_pcascode vdd ccda_pcascode_r vss sky130_fd_pr__res_xhigh_po_0p69 l=31.705
-Xmn_line_cascode_6 vbp_fold_cas vbn_cas line_6 vss sky130_fd_pr__nfet_01v8_lvt W=1.62 L=0.5 nf=1
-Xmn_line_6 line_6 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=26.25 L=8 nf=14
-Xfold_pcascode_diode vbp_fold_cas vbp_fold_cas fold_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=18.225 L=0.5 nf=9
-Xr_fold_pcascode vdd fold_pcascode_r vss sky130_fd_pr__res_xhigh_po_0p69 l=28.535
+Xmn_line_cascode_5 vbp_cas vbn_cas line_5 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_5 line_5 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
+Xccda_pcascode_diode vbp_cas vbp_cas ccda_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=3.82 L=0.5 nf=2
+Xr_ccda_pcascode vdd ccda_pcascode_r vss sky130_fd_pr__res_xhigh_po_0p69 l=63.4
+Xmn_line_cascode_6 vbp_fold_cas vbn_cas line_6 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
+Xmn_line_6 line_6 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
+Xfold_pcascode_diode vbp_fold_cas vbp_fold_cas fold_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=9.1 L=0.5 nf=5
+Xr_fold_pcascode vdd fold_pcascode_r vss sky130_fd_pr__res_xhigh_po_0p69 l=57.06
+* bypass capacitors on the cascode gate lines
+Xcascode_bypass_n_1 vss vbn_tail_cas vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1
+Xcascode_bypass_n_2 vss vbn_cas vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1
+Xcascode_bypass_n_3 vss vbn_fold_cas vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1
+Xcascode_bypass_p_1 vdd vbp_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1
+Xcascode_bypass_p_2 vdd vbp_fold_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1
 .ends
 
 .subckt opamp_input vdd vss inp inn fold_na fold_nb fold_pa fold_pb vbn_tail vbn_tail_cas vbn_src vbn_cas vbp_tail vbp_src vbp_cas
@@ -150,7 +138,7 @@ Xccda1_out_26 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_27 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_out_28 y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 nf=1
 Xccda1_cascode csn vbn_cas y1 vss sky130_fd_pr__nfet_01v8_lvt W=9.625 L=0.5 nf=5
-* CCDA2: sense, copy, cascoded reference, 2:32 units, output cascode
+* CCDA2: sense, copy, cascoded reference, 2:30 units, output cascode
 Xccda2_sense sense2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_copy x2 sense2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=654.36 L=2 nf=328
 Xccda2_ref x2_ref vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=12.705 L=8 nf=7
@@ -187,41 +175,39 @@ Xccda2_out_27 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_28 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_29 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
 Xccda2_out_30 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_out_31 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_out_32 y2 x2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.02 L=2 nf=3
-Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=0.5 nf=104
+Xccda2_cascode csp vbp_cas y2 vdd sky130_fd_pr__pfet_01v8_lvt W=195.02 L=0.5 nf=98
 .ends
 
 .subckt opamp_summing vdd vss fold_na fold_nb fold_pa fold_pb gate_p gate_n vbp_fold vbp_fold_cas vbn_fold_cas vbp_ab vbn_ab
 * top folding sources and cascodes; side a is the output branch
-Xmp_fold_a fold_na vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=140.58 L=4 nf=71
-Xmp_fold_b fold_nb vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=140.58 L=4 nf=71
-Xmp_fold_cascode_a gate_p vbp_fold_cas fold_na vdd sky130_fd_pr__pfet_01v8_lvt W=127.04 L=0.5 nf=64
-Xmp_fold_cascode_b mirror vbp_fold_cas fold_nb vdd sky130_fd_pr__pfet_01v8_lvt W=127.04 L=0.5 nf=64
+Xmp_fold_a fold_na vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=161.19 L=4 nf=81
+Xmp_fold_b fold_nb vbp_fold vdd vdd sky130_fd_pr__pfet_01v8_lvt W=161.19 L=4 nf=81
+Xmp_fold_cascode_a gate_p vbp_fold_cas fold_na vdd sky130_fd_pr__pfet_01v8_lvt W=156.025 L=0.5 nf=79
+Xmp_fold_cascode_b mirror vbp_fold_cas fold_nb vdd sky130_fd_pr__pfet_01v8_lvt W=156.025 L=0.5 nf=79
 * floating class-AB control between the output devices' gates
-Xmp_ab gate_n vbp_ab gate_p gate_p sky130_fd_pr__pfet_01v8_lvt W=209.475 L=0.5 nf=105
-Xmn_ab gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8_lvt W=47.16 L=0.5 nf=24
+Xmp_ab gate_n vbp_ab gate_p gate_p sky130_fd_pr__pfet_01v8_lvt W=257.355 L=0.5 nf=129
+Xmn_ab gate_p vbn_ab gate_n vss sky130_fd_pr__nfet_01v8_lvt W=59.4 L=0.5 nf=30
 * bottom cascodes and the mirror, whose input is side b
-Xmn_fold_cascode_a gate_n vbn_fold_cas fold_pa vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
-Xmn_fold_cascode_b mirror vbn_fold_cas fold_pb vss sky130_fd_pr__nfet_01v8_lvt W=11.28 L=0.5 nf=6
-Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=87.56 L=8 nf=44
-Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=87.56 L=8 nf=44
+Xmn_fold_cascode_a gate_n vbn_fold_cas fold_pa vss sky130_fd_pr__nfet_01v8_lvt W=13.86 L=0.5 nf=7
+Xmn_fold_cascode_b mirror vbn_fold_cas fold_pb vss sky130_fd_pr__nfet_01v8_lvt W=13.86 L=0.5 nf=7
+Xmn_fold_a fold_pa mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90 L=8 nf=45
+Xmn_fold_b fold_pb mirror vss vss sky130_fd_pr__nfet_01v8_lvt W=90 L=8 nf=45
 .ends
 
 .subckt opamp_classab_bias vdd vss vbp_ab vbn_ab vbn_src vbp_src
 * PMOS stack: diodes matching mp_out and mp_ab over an NMOS source
-Xmp_stack_out stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.97 L=0.5 nf=1
-Xmp_stack_ab vbp_ab vbp_ab stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=30
-Xmn_stack_source vbp_ab vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=7.48 L=8 nf=4
+Xmp_stack_out stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.995 L=0.5 nf=1
+Xmp_stack_ab vbp_ab vbp_ab stack_p stack_p sky130_fd_pr__pfet_01v8_lvt W=63.52 L=0.5 nf=32
+Xmn_stack_source vbp_ab vbn_src vss vss sky130_fd_pr__nfet_01v8_lvt W=7.92 L=8 nf=4
 * NMOS stack: diodes matching mn_out and mn_ab under a PMOS source
-Xmn_stack_out stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt W=0.78 L=0.5 nf=1
-Xmn_stack_ab vbn_ab vbn_ab stack_n vss sky130_fd_pr__nfet_01v8_lvt W=13.51 L=0.5 nf=7
-Xmp_stack_source vbn_ab vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57.855 L=8 nf=29
+Xmn_stack_out stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt W=1.955 L=0.5 nf=1
+Xmn_stack_ab vbn_ab vbn_ab stack_n vss sky130_fd_pr__nfet_01v8_lvt W=16.64 L=0.5 nf=8
+Xmp_stack_source vbn_ab vbp_src vdd vdd sky130_fd_pr__pfet_01v8_lvt W=69.475 L=8 nf=35
 .ends
 
 .subckt opamp_output vdd vss gate_p gate_n out
-Xmp_out out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=19.35 L=0.5 nf=10
-Xmn_out out gate_n vss vss sky130_fd_pr__nfet_01v8_lvt W=15.64 L=0.5 nf=8
+Xmp_out out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=33.915 L=0.5 nf=17
+Xmn_out out gate_n vss vss sky130_fd_pr__nfet_01v8_lvt W=29.325 L=0.5 nf=15
 .ends
 
 .subckt opamp_trim_dac vdd vss trim0 trim1 trim2 trim3 trim4 trim5 fold_na fold_nb vbp_dac
@@ -362,6 +348,6 @@ xclassab vdd vss vbp_ab vbn_ab vbn_src vbp_src opamp_classab_bias
 xout vdd vss gate_p gate_n out opamp_output
 xdac vdd vss trim0 trim1 trim2 trim3 trim4 trim5 fold_na fold_nb vbp_dac opamp_trim_dac
 * Miller capacitors from the output to the output branch's cascode nodes
-xcc_p out fold_na sky130_fd_pr__cap_mim_m3_1 W=39.85 L=39.85
-xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=39.85 L=39.85
+xcc_p out fold_na sky130_fd_pr__cap_mim_m3_1 W=37.265 L=37.265
+xcc_n out fold_pa sky130_fd_pr__cap_mim_m3_1 W=37.265 L=37.265
 .ends

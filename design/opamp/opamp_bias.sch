@@ -19,42 +19,42 @@ C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vbp_fold}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=vbp_cas}
 C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=vbp_fold_cas}
 C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=vbp_dac}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 30 0 0 {name=mp_beta_a W=115.71 L=8 nf=58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 30 0 0 {name=mp_beta_a W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l1 lab=nbeta}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l2 lab=pbeta}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 30 0 0 {name=mp_beta_b W=115.71 L=8 nf=58 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 30 0 0 {name=mp_beta_b W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l5 lab=pbeta}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l6 lab=pbeta}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 30 0 0 {name=mn_beta_diode W=52.515 L=8 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 30 0 0 {name=mn_beta_diode W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l9 lab=nbeta}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=nbeta}
 C {devices/lab_pin.sym} 880 60 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 880 30 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 30 0 0 {name=mn_beta_leg_1 W=52.515 L=8 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 30 0 0 {name=mn_beta_leg_1 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l13 lab=pbeta}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l14 lab=nbeta}
 C {devices/lab_pin.sym} 1160 60 0 1 {name=l15 lab=beta_r}
 C {devices/lab_pin.sym} 1160 30 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 30 0 0 {name=mn_beta_leg_2 W=52.515 L=8 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 30 0 0 {name=mn_beta_leg_2 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l17 lab=pbeta}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l18 lab=nbeta}
 C {devices/lab_pin.sym} 1440 60 0 1 {name=l19 lab=beta_r}
 C {devices/lab_pin.sym} 1440 30 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 30 0 0 {name=mn_beta_leg_3 W=52.515 L=8 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 30 0 0 {name=mn_beta_leg_3 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l21 lab=pbeta}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l22 lab=nbeta}
 C {devices/lab_pin.sym} 1720 60 0 1 {name=l23 lab=beta_r}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 210 0 0 {name=mn_beta_leg_4 W=52.515 L=8 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 210 0 0 {name=mn_beta_leg_4 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l25 lab=pbeta}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l26 lab=nbeta}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l27 lab=beta_r}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 580 210 0 0 {name=r_beta L=3.92 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 580 210 0 0 {name=r_beta W=2 L=416.02 mult=1 model=res_generic_nd spiceprefix=X}
 C {devices/lab_pin.sym} 580 240 0 1 {name=l29 lab=beta_r}
 C {devices/lab_pin.sym} 580 180 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 560 210 0 0 {name=l31 lab=vss}
@@ -88,124 +88,124 @@ C {devices/lab_pin.sym} 600 420 0 1 {name=l52 lab=startup}
 C {devices/lab_pin.sym} 560 390 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 600 360 0 1 {name=l54 lab=pull_3}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l55 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 390 0 0 {name=mp_line_1 W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 390 0 0 {name=mp_line_1 W=28.91 L=8 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 420 0 1 {name=l56 lab=vbn_tail}
 C {devices/lab_pin.sym} 840 390 0 0 {name=l57 lab=pbeta}
 C {devices/lab_pin.sym} 880 360 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 880 390 0 1 {name=l59 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 390 0 0 {name=mn_tail_reference_cascode W=1.615 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 390 0 0 {name=mn_tail_reference_cascode W=0.805 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 360 0 1 {name=l60 lab=vbn_tail}
 C {devices/lab_pin.sym} 1120 390 0 0 {name=l61 lab=vbn_tail_cas}
 C {devices/lab_pin.sym} 1160 420 0 1 {name=l62 lab=tail_reference}
 C {devices/lab_pin.sym} 1160 390 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 390 0 0 {name=mn_tail_reference W=21.34 L=4 nf=11 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 390 0 0 {name=mn_tail_reference W=10.675 L=4 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 360 0 1 {name=l64 lab=tail_reference}
 C {devices/lab_pin.sym} 1400 390 0 0 {name=l65 lab=vbn_tail}
 C {devices/lab_pin.sym} 1440 420 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1440 390 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 390 0 0 {name=mp_line_2 W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 390 0 0 {name=mp_line_2 W=28.91 L=8 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 420 0 1 {name=l68 lab=vbn_src}
 C {devices/lab_pin.sym} 1680 390 0 0 {name=l69 lab=pbeta}
 C {devices/lab_pin.sym} 1720 360 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 1720 390 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 570 0 0 {name=mn_source_diode W=7.48 L=8 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 570 0 0 {name=mn_source_diode W=3.74 L=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 540 0 1 {name=l72 lab=vbn_src}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l73 lab=vbn_src}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 570 0 0 {name=mp_line_3 W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 570 0 0 {name=mp_line_3 W=28.91 L=8 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 600 600 0 1 {name=l76 lab=vbn_tail_cas}
 C {devices/lab_pin.sym} 560 570 0 0 {name=l77 lab=pbeta}
 C {devices/lab_pin.sym} 600 540 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l79 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 570 0 0 {name=tail_ncascode_diode W=1.615 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 570 0 0 {name=tail_ncascode_diode W=0.805 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 540 0 1 {name=l80 lab=vbn_tail_cas}
 C {devices/lab_pin.sym} 840 570 0 0 {name=l81 lab=vbn_tail_cas}
 C {devices/lab_pin.sym} 880 600 0 1 {name=l82 lab=tail_ncascode_r}
 C {devices/lab_pin.sym} 880 570 0 1 {name=l83 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 570 0 0 {name=r_tail_ncascode L=15.225 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 570 0 0 {name=r_tail_ncascode L=30.44 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 600 0 1 {name=l84 lab=tail_ncascode_r}
 C {devices/lab_pin.sym} 1140 540 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 570 0 0 {name=mp_line_4 W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 570 0 0 {name=mp_line_4 W=28.91 L=8 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 600 0 1 {name=l87 lab=vbn_cas}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l88 lab=pbeta}
 C {devices/lab_pin.sym} 1440 540 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1440 570 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 570 0 0 {name=ccda_ncascode_diode W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 570 0 0 {name=ccda_ncascode_diode W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 540 0 1 {name=l91 lab=vbn_cas}
 C {devices/lab_pin.sym} 1680 570 0 0 {name=l92 lab=vbn_cas}
 C {devices/lab_pin.sym} 1720 600 0 1 {name=l93 lab=ccda_ncascode_r}
 C {devices/lab_pin.sym} 1720 570 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 750 0 0 {name=r_ccda_ncascode L=31.705 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 750 0 0 {name=r_ccda_ncascode L=63.4 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 300 780 0 1 {name=l95 lab=ccda_ncascode_r}
 C {devices/lab_pin.sym} 300 720 0 1 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 750 0 0 {name=mp_line_5 W=57.855 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 750 0 0 {name=mp_line_5 W=28.91 L=8 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 600 780 0 1 {name=l98 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 560 750 0 0 {name=l99 lab=pbeta}
 C {devices/lab_pin.sym} 600 720 0 1 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 750 0 0 {name=fold_ncascode_diode W=1.615 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 750 0 0 {name=fold_ncascode_diode W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 720 0 1 {name=l102 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 840 750 0 0 {name=l103 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 880 780 0 1 {name=l104 lab=fold_ncascode_r}
 C {devices/lab_pin.sym} 880 750 0 1 {name=l105 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 750 0 0 {name=r_fold_ncascode L=32.845 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 750 0 0 {name=r_fold_ncascode L=65.43 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 780 0 1 {name=l106 lab=fold_ncascode_r}
 C {devices/lab_pin.sym} 1140 720 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1120 750 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 750 0 0 {name=mn_line_cascode_1 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 750 0 0 {name=mn_line_cascode_1 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 720 0 1 {name=l109 lab=vbp_tail}
 C {devices/lab_pin.sym} 1400 750 0 0 {name=l110 lab=vbn_cas}
 C {devices/lab_pin.sym} 1440 780 0 1 {name=l111 lab=line_1}
 C {devices/lab_pin.sym} 1440 750 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 750 0 0 {name=mn_line_1 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 750 0 0 {name=mn_line_1 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 720 0 1 {name=l113 lab=line_1}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l114 lab=nbeta}
 C {devices/lab_pin.sym} 1720 780 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1720 750 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 930 0 0 {name=mp_tail_diode W=215.46 L=8 nf=108 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 930 0 0 {name=mp_tail_diode W=107.73 L=8 nf=54 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 960 0 1 {name=l117 lab=vbp_tail}
 C {devices/lab_pin.sym} 280 930 0 0 {name=l118 lab=vbp_tail}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 930 0 0 {name=mn_line_cascode_2 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 930 0 0 {name=mn_line_cascode_2 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 600 900 0 1 {name=l121 lab=vbp_src}
 C {devices/lab_pin.sym} 560 930 0 0 {name=l122 lab=vbn_cas}
 C {devices/lab_pin.sym} 600 960 0 1 {name=l123 lab=line_2}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 930 0 0 {name=mn_line_2 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 930 0 0 {name=mn_line_2 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 900 0 1 {name=l125 lab=line_2}
 C {devices/lab_pin.sym} 840 930 0 0 {name=l126 lab=nbeta}
 C {devices/lab_pin.sym} 880 960 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 880 930 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 930 0 0 {name=mp_source_diode W=58 L=8 nf=29 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 930 0 0 {name=mp_source_diode W=28.95 L=8 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 960 0 1 {name=l129 lab=vbp_src}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l130 lab=vbp_src}
 C {devices/lab_pin.sym} 1160 900 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 1160 930 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 930 0 0 {name=mn_line_cascode_3 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 930 0 0 {name=mn_line_cascode_3 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 900 0 1 {name=l133 lab=vbp_fold}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l134 lab=vbn_cas}
 C {devices/lab_pin.sym} 1440 960 0 1 {name=l135 lab=line_3}
 C {devices/lab_pin.sym} 1440 930 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 930 0 0 {name=mn_line_3 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 930 0 0 {name=mn_line_3 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 900 0 1 {name=l137 lab=line_3}
 C {devices/lab_pin.sym} 1680 930 0 0 {name=l138 lab=nbeta}
 C {devices/lab_pin.sym} 1720 960 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1110 0 0 {name=mp_fold_diode W=12.81 L=4 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1110 0 0 {name=mp_fold_diode W=6.405 L=4 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1140 0 1 {name=l141 lab=vbp_fold}
 C {devices/lab_pin.sym} 280 1110 0 0 {name=l142 lab=vbp_fold}
 C {devices/lab_pin.sym} 320 1080 0 1 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 320 1110 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1110 0 0 {name=mn_line_cascode_4 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1110 0 0 {name=mn_line_cascode_4 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 600 1080 0 1 {name=l145 lab=vbp_dac}
 C {devices/lab_pin.sym} 560 1110 0 0 {name=l146 lab=vbn_cas}
 C {devices/lab_pin.sym} 600 1140 0 1 {name=l147 lab=line_4}
 C {devices/lab_pin.sym} 600 1110 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1110 0 0 {name=mn_line_4 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1110 0 0 {name=mn_line_4 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 1080 0 1 {name=l149 lab=line_4}
 C {devices/lab_pin.sym} 840 1110 0 0 {name=l150 lab=nbeta}
 C {devices/lab_pin.sym} 880 1140 0 1 {name=l151 lab=vss}
@@ -295,131 +295,66 @@ C {devices/lab_pin.sym} 600 1680 0 1 {name=l217 lab=vbp_dac}
 C {devices/lab_pin.sym} 560 1650 0 0 {name=l218 lab=vbp_dac}
 C {devices/lab_pin.sym} 600 1620 0 1 {name=l219 lab=vdd}
 C {devices/lab_pin.sym} 600 1650 0 1 {name=l220 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1650 0 0 {name=dac_reference_18 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 1680 0 1 {name=l221 lab=vbp_dac}
-C {devices/lab_pin.sym} 840 1650 0 0 {name=l222 lab=vbp_dac}
-C {devices/lab_pin.sym} 880 1620 0 1 {name=l223 lab=vdd}
-C {devices/lab_pin.sym} 880 1650 0 1 {name=l224 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1650 0 0 {name=dac_reference_19 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1680 0 1 {name=l225 lab=vbp_dac}
-C {devices/lab_pin.sym} 1120 1650 0 0 {name=l226 lab=vbp_dac}
-C {devices/lab_pin.sym} 1160 1620 0 1 {name=l227 lab=vdd}
-C {devices/lab_pin.sym} 1160 1650 0 1 {name=l228 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1650 0 0 {name=dac_reference_20 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1680 0 1 {name=l229 lab=vbp_dac}
-C {devices/lab_pin.sym} 1400 1650 0 0 {name=l230 lab=vbp_dac}
-C {devices/lab_pin.sym} 1440 1620 0 1 {name=l231 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1650 0 0 {name=mn_line_cascode_5 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 1620 0 1 {name=l221 lab=vbp_cas}
+C {devices/lab_pin.sym} 840 1650 0 0 {name=l222 lab=vbn_cas}
+C {devices/lab_pin.sym} 880 1680 0 1 {name=l223 lab=line_5}
+C {devices/lab_pin.sym} 880 1650 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1650 0 0 {name=mn_line_5 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1620 0 1 {name=l225 lab=line_5}
+C {devices/lab_pin.sym} 1120 1650 0 0 {name=l226 lab=nbeta}
+C {devices/lab_pin.sym} 1160 1680 0 1 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1160 1650 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1650 0 0 {name=ccda_pcascode_diode W=3.82 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1680 0 1 {name=l229 lab=vbp_cas}
+C {devices/lab_pin.sym} 1400 1650 0 0 {name=l230 lab=vbp_cas}
+C {devices/lab_pin.sym} 1440 1620 0 1 {name=l231 lab=ccda_pcascode_r}
 C {devices/lab_pin.sym} 1440 1650 0 1 {name=l232 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1650 0 0 {name=dac_reference_21 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1680 0 1 {name=l233 lab=vbp_dac}
-C {devices/lab_pin.sym} 1680 1650 0 0 {name=l234 lab=vbp_dac}
-C {devices/lab_pin.sym} 1720 1620 0 1 {name=l235 lab=vdd}
-C {devices/lab_pin.sym} 1720 1650 0 1 {name=l236 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1830 0 0 {name=dac_reference_22 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1860 0 1 {name=l237 lab=vbp_dac}
-C {devices/lab_pin.sym} 280 1830 0 0 {name=l238 lab=vbp_dac}
-C {devices/lab_pin.sym} 320 1800 0 1 {name=l239 lab=vdd}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l240 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 1830 0 0 {name=dac_reference_23 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 1860 0 1 {name=l241 lab=vbp_dac}
-C {devices/lab_pin.sym} 560 1830 0 0 {name=l242 lab=vbp_dac}
-C {devices/lab_pin.sym} 600 1800 0 1 {name=l243 lab=vdd}
-C {devices/lab_pin.sym} 600 1830 0 1 {name=l244 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1830 0 0 {name=dac_reference_24 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 1860 0 1 {name=l245 lab=vbp_dac}
-C {devices/lab_pin.sym} 840 1830 0 0 {name=l246 lab=vbp_dac}
-C {devices/lab_pin.sym} 880 1800 0 1 {name=l247 lab=vdd}
-C {devices/lab_pin.sym} 880 1830 0 1 {name=l248 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1830 0 0 {name=dac_reference_25 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1860 0 1 {name=l249 lab=vbp_dac}
-C {devices/lab_pin.sym} 1120 1830 0 0 {name=l250 lab=vbp_dac}
-C {devices/lab_pin.sym} 1160 1800 0 1 {name=l251 lab=vdd}
-C {devices/lab_pin.sym} 1160 1830 0 1 {name=l252 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1830 0 0 {name=dac_reference_26 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1860 0 1 {name=l253 lab=vbp_dac}
-C {devices/lab_pin.sym} 1400 1830 0 0 {name=l254 lab=vbp_dac}
-C {devices/lab_pin.sym} 1440 1800 0 1 {name=l255 lab=vdd}
-C {devices/lab_pin.sym} 1440 1830 0 1 {name=l256 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1830 0 0 {name=dac_reference_27 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1860 0 1 {name=l257 lab=vbp_dac}
-C {devices/lab_pin.sym} 1680 1830 0 0 {name=l258 lab=vbp_dac}
-C {devices/lab_pin.sym} 1720 1800 0 1 {name=l259 lab=vdd}
-C {devices/lab_pin.sym} 1720 1830 0 1 {name=l260 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2010 0 0 {name=dac_reference_28 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 2040 0 1 {name=l261 lab=vbp_dac}
-C {devices/lab_pin.sym} 280 2010 0 0 {name=l262 lab=vbp_dac}
-C {devices/lab_pin.sym} 320 1980 0 1 {name=l263 lab=vdd}
-C {devices/lab_pin.sym} 320 2010 0 1 {name=l264 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2010 0 0 {name=dac_reference_29 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2040 0 1 {name=l265 lab=vbp_dac}
-C {devices/lab_pin.sym} 560 2010 0 0 {name=l266 lab=vbp_dac}
-C {devices/lab_pin.sym} 600 1980 0 1 {name=l267 lab=vdd}
-C {devices/lab_pin.sym} 600 2010 0 1 {name=l268 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2010 0 0 {name=dac_reference_30 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2040 0 1 {name=l269 lab=vbp_dac}
-C {devices/lab_pin.sym} 840 2010 0 0 {name=l270 lab=vbp_dac}
-C {devices/lab_pin.sym} 880 1980 0 1 {name=l271 lab=vdd}
-C {devices/lab_pin.sym} 880 2010 0 1 {name=l272 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2010 0 0 {name=dac_reference_31 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2040 0 1 {name=l273 lab=vbp_dac}
-C {devices/lab_pin.sym} 1120 2010 0 0 {name=l274 lab=vbp_dac}
-C {devices/lab_pin.sym} 1160 1980 0 1 {name=l275 lab=vdd}
-C {devices/lab_pin.sym} 1160 2010 0 1 {name=l276 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2010 0 0 {name=dac_reference_32 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 2040 0 1 {name=l277 lab=vbp_dac}
-C {devices/lab_pin.sym} 1400 2010 0 0 {name=l278 lab=vbp_dac}
-C {devices/lab_pin.sym} 1440 1980 0 1 {name=l279 lab=vdd}
-C {devices/lab_pin.sym} 1440 2010 0 1 {name=l280 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2010 0 0 {name=dac_reference_33 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2040 0 1 {name=l281 lab=vbp_dac}
-C {devices/lab_pin.sym} 1680 2010 0 0 {name=l282 lab=vbp_dac}
-C {devices/lab_pin.sym} 1720 1980 0 1 {name=l283 lab=vdd}
-C {devices/lab_pin.sym} 1720 2010 0 1 {name=l284 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2190 0 0 {name=dac_reference_34 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 2220 0 1 {name=l285 lab=vbp_dac}
-C {devices/lab_pin.sym} 280 2190 0 0 {name=l286 lab=vbp_dac}
-C {devices/lab_pin.sym} 320 2160 0 1 {name=l287 lab=vdd}
-C {devices/lab_pin.sym} 320 2190 0 1 {name=l288 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2190 0 0 {name=dac_reference_35 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2220 0 1 {name=l289 lab=vbp_dac}
-C {devices/lab_pin.sym} 560 2190 0 0 {name=l290 lab=vbp_dac}
-C {devices/lab_pin.sym} 600 2160 0 1 {name=l291 lab=vdd}
-C {devices/lab_pin.sym} 600 2190 0 1 {name=l292 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2190 0 0 {name=mn_line_cascode_5 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2160 0 1 {name=l293 lab=vbp_cas}
-C {devices/lab_pin.sym} 840 2190 0 0 {name=l294 lab=vbn_cas}
-C {devices/lab_pin.sym} 880 2220 0 1 {name=l295 lab=line_5}
-C {devices/lab_pin.sym} 880 2190 0 1 {name=l296 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 2190 0 0 {name=mn_line_5 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2160 0 1 {name=l297 lab=line_5}
-C {devices/lab_pin.sym} 1120 2190 0 0 {name=l298 lab=nbeta}
-C {devices/lab_pin.sym} 1160 2220 0 1 {name=l299 lab=vss}
-C {devices/lab_pin.sym} 1160 2190 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2190 0 0 {name=ccda_pcascode_diode W=7.64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 2220 0 1 {name=l301 lab=vbp_cas}
-C {devices/lab_pin.sym} 1400 2190 0 0 {name=l302 lab=vbp_cas}
-C {devices/lab_pin.sym} 1440 2160 0 1 {name=l303 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 1440 2190 0 1 {name=l304 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2190 0 0 {name=r_ccda_pcascode L=31.705 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 2220 0 1 {name=l305 lab=vdd}
-C {devices/lab_pin.sym} 1700 2160 0 1 {name=l306 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 1680 2190 0 0 {name=l307 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2370 0 0 {name=mn_line_cascode_6 W=1.62 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 2340 0 1 {name=l308 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 280 2370 0 0 {name=l309 lab=vbn_cas}
-C {devices/lab_pin.sym} 320 2400 0 1 {name=l310 lab=line_6}
-C {devices/lab_pin.sym} 320 2370 0 1 {name=l311 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 2370 0 0 {name=mn_line_6 W=26.25 L=8 nf=14 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2340 0 1 {name=l312 lab=line_6}
-C {devices/lab_pin.sym} 560 2370 0 0 {name=l313 lab=nbeta}
-C {devices/lab_pin.sym} 600 2400 0 1 {name=l314 lab=vss}
-C {devices/lab_pin.sym} 600 2370 0 1 {name=l315 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2370 0 0 {name=fold_pcascode_diode W=18.225 L=0.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2400 0 1 {name=l316 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 840 2370 0 0 {name=l317 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 880 2340 0 1 {name=l318 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 880 2370 0 1 {name=l319 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 2370 0 0 {name=r_fold_pcascode L=28.535 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 2400 0 1 {name=l320 lab=vdd}
-C {devices/lab_pin.sym} 1140 2340 0 1 {name=l321 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 1120 2370 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 1650 0 0 {name=r_ccda_pcascode L=63.4 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1680 0 1 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 1700 1620 0 1 {name=l234 lab=ccda_pcascode_r}
+C {devices/lab_pin.sym} 1680 1650 0 0 {name=l235 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1830 0 0 {name=mn_line_cascode_6 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l236 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 280 1830 0 0 {name=l237 lab=vbn_cas}
+C {devices/lab_pin.sym} 320 1860 0 1 {name=l238 lab=line_6}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l239 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1830 0 0 {name=mn_line_6 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 600 1800 0 1 {name=l240 lab=line_6}
+C {devices/lab_pin.sym} 560 1830 0 0 {name=l241 lab=nbeta}
+C {devices/lab_pin.sym} 600 1860 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 600 1830 0 1 {name=l243 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1830 0 0 {name=fold_pcascode_diode W=9.1 L=0.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 1860 0 1 {name=l244 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 840 1830 0 0 {name=l245 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 880 1800 0 1 {name=l246 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 880 1830 0 1 {name=l247 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 1830 0 0 {name=r_fold_pcascode L=57.06 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1860 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 1140 1800 0 1 {name=l249 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 1120 1830 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1830 0 0 {name=cascode_bypass_n_1 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1800 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l252 lab=vbn_tail_cas}
+C {devices/lab_pin.sym} 1440 1860 0 1 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 1440 1830 0 1 {name=l254 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1830 0 0 {name=cascode_bypass_n_2 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1800 0 1 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 1680 1830 0 0 {name=l256 lab=vbn_cas}
+C {devices/lab_pin.sym} 1720 1860 0 1 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 1720 1830 0 1 {name=l258 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2010 0 0 {name=cascode_bypass_n_3 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1980 0 1 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 280 2010 0 0 {name=l260 lab=vbn_fold_cas}
+C {devices/lab_pin.sym} 320 2040 0 1 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 320 2010 0 1 {name=l262 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2010 0 0 {name=cascode_bypass_p_1 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 600 2040 0 1 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 560 2010 0 0 {name=l264 lab=vbp_cas}
+C {devices/lab_pin.sym} 600 1980 0 1 {name=l265 lab=vdd}
+C {devices/lab_pin.sym} 600 2010 0 1 {name=l266 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2010 0 0 {name=cascode_bypass_p_2 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 2040 0 1 {name=l267 lab=vdd}
+C {devices/lab_pin.sym} 840 2010 0 0 {name=l268 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 880 1980 0 1 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 880 2010 0 1 {name=l270 lab=vdd}

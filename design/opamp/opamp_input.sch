@@ -476,18 +476,8 @@ C {devices/lab_pin.sym} 320 2760 0 1 {name=l361 lab=y2}
 C {devices/lab_pin.sym} 280 2730 0 0 {name=l362 lab=x2}
 C {devices/lab_pin.sym} 320 2700 0 1 {name=l363 lab=vdd}
 C {devices/lab_pin.sym} 320 2730 0 1 {name=l364 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2730 0 0 {name=ccda2_out_31 W=4.02 L=2 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2760 0 1 {name=l365 lab=y2}
-C {devices/lab_pin.sym} 560 2730 0 0 {name=l366 lab=x2}
-C {devices/lab_pin.sym} 600 2700 0 1 {name=l367 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2730 0 0 {name=ccda2_cascode W=195.02 L=0.5 nf=98 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 600 2760 0 1 {name=l365 lab=csp}
+C {devices/lab_pin.sym} 560 2730 0 0 {name=l366 lab=vbp_cas}
+C {devices/lab_pin.sym} 600 2700 0 1 {name=l367 lab=y2}
 C {devices/lab_pin.sym} 600 2730 0 1 {name=l368 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2730 0 0 {name=ccda2_out_32 W=4.02 L=2 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2760 0 1 {name=l369 lab=y2}
-C {devices/lab_pin.sym} 840 2730 0 0 {name=l370 lab=x2}
-C {devices/lab_pin.sym} 880 2700 0 1 {name=l371 lab=vdd}
-C {devices/lab_pin.sym} 880 2730 0 1 {name=l372 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 2730 0 0 {name=ccda2_cascode W=208 L=0.5 nf=104 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2760 0 1 {name=l373 lab=csp}
-C {devices/lab_pin.sym} 1120 2730 0 0 {name=l374 lab=vbp_cas}
-C {devices/lab_pin.sym} 1160 2700 0 1 {name=l375 lab=y2}
-C {devices/lab_pin.sym} 1160 2730 0 1 {name=l376 lab=vdd}

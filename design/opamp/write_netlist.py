@@ -24,8 +24,15 @@ class Parts:
         self.lines.append(f"* {text}")
 
 
+# Resistor models whose width the call gives; res_xhigh_po_0p69 carries its own
+WIDTH_GIVEN = {"res_xhigh_po_0p69": False, "res_generic_nd": True}
+
+
 def resistor(instance, a, b, table):
-    return f"X{instance} {a} {b} vss {KIT}{table['model']} l={table['l']:g}"
+    if table["model"] not in WIDTH_GIVEN:
+        raise ValueError(f"no resistor model {table['model']!r} in the netlist writer")
+    width = f" w={table['w']:g}" if WIDTH_GIVEN[table["model"]] else ""
+    return f"X{instance} {a} {b} vss {KIT}{table['model']}{width} l={table['l']:g}"
 
 
 def subckt(name, ports, parts):
@@ -141,15 +148,15 @@ def bias(sizing):
     p.mos("mn_source_diode", "vbn_src", "vbn_src", "vss", "vss", "mn_source_diode")
     for index, (gate, name) in enumerate((("vbn_tail_cas", "tail_ncascode"), ("vbn_cas", "ccda_ncascode"),
                                           ("vbn_fold_cas", "fold_ncascode")), start=3):
-        p.mos(f"mp_line_{index}", gate, "pbeta", "vdd", "vdd", "mp_line")
+        p.mos(f"mp_line_{index}", gate, "pbeta", "vdd", "vdd", "mp_cascode_line")
         p.mos(f"{name}_diode", gate, gate, f"{name}_r", "vss", f"{name}_diode")
         p.lines.append(resistor(f"r_{name}", f"{name}_r", "vss", resistors[name]))
 
     p.note("PMOS lines fed from nbeta, each sink under a cascode")
 
-    def sink(index, gate):
-        p.mos(f"mn_line_cascode_{index}", gate, "vbn_cas", f"line_{index}", "vss", "mn_line_cascode")
-        p.mos(f"mn_line_{index}", f"line_{index}", "nbeta", "vss", "vss", "mn_line")
+    def sink(index, gate, kind="line"):
+        p.mos(f"mn_line_cascode_{index}", gate, "vbn_cas", f"line_{index}", "vss", f"mn_{kind}_cascode")
+        p.mos(f"mn_line_{index}", f"line_{index}", "nbeta", "vss", "vss", f"mn_{kind}")
 
     for index, (gate, device) in enumerate((("vbp_tail", "mp_tail_diode"), ("vbp_src", "mp_source_diode"),
                                             ("vbp_fold", "mp_fold_diode")), start=1):
@@ -159,9 +166,14 @@ def bias(sizing):
     for index in range(design["dac_reference_units"]):
         p.mos(f"dac_reference_{index + 1}", "vbp_dac", "vbp_dac", "vdd", "vdd", "dac_unit")
     for index, (gate, name) in enumerate((("vbp_cas", "ccda_pcascode"), ("vbp_fold_cas", "fold_pcascode")), start=5):
-        sink(index, gate)
+        sink(index, gate, "cascode_line")
         p.mos(f"{name}_diode", gate, gate, f"{name}_r", "vdd", f"{name}_diode")
         p.lines.append(resistor(f"r_{name}", "vdd", f"{name}_r", resistors[name]))
+    p.note("bypass capacitors on the cascode gate lines")
+    for index, gate in enumerate(("vbn_tail_cas", "vbn_cas", "vbn_fold_cas"), start=1):
+        p.mos(f"cascode_bypass_n_{index}", "vss", gate, "vss", "vss", "cascode_bypass_n")
+    for index, gate in enumerate(("vbp_cas", "vbp_fold_cas"), start=1):
+        p.mos(f"cascode_bypass_p_{index}", "vdd", gate, "vdd", "vdd", "cascode_bypass_p")
     ports = ["vdd", "vss", "vbn_tail", "vbn_tail_cas", "vbn_src", "vbn_cas", "vbn_fold_cas",
              "vbp_tail", "vbp_src", "vbp_fold", "vbp_cas", "vbp_fold_cas", "vbp_dac"]
     return subckt("opamp_bias", ports, p)
