@@ -8,6 +8,10 @@ R4-1 to R4-8 come from a review of the sizing's changes to the input stage (the 
 dead band, the cascoded NMOS tails, the stiff CCDA units, the replica fraction and
 the Gm spread budget), run by simulating the input stage and reading the study. R4-9
 came from comparing the sizing's class-AB loop with the op-amp's operating point.
+R5-1 to R5-5 are the plan's review of the operating box. R6-1 to R6-8 come from a
+review of step 3b's redesign over the box by a reviewer with no part in it, who ran
+the loop, dc, noise and startup benches and decks of their own on the redesigned
+schematic at corners of the box.
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +378,148 @@ came from comparing the sizing's class-AB loop with the op-amp's operating point
        (ff, −40 °C) below an output finger's, so the loop does not copy the stack's current ratio, and a layout
        cannot draw the two as matched units.
      - medium
-     - None in this step. The sizing's class-AB loop reads the study, which holds
-       one width for each length, so it predicts the output current up to 12.8 %
-       high at ff_cold. Diodes of a whole output finger at the same density would
-       need twice the stack current, about 5 uA more in all, and the supply-current
-       budget at tt has less than that to spare (section "Current budget" of
-       ``doc/sizing.md``). The choice is left to the op-amp's layout step.
-     - ``tests/test_classab.py`` holds the loop's output current within 8 % of the
-       operating point at tt. The op-amp's layout step must draw the stack.
+     - Each stack diode that matches an output device is now one finger of it, at
+       the output current over the output's finger count (2.65 uA and 3.0 uA at
+       tt), so both sit in one model bin. Step 3b found a larger error than the bins
+       in the loop's model: the floating devices and stack diodes run below the
+       study's least VDS of 0.3 V at 85 °C, where the loop read them, and put the
+       output current up to 15 % low at ff, 1.98 V, 85 °C. The study now also runs
+       at 0.1, 0.15, 0.2 and 0.5 V. The prediction still misses 3 % at some corners
+       of the box, and ``signoff/pending`` holds that with the figures.
+     - ``make supply`` compares the loop's output current with the operating point
+       at tt and at the 36 extreme corners of the box against 3 % (``doc/opamp.md``,
+       section "Output current against the sizing"), and ``tests/test_classab.py``
+       holds the output and floating currents at tt.
+   * - R5-1
+     - The box's supply-current, least-GBW and output-pole budgets cannot hold
+       together with the levers the plan names. The first sizing's least GBW over
+       largest iq was 0.0154 MHz/uA (4.45 MHz at ss, 1.62 V, -40 °C with resistors
+       and capacitors high over 288.5 uA at ff, 1.98 V, 85 °C with both low),
+       against 0.020 for the rows and 0.0229 for the budgets.
+     - high
+     - The sizing budgets the coupled figure over 81 corners with the passives, and
+       the lever table gives each lever's measured worth. The largest was a lever
+       the plan did not name, the beta multiplier's resistor: an n-diffusion
+       resistor in place of ``res_xhigh_po`` was worth 1.26 alone. With Cc,
+       the bias lines, the folding current and the output's density, the figure
+       reached 0.0216 MHz/uA measured (5.17 MHz over 239.4 uA) in the third
+       attempt. The rows hold, and the sizing's 0.0229 stays unmet in
+       ``signoff/pending`` with the three attempts.
+     - ``doc/opamp.md``, sections "Levers" and "Attempts", and the box table of
+       ``make characterise``. ``make sizing`` prints the figure and refuses below
+       0.0229 (``tests/test_sizing_box.py`` holds the pick and the limit).
+   * - R5-2
+     - The GBW spread at the cold passive corner already failed (25.7 % at ss,
+       1.62 V, -40 °C with both high), and both new budgets push it up.
+     - medium
+     - CCDA2 is chosen on the loop bench at the lock's two passive corners. With the
+       n-diffusion bias, 2:32 left 24.3 % at ss, -40 °C, both high, and 2:30 left
+       20.9 %, so the targets give 2:30. ``gbw_flat`` stays at 23 %.
+     - ``make characterise``: the largest spread over the 24 passive corners is
+       19.88 % at ss, 1.62 V, -40 °C with both high, and the CI sign-off holds
+       ``gbw_spread`` and ``gbw_flat`` at all seven CI corners.
+   * - R5-3
+     - The worst phase-margin corner lay outside the lock (53.4° at ss, 1.62 V,
+       85 °C with both low), and the sizing saw no passive corner.
+     - medium
+     - ``ss_hot_rc_low`` is a corner of ``signoff/opamp.toml``. The sizing runs
+       every budget with the passives low, typical and high, so DR6 sees the
+       capacitors low and the noise budget the resistors high.
+     - The loop bench at ``ss_hot_rc_low`` in CI (53.66°). Over the box the least
+       phase margin is 53.60° at ff, 1.62 V, 85 °C with both low (``make
+       characterise``), 0.06° from the CI corner's.
+   * - R5-4
+     - The ``bias_op`` window came from the sizing's bias over typical passives and
+       failed a working bias at ff, 1.98 V, 85 °C with both low (7.07 uA against
+       7.04 uA).
+     - medium
+     - The sizing runs the beta multiplier at every corner with its passives and
+       writes the window from the least and largest current over the corners that
+       CI runs, into ``[bias]``. ``signoff/opamp.toml`` takes it from there.
+     - ``tests/test_opamp_benches.py`` holds the row to ``[bias]``, and
+       ``tests/test_sizing_box.py`` the window's pick. ``bias_op`` passes at every
+       CI corner and over the box in ``make characterise``.
+   * - R5-5
+     - The plan's CI estimate for five corners was wrong (two thirds more runs, not
+       two fifths), and the room left for extraction is small.
+     - low
+     - The plan says two thirds. ``doc/ci_budget.md`` gives the run count and the
+       time of the op-amp's sign-off at seven corners on two cores.
+     - ``doc/ci_budget.md``. The ratio of an extracted loop run's time to its
+       schematic time waits for the op-amp's layout.
+   * - R6-1
+     - The cascode lines' voltages no longer track the bias. They are line current
+       times a ``res_xhigh_po`` resistor, while the current now follows an
+       n-diffusion resistor. At ff, 1.62 V, 85 °C with both low and VCM = 0 V,
+       ``mp_fold`` sits 27.8 mV and ``mn_fold`` 31.7 mV below VDSAT (−4.5 and
+       −6.3 mV on the first sizing), and the least DC gain falls from 56.6 to
+       54.4 dB.
+     - medium
+     - None in this step. No binding row is broken. The stretch row ``dc_gain``
+       already stands in ``signoff/pending``. The fix is to set the line voltages
+       from a resistor of the beta's kind, or by MOS-biased cascodes, and to have the
+       sizing hold the folding devices' VDS against VDSAT from simulated lines.
+     - Open, with a row in ``signoff/pending``.
+   * - R6-2
+     - The kit's ``res_xhigh_po`` body carries a temperature coefficient of about
+       −2.5e-3/K that ngspice drops, because the body's value is an expression of
+       its own voltages. With the beta and the lines on one resistor kind this
+       cancelled. Now it does not. With the card's coefficient put on the cascode
+       resistors, ``mn_fold`` sits 35 mV below VDSAT at ss_hot, and the least GBW
+       at ff, 1.62 V, 85 °C with both high falls from 5.17 to 5.11 MHz.
+     - medium
+     - None in this step, beyond R6-1's fix, which removes the dependence. The
+       figures of this page are ngspice's, as ``signoff`` runs them.
+     - Open, with R6-1's row in ``signoff/pending``.
+   * - R6-3
+     - CI did not run the corner that sets ``gbw_min`` and ``noise`` after the
+       redesign, ff, 1.62 V, 85 °C with both high (5.17 MHz and 27.90 nV/√Hz,
+       against 6.13 MHz and 26.34 nV/√Hz at the CI corners).
+     - medium
+     - ``ff_hot_low_rc_high`` is a second corner of the project's in
+       ``signoff/opamp.toml``, and the sizing counts it among the CI corners.
+     - The CI sign-off at seven corners (``doc/ci_budget.md``).
+   * - R6-4
+     - The sizing's class-AB loop put the output current up to 17.5 % low at 85 °C
+       (64.0 uA against 75.2 uA at ff, 1.98 V, 85 °C with both high), so its
+       supply-current figure had only 5 uA of room where the bench has 0.6 uA.
+     - medium
+     - The study now runs below 0.3 V, where the loop's floating devices and stack
+       diodes sit. The error left stands in ``signoff/pending``.
+     - ``make supply`` at the 36 box corners against 3 % (R4-9).
+   * - R6-5
+     - The output-pole budget (DR6) is refused at seven corners with capacitors low,
+       the least ratio 3.27 at ss, 1.62 V, -40 °C, while the loop bench there gives
+       54.8° of phase margin and the pole sits 3.92 times above the largest measured
+       crossing.
+     - low
+     - None. The budget is the plan's and is not eased. Its refusal stands in
+       ``signoff/pending`` with the measured phase margin.
+     - ``make sizing``'s ``[refused]`` table and ``signoff/pending``.
+   * - R6-6
+     - One crossing share serves the whole box, but it runs from 0.60 with both
+       passives low to 0.72 with both high, and the committed 0.71 was taken against
+       the gm bench's Gm, which sits 3 % below the sizing's, so the sizing's least
+       GBW came out 3 % high (5.33 against 5.17 MHz).
+     - low
+     - The share is now taken against the sizing's own Gm / (2π Cc) at the slowest
+       corner, 0.69, where the budget bites.
+     - ``make supply`` gives the share against the gm bench at tt,
+       ``ss_cold_rc_high`` and the sizing's slowest corner.
+   * - R6-7
+     - The shortened loop bench of the lever runs (21 of 37 steps) reads the phase
+       margin up to 1.5° high (53.86° at step 31 at ``ff_hot_rc_low`` against
+       55.33°).
+     - low
+     - No phase margin from the shortened bench is quoted in ``doc/opamp.md``
+       except as a change on the same bench.
+     - The lever and attempt tables of ``doc/opamp.md``. Today's figures come from
+       the full bench of ``make characterise``.
+   * - R6-8
+     - The trim reach at ss, 1.62 V, -40 °C with both high holds with little room:
+       5.11 mV against 4 σ + 0.5 mV = 5.02 mV, with the DAC unit at 0.896 of its
+       bias-scaled LSB.
+     - low
+     - None in this step. Step 4 measures the reach on the trim bench and resizes
+       the DAC where it falls short.
+     - Step 4's trim bench.

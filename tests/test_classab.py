@@ -159,7 +159,7 @@ def test_loop_with_a_garbled_current_fails(current):
         sizing.class_ab_loop(loop_design(WIDTHS, {**CURRENTS, "mp_stack_ab": current}), laws(), TT, GRID)
 
 
-@pytest.mark.parametrize("vds, expected", [(0.1, 0.3), (0.5, 0.5), (1.2, 0.99)], ids=["below", "inside", "above"])
+@pytest.mark.parametrize("vds, expected", [(0.05, min(GRID)), (0.4, 0.4), (1.2, max(GRID))], ids=["below", "inside", "above"])
 def test_vds_held_inside_the_grid_in_either_order(vds, expected):
     assert sizing.held_vds(vds, GRID) == expected
     assert sizing.held_vds(vds, list(reversed(GRID))) == expected

@@ -29,8 +29,9 @@ def test_unnamed_passive_corner_is_called_after_its_typical_one():
     assert {"tt_rc_low", "tt_rc_high", "ss_cold_low_rc_low", "ff_hot_low_rc_high"} <= names
 
 
-def test_ci_corners_are_the_lock_and_the_project_corner():
-    assert [c.name for c in sizing.CI_CORNERS] == ["tt", "ss_hot", "ff_cold", "ss_cold_rc_high", "ff_hot_rc_low", "ss_hot_rc_low"]
+def test_ci_corners_are_the_lock_and_the_project_corners():
+    assert [c.name for c in sizing.CI_CORNERS] == ["tt", "ss_hot", "ff_cold", "ss_cold_rc_high", "ff_hot_rc_low", "ss_hot_rc_low",
+                                                   "ff_hot_low_rc_high"]
 
 
 def test_typical_grid_is_the_study_grid():

@@ -37,7 +37,7 @@ class Corner:
     passives: str = "typical"  # the kit's resistors and capacitors, both low, typical or high
 
 
-# The five corners of the lock and the project's own, as signoff/opamp.toml runs them
+# The five corners of the lock and the project's two, as signoff/opamp.toml runs them
 CI_CORNERS = (
     Corner("tt", "tt", 27, 1.8),
     Corner("ss_hot", "ss", 85, 1.62),
@@ -45,6 +45,7 @@ CI_CORNERS = (
     Corner("ss_cold_rc_high", "ss", -40, 1.62, "high"),
     Corner("ff_hot_rc_low", "ff", 85, 1.98, "low"),
     Corner("ss_hot_rc_low", "ss", 85, 1.62, "low"),
+    Corner("ff_hot_low_rc_high", "ff", 85, 1.62, "high"),
 )
 CROSSINGS = (
     Corner("ss_cold_low", "ss", -40, 1.62),

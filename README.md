@@ -34,12 +34,13 @@ Other targets are these.
 | `make check-geometry` | checks centroids and guard rings of every built cell |
 | `make netlists` | types the primitive schematics and the op-amp's netlist out again from their scripts |
 | `make study` | runs the device study of both lvt models at every corner into `build/study/` |
-| `make sizing` | sizes the op-amp from the study, writing `design/opamp/sizing.toml` and the tables of `doc/sizing.md` |
+| `make sizing` | sizes the op-amp from the study over the 81 corners of the operating box, writing `design/opamp/sizing.toml` and the tables of `doc/sizing.md` |
 | `make input-stage` | runs the input stage's study benches and writes the plots in `doc/sizing/` |
 | `make schematics` | types the op-amp's xschem views out again from `design/opamp/opamp.spice` |
 | `make check-schematic` | netlists the xschem views and compares them with `design/opamp/opamp.spice` in netgen |
 | `make crossings` | runs the op-amp's benches at the corner crossings outside CI and writes their table into `doc/opamp.md` |
-| `make characterise` | runs the op-amp's benches at tt, ss and ff at both supplies and at the crossings, and writes the tables and the Gm and GBW plot into `doc/opamp.md` |
+| `make characterise` | runs the op-amp's dc and noise benches at the 36 extreme corners of the operating box and its loop bench at the 24 with the passives low or high, the other benches at the named corners, and writes each row's worst corner, the tables and the Gm and GBW plot into `doc/opamp.md` |
+| `make supply` | studies the op-amp's supply current (branch by branch, the shares of its spread over the box, its supply coefficient), splits the least GBW into Gm, Cc and the crossing's share, and holds the class-AB loop's predicted output current against the operating points, into `doc/opamp.md` |
 
 The op-amp's netlist is typed out from the sizing by `design/opamp/write_netlist.py`,
 which `make netlists` runs.

@@ -2,8 +2,8 @@
 
 The op-amp is the column output buffer of the test imager. It is a rail-to-rail-input
 amplifier with constant transconductance and a class-AB push-pull output, on sky130 at
-1.8 V, and every device in it is an lvt MOS, an `res_xhigh_po` resistor or a
-`cap_mim_m3_1` capacitor. Its netlist, `design/opamp/opamp.spice`, is typed out by
+1.8 V, and every device in it is an lvt MOS, a `res_xhigh_po` or `res_generic_nd`
+resistor or a `cap_mim_m3_1` capacitor. Its netlist, `design/opamp/opamp.spice`, is typed out by
 `design/opamp/write_netlist.py` from `design/opamp/sizing.toml`, so a size lives only in
 the sizing. `doc/sizing.md` explains how the sizes were chosen. The schematic views in
 `design/opamp/*.sch` are typed out from the same netlist by `make schematics`, and
@@ -16,13 +16,13 @@ The top cell `opamp` joins six subcircuits and the two Miller capacitors.
 
 | Instance | Subcircuit | What it holds |
 |---|---|---|
-| `xbias` | `opamp_bias` | The beta multiplier (a PMOS mirror over one NMOS diode unit and four NMOS units on an `res_xhigh_po` resistor), its start-up, and the bias lines. Five lines are fed from `pbeta` for the NMOS side and six from `nbeta` for the PMOS side, the trim DAC's reference among them. The cascode lines set their voltage with a diode over a resistor. |
-| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:32 units) takes the NMOS replica's and feeds the PMOS tail. |
+| `xbias` | `opamp_bias` | The beta multiplier (a PMOS mirror over one NMOS diode unit and four NMOS units on an n-diffusion `res_generic_nd` resistor, at 2.5 uA), its start-up, and the bias lines. Five lines are fed from `pbeta` for the NMOS side and six from `nbeta` for the PMOS side, the trim DAC's reference among them, each at 1.25 uA. The five cascode lines set their voltage with a diode over a `res_xhigh_po` resistor, and each cascode gate has a MOS bypass capacitor to its rail. |
+| `xinput` | `opamp_input` | The NMOS pair on a cascoded tail, the PMOS pair with its n-well on its common source, a replica of each pair at a quarter of its size on a tail of its own, and the two CCDAs. CCDA1 (8:28 units) takes the PMOS replica's current and feeds the NMOS tail, and CCDA2 (2:30 units) takes the NMOS replica's and feeds the PMOS tail. |
 | `xsum` | `opamp_summing` | The folded cascode. PMOS folding sources and cascodes sit on top, NMOS cascodes over a mirror sit below, and the floating class-AB control (`mp_ab` and `mn_ab`) sits between the output devices' gates in branch a. |
-| `xclassab` | `opamp_classab_bias` | Two diode stacks, each matching an output device and its floating device, which set `vbp_ab` and `vbn_ab`. |
+| `xclassab` | `opamp_classab_bias` | Two diode stacks, each matching an output device and its floating device, which set `vbp_ab` and `vbn_ab`. The diode that matches an output device is one finger of it. |
 | `xout` | `opamp_output` | The push-pull output, `mp_out` and `mn_out` at L = 0.5 um. |
 | `xdac` | `opamp_trim_dac` | The 6-bit trim DAC. Bit n steers 2^n unit sources into `fold_na` when it is high and into `vss` when it is low, and a fixed source of 32 units always feeds `fold_nb`. |
-| `xcc_p`, `xcc_n` | `cap_mim_m3_1` | The Miller capacitors, 39.85 um by 39.85 um each, from `out` to the cascode nodes `fold_na` and `fold_pa`. |
+| `xcc_p`, `xcc_n` | `cap_mim_m3_1` | The Miller capacitors, 37.265 um by 37.265 um each, from `out` to the cascode nodes `fold_na` and `fold_pa`. |
 
 The start-up is a weak inverter of four long PMOS devices in series, pulled down by a
 sense device on `nbeta`. While `nbeta` is low, the inverter's output turns on
@@ -31,16 +31,18 @@ sense device turns `mn_startup` off again. In the operating points of
 `tests/test_opamp_netlist.py` it then carries 0.34 pA at tt, 0.42 fA at ss, -40 °C and
 1.62 V, and 12.8 pA at ff, 85 °C and 1.62 V, and the test holds it below 0.1 % of the
 bias current. The inverter's four PMOS devices draw a steady 0.73 uA at tt through the
-sense device, 14.5 % of the 5.00 uA bias current. The sizing's supply-current budget
-has no line for it.
+sense device, which the sizing's supply-current budget takes from its runs of the beta
+multiplier with its start-up.
 
-The trim DAC's unit sources run short of the sizing's LSB. In the same test at tt, each
-of bits 0 to 4 moves the folding node's current by 0.94 of its nominal count of LSBs,
-and bit 5 by 29.9 LSB against 32. Code 32 still injects nothing, because the fixed
+The trim DAC's unit sources run short of the sizing's LSB. In the same test at tt on
+the first sizing (commit e2a5e2d), each of bits 0 to 4 moved the folding node's current
+by 0.94 of its nominal count of LSBs, and bit 5 by 29.9 LSB against 32. Code 32 still injects nothing, because the fixed
 source is short by the same share, but the trim reach shrinks with it. The sizing's
-reach at ss, -40 °C and 1.62 V is 5.25 mV against the 4.92 mV that the offset budget
-needs (`doc/sizing.md`), so a shortfall of 6 % there would leave almost no margin.
-The trim bench of the next step measures the reach directly.
+reach at ss, -40 °C and 1.62 V was 5.25 mV against the 4.92 mV that the offset budget
+needed, so a shortfall of 6 % there left almost no margin. The box's redesign runs the
+DAC's reference line at 1.25 uA over 17 units, and at ss, -40 °C and 1.62 V with
+resistors and capacitors high the reach comes to 5.11 mV against the 5.02 mV of
+4 σ + 0.5 mV (review finding R6-8). The trim bench of step 4 measures it directly.
 
 ## Ports
 
@@ -112,9 +114,10 @@ is that of an integrator, T = Gm / (j 2π f Cc). It prints Gm / (2π Cc), the un
 frequency that the input stage and the Miller capacitors would give without the
 higher poles.
 
-The table gives the loop's figures on the schematic at the three CI corners. They come
-from the loop and gm runs of `make characterise` on the working tree that became
-commit 86bd72e, and the sign-off run of `signoff/opamp.toml` in CI on a clean clone of
+The table gives the loop's figures of the first sizing on the schematic at the three
+CI corners of that time. The figures of today's design over the whole box are in the
+section "Characterisation" below. They come from the loop and gm runs of `make
+characterise` on the working tree that became commit 86bd72e, and the sign-off run of `signoff/opamp.toml` in CI on a clean clone of
 commit 21e2d7e, whose netlist and benches are the same, gave the same row figures.
 A step K is at VCM = K × VDD/36.
 
@@ -191,14 +194,16 @@ over the whole range, where the output pole moves with this current.
 
 ## Noise and step response
 
-The noise bench gives the input-referred noise at 10 kHz as 21.77 nV/√Hz at tt, 23.92
-at ss_hot and 19.10 at ff_cold, against the 30 nV/√Hz row (sign-off run of CI on a
-clean clone of commit 21e2d7e).
+On the first sizing the noise bench gave the input-referred noise at 10 kHz as
+21.77 nV/√Hz at tt, 23.92 at ss_hot and 19.10 at ff_cold, against the 30 nV/√Hz row
+(sign-off run of CI on a clean clone of commit 21e2d7e). Over the box today's design
+gives at most 27.9 nV/√Hz, at ff, 1.62 V, 85 °C with resistors and capacitors high
+(section "Characterisation").
 The sizing's budget at tt is 21.44 nV/√Hz, 1.5 % below the bench, and `make test`
 holds the two within 20 %.
 
-The step bench gives a small-step time constant of 18.34 ns at tt, 18.58 ns at ss_hot
-and 17.89 ns at ff_cold (`make characterise`). At tt, 1 / (2π τ) is 8.68 MHz, close to
+On the first sizing the step bench gave a small-step time constant of 18.34 ns at tt,
+18.58 ns at ss_hot and 17.89 ns at ff_cold (`make characterise`). At tt, 1 / (2π τ) is 8.68 MHz, close to
 the gm bench's Gm / (2π Cc) of 8.67 MHz, because the first moment of the settling
 follows the integrator and not the crossing. The loop's crossing at VDD/2 sits below
 it, and `make test` holds the two within 25 % (the GBW cross-check below). The slew
@@ -274,14 +279,14 @@ leaves this page alone. The table between the markers below is written by the sc
 <!-- begin crossings -->
 | Corner | iq (uA) | Bias (uA) | Settling, 10 us and 10 ms ramps (us) | Currents, 10 us ramp (%) | Currents, 10 ms ramp (%) | Currents after the dip (%) | Recovery (us) | Result |
 |---|---|---|---|---|---|---|---|---|
-| `ss_cold_low` | 145.3 | 4.069 | 0 and 0 | 100 | 100 | 100 | 0.6265 | met |
-| `ff_hot_low` | 221.9 | 5.609 | 0 and 0 | 100 | 100 | 100 | 0.1835 | met |
-| `ss_hot_rc_low` | 252.7 | 6.657 | 0 and 0 | 100 | 100 | 100 | 0.2284 | missed: dc: iq_ua 252.7 above 250 (iq) |
-| `ss_hot_rc_high` | 180 | 4.686 | 0 and 0 | 100 | 100 | 100 | 0.2785 | met |
-| `ff_cold_rc_low` | 205.8 | 5.359 | 0 and 0 | 100 | 100 | 100 | 0.533 | met |
-| `ff_cold_rc_high` | 149.4 | 3.839 | 0 and 0 | 100 | 100 | 100 | 0.6818 | met |
+| `ss_cold_low` | 153.4 | 2.326 | 0 and 0 | 100 | 100 | 100 | 0.7886 | met |
+| `ff_hot_low` | 195.2 | 2.488 | 0 and 0 | 100 | 100 | 100 | 0.4901 | met |
+| `ss_hot_rc_low` | 208.2 | 2.899 | 0 and 0 | 100 | 100 | 100 | 0.6263 | met |
+| `ss_hot_rc_high` | 168.1 | 2.3 | 0 and 0 | 100 | 100 | 100 | 0.6855 | met |
+| `ff_cold_rc_low` | 203.4 | 2.731 | 0 and 0 | 100 | 100 | 100 | 0.4197 | met |
+| `ff_cold_rc_high` | 165.8 | 2.184 | 0 and 0 | 100 | 100 | 100 | 0.4962 | met |
 
-Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run. The runs were made by `make crossings` on commit 1054844d138a (sha256 of the files read: 89c69294cf447490).
+Each figure comes from `signoff sim signoff/opamp_crossings.toml BENCH --corner CORNER --schematic`, with BENCH `dc` for iq, `startup` with `--at ramp_us=10` or `--at ramp_us=10000` for the two ramps, and `dip` for the dip. The bias column spans the operating points of the two startup runs and the dip run. The runs were made by `make crossings` on commit c93e807df6e4 (sha256 of the files read: 60297408460f0cef).
 <!-- end crossings -->
 
 On the working tree that added the crossings, `make crossings` took 44 s and 48 s in
@@ -329,17 +334,17 @@ The worst value of a row is the one with the least room to its nearer bound, ove
 
 | Row | Kind | Figure | Limit | Worst | Where | Result |
 |---|---|---|---|---|---|---|
-| `iq` | binding | `dc.iq_ua` | at most 250 uA | 288.5 uA | ff, 1.98 V, 85 °C, R and C low | missed |
-| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 4.445 MHz | ss, 1.62 V, -40 °C, R and C high | missed |
-| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 25.66 % | ss, 1.62 V, -40 °C, R and C high | missed |
-| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.38 deg | ss, 1.62 V, 85 °C, R and C low | met |
-| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 25.29 nV/rtHz | ss, 1.62 V, 85 °C, R and C high | met |
+| `iq` | binding | `dc.iq_ua` | at most 250 uA | 239.4 uA | ff, 1.98 V, 85 °C, R and C low | met |
+| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 5.173 MHz | ff, 1.62 V, 85 °C, R and C high | met |
+| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 19.88 % | ss, 1.62 V, -40 °C, R and C high | met |
+| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.6 deg | ff, 1.62 V, 85 °C, R and C low | met |
+| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 27.9 nV/rtHz | ff, 1.62 V, 85 °C, R and C high | met |
 | `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
-| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_cold_rc_high`, NMOS tail | met |
-| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 56.18 dB | ff, 1.62 V, 85 °C, R and C high | missed (stretch) |
-| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 3.395 V/us | `ss_cold_rc_high` | missed (stretch) |
-| `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 3.25608 to 7.03944 uA | 7.07 uA | `ff_hot_rc_low` | missed |
-| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 25.66 % | ss, 1.62 V, -40 °C, R and C high | missed |
+| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_hot_rc_high`, NMOS tail | met |
+| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 54.39 dB | ff, 1.62 V, 85 °C, R and C low | missed (stretch) |
+| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 4.619 V/us | `ff_cold_rc_high` | missed (stretch) |
+| `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 1.67 to 3.519 uA | 2.087 uA | `ss_cold_rc_high` | met |
+| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 19.88 % | ss, 1.62 V, -40 °C, R and C high | met |
 
 ### Box corners
 
@@ -347,42 +352,42 @@ The loop bench is not run with typical resistors and capacitors, so those rows h
 
 | Corner | Run from | iq (uA) | Noise at 10 kHz (nV/rtHz) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 178 | 18.47 | 7.093 | 17.78 | 53.95 | 66.35 |
-| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 256.8 | 22.38 | 7.435 | 16.23 | 53.49 | 61.31 |
-| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 202.2 | 18.16 | 7.684 | 16.76 | 54 | 69.82 |
-| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 280.1 | 22.17 | 7.847 | 15.15 | 53.59 | 63.07 |
-| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 148.7 | 19.58 |  |  |  |  |
-| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 214.1 | 23.83 |  |  |  |  |
-| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 169.7 | 19.2 |  |  |  |  |
-| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 234.4 | 23.55 |  |  |  |  |
-| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 127.7 | 20.61 | 4.578 | 23.51 | 58.34 | 66.17 |
-| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 183.8 | 25.2 | 4.862 | 15.12 | 58.48 | 61.84 |
-| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 146.3 | 20.18 | 4.974 | 22.97 | 58.57 | 70 |
-| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 201.9 | 24.86 | 5.14 | 14.25 | 58.47 | 63.8 |
-| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 174.1 | 18.65 | 6.894 | 18.24 | 54.01 | 66.87 |
-| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 252.7 | 22.48 | 7.278 | 16.77 | 53.38 | 64.1 |
-| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.3 | 18.29 | 7.489 | 17.61 | 54.03 | 70.46 |
-| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 276.3 | 22.24 | 7.689 | 15.82 | 53.66 | 66.1 |
-| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 145.3 | 19.76 |  |  |  |  |
-| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 210.2 | 23.92 |  |  |  |  |
-| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 167.1 | 19.34 |  |  |  |  |
-| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 230.6 | 23.62 |  |  |  |  |
-| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 124.8 | 20.8 | 4.445 | 25.66 | 58.45 | 66.69 |
-| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 180 | 25.29 | 4.754 | 15.7 | 58.37 | 65.1 |
-| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 143.9 | 20.33 | 4.841 | 24.79 | 58.44 | 70.64 |
-| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 198.2 | 24.94 | 5.034 | 14.77 | 58.7 | 67.39 |
-| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 181.9 | 18.34 | 7.288 | 17.02 | 53.77 | 65.68 |
-| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 264.9 | 22.3 | 7.171 | 20.72 | 53.6 | 56.57 |
-| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 205.8 | 18.06 | 7.879 | 15.91 | 54.02 | 69.02 |
-| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 288.5 | 22.11 | 7.378 | 21.73 | 53.71 | 58.14 |
-| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 152.2 | 19.44 |  |  |  |  |
-| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 221.9 | 23.73 |  |  |  |  |
-| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 173 | 19.1 |  |  |  |  |
-| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 242.6 | 23.47 |  |  |  |  |
-| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 130.8 | 20.47 | 4.712 | 21.14 | 58.29 | 65.5 |
-| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 191.4 | 25.08 | 4.878 | 16.64 | 58.56 | 56.18 |
-| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 149.4 | 20.07 | 5.105 | 20.57 | 58.4 | 69.2 |
-| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 209.9 | 24.77 | 4.992 | 18.45 | 58.76 | 57.85 |
+| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 174.7 | 19.17 | 8.582 | 14.31 | 54.91 | 68.23 |
+| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 210.3 | 25.53 | 7.444 | 13.03 | 53.66 | 58.66 |
+| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 201 | 18.97 | 9.275 | 13.02 | 55.6 | 71.95 |
+| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 232.4 | 25.67 | 7.886 | 11.92 | 54.18 | 60.87 |
+| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 156 | 19.87 |  |  |  |  |
+| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 188.4 | 26.47 |  |  |  |  |
+| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 180.1 | 19.58 |  |  |  |  |
+| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 208.7 | 26.43 |  |  |  |  |
+| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 140.9 | 20.57 | 6.15 | 17.82 | 59.17 | 70.6 |
+| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 170.8 | 27.38 | 5.406 | 11.8 | 58.61 | 60.29 |
+| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 163.1 | 20.2 | 6.642 | 17.4 | 59.54 | 74.57 |
+| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 189.7 | 27.18 | 5.718 | 10.84 | 58.64 | 62.62 |
+| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 172.1 | 19.13 | 8.573 | 14.72 | 54.82 | 69.04 |
+| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 208.2 | 25.01 | 7.474 | 13.76 | 53.66 | 61.45 |
+| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.2 | 18.87 | 9.283 | 13.8 | 55.26 | 72.98 |
+| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 230.4 | 25.07 | 7.919 | 12.55 | 54.06 | 63.74 |
+| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 153.4 | 19.87 |  |  |  |  |
+| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 186 | 26 |  |  |  |  |
+| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 178 | 19.52 |  |  |  |  |
+| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 206.2 | 25.9 |  |  |  |  |
+| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 138.3 | 20.59 | 6.134 | 19.88 | 58.99 | 71.4 |
+| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 168.1 | 26.97 | 5.414 | 12.44 | 58.54 | 64.14 |
+| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 160.9 | 20.18 | 6.639 | 19.22 | 59.64 | 75.59 |
+| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 186.9 | 26.74 | 5.731 | 11.41 | 58.77 | 66.65 |
+| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 177.3 | 19.35 | 8.579 | 13.56 | 54.98 | 67.15 |
+| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 216.8 | 26.16 | 6.913 | 18.54 | 53.6 | 54.39 |
+| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 203.4 | 19.2 | 9.26 | 12.21 | 55.45 | 70.65 |
+| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 239.4 | 26.34 | 7.202 | 18.99 | 53.86 | 56.59 |
+| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 158.6 | 20.01 |  |  |  |  |
+| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 195.2 | 27.06 |  |  |  |  |
+| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 182.6 | 19.74 |  |  |  |  |
+| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 216.2 | 27.02 |  |  |  |  |
+| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 143.6 | 20.66 | 6.16 | 15.59 | 59.34 | 69.42 |
+| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 177.9 | 27.9 | 5.173 | 15.27 | 58.51 | 54.48 |
+| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 165.8 | 20.32 | 6.641 | 15.15 | 59.74 | 73.14 |
+| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 197.4 | 27.69 | 5.334 | 16.57 | 58.9 | 56.71 |
 
 ### Named corners
 
@@ -390,23 +395,23 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 | Corner | Process, VDD, temperature, passives | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 10.07 | 5.559 | 18.88 | 0 | 100 |
-| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.021 | 15.58 | 56.19 | 67.05 | 9.642 | 5.436 | 18.34 | 0 | 100 |
-| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.797 | 7.798 | 13.9 | 0 | 100 |
-| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 12.7 | 4.002 | 23.49 | 0 | 100 |
-| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 9.458 | 5.329 | 17.85 | 0 | 100 |
-| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 5.817 | 16.29 | 56.02 | 64.7 | 8.71 | 6.5 | 18.58 | 0 | 100 |
-| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 22.39 | 3.395 | 25.41 | 0 | 100 |
-| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 8.373 | 6.061 | 17.71 | 0 | 100 |
-| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 13.65 | 4.666 | 19.15 | 0 | 100 |
-| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 6.27 | 17.37 | 56.35 | 69.15 | 12.95 | 4.669 | 17.89 | 0 | 100 |
-| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 27.9 | 9.13 | 13.18 | 0 | 100 |
-| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 18.9 | 4.603 | 19.74 | 0 | 100 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 23.78 | 6.245 | 18.13 | 0 | 100 |
-| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.339 | 9.601 | 14.05 | 0 | 100 |
-| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 11.71 | 4.686 | 23.82 | 0 | 100 |
-| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 9.229 | 6.544 | 13.58 | 0 | 100 |
-| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 15.9 | 3.508 | 22.89 | 0 | 100 |
+| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 7.88 | 6.405 | 16.69 | 0 | 100 |
+| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.947 | 12.2 | 56.79 | 67.22 | 7.501 | 6.24 | 16.21 | 0 | 100 |
+| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.02 | 8.271 | 12.99 | 0 | 100 |
+| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 9.761 | 4.859 | 19.89 | 0 | 100 |
+| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 7.376 | 6.103 | 15.77 | 0 | 100 |
+| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 6.337 | 13.1 | 56.2 | 62.97 | 7.929 | 6.921 | 17.44 | 0 | 100 |
+| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 16.87 | 4.837 | 18.97 | 0 | 100 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 7.372 | 6.41 | 16.59 | 0 | 100 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 9.853 | 5.902 | 15.7 | 0 | 100 |
+| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 7.805 | 12.99 | 57.91 | 72.09 | 8.946 | 5.873 | 14.69 | 0 | 100 |
+| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 21.72 | 8.517 | 13.63 | 0 | 100 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 14.38 | 6.272 | 15.38 | 0 | 100 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 19.62 | 6.454 | 17.81 | 0 | 100 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.961 | 9.389 | 13.96 | 0 | 100 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 9.955 | 5.298 | 21.41 | 0 | 100 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 8.669 | 7.672 | 11.78 | 0 | 100 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 11.04 | 4.619 | 18.02 | 0 | 100 |
 
 ### Gm and GBW against input common mode
 
@@ -414,12 +419,13 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The study's plain input stage is not plotted, because no `--study` folder was given.
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on the working tree on commit 289d8d48ebf1, with `benches/opamp/characterise.py`, `signoff/opamp_characterise.toml` changed or new (sha256 of the files read: 1b53feefb322a3de). The 78 runs took 675 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on commit c93e807df6e4 (sha256 of the files read: 7164c50f6fbaa3fc). The 78 runs took 814 s, 3 at a time.
 <!-- end characterise -->
 
-### Misses at the crossings
+### Misses at the crossings on the first sizing
 
-The three CI corners hold every binding row, but two figures miss at crossings that CI
+This section keeps the record of the first sizing (commits 86bd72e to e2a5e2d). The
+three CI corners of that time held every binding row, but two figures miss at crossings that CI
 does not run, and each stands in `signoff/pending`. The supply current passes 250 uA
 at 85 °C with low resistors, as above. The least GBW falls to 4.75 MHz with high
 resistors and capacitors at ss and 85 °C, because Gm follows the beta multiplier's
@@ -449,10 +455,107 @@ was 22.5 %, so the targets now give CCDA2 as 2:32, and `make sizing` keeps the s
 only for its table. On the resized netlist the largest spread over every corner is
 22.1 %, at ss, -40 °C and 1.62 V (section "Characterisation").
 
+## The operating box
+
+The first sizing held every binding row at the three process corners but not over the
+specification's whole operating box. At ss, 1.62 V, -40 °C with resistors and
+capacitors high its least GBW was 4.45 MHz, and at ff, 1.98 V, 85 °C with both low its
+supply current was 288.5 uA. Both ends follow the beta multiplier. Its current sets
+every branch, and with a constant-gm bias Gm follows its resistor, while the GBW
+follows Gm / Cc. The figure that couples the two ends is the least GBW over the
+largest supply current across the box, 0.0154 MHz/uA on the first sizing, against
+0.020 for the rows alone and 0.0229 for the sizing's budgets (R5-1). This section
+gives what each lever was measured to be worth and the three attempts that followed.
+The box's worst corner of every row on today's design is in the section
+"Characterisation" above, and the supply current branch by branch in the section
+"Supply current over the box" below.
+
+### Levers
+
+Each lever was applied by hand to a copy of the netlist and run with `signoff sim` on
+the schematic: the dc bench at the 36 extreme corners of the box, and the loop bench
+at ss, tt and ff at 1.62 V with resistors and capacitors high at -40 °C and 85 °C, and
+with both low at 85 °C at 1.62 V and 1.98 V for ss and ff. To save time these loop runs
+used a copy of the loop bench with 21 of its 37 steps (every even step and steps 32 to
+36). Its least GBW and spread agree with the full bench within 0.004 MHz and
+0.01 points, but its phase margin reads up to 1.5° high (review finding R6-7), so the
+table quotes no phase margin from it and names only the changes it showed on the same
+bench. The least GBW is the least over the runs with both passives high, and the
+largest iq the largest over the 36 corners.
+
+| Lever | Netlist | Least GBW (MHz) | Largest iq (uA) | GBW per current (MHz/uA) | Worth |
+|---|---|---|---|---|---|
+| none, the first sizing | commit e2a5e2d | 4.445, ss, -40 °C | 288.5, ff, 1.98 V, 85 °C | 0.0154 | 1 |
+| beta resistor `res_generic_nd` 2 um wide in place of `res_xhigh_po` | e2a5e2d | 4.667, ss, 85 °C | 241.3 | 0.0193 | 1.26 |
+| Cc at 0.92 of its capacitance | e2a5e2d | 4.711 | 288.5 | 0.0163 | 1.06, phase margin about 1° less with both low |
+| all eleven bias lines at half their current | e2a5e2d | 4.467 | 270.5 | 0.0165 | 1.07, phase margin about 2° less with both low |
+| floating devices and their stack diodes at L = 1 um | e2a5e2d | 4.374 | 277.4 | 0.0158 | 1.02, phase margin about 3° less with both low |
+| class-AB stack diodes one output finger each (R4-9) | e2a5e2d | 4.463 | 304.2 | 0.0147 | 0.95, the output current rises to the loop's prediction |
+| Cc at 0.92 | n-diffusion bias | 4.953 | 241.3 | 0.0205 | 1.06 |
+| Cc at 0.85 | n-diffusion bias | 5.234 | 241.3 | 0.0217 | 1.12, phase margin about 2.4° less with both low |
+| the five mirror lines at half their current | n-diffusion bias | 4.674 | 233.6 | 0.0200 | 1.04, phase margin unchanged |
+| output devices 1.4 times wider (output gm per current) | n-diffusion bias | 4.666 | 249.3 | 0.0187 | 0.97 |
+| folding branches 4 uA more | n-diffusion bias | 4.776 | 243.9 | 0.0196 | 1.01 |
+| CCDA1 at 8:32 | n-diffusion bias | 4.726 | 241.3 | 0.0196 | 1.01 |
+| CCDA2 at 2:30 | n-diffusion bias | 4.607 | 241.3 | 0.0191 | 0.99, spread at ss, -40 °C, 1.62 V with both high 20.9 % against 24.3 % |
+| NMOS pair 1.5 times wider (Gm per current) | n-diffusion bias | 4.723 | 241.3 | 0.0196 | 1.01 |
+| PMOS pair 1.5 times wider (Gm per current) | n-diffusion bias | 4.670 | 241.4 | 0.0193 | 1.00, spread 34.5 % until the CCDAs are solved again |
+
+The supply and temperature coefficients are measured by `make supply`. On the first
+sizing (its run on commit c0ef106) the whole supply current rose 29.5 %/V with the
+supply at tt, and the output current 57.8 %/V, 23 % from 1.62 V to 1.98 V. Over the box
+the output current's supply share was 1.245 and its temperature share 1.520, against
+1.118 and 1.419 for the whole current. An output current held flat against the supply
+would have taken 17.8 uA off the 90.6 uA of the output at ff, 1.98 V, 85 °C with both
+low, a worth of 1.07. The only lever we found for it, longer floating devices, cost
+3° of phase margin, so it was not pulled.
+
+Three things stand out. The resistor of the beta multiplier is worth more than all the
+rest together. In this kit's model as ngspice runs it, `res_xhigh_po` has no
+temperature coefficient and moves 15 % over the resistor corners, so the bias current
+rose with temperature as the MOS devices made it and spanned 2.03 times over the box.
+The n-diffusion resistor moves 10 % and rises with temperature, and the multiplier's
+span falls to 1.48 times. The price is that Gm no longer rises at 85 °C, so the least
+GBW and the largest noise move there. Cc is worth 1.06 to 1.12 but is held by the
+output-pole budget with capacitors low (DR6). Gm per current of the pairs is worth
+little, because the least GBW falls at the ends of the input range, where one pair
+runs alone and the crossing's share of Gm / (2π Cc) drops with the branch current.
+
+### Attempts
+
+Each attempt changed `design/opamp/targets.toml`, ran the sizing over the box and typed
+out the netlist. The first two were run with the shortened loop bench at the corners
+above and the dc bench at the 36 corners. The third is today's design, commit c93e807,
+run by `make characterise` with the full loop bench at the 24 corners with both
+passives low or high.
+
+| Attempt | What changed | Least GBW (MHz) | Largest iq (uA) | GBW per current (MHz/uA) | Rows |
+|---|---|---|---|---|---|
+| 1 | n-diffusion beta resistor, the six mirror lines at 1.25 uA, class-AB stack diodes one output finger | 4.652, tt, 1.62 V, 85 °C, both high | 246.1, ff, 1.98 V, 85 °C, both low | 0.0189 | `gbw_min` missed at 85 °C with both high |
+| 2 | as 1, with Cc for 9.8 MHz, output devices at gm/ID 10 and 18, folding branches 4 uA more, CCDA2 at 2:30 | 5.055, ff, 1.62 V, 85 °C, both high | 262.1 | 0.0193 | `iq` missed |
+| 2b | as 2, with the beta multiplier at 2.5 uA and the output drawn for 45 uA | 5.057 | 246.8 | 0.0205 | met at the corners run, budgets missed |
+| 3 | as 2b, with the cascode lines at 1.25 uA and a bypass capacitor on each cascode gate, Cc for 10.2 MHz | 5.173, ff, 1.62 V, 85 °C, both high | 239.4, ff, 1.98 V, 85 °C, both low | 0.0216 | every binding row met over the box |
+
+Attempt 3 meets every binding row at every corner of the box on the schematic, with
+4 % to spare on `gbw_min` and 4 % on `iq`. It misses the sizing's own budgets, which
+ask for 10 % more: the least GBW of 5.5 MHz (5.17 MHz measured), the least GBW over
+largest iq of 0.0229 MHz/uA (0.0216 measured), the noise of 24 nV/√Hz at 85 °C, and
+the output pole at 3.75 times Gm / (2π Cc) at seven corners with capacitors low.
+Analysis shows why more is out of reach with this bias. At 85 °C the least GBW falls
+1.34 times at ff and 1.38 times at ss from both passives low to both high, because Gm
+follows the bias resistor and Cc the capacitors, while the supply current at 1.98 V
+rises 1.21 times from both high to both low. The least GBW and the largest current
+therefore fall at opposite passive corners, and the coupled figure over the box,
+0.0216 MHz/uA, is 0.57 of its value at tt, 1.8 V, 27 °C (6.947 MHz over 185.0 uA,
+0.0376 MHz/uA). Closing the remaining 6 % needs a bias whose current does not follow
+its resistor, which the plan does not hold, or a lower Cc, which the output-pole
+budget refuses. The refused budgets stand in
+`signoff/pending` with these figures.
+
 ## Supply current over the box
 
 <!-- begin supply -->
-`make supply` runs `benches/opamp/supply.py`, which shows where the supply current goes, what moves it over the box of the specification (VDD 1.62 V to 1.98 V, -40 °C to 85 °C, process ss, tt and ff, resistors and capacitors low, typical and high), how it follows the supply, and what sets the least GBW. The script writes this section, and fails, leaving the page alone, when a run fails, a figure is missing or a line cannot be read.
+`make supply` runs `benches/opamp/supply.py`, which shows where the supply current goes, what moves it over the box of the specification (VDD 1.62 V to 1.98 V, -40 °C to 85 °C, process ss, tt and ff, resistors and capacitors low, typical and high), how it follows the supply, what sets the least GBW, and how the sizing's class-AB output current holds against the measured one. The script writes this section, and fails, leaving the page alone, when a run fails, a figure is missing or a line cannot be read.
 
 Every run is a `signoff sim` run on the schematic, with the configuration `build/supply/supply.toml` that the script writes. It includes `signoff/opamp.limits.toml`, names the cell and the study's benches, and adds the base corners that the lock lacks. The benches run under names of their own, so that no row judges them, and a non-zero exit of `signoff sim` is a failed run. The study's two decks are written from the dc bench (`benches/opamp/dc.sp`): one prints the drain current of every MOS after the operating point, and the other sweeps VDD in one `.dc` run.
 
@@ -462,32 +565,32 @@ The table gives the supply current line by line in the operating point of the dc
 
 | Part | Line | `tt` (uA) | `tt` (%) | `ff_hot_rc_low` (uA) | `ff_hot_rc_low` (%) | Measured as |
 |---|---|---|---|---|---|---|
-| Bias | Beta multiplier | 9.92 | 5.1 | 13.98 | 4.8 | drain currents of `xbias.xmp_beta_*` |
+| Bias | Beta multiplier | 4.96 | 2.7 | 5.79 | 2.4 | drain currents of `xbias.xmp_beta_*` |
 |  | Start-up chain | 0.73 | 0.4 | 1.06 | 0.4 | drain current of the `xbias.xmp_startup_pull_*` device on vdd |
-|  | NMOS lines fed from pbeta | 5.00 | 2.6 | 7.07 | 2.4 | drain currents of the `xbias.xmp_line_*` that feed no cascode diode |
-|  | PMOS line diodes | 7.24 | 3.8 | 10.40 | 3.6 | drain currents of `xbias.xmp_*_diode` |
-|  | Cascode lines | 12.28 | 6.4 | 17.48 | 6.1 | drain currents of the `xbias.xmp_line_*` that feed a cascode diode, and the currents of the resistors on vdd, each read as the drain current of the one MOS in series with it |
-|  | Trim DAC's reference line | 2.41 | 1.3 | 3.47 | 1.2 | drain currents of `xbias.xdac_reference_*` |
-|  | Bias, together | 37.57 | 19.5 | 53.45 | 18.5 |  |
-| Input stage | NMOS pair and its tail | 20.07 | 10.4 | 28.30 | 9.8 | drain currents of `xinput.xmn_in_*`, drawn through the top folding sources |
-|  | PMOS pair and its tail | 19.26 | 10.0 | 28.15 | 9.8 | drain current of `xinput.xmp_tail` |
-|  | Replicas and their tails | 9.81 | 5.1 | 14.10 | 4.9 | drain currents of `xinput.xmp_rep_tail` and of CCDA2's sense diode `xinput.xccda2_sense`, through which the NMOS replica draws its current |
-|  | CCDA1 | 4.05 | 2.1 | 5.87 | 2.0 | drain current of `xinput.xccda1_ref` |
-|  | CCDA2 | 4.11 | 2.1 | 6.23 | 2.2 | drain currents of `xinput.xccda2_copy`, `_diode_*` and `_out_*` |
-|  | Input stage, together | 57.29 | 29.7 | 82.64 | 28.6 |  |
-| Summing | Folding branches | 30.35 | 15.8 | 44.75 | 15.5 | drain currents of the top cascodes `xsum.xmp_fold_cascode_*`, less what the trim DAC feeds into the folding nodes |
-|  | Class-AB stacks | 4.98 | 2.6 | 7.19 | 2.5 | drain currents of `xclassab.xmp_stack_out` and `xclassab.xmp_stack_source` |
-|  | Summing, together | 35.33 | 18.3 | 51.95 | 18.0 |  |
-| Output | Output stage | 55.99 | 29.1 | 90.56 | 31.4 | drain current of `xout.xmp_out` |
-| Trim | Trim DAC | 6.48 | 3.4 | 9.92 | 3.4 | drain currents of the unit sources `xdac.xdac_*_unit_*` and the inverters, the current they feed into the folding nodes included |
-|  | Sum of the lines | 192.67 | 100.00 | 288.51 | 100.00 |  |
-|  | `iq_ua` of the dc bench | 192.67 | 100 | 288.51 | 100 | `benches/opamp/dc.sp`, the current through `Viq` |
+|  | NMOS lines fed from pbeta | 2.48 | 1.3 | 2.92 | 1.2 | drain currents of the `xbias.xmp_line_*` that feed no cascode diode |
+|  | PMOS line diodes | 3.64 | 2.0 | 4.31 | 1.8 | drain currents of `xbias.xmp_*_diode` |
+|  | Cascode lines | 6.12 | 3.3 | 7.22 | 3.0 | drain currents of the `xbias.xmp_line_*` that feed a cascode diode, and the currents of the resistors on vdd, each read as the drain current of the one MOS in series with it, and the bypass capacitors `xbias.xcascode_bypass_p_*`, whose drain, source and body are all on vdd |
+|  | Trim DAC's reference line | 1.21 | 0.7 | 1.44 | 0.6 | drain currents of `xbias.xdac_reference_*` |
+|  | Bias, together | 19.14 | 10.3 | 22.73 | 9.5 |  |
+| Input stage | NMOS pair and its tail | 19.70 | 10.7 | 22.92 | 9.6 | drain currents of `xinput.xmn_in_*`, drawn through the top folding sources |
+|  | PMOS pair and its tail | 19.34 | 10.5 | 23.36 | 9.8 | drain current of `xinput.xmp_tail` |
+|  | Replicas and their tails | 9.74 | 5.3 | 11.56 | 4.8 | drain currents of `xinput.xmp_rep_tail` and of CCDA2's sense diode `xinput.xccda2_sense`, through which the NMOS replica draws its current |
+|  | CCDA1 | 4.05 | 2.2 | 4.82 | 2.0 | drain current of `xinput.xccda1_ref` |
+|  | CCDA2 | 4.08 | 2.2 | 5.11 | 2.1 | drain currents of `xinput.xccda2_copy`, `_diode_*` and `_out_*` |
+|  | Input stage, together | 56.91 | 30.8 | 67.76 | 28.3 |  |
+| Summing | Folding branches | 38.19 | 20.6 | 44.52 | 18.6 | drain currents of the top cascodes `xsum.xmp_fold_cascode_*`, less what the trim DAC feeds into the folding nodes |
+|  | Class-AB stacks | 5.63 | 3.0 | 6.74 | 2.8 | drain currents of `xclassab.xmp_stack_out` and `xclassab.xmp_stack_source` |
+|  | Summing, together | 43.81 | 23.7 | 51.26 | 21.4 |  |
+| Output | Output stage | 58.41 | 31.6 | 89.17 | 37.2 | drain current of `xout.xmp_out` |
+| Trim | Trim DAC | 6.69 | 3.6 | 8.47 | 3.5 | drain currents of the unit sources `xdac.xdac_*_unit_*` and the inverters, the current they feed into the folding nodes included |
+|  | Sum of the lines | 184.97 | 100.00 | 239.39 | 100.00 |  |
+|  | `iq_ua` of the dc bench | 184.97 | 100 | 239.39 | 100 | `benches/opamp/dc.sp`, the current through `Viq` |
 
-A MOS with its source on `vdd` draws its drain current from it. A device that touches `vdd` only with its body draws junction leakage alone, which is not read and counts as zero. The NMOS pair draws its current through the top folding sources `xsum.xmp_fold_*`, so their current is split in two. The pair's line is the pair devices' drain currents, and the folding line is the top cascodes' current less what the trim DAC feeds into the folding nodes, because the DAC's line already holds that current. The folding line also holds the floating class-AB control, which sits under the top cascode of branch a. In the same way the NMOS replica draws its current through CCDA2's sense diode, so that device stands in the replicas' line. The lines add up to the dc bench's `iq_ua` within 0.00037 uA at both corners, and the script fails when the lines of any operating point it reads are more than 1 % from its `iq_ua`.
+A MOS with its source on `vdd` draws its drain current from it. A device that touches `vdd` only with its body draws junction leakage alone, which is not read and counts as zero. The NMOS pair draws its current through the top folding sources `xsum.xmp_fold_*`, so their current is split in two. The pair's line is the pair devices' drain currents, and the folding line is the top cascodes' current less what the trim DAC feeds into the folding nodes, because the DAC's line already holds that current. The folding line also holds the floating class-AB control, which sits under the top cascode of branch a. In the same way the NMOS replica draws its current through CCDA2's sense diode, so that device stands in the replicas' line. The lines add up to the dc bench's `iq_ua` within 0.0019 uA at both corners, and the script fails when the lines of any operating point it reads are more than 1 % from its `iq_ua`.
 
-The start-up chain draws 0.73 uA at `tt`, 14.5 % of the 5.00 uA bias current in `xbias.xmn_beta_diode`, and the sizing's budget has no line for it. From `tt` to `ff_hot_rc_low` the supply current rises by 95.8 uA, 50 %, and the lines that grow most are the output stage (+34.6 uA), the folding branches (+14.4 uA) and the PMOS pair and its tail (+8.9 uA).
+The start-up chain draws 0.73 uA at `tt`, 29.1 % of the 2.50 uA bias current in `xbias.xmn_beta_diode`, and the sizing's budget has no line for it. From `tt` to `ff_hot_rc_low` the supply current rises by 54.4 uA, 29 %, and the lines that grow most are the output stage (+30.8 uA), the folding branches (+6.3 uA) and the PMOS pair and its tail (+4.0 uA).
 
-From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
 
 ### What moves the current
 
@@ -497,13 +600,34 @@ A factor's share of the spread is the geometric mean, over every combination of 
 
 | Current | Temperature | Supply | Resistors and capacitors | Process | Product of the shares | Largest over least | Largest | Least |
 |---|---|---|---|---|---|---|---|---|
-| Beta multiplier (`xbias.xmn_beta_diode`) | 1.331, high at 85 °C | 1.058, high at 1.98 V | 1.408, high at R and C low | 1.023, high at ff | 2.029 | 2.031 | 7.07 uA at ff, 1.98 V, 85 °C, R and C low | 3.48 uA at ss, 1.62 V, -40 °C, R and C high |
-| Output stage (`xout.xmp_out`) | 1.520, high at 85 °C | 1.245, high at 1.98 V | 1.355, high at R and C low | 1.061, high at ff | 2.722 | 2.724 | 90.56 uA at ff, 1.98 V, 85 °C, R and C low | 33.25 uA at ss, 1.62 V, -40 °C, R and C high |
-| Whole supply current (`iq_ua`) | 1.419, high at 85 °C | 1.118, high at 1.98 V | 1.389, high at R and C low | 1.047, high at ff | 2.308 | 2.313 | 288.51 uA at ff, 1.98 V, 85 °C, R and C low | 124.76 uA at ss, 1.62 V, -40 °C, R and C high |
+| Beta multiplier (`xbias.xmn_beta_diode`) | 1.087, high at 85 °C | 1.058, high at 1.98 V | 1.255, high at R and C low | 1.028, high at ss | 1.484 | 1.484 | 3.04 uA at ss, 1.98 V, 85 °C, R and C low | 2.05 uA at ff, 1.62 V, -40 °C, R and C high |
+| Output stage (`xout.xmp_out`) | 1.382, high at 85 °C | 1.275, high at 1.98 V | 1.217, high at R and C low | 1.171, high at ff | 2.510 | 2.526 | 89.17 uA at ff, 1.98 V, 85 °C, R and C low | 35.30 uA at ss, 1.62 V, -40 °C, R and C high |
+| Whole supply current (`iq_ua`) | 1.192, high at 85 °C | 1.131, high at 1.98 V | 1.231, high at R and C low | 1.039, high at ff | 1.726 | 1.730 | 239.39 uA at ff, 1.98 V, 85 °C, R and C low | 138.35 uA at ss, 1.62 V, -40 °C, R and C high |
 
-Over the 36 corners the whole supply current runs from 124.8 uA to 288.5 uA, and 6 of them are past the 250 uA of the `iq` row: ff, 1.98 V, 85 °C, R and C low (288.5 uA); tt, 1.98 V, 85 °C, R and C low (280.1 uA); ss, 1.98 V, 85 °C, R and C low (276.3 uA); ff, 1.62 V, 85 °C, R and C low (264.9 uA); tt, 1.62 V, 85 °C, R and C low (256.8 uA); ss, 1.62 V, 85 °C, R and C low (252.7 uA).
+Over the 36 corners the whole supply current runs from 138.3 uA to 239.4 uA, and 0 of them are past the 250 uA of the `iq` row.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+
+### Output current against the sizing
+
+The sizing's class-AB loop predicts the output stage's quiescent current at `tt` and at the 36 corners of the box (`design/opamp/sizing.toml` [classab], `output_ua_` and the corner's name). We compare each with the drain current of `xout.xmp_out` in the operating point of the dc bench's circuit, from the box's runs above and, at `tt`, from the branch table's run. The error is the prediction over the measured current, less one, and the prediction must hold within 3 % at every corner. The corners go by the sizing's names. The table gives the 10 corners of the largest |error|, and the largest error of each sign where it is not among them.
+
+| Corner | Where | Sizing (uA) | Measured (uA) | Error (%) |
+|---|---|---|---|---|
+| `ff_85_1v98_rc_high` | ff, 1.98 V, 85 °C, R and C high | 64.00 | 75.41 | -15.13 |
+| `ff_85_1v98` | ff, 1.98 V, 85 °C | 70.20 | 81.48 | -13.84 |
+| `ff_hot_low_rc_high` | ff, 1.62 V, 85 °C, R and C high | 54.77 | 62.64 | -12.56 |
+| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low | 78.09 | 89.17 | -12.43 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C | 59.99 | 67.97 | -11.74 |
+| `ff_hot_low_rc_low` | ff, 1.62 V, 85 °C, R and C low | 66.49 | 74.77 | -11.07 |
+| `tt_85_1v98_rc_high` | tt, 1.98 V, 85 °C, R and C high | 62.56 | 67.03 | -6.67 |
+| `tt_85_1v98` | tt, 1.98 V, 85 °C | 68.42 | 73.08 | -6.38 |
+| `tt_85_1v98_rc_low` | tt, 1.98 V, 85 °C, R and C low | 75.76 | 80.75 | -6.18 |
+| `ff_m40_1v62_rc_high` | ff, 1.62 V, -40 °C, R and C high | 43.92 | 41.37 | +6.14 |
+
+The largest |error| is -15.13 % at `ff_85_1v98_rc_high` (ff, 1.98 V, 85 °C, R and C high). Of the errors, the largest positive error is +6.14 % at `ff_m40_1v62_rc_high` and the most negative -15.13 % at `ff_85_1v98_rc_high`. 29 of the 37 corners are past 3 %, `ff_85_1v98_rc_high`, `ff_85_1v98`, `ff_hot_low_rc_high`, `ff_hot_rc_low`, `ff_hot_low`, `ff_hot_low_rc_low`, `tt_85_1v98_rc_high`, `tt_85_1v98`, `tt_85_1v98_rc_low`, `ff_m40_1v62_rc_high`, `tt_85_1v62_rc_high`, `tt_85_1v62`, `tt_85_1v62_rc_low`, `ff_m40_1v62`, `ss_85_1v98_rc_low`, `ss_85_1v98_rc_high`, `ff_m40_1v62_rc_low`, `ss_85_1v98`, `ss_hot`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_high`, `ff_cold`, `ss_m40_1v98_rc_low`, `tt_m40_1v62_rc_high`, `ss_m40_1v98`, `ff_cold_rc_low`, `tt_m40_1v62`, `ss_m40_1v98_rc_high`, so `make supply` fails after writing this section.
+
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85` and, at `tt`, `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
 
 ### Supply coefficient
 
@@ -511,28 +635,38 @@ The supply coefficient is dI/dVDD / I, from the operating points at 1.62 V and 1
 
 | Current | At 1.62 V (uA) | At 1.98 V (uA) | Supply coefficient (%/V) |
 |---|---|---|---|
-| Whole supply current (`iq_ua`) | 182.41 | 202.86 | 29.48 |
-| Output stage (`xout.xmp_out`) | 50.18 | 61.82 | 57.78 |
+| Whole supply current (`iq_ua`) | 174.15 | 195.82 | 32.54 |
+| Output stage (`xout.xmp_out`) | 51.83 | 65.11 | 63.12 |
 
-A DC sweep of VDD from 1.62 V to 1.98 V in steps of 10 mV, in one `.dc` run of the dc bench's circuit with its VDD/2 sources following the sweep, checks the first figure. Between the same two ends it rises by 56.79 uA/V, against 56.79 uA/V from the operating points, +0.000 % apart, and the script fails past 5 %. Its local slope is 57.50 uA/V over the first step and 56.60 uA/V over the last.
+A DC sweep of VDD from 1.62 V to 1.98 V in steps of 10 mV, in one `.dc` run of the dc bench's circuit with its VDD/2 sources following the sweep, checks the first figure. Between the same two ends it rises by 60.19 uA/V, against 60.19 uA/V from the operating points, +0.000 % apart, and the script fails past 5 %. Its local slope is 60.10 uA/V over the first step and 60.50 uA/V over the last.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
+From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
 
 ### The least GBW
 
-At `ss_cold_rc_high` the loop bench's least GBW is 4.445 MHz, at step 28 (VCM = 28 VDD/36). The table splits it into Gm, Cc and the crossing's share of Gm / (2π Cc), and gives the same figures at the same step at `tt`. Gm / (2π Cc) is the gm bench's, and Cc comes from the kit's MIM parameters `sw_cap_mim_ca` and `sw_cap_mim_dw` of the file that each run's deck includes (`$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice`), with 2 capacitors drawn 39.85 um by 39.85 um (`design/opamp/sizing.toml` [capacitor.cc], the netlist checked against it). Gm is then (Gm / 2π Cc) × 2π Cc, and the crossing's share is the loop's GBW over Gm / (2π Cc). The last column gives each figure's effect on the GBW against `tt`, Cc as tt's over the corner's because the GBW falls as Cc grows. The first three multiply to the GBW's ratio, and the first two to that of Gm / (2π Cc).
+At `ss_cold_rc_high`, the lock's slow corner, the loop bench's least GBW is 6.134 MHz, at step 27 (VCM = 27 VDD/36). At `ff_hot_low_rc_high` (ff, 1.62 V, 85 °C, R and C high), the box's slowest corner as the sizing predicts it (`design/opamp/sizing.toml` [box] slowest), it is 5.173 MHz, at step 0. The study runs that corner as a base corner of its own, `supply_box_slowest`. The table splits both into Gm, Cc and the crossing's share of Gm / (2π Cc), each beside `tt` at the same step. Gm / (2π Cc) is the gm bench's, and Cc comes from the kit's MIM parameters `sw_cap_mim_ca` and `sw_cap_mim_dw` of the file that each run's deck includes (`$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice`), with 2 capacitors drawn 37.265 um by 37.265 um (`design/opamp/sizing.toml` [capacitor.cc], the netlist checked against it). Gm is then (Gm / 2π Cc) × 2π Cc, and the crossing's share is the loop's GBW over Gm / (2π Cc). The columns "On the GBW" give each figure's effect on the GBW against `tt`, Cc as tt's over the corner's because the GBW falls as Cc grows. The first three multiply to the GBW's ratio, and the first two to that of Gm / (2π Cc).
 
-| Figure at step 28 | `tt` | `ss_cold_rc_high` | On the GBW, against `tt` |
-|---|---|---|---|
-| Gm (uS) | 343.1 | 269.8 | 0.786 |
-| Cc, both Miller capacitors (pF) | 6.400 | 7.170 | 0.893 |
-| Crossing's share of Gm / (2π Cc) | 0.741 | 0.742 | 1.002 |
-| Gm / (2π Cc) (MHz), from the gm bench | 8.532 | 5.988 | 0.702 |
-| GBW (MHz), from the loop bench | 6.322 | 4.445 | 0.703 |
+| Figure | `tt`, step 27 | `ss_cold_rc_high`, step 27 | On the GBW, against `tt` | `tt`, step 0 | `ff_hot_low_rc_high`, step 0 | On the GBW, against `tt` |
+|---|---|---|---|---|---|---|
+| Gm (uS) | 337.3 | 320.0 | 0.949 | 358.5 | 231.5 | 0.646 |
+| Cc, both Miller capacitors (pF) | 5.600 | 6.275 | 0.892 | 5.600 | 6.275 | 0.892 |
+| Crossing's share of Gm / (2π Cc) | 0.752 | 0.756 | 1.005 | 0.831 | 0.881 | 1.061 |
+| Gm / (2π Cc) (MHz), from the gm bench | 9.586 | 8.115 | 0.847 | 10.188 | 5.871 | 0.576 |
+| GBW (MHz), from the loop bench | 7.210 | 6.134 | 0.851 | 8.463 | 5.173 | 0.611 |
 
-Of the fall from 6.32 MHz to 4.45 MHz at this step, Gm brings a factor of 0.786, Cc 0.893 and the crossing's share 1.002.
+So the fall from 7.21 MHz to 6.13 MHz at `ss_cold_rc_high` splits into Gm 0.949, Cc 0.892 and the crossing's share 1.005, and the fall from 8.46 MHz to 5.17 MHz at `ff_hot_low_rc_high` splits into Gm 0.646, Cc 0.892 and the crossing's share 1.061.
 
-From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit c0ef106ac39b (sha256 of the files read: b96dbae130834117).
+The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, `crossing_share` in `design/opamp/targets.toml` [budget], 0.71. The crossing's measured share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm bench's Gm / (2π Cc) at step 18 (VCM = VDD/2).
 
-The 47 runs took 99 s, at most 3 at a time.
+| Corner | Least GBW (MHz) | At step | Gm / (2π Cc) at step 18 (MHz) | Crossing's measured share |
+|---|---|---|---|---|
+| `tt` | 6.947 | 33 | 9.810 | 0.708 |
+| `ss_cold_rc_high` | 6.134 | 27 | 8.346 | 0.735 |
+| `ff_hot_low_rc_high` | 5.173 | 0 | 7.289 | 0.710 |
+
+At the box's slowest corner the measured share is 0.710, against the sizing's 0.71. With the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be +0.0 % off the loop bench's there.
+
+From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high,supply_box_slowest --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+
+The 49 runs took 142 s, at most 3 at a time.
 <!-- end supply -->

@@ -16,7 +16,7 @@ Three commands make everything on this page.
 | Command | What it runs | What it writes |
 |---|---|---|
 | `make study` | `tilemint.study`, two ngspice runs per device model and corner, nine corners | `build/study/*.csv`, gm/ID, VGS, VDSAT, gds, noise against current density |
-| `make sizing` | `tilemint.sizing`, the design equations over the study, then the input-stage sweeps at 27 corners | `design/opamp/sizing.toml` and the tables on this page between the `begin` and `end` markers |
+| `make sizing` | `tilemint.sizing`, the design equations over the study, the beta multiplier at 81 corners, then the input-stage sweeps at 27 corners | `design/opamp/sizing.toml` and the tables on this page between the `begin` and `end` markers |
 | `make input-stage` | `tilemint.input_stage`, the study benches of the input stage at the three CI corners | `doc/sizing/gm_vcm.png`, `doc/sizing/ramp.png` and the tables it prints |
 
 Our design choices live in `design/opamp/targets.toml`. Each device group there
@@ -26,11 +26,24 @@ every corner. The budgets are the plan's, and each one refuses a sizing with a
 message that names it. A refused budget is written under `[refused]` in
 `sizing.toml`, and the tests require a row for it in `signoff/pending`.
 
-The corner grid is tt, ss and ff at -40, 27 and 85 °C, each at 1.62, 1.8 and 1.98 V.
-The named corners are the three CI corners (`tt`, `ss_hot` at ss, 85 °C, 1.62 V and
-`ff_cold` at ff, -40 °C, 1.98 V) and the two crossings (`ss_cold_low` at ss, -40 °C,
-1.62 V and `ff_hot_low` at ff, 85 °C, 1.62 V). Every table below comes from the last
-`make sizing` unless it says otherwise.
+The corner grid is tt, ss and ff at -40, 27 and 85 °C, each at 1.62, 1.8 and 1.98 V,
+which is 27 corners. The specification's operating box also moves the kit's resistors
+and capacitors from low to high, so the sizing runs every budget at each of these
+with the passives typical, low and high, 81 corners in all. The passives reach the
+sizing in two ways only. They set the beta multiplier's current, which every current
+follows, and they set the Miller capacitance. So the device study and the input-stage
+runs cover the 27 corners with typical passives, and a corner with low or high
+passives takes its transistors' figures from its typical twin. A corner with low or
+high passives is named after that twin with `_rc_low` or `_rc_high` added, unless it
+is a named corner.
+
+The named corners are the six corners that CI runs (`tt`; `ss_hot` at ss, 85 °C,
+1.62 V; `ff_cold` at ff, -40 °C, 1.98 V; the lock's `ss_cold_rc_high` at ss, -40 °C,
+1.62 V with both passives high and `ff_hot_rc_low` at ff, 85 °C, 1.98 V with both low;
+and the project's `ss_hot_rc_low` at ss, 85 °C, 1.62 V with both low) and five
+crossings (`ss_cold_low` at ss, -40 °C, 1.62 V; `ff_hot_low` at ff, 85 °C, 1.62 V;
+`ss_hot_rc_high`, `ff_cold_rc_low` and `ff_cold_rc_high`). Every table below comes
+from the last `make sizing` unless it says otherwise.
 
 ## Device study
 
@@ -123,10 +136,8 @@ fixes the reference's scale.
 Note the size of the PMOS tails. `mp_tail` is 1722 um wide at L = 8 um, because it
 must stay within 5 % of I0 with only 0.15 V across it at VDD/2 at ss, -40 °C and
 1.62 V, and still not pass its ceiling with 1.1 V across it at VCM = 0 V. Together
-with its replica's tail it holds about 17,000 um² of gate. All devices, the bias
-network's included, hold about 37,000 um² and the Miller capacitors about 3,200 um²,
-so the 30,000 um² stretch row on the op-amp's area cannot be met, and
-`signoff/pending` says so.
+with its replica's tail it holds about 17,000 um² of gate, about half of all the
+gate area (section "Area").
 
 The bottom folding devices `mn_fold` are sized at their largest current, which flows
 at VCM = 0 V, where each takes the folding current and half the PMOS pair's whole
@@ -365,6 +376,7 @@ These were the runs of `make sizing` that led here, each on the targets of its r
 | 15 | bottom folding node at the VDSAT of `mn_fold` at its VCM = 0 V current, `fold_extra_ua` of 10 uA, Cc for 9 MHz, CCDA2 at 2:34 from the runs | none |
 | 16 | CCDA2 given as 2:32 by the targets (`ccda2_units`) after the loop bench, the search kept for its table | none |
 | 17 | output quiescent current from the class-AB loop in the headroom, output pole and supply-current budget, sizes unchanged | none, with 0.8 uA left in the supply-current budget at tt |
+| 18 | budgets over the box's 81 corners, n-diffusion beta resistor at 2.5 uA, lines at 1.25 uA with bypassed cascode gates, stack diodes one output finger, output at gm/ID 10 and 18 for 45 uA, Cc for 10.2 MHz, `fold_extra_ua` 14, CCDA2 at 2:30 (doc/opamp.md, the operating box) | 31: least GBW at 4 corners, GBW per current, noise at 19 corners at 85 °C, output pole at 7 corners with capacitors low |
 
 ## Class-AB stack
 
@@ -389,13 +401,17 @@ and 85 °C. The PMOS side gains more than the NMOS side, so mp_ab takes more tha
 of the branch. The headroom, the output gm and pole and the supply current all use
 this current, and the compensation table below gives it per corner.
 
-Note that mp_stack_out is a single finger of 0.97 um and mn_stack_out one of 0.78 um,
-against fingers of about 1.94 um in the output devices, and the kit's model puts such
-narrow fingers in other bins, with a lower VSG at the same current density. The
-study's 2 um fingers cannot show that, so the loop's current comes out a few per cent
-high, 58.7 uA at tt against 56.0 uA in the op-amp's operating point.
-`tests/test_classab.py` holds the two within 8 % at tt. Design review finding R4-9
-follows the choice this leaves for the layout.
+Each stack diode that matches an output device is one finger of that device, at the
+output current over its finger count: `mp_stack_out` is one 1.995 um finger of the
+17 of `mp_out` at 2.65 uA, and `mn_stack_out` one 1.955 um finger of the 15 of
+`mn_out` at 3.0 uA. The first sizing drew them as single fingers of 0.97 um and
+0.78 um at 2.5 uA, which the kit's model puts in other bins than the output's 1.94 um
+fingers, with a lower VSG at the same density, and the loop then predicted the output
+current 4.9 % high at tt and 12.8 % high at ff_cold (R4-9). In one bin the error left
+is the study's. `make supply` holds the loop's current against the op-amp's operating
+point at tt and at the 36 extreme corners of the box, within 3 % (doc/opamp.md), and
+`tests/test_classab.py` holds the output current and the floating devices' currents
+at tt.
 
 <!-- begin stack -->
 | Corner | PMOS stack (V) | NMOS stack (V) | VDD - 0.1 V |
@@ -450,33 +466,33 @@ NMOS side still read the mirror's VDSAT at mid-supply. The next run brings it up
 <!-- begin headroom -->
 | Corner | PMOS side (mV) | NMOS side (mV) |
 |---|---|---|
-| tt_m40_1v62 | 420 | 375 |
+| tt_m40_1v62 | 420 | 374 |
 | tt_m40_1v80 | 426 | 377 |
-| tt_m40_1v98 | 432 | 379 |
+| tt_m40_1v98 | 431 | 379 |
 | tt_27_1v62 | 275 | 283 |
-| tt | 281 | 285 |
-| tt_27_1v98 | 287 | 287 |
-| tt_85_1v62 | 152 | 206 |
-| tt_85_1v80 | 158 | 208 |
-| tt_85_1v98 | 163 | 210 |
-| ss_cold_low | 513 | 392 |
-| ss_m40_1v80 | 518 | 394 |
-| ss_m40_1v98 | 523 | 396 |
-| ss_27_1v62 | 366 | 299 |
-| ss_27_1v80 | 372 | 300 |
-| ss_27_1v98 | 378 | 303 |
-| ss_hot | 245 | 221 |
+| tt | 280 | 285 |
+| tt_27_1v98 | 286 | 286 |
+| tt_85_1v62 | 157 | 209 |
+| tt_85_1v80 | 163 | 211 |
+| tt_85_1v98 | 168 | 212 |
+| ss_cold_low | 511 | 391 |
+| ss_m40_1v80 | 517 | 393 |
+| ss_m40_1v98 | 523 | 395 |
+| ss_27_1v62 | 366 | 298 |
+| ss_27_1v80 | 371 | 300 |
+| ss_27_1v98 | 377 | 302 |
+| ss_hot | 246 | 221 |
 | ss_85_1v80 | 251 | 223 |
-| ss_85_1v98 | 257 | 225 |
+| ss_85_1v98 | 256 | 225 |
 | ff_m40_1v62 | 329 | 358 |
 | ff_m40_1v80 | 335 | 360 |
-| ff_cold | 341 | 363 |
-| ff_27_1v62 | 182 | 266 |
-| ff_27_1v80 | 188 | 269 |
-| ff_27_1v98 | 193 | 270 |
-| ff_hot_low | 58 | 191 |
-| ff_85_1v80 | 64 | 192 |
-| ff_85_1v98 | 67 | 192 |
+| ff_cold | 340 | 362 |
+| ff_27_1v62 | 187 | 269 |
+| ff_27_1v80 | 192 | 271 |
+| ff_27_1v98 | 197 | 272 |
+| ff_hot_low | 76 | 199 |
+| ff_85_1v80 | 81 | 201 |
+| ff_85_1v98 | 85 | 202 |
 <!-- end headroom -->
 
 The output device's VSG is read at the class-AB loop's current. Before the sizing
@@ -495,13 +511,20 @@ width). Three things are left out. The cascodes are degenerated by the folding
 devices under them. The tails are common mode. The CCDAs carry no current at VDD/2.
 The class-AB control and the output stage lie behind the first stage's gain.
 
-The bottom folding devices dominate after the pairs, because the kit's
-`nfet_01v8_lvt` flicker noise is high. They run at L = 8 um, at gm/ID 8 at their
-largest current and 12.3 at mid-supply, so their gm stays below Gm (DR3). The
-NMOS pair runs at L = 2 um for the same reason. A lower gm/ID for them would cut
-their noise but raise the bottom folding node, which the PMOS pair needs low at
-VCM = 0 V (see the Gm spread below). The budget is tightest at ss_hot, with
-23.6 nV/√Hz against 24.
+The bottom folding devices dominate, because the kit's `nfet_01v8_lvt` flicker
+noise is high. They run at L = 8 um, at gm/ID 8 at their largest current and 11.8 at
+mid-supply (DR3). The NMOS pair runs at L = 2 um for the same reason. A lower gm/ID
+for them would cut their noise but raise the bottom folding node, which the PMOS pair
+needs low at VCM = 0 V (see the Gm spread below).
+
+The budget of 24 nV/√Hz is passed at 85 °C. The n-diffusion beta resistor holds the
+bias current nearly flat with temperature (section "Bias"), so Gm falls at 85 °C
+where it rose before, and 4 uA more in each folding branch raised the bottom folding
+devices' gm. At ff, 85 °C and 1.62 V with resistors high the sizing gives
+26.1 nV/√Hz, of which the bottom folding devices bring 17 nV/√Hz, each input pair
+about 11.6 and the top folding sources 10.4. The refusals stand in `signoff/pending`.
+The specification's row is 30 nV/√Hz, and the noise bench's figures are in
+doc/opamp.md.
 
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
@@ -558,68 +581,90 @@ The LSB stays far below 0.6 mV everywhere. Note that its σ column comes from a
 
 ## Compensation and output pole
 
-Cc = Gm / (2π GBW) at tt for 9 MHz, 6.4 pF, split into two `cap_mim_m3_1`
+Cc = Gm / (2π GBW) at tt for 10.2 MHz, 5.6 pF, split into two `cap_mim_m3_1`
 capacitors, one on each cascode node. The target stands well above the
 specification's 5 MHz because the loop bench's unity-gain crossing lands well below
-Gm / (2π Cc) (doc/opamp.md, section "Loop gain"). The output pole is
-gm_out / (2π (CL + gate load)), with gm_out the sum of both output devices' gm at
-the output current of the class-AB loop and the gate load their gate capacitance from
-the study. The pole must sit above 3 × 1.25 × GBW at every corner (DR6). The slew
-rate is 2 I0 / Cc, with I0 scaled by each corner's bias current.
+Gm / (2π Cc), about 0.71 of it at the box's slowest corner, and because resistors
+and capacitors high take another third off Gm / (2π Cc) there (section "Operating
+box"). The capacitance follows the kit's MIM corner, 0.886 of its typical value with
+capacitors low and 1.120 with them high, and the GBW column below is at each
+corner's capacitance. The output pole is gm_out / (2π (CL + gate load)), with gm_out
+the sum of both output devices' gm at the output current of the class-AB loop and
+the gate load their gate capacitance from the study. The pole must sit above
+3 × 1.25 × GBW at every corner (DR6). With capacitors low it does not at seven
+corners, the least ratio being 3.27 at ss, -40 °C and 1.62 V, and `signoff/pending`
+says so. The slew rate is 2 I0 / Cc, with I0 scaled by each corner's bias current.
 
 <!-- begin compensation -->
 | Corner | GBW (MHz) | Output current (uA) | Output gm (uS) | Output pole (MHz) | Pole / GBW | Slew (V/us) |
 |---|---|---|---|---|---|---|
-| tt_m40_1v62 | 10.83 | 43.5 | 1422 | 44.1 | 4.08 | 6.57 |
-| tt_m40_1v80 | 11.15 | 49.8 | 1574 | 48.8 | 4.38 | 6.80 |
-| tt_m40_1v98 | 11.46 | 56.7 | 1735 | 53.8 | 4.69 | 7.03 |
-| tt_27_1v62 | 9.97 | 51.7 | 1400 | 43.4 | 4.35 | 6.95 |
-| tt | 10.21 | 57.9 | 1521 | 47.1 | 4.62 | 7.14 |
-| tt_27_1v98 | 10.45 | 64.3 | 1644 | 50.9 | 4.87 | 7.33 |
-| tt_85_1v62 | 9.35 | 56.7 | 1349 | 41.8 | 4.47 | 7.21 |
-| tt_85_1v80 | 9.55 | 62.7 | 1453 | 45.0 | 4.71 | 7.38 |
-| tt_85_1v98 | 9.74 | 68.4 | 1549 | 48.0 | 4.92 | 7.55 |
-| ss_cold_low | 10.96 | 39.5 | 1324 | 41.1 | 3.75 | 6.64 |
-| ss_m40_1v80 | 11.30 | 45.2 | 1466 | 45.5 | 4.03 | 6.88 |
-| ss_m40_1v98 | 11.62 | 51.5 | 1618 | 50.2 | 4.32 | 7.12 |
-| ss_27_1v62 | 10.12 | 47.8 | 1321 | 41.0 | 4.05 | 7.05 |
-| ss_27_1v80 | 10.37 | 53.5 | 1438 | 44.6 | 4.30 | 7.26 |
-| ss_27_1v98 | 10.62 | 59.8 | 1560 | 48.4 | 4.56 | 7.45 |
-| ss_hot | 9.50 | 53.8 | 1299 | 40.3 | 4.24 | 7.33 |
-| ss_85_1v80 | 9.70 | 59.6 | 1401 | 43.4 | 4.47 | 7.51 |
-| ss_85_1v98 | 9.90 | 65.5 | 1501 | 46.5 | 4.70 | 7.68 |
-| ff_m40_1v62 | 10.68 | 48.1 | 1529 | 47.4 | 4.44 | 6.50 |
-| ff_m40_1v80 | 10.98 | 54.9 | 1688 | 52.3 | 4.77 | 6.72 |
-| ff_cold | 11.28 | 62.4 | 1853 | 57.4 | 5.09 | 6.93 |
-| ff_27_1v62 | 9.81 | 54.9 | 1459 | 45.2 | 4.61 | 6.85 |
-| ff_27_1v80 | 10.05 | 61.4 | 1584 | 49.0 | 4.88 | 7.03 |
-| ff_27_1v98 | 10.28 | 67.4 | 1696 | 52.5 | 5.11 | 7.22 |
-| ff_hot_low | 9.21 | 60.0 | 1403 | 43.4 | 4.72 | 7.11 |
-| ff_85_1v80 | 9.40 | 65.7 | 1501 | 46.4 | 4.94 | 7.27 |
-| ff_85_1v98 | 9.59 | 70.2 | 1575 | 48.7 | 5.08 | 7.44 |
+| tt_m40_1v62 | 10.83 | 43.1 | 1411 | 43.8 | 4.05 | 6.57 |
+| tt_m40_1v80 | 11.15 | 49.5 | 1567 | 48.6 | 4.36 | 6.80 |
+| tt_m40_1v98 | 11.46 | 56.0 | 1718 | 53.3 | 4.65 | 7.03 |
+| tt_27_1v62 | 9.97 | 51.7 | 1401 | 43.4 | 4.35 | 6.95 |
+| tt | 10.21 | 57.5 | 1514 | 46.9 | 4.59 | 7.14 |
+| tt_27_1v98 | 10.45 | 63.7 | 1631 | 50.5 | 4.83 | 7.33 |
+| tt_85_1v62 | 9.35 | 59.6 | 1400 | 43.4 | 4.64 | 7.21 |
+| tt_85_1v80 | 9.55 | 65.4 | 1499 | 46.4 | 4.86 | 7.38 |
+| tt_85_1v98 | 9.74 | 71.3 | 1595 | 49.4 | 5.07 | 7.55 |
+| ss_cold_low | 10.96 | 38.7 | 1304 | 40.5 | 3.69 | 6.64 |
+| ss_m40_1v80 | 11.30 | 44.9 | 1460 | 45.3 | 4.01 | 6.88 |
+| ss_m40_1v98 | 11.62 | 51.1 | 1608 | 49.9 | 4.29 | 7.12 |
+| ss_27_1v62 | 10.12 | 47.4 | 1313 | 40.7 | 4.03 | 7.05 |
+| ss_27_1v80 | 10.37 | 53.1 | 1430 | 44.3 | 4.28 | 7.26 |
+| ss_27_1v98 | 10.62 | 59.1 | 1545 | 47.9 | 4.51 | 7.45 |
+| ss_hot | 9.50 | 54.0 | 1304 | 40.4 | 4.26 | 7.33 |
+| ss_85_1v80 | 9.70 | 59.5 | 1400 | 43.4 | 4.47 | 7.51 |
+| ss_85_1v98 | 9.90 | 65.2 | 1496 | 46.3 | 4.68 | 7.68 |
+| ff_m40_1v62 | 10.68 | 48.0 | 1526 | 47.3 | 4.43 | 6.50 |
+| ff_m40_1v80 | 10.98 | 54.4 | 1676 | 52.0 | 4.73 | 6.72 |
+| ff_cold | 11.28 | 61.4 | 1832 | 56.8 | 5.03 | 6.93 |
+| ff_27_1v62 | 9.81 | 57.3 | 1506 | 46.6 | 4.75 | 6.85 |
+| ff_27_1v80 | 10.05 | 63.5 | 1624 | 50.3 | 5.01 | 7.03 |
+| ff_27_1v98 | 10.28 | 69.7 | 1739 | 53.8 | 5.24 | 7.22 |
+| ff_hot_low | 9.21 | 68.5 | 1546 | 47.8 | 5.19 | 7.11 |
+| ff_85_1v80 | 9.40 | 74.9 | 1649 | 51.0 | 5.43 | 7.27 |
+| ff_85_1v98 | 9.59 | 80.6 | 1737 | 53.7 | 5.60 | 7.44 |
 <!-- end compensation -->
 
 ## Bias
 
 A beta multiplier sets every current. One `mn_beta_unit` runs as a diode, four more
-sit over a `res_xhigh_po` resistor, and a PMOS pair mirrors them. `make sizing`
-trims the resistor's length in three runs of the multiplier alone at tt, with the
-kit's resistor as drawn, until it carries `reference_ua`. It then runs the
-multiplier at every corner and writes the current and the two gate voltages to the
-`[bias]` table of `sizing.toml`. The current runs from about 4.1 uA (ss, -40 °C) to
-5.9 uA (ff, 85 °C), because near weak inversion it goes as the thermal voltage over
-the resistor. Every current of the op-amp follows it, so the sizing evaluates each
-corner with its currents scaled by that corner's bias current. This is also why GBW
-stays between 8.5 and 9.2 MHz at the named corners. Gm in weak inversion falls with
-temperature, and the bias current rises with it.
+sit over an n-diffusion resistor (`res_generic_nd`, 2 um wide), and a PMOS pair
+mirrors them at 2.5 uA (`reference_ua`). `make sizing` trims the resistor's length
+in three runs of the multiplier with its start-up at tt, with the kit's resistor as
+drawn, until it carries `reference_ua`. It then runs the multiplier at all 81
+corners, each with its own resistor and capacitor corner, and writes the current,
+the two gate voltages and the start-up inverter's current to the `[bias]` table of
+`sizing.toml`. Every current of the op-amp follows the multiplier's, so the sizing
+evaluates each corner with its currents scaled by that corner's bias current.
 
-From the multiplier's two gates, eleven lines of `line_ua` each feed the rest. Six are
-mirror lines, each a diode of the same length and density as the devices it biases.
-The NMOS tails get a wide-swing reference, whose lower device sits at `tail_vds_v`
-like the tails' own. Five are cascode lines, each the diode of its cascode's density
-standing on a `res_xhigh_po` resistor of VDS over `line_ua`, which sets the VDS under
-the cascodes it feeds. The NMOS sinks that feed the PMOS lines sit under cascodes of
-their own, because they see about a volt against the beta diode's half volt.
+The resistor sets how far the currents move over the box. The first sizing used
+`res_xhigh_po`, which moves 15 % either way over the kit's resistor corners and, in
+this kit's model as ngspice runs it, not at all with temperature, so the multiplier's
+current rose with temperature as the MOS devices made it, and spanned 2.03 times over
+the box. The n-diffusion resistor moves 10 % either way, and its resistance rises by
+about 0.14 % a kelvin, which holds the current nearly flat with temperature. The
+multiplier's current now runs from 2.05 uA to 3.04 uA over the box, 1.48 times. Its
+width shifts with the process corner's active-area bias, which moves the current by
+about 2 % at 2 um (11 % at 0.42 um). With a constant-gm bias, Gm follows the
+resistor, so Gm no longer rises with temperature, and the least GBW and the noise
+now fall at 85 °C (sections "Noise" and "Operating box").
+
+From the multiplier's two gates, eleven lines feed the rest. Six are mirror lines of
+`line_ua` (1.25 uA), each a diode of the same length and density as the devices it
+biases, the trim DAC's reference among them. The NMOS tails get a wide-swing
+reference, whose lower device sits at `tail_vds_v` like the tails' own. Five are
+cascode lines of `cascode_bias_ua` (1.25 uA), each the diode of its cascode's density
+standing on a `res_xhigh_po` resistor of VDS over the line current, which sets the
+VDS under the cascodes it feeds. Each cascode line's gate has a MOS capacitor of
+10 um by 10 um to its rail, because at half the first sizing's 2.5 uA the lines'
+higher impedance took 2° of phase margin at 85 °C with the passives low, and the
+capacitors gave it back with 1.5° to spare (doc/opamp.md). The NMOS sinks that feed
+the PMOS lines sit under cascodes of their own, because they see about a volt
+against the beta diode's half volt. Note that the cascode lines' resistors stay
+`res_xhigh_po`, so a line's voltage, its current times that resistor, follows the
+ratio of the two resistor kinds over temperature and the resistor corners.
 
 A start-up device pulls the PMOS gate down while the NMOS gate is low. Its gate is
 driven by an inverter of four long PMOS devices in series over a wide NMOS whose
@@ -633,29 +678,32 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 | folding sources (two) | 62.9 |
 | PMOS pair tail | 20.0 |
 | replica tails and CCDA branches | 18.5 |
-| output stage | 57.9 |
+| output stage | 57.5 |
 | class-AB stacks (two) | 5.6 |
 | cascode bias (five lines) | 6.2 |
 | beta multiplier (two branches) | 5.0 |
 | start-up inverter | 0.7 |
 | mirror bias lines (six, the trim DAC's among them) | 7.5 |
 | trim DAC units | 7.0 |
-| Total | 191.4 |
+| Total | 191.0 |
 <!-- end current -->
 
-The total stays under the 200 uA budget at tt, by 0.8 uA. The output stage's line
-is the class-AB loop's current, which runs 2.7 uA above the operating point at tt
-(section "Class-AB stack"), and the op-amp's dc bench reads 192.7 uA in all there
-(doc/opamp.md). The bias items are the budget that
-step 2's bias network must keep. The folding branches carry
-(1 + K1) I0 / 2 plus 10 uA (`fold_extra_ua`), so that the NMOS pair at its largest
-tail still leaves 10 uA in each branch. That current sets the gm of the cascodes and
+The total stays under the 200 uA budget at tt. The output stage's line is the
+class-AB loop's current, the start-up inverter's line comes from the bias runs, and
+the trim DAC's line counts all 95 units, because the 63 units of the binary array
+run at every code, into `fold_na` or into `vss`, beside the fixed 32. The supply
+current at every corner of the box is the same sum at that corner's bias and loop
+current, and its budget of 240 uA is held at all 81 corners (section "Operating
+box"). `make supply` measures the same lines in the op-amp's operating points
+(doc/opamp.md). The folding branches carry (1 + K1) I0 / 2 plus 14 uA
+(`fold_extra_ua`), so that the NMOS pair at its largest tail still leaves 14 uA in
+each branch. That current sets the gm of the cascodes and
 of the class-AB control, whose poles lie near the loop's crossing, and at 5 uA the
 crossing fell too far with the NMOS pair alone (doc/opamp.md, section "What the loop
 bench changed").
 
 Note that the branch current, and with it the class-AB control's current, moves
-with the input common mode. It ranges from 10 uA with the NMOS pair carrying
+with the input common mode. It ranges from 14 uA with the NMOS pair carrying
 (1 + K1) I0 to the full folding current with the NMOS pair off. The translinear
 loop turns that into an output quiescent current that changes with common mode.
 This sizing does not compute that change. Operating points of the loop bench's
@@ -663,6 +711,16 @@ circuit measure it (doc/opamp.md, section "Output quiescent current over the inp
 range").
 
 ## Area
+
+The sizing prints the area that its devices predict, against the specification's
+0.03 mm² stretch row. Each MOS device is drawn as the library's unit MOS primitive of
+its size, with its fingers, shorted dummies and closed guard ring, and its bounding
+box is counted as often as the device is repeated. The library draws an even finger
+count, so a device with an odd count is drawn with one finger more. That is the
+overhead the primitives measure today, and it is large, because every device gets a
+ring of its own. It is an upper bound for a layout whose matched groups share rings.
+The Miller capacitors' plates and the resistors' bodies are counted as drawn, because
+no capacitor or resistor primitive exists yet to measure theirs.
 
 <!-- begin area -->
 | Part | Drawn (um2) | With the primitives' overhead (um2) |
@@ -680,68 +738,89 @@ currents scaled by its bias current. The Gm spreads and tail maxima come from th
 input-stage runs at the design currents, and the rest comes from the study.
 
 <!-- begin predicted -->
-| Figure | tt | ss_hot | ff_cold | ss_cold_rc_high | ff_hot_rc_low | ss_hot_rc_low | ss_cold_low | ff_hot_low | ss_hot_rc_high | ff_cold_rc_low | ff_cold_rc_high |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| iq_ua | 191.4 | 190.3 | 192.6 | 146.9 | 234.8 | 214.3 | 163.5 | 192.7 | 171.4 | 215.1 | 174.6 |
-| gm_us | 359.3 | 334.1 | 397 | 350.9 | 372.9 | 370.3 | 385.7 | 324.1 | 304.6 | 439.2 | 362.3 |
-| gbw_mhz | 10.21 | 9.496 | 11.28 | 8.898 | 11.97 | 11.89 | 10.96 | 9.21 | 7.724 | 14.1 | 9.188 |
-| output_quiescent_ua | 57.87 | 53.76 | 62.38 | 35.68 | 78.09 | 60.07 | 39.52 | 59.99 | 48.9 | 68.76 | 57.23 |
-| output_pole_mhz | 47.14 | 40.26 | 57.42 | 37.99 | 52.56 | 43.65 | 41.13 | 43.43 | 37.51 | 61.61 | 53.91 |
-| noise_10k_nv | 22.22 | 25.02 | 19.03 | 20.32 | 23.66 | 23.94 | 19.59 | 25.09 | 26.01 | 18.34 | 19.72 |
-| offset_sigma_mv | 1.082 | 1.097 | 1.085 | 1.131 | 1.057 | 1.086 | 1.122 | 1.076 | 1.107 | 1.074 | 1.094 |
-| trim_reach_mv | 6.344 | 6.998 | 5.572 | 5.423 | 7.168 | 7.136 | 5.498 | 6.998 | 6.884 | 5.667 | 5.493 |
-| gm_spread_pct | 7.311 | 8.39 | 8.289 | 12.81 | 23.23 | 8.39 | 12.81 | 23.27 | 8.39 | 8.289 | 8.289 |
-| gm_spread_k1_pct | 54.72 | 55.5 | 53.54 | 52.49 | 69.08 | 55.5 | 52.49 | 69.18 | 55.5 | 53.54 | 53.54 |
-| tail_max_ratio | 3.938 | 3.907 | 3.946 | 3.852 | 3.763 | 3.907 | 3.852 | 3.735 | 3.907 | 3.946 | 3.946 |
-| classab_stack_v | 1.249 | 1.249 | 1.266 | 1.348 | 1.172 | 1.271 | 1.361 | 1.145 | 1.23 | 1.282 | 1.252 |
-| output_headroom_mv | 281 | 221.2 | 341.4 | 397.3 | 66.54 | 209.4 | 391.8 | 58.34 | 232.1 | 340.8 | 341.9 |
-| cc_pf | 5.6 | 5.6 | 5.6 | 6.276 | 4.959 | 4.959 | 5.6 | 5.6 | 6.276 | 4.959 | 6.276 |
-| least_gbw_mhz | 7.25 | 6.742 | 8.011 | 6.318 | 8.498 | 8.438 | 7.782 | 6.539 | 5.484 | 10.01 | 6.524 |
+| Figure | tt | ss_hot | ff_cold | ss_cold_rc_high | ff_hot_rc_low | ss_hot_rc_low | ff_hot_low_rc_high | ss_cold_low | ff_hot_low | ss_hot_rc_high | ff_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| iq_ua | 191 | 190.6 | 191.7 | 146.4 | 244.9 | 214.4 | 182.3 | 162.7 | 201.2 | 171.8 | 214 | 173.7 |
+| gm_us | 359.3 | 334.1 | 397 | 350.9 | 372.9 | 370.3 | 295.8 | 385.7 | 324.1 | 304.6 | 439.2 | 362.3 |
+| gbw_mhz | 10.21 | 9.496 | 11.28 | 8.898 | 11.97 | 11.89 | 7.501 | 10.96 | 9.21 | 7.724 | 14.1 | 9.188 |
+| output_quiescent_ua | 57.51 | 54.02 | 61.43 | 35.11 | 88.13 | 60.14 | 62.96 | 38.73 | 68.46 | 49.29 | 67.67 | 56.33 |
+| output_pole_mhz | 46.92 | 40.41 | 56.78 | 37.51 | 57.21 | 43.69 | 45 | 40.5 | 47.83 | 37.74 | 60.9 | 53.29 |
+| noise_10k_nv | 22.22 | 25.02 | 19.03 | 20.32 | 23.66 | 23.94 | 26.12 | 19.59 | 25.09 | 26.01 | 18.34 | 19.72 |
+| offset_sigma_mv | 1.082 | 1.097 | 1.085 | 1.131 | 1.057 | 1.086 | 1.086 | 1.122 | 1.076 | 1.107 | 1.074 | 1.094 |
+| trim_reach_mv | 6.344 | 6.998 | 5.572 | 5.423 | 7.168 | 7.136 | 6.89 | 5.498 | 6.998 | 6.884 | 5.667 | 5.493 |
+| gm_spread_pct | 7.311 | 8.39 | 8.289 | 12.81 | 23.23 | 8.39 | 23.27 | 12.81 | 23.27 | 8.39 | 8.289 | 8.289 |
+| gm_spread_k1_pct | 54.72 | 55.5 | 53.54 | 52.49 | 69.08 | 55.5 | 69.18 | 52.49 | 69.18 | 55.5 | 53.54 | 53.54 |
+| tail_max_ratio | 3.938 | 3.907 | 3.946 | 3.852 | 3.763 | 3.907 | 3.735 | 3.852 | 3.735 | 3.907 | 3.946 | 3.946 |
+| classab_stack_v | 1.249 | 1.249 | 1.266 | 1.348 | 1.172 | 1.271 | 1.126 | 1.361 | 1.145 | 1.23 | 1.282 | 1.252 |
+| output_headroom_mv | 280.4 | 221.5 | 339.9 | 396.5 | 83.8 | 209.5 | 76.81 | 390.9 | 75.68 | 232.6 | 339.2 | 340.4 |
+| cc_pf | 5.6 | 5.6 | 5.6 | 6.276 | 4.959 | 4.959 | 6.276 | 5.6 | 5.6 | 6.276 | 4.959 | 6.276 |
+| least_gbw_mhz | 7.046 | 6.552 | 7.785 | 6.14 | 8.259 | 8.201 | 5.176 | 7.563 | 6.355 | 5.33 | 9.726 | 6.34 |
 <!-- end predicted -->
 
 ## Operating box
 
+The specification's rows hold over the whole operating box, which the sizing covers
+with its 81 corners. Three budgets of the plan belong to the box. The supply current
+must stay under 240 uA at every corner and 200 uA at tt. The loop's least GBW must
+stay above 5.5 MHz at every corner, 10 % above the row. And the least GBW over the
+largest supply current across the box must reach 0.0229 MHz/uA (R5-1), because the
+two figures fall at opposite ends of the box. The sizing predicts the least GBW as
+Gm / (2π Cc) at VDD/2, with Cc at the corner's capacitor setting, times the
+crossing's measured share of it (`crossing_share` in the targets), which the loop and
+gm benches measure at the slowest corner (doc/opamp.md, section "Supply current over
+the box"). The table gives the 36 extreme corners of the box, both supplies and both
+temperature ends at every process and passive setting.
+
+With the constant-gm bias, Gm follows the bias resistor and Cc the MIM corner, so
+Gm / (2π Cc) falls by about a third from resistors and capacitors typical to both
+high. The least GBW therefore falls at 85 °C with both high, where Gm is least, and
+the largest current at 85 °C and 1.98 V with both low. In this sizing the supply
+current holds its budget at every corner, while the least GBW misses 5.5 MHz at four
+corners, all at 85 °C with both high, and the GBW per current misses 0.0229 MHz/uA.
+Both refusals stand in `signoff/pending` with the three recorded attempts of
+doc/opamp.md, section "The operating box".
+
 <!-- begin box -->
 | Corner | Process | VDD (V) | Temp (C) | R and C | Bias (uA) | iq (uA) | Output (uA) | Cc (pF) | Gm / (2 pi Cc) (MHz) | Least GBW (MHz) | Pole / GBW | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40_1v62 | tt | 1.62 | -40 | typical | 2.30 | 166.3 | 43.5 | 5.60 | 10.83 | 7.69 | 4.08 | 19.5 |
-| tt_m40_1v98 | tt | 1.98 | -40 | typical | 2.46 | 188.4 | 56.7 | 5.60 | 11.46 | 8.14 | 4.69 | 19.1 |
-| tt_85_1v62 | tt | 1.62 | 85 | typical | 2.52 | 191.2 | 56.7 | 5.60 | 9.35 | 6.64 | 4.47 | 25.1 |
-| tt_85_1v98 | tt | 1.98 | 85 | typical | 2.64 | 209.7 | 68.4 | 5.60 | 9.74 | 6.92 | 4.92 | 24.7 |
-| ss_cold_low | ss | 1.62 | -40 | typical | 2.33 | 163.5 | 39.5 | 5.60 | 10.96 | 7.78 | 3.75 | 19.6 |
-| ss_m40_1v98 | ss | 1.98 | -40 | typical | 2.49 | 184.6 | 51.5 | 5.60 | 11.62 | 8.25 | 4.32 | 19.2 |
-| ss_hot | ss | 1.62 | 85 | typical | 2.57 | 190.3 | 53.8 | 5.60 | 9.50 | 6.74 | 4.24 | 25.0 |
-| ss_85_1v98 | ss | 1.98 | 85 | typical | 2.69 | 209.0 | 65.5 | 5.60 | 9.90 | 7.03 | 4.70 | 24.6 |
-| ff_m40_1v62 | ff | 1.62 | -40 | typical | 2.28 | 169.7 | 48.1 | 5.60 | 10.68 | 7.58 | 4.44 | 19.4 |
-| ff_cold | ff | 1.98 | -40 | typical | 2.43 | 192.6 | 62.4 | 5.60 | 11.28 | 8.01 | 5.09 | 19.0 |
-| ff_hot_low | ff | 1.62 | 85 | typical | 2.49 | 192.7 | 60.0 | 5.60 | 9.21 | 6.54 | 4.72 | 25.1 |
-| ff_85_1v98 | ff | 1.98 | 85 | typical | 2.60 | 209.5 | 70.2 | 5.60 | 9.59 | 6.81 | 5.08 | 24.7 |
-| tt_m40_1v62_rc_low | tt | 1.62 | -40 | low | 2.60 | 186.7 | 48.4 | 4.96 | 13.56 | 9.62 | 3.53 | 18.8 |
-| tt_m40_1v98_rc_low | tt | 1.98 | -40 | low | 2.77 | 210.9 | 62.8 | 4.96 | 14.33 | 10.18 | 4.04 | 18.4 |
-| tt_85_1v62_rc_low | tt | 1.62 | 85 | low | 2.85 | 214.9 | 63.1 | 4.96 | 11.69 | 8.30 | 3.87 | 24.0 |
-| tt_85_1v98_rc_low | tt | 1.98 | 85 | low | 2.98 | 234.9 | 75.8 | 4.96 | 12.17 | 8.64 | 4.23 | 23.6 |
-| ss_cold_low_rc_low | ss | 1.62 | -40 | low | 2.63 | 184.3 | 44.4 | 4.96 | 13.74 | 9.75 | 3.27 | 18.9 |
-| ss_m40_1v98_rc_low | ss | 1.98 | -40 | low | 2.81 | 207.2 | 57.2 | 4.96 | 14.55 | 10.33 | 3.73 | 18.5 |
-| ss_hot_rc_low | ss | 1.62 | 85 | low | 2.90 | 214.3 | 60.1 | 4.96 | 11.89 | 8.44 | 3.67 | 23.9 |
-| ss_85_1v98_rc_low | ss | 1.98 | 85 | low | 3.04 | 234.5 | 72.6 | 4.96 | 12.38 | 8.79 | 4.04 | 23.6 |
-| ff_m40_1v62_rc_low | ff | 1.62 | -40 | low | 2.56 | 190.1 | 53.2 | 4.96 | 13.35 | 9.48 | 3.83 | 18.7 |
-| ff_cold_rc_low | ff | 1.98 | -40 | low | 2.73 | 215.1 | 68.8 | 4.96 | 14.10 | 10.01 | 4.37 | 18.3 |
-| ff_hot_low_rc_low | ff | 1.62 | 85 | low | 2.80 | 216.0 | 66.5 | 4.96 | 11.50 | 8.17 | 4.07 | 24.0 |
-| ff_hot_rc_low | ff | 1.98 | 85 | low | 2.93 | 234.8 | 78.1 | 4.96 | 11.97 | 8.50 | 4.39 | 23.7 |
-| tt_m40_1v62_rc_high | tt | 1.62 | -40 | high | 2.07 | 149.9 | 39.5 | 6.28 | 8.80 | 6.25 | 4.66 | 20.2 |
-| tt_m40_1v98_rc_high | tt | 1.98 | -40 | high | 2.21 | 170.5 | 52.0 | 6.28 | 9.33 | 6.62 | 5.41 | 19.8 |
-| tt_85_1v62_rc_high | tt | 1.62 | 85 | high | 2.27 | 172.5 | 51.7 | 6.28 | 7.61 | 5.40 | 5.13 | 26.1 |
-| tt_85_1v98_rc_high | tt | 1.98 | 85 | high | 2.37 | 189.5 | 62.6 | 6.28 | 7.94 | 5.63 | 5.66 | 25.6 |
-| ss_cold_rc_high | ss | 1.62 | -40 | high | 2.09 | 146.9 | 35.7 | 6.28 | 8.90 | 6.32 | 4.27 | 20.3 |
-| ss_m40_1v98_rc_high | ss | 1.98 | -40 | high | 2.24 | 166.7 | 47.0 | 6.28 | 9.45 | 6.71 | 4.96 | 19.9 |
-| ss_hot_rc_high | ss | 1.62 | 85 | high | 2.30 | 171.4 | 48.9 | 6.28 | 7.72 | 5.48 | 4.86 | 26.0 |
-| ss_85_1v98_rc_high | ss | 1.98 | 85 | high | 2.41 | 188.6 | 59.8 | 6.28 | 8.06 | 5.72 | 5.40 | 25.6 |
-| ff_m40_1v62_rc_high | ff | 1.62 | -40 | high | 2.05 | 153.3 | 43.9 | 6.28 | 8.68 | 6.16 | 5.10 | 20.1 |
-| ff_cold_rc_high | ff | 1.98 | -40 | high | 2.18 | 174.6 | 57.2 | 6.28 | 9.19 | 6.52 | 5.87 | 19.7 |
-| ff_hot_low_rc_high | ff | 1.62 | 85 | high | 2.24 | 174.1 | 54.8 | 6.28 | 7.50 | 5.33 | 5.42 | 26.1 |
-| ff_85_1v98_rc_high | ff | 1.98 | 85 | high | 2.34 | 189.3 | 64.0 | 6.28 | 7.82 | 5.55 | 5.83 | 25.7 |
+| tt_m40_1v62 | tt | 1.62 | -40 | typical | 2.30 | 165.9 | 43.1 | 5.60 | 10.83 | 7.47 | 4.05 | 19.5 |
+| tt_m40_1v98 | tt | 1.98 | -40 | typical | 2.46 | 187.7 | 56.0 | 5.60 | 11.46 | 7.91 | 4.65 | 19.1 |
+| tt_85_1v62 | tt | 1.62 | 85 | typical | 2.52 | 194.2 | 59.6 | 5.60 | 9.35 | 6.45 | 4.64 | 25.1 |
+| tt_85_1v98 | tt | 1.98 | 85 | typical | 2.64 | 212.5 | 71.3 | 5.60 | 9.74 | 6.72 | 5.07 | 24.7 |
+| ss_cold_low | ss | 1.62 | -40 | typical | 2.33 | 162.7 | 38.7 | 5.60 | 10.96 | 7.56 | 3.69 | 19.6 |
+| ss_m40_1v98 | ss | 1.98 | -40 | typical | 2.49 | 184.2 | 51.1 | 5.60 | 11.62 | 8.02 | 4.29 | 19.2 |
+| ss_hot | ss | 1.62 | 85 | typical | 2.57 | 190.6 | 54.0 | 5.60 | 9.50 | 6.55 | 4.26 | 25.0 |
+| ss_85_1v98 | ss | 1.98 | 85 | typical | 2.69 | 208.6 | 65.2 | 5.60 | 9.90 | 6.83 | 4.68 | 24.6 |
+| ff_m40_1v62 | ff | 1.62 | -40 | typical | 2.28 | 169.6 | 48.0 | 5.60 | 10.68 | 7.37 | 4.43 | 19.4 |
+| ff_cold | ff | 1.98 | -40 | typical | 2.43 | 191.7 | 61.4 | 5.60 | 11.28 | 7.79 | 5.03 | 19.0 |
+| ff_hot_low | ff | 1.62 | 85 | typical | 2.49 | 201.2 | 68.5 | 5.60 | 9.21 | 6.35 | 5.19 | 25.1 |
+| ff_85_1v98 | ff | 1.98 | 85 | typical | 2.60 | 219.8 | 80.6 | 5.60 | 9.59 | 6.62 | 5.60 | 24.7 |
+| tt_m40_1v62_rc_low | tt | 1.62 | -40 | low | 2.60 | 186.2 | 47.8 | 4.96 | 13.56 | 9.35 | 3.50 | 18.8 |
+| tt_m40_1v98_rc_low | tt | 1.98 | -40 | low | 2.77 | 210.2 | 62.0 | 4.96 | 14.33 | 9.89 | 4.01 | 18.4 |
+| tt_85_1v62_rc_low | tt | 1.62 | 85 | low | 2.85 | 217.5 | 65.7 | 4.96 | 11.69 | 8.07 | 3.98 | 24.0 |
+| tt_85_1v98_rc_low | tt | 1.98 | 85 | low | 2.98 | 237.5 | 78.3 | 4.96 | 12.17 | 8.40 | 4.33 | 23.6 |
+| ss_cold_low_rc_low | ss | 1.62 | -40 | low | 2.63 | 183.0 | 43.2 | 4.96 | 13.74 | 9.48 | 3.20 | 18.9 |
+| ss_m40_1v98_rc_low | ss | 1.98 | -40 | low | 2.81 | 206.8 | 56.8 | 4.96 | 14.55 | 10.04 | 3.71 | 18.5 |
+| ss_hot_rc_low | ss | 1.62 | 85 | low | 2.90 | 214.4 | 60.1 | 4.96 | 11.89 | 8.20 | 3.68 | 23.9 |
+| ss_85_1v98_rc_low | ss | 1.98 | 85 | low | 3.04 | 233.9 | 72.0 | 4.96 | 12.38 | 8.55 | 4.02 | 23.6 |
+| ff_m40_1v62_rc_low | ff | 1.62 | -40 | low | 2.56 | 189.9 | 53.0 | 4.96 | 13.35 | 9.21 | 3.82 | 18.7 |
+| ff_cold_rc_low | ff | 1.98 | -40 | low | 2.73 | 214.0 | 67.7 | 4.96 | 14.10 | 9.73 | 4.32 | 18.3 |
+| ff_hot_low_rc_low | ff | 1.62 | 85 | low | 2.80 | 224.8 | 75.3 | 4.96 | 11.50 | 7.94 | 4.45 | 24.0 |
+| ff_hot_rc_low | ff | 1.98 | 85 | low | 2.93 | 244.9 | 88.1 | 4.96 | 11.97 | 8.26 | 4.78 | 23.7 |
+| tt_m40_1v62_rc_high | tt | 1.62 | -40 | high | 2.07 | 149.5 | 39.2 | 6.28 | 8.80 | 6.07 | 4.63 | 20.2 |
+| tt_m40_1v98_rc_high | tt | 1.98 | -40 | high | 2.21 | 169.8 | 51.3 | 6.28 | 9.33 | 6.44 | 5.35 | 19.8 |
+| tt_85_1v62_rc_high | tt | 1.62 | 85 | high | 2.27 | 175.5 | 54.7 | 6.28 | 7.61 | 5.25 | 5.35 | 26.1 |
+| tt_85_1v98_rc_high | tt | 1.98 | 85 | high | 2.37 | 192.6 | 65.7 | 6.28 | 7.94 | 5.48 | 5.86 | 25.6 |
+| ss_cold_rc_high | ss | 1.62 | -40 | high | 2.09 | 146.4 | 35.1 | 6.28 | 8.90 | 6.14 | 4.22 | 20.3 |
+| ss_m40_1v98_rc_high | ss | 1.98 | -40 | high | 2.24 | 166.2 | 46.6 | 6.28 | 9.45 | 6.52 | 4.93 | 19.9 |
+| ss_hot_rc_high | ss | 1.62 | 85 | high | 2.30 | 171.8 | 49.3 | 6.28 | 7.72 | 5.33 | 4.89 | 26.0 |
+| ss_85_1v98_rc_high | ss | 1.98 | 85 | high | 2.41 | 188.5 | 59.7 | 6.28 | 8.06 | 5.56 | 5.39 | 25.6 |
+| ff_m40_1v62_rc_high | ff | 1.62 | -40 | high | 2.05 | 153.2 | 43.8 | 6.28 | 8.68 | 5.99 | 5.09 | 20.1 |
+| ff_cold_rc_high | ff | 1.98 | -40 | high | 2.18 | 173.7 | 56.3 | 6.28 | 9.19 | 6.34 | 5.80 | 19.7 |
+| ff_hot_low_rc_high | ff | 1.62 | 85 | high | 2.24 | 182.3 | 63.0 | 6.28 | 7.50 | 5.18 | 6.00 | 26.1 |
+| ff_85_1v98_rc_high | ff | 1.98 | 85 | high | 2.34 | 199.1 | 73.7 | 6.28 | 7.82 | 5.39 | 6.46 | 25.7 |
 
-Least GBW over largest iq across all 81 corners: 0.0227 MHz/uA, with the least GBW (5.33 MHz) at `ff_hot_low_rc_high` and the largest iq (234.9 uA) at `tt_85_1v98_rc_low`, against 0.0229 MHz/uA. The least GBW is Gm / (2 pi Cc) at VDD/2 times the crossing's measured share, 0.71. The bias current runs from 2.05 to 3.04 uA over the box, and from 2.09 to 2.93 uA over the CI corners, which gives the `bias_op` window of 1.670 to 3.519 uA.
+Least GBW over largest iq across all 81 corners: 0.0211 MHz/uA, with the least GBW (5.18 MHz) at `ff_hot_low_rc_high` and the largest iq (244.9 uA) at `ff_hot_rc_low`, against 0.0229 MHz/uA. The least GBW is Gm / (2 pi Cc) at VDD/2 times the crossing's measured share, 0.69. The bias current runs from 2.05 to 3.04 uA over the box, and from 2.09 to 2.93 uA over the CI corners, which gives the `bias_op` window of 1.670 to 3.519 uA.
 <!-- end box -->
 
 ## The factor of two
@@ -896,8 +975,9 @@ At the CI corners:
 | ss_cold_rc_high | 12.8 | 52.5 |
 | ff_hot_rc_low | 23.2 | 69.1 |
 | ss_hot_rc_low | 8.4 | 55.5 |
+| ff_hot_low_rc_high | 23.3 | 69.2 |
 
-Largest nominal spread 23.2 %, least spread with the ratio at 1 52.5 %, margin 5 points on each side. The band for `gbw_flat` runs from 28.2 % to 47.5 %.
+Largest nominal spread 23.3 %, least spread with the ratio at 1 52.5 %, margin 5 points on each side. The band for `gbw_flat` runs from 28.3 % to 47.5 %.
 <!-- end gbw-flat -->
 
 The fault's predicted spread is about twice the specification's 25 % row, so
