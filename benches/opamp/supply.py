@@ -1492,9 +1492,9 @@ def share_table(study):
 def share_text(study):
     budget = study.predictions.crossing_share
     measured = study.shares[BOX_SLOWEST].share
-    return (f"At the box's slowest corner the measured share is {measured:.3f}, against the sizing's {budget:g}. With "
-            f"the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be "
-            f"{(budget / measured - 1) * 100:+.1f} % off the loop bench's there.")
+    return (f"At the box's slowest corner the share against the gm bench is {measured:.3f}, against the sizing's "
+            f"{budget:g} taken against its own Gm / (2π Cc). Applied to the gm bench's Gm / (2π Cc), the sizing's "
+            f"share would put the least GBW {(budget / measured - 1) * 100:+.1f} % off the loop bench's there.")
 
 
 def output_table(checks, rows=OUTPUT_ROWS):
@@ -1648,9 +1648,10 @@ def page(study, record, config):
         f"So {fall_text(study, SLOW_CORNER)}, and {fall_text(study, BOX_SLOWEST)}.",
         "",
         "The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, "
-        f"`crossing_share` in `{TARGETS}` [budget], {study.predictions.crossing_share:g}. The crossing's measured "
-        "share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm "
-        f"bench's Gm / (2π Cc) at step {MID_STEP} (VCM = VDD/2).",
+        f"`crossing_share` in `{TARGETS}` [budget], {study.predictions.crossing_share:g}. The targets take that "
+        "share against the sizing's own Gm / (2π Cc), whose device study can sit a few per cent from the gm bench "
+        "(review finding R6-6). The table gives the share against the gm bench, the loop bench's least GBW, at "
+        f"whatever step it falls, over the gm bench's Gm / (2π Cc) at step {MID_STEP} (VCM = VDD/2).",
         "",
         *share_table(study),
         "",

@@ -81,6 +81,31 @@ that became commit 1054844, `taskset -c 0,1 make test` took 2 min 52 s, pytest a
 commit d6ad47c, which differs from it only in the documents, took 9 min 25 s with an
 empty HOME, pinned to two cores. Its pytest took 2 min 57 s.
 
+## Seven corners
+
+Step 3b gave the op-amp's sign-off the lock's two passive corners and two corners of
+the project's (`ss_hot_rc_low` and `ff_hot_low_rc_high`), seven in all. The op-amp's
+sign-off makes 84 ngspice runs: the dc, loop, noise and step benches at seven corners
+(28), the startup bench three times a corner (21), the start-up fault at both ramps
+(14), and the three loop faults at seven corners (21). Against the 36 runs of the
+three corners of step 3a that is 2.33 times as many, and the loop bench's 49 runs take
+most of the time. On commit 8c0d3b1, `taskset -c 4,5 signoff run signoff/opamp.toml`
+took 15 min 23 s on two cores of the shared eight-core machine, of which the spec
+check took 296 s and the faults 626 s.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Op-amp's sign-off at seven corners, four faults included | `taskset -c 4,5 signoff run signoff/opamp.toml` | 15 min 23 s | 30 min |
+
+The sign-off of the schematic therefore takes about half its budget. After the
+layout, each netlist-patching fault rebuilds and re-extracts the layout, and the
+30 minutes hold only if an extracted run takes at most about 1.9 times its schematic
+time. The ratio for one extracted loop run waits for the op-amp's layout (R5-5).
+Outside CI, on the same machine with all its cores, `make sizing` took 10 min 50 s
+over the 81 corners of the box, `make characterise` 13 min 35 s for 78 `signoff sim`
+runs holding 150 simulations, three at a time, and `make supply` 2 min 52 s for 49
+runs.
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |
@@ -92,11 +117,13 @@ empty HOME, pinned to two cores. Its pytest took 2 min 57 s.
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
 | `tests/test_opamp_netlist.py` | 12 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 9 codes |
-| `signoff/opamp.toml` | 36 | the dc, loop, noise and step benches at three corners (12), the startup bench at three corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (9), the start-up fault, which reruns startup_currents alone (6), and the three faults on the loop bench, each at three corners (9); the gm bench feeds no row and does not run |
+| `signoff/opamp.toml` | 84 | the dc, loop, noise and step benches at seven corners (28), the startup bench at seven corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (21), the start-up fault, which reruns startup_currents alone (14), and the three faults on the loop bench, each at seven corners (21); the gm bench feeds no row and does not run |
 | `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
 | `tests/test_loop_bench.py` | 37 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
 | `tests/test_noise_step.py` | 17 | the noise, step and loop benches and the loop bench's planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
+| `tests/test_supply.py` | 5 | the dc bench and the branches deck at tt, the branches deck at 1.62 V and 1.98 V, and the DC sweep of VDD, through `signoff sim` |
+| `tests/test_sizing_box.py` | 0 | the box's corners, budgets, supply items and area on made-up figures and the kit's parameter files |
 | `tests/test_spice.py` | 2 | a tiny bench built by `tilemint.spice.bench_deck`, with a parameter's default and with it overridden |
 
 The startup row's run and the startup_currents run at `ramp_us` 10 are the same

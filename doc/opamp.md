@@ -227,9 +227,12 @@ the crossing, and the bench reads 7 % below that estimate.
 ## Sign-off configurations
 
 `signoff/opamp.toml` is the one that CI runs. It holds the locked limits of
-`signoff/opamp.limits.toml` at their three corners, the `dc`, `startup`, `loop`, `gm`,
-`noise` and `step` benches, the project's `bias_op` and `gbw_flat` rows and four
-faults. `signoff` runs no bench that feeds no row, so the `gm` bench is listed for
+`signoff/opamp.limits.toml` at their five corners, the project's two corners
+`ss_hot_rc_low` (ss, 1.62 V, 85 °C, resistors and capacitors low, where the least
+phase margin fell on the first sizing, R5-3) and `ff_hot_low_rc_high` (ff, 1.62 V,
+85 °C, both high, where the least GBW and the largest noise fall today, R6-3), the
+`dc`, `startup`, `loop`, `gm`, `noise` and `step` benches, the project's `bias_op`
+and `gbw_flat` rows and four faults. `signoff` runs no bench that feeds no row, so the `gm` bench is listed for
 `signoff sim` and `make characterise` only. `signoff/opamp_crossings.toml` holds the
 same limits and cell, the `dc`, `startup` and `dip` benches and the six crossing
 corners below, and has no rows of its own. CI does not run it, and `make crossings`
@@ -248,7 +251,11 @@ benches and four corners to it for `make characterise`.
 Each fault of `signoff/opamp.toml` applies a patch from `tests/faults/` to a copy of
 the netlist and reruns one row, which must then fail. The figures below, at tt,
 ss_hot and ff_cold, come from the sign-off run of CI on a clean clone of commit
-21e2d7e, which reported all four faults caught.
+21e2d7e, the first sizing, which reported all four faults caught. On commit c93e807
+the sign-off run caught all four again at six corners, and a review run of the
+faults there gave 30.3 to 36.1° with the Miller capacitors at a quarter and a spread
+of 46.0 to 55.6 % with the CCDA ratio at 1 (review record of step 3b,
+`doc/design_review.rst`).
 
 | Fault | What the patch does | Row that must fail | Nominal | With the fault |
 |---|---|---|---|---|
@@ -257,11 +264,12 @@ ss_hot and ff_cold, come from the sign-off run of CI on a clean clone of commit
 | `ccda_ratio` | leaves both CCDAs as many output units as diode units | `gbw_spread` | 15.6, 16.3 and 17.4 % | 47.8, 48.2 and 46.8 % |
 | `ccda_ratio_flat` | the same patch | `gbw_flat` | as above | as above |
 
-The project's `gbw_flat` row holds the same figure as `gbw_spread` to 23 %. With the
-sizing's margin of 5 points each side of the nominal and fault spreads, the band runs
-from 22.4 to 41.8 %, and 23 % is the round figure nearest its low end. With CCDA2 at
-2:34 the band started at 25.7 %, above the specification's 25 %, which was one reason
-for the count of 2:32.
+The project's `gbw_flat` row holds the same figure as `gbw_spread` to 23 %. On the
+first sizing, with the sizing's margin of 5 points each side of the nominal and fault
+spreads, the band ran from 22.4 to 41.8 %, and 23 % was the round figure nearest its
+low end. With CCDA2 at 2:30 the nominal spread over the box is at most 19.88 %, at
+ss, 1.62 V, -40 °C with both high (section "Characterisation"), so the row keeps
+3.1 points of room.
 
 ## Corner crossings
 
@@ -468,7 +476,9 @@ largest supply current across the box, 0.0154 MHz/uA on the first sizing, agains
 gives what each lever was measured to be worth and the three attempts that followed.
 The box's worst corner of every row on today's design is in the section
 "Characterisation" above, and the supply current branch by branch in the section
-"Supply current over the box" below.
+"Supply current over the box" below. `make characterise` ran on commit c93e807, whose
+netlist and benches are today's. The next commit changed only the sizing's
+predictions (its device study now runs below 0.3 V) and added a CI corner.
 
 ### Levers
 
@@ -590,7 +600,7 @@ A MOS with its source on `vdd` draws its drain current from it. A device that to
 
 The start-up chain draws 0.73 uA at `tt`, 29.1 % of the 2.50 uA bias current in `xbias.xmn_beta_diode`, and the sizing's budget has no line for it. From `tt` to `ff_hot_rc_low` the supply current rises by 54.4 uA, 29 %, and the lines that grow most are the output stage (+30.8 uA), the folding branches (+6.3 uA) and the PMOS pair and its tail (+4.0 uA).
 
-From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
 
 ### What moves the current
 
@@ -606,7 +616,7 @@ A factor's share of the spread is the geometric mean, over every combination of 
 
 Over the 36 corners the whole supply current runs from 138.3 uA to 239.4 uA, and 0 of them are past the 250 uA of the `iq` row.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
 
 ### Output current against the sizing
 
@@ -614,20 +624,20 @@ The sizing's class-AB loop predicts the output stage's quiescent current at `tt`
 
 | Corner | Where | Sizing (uA) | Measured (uA) | Error (%) |
 |---|---|---|---|---|
-| `ff_85_1v98_rc_high` | ff, 1.98 V, 85 °C, R and C high | 64.00 | 75.41 | -15.13 |
-| `ff_85_1v98` | ff, 1.98 V, 85 °C | 70.20 | 81.48 | -13.84 |
-| `ff_hot_low_rc_high` | ff, 1.62 V, 85 °C, R and C high | 54.77 | 62.64 | -12.56 |
-| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low | 78.09 | 89.17 | -12.43 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C | 59.99 | 67.97 | -11.74 |
-| `ff_hot_low_rc_low` | ff, 1.62 V, 85 °C, R and C low | 66.49 | 74.77 | -11.07 |
-| `tt_85_1v98_rc_high` | tt, 1.98 V, 85 °C, R and C high | 62.56 | 67.03 | -6.67 |
-| `tt_85_1v98` | tt, 1.98 V, 85 °C | 68.42 | 73.08 | -6.38 |
-| `tt_85_1v98_rc_low` | tt, 1.98 V, 85 °C, R and C low | 75.76 | 80.75 | -6.18 |
-| `ff_m40_1v62_rc_high` | ff, 1.62 V, -40 °C, R and C high | 43.92 | 41.37 | +6.14 |
+| `ff_m40_1v62_rc_high` | ff, 1.62 V, -40 °C, R and C high | 43.83 | 41.37 | +5.93 |
+| `ss_85_1v98_rc_low` | ss, 1.98 V, 85 °C, R and C low | 71.99 | 76.32 | -5.67 |
+| `ff_m40_1v62` | ff, 1.62 V, -40 °C | 48.00 | 45.53 | +5.43 |
+| `ss_85_1v98` | ss, 1.98 V, 85 °C | 65.15 | 68.74 | -5.22 |
+| `ss_85_1v98_rc_high` | ss, 1.98 V, 85 °C, R and C high | 59.67 | 62.77 | -4.95 |
+| `ss_m40_1v98_rc_low` | ss, 1.98 V, -40 °C, R and C low | 56.82 | 59.43 | -4.39 |
+| `ff_m40_1v62_rc_low` | ff, 1.62 V, -40 °C, R and C low | 53.02 | 50.80 | +4.37 |
+| `ss_m40_1v98` | ss, 1.98 V, -40 °C | 51.10 | 53.36 | -4.24 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low | 60.14 | 62.78 | -4.20 |
+| `ss_m40_1v98_rc_high` | ss, 1.98 V, -40 °C, R and C high | 46.59 | 48.54 | -4.02 |
 
-The largest |error| is -15.13 % at `ff_85_1v98_rc_high` (ff, 1.98 V, 85 °C, R and C high). Of the errors, the largest positive error is +6.14 % at `ff_m40_1v62_rc_high` and the most negative -15.13 % at `ff_85_1v98_rc_high`. 29 of the 37 corners are past 3 %, `ff_85_1v98_rc_high`, `ff_85_1v98`, `ff_hot_low_rc_high`, `ff_hot_rc_low`, `ff_hot_low`, `ff_hot_low_rc_low`, `tt_85_1v98_rc_high`, `tt_85_1v98`, `tt_85_1v98_rc_low`, `ff_m40_1v62_rc_high`, `tt_85_1v62_rc_high`, `tt_85_1v62`, `tt_85_1v62_rc_low`, `ff_m40_1v62`, `ss_85_1v98_rc_low`, `ss_85_1v98_rc_high`, `ff_m40_1v62_rc_low`, `ss_85_1v98`, `ss_hot`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_high`, `ff_cold`, `ss_m40_1v98_rc_low`, `tt_m40_1v62_rc_high`, `ss_m40_1v98`, `ff_cold_rc_low`, `tt_m40_1v62`, `ss_m40_1v98_rc_high`, so `make supply` fails after writing this section.
+The largest |error| is +5.93 % at `ff_m40_1v62_rc_high` (ff, 1.62 V, -40 °C, R and C high). Of the errors, the largest positive error is +5.93 % at `ff_m40_1v62_rc_high` and the most negative -5.67 % at `ss_85_1v98_rc_low`. 12 of the 37 corners are past 3 %, `ff_m40_1v62_rc_high`, `ss_85_1v98_rc_low`, `ff_m40_1v62`, `ss_85_1v98`, `ss_85_1v98_rc_high`, `ss_m40_1v98_rc_low`, `ff_m40_1v62_rc_low`, `ss_m40_1v98`, `ss_hot_rc_low`, `ss_m40_1v98_rc_high`, `ss_hot`, `ss_hot_rc_high`, so `make supply` fails after writing this section.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85` and, at `tt`, `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85` and, at `tt`, `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
 
 ### Supply coefficient
 
@@ -640,7 +650,7 @@ The supply coefficient is dI/dVDD / I, from the operating points at 1.62 V and 1
 
 A DC sweep of VDD from 1.62 V to 1.98 V in steps of 10 mV, in one `.dc` run of the dc bench's circuit with its VDD/2 sources following the sweep, checks the first figure. Between the same two ends it rises by 60.19 uA/V, against 60.19 uA/V from the operating points, +0.000 % apart, and the script fails past 5 %. Its local slope is 60.10 uA/V over the first step and 60.50 uA/V over the last.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
+From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
 
 ### The least GBW
 
@@ -656,7 +666,7 @@ At `ss_cold_rc_high`, the lock's slow corner, the loop bench's least GBW is 6.13
 
 So the fall from 7.21 MHz to 6.13 MHz at `ss_cold_rc_high` splits into Gm 0.949, Cc 0.892 and the crossing's share 1.005, and the fall from 8.46 MHz to 5.17 MHz at `ff_hot_low_rc_high` splits into Gm 0.646, Cc 0.892 and the crossing's share 1.061.
 
-The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, `crossing_share` in `design/opamp/targets.toml` [budget], 0.71. The crossing's measured share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm bench's Gm / (2π Cc) at step 18 (VCM = VDD/2).
+The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, `crossing_share` in `design/opamp/targets.toml` [budget], 0.69. The crossing's measured share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm bench's Gm / (2π Cc) at step 18 (VCM = VDD/2).
 
 | Corner | Least GBW (MHz) | At step | Gm / (2π Cc) at step 18 (MHz) | Crossing's measured share |
 |---|---|---|---|---|
@@ -664,9 +674,9 @@ The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times
 | `ss_cold_rc_high` | 6.134 | 27 | 8.346 | 0.735 |
 | `ff_hot_low_rc_high` | 5.173 | 0 | 7.289 | 0.710 |
 
-At the box's slowest corner the measured share is 0.710, against the sizing's 0.71. With the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be +0.0 % off the loop bench's there.
+At the box's slowest corner the measured share is 0.710, against the sizing's 0.69. With the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be -2.8 % off the loop bench's there.
 
-From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high,supply_box_slowest --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit c93e807df6e4 (sha256 of the files read: 044c9690a927b1e0).
+From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high,supply_box_slowest --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
 
-The 49 runs took 142 s, at most 3 at a time.
+The 49 runs took 170 s, at most 3 at a time.
 <!-- end supply -->
