@@ -600,7 +600,7 @@ A MOS with its source on `vdd` draws its drain current from it. A device that to
 
 The start-up chain draws 0.73 uA at `tt`, 29.1 % of the 2.50 uA bias current in `xbias.xmn_beta_diode`, and the sizing's budget has no line for it. From `tt` to `ff_hot_rc_low` the supply current rises by 54.4 uA, 29 %, and the lines that grow most are the output stage (+30.8 uA), the folding branches (+6.3 uA) and the PMOS pair and its tail (+4.0 uA).
 
-From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
+From `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 3719135eb99d (sha256 of the files read: 4a969b3804ddeee2).
 
 ### What moves the current
 
@@ -616,7 +616,7 @@ A factor's share of the spread is the geometric mean, over every combination of 
 
 Over the 36 corners the whole supply current runs from 138.3 uA to 239.4 uA, and 0 of them are past the 250 uA of the `iq` row.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85`, run by `make supply` on commit 3719135eb99d (sha256 of the files read: 4a969b3804ddeee2).
 
 ### Output current against the sizing
 
@@ -637,7 +637,7 @@ The sizing's class-AB loop predicts the output stage's quiescent current at `tt`
 
 The largest |error| is +5.93 % at `ff_m40_1v62_rc_high` (ff, 1.62 V, -40 °C, R and C high). Of the errors, the largest positive error is +5.93 % at `ff_m40_1v62_rc_high` and the most negative -5.67 % at `ss_85_1v98_rc_low`. 12 of the 37 corners are past 3 %, `ff_m40_1v62_rc_high`, `ss_85_1v98_rc_low`, `ff_m40_1v62`, `ss_85_1v98`, `ss_85_1v98_rc_high`, `ss_m40_1v98_rc_low`, `ff_m40_1v62_rc_low`, `ss_m40_1v98`, `ss_hot_rc_low`, `ss_m40_1v98_rc_high`, `ss_hot`, `ss_hot_rc_high`, so `make supply` fails after writing this section.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85` and, at `tt`, `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
+From `signoff sim build/supply/supply.toml supply_branches --corner ss_rc_low,ss_hot,ss_cold_rc_high,tt_rc_low,tt,tt_rc_high,ff_hot_rc_low,ff_cold,ff_rc_high --schematic -j 3 --out build/supply/runs/box --at vdd=1.62,1.98 --at temp=-40,85` and, at `tt`, `signoff sim build/supply/supply.toml supply_dc supply_branches --corner tt,ff_hot_rc_low --schematic -j 3 --out build/supply/runs/table`, run by `make supply` on commit 3719135eb99d (sha256 of the files read: 4a969b3804ddeee2).
 
 ### Supply coefficient
 
@@ -650,7 +650,7 @@ The supply coefficient is dI/dVDD / I, from the operating points at 1.62 V and 1
 
 A DC sweep of VDD from 1.62 V to 1.98 V in steps of 10 mV, in one `.dc` run of the dc bench's circuit with its VDD/2 sources following the sweep, checks the first figure. Between the same two ends it rises by 60.19 uA/V, against 60.19 uA/V from the operating points, +0.000 % apart, and the script fails past 5 %. Its local slope is 60.10 uA/V over the first step and 60.50 uA/V over the last.
 
-From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
+From `signoff sim build/supply/supply.toml supply_branches --corner tt --schematic -j 3 --out build/supply/runs/coefficient --at vdd=1.62,1.98`, run by `make supply` on commit 3719135eb99d (sha256 of the files read: 4a969b3804ddeee2), and the sweep from `signoff sim build/supply/supply.toml supply_sweep --corner tt --schematic -j 3 --out build/supply/runs/sweep`.
 
 ### The least GBW
 
@@ -666,7 +666,7 @@ At `ss_cold_rc_high`, the lock's slow corner, the loop bench's least GBW is 6.13
 
 So the fall from 7.21 MHz to 6.13 MHz at `ss_cold_rc_high` splits into Gm 0.949, Cc 0.892 and the crossing's share 1.005, and the fall from 8.46 MHz to 5.17 MHz at `ff_hot_low_rc_high` splits into Gm 0.646, Cc 0.892 and the crossing's share 1.061.
 
-The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, `crossing_share` in `design/opamp/targets.toml` [budget], 0.69. The crossing's measured share, which that value stands for, is the loop bench's least GBW, at whatever step it falls, over the gm bench's Gm / (2π Cc) at step 18 (VCM = VDD/2).
+The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times the crossing's share, `crossing_share` in `design/opamp/targets.toml` [budget], 0.69. The targets take that share against the sizing's own Gm / (2π Cc), whose device study can sit a few per cent from the gm bench (review finding R6-6). The table gives the share against the gm bench, the loop bench's least GBW, at whatever step it falls, over the gm bench's Gm / (2π Cc) at step 18 (VCM = VDD/2).
 
 | Corner | Least GBW (MHz) | At step | Gm / (2π Cc) at step 18 (MHz) | Crossing's measured share |
 |---|---|---|---|---|
@@ -674,9 +674,9 @@ The sizing predicts the least GBW at each corner as Gm / (2π Cc) at VDD/2 times
 | `ss_cold_rc_high` | 6.134 | 27 | 8.346 | 0.735 |
 | `ff_hot_low_rc_high` | 5.173 | 0 | 7.289 | 0.710 |
 
-At the box's slowest corner the measured share is 0.710, against the sizing's 0.69. With the gm bench's Gm / (2π Cc), a least GBW predicted with the sizing's share would be -2.8 % off the loop bench's there.
+At the box's slowest corner the share against the gm bench is 0.710, against the sizing's 0.69 taken against its own Gm / (2π Cc). Applied to the gm bench's Gm / (2π Cc), the sizing's share would put the least GBW -2.8 % off the loop bench's there.
 
-From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high,supply_box_slowest --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit 8c0d3b1090e2 (sha256 of the files read: f5e78c2321dbf2ca).
+From `signoff sim build/supply/supply.toml supply_loop supply_gm --corner tt,ss_cold_rc_high,supply_box_slowest --schematic -j 3 --out build/supply/runs/gbw`, run by `make supply` on commit 3719135eb99d (sha256 of the files read: 4a969b3804ddeee2).
 
-The 49 runs took 170 s, at most 3 at a time.
+The 49 runs took 127 s, at most 3 at a time.
 <!-- end supply -->
