@@ -1,5 +1,8 @@
-"""Listed misses: failing cases kept in the suite, reported without failing the run; and the study subset that several test files read."""
+"""Listed misses: failing cases kept in the suite, reported without failing the run; the study subset that several test files read; and the stand-in for signoff that the scripts' tests put on PATH."""
 
+import os
+import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -68,3 +71,14 @@ def subset():
     if not any(SUBSET.glob("*.csv")):
         study.run_study(SUBSET, subset=True, jobs=2)
     return study.load(SUBSET)
+
+
+def install_signoff_stand_in(tmp_path, monkeypatch, script):
+    """Puts an executable `signoff` made from `script` (formatted with this Python as
+    {python}) first on PATH, so that a script's `signoff sim` runs it instead."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "signoff"
+    fake.write_text(script.format(python=sys.executable))
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")

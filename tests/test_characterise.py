@@ -4,15 +4,14 @@ just past each limit, and its refusal of failed runs and of garbled or missing i
 import dataclasses
 import importlib.util
 import json
-import os
 import re
 import shutil
-import stat
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import install_signoff_stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "characterise.py"
@@ -541,12 +540,7 @@ def stand_in_corners():
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text(FAKE.format(python=sys.executable))
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    install_signoff_stand_in(tmp_path, monkeypatch, FAKE)
     corners = stand_in_corners()
     monkeypatch.setattr(characterise, "characterise_corners", lambda: (corners, []))
     table = {corner["name"]: [corner["process"], characterise.passives(corner)] for corner in corners}

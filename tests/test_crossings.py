@@ -3,15 +3,14 @@ applies, and its refusal of failed runs and of garbled or missing input."""
 
 import hashlib
 import importlib.util
-import os
 import shutil
-import stat
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import install_signoff_stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "crossings.py"
@@ -211,12 +210,7 @@ sys.exit(1 if mode in ("low", "exit") else 0)
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text(FAKE.format(python=sys.executable))
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    install_signoff_stand_in(tmp_path, monkeypatch, FAKE)
     doc = tmp_path / "opamp.md"
     doc.write_text(PAGE)
     return doc

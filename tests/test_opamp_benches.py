@@ -43,18 +43,10 @@ _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def logical_lines(text):
     """Lines with continuations joined, comments and blanks dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise BenchTextError(f"continuation with nothing to continue: {line!r}")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+    try:
+        return [line for _, line in spice.statements(text)]
+    except spice.SpiceError as error:
+        raise BenchTextError(str(error)) from None
 
 
 def opamp_nodes(text):

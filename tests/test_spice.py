@@ -120,3 +120,15 @@ def test_no_time_out_remains(tmp_path, monkeypatch):
     assert calls[0]["env"]["OMP_NUM_THREADS"] == "1"
     assert not hasattr(spice, "RUN_TIMEOUT_S")
     assert "timeout" not in inspect.getsource(spice).lower()
+
+
+# Statements of a SPICE text
+
+def test_statements_join_continuations_and_drop_comments():
+    text = "* title\nX1 a b\n+ c d\n\n* note\n.end\n"
+    assert spice.statements(text) == [(2, "X1 a b c d"), (6, ".end")]
+
+
+def test_statements_refuse_a_continuation_with_nothing_before_it():
+    with pytest.raises(spice.SpiceError, match="line 2: a continuation line"):
+        spice.statements("* title\n+ c d\n")

@@ -158,7 +158,9 @@ def test_subset_density_for_round_trip(subset, vds, vsb):
     for gm_id in (6.0, 12.0, 20.0):
         density = subset.density_for(NFET, "tt", 27, 2, vds, vsb, gm_id=gm_id)
         assert subset.point(NFET, "tt", 27, 2, density, vds, vsb).gm_id == pytest.approx(gm_id, rel=1e-9)
-    for vgs in (0.6, 0.8, 1.0):
+    # The table keeps the densities that every VDS of the study reaches, and at
+    # 0.1 V the densities above about VGS = 0.87 V are out of reach
+    for vgs in (0.55, 0.7, 0.85):
         density = subset.density_for(NFET, "tt", 27, 2, vds, vsb, vgs_v=vgs)
         assert subset.point(NFET, "tt", 27, 2, density, vds, vsb).vgs_v == pytest.approx(vgs, rel=1e-9)
 

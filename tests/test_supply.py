@@ -9,12 +9,12 @@ import importlib.util
 import math
 import re
 import os
-import stat
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import install_signoff_stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -707,12 +707,7 @@ def made_up_sizing(monkeypatch, sizing=SIZING, targets=TARGETS):
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text(FAKE.format(python=sys.executable))
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    install_signoff_stand_in(tmp_path, monkeypatch, FAKE)
     made_up_sizing(monkeypatch)
     doc = tmp_path / "opamp.md"
     doc.write_text(PAGE)

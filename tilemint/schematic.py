@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tilemint import spice
 from tilemint.tech import kit_root
 
 XSCHEM_HEADER = "xschem version=3.4.7 file_version=1.2"
@@ -135,18 +136,10 @@ class Netlist:
 
 def _statements(path):
     """(line number, text) of each statement, continuation lines joined, comments dropped."""
-    statements = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise SchematicError(f"{path}:{number}: a continuation line with nothing to continue")
-            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:].strip())
-            continue
-        statements.append((number, line))
-    return statements
+    try:
+        return spice.statements(path.read_text())
+    except spice.SpiceError as error:
+        raise SchematicError(f"{path}:{str(error).removeprefix('line ')}") from None
 
 
 def _check_name(path, number, kind, name):

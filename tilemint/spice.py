@@ -124,6 +124,23 @@ def bench_deck(bench_text, cells, vdd, temp, title=None, params=()):
     return "\n".join(lines + [".end", ""])
 
 
+def statements(text):
+    """(line number, text) of each SPICE statement, continuation lines joined, comments
+    and blank lines dropped. A continuation with nothing before it raises."""
+    found = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise SpiceError(f"line {number}: a continuation line with nothing to continue")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
+            continue
+        found.append((number, line))
+    return found
+
+
 def read_figures(text, names):
     """Reads `name = number` lines. Each named figure must appear exactly once
     and be finite; a line that starts with the name but is garbled raises."""

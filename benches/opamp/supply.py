@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings  # noqa: E402
 from crossings import CrossingError, check_unchanged, contents, tree, write_block  # noqa: E402
 
-from tilemint import sizing  # noqa: E402
+from tilemint import sizing, spice  # noqa: E402
 
 ROOT = crossings.ROOT
 NETLIST = "design/opamp/opamp.spice"
@@ -111,18 +111,10 @@ TERMINALS = {"mos": ("d", "g", "s", "b"), "resistor": ("r0", "r1", "sub"), "capa
 
 def logical_lines(text):
     """(line number, text) with continuations joined and comments and blanks dropped."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise SupplyError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-        else:
-            lines.append((number, stripped))
-    return lines
+    try:
+        return spice.statements(text)
+    except spice.SpiceError as error:
+        raise SupplyError(str(error)) from None
 
 
 def read_subcircuits(text):

@@ -48,13 +48,18 @@ from the last `make sizing` unless it says otherwise.
 ## Device study
 
 The study measures `nfet_01v8_lvt` and `pfet_01v8_lvt` at L of 0.5, 1, 2, 4 and 8 um,
-at |VDS| of 0.3, 0.81 and 0.99 V, and, for the NMOS device, at source-to-body
+at |VDS| of 0.1, 0.15, 0.2, 0.3, 0.5, 0.81 and 0.99 V, and, for the NMOS device, at source-to-body
 voltages from 0 to 1.5 V. The NMOS pair sits in the substrate, so at the top of the
 input range its source rides about 1.3 V above its body. Current density runs from
 1 nA/um to 100 uA/um at eight points a decade. Noise is the drain-current noise
 divided by gm squared, at 10 kHz and at 10 MHz (the thermal floor). The sizing reads
-devices near a rail at |VDS| = 0.3 V and the rest at VDD/2. No standard-VT device is
-kept, so none is studied.
+devices near a rail at |VDS| = 0.3 V and the rest at VDD/2. The points below 0.3 V
+and at 0.5 V serve the class-AB loop, whose floating devices and stack diodes run
+there (section "Class-AB stack"). The tables keep only the densities that every VDS
+reaches, so with the 0.1 V point they end lower than before, near VGS = 0.87 V for an
+NMOS device of L = 2 um at tt. The sizing reads every device of the op-amp inside
+the tables at all 81 corners, so none is cut off. No
+standard-VT device is kept, so none is studied.
 
 ## Devices
 
@@ -202,14 +207,15 @@ lvt PMOS pair does at VCM = 0 V at ff and 85 °C. So `make sizing` tries output
 counts around the rounded minimax on the input stage at every corner, with the
 folding nodes that each corner's bias gives, and keeps the count with the least
 worst spread on each CCDA's side of VDD/2. CCDA1 keeps the search's count, 8:28.
-CCDA2's count is given by the targets (`ccda2_units`, 2:32), and the search still
-runs for its rows, with the count taken in the row `targets`. The search picks 2:34,
-which on the loop bench left a GBW spread of 25.4 % at ss, -40 °C and 1.62 V, past
-both `gbw_spread` and `gbw_flat`. With 2:32, `make characterise` gives at most 22.1 %,
-at the same corner (doc/opamp.md, section "Misses at the crossings"). The search
-runs on the sizes and folding nodes of the first sizing, at the minimax counts, so
-its figure for 2:32 (21.1 %) differs a little from the final runs' in the Gm spread
-section (20.5 %).
+CCDA2's count is given by the targets (`ccda2_units`, 2:30), and the search still
+runs for its rows, with the count taken in the row `targets`. On the first sizing the
+search picked 2:34, which on the loop bench left a GBW spread of 25.4 % at ss, -40 °C
+and 1.62 V, and the targets gave 2:32. Over the box the count is chosen on the loop
+bench at the lock's two passive corners (R5-2): with the n-diffusion bias, 2:32 left
+24.3 % at ss, -40 °C and 1.62 V with resistors and capacitors high, and 2:30 leaves
+19.9 %, the largest over the box (doc/opamp.md, section "Characterisation"). The
+search runs on the sizes and folding nodes of the sizing at the minimax counts, so
+its figures differ a little from the final runs' in the Gm spread section.
 
 <!-- begin units -->
 | Try | CCDA1 M:N | Worst spread above VDD/2 (%) | CCDA2 M:N | Worst spread below VDD/2 (%) |
@@ -774,11 +780,12 @@ temperature ends at every process and passive setting.
 With the constant-gm bias, Gm follows the bias resistor and Cc the MIM corner, so
 Gm / (2π Cc) falls by about a third from resistors and capacitors typical to both
 high. The least GBW therefore falls at 85 °C with both high, where Gm is least, and
-the largest current at 85 °C and 1.98 V with both low. In this sizing the supply
-current holds its budget at every corner, while the least GBW misses 5.5 MHz at four
-corners, all at 85 °C with both high, and the GBW per current misses 0.0229 MHz/uA.
-Both refusals stand in `signoff/pending` with the three recorded attempts of
-doc/opamp.md, section "The operating box".
+the largest current at 85 °C and 1.98 V with both low. In this sizing the least GBW
+misses 5.5 MHz at eight corners, all at 85 °C with both high, the supply current
+misses 240 uA at ff, 1.98 V, 85 °C with both low (244.9 uA, against 239.4 uA on the
+dc bench), and the GBW per current misses 0.0229 MHz/uA. The refusals stand in
+`signoff/pending` with the three recorded attempts of doc/opamp.md, section "The
+operating box".
 
 <!-- begin box -->
 | Corner | Process | VDD (V) | Temp (C) | R and C | Bias (uA) | iq (uA) | Output (uA) | Cc (pF) | Gm / (2 pi Cc) (MHz) | Least GBW (MHz) | Pole / GBW | Noise (nV/rtHz) |
@@ -831,14 +838,15 @@ The plain stage's Gm falls to about 0.4 of its mid-supply value near VCM = 0 V,
 where the PMOS pair runs alone, and to about 0.65 near VDD, where the NMOS pair runs
 alone. Its largest over least Gm is 2.48 to 2.59. The flattened stage stays within
 10.4 to 11.7 % of its mid-supply Gm. Its widest departure is the rise below about
-0.4 V, where CCDA2's 2:32 count (K2 = 3.4) gives the PMOS pair more tail than the
+0.4 V, where CCDA2's 2:32 count of that time (K2 = 3.4) gave the PMOS pair more tail than the
 study's K2 of 2.39 to 2.52 asks for at these corners (see the Gm spread section
 below for why). The dips at about 0.5 V and 1.3 V are the turn-off regions of the
 pairs, where a replica has not yet lost the 15 % dead band.
 
 ![Gm against input common mode](sizing/gm_vcm.png)
 
-Run by `make input-stage` on the `sizing.toml` of this page, with CCDA2 at 2:32.
+Run by `make input-stage` on the first sizing, with CCDA2 at 2:32. It was not run
+again on the box's redesign.
 
 | Corner | Variant | Gm at VDD/2 (uS) | Spread (%) | Largest over least |
 |---|---|---|---|---|
@@ -926,11 +934,10 @@ the nominal spread to the specification's 25 % at every corner.
 At ff and 85 °C the lvt PMOS pair's VSG at VCM = 0 V is so small that its drains,
 at the bottom folding node, leave it little VDS, and its gm falls. At the cold
 corners the same CCDA2 count lifts Gm above its mid-supply value instead. The
-sizing's search balances the two on this spread and picks 2:34, but on the loop
-bench that count took the GBW spread to 25.4 % at ss, -40 °C and 1.62 V. The
-targets therefore give CCDA2 as 2:32, which favours the cold corners (doc/opamp.md,
-section "Misses at the crossings"). The widest nominal spread is now 20.5 % at ff
-and 85 °C, at all three supplies, and 16.5 % at ss, -40 °C and 1.62 V.
+sizing's search balances the two on this spread and picked 2:34 on the first sizing,
+but on the loop bench that count took the GBW spread to 25.4 % at ss, -40 °C and
+1.62 V. The targets give CCDA2 as 2:30 now, chosen on the loop bench at the lock's
+passive corners (section "Constant gm").
 
 <!-- begin spread -->
 | Corner | Gm spread (%) | Gm spread with the CCDA ratio at 1 (%) |
