@@ -97,6 +97,17 @@ check took 296 s and the faults 626 s.
 |---|---|---|---|
 | Op-amp's sign-off at seven corners, four faults included | `taskset -c 4,5 signoff run signoff/opamp.toml` | 15 min 23 s | 30 min |
 
+The whole of `.ci/run` on a clean clone of commit 328d670 took 20 min 23 s with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), while other jobs used the
+machine's other cores. Its pytest took 3 min 50 s for 932 tests, the op-amp's spec
+check 257 s and its four faults 650 s.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Tests | pytest within `make test` in `.ci/run` | 3 min 50 s | 5 min |
+| Op-amp's sign-off, spec and faults | `signoff run signoff/opamp.toml` in `.ci/run` | 257 s and 650 s | 30 min |
+| Whole CI on a clean clone, empty HOME | `taskset -c 0,1 bash .ci/run` | 20 min 23 s | 60 min |
+
 The sign-off of the schematic therefore takes about half its budget. After the
 layout, each netlist-patching fault rebuilds and re-extracts the layout, and the
 30 minutes hold only if an extracted run takes at most about 1.9 times its schematic
