@@ -544,13 +544,8 @@ def passives(corner):
 
 
 def locked_corners(path=ROOT / LIMITS):
-    try:
-        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SupplyError(f"cannot read {path}: {error}") from error
-    if not corners:
-        raise SupplyError(f"{path} names no corner")
-    return corners
+    """The corners of the locked limits file."""
+    return crossings.crossing_corners(path)
 
 
 def base_corners(locked):

@@ -4,6 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tilemint.sizing import resistor_call
+
 HERE = Path(__file__).resolve().parent
 KIT = "sky130_fd_pr__"
 
@@ -24,15 +26,8 @@ class Parts:
         self.lines.append(f"* {text}")
 
 
-# Resistor models whose width the call gives; res_xhigh_po_0p69 carries its own
-WIDTH_GIVEN = {"res_xhigh_po_0p69": False, "res_generic_nd": True}
-
-
 def resistor(instance, a, b, table):
-    if table["model"] not in WIDTH_GIVEN:
-        raise ValueError(f"no resistor model {table['model']!r} in the netlist writer")
-    width = f" w={table['w']:g}" if WIDTH_GIVEN[table["model"]] else ""
-    return f"X{instance} {a} {b} vss {KIT}{table['model']}{width} l={table['l']:g}"
+    return f"X{instance} {a} {b} vss {resistor_call(table['model'], table['w'], table['l'])}"
 
 
 def subckt(name, ports, parts):
