@@ -76,16 +76,21 @@ check-schematic: $(STAMP)
 crossings: $(STAMP)
 	$(PY) benches/opamp/crossings.py
 
-# Characterisation outside CI: the loop, gm, step, startup, noise and dc benches on the
-# schematic at every corner of signoff/opamp_characterise.toml, three runs at a time,
-# tables and the Gm plot in doc/opamp.md. The plot takes the plain input stage's Gm
-# from the runs that `make input-stage` leaves in INPUT_STAGE_RUNS. With
-# INPUT_STAGE_RUNS= it is left out of the plot.
-.PHONY: characterise
+# Characterisation outside CI: the op-amp's benches on the schematic over the operating
+# box and at every corner of signoff/opamp_characterise.toml, three runs at a time,
+# tables and the Gm plot in doc/opamp.md; then the offset and loop benches over 40
+# mismatch samples at tt, with the histogram of the untrimmed offset. The Gm plot takes
+# the plain input stage's Gm from the runs that `make input-stage` leaves in
+# INPUT_STAGE_RUNS. With INPUT_STAGE_RUNS= it is left out of the plot.
+.PHONY: characterise mismatch
 INPUT_STAGE_RUNS ?= build/input_stage
 
 characterise: $(STAMP)
 	$(PY) benches/opamp/characterise.py $(if $(INPUT_STAGE_RUNS),--study $(INPUT_STAGE_RUNS))
+	$(PY) benches/opamp/mismatch.py
+
+mismatch: $(STAMP)
+	$(PY) benches/opamp/mismatch.py
 
 # Supply-current study outside CI: the current branch by branch at tt and
 # ff_hot_rc_low, the shares of its spread over the box, and the least GBW split

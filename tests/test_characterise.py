@@ -187,7 +187,7 @@ def test_rows_are_those_the_benches_feed():
     wanted = {name for path in files for name, row in crossings.spec_rows(path).items() if row["figure"].split(".")[0] in BENCHES}
     found = characterise.rows_fed()
     assert {row.name for row in found} == wanted
-    assert {row.name for row in found if row.stretch} == {"dc_gain", "slew"}
+    assert {row.name for row in found if row.stretch} == {"dc_gain", "slew", "cmrr", "psrr", "rail_gap"}
     assert {"iq", "gbw_min", "gbw_spread", "phase_margin", "noise", "startup", "startup_currents"} <= wanted
 
 
@@ -507,6 +507,10 @@ for point in points:
         "startup": ["bias_ua = 2.5", "settle_us = 0", "current_pct = 100", "current_pct = 100", "current_pct = 100"],
         "noise": ["vn_10k_nv = " + ("" if mode == "garbled" else "20")],
         "dc": [f"iq_ua = {{iq}}"],
+        "offset": ["offset_sweep_uv = -1650", "offset_follower_uv = 1650"],
+        "psrr": ["psrr_vdd_1k_db = 70", "psrr_vss_1k_db = 71", "psrr_1k_db = 70"],
+        "cmrr": ["cmrr_db = 90"],
+        "swing": ["rail_gap_mv = 12"],
     }}[bench]
     if mode == "missing" and bench == "gm":
         lines = lines[1:]
@@ -571,11 +575,11 @@ def test_all_met_passes_and_writes_the_page(tmp_path, stand_in, monkeypatch):
 
     box = [line for line in text.splitlines() if line.startswith(("| tt, ", "| ss, ", "| ff, "))]
     assert len(box) == 36
-    assert "| ss, 1.62 V, -40 °C, R and C high | `ss_rc_high` | 190 | 20 | 5.64 | 6 | 60 | 80 |" in box
-    assert "| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 190 | 20 |  |  |  |  |" in box
+    assert "| ss, 1.62 V, -40 °C, R and C high | `ss_rc_high` | 190 | 20 | 5.64 | 6 | 60 | 80 | 70 | 90 | 12 |" in box
+    assert "| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 190 | 20 |  |  |  |  | 70 | 90 | 12 |" in box
     assert table_row(stand_in, "ss_hot").startswith("| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 5.64 | 6 |")
     assert table_row(stand_in, "ss_rc_low").startswith("| `ss_rc_low` | ss, 1.8 V, 27 °C, R and C low |  |  |  |  | ")
-    assert "That is 54 `signoff sim` runs making 126 simulations" in text
+    assert "That is 90 `signoff sim` runs making 243 simulations" in text
 
 
 def test_box_corner_past_its_limit_fails_and_is_tabled(tmp_path, stand_in, monkeypatch, capsys):

@@ -2,6 +2,7 @@
 by hand: the figures against the hand values, readings just past each row, the least
 and largest picks in both orders, and the runs that the benches must refuse."""
 
+import cmath
 import math
 import re
 import tomllib
@@ -97,7 +98,13 @@ RLOAD = load_value("Rload")
 # low and the margin about 3 deg high in the first case below, so a match also checks
 # how the deck joins its two probes. An offset in series with the input moves the
 # output off VDD/2 by as much. An inductor in series with Rout makes a resonance that
-# lifts T through unity a second time, which the hand calculation does not cover.
+# can lift T back through unity, which the closed-form hand calculation does not
+# cover. For those cases we evaluate the planted circuit's transfer point by point,
+#
+#     T(s) = Gm Z1 Zload / (Rout + s L + Zload),
+#     Z1 = R1 || 1 / (s Cc),   Zload = Rload || 1 / (s (Cload + Cin)),
+#
+# and count the crossings on the deck's own sweep.
 
 CC = 5e-12
 CIN = 1e-12
@@ -173,6 +180,25 @@ def hand_step(planted, step):
     # Im(1 / T) = w (1 / w1 + 1 / w2) / a0 at any frequency
     gm_cc = a0 / (2 * math.pi * (1 / w1 + 1 / w2))
     return unity / (2 * math.pi) / 1e6, margin, dc_db, gm_cc / 1e6
+
+
+def loop_gain(planted, step, hz):
+    """T at `hz` from the planted circuit's transfer, output inductor included."""
+    s = 2j * math.pi * hz
+    drive = planted.gm(step) * planted.r1 / (1 + s * planted.r1 * CC)
+    load = RLOAD / (1 + s * RLOAD * (CLOAD + CIN))
+    return drive * load / (planted.rout + s * planted.inductance + load)
+
+
+# the deck's sweep, ac dec 20 1m 1g
+SWEEP_HZ = [LOWEST_HZ * 10 ** (point / 20) for point in range(12 * 20 + 1)]
+
+
+def crossings(planted, step):
+    """(falls, rises) of |T| through unity between neighbouring points of the sweep."""
+    above = [abs(loop_gain(planted, step, hz)) >= 1 for hz in SWEEP_HZ]
+    pairs = list(zip(above, above[1:]))
+    return pairs.count((True, False)), pairs.count((False, True))
 
 
 def hand_figures(planted):
@@ -348,9 +374,9 @@ def test_dc_gain_is_the_least_step_just_past_the_row(tmp_path, end, past):
 # Runs the loop bench must refuse
 #
 # Each missing crossing must fail its rows by its figures alone, and not by the Error
-# line only: a step without one reads 0 MHz and 0 deg.
+# line only: a step without a single, falling crossing reads 0 MHz and 0 deg.
 
-LOOP_FIGURES_FAIL = "the loop gain does not fall through unity exactly once"
+LOOP_FIGURES_FAIL = "the loop gain does not cross unity exactly once, falling"
 NO_CROSSING = {
     # Gm at 0 V leaves the loop gain below unity at every frequency
     "below_unity_at_0V": Planted((0.003, 300.0, 330.0)),
@@ -362,7 +388,17 @@ NO_CROSSING = {
     "above_the_sweep_at_vdd": Planted((300.0, 20e3, 50e3), rout=1.0),
     # a resonance near 30 MHz with a Q of about 14 lifts T above unity a second time
     "falls_twice": Planted((170.0, 170.0, 170.0), rout=10.0, inductance=4.69e-6),
+    # T falls through unity near 230 MHz, and a resonance near 1.05 GHz with a Q of
+    # about 47 lifts it back above from about 910 MHz to the top of the sweep. One
+    # fall and one rise, which a count of falls alone passes.
+    "falls_then_rises": Planted((7000.0, 7000.0, 7000.0), rout=0.5, inductance=3.83e-9),
+    # with R1 at 100 Ohm T is 0.7 at DC, and the same resonance lifts it above unity
+    # near 920 MHz. One rise and no fall.
+    "rises_once": Planted((7000.0, 7000.0, 7000.0), rout=0.5, r1=100.0, inductance=3.83e-9),
 }
+
+# (falls, rises) at every step, by the transfer above
+CROSSINGS = {"falls_twice": (2, 1), "falls_then_rises": (1, 1), "rises_once": (0, 1)}
 
 
 @pytest.mark.parametrize("planted", NO_CROSSING.values(), ids=NO_CROSSING.keys())
@@ -449,6 +485,22 @@ def test_gm_bench_refuses_an_output_off_mid_just_past_50_mV(tmp_path, end, past)
 def test_hand_calculation_refuses_a_loop_without_a_crossing():
     with pytest.raises(PlantedError):
         hand_step(NO_CROSSING["below_unity_at_0V"], 0)
+
+
+def test_transfer_meets_the_hand_calculation():
+    """Without the inductor, |T| is 1 at the hand unity-gain frequency, with the hand margin."""
+    for step in (0, MID_STEP, STEPS - 1):
+        gbw, margin, _, _ = hand_step(GENERIC, step)
+        unity = loop_gain(GENERIC, step, gbw * 1e6)
+        assert abs(unity) == pytest.approx(1.0, rel=1e-9)
+        assert 180 + math.degrees(cmath.phase(unity)) == pytest.approx(margin, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", CROSSINGS)
+def test_resonances_cross_unity_as_planted(name):
+    """falls_then_rises has exactly one fall at every step, so a deck that counted falls
+    alone would take its figures."""
+    assert {crossings(NO_CROSSING[name], step) for step in range(STEPS)} == {CROSSINGS[name]}
 
 
 def test_hand_calculation_refuses_the_inductor():

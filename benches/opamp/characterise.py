@@ -65,14 +65,19 @@ RUNS = (
     Run("gm", "gm", (), {**steps("gm_cc_mhz"), "gm_spread_pct": 1}),
     Run("step", "step", (), {"tau_ns": 1, "slew_vus": 1}),
     crossing_run("startup_10us"),
+    Run("offset", "offset", (), {"offset_sweep_uv": 1, "offset_follower_uv": 1}),
     Run("noise", "noise", (), {"vn_10k_nv": 1}),
+    Run("psrr", "psrr", (), {"psrr_vdd_1k_db": 1, "psrr_vss_1k_db": 1, "psrr_1k_db": 1}),
+    Run("cmrr", "cmrr", (), {"cmrr_db": 1}),
+    Run("swing", "swing", (), {"rail_gap_mv": 1}),
     crossing_run("dc"),
 )
 
 # Where each run goes: over the box at these passive settings, at every corner of
 # the configurations, or at the plot's corners only
-BOX_RUNS = {"loop": ("low", "high"), "noise": PASSIVES, "dc": PASSIVES}
-NAMED_RUNS = ("gm", "step", "startup_10us")
+BOX_RUNS = {"loop": ("low", "high"), "noise": PASSIVES, "dc": PASSIVES, "psrr": PASSIVES, "cmrr": PASSIVES,
+            "swing": PASSIVES}
+NAMED_RUNS = ("gm", "step", "startup_10us", "offset")
 PLOT_RUNS = ("loop",)
 
 # Files whose state names the run, beside the decks of RUNS
@@ -468,6 +473,9 @@ BOX_COLUMNS = (
     ("iq (uA)", "dc", "iq_ua"),
     ("Noise at 10 kHz (nV/rtHz)", "noise", "vn_10k_nv"),
     *LOOP_COLUMNS,
+    ("PSRR at 1 kHz (dB)", "psrr", "psrr_1k_db"),
+    ("CMRR at 100 Hz (dB)", "cmrr", "cmrr_db"),
+    ("Rail gap (mV)", "swing", "rail_gap_mv"),
 )
 NAMED_COLUMNS = (
     *LOOP_COLUMNS,
@@ -476,6 +484,7 @@ NAMED_COLUMNS = (
     ("Time constant (ns)", "step", "tau_ns"),
     ("Settling (us)", "startup_10us", "settle_us"),
     ("Currents (%)", "startup_10us", "current_pct"),
+    ("Offset at code 32 (uV)", "offset", "offset_sweep_uv"),
 )
 
 
@@ -544,13 +553,13 @@ def page(main, others, tasks, results, verdicts, plot, study_note, record, secon
         "",
         f"The box spans VDD {SUPPLIES[0]:g} V and {SUPPLIES[-1]:g} V, {TEMPERATURES[0]:g} °C and "
         f"{TEMPERATURES[-1]:g} °C, process tt, ss and ff, and the kit's resistors and capacitors both low, "
-        f"both typical or both high, which makes {box} extreme corners. The `dc` and `noise` benches run "
+        f"both typical or both high, which makes {box} extreme corners. The `dc`, `noise`, `psrr`, `cmrr` and `swing` benches run "
         f"at all of them, and the `loop` bench at the {loop_box} with both passives low or both high. "
         "Each process and passive setting is run from one base corner of the configurations, whose "
         f"supply and temperature `{at}` replaces, so that one `signoff sim` run makes its four box "
         "corners. The table of box corners names the base of each.",
         "",
-        "The `gm`, `step` and `startup` (with a 10 us ramp) benches run at every named corner, and the "
+        "The `gm`, `step`, `offset` and `startup` (with a 10 us ramp) benches run at every named corner, and the "
         f"`loop` bench also at {names(PLOT_CORNERS)} for the plot. The configuration includes "
         f"the locked limits and `{crossings.CONFIG}`, which brings the cell, the `dc` and `startup` "
         "benches and the crossing corners. It adds the other benches, each process at the other "

@@ -16,16 +16,18 @@
 *
 * The run is refused with an Error line when the output is more than 50 mV from
 * VDD/2 at any step, when T is not positive at the lowest frequency, or when |T|
-* does not fall through 1 exactly once. The unity-gain frequency and the phase
-* there are interpolated between points, linear in dB and phase against log
-* frequency.
+* does not cross 1 exactly once, falling. Crossings are counted both ways between
+* points, so a rise back above 1 after the fall, or a rise alone, is refused too.
+* The unity-gain frequency and the phase there are interpolated between points,
+* linear in dB and phase against log frequency.
 *
 * Printed for every step K from 0 to 36: gbw_mhz_K, pm_deg_K and dc_gain_db_K.
 * Then gbw_min_mhz, the least unity-gain frequency; gbw_spread_pct, the largest
 * deviation from the value at VDD/2 (step 18) in percent; pm_min_deg, the least
 * phase margin; dc_gain_db, the least loop gain at 1 mHz, which in a follower is
-* the open-loop DC gain. A step without a single crossing reads 0 MHz and 0 deg,
-* and the spread 100 %, so that its figures fail their rows besides the Error line.
+* the open-loop DC gain. A step without a single, falling crossing reads 0 MHz and
+* 0 deg, and the spread 100 %, so that its figures fail their rows besides the Error
+* line.
 
 .csparam supply = {vdd}
 
@@ -51,6 +53,7 @@ let gbw_mhz = vector(37) * 0
 let pm_deg = vector(37) * 0
 let dc_gain_db = vector(37)
 let falls = vector(37)
+let rises = vector(37)
 let start_deg = vector(37)
 
 * A control variable, not a vector, counts the steps, because every analysis
@@ -84,6 +87,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let phase = cph(loop) * 180 / pi
   let above = gain ge 0
   let fall = above[0, points - 2] * (1 - above[1, points - 1])
+  let rise = (1 - above[0, points - 2]) * above[1, points - 1]
   let low = gain[0, points - 2]
   let high = gain[1, points - 1]
   let share = low / (fall * (low - high) + 1 - fall)
@@ -92,11 +96,14 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let lag = phase[0, points - 2] + share * (phase[1, points - 1] - phase[0, points - 2])
   let first = vecmin(fall * vector(points - 1) + (1 - fall) * points)
   * The mean of 0s and 1s times their number comes back only near a whole number.
-  let count = mean(fall) * (points - 1)
-  let {$results}.falls[$step] = count
+  let fall_count = mean(fall) * (points - 1)
+  let rise_count = mean(rise) * (points - 1)
+  let {$results}.falls[$step] = fall_count
+  let {$results}.rises[$step] = rise_count
   let {$results}.start_deg[$step] = phase[0]
   let {$results}.dc_gain_db[$step] = gain[0]
-  if abs(count - 1) lt 0.5
+  * one fall and no rise
+  if abs(fall_count - 1) + rise_count lt 0.5
     let {$results}.gbw_mhz[$step] = crossing[first] / 1e6
     let {$results}.pm_deg[$step] = 180 + lag[first]
   end
@@ -116,10 +123,10 @@ let off_mid = vecmax(abs(out_v - supply / 2))
 if off_mid gt 0.05
   echo "Error: the output sits $&off_mid V from VDD/2 at some step"
 end
-let crossings_off = vecmax(abs(falls - 1))
+let crossings_off = vecmax(abs(falls - 1) + rises)
 let start_off = vecmax(abs(start_deg))
 if crossings_off gt 0.5
-  echo "Error: the loop gain does not fall through unity exactly once at some step"
+  echo "Error: the loop gain does not cross unity exactly once, falling, at some step"
 end
 if start_off gt 10
   echo "Error: the loop gain is $&start_off degrees from positive at 1 mHz at some step"

@@ -60,10 +60,11 @@ The subcircuit declares the ports in this order.
 
 Each bench is an ngspice deck under `benches/opamp/`. It instantiates `opamp` by
 name, takes the supply from `{vdd}` and prints its figures as `name = number`, and
-`signoff` supplies the models, the temperature and the cell. Every bench runs the
-op-amp as a follower into 5 pF in parallel with 15 kOhm to VDD/2, at trim code 32.
-The loop and gm benches step the input common mode over the whole range, and the
-others hold it at VDD/2.
+`signoff` supplies the models, the temperature and the cell. Every bench loads the
+op-amp's output with 5 pF in parallel with 15 kOhm to VDD/2 and runs at trim code 32,
+except the offset bench, whose code is a parameter. Most run the op-amp as a
+follower. The loop and gm benches step the input common mode over the whole range,
+the swing bench drives the input to either rail, and the others hold it at VDD/2.
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
@@ -74,6 +75,10 @@ others hold it at VDD/2.
 | `gm` | at each of 37 common-mode steps, an operating point and two AC points at 100 kHz | `gm_spread_pct`, and each step's `gm_cc_mhz_K` | none, printed by `make characterise` |
 | `noise` | noise analysis at 10 kHz | `vn_10k_nv` | `noise` |
 | `step` | transient of a 10 mV step at VDD/2, then a swing from 2/9 to 7/9 of VDD and back | `tau_ns`, `slew_vus` | `slew`, and `tau_ns` in the GBW cross-check |
+| `offset` | operating point of the follower, then a DC sweep of the open loop over 150 uV either side of the follower's input, in 10 uV steps | `offset_sweep_uv`, `offset_follower_uv` | none yet; the offset cross-check and the mismatch study |
+| `cmrr` | operating point with the loop closed at DC only, then two AC points at 100 Hz, on inp alone and on both inputs | `cmrr_db` | `cmrr` |
+| `psrr` | operating point of the follower, then AC points at 1 kHz on VDD and on the op-amp's VSS | `psrr_vdd_1k_db`, `psrr_vss_1k_db`, `psrr_1k_db` | `psrr` |
+| `swing` | operating points of the follower with the input at 0 V and at VDD | `rail_gap_mv` | `rail_gap` |
 
 The `dc` bench feeds the op-amp through a source of its own, `Viq`, so `iq_ua` leaves
 out the load current and the VDD/2 source.
@@ -96,6 +101,39 @@ transient begins with the op-amp running. VDD holds for 2 us, falls to 0.8 V in
 10 ns, about 5,400 points. The bench prints the same three `current_pct` shares at the
 end of the run, and `recover_us`, the time from VDD's return until all three currents
 are within 5 % of their operating-point values and stay there.
+
+The `offset` bench decodes its parameter `code` into the six trim bits, one DC source
+a bit. The follower's error, `offset_follower_uv`, is v(inn) - v(inp). A source in the
+feedback path holds the common-mode shift `vcm` - VDD/2, as on the loop bench, so the
+output stays at VDD/2 at any `vcm` and the load takes no current. The open-loop sweep
+then ties inn to `vcm` and finds the differential input at which the output crosses
+VDD/2, `offset_sweep_uv`. Both figures read the same operating point, so with an
+open-loop gain A the follower's error is minus the sweep's offset to within
+(Vout - VDD/2) / A. Each operating point of this op-amp takes a gmin stepping in
+ngspice, about 0.3 s, so the sweep is held to 31 points, and the deck interpolates
+linearly between them. A sweep that does not cross VDD/2 exactly once, rising, and a
+follower whose output sits more than 50 mV from VDD/2 fail the run with an `Error:`
+line, and the missing figure is not printed.
+
+The `cmrr` bench closes the loop through 1 GOhm and 1 F, a time constant of 1e9 s, so
+the output sits at the follower's operating point while the AC runs at 100 Hz see the
+open loop. The `psrr` bench reads the rejection in the closed-loop follower, where the
+output's ripple over the supply's is the supply gain over the open-loop gain. Its
+trim bits are tied to the op-amp's own rails, because the registers that drive them
+sit on the same supply. The `swing` bench reads the output with the input at either
+rail and prints the larger distance from the rail it is driven towards.
+
+The offset cross-check in `tests/test_offset.py` runs the offset bench on the schematic
+at tt and trim code 0, where the offset is several millivolts, and holds the
+follower's error within 50 uV of minus the sweep's offset, signed. A copy of the bench
+with `tests/faults/offset_follower_swapped.patch` applied reads the follower's error
+as Vin - Vout, and the check must refuse it. `tests/test_rejection.py` holds each of the
+other three benches against a second simulation at tt. The VDD rejection must agree
+within 1 dB with a transient of a 10 mV, 1 kHz sine on VDD. The CMRR must agree within
+3 dB with the change of the offset bench's follower error between `vcm` of VDD/2 -
+50 mV and VDD/2 + 50 mV, where the output stays at VDD/2 and so the open-loop gain
+drops out. The rail gap must agree within 5 mV with a DC sweep of the follower's input
+from 0 V to VDD.
 
 ## Loop gain
 
@@ -231,9 +269,10 @@ the crossing, and the bench reads 7 % below that estimate.
 `ss_hot_rc_low` (ss, 1.62 V, 85 °C, resistors and capacitors low, where the least
 phase margin fell on the first sizing, R5-3) and `ff_hot_low_rc_high` (ff, 1.62 V,
 85 °C, both high, where the least GBW and the largest noise fall today, R6-3), the
-`dc`, `startup`, `loop`, `gm`, `noise` and `step` benches, the project's `bias_op`
-and `gbw_flat` rows and four faults. `signoff` runs no bench that feeds no row, so the `gm` bench is listed for
-`signoff sim` and `make characterise` only. `signoff/opamp_crossings.toml` holds the
+`dc`, `startup`, `loop`, `gm`, `noise`, `step`, `offset`, `cmrr`, `psrr` and `swing`
+benches, the project's `bias_op` and `gbw_flat` rows and four faults. `signoff` runs no
+bench that feeds no row, so the `gm` and `offset` benches are listed for `signoff sim`
+and `make characterise` only. `signoff/opamp_crossings.toml` holds the
 same limits and cell, the `dc`, `startup` and `dip` benches and the six crossing
 corners below, and has no rows of its own. CI does not run it, and `make crossings`
 runs it at these six corners only. `signoff/opamp_characterise.toml` adds the other
@@ -462,6 +501,15 @@ corner of `make characterise` but the four at the other supply. The largest spre
 was 22.5 %, so the targets now give CCDA2 as 2:32, and `make sizing` keeps the search
 only for its table. On the resized netlist the largest spread over every corner is
 22.1 %, at ss, -40 °C and 1.62 V (section "Characterisation").
+
+## Mismatch at tt
+
+The untrimmed offset and the loop's figures over 40 mismatch samples with fixed seeds.
+The table, the histogram and the per-sample figures below are written by
+`benches/opamp/mismatch.py`.
+
+<!-- begin mismatch -->
+<!-- end mismatch -->
 
 ## The operating box
 
