@@ -100,8 +100,7 @@ def test_verdict_joins_the_ratio_and_the_reach():
 
 def write_run(folder, title, seed, lines):
     folder.mkdir(parents=True)
-    seed_line = f".option seed={seed}\n" if seed else ""
-    (folder / "run.sp").write_text(f"{title}\n.param MC_MM_SWITCH={1 if seed else 0}\n{seed_line}.temp 27\n")
+    (folder / "run.sp").write_text(f"{title}\n.param MC_MM_SWITCH={1 if seed else 0}\n.option seed={seed or 1}\n.temp 27\n")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -129,6 +128,14 @@ def test_nominal_run_is_read_alone(tmp_path):
     assert mismatch.read_nominal(tmp_path, mismatch.OFFSET, TT).figures["offset_sweep_uv"] == -5.0
 
 
+def test_nominal_run_with_mismatch_is_refused(tmp_path):
+    folder = tmp_path / "spec" / "offset" / "tt"
+    write_run(folder, "* run at tt, 1.8 V, 27 C", 0, offset_lines(-5.0))
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=1\n.option seed=1\n")
+    with pytest.raises(CrossingError):
+        mismatch.read_nominal(tmp_path, mismatch.OFFSET, TT)
+
+
 def test_nominal_beside_samples_is_refused(tmp_path):
     sample_folders(tmp_path, nominal=True)
     with pytest.raises(CrossingError):
@@ -143,11 +150,13 @@ def broken(base, case):
     elif case == "extra":
         write_run(base / "tt_sample_4", "* run at tt, 1.8 V, 27 C", 4, offset_lines(1.0))
     elif case == "other_corner":
-        (base / "tt_sample_2" / "run.sp").write_text("* run at ss, 1.62 V, 85 C\n.option seed=2\n")
+        (base / "tt_sample_2" / "run.sp").write_text("* run at ss, 1.62 V, 85 C\n.param MC_MM_SWITCH=1\n.option seed=2\n")
     elif case == "wrong_seed":
-        (base / "tt_sample_2" / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.option seed=7\n")
+        (base / "tt_sample_2" / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=1\n.option seed=7\n")
     elif case == "no_seed":
-        (base / "tt_sample_2" / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n")
+        (base / "tt_sample_2" / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=1\n")
+    elif case == "no_mismatch":
+        (base / "tt_sample_2" / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=0\n.option seed=2\n")
     elif case == "garbled":
         (base / "tt_sample_2" / "run.log").write_text("offset_sweep_uv = 1.2.3\noffset_follower_uv = 1\n")
     elif case == "missing_figure":
@@ -158,8 +167,8 @@ def broken(base, case):
         (base / "tt_sample_2" / "run.log").unlink()
 
 
-@pytest.mark.parametrize("case", ["missing", "extra", "other_corner", "wrong_seed", "no_seed", "garbled", "missing_figure",
-                                  "error_line", "no_log"])
+@pytest.mark.parametrize("case", ["missing", "extra", "other_corner", "wrong_seed", "no_seed", "no_mismatch", "garbled",
+                                  "missing_figure", "error_line", "no_log"])
 def test_broken_runs_are_refused(tmp_path, case):
     broken(sample_folders(tmp_path), case)
     with pytest.raises(CrossingError):
@@ -218,7 +227,7 @@ for name, seed in runs:
         "loop": ["gbw_min_mhz = %g" % (6.9 + 0.001 * seed), "gbw_spread_pct = %g" % (12 + 0.01 * seed), "pm_min_deg = 56.5",
                  "dc_gain_db = 67"],
     }}[bench]
-    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\\n" + (".option seed=%d\\n" % seed if seed else ""))
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\\n.param MC_MM_SWITCH=%d\\n.option seed=%d\\n" % (seed > 0, seed or 1))
     (folder / "run.log").write_text("\\n".join(lines) + "\\n")
 """
 

@@ -141,6 +141,7 @@ def prediction(path=SIZING, corner=CORNER):
 # Reading the runs
 
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.I | re.M)
+SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)\s*$", re.I | re.M)
 
 
 def corner_title(corner):
@@ -148,7 +149,9 @@ def corner_title(corner):
 
 
 def read_run(folder, bench, title, seed):
-    """The figures of one run folder, after checking its title and its seed (none for the nominal run)."""
+    """The figures of one run folder, after checking its title, its mismatch switch
+    and, for a sample, its seed. Seed 0 is the run without mismatch, whose deck keeps
+    signoff's seed line but switches mismatch off."""
     try:
         deck = (folder / "run.sp").read_text()
         log = (folder / "run.log").read_text()
@@ -157,9 +160,13 @@ def read_run(folder, bench, title, seed):
     first = deck.splitlines()[0].strip() if deck else ""
     if first != title:
         raise CrossingError(f"{folder.name}: the deck ran at {first!r}, not {title!r}")
+    switches = sorted(set(SWITCH.findall(deck)))
+    if switches != ["1" if seed else "0"]:
+        raise CrossingError(f"{folder.name}: the deck sets MC_MM_SWITCH to {', '.join(switches) or 'nothing'}, "
+                            f"not {'1' if seed else '0'}")
     seeds = [int(found) for found in SEED.findall(deck)]
-    if seeds != ([seed] if seed else []):
-        raise CrossingError(f"{folder.name}: the deck sets seed {seeds or 'none'}, not {seed or 'none'}")
+    if seed and seeds != [seed]:
+        raise CrossingError(f"{folder.name}: the deck sets seed {seeds or 'none'}, not {seed}")
     try:
         figures = read_figures(log, bench.counts)
     except CrossingError as error:

@@ -262,6 +262,36 @@ at ωu sin(PM). With the 61.9° that the loop bench gives at step 18, that puts 
 crossing at 0.88 of 1 / (2π τ), or 7.65 MHz. The op-amp has more than one pole above
 the crossing, and the bench reads 7 % below that estimate.
 
+## Offset, rejection and swing
+
+The CI sign-off on a clean clone of commit 9cb80fe gave these figures on the schematic.
+The offset bench feeds no row of the sign-off, so its column comes from `make
+characterise` on the same commit (section "Characterisation"), at trim code 32.
+
+| Corner | CMRR at 100 Hz (dB) | VDD rejection at 1 kHz (dB) | VSS rejection at 1 kHz (dB) | Rail gap (mV) |
+|---|---|---|---|---|
+| `tt` | 116.4 | 60.5 | 61.2 | 10.8 |
+| `ss_hot` | 96.2 | 56.1 | 56.8 | 13.9 |
+| `ff_cold` | 93.4 | 66.4 | 67.0 | 8.4 |
+| `ss_cold_rc_high` | 82.9 | 59.8 | 59.7 | 10.7 |
+| `ff_hot_rc_low` | 83.8 | 60.9 | 63.4 | 12.3 |
+| `ss_hot_rc_low` | 89.7 | 53.9 | 54.5 | 13.9 |
+| `ff_hot_low_rc_high` | 89.2 | 61.2 | 63.9 | 11.5 |
+
+The `cmrr` row (at least 70 dB) and the `rail_gap` row (at most 100 mV) are met at every
+CI corner. The `psrr` row (at least 60 dB) is missed at `ss_hot`, `ss_cold_rc_high` and
+`ss_hot_rc_low`, the least being 53.9 dB. The VDD side is the weaker one at every
+corner but `ss_cold_rc_high`, and it is weakest hot at ss. The row is a stretch row,
+so it gates nothing, and its miss stands in `signoff/pending`.
+
+On the working tree that became commit 9cb80fe, the cross-checks of `make test` at tt
+gave these pairs. At trim code 0 the sweep's offset was -7766.8 uV and the follower's
+error +7764.5 uV, 2.4 uV apart against the 50 uV window. The planted copy that reads
+Vin - Vout put the two 15.5 mV apart. The VDD rejection was 60.49 dB from the ripple
+transient and 60.49 dB from the AC bench. The CMRR was 116.5 dB from the offset bench's
+follower error at 0.85 V and 0.95 V and 116.4 dB from the AC bench, and the rail gap
+10.81 mV from the input sweep and from the swing bench.
+
 ## Sign-off configurations
 
 `signoff/opamp.toml` is the one that CI runs. It holds the locked limits of
@@ -367,11 +397,11 @@ resistors the crossing itself now misses the row.
 
 `make characterise` runs `benches/opamp/characterise.py`, which simulates the op-amp's schematic over the specification's operating box and at the named corners of `signoff/opamp_characterise.toml`, judges every row that its benches feed, and writes this section and its plot.
 
-The box spans VDD 1.62 V and 1.98 V, -40 °C and 85 °C, process tt, ss and ff, and the kit's resistors and capacitors both low, both typical or both high, which makes 36 extreme corners. The `dc` and `noise` benches run at all of them, and the `loop` bench at the 24 with both passives low or both high. Each process and passive setting is run from one base corner of the configurations, whose supply and temperature `--at vdd=1.62,1.98 --at temp=-40,85` replaces, so that one `signoff sim` run makes its four box corners. The table of box corners names the base of each.
+The box spans VDD 1.62 V and 1.98 V, -40 °C and 85 °C, process tt, ss and ff, and the kit's resistors and capacitors both low, both typical or both high, which makes 36 extreme corners. The `dc`, `noise`, `psrr`, `cmrr` and `swing` benches run at all of them, and the `loop` bench at the 24 with both passives low or both high. Each process and passive setting is run from one base corner of the configurations, whose supply and temperature `--at vdd=1.62,1.98 --at temp=-40,85` replaces, so that one `signoff sim` run makes its four box corners. The table of box corners names the base of each.
 
-The `gm`, `step` and `startup` (with a 10 us ramp) benches run at every named corner, and the `loop` bench also at `tt`, `ss_hot` and `ff_cold` for the plot. The configuration includes the locked limits and `signoff/opamp_crossings.toml`, which brings the cell, the `dc` and `startup` benches and the crossing corners. It adds the other benches, each process at the other supply, and the base corners that the box lacked. The locked and the configuration's own corners are `tt_low`, `tt`, `tt_rc_low`, `tt_rc_high`, `tt_high`, `ss_hot`, `ss_cold_rc_high`, `ss_hot_high`, `ff_cold_low`, `ff_cold` and `ff_hot_rc_low`, and the crossing corners `ss_cold_low`, `ff_hot_low`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_low` and `ff_cold_rc_high` follow them.
+The `gm`, `step`, `offset` and `startup` (with a 10 us ramp) benches run at every named corner, and the `loop` bench also at `tt`, `ss_hot` and `ff_cold` for the plot. The configuration includes the locked limits and `signoff/opamp_crossings.toml`, which brings the cell, the `dc` and `startup` benches and the crossing corners. It adds the other benches, each process at the other supply, and the base corners that the box lacked. The locked and the configuration's own corners are `tt_low`, `tt`, `tt_rc_low`, `tt_rc_high`, `tt_high`, `ss_hot`, `ss_cold_rc_high`, `ss_hot_high`, `ff_cold_low`, `ff_cold` and `ff_hot_rc_low`, and the crossing corners `ss_cold_low`, `ff_hot_low`, `ss_hot_rc_low`, `ss_hot_rc_high`, `ff_cold_rc_low` and `ff_cold_rc_high` follow them.
 
-That is 78 `signoff sim` runs making 150 simulations, 3 at a time with one ngspice thread each, in `build/characterise/CORNER/RUN` for the named corners and `build/characterise/box/BASE/RUN` for the box.
+That is 122 `signoff sim` runs making 275 simulations, 3 at a time with one ngspice thread each, in `build/characterise/CORNER/RUN` for the named corners and `build/characterise/box/BASE/RUN` for the box.
 
 A run that fails, a figure that is missing or a line that cannot be read fails the command and leaves this section alone. So does a box run whose folders or decks are not at the corners asked for, and a run whose exit disagrees with our own judgement of the locked rows. A binding row that is missed is written into the table, and the command then fails.
 
@@ -389,7 +419,10 @@ The worst value of a row is the one with the least room to its nearer bound, ove
 | `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
 | `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_hot_rc_high`, NMOS tail | met |
 | `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 54.39 dB | ff, 1.62 V, 85 °C, R and C low | missed (stretch) |
+| `rail_gap` | stretch | `swing.rail_gap_mv` | at most 100 mV | 13.95 mV | ss, 1.62 V, 85 °C, R and C low | met (stretch) |
 | `slew` | stretch | `step.slew_vus` | at least 5 V/us | 4.619 V/us | `ff_cold_rc_high` | missed (stretch) |
+| `cmrr` | stretch | `cmrr.cmrr_db` | at least 70 dB | 79.02 dB | ss, 1.62 V, -40 °C, R and C low | met (stretch) |
+| `psrr` | stretch | `psrr.psrr_1k_db` | at least 60 dB | 53.89 dB | ss, 1.62 V, 85 °C, R and C low | missed (stretch) |
 | `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 1.67 to 3.519 uA | 2.087 uA | `ss_cold_rc_high` | met |
 | `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 19.88 % | ss, 1.62 V, -40 °C, R and C high | met |
 
@@ -397,68 +430,68 @@ The worst value of a row is the one with the least room to its nearer bound, ove
 
 The loop bench is not run with typical resistors and capacitors, so those rows have no loop figures.
 
-| Corner | Run from | iq (uA) | Noise at 10 kHz (nV/rtHz) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 174.7 | 19.17 | 8.582 | 14.31 | 54.91 | 68.23 |
-| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 210.3 | 25.53 | 7.444 | 13.03 | 53.66 | 58.66 |
-| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 201 | 18.97 | 9.275 | 13.02 | 55.6 | 71.95 |
-| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 232.4 | 25.67 | 7.886 | 11.92 | 54.18 | 60.87 |
-| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 156 | 19.87 |  |  |  |  |
-| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 188.4 | 26.47 |  |  |  |  |
-| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 180.1 | 19.58 |  |  |  |  |
-| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 208.7 | 26.43 |  |  |  |  |
-| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 140.9 | 20.57 | 6.15 | 17.82 | 59.17 | 70.6 |
-| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 170.8 | 27.38 | 5.406 | 11.8 | 58.61 | 60.29 |
-| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 163.1 | 20.2 | 6.642 | 17.4 | 59.54 | 74.57 |
-| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 189.7 | 27.18 | 5.718 | 10.84 | 58.64 | 62.62 |
-| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 172.1 | 19.13 | 8.573 | 14.72 | 54.82 | 69.04 |
-| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 208.2 | 25.01 | 7.474 | 13.76 | 53.66 | 61.45 |
-| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.2 | 18.87 | 9.283 | 13.8 | 55.26 | 72.98 |
-| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 230.4 | 25.07 | 7.919 | 12.55 | 54.06 | 63.74 |
-| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 153.4 | 19.87 |  |  |  |  |
-| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 186 | 26 |  |  |  |  |
-| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 178 | 19.52 |  |  |  |  |
-| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 206.2 | 25.9 |  |  |  |  |
-| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 138.3 | 20.59 | 6.134 | 19.88 | 58.99 | 71.4 |
-| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 168.1 | 26.97 | 5.414 | 12.44 | 58.54 | 64.14 |
-| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 160.9 | 20.18 | 6.639 | 19.22 | 59.64 | 75.59 |
-| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 186.9 | 26.74 | 5.731 | 11.41 | 58.77 | 66.65 |
-| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 177.3 | 19.35 | 8.579 | 13.56 | 54.98 | 67.15 |
-| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 216.8 | 26.16 | 6.913 | 18.54 | 53.6 | 54.39 |
-| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 203.4 | 19.2 | 9.26 | 12.21 | 55.45 | 70.65 |
-| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 239.4 | 26.34 | 7.202 | 18.99 | 53.86 | 56.59 |
-| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 158.6 | 20.01 |  |  |  |  |
-| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 195.2 | 27.06 |  |  |  |  |
-| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 182.6 | 19.74 |  |  |  |  |
-| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 216.2 | 27.02 |  |  |  |  |
-| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 143.6 | 20.66 | 6.16 | 15.59 | 59.34 | 69.42 |
-| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 177.9 | 27.9 | 5.173 | 15.27 | 58.51 | 54.48 |
-| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 165.8 | 20.32 | 6.641 | 15.15 | 59.74 | 73.14 |
-| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 197.4 | 27.69 | 5.334 | 16.57 | 58.9 | 56.71 |
+| Corner | Run from | iq (uA) | Noise at 10 kHz (nV/rtHz) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | PSRR at 1 kHz (dB) | CMRR at 100 Hz (dB) | Rail gap (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 174.7 | 19.17 | 8.582 | 14.31 | 54.91 | 68.23 | 56.53 | 90.06 | 9.467 |
+| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 210.3 | 25.53 | 7.444 | 13.03 | 53.66 | 58.66 | 54.22 | 84.79 | 12.62 |
+| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 201 | 18.97 | 9.275 | 13.02 | 55.6 | 71.95 | 63.02 | 96.89 | 9.484 |
+| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 232.4 | 25.67 | 7.886 | 11.92 | 54.18 | 60.87 | 59.48 | 87.76 | 12.13 |
+| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 156 | 19.87 |  |  |  |  | 58.49 | 89.8 | 9.441 |
+| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 188.4 | 26.47 |  |  |  |  | 56.72 | 89.77 | 12.56 |
+| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 180.1 | 19.58 |  |  |  |  | 65.24 | 93.11 | 9.475 |
+| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 208.7 | 26.43 |  |  |  |  | 62.55 | 94.28 | 12.1 |
+| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 140.9 | 20.57 | 6.15 | 17.82 | 59.17 | 70.6 | 60.04 | 89.55 | 9.419 |
+| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 170.8 | 27.38 | 5.406 | 11.8 | 58.61 | 60.29 | 58.86 | 95.71 | 12.51 |
+| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 163.1 | 20.2 | 6.642 | 17.4 | 59.54 | 74.57 | 66.9 | 91.24 | 9.469 |
+| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 189.7 | 27.18 | 5.718 | 10.84 | 58.64 | 62.62 | 65.1 | 105.6 | 12.08 |
+| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 172.1 | 19.13 | 8.573 | 14.72 | 54.82 | 69.04 | 56.43 | 79.02 | 10.8 |
+| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 208.2 | 25.01 | 7.474 | 13.76 | 53.66 | 61.45 | 53.89 | 89.75 | 13.95 |
+| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.2 | 18.87 | 9.283 | 13.8 | 55.26 | 72.98 | 62.43 | 94.32 | 10.89 |
+| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 230.4 | 25.07 | 7.919 | 12.55 | 54.06 | 63.74 | 58.93 | 92.23 | 13.5 |
+| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 153.4 | 19.87 |  |  |  |  | 58.24 | 81.25 | 10.77 |
+| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 186 | 26 |  |  |  |  | 56.15 | 96.18 | 13.88 |
+| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 178 | 19.52 |  |  |  |  | 64.42 | 92.56 | 10.88 |
+| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 206.2 | 25.9 |  |  |  |  | 61.59 | 100.7 | 13.47 |
+| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 138.3 | 20.59 | 6.134 | 19.88 | 58.99 | 71.4 | 59.66 | 82.87 | 10.75 |
+| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 168.1 | 26.97 | 5.414 | 12.44 | 58.54 | 64.14 | 58.03 | 106 | 13.83 |
+| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 160.9 | 20.18 | 6.639 | 19.22 | 59.64 | 75.59 | 65.89 | 91.49 | 10.88 |
+| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 186.9 | 26.74 | 5.731 | 11.41 | 58.77 | 66.65 | 63.72 | 123.4 | 13.44 |
+| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 177.3 | 19.35 | 8.579 | 13.56 | 54.98 | 67.15 | 56.81 | 101.5 | 8.477 |
+| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 216.8 | 26.16 | 6.913 | 18.54 | 53.6 | 54.39 | 55.28 | 80.61 | 11.59 |
+| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 203.4 | 19.2 | 9.26 | 12.21 | 55.45 | 70.65 | 63.77 | 100.2 | 8.393 |
+| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 239.4 | 26.34 | 7.202 | 18.99 | 53.86 | 56.59 | 60.91 | 83.75 | 12.28 |
+| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 158.6 | 20.01 |  |  |  |  | 58.97 | 94.82 | 8.453 |
+| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 195.2 | 27.06 |  |  |  |  | 58.37 | 84.74 | 11.54 |
+| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 182.6 | 19.74 |  |  |  |  | 66.35 | 93.41 | 8.384 |
+| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 216.2 | 27.02 |  |  |  |  | 65 | 89.11 | 11.27 |
+| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 143.6 | 20.66 | 6.16 | 15.59 | 59.34 | 69.42 | 60.69 | 92.15 | 8.432 |
+| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 177.9 | 27.9 | 5.173 | 15.27 | 58.51 | 54.48 | 61.23 | 89.23 | 11.49 |
+| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 165.8 | 20.32 | 6.641 | 15.15 | 59.74 | 73.14 | 68.3 | 90.72 | 8.377 |
+| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 197.4 | 27.69 | 5.334 | 16.57 | 58.9 | 56.71 | 68.91 | 96.31 | 10.99 |
 
 ### Named corners
 
 A cell with two numbers gives the least and the greatest of the values printed at that corner. The currents are the bias current and both pair tails at the end of the 10 us ramp, as a share of their operating-point values. The loop figures stand at the plot's corners only.
 
-| Corner | Process, VDD, temperature, passives | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 7.88 | 6.405 | 16.69 | 0 | 100 |
-| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.947 | 12.2 | 56.79 | 67.22 | 7.501 | 6.24 | 16.21 | 0 | 100 |
-| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.02 | 8.271 | 12.99 | 0 | 100 |
-| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 9.761 | 4.859 | 19.89 | 0 | 100 |
-| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 7.376 | 6.103 | 15.77 | 0 | 100 |
-| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 6.337 | 13.1 | 56.2 | 62.97 | 7.929 | 6.921 | 17.44 | 0 | 100 |
-| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 16.87 | 4.837 | 18.97 | 0 | 100 |
-| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 7.372 | 6.41 | 16.59 | 0 | 100 |
-| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 9.853 | 5.902 | 15.7 | 0 | 100 |
-| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 7.805 | 12.99 | 57.91 | 72.09 | 8.946 | 5.873 | 14.69 | 0 | 100 |
-| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 21.72 | 8.517 | 13.63 | 0 | 100 |
-| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 14.38 | 6.272 | 15.38 | 0 | 100 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 19.62 | 6.454 | 17.81 | 0 | 100 |
-| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.961 | 9.389 | 13.96 | 0 | 100 |
-| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 9.955 | 5.298 | 21.41 | 0 | 100 |
-| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 8.669 | 7.672 | 11.78 | 0 | 100 |
-| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 11.04 | 4.619 | 18.02 | 0 | 100 |
+| Corner | Process, VDD, temperature, passives | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) | Offset at code 32 (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 7.88 | 6.405 | 16.69 | 0 | 100 | -1454 |
+| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.947 | 12.2 | 56.79 | 67.22 | 7.501 | 6.24 | 16.21 | 0 | 100 | -1650 |
+| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.02 | 8.271 | 12.99 | 0 | 100 | -1939 |
+| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 9.761 | 4.859 | 19.89 | 0 | 100 | -1448 |
+| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 7.376 | 6.103 | 15.77 | 0 | 100 | -1787 |
+| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 6.337 | 13.1 | 56.2 | 62.97 | 7.929 | 6.921 | 17.44 | 0 | 100 | -1537 |
+| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 16.87 | 4.837 | 18.97 | 0 | 100 | -545.9 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 7.372 | 6.41 | 16.59 | 0 | 100 | -1937 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 9.853 | 5.902 | 15.7 | 0 | 100 | -1272 |
+| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 7.805 | 12.99 | 57.91 | 72.09 | 8.946 | 5.873 | 14.69 | 0 | 100 | -1538 |
+| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 21.72 | 8.517 | 13.63 | 0 | 100 | -3883 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 14.38 | 6.272 | 15.38 | 0 | 100 | -598.7 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 19.62 | 6.454 | 17.81 | 0 | 100 | -3068 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.961 | 9.389 | 13.96 | 0 | 100 | -1770 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 9.955 | 5.298 | 21.41 | 0 | 100 | -1365 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 8.669 | 7.672 | 11.78 | 0 | 100 | -1820 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 11.04 | 4.619 | 18.02 | 0 | 100 | -1347 |
 
 ### Gm and GBW against input common mode
 
@@ -466,7 +499,7 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The study's plain input stage is not plotted, because no `--study` folder was given.
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on commit c93e807df6e4 (sha256 of the files read: 7164c50f6fbaa3fc). The 78 runs took 814 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on commit 9cb80fe8a87c (sha256 of the files read: 6ab4668606e4ccd9). The 122 runs took 814 s, 3 at a time.
 <!-- end characterise -->
 
 ### Misses at the crossings on the first sizing
