@@ -151,10 +151,13 @@ def corner_title(corner):
 def read_run(folder, bench, title, seed):
     """The figures of one run folder, after checking its title, its mismatch switch
     and, for a sample, its seed. Seed 0 is the run without mismatch, whose deck keeps
-    signoff's seed line but switches mismatch off."""
+    signoff's seed line but switches mismatch off. A bench's post script prints its
+    figures into post.log, which is read after run.log."""
     try:
         deck = (folder / "run.sp").read_text()
         log = (folder / "run.log").read_text()
+        if (folder / "post.log").is_file():
+            log += (folder / "post.log").read_text()
     except OSError as error:
         raise CrossingError(f"{folder.name}: {error}") from error
     first = deck.splitlines()[0].strip() if deck else ""
