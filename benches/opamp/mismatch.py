@@ -323,7 +323,7 @@ def sample_table(offsets, loops):
 def page(verdict, loop_nominal, loop_samples, offset_samples, record, seconds, plot):
     return [
         "",
-        f"`make characterise` runs `benches/opamp/mismatch.py` after the corners. It simulates the offset and loop "
+        f"`make mismatch` runs `benches/opamp/mismatch.py`, and `make characterise` runs it after the corners. It simulates the offset and loop "
         f"benches on the schematic at tt over {SAMPLES} mismatch samples with the fixed seeds 1 to {SAMPLES}, at trim "
         "code 32, and holds the spread of the untrimmed offset against the sizing's σ(Vos). A measured σ outside "
         f"{RATIO_BOUNDS[0]} to {RATIO_BOUNDS[1]} of the prediction fails the run, and so does any sample whose offset is "
@@ -345,7 +345,7 @@ def page(verdict, loop_nominal, loop_samples, offset_samples, record, seconds, p
         "",
         f"Every figure in this section comes from `signoff sim {CONFIG} BENCH --corner {CORNER} --schematic "
         f"--samples {SAMPLES}` with BENCH `offset` and `loop`, and the same without `--samples` for the figures "
-        f"without mismatch, run by `make characterise` on {record}. The four runs took {seconds:.0f} s.",
+        f"without mismatch, run by `make mismatch` on {record}. The four runs took {seconds:.0f} s.",
     ]
 
 
@@ -401,7 +401,7 @@ def main(argv=None):
         seconds = time.monotonic() - start
         check_unchanged(before, paths)
         verdict = judge(offset_nominal, offsets, predicted_sigma, reach)
-        caption = f"make characterise, signoff sim {CONFIG} offset --corner {CORNER} --schematic --samples {SAMPLES}, on {record}"
+        caption = f"make mismatch, signoff sim {CONFIG} offset --corner {CORNER} --schematic --samples {SAMPLES}, on {record}"
         histogram(verdict, offsets, options.plot, caption)
         link = os.path.relpath(options.plot, options.doc.parent)
         write_block(options.doc, page(verdict, loop_nominal, loops, offsets, record, seconds, link), BEGIN, END)

@@ -267,22 +267,28 @@ the crossing, and the bench reads 7 % below that estimate.
 The CI sign-off on a clean clone of commit 9cb80fe gave these figures on the schematic.
 The offset bench feeds no row of the sign-off, so its column comes from `make
 characterise` on the same commit (section "Characterisation"), at trim code 32.
+`ff_hot_low_rc_high` is not among the characterisation's corners.
 
-| Corner | CMRR at 100 Hz (dB) | VDD rejection at 1 kHz (dB) | VSS rejection at 1 kHz (dB) | Rail gap (mV) |
-|---|---|---|---|---|
-| `tt` | 116.4 | 60.5 | 61.2 | 10.8 |
-| `ss_hot` | 96.2 | 56.1 | 56.8 | 13.9 |
-| `ff_cold` | 93.4 | 66.4 | 67.0 | 8.4 |
-| `ss_cold_rc_high` | 82.9 | 59.8 | 59.7 | 10.7 |
-| `ff_hot_rc_low` | 83.8 | 60.9 | 63.4 | 12.3 |
-| `ss_hot_rc_low` | 89.7 | 53.9 | 54.5 | 13.9 |
-| `ff_hot_low_rc_high` | 89.2 | 61.2 | 63.9 | 11.5 |
+| Corner | CMRR at 100 Hz (dB) | VDD rejection at 1 kHz (dB) | VSS rejection at 1 kHz (dB) | Rail gap (mV) | Offset at code 32 (uV) |
+|---|---|---|---|---|---|
+| `tt` | 116.4 | 60.5 | 61.2 | 10.8 | -1650 |
+| `ss_hot` | 96.2 | 56.1 | 56.8 | 13.9 | -1537 |
+| `ff_cold` | 93.4 | 66.4 | 67.0 | 8.4 | -1538 |
+| `ss_cold_rc_high` | 82.9 | 59.8 | 59.7 | 10.7 | -546 |
+| `ff_hot_rc_low` | 83.8 | 60.9 | 63.4 | 12.3 | -3883 |
+| `ss_hot_rc_low` | 89.7 | 53.9 | 54.5 | 13.9 | -1770 |
+| `ff_hot_low_rc_high` | 89.2 | 61.2 | 63.9 | 11.5 | not run |
 
 The `cmrr` row (at least 70 dB) and the `rail_gap` row (at most 100 mV) are met at every
 CI corner. The `psrr` row (at least 60 dB) is missed at `ss_hot`, `ss_cold_rc_high` and
 `ss_hot_rc_low`, the least being 53.9 dB. The VDD side is the weaker one at every
 corner but `ss_cold_rc_high`, and it is weakest hot at ss. The row is a stretch row,
 so it gates nothing, and its miss stands in `signoff/pending`.
+
+The schematic's offset at code 32 is negative at every named corner of the
+characterisation, from -0.55 mV at `ss_cold_rc_high` to -3.88 mV at `ff_hot_rc_low`.
+It is a systematic offset, since the schematic has no mismatch, and it takes its share
+of the trim range before any sample's own offset does.
 
 On the working tree that became commit 9cb80fe, the cross-checks of `make test` at tt
 gave these pairs. At trim code 0 the sweep's offset was -7766.8 uV and the follower's
@@ -542,6 +548,79 @@ The table, the histogram and the per-sample figures below are written by
 `benches/opamp/mismatch.py`.
 
 <!-- begin mismatch -->
+
+`make mismatch` runs `benches/opamp/mismatch.py`, and `make characterise` runs it after the corners. It simulates the offset and loop benches on the schematic at tt over 40 mismatch samples with the fixed seeds 1 to 40, at trim code 32, and holds the spread of the untrimmed offset against the sizing's σ(Vos). A measured σ outside 0.7 to 1.4 of the prediction fails the run, and so does any sample whose offset is past the trim reach that the sizing predicts at tt.
+
+| Figure | Value |
+|---|---|
+| Offset without mismatch | -1650 uV |
+| Mean over the samples | -1456 uV |
+| σ over the samples | 955 uV |
+| σ(Vos) of the sizing | 1082 uV |
+| Ratio, held to 0.7 to 1.4 | 0.882 |
+| Largest offset | -3326 uV (sample 12) |
+| Trim reach of the sizing | ±6344 uV |
+| Samples past the reach | none |
+
+![Untrimmed offset over 40 samples](opamp/offset_samples.png)
+
+The same samples on the loop bench give the spread of the loop's figures under mismatch.
+
+| Figure | Without mismatch | Mean | σ | Least (sample) | Largest (sample) |
+|---|---|---|---|---|---|
+| least GBW (MHz) | 6.95 | 6.95 | 0.127 | 6.79 (24) | 7.36 (21) |
+| GBW spread (%) | 12.2 | 12.2 | 0.678 | 10.6 (21) | 13.9 (4) |
+| least phase margin (deg) | 56.8 | 56.8 | 0.289 | 56.2 (26) | 57.3 (29) |
+| least DC gain (dB) | 67.2 | 67.5 | 0.949 | 64.7 (26) | 69.4 (21) |
+
+<details><summary>Each sample</summary>
+
+| Sample | Offset (uV) | Least GBW (MHz) | GBW spread (%) | Least PM (deg) |
+|---|---|---|---|---|
+| 1 | -1496 | 7.028 | 11.50 | 56.99 |
+| 2 | -977 | 6.911 | 12.51 | 56.50 |
+| 3 | -1132 | 7.060 | 12.36 | 56.83 |
+| 4 | -1251 | 6.798 | 13.94 | 57.28 |
+| 5 | -1511 | 6.838 | 12.08 | 56.82 |
+| 6 | -2044 | 6.976 | 13.26 | 56.41 |
+| 7 | -2119 | 7.137 | 11.68 | 57.18 |
+| 8 | 1143 | 6.896 | 12.83 | 56.88 |
+| 9 | -716 | 6.890 | 12.64 | 56.99 |
+| 10 | -1900 | 6.922 | 12.27 | 57.12 |
+| 11 | -2623 | 7.120 | 12.70 | 56.20 |
+| 12 | -3326 | 6.854 | 10.99 | 56.93 |
+| 13 | -2866 | 6.856 | 12.54 | 56.63 |
+| 14 | -2092 | 6.809 | 13.48 | 56.85 |
+| 15 | -1520 | 6.854 | 12.13 | 56.59 |
+| 16 | -1193 | 7.073 | 11.92 | 56.97 |
+| 17 | -2118 | 6.868 | 12.82 | 56.61 |
+| 18 | -2454 | 7.044 | 11.73 | 56.90 |
+| 19 | -1170 | 7.174 | 11.47 | 56.30 |
+| 20 | -835 | 7.044 | 12.04 | 56.74 |
+| 21 | -1074 | 7.360 | 10.57 | 57.23 |
+| 22 | 82 | 7.031 | 11.21 | 56.67 |
+| 23 | -1041 | 6.999 | 11.74 | 56.78 |
+| 24 | -2260 | 6.785 | 11.26 | 56.69 |
+| 25 | -2839 | 6.983 | 12.15 | 56.85 |
+| 26 | -2551 | 7.022 | 11.71 | 56.20 |
+| 27 | -772 | 7.046 | 12.04 | 56.46 |
+| 28 | -834 | 6.938 | 12.37 | 56.98 |
+| 29 | -1248 | 6.847 | 12.78 | 57.33 |
+| 30 | -207 | 6.868 | 12.73 | 56.67 |
+| 31 | -2628 | 6.818 | 12.24 | 56.65 |
+| 32 | -2389 | 6.796 | 13.14 | 56.97 |
+| 33 | 258 | 6.821 | 11.74 | 57.18 |
+| 34 | -153 | 6.931 | 12.19 | 57.03 |
+| 35 | -1743 | 6.841 | 12.36 | 56.92 |
+| 36 | -1552 | 6.829 | 12.77 | 57.09 |
+| 37 | -1861 | 7.030 | 12.16 | 56.97 |
+| 38 | -1965 | 6.944 | 12.51 | 57.12 |
+| 39 | -617 | 7.088 | 12.05 | 57.24 |
+| 40 | -650 | 6.820 | 12.82 | 56.62 |
+
+</details>
+
+Every figure in this section comes from `signoff sim signoff/opamp_characterise.toml BENCH --corner tt --schematic --samples 40` with BENCH `offset` and `loop`, and the same without `--samples` for the figures without mismatch, run by `make mismatch` on commit 6c56323ea10a (sha256 of the files read: 785bc0989cf074aa). The four runs took 742 s.
 <!-- end mismatch -->
 
 ## The operating box
