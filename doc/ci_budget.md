@@ -117,6 +117,28 @@ over the 81 corners of the box, `make characterise` 13 min 35 s for 78 `signoff 
 runs holding 150 simulations, three at a time, and `make supply` 2 min 52 s for 49
 runs.
 
+## Offset, rejection and swing benches
+
+Step 3c added the `offset`, `cmrr`, `psrr` and `swing` benches. The sign-off runs the
+three that feed rows, `cmrr`, `psrr` and `swing`, at the seven corners, 21 runs of a
+few seconds each, and runs no fault on them. The offset bench feeds no row. In
+`make test` the offset cross-check, the three second simulations and the planted
+benches add 47 s on two cores, most of it the ripple transient. The whole of
+`.ci/run` on a clean clone of commit 9cb80fe took 17 min 21 s with an empty HOME,
+pinned to two cores (`taskset -c 0,1`). Its pytest took 3 min 44 s for 1,078 tests,
+the op-amp's spec check 228 s and its four faults 530 s. The spread against the
+earlier 20 min 23 s comes from the load of the machine's other cores, which ran
+`make characterise` at the same time in both runs.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Tests | pytest within `make test` in `.ci/run` | 3 min 44 s | 5 min |
+| Op-amp's sign-off, spec and faults | `signoff run signoff/opamp.toml` in `.ci/run` | 228 s and 530 s | 30 min |
+| Whole CI on a clean clone, empty HOME | `taskset -c 0,1 bash .ci/run` | 17 min 21 s | 60 min |
+
+`make mismatch` took 742 s for its four runs, 82 ngspice runs three at a time, and
+`make characterise` 814 s for 122 `signoff sim` runs holding 275 simulations.
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |
@@ -128,10 +150,13 @@ runs.
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
 | `tests/test_opamp_netlist.py` | 12 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 9 codes |
-| `signoff/opamp.toml` | 84 | the dc, loop, noise and step benches at seven corners (28), the startup bench at seven corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (21), the start-up fault, which reruns startup_currents alone (14), and the three faults on the loop bench, each at seven corners (21); the gm bench feeds no row and does not run |
+| `signoff/opamp.toml` | 105 | the dc, loop, noise, step, cmrr, psrr and swing benches at seven corners (49), the startup bench at seven corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (21), the start-up fault, which reruns startup_currents alone (14), and the three faults on the loop bench, each at seven corners (21); the gm bench feeds no row and does not run |
 | `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
-| `tests/test_loop_bench.py` | 37 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
+| `tests/test_loop_bench.py` | 39 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
 | `tests/test_noise_step.py` | 17 | the noise, step and loop benches and the loop bench's planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
+| `tests/test_offset.py` | 17 | the offset bench and its swapped-sense copy on the schematic at tt and code 0 (2), and the bench on planted op-amps (15) |
+| `tests/test_rejection.py` | 24 | the cmrr, psrr and swing benches, the ripple transient, the offset bench at two common modes and the input sweep on the schematic at tt (7), and the three benches on planted op-amps (17) |
+| `tests/test_mismatch.py` | 0 | the mismatch study's statistics and reading, on written runs and a stand-in for `signoff` |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
 | `tests/test_supply.py` | 5 | the dc bench and the branches deck at tt, the branches deck at 1.62 V and 1.98 V, and the DC sweep of VDD, through `signoff sim` |
 | `tests/test_sizing_box.py` | 0 | the box's corners, budgets, supply items and area on made-up figures and the kit's parameter files |
