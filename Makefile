@@ -79,18 +79,25 @@ crossings: $(STAMP)
 # Characterisation outside CI: the op-amp's benches on the schematic over the operating
 # box and at every corner of signoff/opamp_characterise.toml, three runs at a time,
 # tables and the Gm plot in doc/opamp.md; then the offset and loop benches over 40
-# mismatch samples at tt, with the histogram of the untrimmed offset. The Gm plot takes
-# the plain input stage's Gm from the runs that `make input-stage` leaves in
-# INPUT_STAGE_RUNS. With INPUT_STAGE_RUNS= it is left out of the plot.
-.PHONY: characterise mismatch
+# mismatch samples at tt, with the histogram of the untrimmed offset; then the trim
+# study. The Gm plot takes the plain input stage's Gm from the runs that `make
+# input-stage` leaves in INPUT_STAGE_RUNS. With INPUT_STAGE_RUNS= it is left out of
+# the plot.
+.PHONY: characterise mismatch trim
 INPUT_STAGE_RUNS ?= build/input_stage
 
 characterise: $(STAMP)
 	$(PY) benches/opamp/characterise.py $(if $(INPUT_STAGE_RUNS),--study $(INPUT_STAGE_RUNS))
 	$(PY) benches/opamp/mismatch.py
+	$(PY) benches/opamp/trim_study.py
 
 mismatch: $(STAMP)
 	$(PY) benches/opamp/mismatch.py
+
+# Trim study outside CI: the trim bench at every corner of signoff/opamp.toml against
+# the sizing's reach, and over the 40 samples of the offset_trimmed row, into doc/opamp.md
+trim: $(STAMP)
+	$(PY) benches/opamp/trim_study.py
 
 # Supply-current study outside CI: the current branch by branch at tt and
 # ff_hot_rc_low, the shares of its spread over the box, and the least GBW split

@@ -520,6 +520,11 @@ schematic at corners of the box.
        5.11 mV against 4 σ + 0.5 mV = 5.02 mV, with the DAC unit at 0.896 of its
        bias-scaled LSB.
      - low
-     - None in this step. Step 4 measures the reach on the trim bench and resizes
-       the DAC where it falls short.
-     - Step 4's trim bench.
+     - Step 4 measured 5.026 mV there on the trim bench, 1 uV inside the budget,
+       with the sizing's reach 7.9 % high. The sizing now counts the line sink's and
+       the units' mirror shares (``dac_share``) and draws the reference over 15 units
+       in place of 17.
+     - ``make trim`` holds the measured reach against 4 σ + 0.5 mV and against the
+       sizing within 3 % at every CI corner (``doc/opamp.md``, trim).
+       ``tests/test_opamp_netlist.py`` holds the DAC's unit current at tt within 3 %
+       of the sizing's.

@@ -3,6 +3,7 @@
 import math
 import tomllib
 from pathlib import Path
+from unittest import mock
 
 import pytest
 
@@ -208,7 +209,9 @@ def test_evaluate_takes_the_output_stage_at_the_given_current(output_ua):
     values = {"i0_ua": 20.0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07,
               "fold_bottom_largest_ua": 60.0}
     table = EveryLaw(laws().laws)
-    figures = sizing.evaluate(Design(values, devices, {}, {}), table, TT, TARGETS, output_ua)
+    # The DAC's mirror shares need the bias devices, which this design leaves out
+    with mock.patch.object(sizing, "dac_share", return_value=1.0):
+        figures = sizing.evaluate(Design(values, devices, {}, {}), table, TT, TARGETS, output_ua)
     vsg_out = table.vgs(LENGTHS["mp_out"], output_ua * 1e-6 / WIDTHS["mp_out"], sizing.vds_of(devices["mp_out"], TT))
     assert figures["output_quiescent_ua"] == output_ua
     assert figures["output_gm_us"] == pytest.approx((1 / 0.040 + 1 / 0.035) * output_ua)

@@ -172,6 +172,21 @@ def test_dac_trim_current_at_codes(runs, code):
     assert net == pytest.approx(expected, abs=max(0.1 * abs(expected), 0.3 * lsb))
 
 
+# The sizing's prediction holds the DAC's unit current, at code 63 less the fixed
+# 32 units over 31, to within this share
+DAC_UNIT_TOLERANCE = 0.03
+
+
+def test_dac_unit_current_against_the_sizing_at_tt(runs):
+    """The sizing's trim reach at tt is 31 units into Gm, so reach times Gm over 31 is
+    its unit current, the drawn LSB times the mirror shares of dac_share."""
+    predicted = sizing()["predicted"]["tt"]
+    unit = predicted["trim_reach_mv"] * predicted["gm_us"] / 31 / 1e3
+    found = runs[("dac", 63)]
+    simulated = (found["ia_ua"] - found["ib_ua"]) / 31
+    assert simulated == pytest.approx(unit, rel=DAC_UNIT_TOLERANCE)
+
+
 # Operating point at the crossings against the sizing's tables
 
 @pytest.mark.parametrize("corner", sorted(CROSSINGS))

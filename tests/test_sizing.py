@@ -4,6 +4,7 @@ import itertools
 import math
 from pathlib import Path
 from types import SimpleNamespace
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -484,7 +485,9 @@ def evaluate_stub(given, output_ua=50.0):
     values = {"i0_ua": I0, "cc_pf": 6.4, "output_quiescent_ua": 50.0, "tail_vds_v": 0.12, "dac_lsb_ua": 0.07,
               "fold_bottom_largest_ua": 60.0}
     result = sizing.Design(values, NamedDevices(), {}, {})
-    return sizing.evaluate(result, NamedTable(result.devices, given), sizing.CI_CORNERS[0], TARGETS, output_ua)
+    # The DAC's mirror shares need the bias devices, which this design leaves out
+    with mock.patch.object(sizing, "dac_share", return_value=1.0):
+        return sizing.evaluate(result, NamedTable(result.devices, given), sizing.CI_CORNERS[0], TARGETS, output_ua)
 
 
 @pytest.mark.parametrize("vgs_p, vgs_n, expected", [(0.45, 0.55, 100.0), (0.62, 0.40, 30.0)], ids=["pmos_less", "nmos_less"])
@@ -584,3 +587,38 @@ def test_refine_units_takes_the_least_worst_spread_over_corners(monkeypatch, tmp
     (one, two), rows = sizing.refine_units(result, TARGETS, None, corners, {}, tmp_path, 1)
     assert (one, two) == ((8, 29), (2, 33))
     assert len(rows) == 6
+
+
+# Mirror shares of the trim DAC
+#
+# A square-law table with channel-length modulation: ID / W = K (VGS - VT)^2 (1 + LAMBDA VDS).
+# A diode at density D sits at VGS = VT + sqrt(D / (K (1 + LAMBDA VGS))), and an output
+# at the same VGS and VDS = V carries (1 + LAMBDA V) / (1 + LAMBDA VGS) of its density.
+
+SQUARE_K, SQUARE_VT, SQUARE_LAMBDA = 2e-5, 0.4, 0.2
+VDS_GRID = [0.1, 0.2, 0.5, 0.99]
+
+
+class SquareTable:
+    def point(self, model, process, temp_c, l, density, vds_v, vsb_v=0.0):
+        vgs = SQUARE_VT + math.sqrt(density / (SQUARE_K * (1 + SQUARE_LAMBDA * vds_v)))
+        return study.DevicePoint(model, process, temp_c, l, density, vds_v, vsb_v, **{**DEFAULT_POINT, "vgs_v": vgs})
+
+    def density_for(self, model, process, temp_c, l, vds_v, vsb_v=0.0, *, gm_id=None, vgs_v=None):
+        return SQUARE_K * (vgs_v - SQUARE_VT) ** 2 * (1 + SQUARE_LAMBDA * vds_v)
+
+
+def square_diode_vgs(density):
+    vgs = 0.5
+    for _ in range(60):
+        vgs = SQUARE_VT + math.sqrt(density / (SQUARE_K * (1 + SQUARE_LAMBDA * vgs)))
+    return vgs
+
+
+@pytest.mark.parametrize("vds_v", [0.2, 0.9], ids=["below_the_diode", "above_the_diode"])
+def test_mirror_share_follows_the_output_vds_by_hand(vds_v):
+    diode = sizing.Device("diode", "nfet_01v8_lvt", 10.0, 4.0, 1, 1, 1.0, "rail", "")
+    share = sizing.mirror_share(SquareTable(), diode, diode, sizing.CI_CORNERS[0], vds_v, VDS_GRID)
+    vgs = square_diode_vgs(1e-6 / 10.0)
+    assert share == pytest.approx((1 + SQUARE_LAMBDA * vds_v) / (1 + SQUARE_LAMBDA * vgs), rel=1e-6)
+    assert (share > 1) == (vds_v > vgs)

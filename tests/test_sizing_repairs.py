@@ -5,6 +5,7 @@ the trim DAC in sigma(Vos)."""
 import math
 from pathlib import Path
 from types import SimpleNamespace
+from unittest import mock
 
 import numpy as np
 import pytest
@@ -56,7 +57,9 @@ def design(devices=None, **values):
 
 
 def evaluate(result, given, output_ua):
-    return sizing.evaluate(result, Table(result.devices, given), TT, TARGETS, output_ua)
+    # The DAC's mirror shares need the bias devices, which this design leaves out
+    with mock.patch.object(sizing, "dac_share", return_value=1.0):
+        return sizing.evaluate(result, Table(result.devices, given), TT, TARGETS, output_ua)
 
 
 # The class-AB loop's output current is required

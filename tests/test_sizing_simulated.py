@@ -404,11 +404,29 @@ def test_miller_capacitance_at_tt_by_hand(sized, subset, targets):
     assert abs(gbw / (total / (2 * math.pi * cc)) - 1) <= HAND_TOLERANCE, f"GBW at tt: sizing {gbw:.3f} MHz on {cc} pF"
 
 
+def hand_share(table, sized, diode, output, vds_v):
+    """The output's current over the diode's, per unit of width, at the diode's VGS:
+    the diode's VGS at VDS = VGS by ten fixed-point steps, then the output's density
+    at that VGS and its own VDS, both read from the study at tt, 27 C."""
+    device = sized["device"]
+    density = device[diode]["id_ua"] * 1e-6 / device[diode]["w"]
+    vgs = 0.5
+    for _ in range(10):
+        vgs = table.point(device[diode]["model"], "tt", 27, device[diode]["l"], density, vgs).vgs_v
+    found = table.density_for(device[output]["model"], "tt", 27, device[output]["l"], vds_v, vgs_v=vgs)
+    return found / density
+
+
 def test_trim_reach_at_tt_by_hand(sized, subset, targets):
-    """The short side of the DAC reaches 2^(bits - 1) - 1 LSB into Gm."""
+    """The short side of the DAC reaches 2^(bits - 1) - 1 units into Gm, each unit the
+    drawn LSB times the line sink's share at ccda_cascode_vds_v and the unit's share at
+    fold_top_v."""
     gm = hand_gm(subset, sized, targets)
     design = sized["design"]
-    hand = (2 ** (design["dac_bits"] - 1) - 1) * design["dac_lsb_ua"] / (gm["mn_in"] + gm["mp_in"]) * 1e3
+    share = (hand_share(subset, sized, "mn_beta_unit", "mn_line", design["ccda_cascode_vds_v"])
+             * hand_share(subset, sized, "dac_unit", "dac_unit", design["fold_top_v"]))
+    assert 0.85 < share < 1.0
+    hand = (2 ** (design["dac_bits"] - 1) - 1) * design["dac_lsb_ua"] * share / (gm["mn_in"] + gm["mp_in"]) * 1e3
     predicted = sized["predicted"]["tt"]["trim_reach_mv"]
     assert abs(predicted / hand - 1) <= HAND_TOLERANCE, f"trim reach at tt: by hand {hand:.3f} mV, sizing {predicted:.3f} mV"
 

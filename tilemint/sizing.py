@@ -447,6 +447,27 @@ def trim_lsb_mv(lsb_ua, gm_total_us):
     return lsb_ua / gm_total_us * 1e3
 
 
+def mirror_share(table, diode, output, corner, vds_v, grid):
+    """The output device's current over the diode's, per unit of width, when the diode
+    carries its own current at VDS = VGS and the output shares its VGS at `vds_v`."""
+    vgs = diode_vgs(table, diode, corner, grid)
+    density = table.density_for(output.model, corner.process, corner.temp_c, output.l, vds_v, vgs_v=vgs)
+    return density / (diode.id_ua * 1e-6 / diode.w)
+
+
+def dac_share(result, table, corner, grid):
+    """A trim DAC unit's current over the drawn LSB at a corner. The DAC's line sink
+    sits under a cascode at ccda_cascode_vds_v while the beta multiplier's diode sits
+    at its VGS, and each unit sits at the top folding node's VSD, fold_top_v, while
+    the DAC's reference diode sits at its VSG. In weak inversion both lose a few
+    percent of their current, about 3 % each at tt."""
+    d = result.devices
+    v = result.values
+    line = mirror_share(table, d["mn_beta_unit"], d["mn_line"], corner, v["ccda_cascode_vds_v"], grid)
+    unit = mirror_share(table, d["dac_unit"], d["dac_unit"], corner, v["fold_top_v"], grid)
+    return line * unit
+
+
 def check_trim(reach_mv, lsb_mv, sigma_mv, sigmas, extra_mv, lsb_max_mv, where):
     if reach_mv < sigmas * sigma_mv + extra_mv:
         raise SizingRefused("trim reach", f"{reach_mv:.2f} mV is short of {sigmas} sigma + {extra_mv} mV = {sigmas * sigma_mv + extra_mv:.2f} mV at {where}")
@@ -896,9 +917,15 @@ def _size_bias(result, table, targets, folder="build/sizing/resistor"):
     copy("mp_tail", "mp_tail_diode", line, "diode of the PMOS tail line")
     copy("ccda1_ref", "mp_source_diode", line, "diode of the PMOS source line (CCDA1 reference, NMOS class-AB stack source)")
     copy("mp_fold", "mp_fold_diode", line, "diode of the top folding source line")
-    units = max(1, round(line / v["dac_lsb_ua"]))
+    # The DAC's units carry less than line / units (dac_share), so the reference takes
+    # as few units as keep the least share of the drawn LSB at the LSB asked for
+    needed = v["dac_lsb_ua"]
+    grid = targets["study"]["vds_v"]
+    least = min(dac_share(result, table, corner, grid) for corner in corner_grid())
+    units = max(1, math.floor(line * least / needed + 1e-9))
     v["dac_reference_units"] = units
     v["dac_lsb_ua"] = round(line / units, 5)
+    v["dac_share_least"] = round(least, 4)
     d["dac_unit"] = replace(d["dac_unit"], id_ua=line / units)
 
     # Cascode lines: the cascode's diode on a resistor of VDS / line current
@@ -1149,8 +1176,9 @@ def evaluate(result, table, corner, targets, output_ua):
 
     # Trim
     bits = targets["design"]["dac_bits"]
-    figures["trim_reach_mv"] = trim_reach_mv(v["dac_lsb_ua"], figures["gm_us"], bits)
-    figures["trim_lsb_mv"] = trim_lsb_mv(v["dac_lsb_ua"], figures["gm_us"])
+    unit = v["dac_lsb_ua"] * dac_share(result, table, corner, targets["study"]["vds_v"])
+    figures["trim_reach_mv"] = trim_reach_mv(unit, figures["gm_us"], bits)
+    figures["trim_lsb_mv"] = trim_lsb_mv(unit, figures["gm_us"])
     figures["slew_vus"] = slew_vus(v["i0_ua"], figures["cc_pf"])
     return figures
 

@@ -59,8 +59,6 @@ Xdac_reference_12 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf
 Xdac_reference_13 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_14 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xdac_reference_15 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_16 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
-Xdac_reference_17 vbp_dac vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1
 Xmn_line_cascode_5 vbp_cas vbn_cas line_5 vss sky130_fd_pr__nfet_01v8_lvt W=0.81 L=0.5 nf=1
 Xmn_line_5 line_5 nbeta vss vss sky130_fd_pr__nfet_01v8_lvt W=13.125 L=8 nf=7
 Xccda_pcascode_diode vbp_cas vbp_cas ccda_pcascode_r vdd sky130_fd_pr__pfet_01v8_lvt W=3.82 L=0.5 nf=2

@@ -285,76 +285,66 @@ C {devices/lab_pin.sym} 1720 1500 0 1 {name=l209 lab=vbp_dac}
 C {devices/lab_pin.sym} 1680 1470 0 0 {name=l210 lab=vbp_dac}
 C {devices/lab_pin.sym} 1720 1440 0 1 {name=l211 lab=vdd}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l212 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1650 0 0 {name=dac_reference_16 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1680 0 1 {name=l213 lab=vbp_dac}
-C {devices/lab_pin.sym} 280 1650 0 0 {name=l214 lab=vbp_dac}
-C {devices/lab_pin.sym} 320 1620 0 1 {name=l215 lab=vdd}
-C {devices/lab_pin.sym} 320 1650 0 1 {name=l216 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 1650 0 0 {name=dac_reference_17 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 1680 0 1 {name=l217 lab=vbp_dac}
-C {devices/lab_pin.sym} 560 1650 0 0 {name=l218 lab=vbp_dac}
-C {devices/lab_pin.sym} 600 1620 0 1 {name=l219 lab=vdd}
-C {devices/lab_pin.sym} 600 1650 0 1 {name=l220 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1650 0 0 {name=mn_line_cascode_5 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 1620 0 1 {name=l221 lab=vbp_cas}
-C {devices/lab_pin.sym} 840 1650 0 0 {name=l222 lab=vbn_cas}
-C {devices/lab_pin.sym} 880 1680 0 1 {name=l223 lab=line_5}
-C {devices/lab_pin.sym} 880 1650 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1650 0 0 {name=mn_line_5 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1620 0 1 {name=l225 lab=line_5}
-C {devices/lab_pin.sym} 1120 1650 0 0 {name=l226 lab=nbeta}
-C {devices/lab_pin.sym} 1160 1680 0 1 {name=l227 lab=vss}
-C {devices/lab_pin.sym} 1160 1650 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1650 0 0 {name=ccda_pcascode_diode W=3.82 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1680 0 1 {name=l229 lab=vbp_cas}
-C {devices/lab_pin.sym} 1400 1650 0 0 {name=l230 lab=vbp_cas}
-C {devices/lab_pin.sym} 1440 1620 0 1 {name=l231 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 1440 1650 0 1 {name=l232 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 1650 0 0 {name=r_ccda_pcascode L=63.4 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1680 0 1 {name=l233 lab=vdd}
-C {devices/lab_pin.sym} 1700 1620 0 1 {name=l234 lab=ccda_pcascode_r}
-C {devices/lab_pin.sym} 1680 1650 0 0 {name=l235 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1830 0 0 {name=mn_line_cascode_6 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1800 0 1 {name=l236 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 280 1830 0 0 {name=l237 lab=vbn_cas}
-C {devices/lab_pin.sym} 320 1860 0 1 {name=l238 lab=line_6}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l239 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1830 0 0 {name=mn_line_6 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 1800 0 1 {name=l240 lab=line_6}
-C {devices/lab_pin.sym} 560 1830 0 0 {name=l241 lab=nbeta}
-C {devices/lab_pin.sym} 600 1860 0 1 {name=l242 lab=vss}
-C {devices/lab_pin.sym} 600 1830 0 1 {name=l243 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1830 0 0 {name=fold_pcascode_diode W=9.1 L=0.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 1860 0 1 {name=l244 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 840 1830 0 0 {name=l245 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 880 1800 0 1 {name=l246 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 880 1830 0 1 {name=l247 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 1830 0 0 {name=r_fold_pcascode L=57.06 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1860 0 1 {name=l248 lab=vdd}
-C {devices/lab_pin.sym} 1140 1800 0 1 {name=l249 lab=fold_pcascode_r}
-C {devices/lab_pin.sym} 1120 1830 0 0 {name=l250 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1830 0 0 {name=cascode_bypass_n_1 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1650 0 0 {name=mn_line_cascode_5 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l213 lab=vbp_cas}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l214 lab=vbn_cas}
+C {devices/lab_pin.sym} 320 1680 0 1 {name=l215 lab=line_5}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 1650 0 0 {name=mn_line_5 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 600 1620 0 1 {name=l217 lab=line_5}
+C {devices/lab_pin.sym} 560 1650 0 0 {name=l218 lab=nbeta}
+C {devices/lab_pin.sym} 600 1680 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 600 1650 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1650 0 0 {name=ccda_pcascode_diode W=3.82 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 1680 0 1 {name=l221 lab=vbp_cas}
+C {devices/lab_pin.sym} 840 1650 0 0 {name=l222 lab=vbp_cas}
+C {devices/lab_pin.sym} 880 1620 0 1 {name=l223 lab=ccda_pcascode_r}
+C {devices/lab_pin.sym} 880 1650 0 1 {name=l224 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1140 1650 0 0 {name=r_ccda_pcascode L=63.4 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1680 0 1 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 1140 1620 0 1 {name=l226 lab=ccda_pcascode_r}
+C {devices/lab_pin.sym} 1120 1650 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1650 0 0 {name=mn_line_cascode_6 W=0.81 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1620 0 1 {name=l228 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 1400 1650 0 0 {name=l229 lab=vbn_cas}
+C {devices/lab_pin.sym} 1440 1680 0 1 {name=l230 lab=line_6}
+C {devices/lab_pin.sym} 1440 1650 0 1 {name=l231 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1650 0 0 {name=mn_line_6 W=13.125 L=8 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1620 0 1 {name=l232 lab=line_6}
+C {devices/lab_pin.sym} 1680 1650 0 0 {name=l233 lab=nbeta}
+C {devices/lab_pin.sym} 1720 1680 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 1720 1650 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1830 0 0 {name=fold_pcascode_diode W=9.1 L=0.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1860 0 1 {name=l236 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 280 1830 0 0 {name=l237 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l238 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l239 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 580 1830 0 0 {name=r_fold_pcascode L=57.06 mult=1 model=res_xhigh_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1860 0 1 {name=l240 lab=vdd}
+C {devices/lab_pin.sym} 580 1800 0 1 {name=l241 lab=fold_pcascode_r}
+C {devices/lab_pin.sym} 560 1830 0 0 {name=l242 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1830 0 0 {name=cascode_bypass_n_1 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 1800 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 840 1830 0 0 {name=l244 lab=vbn_tail_cas}
+C {devices/lab_pin.sym} 880 1860 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 880 1830 0 1 {name=l246 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 1830 0 0 {name=cascode_bypass_n_2 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1800 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 1120 1830 0 0 {name=l248 lab=vbn_cas}
+C {devices/lab_pin.sym} 1160 1860 0 1 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 1160 1830 0 1 {name=l250 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1830 0 0 {name=cascode_bypass_n_3 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1800 0 1 {name=l251 lab=vss}
-C {devices/lab_pin.sym} 1400 1830 0 0 {name=l252 lab=vbn_tail_cas}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l252 lab=vbn_fold_cas}
 C {devices/lab_pin.sym} 1440 1860 0 1 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 1440 1830 0 1 {name=l254 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1830 0 0 {name=cascode_bypass_n_2 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1800 0 1 {name=l255 lab=vss}
-C {devices/lab_pin.sym} 1680 1830 0 0 {name=l256 lab=vbn_cas}
-C {devices/lab_pin.sym} 1720 1860 0 1 {name=l257 lab=vss}
-C {devices/lab_pin.sym} 1720 1830 0 1 {name=l258 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2010 0 0 {name=cascode_bypass_n_3 W=10 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 1980 0 1 {name=l259 lab=vss}
-C {devices/lab_pin.sym} 280 2010 0 0 {name=l260 lab=vbn_fold_cas}
-C {devices/lab_pin.sym} 320 2040 0 1 {name=l261 lab=vss}
-C {devices/lab_pin.sym} 320 2010 0 1 {name=l262 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 2010 0 0 {name=cascode_bypass_p_1 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 600 2040 0 1 {name=l263 lab=vdd}
-C {devices/lab_pin.sym} 560 2010 0 0 {name=l264 lab=vbp_cas}
-C {devices/lab_pin.sym} 600 1980 0 1 {name=l265 lab=vdd}
-C {devices/lab_pin.sym} 600 2010 0 1 {name=l266 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2010 0 0 {name=cascode_bypass_p_2 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 2040 0 1 {name=l267 lab=vdd}
-C {devices/lab_pin.sym} 840 2010 0 0 {name=l268 lab=vbp_fold_cas}
-C {devices/lab_pin.sym} 880 1980 0 1 {name=l269 lab=vdd}
-C {devices/lab_pin.sym} 880 2010 0 1 {name=l270 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1830 0 0 {name=cascode_bypass_p_1 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1860 0 1 {name=l255 lab=vdd}
+C {devices/lab_pin.sym} 1680 1830 0 0 {name=l256 lab=vbp_cas}
+C {devices/lab_pin.sym} 1720 1800 0 1 {name=l257 lab=vdd}
+C {devices/lab_pin.sym} 1720 1830 0 1 {name=l258 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2010 0 0 {name=cascode_bypass_p_2 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2040 0 1 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 280 2010 0 0 {name=l260 lab=vbp_fold_cas}
+C {devices/lab_pin.sym} 320 1980 0 1 {name=l261 lab=vdd}
+C {devices/lab_pin.sym} 320 2010 0 1 {name=l262 lab=vdd}

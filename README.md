@@ -39,8 +39,9 @@ Other targets are these.
 | `make schematics` | types the op-amp's xschem views out again from `design/opamp/opamp.spice` |
 | `make check-schematic` | netlists the xschem views and compares them with `design/opamp/opamp.spice` in netgen |
 | `make crossings` | runs the op-amp's benches at the corner crossings outside CI and writes their table into `doc/opamp.md` |
-| `make characterise` | runs the op-amp's dc, noise, psrr, cmrr and swing benches at the 36 extreme corners of the operating box and its loop bench at the 24 with the passives low or high, the other benches at the named corners, and writes each row's worst corner, the tables and the Gm and GBW plot into `doc/opamp.md`; then runs `make mismatch` |
+| `make characterise` | runs the op-amp's dc, noise, psrr, cmrr and swing benches at the 36 extreme corners of the operating box and its loop bench at the 24 with the passives low or high, the other benches at the named corners, and writes each row's worst corner, the tables and the Gm and GBW plot into `doc/opamp.md`; then runs `make mismatch` and `make trim` |
 | `make mismatch` | runs the offset and loop benches over 40 fixed-seed mismatch samples at tt, holds the untrimmed offset's σ against the sizing's σ(Vos) and every sample against the sizing's trim reach, and writes the tables and the offset histogram into `doc/opamp.md` |
+| `make trim` | runs the trim bench at every corner of `signoff/opamp.toml` and over the 40 samples of the `offset_trimmed` row, holds the measured trim reach against the sizing's prediction and the trim budget, and writes the tables and a plot of offset against code into `doc/opamp.md` |
 | `make supply` | studies the op-amp's supply current (branch by branch, the shares of its spread over the box, its supply coefficient), splits the least GBW into Gm, Cc and the crossing's share, and holds the class-AB loop's predicted output current against the operating points, into `doc/opamp.md` |
 
 The op-amp's netlist is typed out from the sizing by `design/opamp/write_netlist.py`,

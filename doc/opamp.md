@@ -39,10 +39,16 @@ the first sizing (commit e2a5e2d), each of bits 0 to 4 moved the folding node's 
 by 0.94 of its nominal count of LSBs, and bit 5 by 29.9 LSB against 32. Code 32 still injects nothing, because the fixed
 source is short by the same share, but the trim reach shrinks with it. The sizing's
 reach at ss, -40 °C and 1.62 V was 5.25 mV against the 4.92 mV that the offset budget
-needed, so a shortfall of 6 % there left almost no margin. The box's redesign runs the
-DAC's reference line at 1.25 uA over 17 units, and at ss, -40 °C and 1.62 V with
-resistors and capacitors high the reach comes to 5.11 mV against the 5.02 mV of
-4 σ + 0.5 mV (review finding R6-8). The trim bench of step 4 measures it directly.
+needed, so a shortfall of 6 % there left almost no margin. The box's redesign ran the
+DAC's reference line at 1.25 uA over 17 units, and the trim bench of step 4 then gave
+a reach of 5.03 mV at ss, -40 °C and 1.62 V with resistors and capacitors high, against
+the 5.03 mV of 4 σ + 0.5 mV (review finding R6-8). Two mirrors lose current. The DAC's
+line sink sits under a cascode at 0.25 V while the beta multiplier's diode sits at its
+VGS, and each unit sits at the top folding node's VSD of about 0.22 V while the DAC's
+reference diode sits at its VSG of about 0.48 V. In weak inversion each loses about
+3 % at tt. The sizing now counts both shares from the device study (`dac_share`) and
+runs the reference line over 15 units, so the LSB is drawn at 83.3 nA. Section "Trim"
+holds the reach at every CI corner against the sizing.
 
 ## Ports
 
@@ -79,6 +85,7 @@ the swing bench drives the input to either rail, and the others hold it at VDD/2
 | `cmrr` | operating point with the loop closed at DC only, then two AC points at 100 Hz, on inp alone and on both inputs | `cmrr_db` | `cmrr` |
 | `psrr` | operating point of the follower, then AC points at 1 kHz on VDD and on the op-amp's VSS | `psrr_vdd_1k_db`, `psrr_vss_1k_db`, `psrr_1k_db` | `psrr` |
 | `swing` | operating points of the follower with the input at 0 V and at VDD | `rail_gap_mv` | `rail_gap` |
+| `trim` | one DC sweep of the follower over the 64 trim codes, then the trim-code search in its post script | `offset_uv`, `code`, `measurements`, `in_range`, `offset_untrimmed_uv`, `reach_low_uv`, `reach_high_uv`, `lsb_uv`, `step_largest_uv` | `offset_trimmed`, over 40 samples |
 
 The `dc` bench feeds the op-amp through a source of its own, `Viq`, so `iq_ua` leaves
 out the load current and the VDD/2 source.
@@ -622,6 +629,41 @@ The same samples on the loop bench give the spread of the loop's figures under m
 
 Every figure in this section comes from `signoff sim signoff/opamp_characterise.toml BENCH --corner tt --schematic --samples 40` with BENCH `offset` and `loop`, and the same without `--samples` for the figures without mismatch, run by `make mismatch` on commit 6c56323ea10a (sha256 of the files read: 785bc0989cf074aa). The four runs took 742 s.
 <!-- end mismatch -->
+
+## Trim
+
+The trim bench sweeps one DC source, `Vcode`, from 0 to 63 in a single `.dc` run, and
+six behavioural sources decode it into the bit levels, `trim5` being the MSB. The
+op-amp follows VDD/2 into the usual load, and each point's offset is v(inp) - v(out),
+in the sense of the offset bench's `offset_sweep_uv`. The deck writes the 64 offsets to
+`trim_table.txt`, and its post script, `benches/opamp/trim.py`, runs
+`tilemint.calibrate.search_table` on them. A sample costs one sweep of 64 points,
+about 21 s on one core at tt.
+
+The search is the plan's. It measures codes 0 and 63 first. Where both leave an offset
+of one sign the sample is out of range, and it returns the end with the smaller
+offset and says so. Otherwise it runs a successive approximation over the six bits,
+keeping a bit while the offset keeps the sign it has at code 0, and then compares the
+codes on both sides of the crossing. It also measures code 31 when the MSB is kept,
+so that a step back at the MSB is seen, and it returns the least offset of all the
+codes it measured. It never takes more than 10 measurements. Where each half of the
+codes is monotonic it lands on the best code, or it says that the offset crosses zero
+twice. The two cases of `tests/test_calibrate.py` that it misses, a step back at
+`trim4` and noise over half an LSB, are listed in `tests/misses.txt`.
+
+The post script prints `offset_uv`, the magnitude at the chosen code, which the
+`offset_trimmed` row holds to 500 uV in each of 40 samples. It also prints the code,
+the count of measurements, the untrimmed offset at code 32, the reach from code 32 to
+either end, the mean LSB and the largest step between neighbouring codes. The fault
+`trim_msb_open` of `signoff/opamp.toml` drains the MSB switch into a node of its own,
+so that codes 32 to 63 trim like codes 0 to 31, and `spec:offset_trimmed` must fail.
+
+`tests/test_trim.py` runs the search on written tables just past and inside the row,
+and on the schematic at tt compares the search's offset at its code with a run of the
+offset bench at that code, within 50 uV.
+
+<!-- begin trim -->
+<!-- end trim -->
 
 ## The operating box
 

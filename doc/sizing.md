@@ -102,7 +102,7 @@ standard-VT device is kept, so none is studied.
 | `mn_stack_ab` | nfet_01v8_lvt | 16.64 | 0.5 | 8 | 1 | 3 | 23.1 | 0.472 | 0.051 |
 | `mn_stack_source` | nfet_01v8_lvt | 7.92 | 8 | 4 | 1 | 2.647 | 12.0 | 0.579 | 0.140 |
 | `mp_stack_source` | pfet_01v8_lvt | 69.475 | 8 | 35 | 1 | 3 | 12.0 | 0.560 | 0.122 |
-| `dac_unit` | pfet_01v8_lvt | 2 | 4 | 1 | 95 | 0.07353 | 14.6 | 0.482 | 0.089 |
+| `dac_unit` | pfet_01v8_lvt | 2 | 4 | 1 | 95 | 0.08333 | 14.2 | 0.491 | 0.093 |
 | `mn_beta_unit` | nfet_01v8_lvt | 26.25 | 8 | 14 | 5 | 2.5 | 18.0 | 0.494 | 0.085 |
 | `mp_beta` | pfet_01v8_lvt | 57.855 | 8 | 29 | 2 | 2.5 | 12.0 | 0.560 | 0.122 |
 | `mp_line` | pfet_01v8_lvt | 28.91 | 8 | 14 | 2 | 1.25 | 12.0 | 0.560 | 0.122 |
@@ -535,33 +535,33 @@ doc/opamp.md.
 <!-- begin noise-offset -->
 | Corner | Gm (uS) | Noise at 10 kHz (nV/rtHz) | sigma(Vos) (mV) | Trim reach (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt_m40_1v62 | 381 | 19.5 | 1.11 | 5.51 | 0.178 |
-| tt_m40_1v80 | 392 | 19.3 | 1.10 | 5.53 | 0.179 |
-| tt_m40_1v98 | 403 | 19.1 | 1.10 | 5.56 | 0.179 |
-| tt_27_1v62 | 351 | 22.4 | 1.09 | 6.32 | 0.204 |
-| tt | 359 | 22.2 | 1.08 | 6.34 | 0.205 |
-| tt_27_1v98 | 368 | 22.0 | 1.08 | 6.37 | 0.205 |
-| tt_85_1v62 | 329 | 25.1 | 1.09 | 6.99 | 0.226 |
-| tt_85_1v80 | 336 | 24.9 | 1.08 | 7.01 | 0.226 |
-| tt_85_1v98 | 343 | 24.7 | 1.08 | 7.03 | 0.227 |
-| ss_cold_low | 386 | 19.6 | 1.12 | 5.50 | 0.177 |
-| ss_m40_1v80 | 397 | 19.4 | 1.12 | 5.53 | 0.178 |
-| ss_m40_1v98 | 409 | 19.2 | 1.11 | 5.55 | 0.179 |
-| ss_27_1v62 | 356 | 22.4 | 1.10 | 6.32 | 0.204 |
-| ss_27_1v80 | 365 | 22.2 | 1.09 | 6.35 | 0.205 |
-| ss_27_1v98 | 374 | 22.1 | 1.09 | 6.37 | 0.205 |
-| ss_hot | 334 | 25.0 | 1.10 | 7.00 | 0.226 |
-| ss_85_1v80 | 341 | 24.8 | 1.09 | 7.02 | 0.226 |
-| ss_85_1v98 | 348 | 24.6 | 1.09 | 7.04 | 0.227 |
-| ff_m40_1v62 | 376 | 19.4 | 1.09 | 5.52 | 0.178 |
-| ff_m40_1v80 | 386 | 19.2 | 1.09 | 5.55 | 0.179 |
-| ff_cold | 397 | 19.0 | 1.08 | 5.57 | 0.180 |
-| ff_27_1v62 | 345 | 22.4 | 1.07 | 6.33 | 0.204 |
-| ff_27_1v80 | 354 | 22.2 | 1.07 | 6.35 | 0.205 |
-| ff_27_1v98 | 362 | 22.0 | 1.07 | 6.37 | 0.205 |
-| ff_hot_low | 324 | 25.1 | 1.08 | 7.00 | 0.226 |
-| ff_85_1v80 | 331 | 24.9 | 1.07 | 7.02 | 0.226 |
-| ff_85_1v98 | 337 | 24.7 | 1.07 | 7.03 | 0.227 |
+| tt_m40_1v62 | 381 | 19.5 | 1.11 | 5.72 | 0.184 |
+| tt_m40_1v80 | 392 | 19.3 | 1.10 | 5.74 | 0.185 |
+| tt_m40_1v98 | 403 | 19.1 | 1.10 | 5.76 | 0.186 |
+| tt_27_1v62 | 351 | 22.4 | 1.09 | 6.69 | 0.216 |
+| tt | 359 | 22.2 | 1.08 | 6.71 | 0.216 |
+| tt_27_1v98 | 368 | 22.1 | 1.08 | 6.73 | 0.217 |
+| tt_85_1v62 | 329 | 25.1 | 1.09 | 7.50 | 0.242 |
+| tt_85_1v80 | 336 | 24.9 | 1.08 | 7.53 | 0.243 |
+| tt_85_1v98 | 343 | 24.7 | 1.08 | 7.55 | 0.243 |
+| ss_cold_low | 386 | 19.6 | 1.12 | 5.66 | 0.182 |
+| ss_m40_1v80 | 397 | 19.4 | 1.12 | 5.68 | 0.183 |
+| ss_m40_1v98 | 409 | 19.2 | 1.11 | 5.71 | 0.184 |
+| ss_27_1v62 | 356 | 22.4 | 1.10 | 6.64 | 0.214 |
+| ss_27_1v80 | 365 | 22.3 | 1.09 | 6.66 | 0.215 |
+| ss_27_1v98 | 374 | 22.1 | 1.09 | 6.69 | 0.216 |
+| ss_hot | 334 | 25.0 | 1.10 | 7.44 | 0.240 |
+| ss_85_1v80 | 341 | 24.8 | 1.09 | 7.47 | 0.241 |
+| ss_85_1v98 | 348 | 24.7 | 1.09 | 7.49 | 0.242 |
+| ff_m40_1v62 | 376 | 19.4 | 1.09 | 5.78 | 0.186 |
+| ff_m40_1v80 | 386 | 19.2 | 1.09 | 5.80 | 0.187 |
+| ff_cold | 397 | 19.1 | 1.09 | 5.83 | 0.188 |
+| ff_27_1v62 | 345 | 22.4 | 1.08 | 6.76 | 0.218 |
+| ff_27_1v80 | 354 | 22.2 | 1.07 | 6.78 | 0.219 |
+| ff_27_1v98 | 362 | 22.1 | 1.07 | 6.80 | 0.219 |
+| ff_hot_low | 324 | 25.1 | 1.08 | 7.57 | 0.244 |
+| ff_85_1v80 | 331 | 24.9 | 1.07 | 7.59 | 0.245 |
+| ff_85_1v98 | 337 | 24.7 | 1.07 | 7.61 | 0.246 |
 <!-- end noise-offset -->
 
 ## Offset and trim
@@ -581,7 +581,14 @@ side reaches 31 LSB. The LSB current is set so that this reach is at least
 4 σ + 0.5 mV at the corner of largest Gm, with a tenth to spare for the units' own
 mismatch. The LSB is sized before the DAC exists, so the σ it is sized on leaves out
 the DAC's groups. The reach is then checked at every corner against the σ with them
-counted. The table above gives σ, the reach and the LSB in millivolts at every corner.
+counted. A unit carries less than the reference line's current over the reference's
+unit count, because the line's sink sits under a cascode at `ccda_cascode_vds_v` while
+the beta multiplier's diode sits at its VGS, and each unit sits at the top folding
+node's VSD, `fold_top_v`, while the reference diode sits at its VSG. `dac_share` reads
+both mirrors' currents from the study at the diode's VGS and each output's VDS, about
+0.93 of the drawn LSB at tt. The reference therefore takes as few units as keep the
+least share over the corner grid at the LSB asked for, 15 today, and the reach and
+LSB in the table count the share at each corner. The table above gives σ, the reach and the LSB in millivolts at every corner.
 The LSB stays far below 0.6 mV everywhere. Note that its σ column comes from a
 `make sizing` run before the DAC's groups were counted, and the next run adds them.
 
@@ -690,8 +697,8 @@ gate is the multiplier's NMOS gate, so it lets go as soon as the bias runs.
 | beta multiplier (two branches) | 5.0 |
 | start-up inverter | 0.7 |
 | mirror bias lines (six, the trim DAC's among them) | 7.5 |
-| trim DAC units | 7.0 |
-| Total | 191.0 |
+| trim DAC units | 7.9 |
+| Total | 191.9 |
 <!-- end current -->
 
 The total stays under the 200 uA budget at tt. The output stage's line is the
@@ -746,14 +753,14 @@ input-stage runs at the design currents, and the rest comes from the study.
 <!-- begin predicted -->
 | Figure | tt | ss_hot | ff_cold | ss_cold_rc_high | ff_hot_rc_low | ss_hot_rc_low | ff_hot_low_rc_high | ss_cold_low | ff_hot_low | ss_hot_rc_high | ff_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| iq_ua | 191 | 190.6 | 191.7 | 146.4 | 244.9 | 214.4 | 182.3 | 162.7 | 201.2 | 171.8 | 214 | 173.7 |
+| iq_ua | 191.9 | 191.5 | 192.6 | 147.2 | 246 | 215.5 | 183.1 | 163.5 | 202.1 | 172.7 | 215.1 | 174.5 |
 | gm_us | 359.3 | 334.1 | 397 | 350.9 | 372.9 | 370.3 | 295.8 | 385.7 | 324.1 | 304.6 | 439.2 | 362.3 |
 | gbw_mhz | 10.21 | 9.496 | 11.28 | 8.898 | 11.97 | 11.89 | 7.501 | 10.96 | 9.21 | 7.724 | 14.1 | 9.188 |
 | output_quiescent_ua | 57.51 | 54.02 | 61.43 | 35.11 | 88.13 | 60.14 | 62.96 | 38.73 | 68.46 | 49.29 | 67.67 | 56.33 |
 | output_pole_mhz | 46.92 | 40.41 | 56.78 | 37.51 | 57.21 | 43.69 | 45 | 40.5 | 47.83 | 37.74 | 60.9 | 53.29 |
-| noise_10k_nv | 22.22 | 25.02 | 19.03 | 20.32 | 23.66 | 23.94 | 26.12 | 19.59 | 25.09 | 26.01 | 18.34 | 19.72 |
-| offset_sigma_mv | 1.082 | 1.097 | 1.085 | 1.131 | 1.057 | 1.086 | 1.086 | 1.122 | 1.076 | 1.107 | 1.074 | 1.094 |
-| trim_reach_mv | 6.344 | 6.998 | 5.572 | 5.423 | 7.168 | 7.136 | 6.89 | 5.498 | 6.998 | 6.884 | 5.667 | 5.493 |
+| noise_10k_nv | 22.24 | 25.04 | 19.05 | 20.34 | 23.68 | 23.97 | 26.14 | 19.61 | 25.12 | 26.03 | 18.35 | 19.74 |
+| offset_sigma_mv | 1.083 | 1.098 | 1.086 | 1.132 | 1.058 | 1.087 | 1.087 | 1.123 | 1.076 | 1.108 | 1.075 | 1.095 |
+| trim_reach_mv | 6.708 | 7.44 | 5.827 | 5.584 | 7.742 | 7.583 | 7.481 | 5.655 | 7.573 | 7.333 | 5.946 | 5.754 |
 | gm_spread_pct | 7.311 | 8.39 | 8.289 | 12.81 | 23.23 | 8.39 | 23.27 | 12.81 | 23.27 | 8.39 | 8.289 | 8.289 |
 | gm_spread_k1_pct | 54.72 | 55.5 | 53.54 | 52.49 | 69.08 | 55.5 | 69.18 | 52.49 | 69.18 | 55.5 | 53.54 | 53.54 |
 | tail_max_ratio | 3.938 | 3.907 | 3.946 | 3.852 | 3.763 | 3.907 | 3.735 | 3.852 | 3.735 | 3.907 | 3.946 | 3.946 |
@@ -790,44 +797,44 @@ operating box".
 <!-- begin box -->
 | Corner | Process | VDD (V) | Temp (C) | R and C | Bias (uA) | iq (uA) | Output (uA) | Cc (pF) | Gm / (2 pi Cc) (MHz) | Least GBW (MHz) | Pole / GBW | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40_1v62 | tt | 1.62 | -40 | typical | 2.30 | 165.9 | 43.1 | 5.60 | 10.83 | 7.47 | 4.05 | 19.5 |
-| tt_m40_1v98 | tt | 1.98 | -40 | typical | 2.46 | 187.7 | 56.0 | 5.60 | 11.46 | 7.91 | 4.65 | 19.1 |
-| tt_85_1v62 | tt | 1.62 | 85 | typical | 2.52 | 194.2 | 59.6 | 5.60 | 9.35 | 6.45 | 4.64 | 25.1 |
-| tt_85_1v98 | tt | 1.98 | 85 | typical | 2.64 | 212.5 | 71.3 | 5.60 | 9.74 | 6.72 | 5.07 | 24.7 |
-| ss_cold_low | ss | 1.62 | -40 | typical | 2.33 | 162.7 | 38.7 | 5.60 | 10.96 | 7.56 | 3.69 | 19.6 |
-| ss_m40_1v98 | ss | 1.98 | -40 | typical | 2.49 | 184.2 | 51.1 | 5.60 | 11.62 | 8.02 | 4.29 | 19.2 |
-| ss_hot | ss | 1.62 | 85 | typical | 2.57 | 190.6 | 54.0 | 5.60 | 9.50 | 6.55 | 4.26 | 25.0 |
-| ss_85_1v98 | ss | 1.98 | 85 | typical | 2.69 | 208.6 | 65.2 | 5.60 | 9.90 | 6.83 | 4.68 | 24.6 |
-| ff_m40_1v62 | ff | 1.62 | -40 | typical | 2.28 | 169.6 | 48.0 | 5.60 | 10.68 | 7.37 | 4.43 | 19.4 |
-| ff_cold | ff | 1.98 | -40 | typical | 2.43 | 191.7 | 61.4 | 5.60 | 11.28 | 7.79 | 5.03 | 19.0 |
-| ff_hot_low | ff | 1.62 | 85 | typical | 2.49 | 201.2 | 68.5 | 5.60 | 9.21 | 6.35 | 5.19 | 25.1 |
-| ff_85_1v98 | ff | 1.98 | 85 | typical | 2.60 | 219.8 | 80.6 | 5.60 | 9.59 | 6.62 | 5.60 | 24.7 |
-| tt_m40_1v62_rc_low | tt | 1.62 | -40 | low | 2.60 | 186.2 | 47.8 | 4.96 | 13.56 | 9.35 | 3.50 | 18.8 |
-| tt_m40_1v98_rc_low | tt | 1.98 | -40 | low | 2.77 | 210.2 | 62.0 | 4.96 | 14.33 | 9.89 | 4.01 | 18.4 |
-| tt_85_1v62_rc_low | tt | 1.62 | 85 | low | 2.85 | 217.5 | 65.7 | 4.96 | 11.69 | 8.07 | 3.98 | 24.0 |
-| tt_85_1v98_rc_low | tt | 1.98 | 85 | low | 2.98 | 237.5 | 78.3 | 4.96 | 12.17 | 8.40 | 4.33 | 23.6 |
-| ss_cold_low_rc_low | ss | 1.62 | -40 | low | 2.63 | 183.0 | 43.2 | 4.96 | 13.74 | 9.48 | 3.20 | 18.9 |
-| ss_m40_1v98_rc_low | ss | 1.98 | -40 | low | 2.81 | 206.8 | 56.8 | 4.96 | 14.55 | 10.04 | 3.71 | 18.5 |
-| ss_hot_rc_low | ss | 1.62 | 85 | low | 2.90 | 214.4 | 60.1 | 4.96 | 11.89 | 8.20 | 3.68 | 23.9 |
-| ss_85_1v98_rc_low | ss | 1.98 | 85 | low | 3.04 | 233.9 | 72.0 | 4.96 | 12.38 | 8.55 | 4.02 | 23.6 |
-| ff_m40_1v62_rc_low | ff | 1.62 | -40 | low | 2.56 | 189.9 | 53.0 | 4.96 | 13.35 | 9.21 | 3.82 | 18.7 |
-| ff_cold_rc_low | ff | 1.98 | -40 | low | 2.73 | 214.0 | 67.7 | 4.96 | 14.10 | 9.73 | 4.32 | 18.3 |
-| ff_hot_low_rc_low | ff | 1.62 | 85 | low | 2.80 | 224.8 | 75.3 | 4.96 | 11.50 | 7.94 | 4.45 | 24.0 |
-| ff_hot_rc_low | ff | 1.98 | 85 | low | 2.93 | 244.9 | 88.1 | 4.96 | 11.97 | 8.26 | 4.78 | 23.7 |
-| tt_m40_1v62_rc_high | tt | 1.62 | -40 | high | 2.07 | 149.5 | 39.2 | 6.28 | 8.80 | 6.07 | 4.63 | 20.2 |
-| tt_m40_1v98_rc_high | tt | 1.98 | -40 | high | 2.21 | 169.8 | 51.3 | 6.28 | 9.33 | 6.44 | 5.35 | 19.8 |
-| tt_85_1v62_rc_high | tt | 1.62 | 85 | high | 2.27 | 175.5 | 54.7 | 6.28 | 7.61 | 5.25 | 5.35 | 26.1 |
-| tt_85_1v98_rc_high | tt | 1.98 | 85 | high | 2.37 | 192.6 | 65.7 | 6.28 | 7.94 | 5.48 | 5.86 | 25.6 |
-| ss_cold_rc_high | ss | 1.62 | -40 | high | 2.09 | 146.4 | 35.1 | 6.28 | 8.90 | 6.14 | 4.22 | 20.3 |
-| ss_m40_1v98_rc_high | ss | 1.98 | -40 | high | 2.24 | 166.2 | 46.6 | 6.28 | 9.45 | 6.52 | 4.93 | 19.9 |
-| ss_hot_rc_high | ss | 1.62 | 85 | high | 2.30 | 171.8 | 49.3 | 6.28 | 7.72 | 5.33 | 4.89 | 26.0 |
-| ss_85_1v98_rc_high | ss | 1.98 | 85 | high | 2.41 | 188.5 | 59.7 | 6.28 | 8.06 | 5.56 | 5.39 | 25.6 |
-| ff_m40_1v62_rc_high | ff | 1.62 | -40 | high | 2.05 | 153.2 | 43.8 | 6.28 | 8.68 | 5.99 | 5.09 | 20.1 |
-| ff_cold_rc_high | ff | 1.98 | -40 | high | 2.18 | 173.7 | 56.3 | 6.28 | 9.19 | 6.34 | 5.80 | 19.7 |
-| ff_hot_low_rc_high | ff | 1.62 | 85 | high | 2.24 | 182.3 | 63.0 | 6.28 | 7.50 | 5.18 | 6.00 | 26.1 |
-| ff_85_1v98_rc_high | ff | 1.98 | 85 | high | 2.34 | 199.1 | 73.7 | 6.28 | 7.82 | 5.39 | 6.46 | 25.7 |
+| tt_m40_1v62 | tt | 1.62 | -40 | typical | 2.30 | 166.7 | 43.1 | 5.60 | 10.83 | 7.47 | 4.05 | 19.5 |
+| tt_m40_1v98 | tt | 1.98 | -40 | typical | 2.46 | 188.6 | 56.0 | 5.60 | 11.46 | 7.91 | 4.65 | 19.1 |
+| tt_85_1v62 | tt | 1.62 | 85 | typical | 2.52 | 195.1 | 59.6 | 5.60 | 9.35 | 6.45 | 4.64 | 25.1 |
+| tt_85_1v98 | tt | 1.98 | 85 | typical | 2.64 | 213.5 | 71.3 | 5.60 | 9.74 | 6.72 | 5.07 | 24.7 |
+| ss_cold_low | ss | 1.62 | -40 | typical | 2.33 | 163.5 | 38.7 | 5.60 | 10.96 | 7.56 | 3.69 | 19.6 |
+| ss_m40_1v98 | ss | 1.98 | -40 | typical | 2.49 | 185.1 | 51.1 | 5.60 | 11.62 | 8.02 | 4.29 | 19.2 |
+| ss_hot | ss | 1.62 | 85 | typical | 2.57 | 191.5 | 54.0 | 5.60 | 9.50 | 6.55 | 4.26 | 25.0 |
+| ss_85_1v98 | ss | 1.98 | 85 | typical | 2.69 | 209.6 | 65.2 | 5.60 | 9.90 | 6.83 | 4.68 | 24.7 |
+| ff_m40_1v62 | ff | 1.62 | -40 | typical | 2.28 | 170.4 | 48.0 | 5.60 | 10.68 | 7.37 | 4.43 | 19.4 |
+| ff_cold | ff | 1.98 | -40 | typical | 2.43 | 192.6 | 61.4 | 5.60 | 11.28 | 7.79 | 5.03 | 19.1 |
+| ff_hot_low | ff | 1.62 | 85 | typical | 2.49 | 202.1 | 68.5 | 5.60 | 9.21 | 6.35 | 5.19 | 25.1 |
+| ff_85_1v98 | ff | 1.98 | 85 | typical | 2.60 | 220.8 | 80.6 | 5.60 | 9.59 | 6.62 | 5.60 | 24.7 |
+| tt_m40_1v62_rc_low | tt | 1.62 | -40 | low | 2.60 | 187.2 | 47.8 | 4.96 | 13.56 | 9.35 | 3.50 | 18.8 |
+| tt_m40_1v98_rc_low | tt | 1.98 | -40 | low | 2.77 | 211.2 | 62.0 | 4.96 | 14.33 | 9.89 | 4.01 | 18.4 |
+| tt_85_1v62_rc_low | tt | 1.62 | 85 | low | 2.85 | 218.5 | 65.7 | 4.96 | 11.69 | 8.07 | 3.98 | 24.0 |
+| tt_85_1v98_rc_low | tt | 1.98 | 85 | low | 2.98 | 238.6 | 78.3 | 4.96 | 12.17 | 8.40 | 4.33 | 23.6 |
+| ss_cold_low_rc_low | ss | 1.62 | -40 | low | 2.63 | 184.0 | 43.2 | 4.96 | 13.74 | 9.48 | 3.20 | 18.9 |
+| ss_m40_1v98_rc_low | ss | 1.98 | -40 | low | 2.81 | 207.8 | 56.8 | 4.96 | 14.55 | 10.04 | 3.71 | 18.5 |
+| ss_hot_rc_low | ss | 1.62 | 85 | low | 2.90 | 215.5 | 60.1 | 4.96 | 11.89 | 8.20 | 3.68 | 24.0 |
+| ss_85_1v98_rc_low | ss | 1.98 | 85 | low | 3.04 | 235.0 | 72.0 | 4.96 | 12.38 | 8.55 | 4.02 | 23.6 |
+| ff_m40_1v62_rc_low | ff | 1.62 | -40 | low | 2.56 | 190.8 | 53.0 | 4.96 | 13.35 | 9.21 | 3.82 | 18.7 |
+| ff_cold_rc_low | ff | 1.98 | -40 | low | 2.73 | 215.1 | 67.7 | 4.96 | 14.10 | 9.73 | 4.32 | 18.4 |
+| ff_hot_low_rc_low | ff | 1.62 | 85 | low | 2.80 | 225.8 | 75.3 | 4.96 | 11.50 | 7.94 | 4.45 | 24.0 |
+| ff_hot_rc_low | ff | 1.98 | 85 | low | 2.93 | 246.0 | 88.1 | 4.96 | 11.97 | 8.26 | 4.78 | 23.7 |
+| tt_m40_1v62_rc_high | tt | 1.62 | -40 | high | 2.07 | 150.3 | 39.2 | 6.28 | 8.80 | 6.07 | 4.63 | 20.2 |
+| tt_m40_1v98_rc_high | tt | 1.98 | -40 | high | 2.21 | 170.6 | 51.3 | 6.28 | 9.33 | 6.44 | 5.35 | 19.8 |
+| tt_85_1v62_rc_high | tt | 1.62 | 85 | high | 2.27 | 176.3 | 54.7 | 6.28 | 7.61 | 5.25 | 5.35 | 26.1 |
+| tt_85_1v98_rc_high | tt | 1.98 | 85 | high | 2.37 | 193.5 | 65.7 | 6.28 | 7.94 | 5.48 | 5.86 | 25.7 |
+| ss_cold_rc_high | ss | 1.62 | -40 | high | 2.09 | 147.2 | 35.1 | 6.28 | 8.90 | 6.14 | 4.22 | 20.3 |
+| ss_m40_1v98_rc_high | ss | 1.98 | -40 | high | 2.24 | 167.1 | 46.6 | 6.28 | 9.45 | 6.52 | 4.93 | 19.9 |
+| ss_hot_rc_high | ss | 1.62 | 85 | high | 2.30 | 172.7 | 49.3 | 6.28 | 7.72 | 5.33 | 4.89 | 26.0 |
+| ss_85_1v98_rc_high | ss | 1.98 | 85 | high | 2.41 | 189.4 | 59.7 | 6.28 | 8.06 | 5.56 | 5.39 | 25.6 |
+| ff_m40_1v62_rc_high | ff | 1.62 | -40 | high | 2.05 | 154.0 | 43.8 | 6.28 | 8.68 | 5.99 | 5.09 | 20.2 |
+| ff_cold_rc_high | ff | 1.98 | -40 | high | 2.18 | 174.5 | 56.3 | 6.28 | 9.19 | 6.34 | 5.80 | 19.7 |
+| ff_hot_low_rc_high | ff | 1.62 | 85 | high | 2.24 | 183.1 | 63.0 | 6.28 | 7.50 | 5.18 | 6.00 | 26.1 |
+| ff_85_1v98_rc_high | ff | 1.98 | 85 | high | 2.34 | 199.9 | 73.7 | 6.28 | 7.82 | 5.39 | 6.46 | 25.7 |
 
-Least GBW over largest iq across all 81 corners: 0.0211 MHz/uA, with the least GBW (5.18 MHz) at `ff_hot_low_rc_high` and the largest iq (244.9 uA) at `ff_hot_rc_low`, against 0.0229 MHz/uA. The least GBW is Gm / (2 pi Cc) at VDD/2 times the crossing's measured share, 0.69. The bias current runs from 2.05 to 3.04 uA over the box, and from 2.09 to 2.93 uA over the CI corners, which gives the `bias_op` window of 1.670 to 3.519 uA.
+Least GBW over largest iq across all 81 corners: 0.0210 MHz/uA, with the least GBW (5.18 MHz) at `ff_hot_low_rc_high` and the largest iq (246.0 uA) at `ff_hot_rc_low`, against 0.0229 MHz/uA. The least GBW is Gm / (2 pi Cc) at VDD/2 times the crossing's measured share, 0.69. The bias current runs from 2.05 to 3.04 uA over the box, and from 2.09 to 2.93 uA over the CI corners, which gives the `bias_op` window of 1.670 to 3.519 uA.
 <!-- end box -->
 
 ## The factor of two
