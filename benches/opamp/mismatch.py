@@ -345,7 +345,7 @@ def page(verdict, loop_nominal, loop_samples, offset_samples, record, seconds, p
         "",
         f"Every figure in this section comes from `signoff sim {CONFIG} BENCH --corner {CORNER} --schematic "
         f"--samples {SAMPLES}` with BENCH `offset` and `loop`, and the same without `--samples` for the figures "
-        f"without mismatch, run by `make mismatch` on {record}. The four runs took {seconds:.0f} s.",
+        f"without mismatch, run by `benches/opamp/mismatch.py` on {record}. The four runs took {seconds:.0f} s.",
     ]
 
 
@@ -401,7 +401,7 @@ def main(argv=None):
         seconds = time.monotonic() - start
         check_unchanged(before, paths)
         verdict = judge(offset_nominal, offsets, predicted_sigma, reach)
-        caption = f"make mismatch, signoff sim {CONFIG} offset --corner {CORNER} --schematic --samples {SAMPLES}, on {record}"
+        caption = f"benches/opamp/mismatch.py, signoff sim {CONFIG} offset --corner {CORNER} --schematic --samples {SAMPLES}, on {record}"
         histogram(verdict, offsets, options.plot, caption)
         link = os.path.relpath(options.plot, options.doc.parent)
         write_block(options.doc, page(verdict, loop_nominal, loops, offsets, record, seconds, link), BEGIN, END)

@@ -223,7 +223,7 @@ def page(reaches, samples, record, seconds, plot):
         "</details>",
         "",
         f"Every figure in this section comes from `signoff sim {CONFIG} trim --schematic --samples 0` and `signoff sim {CONFIG} "
-        f"trim --corner {CORNER} --schematic --samples {SAMPLES}`, run by `make trim` on {record}. The two runs took {seconds:.0f} s.",
+        f"trim --corner {CORNER} --schematic --samples {SAMPLES}`, run by `benches/opamp/trim_study.py` on {record}. The two runs took {seconds:.0f} s.",
     ]
 
 
@@ -274,7 +274,7 @@ def main(argv=None):
         reaches = [reach_at(corner["name"], by_corner[corner["name"]].figures) for corner in corners]
         tables = [(f"{CORNER}, no mismatch", read_table(options.out / "corners" / "spec" / TRIM.name / CORNER / TABLE))]
         tables += [(f"sample {seed}", read_table(sample_folder / f"{CORNER}_sample_{seed}" / TABLE)) for seed in PLOTTED]
-        caption = f"make trim, signoff sim {CONFIG} trim --schematic, on {record}"
+        caption = f"benches/opamp/trim_study.py, signoff sim {CONFIG} trim --schematic, on {record}"
         plot_codes(tables, options.plot, caption)
         link = os.path.relpath(options.plot, options.doc.parent)
         write_block(options.doc, page(reaches, samples, record, seconds, link), BEGIN, END)

@@ -139,6 +139,29 @@ earlier 20 min 23 s comes from the load of the machine's other cores, which ran
 `make mismatch` took 742 s for its four runs, 82 ngspice runs three at a time, and
 `make characterise` 814 s for 122 `signoff sim` runs holding 275 simulations.
 
+## Trim
+
+Step 4 added the trim bench, whose row `offset_trimmed` runs 40 mismatch samples at
+tt, and the fault `trim_msb_open`, which runs all 40 again. One sample is one DC sweep
+of 64 operating points, about 21 s on one core. The whole of `.ci/run` on a clean
+clone of commit 03773e5 took 32 min 48 s with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), while `make characterise` used three of the machine's other
+cores. Its pytest took 4 min 29 s for 1,196 tests, the op-amp's spec check 577 s and
+its five faults 1,064 s. Against commit 9cb80fe the spec check grew by 349 s and the
+faults by 534 s, which is the 80 trim sweeps on two cores and the other runs' spread.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Tests | pytest within `make test` in `.ci/run` | 4 min 29 s | 5 min |
+| Op-amp's sign-off, spec and faults | `signoff run signoff/opamp.toml` in `.ci/run` | 577 s and 1,064 s | 30 min |
+| Whole CI on a clean clone, empty HOME | `taskset -c 0,1 bash .ci/run` | 32 min 48 s | 60 min |
+
+The op-amp's sign-off takes 27 min 21 s of its 30 minutes, and the tests 4 min 29 s of
+their 5, so both budgets are nearly spent on the schematic alone. Before the layout's
+extracted runs come in, the loop bench's AC points are the first to cut (R5-5). The
+trim study took 353 s for its two runs, 47 ngspice runs three at a time, within
+`make characterise` on the same commit.
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |
@@ -150,12 +173,14 @@ earlier 20 min 23 s comes from the load of the machine's other cores, which ran
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
 | `tests/test_sizing_simulated.py` | 4 | the noise and Gm deck at tt, and the class-AB stack and headroom deck at tt, ss_cold_low and ff_hot_low |
 | `tests/test_opamp_netlist.py` | 12 | the op-amp's operating point at tt, ss_cold_low and ff_hot_low, and the bias with the trim DAC at 9 codes |
-| `signoff/opamp.toml` | 105 | the dc, loop, noise, step, cmrr, psrr and swing benches at seven corners (49), the startup bench at seven corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (21), the start-up fault, which reruns startup_currents alone (14), and the three faults on the loop bench, each at seven corners (21); the gm bench feeds no row and does not run |
+| `signoff/opamp.toml` | 185 | the trim bench over 40 samples at tt and again under the fault `trim_msb_open` (80), the dc, loop, noise, step, cmrr, psrr and swing benches at seven corners (49), the startup bench at seven corners for the startup and bias_op rows and at `ramp_us` 10 and 10000 for startup_currents (21), the start-up fault, which reruns startup_currents alone (14), and the three faults on the loop bench, each at seven corners (21); the gm bench feeds no row and does not run |
 | `tests/test_opamp_benches.py` | 16 | both benches on planted currents, with level 1 stand-ins of the kit devices and no kit models |
 | `tests/test_loop_bench.py` | 39 | the loop and gm benches on planted op-amps whose loop gain is known by hand, with no kit models |
 | `tests/test_noise_step.py` | 17 | the noise, step and loop benches and the loop bench's planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
 | `tests/test_offset.py` | 17 | the offset bench and its swapped-sense copy on the schematic at tt and code 0 (2), and the bench on planted op-amps (15) |
 | `tests/test_rejection.py` | 24 | the cmrr, psrr and swing benches, the ripple transient, the offset bench at two common modes and the input sweep on the schematic at tt (7), and the three benches on planted op-amps (17) |
+| `tests/test_trim.py` | 2 | the trim bench and the offset bench at its chosen code on the schematic at tt |
+| `tests/test_calibrate.py`, `tests/test_trim_study.py` | 0 | the trim-code search on made-up tables, and the trim study's judging and reading on written runs |
 | `tests/test_mismatch.py` | 0 | the mismatch study's statistics and reading, on written runs and a stand-in for `signoff` |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |
 | `tests/test_supply.py` | 5 | the dc bench and the branches deck at tt, the branches deck at 1.62 V and 1.98 V, and the DC sweep of VDD, through `signoff sim` |

@@ -273,8 +273,10 @@ the crossing, and the bench reads 7 % below that estimate.
 
 The CI sign-off on a clean clone of commit 9cb80fe gave these figures on the schematic.
 The offset bench feeds no row of the sign-off, so its column comes from `make
-characterise` on the same commit (section "Characterisation"), at trim code 32.
-`ff_hot_low_rc_high` is not among the characterisation's corners.
+characterise` on the same commit, at trim code 32. `ff_hot_low_rc_high` is not among
+the characterisation's corners. The characterisation of commit 03773e5, whose DAC
+reference has 15 units in place of 17, stands in section "Characterisation", and its
+offsets at code 32 lie within 70 uV of these.
 
 | Corner | CMRR at 100 Hz (dB) | VDD rejection at 1 kHz (dB) | VSS rejection at 1 kHz (dB) | Rail gap (mV) | Offset at code 32 (uV) |
 |---|---|---|---|---|---|
@@ -424,20 +426,20 @@ The worst value of a row is the one with the least room to its nearer bound, ove
 
 | Row | Kind | Figure | Limit | Worst | Where | Result |
 |---|---|---|---|---|---|---|
-| `iq` | binding | `dc.iq_ua` | at most 250 uA | 239.4 uA | ff, 1.98 V, 85 °C, R and C low | met |
-| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 5.173 MHz | ff, 1.62 V, 85 °C, R and C high | met |
-| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 19.88 % | ss, 1.62 V, -40 °C, R and C high | met |
-| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.6 deg | ff, 1.62 V, 85 °C, R and C low | met |
-| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 27.9 nV/rtHz | ff, 1.62 V, 85 °C, R and C high | met |
+| `iq` | binding | `dc.iq_ua` | at most 250 uA | 239.9 uA | ff, 1.98 V, 85 °C, R and C low | met |
+| `gbw_min` | binding | `loop.gbw_min_mhz` | at least 5 MHz | 5.177 MHz | ff, 1.62 V, 85 °C, R and C high | met |
+| `gbw_spread` | binding | `loop.gbw_spread_pct` | at most 25 % | 19.8 % | ss, 1.62 V, -40 °C, R and C high | met |
+| `phase_margin` | binding | `loop.pm_min_deg` | at least 50 deg | 53.62 deg | ff, 1.62 V, 85 °C, R and C low | met |
+| `noise` | binding | `noise.vn_10k_nv` | at most 30 nV/rtHz | 28 nV/rtHz | ff, 1.62 V, 85 °C, R and C high | met |
 | `startup` | binding | `startup.settle_us` | at most 20 us | 0 us | `tt_low` | met |
-| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `ss_hot_rc_high`, NMOS tail | met |
-| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 54.39 dB | ff, 1.62 V, 85 °C, R and C low | missed (stretch) |
-| `rail_gap` | stretch | `swing.rail_gap_mv` | at most 100 mV | 13.95 mV | ss, 1.62 V, 85 °C, R and C low | met (stretch) |
-| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 4.619 V/us | `ff_cold_rc_high` | missed (stretch) |
-| `cmrr` | stretch | `cmrr.cmrr_db` | at least 70 dB | 79.02 dB | ss, 1.62 V, -40 °C, R and C low | met (stretch) |
-| `psrr` | stretch | `psrr.psrr_1k_db` | at least 60 dB | 53.89 dB | ss, 1.62 V, 85 °C, R and C low | missed (stretch) |
+| `startup_currents` | binding | `startup.current_pct`, not at ramp_us = 10000 | 95 to 105 % | 100 % | `tt_rc_low`, bias | met |
+| `dc_gain` | stretch | `loop.dc_gain_db` | at least 75 dB | 54.24 dB | ff, 1.62 V, 85 °C, R and C low | missed (stretch) |
+| `rail_gap` | stretch | `swing.rail_gap_mv` | at most 100 mV | 13.97 mV | ss, 1.62 V, 85 °C, R and C low | met (stretch) |
+| `slew` | stretch | `step.slew_vus` | at least 5 V/us | 4.618 V/us | `ff_cold_rc_high` | missed (stretch) |
+| `cmrr` | stretch | `cmrr.cmrr_db` | at least 70 dB | 78.89 dB | ss, 1.62 V, -40 °C, R and C low | met (stretch) |
+| `psrr` | stretch | `psrr.psrr_1k_db` | at least 60 dB | 53.77 dB | ss, 1.62 V, 85 °C, R and C low | missed (stretch) |
 | `bias_op` (`signoff/opamp.toml`) | binding | `startup.bias_ua` | 1.67 to 3.519 uA | 2.087 uA | `ss_cold_rc_high` | met |
-| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 19.88 % | ss, 1.62 V, -40 °C, R and C high | met |
+| `gbw_flat` (`signoff/opamp.toml`) | binding | `loop.gbw_spread_pct` | at most 23 % | 19.8 % | ss, 1.62 V, -40 °C, R and C high | met |
 
 ### Box corners
 
@@ -445,42 +447,42 @@ The loop bench is not run with typical resistors and capacitors, so those rows h
 
 | Corner | Run from | iq (uA) | Noise at 10 kHz (nV/rtHz) | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | PSRR at 1 kHz (dB) | CMRR at 100 Hz (dB) | Rail gap (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 174.7 | 19.17 | 8.582 | 14.31 | 54.91 | 68.23 | 56.53 | 90.06 | 9.467 |
-| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 210.3 | 25.53 | 7.444 | 13.03 | 53.66 | 58.66 | 54.22 | 84.79 | 12.62 |
-| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 201 | 18.97 | 9.275 | 13.02 | 55.6 | 71.95 | 63.02 | 96.89 | 9.484 |
-| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 232.4 | 25.67 | 7.886 | 11.92 | 54.18 | 60.87 | 59.48 | 87.76 | 12.13 |
-| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 156 | 19.87 |  |  |  |  | 58.49 | 89.8 | 9.441 |
-| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 188.4 | 26.47 |  |  |  |  | 56.72 | 89.77 | 12.56 |
-| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 180.1 | 19.58 |  |  |  |  | 65.24 | 93.11 | 9.475 |
-| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 208.7 | 26.43 |  |  |  |  | 62.55 | 94.28 | 12.1 |
-| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 140.9 | 20.57 | 6.15 | 17.82 | 59.17 | 70.6 | 60.04 | 89.55 | 9.419 |
-| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 170.8 | 27.38 | 5.406 | 11.8 | 58.61 | 60.29 | 58.86 | 95.71 | 12.51 |
-| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 163.1 | 20.2 | 6.642 | 17.4 | 59.54 | 74.57 | 66.9 | 91.24 | 9.469 |
-| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 189.7 | 27.18 | 5.718 | 10.84 | 58.64 | 62.62 | 65.1 | 105.6 | 12.08 |
-| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 172.1 | 19.13 | 8.573 | 14.72 | 54.82 | 69.04 | 56.43 | 79.02 | 10.8 |
-| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 208.2 | 25.01 | 7.474 | 13.76 | 53.66 | 61.45 | 53.89 | 89.75 | 13.95 |
-| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.2 | 18.87 | 9.283 | 13.8 | 55.26 | 72.98 | 62.43 | 94.32 | 10.89 |
-| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 230.4 | 25.07 | 7.919 | 12.55 | 54.06 | 63.74 | 58.93 | 92.23 | 13.5 |
-| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 153.4 | 19.87 |  |  |  |  | 58.24 | 81.25 | 10.77 |
-| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 186 | 26 |  |  |  |  | 56.15 | 96.18 | 13.88 |
-| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 178 | 19.52 |  |  |  |  | 64.42 | 92.56 | 10.88 |
-| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 206.2 | 25.9 |  |  |  |  | 61.59 | 100.7 | 13.47 |
-| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 138.3 | 20.59 | 6.134 | 19.88 | 58.99 | 71.4 | 59.66 | 82.87 | 10.75 |
-| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 168.1 | 26.97 | 5.414 | 12.44 | 58.54 | 64.14 | 58.03 | 106 | 13.83 |
-| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 160.9 | 20.18 | 6.639 | 19.22 | 59.64 | 75.59 | 65.89 | 91.49 | 10.88 |
-| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 186.9 | 26.74 | 5.731 | 11.41 | 58.77 | 66.65 | 63.72 | 123.4 | 13.44 |
-| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 177.3 | 19.35 | 8.579 | 13.56 | 54.98 | 67.15 | 56.81 | 101.5 | 8.477 |
-| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 216.8 | 26.16 | 6.913 | 18.54 | 53.6 | 54.39 | 55.28 | 80.61 | 11.59 |
-| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 203.4 | 19.2 | 9.26 | 12.21 | 55.45 | 70.65 | 63.77 | 100.2 | 8.393 |
-| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 239.4 | 26.34 | 7.202 | 18.99 | 53.86 | 56.59 | 60.91 | 83.75 | 12.28 |
-| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 158.6 | 20.01 |  |  |  |  | 58.97 | 94.82 | 8.453 |
-| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 195.2 | 27.06 |  |  |  |  | 58.37 | 84.74 | 11.54 |
-| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 182.6 | 19.74 |  |  |  |  | 66.35 | 93.41 | 8.384 |
-| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 216.2 | 27.02 |  |  |  |  | 65 | 89.11 | 11.27 |
-| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 143.6 | 20.66 | 6.16 | 15.59 | 59.34 | 69.42 | 60.69 | 92.15 | 8.432 |
-| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 177.9 | 27.9 | 5.173 | 15.27 | 58.51 | 54.48 | 61.23 | 89.23 | 11.49 |
-| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 165.8 | 20.32 | 6.641 | 15.15 | 59.74 | 73.14 | 68.3 | 90.72 | 8.377 |
-| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 197.4 | 27.69 | 5.334 | 16.57 | 58.9 | 56.71 | 68.91 | 96.31 | 10.99 |
+| tt, 1.62 V, -40 °C, R and C low | `tt_rc_low` | 175.2 | 19.23 | 8.608 | 14.11 | 54.95 | 68.08 | 56.41 | 89.98 | 9.476 |
+| tt, 1.62 V, 85 °C, R and C low | `tt_rc_low` | 210.8 | 25.61 | 7.464 | 12.83 | 53.68 | 58.5 | 54.11 | 84.61 | 12.64 |
+| tt, 1.98 V, -40 °C, R and C low | `tt_rc_low` | 201.5 | 19.03 | 9.304 | 12.82 | 55.65 | 71.81 | 62.92 | 96.99 | 9.486 |
+| tt, 1.98 V, 85 °C, R and C low | `tt_rc_low` | 232.9 | 25.77 | 7.907 | 11.73 | 54.19 | 60.72 | 59.38 | 87.54 | 12.14 |
+| tt, 1.62 V, -40 °C, R and C typical | `tt_low` | 156.4 | 19.93 |  |  |  |  | 58.38 | 89.74 | 9.449 |
+| tt, 1.62 V, 85 °C, R and C typical | `tt_low` | 188.8 | 26.56 |  |  |  |  | 56.62 | 89.55 | 12.58 |
+| tt, 1.98 V, -40 °C, R and C typical | `tt_low` | 180.5 | 19.64 |  |  |  |  | 65.15 | 93.15 | 9.478 |
+| tt, 1.98 V, 85 °C, R and C typical | `tt_low` | 209.2 | 26.52 |  |  |  |  | 62.45 | 93.95 | 12.11 |
+| tt, 1.62 V, -40 °C, R and C high | `tt_rc_high` | 141.3 | 20.63 | 6.17 | 17.73 | 59.25 | 70.46 | 59.94 | 89.5 | 9.427 |
+| tt, 1.62 V, 85 °C, R and C high | `tt_rc_high` | 171.2 | 27.47 | 5.421 | 11.61 | 58.66 | 60.14 | 58.77 | 95.38 | 12.53 |
+| tt, 1.98 V, -40 °C, R and C high | `tt_rc_high` | 163.5 | 20.26 | 6.663 | 17.32 | 59.61 | 74.44 | 66.82 | 91.25 | 9.471 |
+| tt, 1.98 V, 85 °C, R and C high | `tt_rc_high` | 190.1 | 27.28 | 5.734 | 10.65 | 58.69 | 62.49 | 65.03 | 104.7 | 12.08 |
+| ss, 1.62 V, -40 °C, R and C low | `ss_hot_rc_low` | 172.6 | 19.18 | 8.599 | 14.52 | 54.85 | 68.88 | 56.3 | 78.89 | 10.81 |
+| ss, 1.62 V, 85 °C, R and C low | `ss_hot_rc_low` | 208.8 | 25.08 | 7.493 | 13.57 | 53.68 | 61.28 | 53.77 | 89.56 | 13.97 |
+| ss, 1.98 V, -40 °C, R and C low | `ss_hot_rc_low` | 199.7 | 18.92 | 9.312 | 13.69 | 55.3 | 72.83 | 62.32 | 94.32 | 10.89 |
+| ss, 1.98 V, 85 °C, R and C low | `ss_hot_rc_low` | 230.9 | 25.16 | 7.94 | 12.36 | 54.08 | 63.57 | 58.81 | 91.97 | 13.51 |
+| ss, 1.62 V, -40 °C, R and C typical | `ss_hot` | 153.9 | 19.92 |  |  |  |  | 58.12 | 81.13 | 10.78 |
+| ss, 1.62 V, 85 °C, R and C typical | `ss_hot` | 186.5 | 26.08 |  |  |  |  | 56.03 | 95.91 | 13.9 |
+| ss, 1.98 V, -40 °C, R and C typical | `ss_hot` | 178.4 | 19.58 |  |  |  |  | 64.31 | 92.55 | 10.88 |
+| ss, 1.98 V, 85 °C, R and C typical | `ss_hot` | 206.7 | 25.99 |  |  |  |  | 61.48 | 100.3 | 13.47 |
+| ss, 1.62 V, -40 °C, R and C high | `ss_cold_rc_high` | 138.8 | 20.64 | 6.152 | 19.8 | 59.06 | 71.25 | 59.54 | 82.77 | 10.75 |
+| ss, 1.62 V, 85 °C, R and C high | `ss_cold_rc_high` | 168.6 | 27.04 | 5.429 | 12.25 | 58.6 | 63.98 | 57.92 | 105.4 | 13.85 |
+| ss, 1.98 V, -40 °C, R and C high | `ss_cold_rc_high` | 161.3 | 20.24 | 6.66 | 19.13 | 59.71 | 75.45 | 65.8 | 91.47 | 10.88 |
+| ss, 1.98 V, 85 °C, R and C high | `ss_cold_rc_high` | 187.3 | 26.82 | 5.747 | 11.22 | 58.82 | 66.5 | 63.63 | 130.4 | 13.45 |
+| ff, 1.62 V, -40 °C, R and C low | `ff_hot_rc_low` | 177.7 | 19.42 | 8.605 | 13.37 | 55.02 | 67 | 56.7 | 101.7 | 8.485 |
+| ff, 1.62 V, 85 °C, R and C low | `ff_hot_rc_low` | 217.2 | 26.25 | 6.91 | 18.61 | 53.62 | 54.24 | 55.19 | 80.44 | 11.61 |
+| ff, 1.98 V, -40 °C, R and C low | `ff_hot_rc_low` | 203.9 | 19.27 | 9.289 | 12.01 | 55.49 | 70.51 | 63.67 | 100.5 | 8.395 |
+| ff, 1.98 V, 85 °C, R and C low | `ff_hot_rc_low` | 239.9 | 26.45 | 7.2 | 19.05 | 53.88 | 56.45 | 60.83 | 83.55 | 12.37 |
+| ff, 1.62 V, -40 °C, R and C typical | `ff_cold_low` | 159 | 20.07 |  |  |  |  | 58.86 | 94.86 | 8.46 |
+| ff, 1.62 V, 85 °C, R and C typical | `ff_cold_low` | 195.7 | 27.15 |  |  |  |  | 58.3 | 84.54 | 11.55 |
+| ff, 1.98 V, -40 °C, R and C typical | `ff_cold_low` | 183 | 19.81 |  |  |  |  | 66.27 | 93.48 | 8.387 |
+| ff, 1.98 V, 85 °C, R and C typical | `ff_cold_low` | 216.6 | 27.13 |  |  |  |  | 64.95 | 88.84 | 11.34 |
+| ff, 1.62 V, -40 °C, R and C high | `ff_cold_rc_high` | 143.9 | 20.73 | 6.18 | 15.5 | 59.42 | 69.28 | 60.6 | 92.16 | 8.44 |
+| ff, 1.62 V, 85 °C, R and C high | `ff_cold_rc_high` | 178.3 | 28 | 5.177 | 15.26 | 58.54 | 54.35 | 61.19 | 88.97 | 11.5 |
+| ff, 1.98 V, -40 °C, R and C high | `ff_cold_rc_high` | 166.2 | 20.38 | 6.662 | 15.07 | 59.82 | 73.01 | 68.24 | 90.75 | 8.38 |
+| ff, 1.98 V, 85 °C, R and C high | `ff_cold_rc_high` | 197.8 | 27.8 | 5.338 | 16.55 | 58.95 | 56.6 | 68.91 | 95.86 | 11 |
 
 ### Named corners
 
@@ -488,23 +490,23 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 | Corner | Process, VDD, temperature, passives | GBW least (MHz) | GBW spread (%) | Phase margin least (deg) | DC gain least (dB) | Gm spread (%) | Slew (V/us) | Time constant (ns) | Settling (us) | Currents (%) | Offset at code 32 (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 7.88 | 6.405 | 16.69 | 0 | 100 | -1454 |
-| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.947 | 12.2 | 56.79 | 67.22 | 7.501 | 6.24 | 16.21 | 0 | 100 | -1650 |
-| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.02 | 8.271 | 12.99 | 0 | 100 | -1939 |
-| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 9.761 | 4.859 | 19.89 | 0 | 100 | -1448 |
-| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 7.376 | 6.103 | 15.77 | 0 | 100 | -1787 |
-| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 6.337 | 13.1 | 56.2 | 62.97 | 7.929 | 6.921 | 17.44 | 0 | 100 | -1537 |
-| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 16.87 | 4.837 | 18.97 | 0 | 100 | -545.9 |
-| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 7.372 | 6.41 | 16.59 | 0 | 100 | -1937 |
-| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 9.853 | 5.902 | 15.7 | 0 | 100 | -1272 |
-| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 7.805 | 12.99 | 57.91 | 72.09 | 8.946 | 5.873 | 14.69 | 0 | 100 | -1538 |
-| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 21.72 | 8.517 | 13.63 | 0 | 100 | -3883 |
-| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 14.38 | 6.272 | 15.38 | 0 | 100 | -598.7 |
-| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 19.62 | 6.454 | 17.81 | 0 | 100 | -3068 |
-| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.961 | 9.389 | 13.96 | 0 | 100 | -1770 |
-| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 9.955 | 5.298 | 21.41 | 0 | 100 | -1365 |
-| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 8.669 | 7.672 | 11.78 | 0 | 100 | -1820 |
-| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 11.04 | 4.619 | 18.02 | 0 | 100 | -1347 |
+| `tt_low` | tt, 1.62 V, 27 °C, R and C typical |  |  |  |  | 7.874 | 6.405 | 16.69 | 0 | 100 | -1478 |
+| `tt` | tt, 1.8 V, 27 °C, R and C typical | 6.967 | 12.01 | 56.83 | 67.07 | 7.501 | 6.241 | 16.21 | 0 | 100 | -1677 |
+| `tt_rc_low` | tt, 1.8 V, 27 °C, R and C low |  |  |  |  | 8.015 | 8.27 | 12.99 | 0 | 100 | -1971 |
+| `tt_rc_high` | tt, 1.8 V, 27 °C, R and C high |  |  |  |  | 9.761 | 4.859 | 19.89 | 0 | 100 | -1470 |
+| `tt_high` | tt, 1.98 V, 27 °C, R and C typical |  |  |  |  | 7.374 | 6.103 | 15.78 | 0 | 100 | -1815 |
+| `ss_hot` | ss, 1.62 V, 85 °C, R and C typical | 6.354 | 12.92 | 56.23 | 62.8 | 7.926 | 6.916 | 17.44 | 0 | 100 | -1563 |
+| `ss_cold_rc_high` | ss, 1.62 V, -40 °C, R and C high |  |  |  |  | 16.89 | 4.839 | 18.97 | 0 | 100 | -554.1 |
+| `ss_hot_high` | ss, 1.98 V, 85 °C, R and C typical |  |  |  |  | 7.366 | 6.409 | 16.59 | 0 | 100 | -1969 |
+| `ff_cold_low` | ff, 1.62 V, -40 °C, R and C typical |  |  |  |  | 9.864 | 5.901 | 15.7 | 0 | 100 | -1292 |
+| `ff_cold` | ff, 1.98 V, -40 °C, R and C typical | 7.831 | 12.9 | 57.96 | 71.96 | 8.956 | 5.871 | 14.69 | 0 | 100 | -1561 |
+| `ff_hot_rc_low` | ff, 1.98 V, 85 °C, R and C low |  |  |  |  | 21.67 | 8.516 | 13.63 | 0 | 100 | -3948 |
+| `ss_cold_low` | ss, 1.62 V, -40 °C, R and C typical |  |  |  |  | 14.39 | 6.272 | 15.39 | 0 | 100 | -608.1 |
+| `ff_hot_low` | ff, 1.62 V, 85 °C, R and C typical |  |  |  |  | 19.54 | 6.452 | 17.81 | 0 | 100 | -3122 |
+| `ss_hot_rc_low` | ss, 1.62 V, 85 °C, R and C low |  |  |  |  | 7.962 | 9.368 | 13.96 | 0 | 100 | -1802 |
+| `ss_hot_rc_high` | ss, 1.62 V, 85 °C, R and C high |  |  |  |  | 9.942 | 5.298 | 21.41 | 0 | 100 | -1388 |
+| `ff_cold_rc_low` | ff, 1.98 V, -40 °C, R and C low |  |  |  |  | 8.665 | 7.671 | 11.78 | 0 | 100 | -1848 |
+| `ff_cold_rc_high` | ff, 1.98 V, -40 °C, R and C high |  |  |  |  | 11.05 | 4.618 | 18.02 | 0 | 100 | -1366 |
 
 ### Gm and GBW against input common mode
 
@@ -512,7 +514,7 @@ A cell with two numbers gives the least and the greatest of the values printed a
 
 The upper plots give the `gm` bench's Gm / (2 pi Cc) and the `loop` bench's unity-gain frequency at every common-mode step, at `tt`, `ss_hot` and `ff_cold`. The lower plots give both as a share of their value at VDD/2. The study's plain input stage is not plotted, because no `--study` folder was given.
 
-Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on commit 9cb80fe8a87c (sha256 of the files read: 6ab4668606e4ccd9). The 122 runs took 814 s, 3 at a time.
+Every figure in this section comes from `make characterise` with `signoff/opamp_characterise.toml`, each run `signoff sim signoff/opamp_characterise.toml BENCH --corner CORNER --schematic -j 1`, with `--at vdd=1.62,1.98 --at temp=-40,85` for the box and `--at ramp_us=10` for the startup bench, on commit 03773e5dc6b8 (sha256 of the files read: 6dd05a37bf5734f4). The 122 runs took 769 s, 3 at a time.
 <!-- end characterise -->
 
 ### Misses at the crossings on the first sizing
@@ -560,13 +562,13 @@ The table, the histogram and the per-sample figures below are written by
 
 | Figure | Value |
 |---|---|
-| Offset without mismatch | -1650 uV |
-| Mean over the samples | -1456 uV |
-| σ over the samples | 955 uV |
-| σ(Vos) of the sizing | 1082 uV |
-| Ratio, held to 0.7 to 1.4 | 0.882 |
-| Largest offset | -3326 uV (sample 12) |
-| Trim reach of the sizing | ±6344 uV |
+| Offset without mismatch | -1677 uV |
+| Mean over the samples | -1382 uV |
+| σ over the samples | 1097 uV |
+| σ(Vos) of the sizing | 1083 uV |
+| Ratio, held to 0.7 to 1.4 | 1.013 |
+| Largest offset | -3998 uV (sample 39) |
+| Trim reach of the sizing | ±6708 uV |
 | Samples past the reach | none |
 
 ![Untrimmed offset over 40 samples](opamp/offset_samples.png)
@@ -575,59 +577,59 @@ The same samples on the loop bench give the spread of the loop's figures under m
 
 | Figure | Without mismatch | Mean | σ | Least (sample) | Largest (sample) |
 |---|---|---|---|---|---|
-| least GBW (MHz) | 6.95 | 6.95 | 0.127 | 6.79 (24) | 7.36 (21) |
-| GBW spread (%) | 12.2 | 12.2 | 0.678 | 10.6 (21) | 13.9 (4) |
-| least phase margin (deg) | 56.8 | 56.8 | 0.289 | 56.2 (26) | 57.3 (29) |
-| least DC gain (dB) | 67.2 | 67.5 | 0.949 | 64.7 (26) | 69.4 (21) |
+| least GBW (MHz) | 6.97 | 6.98 | 0.127 | 6.8 (4) | 7.33 (21) |
+| GBW spread (%) | 12 | 12 | 0.669 | 10.6 (22) | 13.8 (4) |
+| least phase margin (deg) | 56.8 | 56.8 | 0.281 | 56.1 (19) | 57.4 (20) |
+| least DC gain (dB) | 67.1 | 67.2 | 0.981 | 65.4 (31) | 69.3 (2) |
 
 <details><summary>Each sample</summary>
 
 | Sample | Offset (uV) | Least GBW (MHz) | GBW spread (%) | Least PM (deg) |
 |---|---|---|---|---|
-| 1 | -1496 | 7.028 | 11.50 | 56.99 |
-| 2 | -977 | 6.911 | 12.51 | 56.50 |
-| 3 | -1132 | 7.060 | 12.36 | 56.83 |
-| 4 | -1251 | 6.798 | 13.94 | 57.28 |
-| 5 | -1511 | 6.838 | 12.08 | 56.82 |
-| 6 | -2044 | 6.976 | 13.26 | 56.41 |
-| 7 | -2119 | 7.137 | 11.68 | 57.18 |
-| 8 | 1143 | 6.896 | 12.83 | 56.88 |
-| 9 | -716 | 6.890 | 12.64 | 56.99 |
-| 10 | -1900 | 6.922 | 12.27 | 57.12 |
-| 11 | -2623 | 7.120 | 12.70 | 56.20 |
-| 12 | -3326 | 6.854 | 10.99 | 56.93 |
-| 13 | -2866 | 6.856 | 12.54 | 56.63 |
-| 14 | -2092 | 6.809 | 13.48 | 56.85 |
-| 15 | -1520 | 6.854 | 12.13 | 56.59 |
-| 16 | -1193 | 7.073 | 11.92 | 56.97 |
-| 17 | -2118 | 6.868 | 12.82 | 56.61 |
-| 18 | -2454 | 7.044 | 11.73 | 56.90 |
-| 19 | -1170 | 7.174 | 11.47 | 56.30 |
-| 20 | -835 | 7.044 | 12.04 | 56.74 |
-| 21 | -1074 | 7.360 | 10.57 | 57.23 |
-| 22 | 82 | 7.031 | 11.21 | 56.67 |
-| 23 | -1041 | 6.999 | 11.74 | 56.78 |
-| 24 | -2260 | 6.785 | 11.26 | 56.69 |
-| 25 | -2839 | 6.983 | 12.15 | 56.85 |
-| 26 | -2551 | 7.022 | 11.71 | 56.20 |
-| 27 | -772 | 7.046 | 12.04 | 56.46 |
-| 28 | -834 | 6.938 | 12.37 | 56.98 |
-| 29 | -1248 | 6.847 | 12.78 | 57.33 |
-| 30 | -207 | 6.868 | 12.73 | 56.67 |
-| 31 | -2628 | 6.818 | 12.24 | 56.65 |
-| 32 | -2389 | 6.796 | 13.14 | 56.97 |
-| 33 | 258 | 6.821 | 11.74 | 57.18 |
-| 34 | -153 | 6.931 | 12.19 | 57.03 |
-| 35 | -1743 | 6.841 | 12.36 | 56.92 |
-| 36 | -1552 | 6.829 | 12.77 | 57.09 |
-| 37 | -1861 | 7.030 | 12.16 | 56.97 |
-| 38 | -1965 | 6.944 | 12.51 | 57.12 |
-| 39 | -617 | 7.088 | 12.05 | 57.24 |
-| 40 | -650 | 6.820 | 12.82 | 56.62 |
+| 1 | -550 | 7.049 | 11.50 | 56.50 |
+| 2 | 131 | 6.944 | 12.59 | 57.26 |
+| 3 | -491 | 7.095 | 12.23 | 56.90 |
+| 4 | 600 | 6.804 | 13.82 | 56.70 |
+| 5 | -1555 | 6.893 | 12.10 | 57.05 |
+| 6 | -2225 | 7.070 | 12.01 | 56.39 |
+| 7 | -472 | 7.157 | 11.22 | 56.87 |
+| 8 | 40 | 6.888 | 12.69 | 56.36 |
+| 9 | -3116 | 6.905 | 12.18 | 56.83 |
+| 10 | -2400 | 6.925 | 12.02 | 56.76 |
+| 11 | -982 | 7.191 | 12.22 | 56.84 |
+| 12 | -2216 | 6.846 | 11.02 | 56.81 |
+| 13 | -1525 | 6.909 | 12.12 | 56.80 |
+| 14 | -1020 | 6.866 | 12.69 | 57.05 |
+| 15 | -1273 | 6.865 | 12.21 | 56.92 |
+| 16 | 412 | 7.093 | 11.85 | 56.71 |
+| 17 | -846 | 6.942 | 12.50 | 57.31 |
+| 18 | -475 | 7.082 | 11.56 | 57.07 |
+| 19 | 563 | 7.216 | 11.02 | 56.05 |
+| 20 | -1321 | 7.136 | 11.49 | 57.44 |
+| 21 | -2331 | 7.333 | 11.02 | 56.74 |
+| 22 | -969 | 7.060 | 10.56 | 56.46 |
+| 23 | -1954 | 6.969 | 11.93 | 56.71 |
+| 24 | -2883 | 6.844 | 10.79 | 56.95 |
+| 25 | -1341 | 6.965 | 12.21 | 57.20 |
+| 26 | -1586 | 7.065 | 11.48 | 56.92 |
+| 27 | -1107 | 7.086 | 11.84 | 56.58 |
+| 28 | -3038 | 6.979 | 12.29 | 56.39 |
+| 29 | -2353 | 6.833 | 12.74 | 57.03 |
+| 30 | -696 | 6.893 | 12.63 | 57.21 |
+| 31 | -89 | 6.820 | 12.07 | 56.91 |
+| 32 | -2330 | 6.836 | 12.81 | 56.97 |
+| 33 | -1940 | 6.824 | 11.30 | 56.86 |
+| 34 | -1095 | 6.915 | 12.43 | 56.70 |
+| 35 | -763 | 6.897 | 11.90 | 57.12 |
+| 36 | -1474 | 6.839 | 13.16 | 56.85 |
+| 37 | -3180 | 7.015 | 12.10 | 56.85 |
+| 38 | -2384 | 6.981 | 12.16 | 56.83 |
+| 39 | -3998 | 7.093 | 11.64 | 57.01 |
+| 40 | -1061 | 6.885 | 12.66 | 56.58 |
 
 </details>
 
-Every figure in this section comes from `signoff sim signoff/opamp_characterise.toml BENCH --corner tt --schematic --samples 40` with BENCH `offset` and `loop`, and the same without `--samples` for the figures without mismatch, run by `make mismatch` on commit 6c56323ea10a (sha256 of the files read: 785bc0989cf074aa). The four runs took 742 s.
+Every figure in this section comes from `signoff sim signoff/opamp_characterise.toml BENCH --corner tt --schematic --samples 40` with BENCH `offset` and `loop`, and the same without `--samples` for the figures without mismatch, run by `benches/opamp/mismatch.py` on commit 03773e5dc6b8 (sha256 of the files read: 624f25c082960601). The four runs took 735 s.
 <!-- end mismatch -->
 
 ## Trim
@@ -663,6 +665,73 @@ and on the schematic at tt compares the search's offset at its code with a run o
 offset bench at that code, within 50 uV.
 
 <!-- begin trim -->
+
+`make trim` runs `benches/opamp/trim_study.py`. It runs the trim bench without mismatch at every corner of `signoff/opamp.toml` and over the 40 samples of the `offset_trimmed` row at tt, and holds the lesser side of the measured reach against the sizing's prediction, within 3 %, and against the trim budget of 4 σ(Vos) + 0.5 mV.
+
+| Corner | Lesser reach (uV) | Sizing's reach (uV) | Sizing high by | Needed, 4 σ + 0.5 mV (uV) | Room (uV) | LSB (uV) | Offset at code 32 (uV) |
+|---|---|---|---|---|---|---|---|
+| `tt` | 6703 | 6708 | +0.1 % | 4833 | 1870 | 216.2 | -1676 |
+| `ss_hot` | 7405 | 7440 | +0.5 % | 4890 | 2515 | 238.4 | -1563 |
+| `ff_cold` | 5854 | 5826 | -0.5 % | 4843 | 1012 | 188.9 | -1560 |
+| `ss_cold_rc_high` | 5695 | 5584 | -1.9 % | 5030 | 665 | 183.6 | -554 |
+| `ff_hot_rc_low` | 7497 | 7742 | +3.3 % | 4732 | 2765 | 241.8 | -3946 |
+| `ss_hot_rc_low` | 7459 | 7583 | +1.7 % | 4847 | 2612 | 239.8 | -1801 |
+| `ff_hot_low_rc_high` | 7319 | 7481 | +2.2 % | 4847 | 2472 | 236.1 | -2815 |
+
+The least room is 665 uV at `ss_cold_rc_high`, and the sizing's reach is farthest from the bench's at `ff_hot_rc_low`, +3.3 %.
+
+Over the 40 samples the trimmed offset is at most 106.1 uV (sample 1) against the row's 500 uV, and 0 samples miss it. No sample is out of range. The search took 8 to 10 measurements a sample, and the mean trimmed offset is 49.1 uV.
+
+![Offset against trim code](opamp/trim_codes.png)
+
+<details><summary>Each sample</summary>
+
+| Sample | Code | Offset before (uV) | Offset after (uV) | Measurements |
+|---|---|---|---|---|
+| 1 | 34 | -550 | 106.1 | 10 |
+| 2 | 31 | 131 | 53.9 | 9 |
+| 3 | 34 | -491 | 51.7 | 10 |
+| 4 | 29 | 600 | 23.9 | 9 |
+| 5 | 39 | -1555 | 61.7 | 9 |
+| 6 | 42 | -2224 | 100.7 | 10 |
+| 7 | 34 | -471 | 38.3 | 10 |
+| 8 | 32 | 40 | 40.2 | 8 |
+| 9 | 46 | -3115 | 83.2 | 10 |
+| 10 | 43 | -2399 | 46.4 | 9 |
+| 11 | 36 | -982 | 89.0 | 10 |
+| 12 | 42 | -2216 | 42.9 | 9 |
+| 13 | 39 | -1525 | 16.6 | 9 |
+| 14 | 37 | -1020 | 56.7 | 10 |
+| 15 | 38 | -1273 | 6.4 | 9 |
+| 16 | 30 | 411 | 68.5 | 8 |
+| 17 | 36 | -846 | 32.8 | 9 |
+| 18 | 34 | -475 | 54.1 | 10 |
+| 19 | 30 | 563 | 30.1 | 8 |
+| 20 | 38 | -1321 | 58.4 | 10 |
+| 21 | 43 | -2330 | 48.9 | 10 |
+| 22 | 36 | -969 | 77.0 | 10 |
+| 23 | 41 | -1953 | 48.1 | 9 |
+| 24 | 45 | -2882 | 52.8 | 9 |
+| 25 | 38 | -1341 | 7.9 | 9 |
+| 26 | 39 | -1586 | 28.6 | 9 |
+| 27 | 37 | -1106 | 14.4 | 9 |
+| 28 | 45 | -3038 | 83.5 | 9 |
+| 29 | 43 | -2352 | 11.3 | 10 |
+| 30 | 35 | -696 | 46.1 | 9 |
+| 31 | 32 | -89 | 88.8 | 9 |
+| 32 | 43 | -2330 | 12.0 | 9 |
+| 33 | 41 | -1939 | 96.9 | 10 |
+| 34 | 37 | -1095 | 37.4 | 9 |
+| 35 | 36 | -763 | 77.6 | 9 |
+| 36 | 39 | -1473 | 69.3 | 10 |
+| 37 | 47 | -3179 | 36.1 | 10 |
+| 38 | 43 | -2383 | 8.6 | 10 |
+| 39 | 50 | -3996 | 2.6 | 10 |
+| 40 | 37 | -1061 | 53.4 | 9 |
+
+</details>
+
+Every figure in this section comes from `signoff sim signoff/opamp.toml trim --schematic --samples 0` and `signoff sim signoff/opamp.toml trim --corner tt --schematic --samples 40`, run by `benches/opamp/trim_study.py` on commit 03773e5dc6b8 (sha256 of the files read: 823de0394f5f61f5). The two runs took 353 s.
 <!-- end trim -->
 
 ## The operating box
