@@ -135,22 +135,47 @@ def tt_corner():
     return corners[0]
 
 
+# The mismatch sample of the cross-check. Both decks instantiate the same netlist
+# before any other element that draws, so one seed gives both the same devices, as
+# signoff's samples of the two benches show (doc/opamp.md, trim). Seed 2 leaves the
+# untrimmed offset near +0.13 mV, 1.8 mV from the schematic's own, and trims at code 31.
+SEED = 2
+
+
+def sample_cells(corner, seed=SEED):
+    """The kit's models with mismatch on and a fixed seed, and the op-amp's netlist."""
+    lines = [line.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") for line in spice.model_lines(corner["process"])]
+    if not any("MC_MM_SWITCH=1" in line for line in lines):
+        raise ValueError("the model lines hold no mismatch switch")
+    return "\n".join([*lines, f".option seed={seed}", f".include {NETLIST}"])
+
+
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    """The trim bench and its post script at tt, then the offset bench at the chosen code."""
+    """The trim bench and its post script at tt on one mismatch sample, then the offset
+    bench on the same sample at the chosen code and at code 32."""
     base = tmp_path_factory.mktemp("trim")
     corner = tt_corner()
-    cells = f".lib {spice.model_library(corner['process'])} {corner['process']}\n.include {NETLIST}"
+    cells = sample_cells(corner)
     spice.run(spice.bench_deck(TRIM.read_text(), cells, corner["vdd"], corner["temp"]), base / "trim")
     figures, result = trim_post.figures(trim_post.read_table(base / "trim" / trim_post.TABLE))
+    names = ["offset_sweep_uv", "offset_follower_uv"]
     deck = spice.bench_deck(OFFSET.read_text(), cells, corner["vdd"], corner["temp"], params=[("code", result.code)])
-    follower = spice.read_figures(spice.run(deck, base / "offset"), ["offset_sweep_uv", "offset_follower_uv"])
-    return figures, result, follower
+    follower = spice.read_figures(spice.run(deck, base / "offset"), names)
+    deck = spice.bench_deck(OFFSET.read_text(), cells, corner["vdd"], corner["temp"])
+    untrimmed = spice.read_figures(spice.run(deck, base / "untrimmed"), names)
+    return figures, result, follower, untrimmed
 
 
 def test_search_offset_agrees_with_the_follower_at_its_code(schematic):
-    figures, result, follower = schematic
+    figures, result, follower, _ = schematic
     assert figures["in_range"] == 1
     assert abs(result.offset + follower["offset_follower_uv"]) <= AGREEMENT_UV
     assert abs(result.offset - follower["offset_sweep_uv"]) <= AGREEMENT_UV
     assert figures["offset_uv"] <= limit("offset_trimmed", "max")
+
+
+def test_sample_is_the_same_in_both_benches(schematic):
+    """The trim table's offset at code 32 against the offset bench's on the same seed."""
+    figures, _, _, untrimmed = schematic
+    assert abs(figures["offset_untrimmed_uv"] - untrimmed["offset_sweep_uv"]) <= AGREEMENT_UV

@@ -179,7 +179,7 @@ trim study took 353 s for its two runs, 47 ngspice runs three at a time, within
 | `tests/test_noise_step.py` | 17 | the noise, step and loop benches and the loop bench's planted copy on the schematic at tt (4), and the benches on planted op-amps (13) |
 | `tests/test_offset.py` | 17 | the offset bench and its swapped-sense copy on the schematic at tt and code 0 (2), and the bench on planted op-amps (15) |
 | `tests/test_rejection.py` | 24 | the cmrr, psrr and swing benches, the ripple transient, the offset bench at two common modes and the input sweep on the schematic at tt (7), and the three benches on planted op-amps (17) |
-| `tests/test_trim.py` | 2 | the trim bench and the offset bench at its chosen code on the schematic at tt |
+| `tests/test_trim.py` | 3 | the trim bench, and the offset bench at its chosen code and at code 32, on one mismatch sample of the schematic at tt |
 | `tests/test_calibrate.py`, `tests/test_trim_study.py` | 0 | the trim-code search on made-up tables, and the trim study's judging and reading on written runs |
 | `tests/test_mismatch.py` | 0 | the mismatch study's statistics and reading, on written runs and a stand-in for `signoff` |
 | `tests/test_characterise.py` | 0 | the characterisation's parsing and judging, on written logs and a stand-in for `signoff` |

@@ -660,9 +660,11 @@ either end, the mean LSB and the largest step between neighbouring codes. The fa
 `trim_msb_open` of `signoff/opamp.toml` drains the MSB switch into a node of its own,
 so that codes 32 to 63 trim like codes 0 to 31, and `spec:offset_trimmed` must fail.
 
-`tests/test_trim.py` runs the search on written tables just past and inside the row,
-and on the schematic at tt compares the search's offset at its code with a run of the
-offset bench at that code, within 50 uV.
+`tests/test_trim.py` runs the search on written tables just past and inside the row.
+On one mismatch sample of the schematic at tt, seed 2, it compares the search's offset
+at its code with a run of the offset bench at that code, within 50 uV, and the trim
+table's offset at code 32 with the offset bench's. Both decks draw the same devices
+from one seed, so signoff's samples of the two benches agree sample by sample.
 
 <!-- begin trim -->
 
