@@ -328,6 +328,17 @@ def test_generated_pairs_pass():
         assert result.rings and all(ring.closed for ring in result.rings.values()), result.lines
 
 
+@pytest.mark.parametrize("kind", ["nlvt", "plvt", "n18", "p18", "n33nvt"])
+def test_generated_units_of_every_kind_pass(kind):
+    units = sorted(BUILT.glob(f"unit_{kind}_*.gds"))
+    assert units, f"no unit_{kind}_*.gds in {BUILT}; run make in {REPO} first"
+    for path in units:
+        result = check_gds(path)
+        assert result.passed, result.problems
+        assert not result.groups, f"{path.name}: {list(result.groups)}"
+        assert [ring.closed for ring in result.rings.values()] == [True], result.lines
+
+
 def test_generated_cells_pass_on_the_command_line():
     paths = built_pairs() + sorted(BUILT.glob("unit_*.gds"))
     run = run_cli(*paths)

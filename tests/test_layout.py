@@ -80,8 +80,8 @@ def labels_on_metal(layout, top):
     return found
 
 
-def test_ten_schematics():
-    assert len(SCHEMATICS) == 10
+def test_sixteen_schematics():
+    assert len(SCHEMATICS) == 16
 
 
 @pytest.mark.parametrize("schematic", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
@@ -118,5 +118,92 @@ def test_finger_width_off_grid(tmp_path):
     schematic = tmp_path / "unit_nlvt_w2p01_l0p5_nf4.spice"
     shutil.copy(CASES / "lib_unit_offgrid.spice", schematic)
     with pytest.raises(ValueError, match="finger width of 502.5 nm is off the 5 nm grid"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+# Layers that the device kind adds to the common row, by the cell's kind prefix
+KIND_LAYERS = {
+    "nlvt": {"lvtn.drawing"},
+    "plvt": {"lvtn.drawing", "nwell.drawing"},
+    "n18": set(),
+    "p18": {"nwell.drawing"},
+    "n33nvt": {"lvtn.drawing", "hvi.drawing", "hvntm.drawing", "areaid.lvNative"},
+}
+OPTIONAL_LAYERS = set().union(*KIND_LAYERS.values())
+
+
+def layer_region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*tech.read_layer_map()[name]))).merged()
+
+
+@pytest.mark.parametrize("kind", sorted(KIND_LAYERS))
+def test_kind_layers(kind, tmp_path):
+    schematics = [path for path in SCHEMATICS if path.stem.startswith(f"unit_{kind}_")]
+    assert len(schematics) >= 2, f"fewer than two unit sizes of {kind}"
+    for schematic in schematics:
+        path, _ = build(schematic, tmp_path)
+        layout, top, by_device, _ = measure(path)
+        drawn = {name for name in OPTIONAL_LAYERS if not layer_region(layout, top, name).is_empty()}
+        assert drawn == KIND_LAYERS[kind], f"{schematic.stem}: {sorted(drawn)}"
+
+        # every gate, dummies included, lies under the kind's threshold and native layers
+        all_gates = gates(layout, top)
+        for name in KIND_LAYERS[kind] & {"lvtn.drawing", "areaid.lvNative"}:
+            assert (all_gates - layer_region(layout, top, name)).is_empty(), f"{schematic.stem}: gate outside {name}"
+
+
+def test_thick_oxide_enclosures(tmp_path):
+    schematic = ROOT / "design" / "primitives" / "unit_n33nvt_w1p4_l0p5_nf2.spice"
+    path, _ = build(schematic, tmp_path)
+    layout, top, _, _ = measure(path)
+    diff = layer_region(layout, top, "diff.drawing")
+    tap = layer_region(layout, top, "tap.drawing")
+    oxide = layer_region(layout, top, "hvi.drawing")
+    implant = layer_region(layout, top, "hvntm.drawing")
+
+    # hvi over diffusion and ring by diff/tap.22, hvntm over the diffusion by hvntm.3
+    assert ((diff + tap).sized(tech.RULE["diff/tap.22"]) - oxide).is_empty()
+    assert (diff.sized(tech.RULE["hvntm.3"]) - implant).is_empty()
+    assert implant.separation_check(tap, tech.RULE["hvntm.6a"]).is_empty()
+    assert (implant & tap).is_empty()
+    assert oxide.width_check(tech.RULE["hvi.1"]).is_empty()
+    assert implant.width_check(tech.RULE["hvntm.1"]).is_empty()
+
+
+def write_unit(folder, name, model, width, length, fingers):
+    schematic = folder / f"{name}.spice"
+    schematic.write_text(f".subckt {name} d g s b\nXM1 d g s b {model} W={width} L={length} nf={fingers}\n.ends\n")
+    return schematic
+
+
+def test_model_the_kit_lacks(tmp_path):
+    schematic = write_unit(tmp_path, "unit_nokit_w1_l0p5_nf2", "sky130_fd_pr__nfet_nokit", 1, 0.5, 2)
+    with pytest.raises(RuntimeError, match="the kit has no model sky130_fd_pr__nfet_nokit"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_kit_model_that_is_not_drawn(tmp_path):
+    schematic = write_unit(tmp_path, "unit_n5nvt_w1_l1_nf2", "sky130_fd_pr__nfet_05v0_nvt", 1, 1, 2)
+    with pytest.raises(RuntimeError, match="nfet_05v0_nvt is a kit model that tilemint does not draw"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+@pytest.mark.parametrize("model, length", [("nfet_03v3_nvt", 0.45), ("pfet_01v8_lvt", 0.3), ("nfet_01v8", 0.14)])
+def test_length_below_the_model(tmp_path, model, length):
+    schematic = write_unit(tmp_path, "unit_short_w1_l0p1_nf2", f"sky130_fd_pr__{model}", 1, length, 2)
+    with pytest.raises(ValueError, match=f"{model} needs L of"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_pair_of_a_kind_the_pair_cannot_draw(tmp_path):
+    schematic = tmp_path / "pair_n18_w4_l0p5_nf4.spice"
+    schematic.write_text(".subckt pair_n18_w4_l0p5_nf4 da db ga gb s b\n"
+                         "XA da ga s b sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4\n"
+                         "XB db gb s b sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4\n.ends\n")
+    with pytest.raises(ValueError, match="pairs are drawn of nfet_01v8_lvt and pfet_01v8_lvt only, not nfet_01v8"):
         build(schematic, tmp_path)
     assert not list(tmp_path.glob("*.gds"))

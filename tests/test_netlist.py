@@ -61,3 +61,24 @@ def test_model_from_no_kit():
 def test_element_that_is_no_mos():
     with pytest.raises(ValueError, match="of class RES is no kit MOS device"):
         netlist.read(CASES / "lib_unit_resistor.spice")
+
+
+@pytest.mark.parametrize("cell, model, polarity", [
+    ("unit_n18_w1_l0p15_nf2", "nfet_01v8", "n"),
+    ("unit_p18_w2_l0p5_nf4", "pfet_01v8", "p"),
+    ("unit_n33nvt_w1p4_l0p5_nf2", "nfet_03v3_nvt", "n"),
+])
+def test_unit_schematics_of_the_new_kinds(cell, model, polarity):
+    circuit = netlist.read(ROOT / "design" / "primitives" / f"{cell}.spice")
+    (device,) = circuit.devices
+    assert device.model == model
+    assert device.polarity == polarity
+    assert circuit.ports == ["d", "g", "s", "b"]
+
+
+def test_kit_prefix_with_a_model_the_kit_lacks(tmp_path):
+    path = tmp_path / "unit_nokit.spice"
+    path.write_text(".subckt unit_nokit d g s b\nXM1 d g s b sky130_fd_pr__nfet_nokit W=1 L=0.5 nf=2\n.ends\n")
+    with pytest.raises(RuntimeError, match="the kit has no model sky130_fd_pr__nfet_nokit") as error:
+        netlist.read(path)
+    assert "m1" in str(error.value).lower()

@@ -1,4 +1,4 @@
-"""Tests of tilemint.tech: the kit's layer map and the 5 nm grid."""
+"""Tests of tilemint.tech: the kit's layer map, the MOS kinds and the 5 nm grid."""
 
 from pathlib import Path
 
@@ -23,6 +23,9 @@ KIT_LAYERS = {
     "nsdm.drawing": (93, 44),
     "psdm.drawing": (94, 20),
     "lvtn.drawing": (125, 44),
+    "hvi.drawing": (75, 20),
+    "hvntm.drawing": (125, 20),
+    "areaid.lvNative": (81, 60),
     "met1.label": (68, 5),
     "met2.label": (69, 5),
 }
@@ -38,6 +41,51 @@ def test_module_constants_follow_the_map():
         (65, 20), (66, 20), (66, 44), (68, 20), (69, 20))
     assert tech.LABEL_OF[tech.MET1] == (68, 5)
     assert tech.LABEL_OF[tech.MET2] == (69, 5)
+
+
+def test_thick_oxide_layers_follow_the_map():
+    assert (tech.HVI, tech.HVNTM, tech.LVID) == ((75, 20), (125, 20), (81, 60))
+
+
+def test_every_drawn_kind_is_a_kit_model():
+    assert set(tech.MOS_KINDS) <= tech.kit_models()
+
+
+@pytest.mark.parametrize("model, polarity, least_length, layers", [
+    ("nfet_01v8_lvt", "n", 150, {"lvtn"}),
+    ("pfet_01v8_lvt", "p", 350, {"lvtn"}),
+    ("nfet_01v8", "n", 150, set()),
+    ("pfet_01v8", "p", 150, set()),
+    ("nfet_03v3_nvt", "n", 500, {"lvtn", "thick", "native"}),
+])
+def test_mos_kinds(model, polarity, least_length, layers):
+    kind = tech.mos_kind(model)
+    assert kind.polarity == polarity
+    assert kind.least_length == least_length
+    assert kind.least_width == tech.RULE["diff/tap.2"]
+    assert {name for name in ("lvtn", "thick", "native") if getattr(kind, name)} == layers
+
+
+def test_thick_kinds_meet_the_thick_oxide_gate_length():
+    for kind in tech.MOS_KINDS.values():
+        if kind.thick:
+            assert kind.least_length >= tech.RULE["poly.13"]
+            assert kind.least_width >= tech.RULE["diff/tap.14"]
+
+
+def test_model_the_kit_lacks():
+    with pytest.raises(ValueError, match="the kit has no model sky130_fd_pr__nfet_nokit"):
+        tech.mos_kind("nfet_nokit")
+
+
+def test_kit_model_that_is_not_drawn():
+    with pytest.raises(ValueError, match="sky130_fd_pr__nfet_05v0_nvt is a kit model that tilemint does not draw"):
+        tech.mos_kind("nfet_05v0_nvt")
+
+
+def test_missing_model_folder(tmp_path):
+    with pytest.raises(RuntimeError, match="model folder is missing"):
+        tech.kit_models(tmp_path / "nokit")
 
 
 def test_missing_layer_map(tmp_path):

@@ -37,8 +37,8 @@ class Row:
     def __post_init__(self):
         if any(f % 2 or f < 2 for f in self.units):
             raise ValueError("a unit needs an even number of fingers, so that both its ends are source")
-        if self.finger_width < 420:
-            raise ValueError("the kit's lvt models start at W = 0.42 um a finger")
+        if self.finger_width < RULE["diff/tap.2"]:
+            raise ValueError(f"a finger needs W of {RULE['diff/tap.2'] / 1000:g} um or more (diff/tap.2)")
         if len(self.units) > 1 and self.length < 250:
             raise ValueError("units side by side need L of 0.25 um or more, for their separate gate bars")
         self.gates = [None]
@@ -244,22 +244,57 @@ def _contact_span(row):
     return bottom, bottom + span
 
 
-def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name):
-    """Implants, threshold layer, well and guard ring around a drawn row."""
+def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model=None):
+    """Implants, threshold and oxide layers, well and guard ring around a drawn row.
+
+    model names the kit's device; without it the row is of the lvt device of its
+    polarity, as the pair generator draws.
+    """
+    kind = tech.mos_kind(model or f"{polarity}fet_01v8_lvt")
+    if kind.polarity != polarity:
+        raise ValueError(f"{cell.name}: {model} is no {polarity}-channel device")
     canvas = Canvas(layout, cell)
     hole = inner.enlarged(RING_MARGIN, RING_MARGIN)
     device_implant, _ = (tech.NSDM, tech.PSDM) if polarity == "n" else (tech.PSDM, tech.NSDM)
     canvas.rect(device_implant, hole.left + RULE["nsd.5a"], hole.bottom + RULE["nsd.5a"],
                 hole.right - RULE["nsd.5a"], hole.top - RULE["nsd.5a"])
     diffusion = db.Box(0, 0, row.region_left(row.regions - 1) + REGION, row.finger_width)
-    threshold = diffusion.enlarged(RULE["lvtn.4b"], RULE["lvtn.4b"])
-    canvas.rect(tech.LVTN, threshold.left, threshold.bottom, threshold.right, threshold.top)
+    if kind.lvtn:
+        threshold = diffusion.enlarged(RULE["lvtn.4b"], RULE["lvtn.4b"])
+        canvas.rect(tech.LVTN, threshold.left, threshold.bottom, threshold.right, threshold.top)
+    if kind.thick:
+        _thick_oxide_implants(canvas, cell, diffusion, hole, kind)
     from tilemint import ring
     outer = ring.place(layout, cell, ring_cell, hole, ring_name)
+    if kind.thick:
+        oxide = outer.enlarged(RULE["diff/tap.22"], RULE["diff/tap.22"])
+        canvas.rect(tech.HVI, oxide.left, oxide.bottom, oxide.right, oxide.top)
     if polarity == "p":
         well = outer.enlarged(RULE["diff/tap.10"], RULE["diff/tap.10"])
         canvas.rect(tech.NWELL, well.left, well.bottom, well.right, well.top)
     return outer
+
+
+def _thick_oxide_implants(canvas, cell, diffusion, hole, kind):
+    """hvntm over the n-diffusion and, for the native device, its marker over the gates."""
+    if kind.polarity != "n":
+        raise ValueError(f"{cell.name}: tilemint draws thick oxide for n-channel devices only")
+
+    # The ring's p-tap starts at the hole, so the row's clearance to it is fixed by
+    # RING_MARGIN. A change there that breaks diff/tap.15b or hvntm.6a is refused here.
+    clearance = min(diffusion.left - hole.left, hole.right - diffusion.right,
+                    diffusion.bottom - hole.bottom, hole.top - diffusion.top)
+    needed = max(RULE["diff/tap.15b"], RULE["hvntm.3"] + RULE["hvntm.6a"])
+    if clearance < needed:
+        raise ValueError(f"{cell.name}: the diffusion is {clearance} nm from the ring's p-tap; thick oxide needs {needed} nm")
+
+    implant = diffusion.enlarged(RULE["hvntm.3"], RULE["hvntm.3"])
+    if min(implant.width(), implant.height()) < RULE["hvntm.1"]:
+        raise ValueError(f"{cell.name}: hvntm would be narrower than {RULE['hvntm.1']} nm (hvntm.1)")
+    canvas.rect(tech.HVNTM, implant.left, implant.bottom, implant.right, implant.top)
+    if kind.native:
+        marker = diffusion.enlarged(RULE["lvid"], RULE["lvid"])
+        canvas.rect(tech.LVID, marker.left, marker.bottom, marker.right, marker.top)
 
 
 def unit_mos(layout, circuit):
@@ -267,8 +302,16 @@ def unit_mos(layout, circuit):
     if len(circuit.devices) != 1:
         raise ValueError(f"{circuit.name}: a unit MOS cell holds one device, not {len(circuit.devices)}")
     device = circuit.devices[0]
+    kind = tech.mos_kind(device.model)
     finger = tech.on_grid(device.width / device.fingers, f"{circuit.name}: the finger width")
-    row = Row(finger, tech.on_grid(device.length, f"{circuit.name}: L"), [device.fingers], [0])
+    length = tech.on_grid(device.length, f"{circuit.name}: L")
+    if finger < kind.least_width:
+        raise ValueError(f"{circuit.name}: {device.model} needs W of {kind.least_width / 1000:g} um or more a finger, "
+                         f"not {finger / 1000:g} um")
+    if length < kind.least_length:
+        raise ValueError(f"{circuit.name}: {device.model} needs L of {kind.least_length / 1000:g} um or more, "
+                         f"not {length / 1000:g} um")
+    row = Row(finger, length, [device.fingers], [0])
     cell = layout.create_cell(circuit.name)
     nets = {"s": device.nets["S"], ("d", 0): device.nets["D"], ("g", 0): device.nets["G"]}
     ring_name = f"{circuit.name}_ring"
@@ -276,6 +319,6 @@ def unit_mos(layout, circuit):
     inner = draw_row(layout, cell, row, nets, properties)
     from tilemint import ring
     ring_cell = ring.ring_cell(layout, ring_name, inner.enlarged(RING_MARGIN, RING_MARGIN), device.polarity)
-    enclose(layout, cell, row, inner, device.polarity, ring_cell, ring_name)
+    enclose(layout, cell, row, inner, device.polarity, ring_cell, ring_name, device.model)
     ring.label_body(layout, cell, inner.enlarged(RING_MARGIN, RING_MARGIN), device.nets["B"])
     return cell

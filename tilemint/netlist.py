@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tilemint import tech
+
 KIT_PREFIX = "SKY130_FD_PR__"
-MOS_MODELS = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "nfet_03v3_nvt"}
 
 
 @dataclass
@@ -40,8 +41,10 @@ class KitDelegate(db.NetlistSpiceReaderDelegate):
         if element != "X" or not model.upper().startswith(KIT_PREFIX):
             return super().element(circuit, element, name, model, value, nets, parameters)
         short = model.upper()[len(KIT_PREFIX):].lower()
-        if short not in MOS_MODELS:
-            self.error(f"{name} calls {model}, which is not a MOS device that tilemint draws")
+        try:
+            tech.mos_kind(short)
+        except ValueError as refusal:
+            self.error(f"{name} calls {model}, and {refusal}")
         if len(nets) != 4:
             self.error(f"{name} has {len(nets)} nodes; a MOS device has 4")
         netlist = circuit.netlist()

@@ -2,6 +2,7 @@
 
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -56,6 +57,9 @@ MET2_LABEL = _layer("met2.label")
 NSDM = _layer("nsdm.drawing")
 PSDM = _layer("psdm.drawing")
 LVTN = _layer("lvtn.drawing")
+HVI = _layer("hvi.drawing")
+HVNTM = _layer("hvntm.drawing")
+LVID = _layer("areaid.lvNative")
 
 LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, LI: LI_LABEL}
 
@@ -69,6 +73,7 @@ RULE = {
     "poly.7": 250,      # diffusion beyond a gate (Magic)
     "poly.8": 130,      # poly beyond a gate (Magic)
     "difftap.1": 150,   # diffusion and tap width
+    "diff/tap.2": 420,  # transistor width (Magic)
     "difftap.3": 270,   # diffusion and tap spacing
     "diff/tap.8": 180,  # n-well enclosure of p-diffusion (Magic)
     "diff/tap.9": 340,  # n-diffusion to n-well (Magic)
@@ -108,7 +113,68 @@ RULE = {
     "nsd.5a": 125,      # implant enclosure of diffusion (Magic's butting rule, psd.5a alike)
     "lvtn.1a": 380,     # lvtn width
     "lvtn.4b": 180,     # lvtn enclosure of a gate
+    # Thick oxide. The KLayout deck checks only the widths and spaces of hvi and
+    # hvntm, and Magic the diffusion and gate rules. The enclosures come from the
+    # kit's periphery rules, which neither deck checks on a drawn layout.
+    "hvi.1": 600,       # hvi width
+    "hvi.2a": 700,      # hvi spacing
+    "hvntm.1": 700,     # hvntm width
+    "hvntm.2": 700,     # hvntm spacing
+    "hvntm.3": 185,     # hvntm enclosure of n-diffusion in hvi
+    "hvntm.6a": 185,    # hvntm to p-tap, no overlap
+    "diff/tap.14": 290,   # diffusion width in hvi (Magic)
+    "diff/tap.15a": 300,  # diffusion spacing in hvi (Magic)
+    "diff/tap.15b": 370,  # n-diffusion to p-tap in hvi (Magic)
+    "diff/tap.22": 180,   # hvi enclosure of diffusion and tap
+    "poly.13": 500,     # gate length in hvi (Magic, hvpoly.13)
+    # No rule names this one. Magic writes areaid.lvNative 100 nm around a native
+    # gate, and so does the kit's KLayout PCell.
+    "lvid": 100,        # areaid.lvNative enclosure of a native gate
 }
+
+
+@dataclass(frozen=True)
+class MosKind:
+    """What a MOS model adds to the common row: its implant and oxide layers and size limits."""
+
+    polarity: str
+    least_width: int  # nm a finger
+    least_length: int  # nm
+    lvtn: bool = False  # lvtn over the gates: low threshold, or native on thick oxide
+    thick: bool = False  # hvi over the cell, hvntm over the n-diffusion
+    native: bool = False  # areaid.lvNative over the gates, which tells the 3.3 V native from the 5 V one
+
+
+# Least L is the smallest bin edge of each model in the kit's
+# libs.ref/sky130_fd_pr/spice files, rounded to the grid. Least W is the larger of
+# that edge and diff/tap.2, which is 0.42 um for every kind here.
+MOS_KINDS = {
+    "nfet_01v8_lvt": MosKind("n", 420, 150, lvtn=True),
+    "pfet_01v8_lvt": MosKind("p", 420, 350, lvtn=True),
+    "nfet_01v8": MosKind("n", 420, 150),
+    "pfet_01v8": MosKind("p", 420, 150),
+    "nfet_03v3_nvt": MosKind("n", 420, 500, lvtn=True, thick=True, native=True),
+}
+
+
+def kit_models(folder=None):
+    """Short names of the MOS and other models whose SPICE files the kit holds."""
+    folder = Path(folder) if folder else kit_root() / "libs.ref/sky130_fd_pr/spice"
+    if not folder.is_dir():
+        raise RuntimeError(f"the kit's model folder is missing: {folder}")
+    prefix = "sky130_fd_pr__"
+    return {path.name[len(prefix):].split("__")[0].split(".")[0]
+            for path in folder.glob(prefix + "*.spice")}
+
+
+def mos_kind(model):
+    """The kind of a kit MOS model given by its short name, such as nfet_01v8."""
+    if model in MOS_KINDS:
+        return MOS_KINDS[model]
+    if model not in kit_models():
+        raise ValueError(f"the kit has no model sky130_fd_pr__{model}")
+    raise ValueError(f"sky130_fd_pr__{model} is a kit model that tilemint does not draw; "
+                     f"it draws {', '.join(sorted(MOS_KINDS))}")
 
 
 def snap(value):
