@@ -1,7 +1,9 @@
-"""Listed misses: failing cases kept in the suite, reported without failing the run; the study subset that several test files read; and the stand-in for signoff that the scripts' tests put on PATH."""
+"""Listed misses: failing cases kept in the suite, reported without failing the run; the study subset that several test files read; the stand-in for signoff that the scripts' tests put on PATH; copies of benches with a fault patch applied; and the loader of the bench scripts."""
 
+import importlib.util
 import os
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -82,3 +84,36 @@ def install_signoff_stand_in(tmp_path, monkeypatch, script):
     fake.write_text(script.format(python=sys.executable))
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def load_script(path):
+    """The Python script at `path` as a module named after its file, the one already
+    imported where another script imported it first."""
+    name = Path(path).stem
+    loaded = sys.modules.get(name)
+    if loaded is not None and Path(getattr(loaded, "__file__", "")).resolve() == Path(path).resolve():
+        return loaded
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+class FaultPatchError(ValueError):
+    """A fault patch that does not say it is a deliberate test bug, or does not apply."""
+
+
+def patched_copy(patch, text, place, folder):
+    """`text` written at the relative path `place` under `folder`, with the fault
+    `patch` applied to it. Returns the patched text."""
+    if not patch.read_text().startswith("Deliberate test bug"):
+        raise FaultPatchError(f"{patch.name} does not start by saying it is a deliberate test bug")
+    copy = folder / place
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(folder),
+                           "-i", str(patch)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise FaultPatchError(f"{patch.name} does not apply to {place}:\n{done.stdout}{done.stderr}")
+    return copy.read_text()

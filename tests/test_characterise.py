@@ -2,7 +2,6 @@
 just past each limit, and its refusal of failed runs and of garbled or missing input."""
 
 import dataclasses
-import importlib.util
 import json
 import re
 import shutil
@@ -11,15 +10,12 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import install_signoff_stand_in
+from conftest import install_signoff_stand_in, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "characterise.py"
 
-_spec = importlib.util.spec_from_file_location("characterise", SCRIPT)
-characterise = importlib.util.module_from_spec(_spec)
-sys.modules["characterise"] = characterise
-_spec.loader.exec_module(characterise)
+characterise = load_script(SCRIPT)
 crossings = sys.modules["crossings"]
 
 CrossingError = characterise.CrossingError

@@ -2,7 +2,6 @@
 applies, and its refusal of failed runs and of garbled or missing input."""
 
 import hashlib
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -10,15 +9,12 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import install_signoff_stand_in
+from conftest import install_signoff_stand_in, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "crossings.py"
 
-_spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
-crossings = importlib.util.module_from_spec(_spec)
-sys.modules["crossings"] = crossings
-_spec.loader.exec_module(crossings)
+crossings = load_script(SCRIPT)
 
 STEP = 0.01
 

@@ -199,11 +199,23 @@ def test_length_below_the_model(tmp_path, model, length):
     assert not list(tmp_path.glob("*.gds"))
 
 
-def test_pair_of_a_kind_the_pair_cannot_draw(tmp_path):
-    schematic = tmp_path / "pair_n18_w4_l0p5_nf4.spice"
-    schematic.write_text(".subckt pair_n18_w4_l0p5_nf4 da db ga gb s b\n"
-                         "XA da ga s b sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4\n"
-                         "XB db gb s b sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4\n.ends\n")
-    with pytest.raises(ValueError, match="pairs are drawn of nfet_01v8_lvt and pfet_01v8_lvt only, not nfet_01v8"):
+def write_pair(folder, name, model, width, length, fingers):
+    schematic = folder / f"{name}.spice"
+    schematic.write_text(f".subckt {name} da db ga gb s b\n"
+                         f"XA da ga s b {model} W={width} L={length} nf={fingers}\n"
+                         f"XB db gb s b {model} W={width} L={length} nf={fingers}\n.ends\n")
+    return schematic
+
+
+def test_pair_takes_the_layers_of_its_kind(tmp_path):
+    """A pair of standard nfet_01v8 is the lvt pair without lvtn."""
+    path, _ = build(write_pair(tmp_path, "pair_n18_w4_l0p5_nf4", "sky130_fd_pr__nfet_01v8", 4, 0.5, 4), tmp_path)
+    layout, top, _, _ = measure(path)
+    assert {name for name in OPTIONAL_LAYERS if not layer_region(layout, top, name).is_empty()} == KIND_LAYERS["n18"]
+
+
+def test_pair_below_its_model_is_refused(tmp_path):
+    schematic = write_pair(tmp_path, "pair_plvt_w4_l0p3_nf4", "sky130_fd_pr__pfet_01v8_lvt", 4, 0.3, 4)
+    with pytest.raises(ValueError, match="pfet_01v8_lvt needs L of"):
         build(schematic, tmp_path)
     assert not list(tmp_path.glob("*.gds"))

@@ -2,22 +2,18 @@
 samples past the trim reach, the worst picks in both orders, and its refusal of
 missing, extra, garbled and misplaced runs."""
 
-import importlib.util
 import math
 import os
 import sys
 from pathlib import Path
 
 import pytest
-from conftest import install_signoff_stand_in
+from conftest import install_signoff_stand_in, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "mismatch.py"
 
-_spec = importlib.util.spec_from_file_location("mismatch", SCRIPT)
-mismatch = importlib.util.module_from_spec(_spec)
-sys.modules["mismatch"] = mismatch
-_spec.loader.exec_module(mismatch)
+mismatch = load_script(SCRIPT)
 
 CrossingError = mismatch.CrossingError
 Sample = mismatch.Sample

@@ -4,12 +4,12 @@ at tt, and the benches' readings on a planted op-amp of known noise, time consta
 and slew rates."""
 
 import math
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import FaultPatchError, patched_copy
 
 from tilemint import spice
 
@@ -94,16 +94,7 @@ def schematic_cells(corner):
 def planted_loop(folder, bench=LOOP):
     """A copy of the loop bench in `folder` with tests/faults/loop_gain_two.patch
     applied, which reads where the loop gain is 2 instead of 1. Returns its text."""
-    if not LOOP_FAULT.read_text().startswith("Deliberate test bug"):
-        raise CrossCheckError(f"{LOOP_FAULT.name} does not start by saying it is a deliberate test bug")
-    copy = folder / LOOP.relative_to(ROOT)
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(bench.read_text())
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(folder),
-                           "-i", str(LOOP_FAULT)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CrossCheckError(f"{LOOP_FAULT.name} does not apply to {bench.name}:\n{done.stdout}{done.stderr}")
-    return copy.read_text()
+    return patched_copy(LOOP_FAULT, bench.read_text(), LOOP.relative_to(ROOT), folder)
 
 
 # Schematic at tt
@@ -196,7 +187,7 @@ def test_figure_reader_refuses(text):
 def test_planted_copy_refuses_a_loop_bench_without_the_patched_line(tmp_path):
     moved = tmp_path / "moved.sp"
     moved.write_text(LOOP.read_text().replace("  let gain = db(loop)\n", "  let gain = db(loop) + 0\n"))
-    with pytest.raises(CrossCheckError):
+    with pytest.raises(FaultPatchError):
         planted_loop(tmp_path / "copy", moved)
 
 

@@ -4,12 +4,12 @@ bench's readings on a planted op-amp whose offset follows the trim code."""
 
 import math
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import FaultPatchError, patched_copy
 
 from tilemint import spice
 
@@ -65,16 +65,7 @@ def tt_corner():
 
 def swapped_copy(folder, bench=OFFSET):
     """A copy of the offset bench in `folder` with the swapped-sense patch applied. Returns its text."""
-    if not SWAPPED.read_text().startswith("Deliberate test bug"):
-        raise OffsetCheckError(f"{SWAPPED.name} does not start by saying it is a deliberate test bug")
-    copy = folder / OFFSET.relative_to(ROOT)
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(bench.read_text())
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(folder),
-                           "-i", str(SWAPPED)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise OffsetCheckError(f"{SWAPPED.name} does not apply to {bench.name}:\n{done.stdout}{done.stderr}")
-    return copy.read_text()
+    return patched_copy(SWAPPED, bench.read_text(), OFFSET.relative_to(ROOT), folder)
 
 
 def run_bench(text, cells, corner, folder, **params):
@@ -110,7 +101,7 @@ def test_swapped_follower_fails_the_cross_check(schematic):
 def test_swapped_copy_refuses_a_bench_without_the_patched_line(tmp_path):
     moved = tmp_path / "moved.sp"
     moved.write_text(OFFSET.read_text().replace("v(inn) - v(inp)\n", "v(inn) - v(inp) + 0\n"))
-    with pytest.raises(OffsetCheckError):
+    with pytest.raises(FaultPatchError):
         swapped_copy(tmp_path / "copy", moved)
 
 

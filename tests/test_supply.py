@@ -5,7 +5,6 @@ current against made-up measurements, the refusal of missing or garbled runs and
 sizing tables, and, on the schematic at tt, the branches against the dc bench and the
 supply coefficient against a DC sweep."""
 
-import importlib.util
 import math
 import re
 import os
@@ -14,17 +13,14 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import install_signoff_stand_in
+from conftest import install_signoff_stand_in, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "benches" / "opamp" / "supply.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
-_spec = importlib.util.spec_from_file_location("supply", SCRIPT)
-supply = importlib.util.module_from_spec(_spec)
-sys.modules["supply"] = supply
-_spec.loader.exec_module(supply)
+supply = load_script(SCRIPT)
 
 SupplyError = supply.SupplyError
 SMALL = (CASES / "supply_small.spice").read_text()

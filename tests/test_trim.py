@@ -2,13 +2,13 @@
 offset_trimmed row, and the chosen code's offset on the schematic at tt against a
 follower run of the offset bench at that code."""
 
-import importlib.util
 import math
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import load_script
 
 from tilemint import spice
 from tilemint.calibrate import CalibrationError
@@ -20,10 +20,7 @@ SCRIPT = ROOT / "benches" / "opamp" / "trim.py"
 NETLIST = ROOT / "design" / "opamp" / "opamp.spice"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
 
-_spec = importlib.util.spec_from_file_location("trim_post", SCRIPT)
-trim_post = importlib.util.module_from_spec(_spec)
-sys.modules["trim_post"] = trim_post
-_spec.loader.exec_module(trim_post)
+trim_post = load_script(SCRIPT)
 
 # The plan's window between the search's offset and the follower's at that code
 AGREEMENT_UV = 50.0

@@ -1,20 +1,17 @@
 """benches/opamp/trim_study.py: the reach against the need and the sizing just past each
 bound, the worst corner picks in both orders, and its refusal of missing or garbled runs."""
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "opamp" / "trim_study.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
-_spec = importlib.util.spec_from_file_location("trim_study", SCRIPT)
-trim_study = importlib.util.module_from_spec(_spec)
-sys.modules["trim_study"] = trim_study
-_spec.loader.exec_module(trim_study)
+trim_study = load_script(SCRIPT)
 
 CrossingError = trim_study.CrossingError
 Reach = trim_study.Reach

@@ -9,19 +9,12 @@ from tilemint import device, match, netlist, tech
 
 GENERATORS = {"unit": device.unit_mos, "pair": match.pair}
 
-# match.pair encloses its row as lvt, so a pair of another kind would be drawn wrong
-PAIR_MODELS = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
-
 
 def build(schematic, folder):
     circuit = netlist.read(schematic)
     kind = circuit.name.split("_")[0]
     if kind not in GENERATORS:
         raise ValueError(f"{schematic}: no generator for cells named {kind}_*")
-    if kind == "pair":
-        others = sorted({d.model for d in circuit.devices} - PAIR_MODELS)
-        if others:
-            raise ValueError(f"{schematic}: pairs are drawn of {' and '.join(sorted(PAIR_MODELS))} only, not {', '.join(others)}")
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = GENERATORS[kind](layout, circuit)

@@ -244,13 +244,10 @@ def _contact_span(row):
     return bottom, bottom + span
 
 
-def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model=None):
-    """Implants, threshold and oxide layers, well and guard ring around a drawn row.
-
-    model names the kit's device; without it the row is of the lvt device of its
-    polarity, as the pair generator draws.
-    """
-    kind = tech.mos_kind(model or f"{polarity}fet_01v8_lvt")
+def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model):
+    """Implants, threshold and oxide layers, well and guard ring around a drawn row of
+    the kit's device `model`."""
+    kind = tech.mos_kind(model)
     if kind.polarity != polarity:
         raise ValueError(f"{cell.name}: {model} is no {polarity}-channel device")
     canvas = Canvas(layout, cell)
@@ -297,11 +294,8 @@ def _thick_oxide_implants(canvas, cell, diffusion, hole, kind):
         canvas.rect(tech.LVID, marker.left, marker.bottom, marker.right, marker.top)
 
 
-def unit_mos(layout, circuit):
-    """A unit MOS cell from its schematic: one device, its fingers in one unit, dummies, ring."""
-    if len(circuit.devices) != 1:
-        raise ValueError(f"{circuit.name}: a unit MOS cell holds one device, not {len(circuit.devices)}")
-    device = circuit.devices[0]
+def finger_and_length(circuit, device):
+    """A device's finger width and L in nm, on the grid and no less than its model's."""
     kind = tech.mos_kind(device.model)
     finger = tech.on_grid(device.width / device.fingers, f"{circuit.name}: the finger width")
     length = tech.on_grid(device.length, f"{circuit.name}: L")
@@ -311,6 +305,15 @@ def unit_mos(layout, circuit):
     if length < kind.least_length:
         raise ValueError(f"{circuit.name}: {device.model} needs L of {kind.least_length / 1000:g} um or more, "
                          f"not {length / 1000:g} um")
+    return finger, length
+
+
+def unit_mos(layout, circuit):
+    """A unit MOS cell from its schematic: one device, its fingers in one unit, dummies, ring."""
+    if len(circuit.devices) != 1:
+        raise ValueError(f"{circuit.name}: a unit MOS cell holds one device, not {len(circuit.devices)}")
+    device = circuit.devices[0]
+    finger, length = finger_and_length(circuit, device)
     row = Row(finger, length, [device.fingers], [0])
     cell = layout.create_cell(circuit.name)
     nets = {"s": device.nets["S"], ("d", 0): device.nets["D"], ("g", 0): device.nets["G"]}

@@ -18,9 +18,9 @@ def pair(layout, circuit):
     if first.fingers % 4:
         raise ValueError(f"{circuit.name}: ABBA needs a multiple of 4 fingers, as two even units a device")
 
-    finger = tech.on_grid(first.width / first.fingers, f"{circuit.name}: the finger width")
+    finger, length = device.finger_and_length(circuit, first)
     half = first.fingers // 2
-    row = device.Row(finger, tech.on_grid(first.length, f"{circuit.name}: L"), [half] * 4, ABBA, devices=2)
+    row = device.Row(finger, length, [half] * 4, ABBA, devices=2)
     cell = layout.create_cell(circuit.name)
     nets = {"s": first.nets["S"]}
     for index, member in enumerate((first, second)):
@@ -34,6 +34,6 @@ def pair(layout, circuit):
     inner = device.draw_row(layout, cell, row, nets, properties)
     hole = inner.enlarged(device.RING_MARGIN, device.RING_MARGIN)
     ring_cell = ring.ring_cell(layout, ring_name, hole, first.polarity)
-    device.enclose(layout, cell, row, inner, first.polarity, ring_cell, ring_name)
+    device.enclose(layout, cell, row, inner, first.polarity, ring_cell, ring_name, first.model)
     ring.label_body(layout, cell, hole, first.nets["B"])
     return cell

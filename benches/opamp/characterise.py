@@ -648,13 +648,7 @@ def plot(corners, results, rows, study, path, caption):
     axes[1][0].set_ylabel("share of the value at VDD/2")
     axes[0][0].legend(fontsize=7)
     axes[1][0].legend(fontsize=7)
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial.png")
-    figure.savefig(partial, dpi=100)
-    plt.close(figure)
-    partial.replace(path)
+    crossings.save_figure(figure, path, caption)
 
 
 # Running

@@ -193,13 +193,32 @@ def simulate(corner, run, out_root, bench_bars):
     return result
 
 
+def check_runner(jobs, limit=JOBS):
+    """signoff must be on PATH, and `jobs` runs at a time 1 to `limit`."""
+    if shutil.which("signoff") is None:
+        raise CrossingError("signoff is not on PATH")
+    if not 1 <= jobs <= limit:
+        raise CrossingError(f"jobs must be 1 to {limit}, not {jobs}")
+
+
+def save_figure(figure, path, caption):
+    """Writes a matplotlib figure with its caption along the foot, through a partial
+    file, so that a failed run leaves the last plot in place."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial.png")
+    figure.savefig(partial, dpi=100)
+    plt.close(figure)
+    partial.replace(path)
+
+
 def parallel(function, tasks, jobs=JOBS):
     """function(*task) for every task, `jobs` at a time, in the order of the tasks.
     Every CrossingError is gathered, and together they fail the whole set."""
-    if shutil.which("signoff") is None:
-        raise CrossingError("signoff is not on PATH")
-    if not 1 <= jobs <= JOBS:
-        raise CrossingError(f"jobs must be 1 to {JOBS}, not {jobs}")
+    check_runner(jobs)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(function, *task) for task in tasks]
     results, errors = [], []

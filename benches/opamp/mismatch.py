@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -145,7 +144,9 @@ SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)\s*$", re.I | re.M)
 
 
 def corner_title(corner):
-    return f"* run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+    """The first line that signoff writes into a deck run at the corner."""
+    passives = f", res {corner['res']}, cap {corner['cap']}" if "res" in corner else ""
+    return f"* run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives}"
 
 
 def read_run(folder, bench, title, seed):
@@ -211,22 +212,23 @@ def limits_corner(name=CORNER, path=crossings.LIMITS):
 
 # Running
 
-def command(bench, out, count=SAMPLES, jobs=JOBS):
-    """signoff sim of the bench at the corner, over `count` samples, or without mismatch when count is 0."""
-    samples = ["--samples", str(count)] if count else []
-    return ["signoff", "sim", CONFIG, bench.name, "--corner", CORNER, "--schematic", *samples,
-            "-j", str(jobs), "--out", str(out)]
+def command(bench, out, count=SAMPLES, jobs=JOBS, config=CONFIG, corner=CORNER):
+    """signoff sim of the bench over `count` samples, or without mismatch when count
+    is 0, at the corner, or at every corner of the configuration when corner is None."""
+    samples = ["--samples", str(count)] if count else ["--samples", "0"]
+    where = ["--corner", corner] if corner else []
+    return ["signoff", "sim", config, bench.name, *where, "--schematic", *samples, "-j", str(jobs), "--out", str(out)]
 
 
-def sim_run(bench, out, count, jobs, read):
-    """One signoff sim run into out, read by read(out, bench, corner). Its exit code is
-    not read, since a sample past a row exits non-zero; the figures are."""
-    words = command(bench, out, count, jobs)
+def sim_run(bench, out, count, jobs, read, config=CONFIG, corner=CORNER):
+    """One signoff sim run into out, read by read(out). Its exit code is not read,
+    since a sample past a row exits non-zero; the figures are."""
+    words = command(bench, out, count, jobs, config, corner)
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "signoff_sim.log").write_text(" ".join(words) + "\n" + done.stdout + done.stderr)
     try:
-        return read(out, bench, limits_corner())
+        return read(out)
     except CrossingError as error:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise CrossingError(f"{bench.name}: {error} (signoff sim exited {done.returncode}: {' | '.join(tail)})") from error
@@ -234,9 +236,10 @@ def sim_run(bench, out, count, jobs, read):
 
 def simulate(bench, out_root, count=SAMPLES, jobs=JOBS):
     """(nominal, [samples by seed]) of the bench, in out_root/BENCH/nominal and out_root/BENCH/samples."""
-    nominal = sim_run(bench, Path(out_root) / bench.name / "nominal", 0, 1, read_nominal)
+    corner = limits_corner()
+    nominal = sim_run(bench, Path(out_root) / bench.name / "nominal", 0, 1, lambda out: read_nominal(out, bench, corner))
     samples = sim_run(bench, Path(out_root) / bench.name / "samples", count, jobs,
-                      lambda out, bench, corner: read_samples(out, bench, corner, count))
+                      lambda out: read_samples(out, bench, corner, count))
     return nominal, samples
 
 
@@ -370,13 +373,7 @@ def histogram(verdict, samples, path, caption):
     axis.set_ylabel("samples")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial.png")
-    figure.savefig(partial, dpi=100)
-    plt.close(figure)
-    partial.replace(path)
+    crossings.save_figure(figure, path, caption)
 
 
 def main(argv=None):
@@ -388,10 +385,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        if shutil.which("signoff") is None:
-            raise CrossingError("signoff is not on PATH")
-        if not 1 <= options.jobs <= JOBS:
-            raise CrossingError(f"jobs must be 1 to {JOBS}, not {options.jobs}")
+        crossings.check_runner(options.jobs, JOBS)
         predicted_sigma, reach = prediction()
         paths = list(INPUTS)
         before, record = contents(paths), tree(paths)

@@ -4,8 +4,6 @@ tt, written with a plot of offset against code into doc/opamp.md."""
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -15,9 +13,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import characterise  # noqa: E402
+import crossings  # noqa: E402
 import mismatch  # noqa: E402
+import trim  # noqa: E402
 from crossings import CrossingError, check_unchanged, contents, tree, write_block  # noqa: E402
-from mismatch import Bench, Sample, finite, read_run, read_samples  # noqa: E402
+from mismatch import Bench, corner_title, finite, read_run, read_samples, sim_run  # noqa: E402
+from tilemint.calibrate import CalibrationError  # noqa: E402
 
 ROOT = mismatch.ROOT
 CONFIG = "signoff/opamp.toml"
@@ -111,11 +112,6 @@ def worst(reaches):
 
 # Runs
 
-def corner_title(corner):
-    passives = f", res {corner['res']}, cap {corner['cap']}" if "res" in corner else ""
-    return f"* run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives}"
-
-
 def read_corners(out, corners):
     """{corner: Sample} of the runs without mismatch at every corner."""
     folder = Path(out) / "spec" / TRIM.name
@@ -127,38 +123,21 @@ def read_corners(out, corners):
 
 
 def read_table(path):
-    """[(code, offset in uV)] of a run's table."""
+    """The 64 offsets of a run's table in uV, by code, read as the post script reads them."""
     try:
-        rows = [[float(field) for field in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
-    except (OSError, ValueError) as error:
-        raise CrossingError(f"unreadable table {path}: {error}") from error
-    if len(rows) != 64 or any(len(row) != 2 for row in rows):
-        raise CrossingError(f"{path} is not 64 lines of a code and an offset")
-    return [(row[0], row[1]) for row in rows]
-
-
-def run(words, out):
-    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    Path(out).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "signoff_sim.log").write_text(" ".join(words) + "\n" + done.stdout + done.stderr)
-    return done
+        return trim.read_table(path)
+    except CalibrationError as error:
+        raise CrossingError(str(error)) from error
 
 
 def simulate(out_root, corners, jobs=JOBS):
-    """(corner samples, tt samples) from the two signoff sim runs."""
+    """(corner samples, tt samples, the samples' folder) from the two signoff sim runs."""
+    tt = [corner for corner in corners if corner["name"] == CORNER]
+    if len(tt) != 1:
+        raise CrossingError(f"{CONFIG} has no corner {CORNER}")
     corners_out, samples_out = Path(out_root) / "corners", Path(out_root) / "samples"
-    done = run(["signoff", "sim", CONFIG, TRIM.name, "--schematic", "--samples", "0", "-j", str(jobs), "--out", str(corners_out)], corners_out)
-    try:
-        by_corner = read_corners(corners_out, corners)
-    except CrossingError as error:
-        raise CrossingError(f"trim at the corners: {error} (signoff sim exited {done.returncode})") from error
-    done = run(["signoff", "sim", CONFIG, TRIM.name, "--corner", CORNER, "--schematic", "--samples", str(SAMPLES), "-j", str(jobs),
-                "--out", str(samples_out)], samples_out)
-    try:
-        tt = next(corner for corner in corners if corner["name"] == CORNER)
-        samples = read_samples(samples_out, TRIM, tt, SAMPLES)
-    except (CrossingError, StopIteration) as error:
-        raise CrossingError(f"trim samples: {error} (signoff sim exited {done.returncode})") from error
+    by_corner = sim_run(TRIM, corners_out, 0, jobs, lambda out: read_corners(out, corners), CONFIG, None)
+    samples = sim_run(TRIM, samples_out, SAMPLES, jobs, lambda out: read_samples(out, TRIM, tt[0], SAMPLES), CONFIG, CORNER)
     return by_corner, samples, samples_out / "spec" / TRIM.name
 
 
@@ -228,27 +207,22 @@ def page(reaches, samples, record, seconds, plot):
 
 
 def plot_codes(tables, path, caption):
+    """Offset against code of each (label, offsets by code)."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(7, 3.8))
-    for label, table in tables:
-        axis.plot([code for code, _ in table], [offset / 1e3 for _, offset in table], marker=".", markersize=3, label=label)
+    for label, offsets in tables:
+        axis.plot(range(len(offsets)), [offset / 1e3 for offset in offsets], marker=".", markersize=3, label=label)
     axis.axhline(0, color="0.4", linewidth=0.8)
     axis.axvline(32, color="0.5", linestyle=":", label="code 32")
     axis.set_xlabel("trim code")
     axis.set_ylabel("input offset (mV)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial.png")
-    figure.savefig(partial, dpi=100)
-    plt.close(figure)
-    partial.replace(path)
+    crossings.save_figure(figure, path, caption)
 
 
 def main(argv=None):
@@ -260,10 +234,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        if shutil.which("signoff") is None:
-            raise CrossingError("signoff is not on PATH")
-        if not 1 <= options.jobs <= JOBS:
-            raise CrossingError(f"jobs must be 1 to {JOBS}, not {options.jobs}")
+        crossings.check_runner(options.jobs, JOBS)
         corners = [corner for corner, _ in characterise.config_corners(CONFIG)]
         paths = list(INPUTS)
         before, record = contents(paths), tree(paths)

@@ -755,7 +755,7 @@ predictions (its device study now runs below 0.3 V) and added a CI corner.
 
 ### Levers
 
-Each lever was applied by hand to a copy of the netlist and run with `signoff sim` on
+Each lever was applied to a copy of the netlist outside the repository and run with `signoff sim` on
 the schematic: the dc bench at the 36 extreme corners of the box, and the loop bench
 at ss, tt and ff at 1.62 V with resistors and capacitors high at -40 °C and 85 °C, and
 with both low at 85 °C at 1.62 V and 1.98 V for ss and ff. To save time these loop runs

@@ -94,8 +94,8 @@ are at least 0.42 um wide, the row is one diffusion, and the least L is 0.5 um.
 
 A model that the kit does not have, such as `sky130_fd_pr__nfet_nokit`, is refused
 when the schematic is read, and so is a kit model that tilemint does not draw. Nothing
-is written in either case. The pair generator still draws lvt devices only, so a pair
-of any other kind is refused by `tilemint.build`.
+is written in either case. A pair takes the layers and the least sizes of its device's
+kind as a unit does, though only lvt pairs are built and signed off today.
 
 ### Instance properties
 
@@ -168,5 +168,5 @@ senses.
 
 ## Not built yet
 
-The quad, the ratioed mirrors, the capacitor and resistor arrays, pairs of kinds other
-than lvt, and the router are still to come. Their rows stand in `signoff/pending`.
+The quad, the ratioed mirrors, the capacitor and resistor arrays and the router are
+still to come. Their rows stand in `signoff/pending`.
