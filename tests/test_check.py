@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from cases import geometry_cases as cases
-from tilemint.check import CENTROID_LIMIT_NM, GeometryError, check_gds
+from tilemint.check import CENTRE_LIMIT_NM, CENTROID_LIMIT_NM, GeometryError, check_gds
 
 REPO = Path(__file__).resolve().parents[1]
 BUILT = REPO / "build" / "gds"
@@ -64,6 +64,8 @@ def test_offset_device_b(tmp_path, offset, passes, axis):
     group = result.groups["pair"]
     assert group.error_nm == pytest.approx(offset, abs=0.1)
     assert result.worst_error_nm == pytest.approx(offset, abs=0.1)
+    # moved along y, the B units carry the top of the array's box with them
+    assert group.centre_offset_nm == pytest.approx(offset if axis == "x" else offset / 2, abs=0.1)
     assert group.ok is passes
     assert result.passed is passes
     assert result.rings["pair_ring"].closed
@@ -79,7 +81,7 @@ def test_offset_6nm_fails_on_the_command_line(tmp_path):
     path = cases.abba_offset(tmp_path, 6)
     run = run_cli(path)
     assert run.returncode == 1
-    assert "group pair: centroid error 6.0 nm, limit 5 nm, FAIL" in run.stdout
+    assert "group pair: centroid error 6.0 nm, largest offset from the array's centre 6.0 nm (XB on x), limit 5 nm, FAIL" in run.stdout
     assert run.stdout.splitlines()[-1].startswith("geometry: FAIL (1 ")
 
 
@@ -233,7 +235,12 @@ def test_abba_centroids_by_hand(tmp_path):
     assert group.centroids["XA"] == pytest.approx(hand_centroid(a), abs=0.5)
     assert group.centroids["XB"] == pytest.approx(hand_centroid(b), abs=0.5)
     assert group.error_nm == pytest.approx(0, abs=0.5)
-    assert result.passed, result.problems
+
+    # The centroids coincide, but UNIT's gates sit 25 nm left of the middle of its diff,
+    # so both lie 25 nm left of the array's centre, the middle of diff x = 0..4600.
+    assert group.centre == pytest.approx((2300, 300), abs=0.5)
+    assert group.centre_offset_nm == pytest.approx(25, abs=0.5)
+    assert not group.ok and not result.passed
 
 
 def test_aabb_error_is_two_pitches(tmp_path):
@@ -325,6 +332,7 @@ def test_generated_pairs_pass():
         assert len(group.centroids) == 2, f"{path.name}: {group.centroids}"
         assert group.error_nm is not None and group.error_nm < CENTROID_LIMIT_NM, group.line()
         assert result.worst_error_nm < CENTROID_LIMIT_NM
+        assert group.centre_offset_nm is not None and group.centre_offset_nm < CENTRE_LIMIT_NM, group.line()
         assert result.rings and all(ring.closed for ring in result.rings.values()), result.lines
 
 

@@ -8,13 +8,14 @@ import pytest
 
 from tilemint import tech
 from tilemint.build import build
+from tilemint.check import check_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATICS = sorted((ROOT / "design" / "primitives").glob("*.spice"))
 
-# Dummy gates outside the unit instances: one at each end, and one between units in a pair
-DUMMIES = {"pair": 5, "unit": 2}
+# Rows of each matched kind: a quad has two, a mirror of more than 16 units two, the rest one
+ROWS = {"pair": 1, "quad": 2, "row": 1, "unit": 1}
 
 
 def read_schematic(path):
@@ -35,6 +36,20 @@ def read_schematic(path):
             devices[words[0].lower()] = (round(float(values["w"]) * 1000), round(float(values["l"]) * 1000), int(values["nf"]))
     assert ports and devices, f"{path} holds no subcircuit with devices"
     return ports, devices
+
+
+def mirror_sides(schematic, devices):
+    """A mirror's devices summed by drain net, which names its units in the layout."""
+    drains = {}
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            drains[words[0].lower()] = words[1].lower()
+    sides = {}
+    for name, (width, length, fingers) in devices.items():
+        total = sides.get(drains[name], (0, length, 0))
+        sides[drains[name]] = (total[0] + width, length, total[2] + fingers)
+    return sides
 
 
 def gates(layout, cell):
@@ -80,8 +95,15 @@ def labels_on_metal(layout, top):
     return found
 
 
-def test_sixteen_schematics():
-    assert len(SCHEMATICS) == 16
+def test_twenty_six_schematics():
+    assert len(SCHEMATICS) == 26
+
+
+def dummies(kind, units):
+    """Dummy gates outside the unit instances: one at each end of a row and one between
+    every two units of a matched row."""
+    rows = ROWS.get(kind, 2 if units > 16 else 1)
+    return 2 if kind == "unit" else units + rows
 
 
 @pytest.mark.parametrize("schematic", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
@@ -91,6 +113,8 @@ def test_gates_match_schematic(schematic, tmp_path):
     layout, top, by_device, outside = measure(path)
 
     assert top.name == schematic.stem
+    if schematic.stem.startswith("mirror_"):
+        devices = mirror_sides(schematic, devices)
     assert set(by_device) == set(devices)
     for name, (width, length, fingers) in devices.items():
         region = by_device[name]
@@ -99,7 +123,8 @@ def test_gates_match_schematic(schematic, tmp_path):
         for gate in region.each():
             assert gate.is_box() and gate.bbox().width() == length, f"{name}: gate {gate.bbox()}"
 
-    assert outside.count() == DUMMIES[schematic.stem.split("_")[0]]
+    units = sum(1 for instance in top.each_inst() if instance.property(tech.PROPERTY_ROLE) == "unit")
+    assert outside.count() == dummies(schematic.stem.split("_")[0], units)
 
     missing = set(ports) - labels_on_metal(layout, top)
     assert not missing, f"ports without a label on met1 or met2: {sorted(missing)}"
@@ -219,3 +244,69 @@ def test_pair_below_its_model_is_refused(tmp_path):
     with pytest.raises(ValueError, match="pfet_01v8_lvt needs L of"):
         build(schematic, tmp_path)
     assert not list(tmp_path.glob("*.gds"))
+
+
+def write_mirror(folder, name, model, unit_width, length, reference, output, diode=True):
+    schematic = folder / f"{name}.spice"
+    gate = "dref" if diode else "g"
+    schematic.write_text(f".subckt {name} dref dout s b\n"
+                         f"XA dref {gate} s b {model} W={unit_width * reference:g} L={length} nf={2 * reference}\n"
+                         f"XB dout {gate} s b {model} W={unit_width * output:g} L={length} nf={2 * output}\n.ends\n")
+    return schematic
+
+
+@pytest.mark.parametrize("reference, output", [(3, 5), (5, 3), (1, 3), (3, 15)])
+def test_mirror_counts_that_cannot_share_a_centroid(tmp_path, reference, output):
+    schematic = write_mirror(tmp_path, f"mirror_nlvt_w2_l1_{reference}to{output}", "sky130_fd_pr__nfet_01v8_lvt",
+                             2, 1, reference, output)
+    with pytest.raises(ValueError, match=f"counts {reference}:{output} cannot share a centroid"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_mirror_without_a_diode_is_refused(tmp_path):
+    schematic = write_mirror(tmp_path, "mirror_nlvt_w2_l1_1to4", "sky130_fd_pr__nfet_01v8_lvt", 2, 1, 1, 4, diode=False)
+    with pytest.raises(ValueError, match="a mirror holds a diode reference, drain on its gate"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+@pytest.mark.parametrize("prefix, writer", [("mirror", "mirror"), ("quad", "pair")])
+def test_matched_cell_of_a_model_the_kit_lacks(tmp_path, prefix, writer):
+    model = "sky130_fd_pr__nfet_nokit"
+    if writer == "mirror":
+        schematic = write_mirror(tmp_path, f"{prefix}_nokit_w2_l1_1to4", model, 2, 1, 1, 4)
+    else:
+        schematic = write_pair(tmp_path, f"{prefix}_nokit_w4_l0p5_nf8", model, 4, 0.5, 8)
+    with pytest.raises(RuntimeError, match="the kit has no model sky130_fd_pr__nfet_nokit"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_quad_needs_four_even_units(tmp_path):
+    schematic = write_pair(tmp_path, "quad_nlvt_w4_l0p5_nf4", "sky130_fd_pr__nfet_01v8_lvt", 4, 0.5, 4)
+    with pytest.raises(ValueError, match="a quad needs a multiple of 8 fingers"):
+        build(schematic, tmp_path)
+    assert not list(tmp_path.glob("*.gds"))
+
+
+@pytest.mark.parametrize("reference, output, rows", [(2, 32, 2), (32, 2, 2), (1, 4, 1), (4, 1, 1), (2, 3, 1)])
+def test_mirror_unequal_counts_in_both_orders(tmp_path, reference, output, rows):
+    """Unit counts and rows as drawn, and the geometric check on the drawn cell."""
+    schematic = write_mirror(tmp_path, f"mirror_nlvt_w2_l1_{reference}to{output}", "sky130_fd_pr__nfet_01v8_lvt",
+                             2, 1, reference, output)
+    path, _ = build(schematic, tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    (top,) = layout.top_cells()
+    counts, heights = {}, set()
+    for instance in top.each_inst():
+        if instance.property(tech.PROPERTY_ROLE) == "unit":
+            name = str(instance.property(tech.PROPERTY_DEVICE))
+            counts[name] = counts.get(name, 0) + 1
+            heights.add(instance.trans.disp.y)
+    assert counts == {"dref": reference, "dout": output}
+    assert len(heights) == rows
+    result = check_gds(path)
+    assert result.passed, result.problems
+    assert result.worst_centre_offset_nm < tech.GRID

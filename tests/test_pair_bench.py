@@ -106,10 +106,34 @@ def spiceinit_text():
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
+def kit_section():
+    """The `.lib tt` section of the kit's library, as lines with absolute include paths.
+    We include the files ourselves, as signoff does, because ngspice takes about 3.5 s
+    over a `.lib FILE tt` call and 0.2 s over the same files included."""
+    library = model_lib()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if not inside:
+            inside = keyword == ".lib" and len(fields) == 2 and fields[1].lower() == CORNER
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword == ".lib":
+            pytest.fail(f"{library}: the {CORNER} section calls another section, which this deck cannot include")
+        if keyword == ".include":
+            fields[1] = str(library.parent / fields[1].strip("\"'"))
+        lines.append(" ".join(fields))
+    pytest.fail(f"{library}: no complete `.lib {CORNER}` section")
+
+
 def build_deck(includes):
     head = [
         "* tests/test_pair_bench.py: benches/primitives/pair.sp",
-        f".lib {model_lib()} {CORNER}",
+        *kit_section(),
         f".param vdd={VDD}",
         f".temp {TEMP}",
     ]

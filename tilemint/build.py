@@ -7,7 +7,8 @@ import klayout.db as db
 
 from tilemint import device, match, netlist, tech
 
-GENERATORS = {"unit": device.unit_mos, "pair": match.pair}
+GENERATORS = {"unit": device.unit_mos, "pair": match.pair, "quad": match.quad,
+              "mirror": match.mirror, "row": match.interdigitated}
 
 
 def build(schematic, folder):

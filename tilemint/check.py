@@ -11,6 +11,7 @@ import klayout.db as db
 from tilemint import tech
 
 CENTROID_LIMIT_NM = 5
+CENTRE_LIMIT_NM = tech.GRID  # a centroid must lie less than this from the array's centre, on each axis
 RING_LAYERS = (("tap", tech.TAP), ("li1", tech.LI), ("met1", tech.MET1))
 
 
@@ -23,16 +24,40 @@ class GroupResult:
     cell: str
     name: str
     centroids: dict = field(default_factory=dict)  # device name to gate centroid (x, y) in nm
-    error_nm: float = None  # None when the group could not be measured
+    error_nm: float = None  # largest distance between two centroids, None when the group could not be measured
+    centre: tuple = None  # (x, y) in nm, the array's centre: the middle of the box around the units' diff
+    centre_offset_nm: float = None  # largest per-axis offset of a centroid from centre, None when not measured
 
     @property
     def ok(self):
-        return self.error_nm is not None and self.error_nm <= CENTROID_LIMIT_NM
+        coincide = self.error_nm is not None and self.error_nm <= CENTROID_LIMIT_NM
+        centred = self.centre_offset_nm is not None and self.centre_offset_nm < CENTRE_LIMIT_NM
+        return coincide and centred
+
+    def offsets(self):
+        """(offset in nm, device, axis) of every centroid from the array's centre, on x and on y."""
+        if self.centre is None:
+            return []
+        # Centroids are ratios of integer moments, so we round off the float noise
+        # before an offset is compared with the grid step: 5 nm must not come out as 4.9999999.
+        return [
+            (round(abs(centroid[axis] - self.centre[axis]), 6), device, "xy"[axis])
+            for device, centroid in sorted(self.centroids.items())
+            for axis in (0, 1)
+        ]
 
     def line(self):
         error = "not measured" if self.error_nm is None else f"{self.error_nm:.1f} nm"
+        if self.centre_offset_nm is None:
+            offset = "not measured"
+        else:
+            largest, device, axis = max(self.offsets(), key=lambda found: found[0])
+            offset = f"{largest:.1f} nm ({device} on {axis})"
         verdict = "ok" if self.ok else "FAIL"
-        return f"{self.cell} group {self.name}: centroid error {error}, limit {CENTROID_LIMIT_NM} nm, {verdict}"
+        return (
+            f"{self.cell} group {self.name}: centroid error {error}, "
+            f"largest offset from the array's centre {offset}, limit {CENTROID_LIMIT_NM} nm, {verdict}"
+        )
 
 
 @dataclass
@@ -67,6 +92,14 @@ class GeometryResult:
         if not errors or None in errors:
             return None
         return max(errors)
+
+    @property
+    def worst_centre_offset_nm(self):
+        """The largest offset from an array's centre, or None when there is no group or one could not be measured."""
+        offsets = [group.centre_offset_nm for group in self.groups.values()]
+        if not offsets or None in offsets:
+            return None
+        return max(offsets)
 
     @property
     def passed(self):
@@ -175,7 +208,7 @@ class _Checker:
             self._flat[key] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         return self._flat[key].transformed(trans)
 
-    # Centroid coincidence
+    # Centroid coincidence and centring
 
     def check_groups(self):
         members = {}
@@ -197,6 +230,7 @@ class _Checker:
             result = GroupResult(self.top.name, name)
             measured = name not in self.spoiled_groups
             devices = members.get(name, {})
+            result.centre = self.array_centre(name, [unit for units in devices.values() for unit in units])
             for device, units in sorted(devices.items()):
                 centroid = self.gate_centroid(name, device, units)
                 if centroid is None:
@@ -212,8 +246,27 @@ class _Checker:
                 result.error_nm = max(
                     math.dist(first, second) for i, first in enumerate(points) for second in points[i + 1:]
                 )
+                if result.centre is not None:
+                    result.centre_offset_nm = max(offset for offset, _, _ in result.offsets())
             results[name] = result
         return results
+
+    def array_centre(self, group, units):
+        """Centre of the box around the diff of every unit, in top-cell coordinates, in nm."""
+        # We box the diff rather than the whole unit cell, because a unit's gate bar and
+        # contacts sit above its diff only and would move the centre off the gates in y.
+        outline = db.Box()
+        complete = bool(units)
+        for unit in units:
+            box = self.flat(unit.cell, tech.DIFF, unit.trans).bbox()
+            if box.empty():
+                self.problem(f"group {group}: unit of {unit.device}, {self.where(unit.cell, unit.trans)}, has no diff, so the array's centre cannot be found")
+                complete = False
+                continue
+            outline += box
+        if not complete or outline.empty():
+            return None
+        return (self.nm((outline.left + outline.right) / 2), self.nm((outline.bottom + outline.top) / 2))
 
     def gate_centroid(self, group, device, units):
         """Area-weighted centroid of poly AND diff over the device's units, in nm."""
@@ -345,7 +398,7 @@ def check_gds(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tilemint.check",
-        description="Check centroid coincidence of matched groups and closure of guard rings in finished GDS files.",
+        description="Check centroid coincidence and centring of matched groups and closure of guard rings in finished GDS files.",
     )
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     arguments = parser.parse_args(argv)

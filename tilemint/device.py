@@ -127,23 +127,37 @@ def gate_band(row):
     return licon_bottom - 100, licon_bottom + RULE["licon.3"] + 100
 
 
-def draw_row(layout, cell, row, nets, properties):
+@dataclass
+class Strap:
+    """A strap that draw_row drew, in its cell's coordinates."""
+
+    net: str
+    layer: tuple
+    box: db.Box
+
+
+def draw_row(layout, cell, row, nets, properties, trans=None, units=None, straps=None):
     """Draws a row into cell. nets maps 's', ('d', n) and ('g', n) to label texts.
 
-    properties holds, per unit, the GDS properties of its instance. Returns the
-    bounding box of everything drawn but implants and wells.
+    properties holds, per unit, the GDS properties of its instance. Devices whose
+    gates share a net share one gate strap. trans moves or mirrors the whole row,
+    units caches the unit cells by finger count between rows of one cell, and
+    straps, where given, receives every strap drawn. Returns the bounding box of
+    everything drawn but implants and wells.
     """
-    canvas = Canvas(layout, cell)
+    trans = trans if trans is not None else db.Trans()
+    canvas = Canvas(layout, cell, trans)
     width, length, pitch = row.finger_width, row.length, row.pitch
     last_region = row.regions - 1
+    drawn = []
 
     # units
-    units = {}
+    units = {} if units is None else units
     for unit, fingers in enumerate(row.units):
         if fingers not in units:
             units[fingers] = unit_cell(layout, Row(width, length, [fingers], [0]), f"{cell.name}_unit{len(units)}")
         left = row.region_left(row.first_gate(unit))
-        instance = cell.insert(db.CellInstArray(units[fingers].cell_index(), db.Trans(left, 0)))
+        instance = cell.insert(db.CellInstArray(units[fingers].cell_index(), trans * db.Trans(left, 0)))
         for key, value in properties[unit].items():
             instance.set_property(key, value)
 
@@ -177,7 +191,11 @@ def draw_row(layout, cell, row, nets, properties):
     canvas.rect(tech.NPC, first - 185, band_bottom, last + 185, band_top)
 
     # met1 strips over every region
-    source_strap = width + GATE_STRAP_START + STRAP_PITCH * row.devices
+    gate_nets = []
+    for owner in range(row.devices):
+        if nets[("g", owner)] not in gate_nets:
+            gate_nets.append(nets[("g", owner)])
+    source_strap = width + GATE_STRAP_START + STRAP_PITCH * len(gate_nets)
     drain_strap = [-DRAIN_STRAP_START - STRAP_PITCH * n for n in range(row.devices)]
     single = row.devices == 1
     drains = {n: [] for n in range(row.devices)}
@@ -202,6 +220,7 @@ def draw_row(layout, cell, row, nets, properties):
     left, right = row.region_centre(0) - STRIP // 2, row.region_centre(last_region) + STRIP // 2
     canvas.rect(tech.MET1, left, source_strap, right, source_strap + MET1_STRAP)
     canvas.label(tech.MET1, nets["s"], (left + right) // 2 // 5 * 5, source_strap + MET1_STRAP // 2 // 5 * 5)
+    drawn.append(Strap(nets["s"], tech.MET1, db.Box(left, source_strap, right, source_strap + MET1_STRAP)))
 
     # drain straps
     for owner, centres in drains.items():
@@ -214,26 +233,30 @@ def draw_row(layout, cell, row, nets, properties):
             x1, x2 = min(centres) - VIA_END, max(centres) + VIA_END
             canvas.rect(tech.MET2, x1, top - MET2_STRAP, x2, top)
             canvas.label(tech.MET2, nets[("d", owner)], (x1 + x2) // 10 * 5, top - MET2_STRAP // 2 // 5 * 5)
+            drawn.append(Strap(nets[("d", owner)], tech.MET2, db.Box(x1, top - MET2_STRAP, x2, top)))
 
     # gate pads, up to one met2 strap a device
     licon_bottom = width + PC_GAP
-    pads = {n: [] for n in range(row.devices)}
+    pads = {n: [] for n in range(len(gate_nets))}
     for unit in range(len(row.units)):
-        owner = row.owners[unit]
+        strap = gate_nets.index(nets[("g", row.owners[unit])])
         centre = row.region_centre(row.first_gate(unit) + 1)
-        strap_bottom = width + GATE_STRAP_START + STRAP_PITCH * owner
+        strap_bottom = width + GATE_STRAP_START + STRAP_PITCH * strap
         via_centre = strap_bottom + MET2_STRAP // 2
         canvas.rect(tech.MET1, centre - PAD // 2, licon_bottom - RULE["m1.5"], centre + PAD // 2, via_centre + VIA_END)
         canvas.via1(centre, via_centre)
-        pads[owner].append(centre)
-    for owner, centres in pads.items():
-        bottom = width + GATE_STRAP_START + STRAP_PITCH * owner
+        pads[strap].append(centre)
+    for strap, centres in pads.items():
+        bottom = width + GATE_STRAP_START + STRAP_PITCH * strap
         x1, x2 = min(centres) - VIA_END, max(centres) + VIA_END
         canvas.rect(tech.MET2, x1, bottom, x2, bottom + MET2_STRAP)
-        canvas.label(tech.MET2, nets[("g", owner)], (x1 + x2) // 10 * 5, bottom + MET2_STRAP // 2 // 5 * 5)
+        canvas.label(tech.MET2, gate_nets[strap], (x1 + x2) // 10 * 5, bottom + MET2_STRAP // 2 // 5 * 5)
+        drawn.append(Strap(gate_nets[strap], tech.MET2, db.Box(x1, bottom, x2, bottom + MET2_STRAP)))
 
+    if straps is not None:
+        straps += [Strap(strap.net, strap.layer, strap.box.transformed(trans)) for strap in drawn]
     bottom = drain_strap[-1] - (MET1_STRAP if single else MET2_STRAP)
-    return db.Box(left, bottom, right, source_strap + MET1_STRAP)
+    return db.Box(left, bottom, right, source_strap + MET1_STRAP).transformed(trans)
 
 
 def _contact_span(row):
@@ -244,9 +267,9 @@ def _contact_span(row):
     return bottom, bottom + span
 
 
-def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model):
+def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model, placements=None):
     """Implants, threshold and oxide layers, well and guard ring around a drawn row of
-    the kit's device `model`."""
+    the kit's device `model`, or around copies of the row placed by each of placements."""
     kind = tech.mos_kind(model)
     if kind.polarity != polarity:
         raise ValueError(f"{cell.name}: {model} is no {polarity}-channel device")
@@ -255,12 +278,13 @@ def enclose(layout, cell, row, inner, polarity, ring_cell, ring_name, model):
     device_implant, _ = (tech.NSDM, tech.PSDM) if polarity == "n" else (tech.PSDM, tech.NSDM)
     canvas.rect(device_implant, hole.left + RULE["nsd.5a"], hole.bottom + RULE["nsd.5a"],
                 hole.right - RULE["nsd.5a"], hole.top - RULE["nsd.5a"])
-    diffusion = db.Box(0, 0, row.region_left(row.regions - 1) + REGION, row.finger_width)
-    if kind.lvtn:
-        threshold = diffusion.enlarged(RULE["lvtn.4b"], RULE["lvtn.4b"])
-        canvas.rect(tech.LVTN, threshold.left, threshold.bottom, threshold.right, threshold.top)
-    if kind.thick:
-        _thick_oxide_implants(canvas, cell, diffusion, hole, kind)
+    for trans in placements or [db.Trans()]:
+        diffusion = db.Box(0, 0, row.region_left(row.regions - 1) + REGION, row.finger_width).transformed(trans)
+        if kind.lvtn:
+            threshold = diffusion.enlarged(RULE["lvtn.4b"], RULE["lvtn.4b"])
+            canvas.rect(tech.LVTN, threshold.left, threshold.bottom, threshold.right, threshold.top)
+        if kind.thick:
+            _thick_oxide_implants(canvas, cell, diffusion, hole, kind)
     from tilemint import ring
     outer = ring.place(layout, cell, ring_cell, hole, ring_name)
     if kind.thick:

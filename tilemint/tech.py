@@ -54,6 +54,9 @@ MET1_LABEL = _layer("met1.label")
 VIA = _layer("via.drawing")
 MET2 = _layer("met2.drawing")
 MET2_LABEL = _layer("met2.label")
+VIA2 = _layer("via2.drawing")
+MET3 = _layer("met3.drawing")
+MET3_LABEL = _layer("met3.label")
 NSDM = _layer("nsdm.drawing")
 PSDM = _layer("psdm.drawing")
 LVTN = _layer("lvtn.drawing")
@@ -61,7 +64,7 @@ HVI = _layer("hvi.drawing")
 HVNTM = _layer("hvntm.drawing")
 LVID = _layer("areaid.lvNative")
 
-LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, LI: LI_LABEL}
+LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
 
 # Rule values in nm. Names and values from the kit's KLayout deck (sky130A_mr.drc),
 # and, where that deck has no such rule, from the rule names in the kit's Magic
@@ -108,6 +111,13 @@ RULE = {
     "m2.2": 140,        # met2 spacing
     "m2.4": 55,         # met2 enclosure of via
     "m2.5": 85,         # the same, on two opposite edges
+    "via2.1a": 200,     # via2 size
+    "via2.2": 200,      # via2 spacing
+    "via2.4": 40,       # met2 enclosure of via2
+    "via2.5": 85,       # the same, on two adjacent edges
+    "m3.1": 300,        # met3 width
+    "m3.2": 300,        # met3 spacing
+    "m3.4": 65,         # met3 enclosure of via2
     "npc.1": 270,       # npc width
     "nsdm.1": 380,      # implant spacing and width (psdm.1 alike)
     "nsd.5a": 125,      # implant enclosure of diffusion (Magic's butting rule, psd.5a alike)
@@ -198,19 +208,20 @@ def box(x1, y1, x2, y2):
 
 
 class Canvas:
-    """A cell with a layer cache, drawing boxes in nm."""
+    """A cell with a layer cache, drawing boxes in nm, moved or mirrored by trans."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, trans=None):
         self.layout, self.cell = layout, cell
+        self.trans = trans if trans is not None else db.Trans()
 
     def index(self, layer):
         return self.layout.layer(*layer)
 
     def rect(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index(layer)).insert(box(x1, y1, x2, y2))
+        self.cell.shapes(self.index(layer)).insert(box(x1, y1, x2, y2).transformed(self.trans))
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.index(LABEL_OF[layer])).insert(db.Text(text, db.Trans(x, y)))
+        self.cell.shapes(self.index(LABEL_OF[layer])).insert(db.Text(text, self.trans * db.Trans(x, y)))
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         """As many square cuts as fit in a box, centred on the grid."""
@@ -230,6 +241,14 @@ class Canvas:
         """A via1 centred at (x, y)."""
         half = RULE["via.1a"] // 2
         self.rect(VIA, x - half, y - half, x + half, y + half)
+
+    def via2(self, x, y):
+        """A via2 centred at (x, y), with met2 and met3 landings that meet via2.5 and m3.4."""
+        half = RULE["via2.1a"] // 2
+        self.rect(VIA2, x - half, y - half, x + half, y + half)
+        landing = half + RULE["via2.5"]
+        self.rect(MET2, x - landing, y - landing, x + landing, y + landing)
+        self.rect(MET3, x - landing, y - landing, x + landing, y + landing)
 
 
 # GDS user properties on unit-device and ring instances (GDS keys are integers)

@@ -25,6 +25,12 @@ from tilemint import tech
 #   120 000 nm2, centroid (300, 300). Its gate area and stripe width differ from
 #   UNIT's, so the area-weighted centroid of a device made of both differs from the
 #   plain mean of its unit centroids and from the plain mean of its gate centroids.
+# - CENTRED, a unit with its stripes at (200, -130)-(350, 730) and (650, -130)-(800, 730),
+#   so that its gate centroid (500, 300) is the middle of its diff. The check takes an
+#   array's centre from the box around its units' diff, so rows of UNIT sit 25 nm left
+#   of their centre while rows of CENTRED sit on it. The cases that should pass are
+#   drawn with CENTRED. A CENTRED unit with its gates moved by (dx, dy) within the
+#   same diff moves its centroid and leaves the array's centre where it was.
 # - A row places units at x = i * PITCH (PITCH = 1200), y = 0, each an instance
 #   carrying the GDS properties tilemint.match writes: device (1), group (2),
 #   ring (3) and role (4) "unit".
@@ -41,6 +47,7 @@ DBU = 0.001  # um, so one database unit is 1 nm
 UNIT_DIFF = (0, 0, 1000, 600)
 UNIT_STRIPES = ((200, -130, 350, 730), (600, -130, 750, 730))
 WIDE_STRIPES = ((200, -130, 400, 730),)
+CENTRED_STRIPES = ((200, -130, 350, 730), (650, -130, 800, 730))
 PITCH = 1200
 RING_WIDTH = 300
 RING_MARGIN = 400
@@ -74,6 +81,18 @@ def unit_cell(layout, name="UNIT", stripes=UNIT_STRIPES):
 
 def wide_cell(layout):
     return unit_cell(layout, "WIDE", WIDE_STRIPES)
+
+
+def centred_cell(layout, name="CENTRED", dx=0, dy=0):
+    """A CENTRED unit with its gates moved by (dx, dy) nm within the diff, which stays put.
+
+    The stripes move by dx. For dy we shorten the stripes so that the gate ends 2 |dy|
+    inside the diff at one edge, which moves its centroid by dy without moving the diff.
+    """
+    bottom = 2 * dy if dy > 0 else CENTRED_STRIPES[0][1]
+    top = UNIT_DIFF[3] + 2 * dy if dy < 0 else CENTRED_STRIPES[0][3]
+    stripes = [(x1 + dx, bottom, x2 + dx, top) for x1, _, x2, _ in CENTRED_STRIPES]
+    return unit_cell(layout, name, stripes)
 
 
 def unit_properties(device, group, ring, role=ROLE_UNIT):
@@ -152,13 +171,15 @@ def _abba_row(layout, parent, unit, devices, group, ring, y=0, offset_b=(0, 0), 
 
 
 def abba_offset(folder, offset_nm, axis="x"):
-    """ABBA pair, group "pair" of XA and XB in ring "pair_ring", with both B units moved by offset_nm along axis.
+    """ABBA pair of CENTRED units, group "pair" of XA and XB in ring "pair_ring", with both B units moved by offset_nm along axis.
 
-    The B centroid moves by offset_nm, so the centroid error is offset_nm.
+    The B centroid moves by offset_nm, so the centroid error is offset_nm. Along x the B
+    units are inside the row, so the array's centre stays put and B lies offset_nm off it.
+    Along y the centre follows by half, so each device lies offset_nm / 2 off it.
     """
     layout = new_layout()
     top = layout.create_cell("abba_offset")
-    unit = unit_cell(layout)
+    unit = centred_cell(layout)
     offset = (offset_nm, 0) if axis == "x" else (0, offset_nm)
     _abba_row(layout, top, unit, ("XA", "XB"), "pair", "pair_ring", offset_b=offset)
     place_ring(layout, top, "pair_ring", row_hole(4))
@@ -172,11 +193,11 @@ TWO_GROUP_NAMES = ("first", "second")
 
 
 def two_groups(folder, first_offset_nm, second_offset_nm):
-    """Groups "first" (XA1, XB1, row at y = 0) and "second" (XA2, XB2, row at y = 3000), each ABBA in its own ring,
-    with B moved along x by first_offset_nm and second_offset_nm respectively."""
+    """Groups "first" (XA1, XB1, row at y = 0) and "second" (XA2, XB2, row at y = 3000), each ABBA of CENTRED units
+    in its own ring, with B moved along x by first_offset_nm and second_offset_nm respectively."""
     layout = new_layout()
     top = layout.create_cell("two_groups")
-    unit = unit_cell(layout)
+    unit = centred_cell(layout)
     for number, (name, offset, y) in enumerate(zip(TWO_GROUP_NAMES, (first_offset_nm, second_offset_nm), (0, 3000)), 1):
         ring = f"{name}_ring"
         _abba_row(layout, top, unit, (f"XA{number}", f"XB{number}"), name, ring, y=y, offset_b=(offset, 0))
@@ -226,10 +247,10 @@ def unit_outside_ring(folder, where="beyond"):
 
 
 def missing_ring(folder):
-    """A balanced ABBA pair whose units name ring "ghost_ring", which is not placed."""
+    """A balanced ABBA pair of CENTRED units whose units name ring "ghost_ring", which is not placed."""
     layout = new_layout()
     top = layout.create_cell("missing_ring")
-    _abba_row(layout, top, unit_cell(layout), ("XA", "XB"), "pair", "ghost_ring")
+    _abba_row(layout, top, centred_cell(layout), ("XA", "XB"), "pair", "ghost_ring")
     return write(layout, folder, "missing_ring")
 
 
@@ -326,6 +347,80 @@ def weighted(folder):
     return write(layout, folder, "weighted")
 
 
+# Case 7: centroids against the array's centre
+
+
+def letter_row(folder, order):
+    """CENTRED units in order (letters A and B) at x = i * PITCH, group "mirror" of XA and XB in ring "mirror_ring"."""
+    layout = new_layout()
+    top = layout.create_cell("letter_row")
+    _abba_row(layout, top, centred_cell(layout), ("XA", "XB"), "mirror", "mirror_ring", order=order)
+    place_ring(layout, top, "mirror_ring", row_hole(len(order)))
+    return write(layout, folder, "letter_row")
+
+
+def gates_moved(folder, shift_a_nm, shift_b_nm, axis="x"):
+    """An ABBA pair, group "pair" in ring "pair_ring", whose A and B units have their gates moved
+    by shift_a_nm and shift_b_nm along axis within an unmoved diff.
+
+    The array's centre stays at (2300, 300), so each device lies its shift off it, and
+    the two centroids lie |shift_a_nm - shift_b_nm| apart.
+    """
+    layout = new_layout()
+    top = layout.create_cell("gates_moved")
+    cells = {}
+    for letter, shift in (("A", shift_a_nm), ("B", shift_b_nm)):
+        dx, dy = (shift, 0) if axis == "x" else (0, shift)
+        cells[letter] = centred_cell(layout, f"{letter}_UNIT", dx, dy)
+    for index, letter in enumerate("ABBA"):
+        place(top, cells[letter], db.Trans(index * PITCH, 0), unit_properties(f"X{letter}", "pair", "pair_ring"))
+    place_ring(layout, top, "pair_ring", row_hole(4))
+    return write(layout, folder, "gates_moved")
+
+
+QUAD_AXIS = 1100  # y of the line that the second row of a quad mirrors the first about
+
+
+def quad(folder, moved_nm=0):
+    """CENTRED units ABBA at y = 0 over BAAB mirrored about y = QUAD_AXIS, group "quad" of XA and XB in ring "quad_ring".
+
+    The second row is placed with a mirror about the x axis (Trans.M0) moved up by
+    2 * QUAD_AXIS, so its diff spans y = 1600..2200. The first A unit is moved by
+    moved_nm along x.
+    """
+    layout = new_layout()
+    top = layout.create_cell("quad")
+    unit = centred_cell(layout)
+    rows = (("ABBA", lambda x: db.Trans(x, 0)), ("BAAB", lambda x: db.Trans(db.Trans.M0, x, 2 * QUAD_AXIS)))
+    for number, (order, trans) in enumerate(rows):
+        for index, letter in enumerate(order):
+            x = index * PITCH + (moved_nm if (number, index) == (0, 0) else 0)
+            place(top, unit, trans(x), unit_properties(f"X{letter}", "quad", "quad_ring"))
+    units = db.Box(0, CENTRED_STRIPES[0][1], 3 * PITCH + UNIT_DIFF[2], 2 * QUAD_AXIS - CENTRED_STRIPES[0][1])
+    place_ring(layout, top, "quad_ring", units.enlarged(RING_MARGIN, RING_MARGIN))
+    return write(layout, folder, "quad")
+
+
+NO_DIFF_KINDS = ("empty", "poly")
+
+
+def unit_without_diff(folder, kind="empty"):
+    """A balanced ABBA pair of CENTRED units, group "pair" in ring "pair_ring", whose last A unit
+    is an empty cell ("empty") or a cell with the poly stripes only ("poly")."""
+    layout = new_layout()
+    top = layout.create_cell("unit_without_diff")
+    unit = centred_cell(layout)
+    bare = layout.create_cell("BARE")
+    if kind == "poly":
+        for stripe in CENTRED_STRIPES:
+            _rect(layout, bare, tech.POLY, *stripe)
+    for index, letter in enumerate("ABBA"):
+        cell = bare if index == 3 else unit
+        place(top, cell, db.Trans(index * PITCH, 0), unit_properties(f"X{letter}", "pair", "pair_ring"))
+    place_ring(layout, top, "pair_ring", row_hole(4))
+    return write(layout, folder, "unit_without_diff")
+
+
 def all_cases(folder):
     """Writes every case with its default or first arguments; returns the paths written."""
     folder = Path(folder)
@@ -344,6 +439,12 @@ def all_cases(folder):
         ("hand_row_abba", hand_row),
         ("hand_row_aabb", lambda f: hand_row(f, "AABB")),
         ("weighted", weighted),
+        ("letter_row_2_32", lambda f: letter_row(f, "B" * 16 + "AA" + "B" * 16)),
+        ("letter_row_off_centre", lambda f: letter_row(f, "BABBB")),
+        ("gates_moved_5_5", lambda f: gates_moved(f, 5, 5)),
+        ("quad", quad),
+        ("quad_moved_100nm", lambda f: quad(f, 100)),
+        ("unit_without_diff", unit_without_diff),
     ):
         sub = folder / name
         sub.mkdir(exist_ok=True)

@@ -8,9 +8,10 @@ imager. A 3T pixel and a column circuit tiled over eight columns follow.
 Today the project holds the layout primitives and the op-amp's device study, hand
 sizing and transistor-level netlist, which is signed off on its schematic until its
 layout exists. These are unit MOS cells of
-`nfet_01v8_lvt` and `pfet_01v8_lvt` with shorted dummies, closed guard rings,
-common-centroid ABBA pairs, and the geometric check that holds matched groups and
-rings. Each cell is generated from its SPICE subcircuit in `design/primitives/`,
+the kit's lvt, standard 1.8 V and native devices with shorted dummies, closed guard
+rings, common-centroid ABBA pairs and ABBA/BAAB quads, ratioed mirrors as M:N unit
+counts on one centroid, interdigitated rows, and the geometric check that holds
+matched groups and rings. Each cell is generated from its SPICE subcircuit in `design/primitives/`,
 which is also its schematic for LVS. `doc/primitives.md` describes the cells and
 their results. `doc/sizing.md` explains the op-amp's sizes, which
 `design/opamp/sizing.toml` holds, `doc/opamp.md` describes the op-amp's netlist,

@@ -166,8 +166,10 @@ trim study took 353 s for its two runs, 47 ngspice runs three at a time, within
 
 | Configuration or test | Runs | What they are |
 |---|---|---|
-| `signoff/primitives.toml` | 3 | the pair bench at tt, ss_hot and ff_cold, each on the four extracted pairs in one deck |
+| `signoff/primitives.toml` | 9 | the pair, quad and mirror benches at tt, ss_hot and ff_cold, each on its four extracted cells in one deck; the mirror bench's post script simulates nothing |
 | `tests/test_pair_bench.py` | 4 | the pair bench on the schematics, plain and with three planted gate offsets |
+| `tests/test_quad_mirror_bench.py` | 6 | the quad and mirror benches on the schematics, each plain and with two planted cases |
+| `tests/test_mirror_hand.py` | 1 | the mirror bench on the schematics at tt through `signoff sim`, for the post script's real chain |
 | the study subset (`make test`, once) | 4 | a VGS sweep and a bias-point run for each lvt model at tt, 27 °C |
 | `tests/test_study.py` | 1 | a single-device run against the subset's table |
 | `tests/test_input_stage.py` | 5 | plain, flat and ratio-1 sweeps, a supply sweep and a single-device run, at tt |
@@ -192,5 +194,5 @@ simulation, because the locked startup row sets no `ramp_us`. That costs three r
 a sign-off. The fault compares with the clean sign-off's own results and runs no
 clean copy.
 
-Neither fault of the primitives simulates. The poly-spacing fault is judged by DRC,
-and the ring fault by `make check-geometry`.
+No fault of the primitives simulates. The poly-spacing fault is judged by DRC, and
+the ring, quad and mirror faults by `make check-geometry`.
