@@ -12,7 +12,8 @@ STUDY_JOBS ?=
 
 .PHONY: all gds netlists check-geometry test clean
 
-all: gds
+# The study subset is part of the build, because the mirror bench's post script reads it
+all: gds $(STUDY_SUBSET)
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -25,7 +25,7 @@ Two commands do everything on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the virtual environment `.venv` and builds every layout into `build/gds/` |
+| `make` | creates the virtual environment `.venv`, builds every layout into `build/gds/` and the device study's tt subset into `build/study/subset/` |
 | `make test` | runs the tests |
 
 Other targets are these.
@@ -48,7 +48,7 @@ Other targets are these.
 The op-amp's netlist is typed out from the sizing by `design/opamp/write_netlist.py`,
 which `make netlists` runs.
 
-`make test` builds a small part of the study (tt at 27 °C) once and reuses it. CI runs `.ci/run`, which calls both
+`make` and `make test` build a small part of the study (tt at 27 °C) once and reuse it. CI runs `.ci/run`, which calls both
 commands, then the sign-off, then prints the pending list.
 
 ## Tools the project needs

@@ -162,6 +162,26 @@ extracted runs come in, the loop bench's AC points are the first to cut (R5-5). 
 trim study took 353 s for its two runs, 47 ngspice runs three at a time, within
 `make characterise` on the same commit.
 
+## Quads, mirrors and interdigitated rows
+
+Step 5a added ten matched cells to the primitives, the quad and mirror benches, and
+two geometry faults. The whole of `.ci/run` on a clean clone of commit b27d0d7 took
+31 min 36 s with an empty HOME, pinned to two cores (`taskset -c 0,1`), and nothing
+else of ours ran on the machine. Its pytest took 4 min 12 s for 1,338 tests.
+
+| Step | Command | Time seen | Budget |
+|---|---|---|---|
+| Tests | pytest within `make test` in `.ci/run` | 4 min 12 s | 5 min |
+| Primitives' sign-off | `signoff run signoff/primitives.toml` in `.ci/run` | 3 min 15 s | 10 min |
+| Op-amp's sign-off, spec and faults | `signoff run signoff/opamp.toml` in `.ci/run` | 541 s and 959 s | 30 min |
+| Whole CI on a clean clone, empty HOME | `taskset -c 0,1 bash .ci/run` | 31 min 36 s | 60 min |
+
+The primitives' sign-off spent 12 s in DRC, 24 s in LVS, 57 s in extraction, 87 s in
+the benches and 15 s in its four faults, so its 26 cells leave most of the 10 minutes
+free. The pair bench's test now includes the kit's tt section file by file, as the
+quad and mirror test does, rather than through `.lib`, which ngspice reads about 3 s
+slower a run.
+
 ## ngspice runs
 
 | Configuration or test | Runs | What they are |

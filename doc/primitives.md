@@ -81,8 +81,8 @@ labelled with the body port `b`.
 ### Quads
 
 A quad draws each of its two devices as four units of a quarter of its fingers, in
-two rows, A B B A over B A A B. The second row is the first mirrored about the centre
-line between them, so the drain straps of both rows face each other there and the
+two rows, A B B A over B A A B. The second row is drawn mirrored about the centre
+line between the rows, so the drain straps of both rows face each other there and the
 gate and source straps sit on the outside. Each device then has two units in each
 row, one pair at the ends of one row and the other pair in the middle of the other,
 so both centroids fall on the array's centre on both axes. Dummies sit at the row
@@ -101,7 +101,9 @@ into the right. For example, 1:4 is drawn B B A B B.
 A row of more than 16 units is folded into two rows, each with half of every
 device's units, the second row being the first reversed and mirrored about the centre
 line. That needs even counts, and it holds both centroids on the centre whatever the
-order within a row, which is why 2:30 is drawn as 1:15 over 15:1. Two odd counts
+order within a row. The 2:30 mirror, for example, has 1:15 in each row, with its one
+reference unit just left of the middle in the upper row and just right of it in the
+lower one, while 8:28 has 4:14 in each row as B B A B B B A B B twice over. Two odd counts
 cannot share a centroid in one row, and neither in two rows, because each row must
 then hold half of every count. Such a mirror (1:3 or 3:5, for example) is refused with
 an error that names the counts, and nothing is written. Note that the op-amp's CCDA
@@ -110,7 +112,10 @@ their counts, finger width and L, but in two-finger units, so the op-amp layout 
 for the sizing to state its CCDA units that way (the pending row
 `tilemint:unbuilt:opamp_ccda_units`).
 
-The gates of both devices share one met2 strap. The reference's drain strap below the
+The schematic writes every unit as its own instance, for the reason given under the
+mirror bench below, and the generator tells the two sides apart by their drain nets.
+The units in the layout carry that net (`dref` or `dout`) as their device name. The
+gates of both sides share one met2 strap. The reference's drain strap below the
 row and that gate strap above it are the same net, so they are joined by a met3
 vertical to the left of the row, as described next.
 
@@ -301,7 +306,8 @@ The hand calculation of the ratio runs as the mirror bench's post script,
 `benches/primitives/mirror_hand.py`, at tt on the 1:4 NMOS mirror. The bench moves the
 output drain 0.3 V above the diode, and the script predicts the ratio as the drawn
 unit counts, read from the GDS, times the exponential of gds/ID integrated over that
-step, gds/ID taken from the device study at the reference's density. On the extracted
+step, gds/ID taken from the device study at the reference's density. It reads the
+study's tt subset, which `make` builds into `build/study/subset`. On the extracted
 netlist it predicted 4.1838 against the bench's 4.1788, a difference of 0.12 %. It
 fails the run when the two differ by more than 1.5 %, which a swapped reference (a
 ratio near 1/4), a doubled gds/ID and a step of the wrong sign each exceed. `tests/test_mirror_hand.py` holds it to those cases on written run logs, and
