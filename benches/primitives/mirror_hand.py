@@ -1,8 +1,8 @@
 """Post script of the mirror bench: the 1:4 NMOS mirror's ratio at a drain step against a hand calculation.
 
 The bench (mirror.sp) runs mirror_nlvt_w4_l1_1to4 with its output drain a step above
-the diode and prints the ratio of output to reference current there. By hand, that
-ratio is the drawn unit ratio N / M raised by the output's drain conductance,
+the diode and prints the ratio of output to reference current there. We expect that
+ratio to be the drawn unit ratio N / M raised by the output's drain conductance,
 
     ratio = (N / M) * exp(integral of gds/ID dV from the diode voltage to the diode voltage plus the step)
 
