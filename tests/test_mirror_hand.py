@@ -212,20 +212,13 @@ def test_missing_layout_fails(tmp_path, monkeypatch, capsys):
     assert_fails_without_figures(*post(tmp_path / "run", monkeypatch, capsys))
 
 
-def test_schematic_without_a_diode_fails(tmp_path, monkeypatch, capsys):
+# A reference that is no diode, and fingers narrower than the study's
+@pytest.mark.parametrize("drawn, planted", [("XA1 dref dref", "XA1 dref dout"), ("W=4 L=1 nf=2", "W=3 L=1 nf=2")])
+def test_schematic_that_cannot_be_judged_fails(tmp_path, monkeypatch, capsys, drawn, planted):
     schematic = tmp_path / f"{hand.CELL}.spice"
     text = hand.SCHEMATIC.read_text()
-    assert "XA1 dref dref" in text
-    schematic.write_text(text.replace("XA1 dref dref", "XA1 dref dout"))
-    monkeypatch.setattr(hand, "SCHEMATIC", schematic)
-    assert_fails_without_figures(*post(tmp_path / "run", monkeypatch, capsys))
-
-
-def test_fingers_other_than_the_study_fail(tmp_path, monkeypatch, capsys):
-    schematic = tmp_path / f"{hand.CELL}.spice"
-    text = hand.SCHEMATIC.read_text()
-    assert "W=4 L=1 nf=2" in text
-    schematic.write_text(text.replace("W=4 L=1 nf=2", "W=3 L=1 nf=2"))
+    assert drawn in text
+    schematic.write_text(text.replace(drawn, planted))
     monkeypatch.setattr(hand, "SCHEMATIC", schematic)
     assert_fails_without_figures(*post(tmp_path / "run", monkeypatch, capsys))
 

@@ -88,18 +88,18 @@ class GeometryResult:
     @property
     def worst_error_nm(self):
         """The largest group error, or None when there is no group or one could not be measured."""
-        errors = [group.error_nm for group in self.groups.values()]
-        if not errors or None in errors:
-            return None
-        return max(errors)
+        return self._worst("error_nm")
 
     @property
     def worst_centre_offset_nm(self):
         """The largest offset from an array's centre, or None when there is no group or one could not be measured."""
-        offsets = [group.centre_offset_nm for group in self.groups.values()]
-        if not offsets or None in offsets:
+        return self._worst("centre_offset_nm")
+
+    def _worst(self, figure):
+        values = [getattr(group, figure) for group in self.groups.values()]
+        if not values or None in values:
             return None
-        return max(offsets)
+        return max(values)
 
     @property
     def passed(self):

@@ -1,5 +1,7 @@
 """Matched devices: ABBA pairs, ABBA/BAAB quads, ratioed mirrors and interdigitated rows."""
 
+import dataclasses
+
 import klayout.db as db
 
 from tilemint import device, ring, tech
@@ -8,7 +10,7 @@ from tilemint.tech import RULE, Canvas
 ABBA = [0, 1, 1, 0]
 BAAB = [1, 0, 0, 1]
 
-MIRROR_UNIT_FINGERS = 2  # one drain between two sources
+UNIT_FINGERS = 2  # of mirrors and interdigitated rows: one drain between two sources
 LONGEST_ROW = 16  # units; a longer mirror is folded into two rows
 
 JOIN_WIDTH = 400  # met3 vertical
@@ -35,9 +37,25 @@ def quad(layout, circuit):
 def mirror(layout, circuit):
     """A ratioed mirror: a diode reference and one output, M:N units of two fingers on one centroid.
 
-    Each side may be one instance or several in the schematic, which are told apart by
-    their drain net. The units carry that net as their device name.
+    Each side may be one instance or several in the schematic. The units carry their
+    side's drain net as their device name.
     """
+    sides = mirror_sides(circuit)
+    counts = [sum(_units(circuit, member, UNIT_FINGERS) for member in members) for _, members in sides]
+    if sum(counts) > LONGEST_ROW and not any(count % 2 for count in counts):
+        halves = [count // 2 for count in counts]
+        upper = centred_order(halves) if sum(count % 2 for count in halves) <= 1 else spread_order(halves)
+        rows = [upper, upper[::-1]]
+    else:
+        rows = [centred_order(counts, circuit.name)]
+    members = [dataclasses.replace(members[0], name=net) for net, members in sides]
+    return _array(layout, circuit, members, UNIT_FINGERS, rows, "mirror")
+
+
+def mirror_sides(circuit):
+    """((reference net, its devices), (output net, its devices)) of a mirror's schematic,
+    told apart by drain net: the reference's devices are diodes, and every device shares
+    gate, source, body, model, finger width and L."""
     _check_common(circuit, circuit.devices, "mirror", gates=True)
     sides = {}
     for member in circuit.devices:
@@ -46,21 +64,13 @@ def mirror(layout, circuit):
     if len(references) != 1 or len(sides) != 2:
         raise ValueError(f"{circuit.name}: a mirror holds a diode reference, drain on its gate, and one output, "
                          f"not {len(references)} diode and {len(sides) - len(references)} other drain nets")
-    reference = references[0]
-    (output,) = [net for net in sides if net != reference]
     first = circuit.devices[0]
     for member in circuit.devices:
         if (member.width / member.fingers, member.length) != (first.width / first.fingers, first.length):
             raise ValueError(f"{circuit.name}: every device of a mirror must have one finger width and L")
-    counts = [sum(_units(circuit, member, MIRROR_UNIT_FINGERS) for member in sides[net]) for net in (reference, output)]
-    if sum(counts) > LONGEST_ROW and not any(count % 2 for count in counts):
-        halves = [count // 2 for count in counts]
-        upper = centred_order(halves) if sum(count % 2 for count in halves) <= 1 else spread_order(halves)
-        rows = [upper, upper[::-1]]
-    else:
-        rows = [centred_order(counts, circuit.name)]
-    members = [_Side(net, sides[net][0]) for net in (reference, output)]
-    return _array(layout, circuit, members, MIRROR_UNIT_FINGERS, rows, "mirror")
+    (reference,) = references
+    (output,) = [net for net in sides if net != reference]
+    return (reference, sides[reference]), (output, sides[output])
 
 
 def interdigitated(layout, circuit):
@@ -69,8 +79,8 @@ def interdigitated(layout, circuit):
     members = _equal_devices(circuit, None, "interdigitated row")
     if len(members) < 2:
         raise ValueError(f"{circuit.name}: an interdigitated row holds two or more devices, not {len(members)}")
-    counts = [_units(circuit, member, MIRROR_UNIT_FINGERS) for member in members]
-    return _array(layout, circuit, members, MIRROR_UNIT_FINGERS, [centred_order(counts, circuit.name)], "row")
+    counts = [_units(circuit, member, UNIT_FINGERS) for member in members]
+    return _array(layout, circuit, members, UNIT_FINGERS, [centred_order(counts, circuit.name)], "row")
 
 
 # Orders
@@ -142,8 +152,7 @@ def _array(layout, circuit, members, unit_fingers, rows, kind):
 def _axis(upper):
     """The centre line below the first row. Its lowest straps face the second row's
     across a space that leaves m2.2 between the via2 landings on them."""
-    landing = RULE["via2.1a"] // 2 + RULE["via2.5"]
-    space = 2 * (landing - device.MET2_STRAP // 2) + RULE["m2.2"]
+    space = 2 * (tech.VIA2_LANDING - device.MET2_STRAP // 2) + RULE["m2.2"]
     return tech.snap(upper.bottom - space / 2)
 
 
@@ -156,7 +165,7 @@ def _join(canvas, straps, inner):
         by_net.setdefault(strap.net, []).append(strap)
     shared = [net for net, drawn in by_net.items() if len(drawn) > 1]
     box = db.Box()
-    landing = RULE["via2.1a"] // 2 + RULE["via2.5"]
+    landing = tech.VIA2_LANDING
     for number, net in enumerate(shared):
         x = tech.snap(inner.left - JOIN_CLEARANCE - number * JOIN_PITCH)
         centres = []
@@ -173,14 +182,6 @@ def _join(canvas, straps, inner):
         canvas.rect(tech.MET3, x - half, min(centres) - landing, x + half, max(centres) + landing)
         box += db.Box(x - half, min(centres) - landing, x + half, max(centres) + landing)
     return box
-
-
-class _Side:
-    """One side of a mirror, named by its drain net, with the nets and model of its devices."""
-
-    def __init__(self, net, member):
-        self.name, self.nets, self.model, self.polarity = net, member.nets, member.model, member.polarity
-        self.width, self.length, self.fingers = member.width, member.length, member.fingers
 
 
 # Schematic checks

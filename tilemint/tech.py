@@ -56,7 +56,6 @@ MET2 = _layer("met2.drawing")
 MET2_LABEL = _layer("met2.label")
 VIA2 = _layer("via2.drawing")
 MET3 = _layer("met3.drawing")
-MET3_LABEL = _layer("met3.label")
 NSDM = _layer("nsdm.drawing")
 PSDM = _layer("psdm.drawing")
 LVTN = _layer("lvtn.drawing")
@@ -64,7 +63,7 @@ HVI = _layer("hvi.drawing")
 HVNTM = _layer("hvntm.drawing")
 LVID = _layer("areaid.lvNative")
 
-LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
+LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, LI: LI_LABEL}
 
 # Rule values in nm. Names and values from the kit's KLayout deck (sky130A_mr.drc),
 # and, where that deck has no such rule, from the rule names in the kit's Magic
@@ -141,6 +140,10 @@ RULE = {
     # gate, and so does the kit's KLayout PCell.
     "lvid": 100,        # areaid.lvNative enclosure of a native gate
 }
+
+
+# Half the side of the square met2 and met3 landings of a via2
+VIA2_LANDING = RULE["via2.1a"] // 2 + RULE["via2.5"]
 
 
 @dataclass(frozen=True)
@@ -246,9 +249,8 @@ class Canvas:
         """A via2 centred at (x, y), with met2 and met3 landings that meet via2.5 and m3.4."""
         half = RULE["via2.1a"] // 2
         self.rect(VIA2, x - half, y - half, x + half, y + half)
-        landing = half + RULE["via2.5"]
-        self.rect(MET2, x - landing, y - landing, x + landing, y + landing)
-        self.rect(MET3, x - landing, y - landing, x + landing, y + landing)
+        for layer in (MET2, MET3):
+            self.rect(layer, x - VIA2_LANDING, y - VIA2_LANDING, x + VIA2_LANDING, y + VIA2_LANDING)
 
 
 # GDS user properties on unit-device and ring instances (GDS keys are integers)

@@ -215,9 +215,8 @@ def limits_corner(name=CORNER, path=crossings.LIMITS):
 def command(bench, out, count=SAMPLES, jobs=JOBS, config=CONFIG, corner=CORNER):
     """signoff sim of the bench over `count` samples, or without mismatch when count
     is 0, at the corner, or at every corner of the configuration when corner is None."""
-    samples = ["--samples", str(count)] if count else ["--samples", "0"]
     where = ["--corner", corner] if corner else []
-    return ["signoff", "sim", config, bench.name, *where, "--schematic", *samples, "-j", str(jobs), "--out", str(out)]
+    return ["signoff", "sim", config, bench.name, *where, "--schematic", "--samples", str(count), "-j", str(jobs), "--out", str(out)]
 
 
 def sim_run(bench, out, count, jobs, read, config=CONFIG, corner=CORNER):

@@ -14,12 +14,11 @@ come from the schematic, so that we judge the cell as drawn. The study holds tt 
     SIGNOFF_DIR=... SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 python benches/primitives/mirror_hand.py
 """
 
+import dataclasses
 import math
 import os
-import re
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -27,7 +26,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from tilemint import netlist, study, tech  # noqa: E402
+from tilemint import match, netlist, spice, study, tech  # noqa: E402
 
 CELL = "mirror_nlvt_w4_l1_1to4"
 SCHEMATIC = ROOT / "design" / "primitives" / f"{CELL}.spice"
@@ -37,7 +36,6 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 RUN_LOG = "run.log"
 
 PROCESS, TEMP_C = study.SUBSET_CORNER
-UNIT_FINGERS = 2
 POINTS = 31
 RATIO_ROW = "mirror_ratio"
 # The study is read by linear interpolation in log density and in VDS, so we allow
@@ -50,9 +48,6 @@ DIODE_V = "mirror_n14_diode_v"
 RATIO_STEP = "mirror_n14_ratio_step"
 FIGURES = (REFERENCE_UA, STEP_V, DIODE_V, RATIO_STEP)
 
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_NOT_FINITE = r"[-+]?(?:nan|inf|infinity)"
-
 
 class HandError(Exception):
     """The hand calculation cannot be made: a figure, file, device or study point is missing or unreadable."""
@@ -61,76 +56,30 @@ class HandError(Exception):
 # Bench figures
 
 def read_figures(path, names=FIGURES):
-    """name -> value of each figure in `names`, from the bench's run.log. Every line
-    that starts with one of the names must read `name = number`, finite, and each
-    name must appear exactly once."""
+    """name -> value of each figure in `names`, from the bench's run.log, each printed
+    once as `name = number` and finite."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise HandError(f"cannot read the bench's output {path}: {error.strerror or error}") from None
-    found = {}
-    for line in text.splitlines():
-        token = re.match(r"\s*(\w+)", line)
-        if token is None or token.group(1) not in names:
-            continue
-        name = token.group(1)
-        value = re.fullmatch(rf"\s*{name}\s*=\s*({_NUMBER}|{_NOT_FINITE})\s*", line, flags=re.I)
-        if value is None:
-            raise HandError(f"{path}: unreadable line {line.strip()!r}")
-        number = float(value.group(1))
-        if not math.isfinite(number):
-            raise HandError(f"{path}: {name} is not finite ({value.group(1)})")
-        if name in found:
-            raise HandError(f"{path}: {name} is printed more than once")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise HandError(f"{path} lacks {', '.join(missing)}")
-    return found
+    try:
+        return spice.read_figures(text, names)
+    except spice.SpiceError as error:
+        raise HandError(f"{path}: {error}") from None
 
 
 # Schematic and layout
 
-@dataclass
-class Side:
-    """One side of a mirror: its drain net, which names its units in the layout, and
-    the model, L and finger width that its instances share."""
-
-    name: str
-    model: str
-    length: float
-    width: float
-    fingers: int
-
-
 def mirror_devices(path=SCHEMATIC):
-    """(reference, output) sides of a mirror schematic. The reference is the one drain
-    net on which every instance is a diode, and the output the one other drain net of
-    instances on the reference's gate. Each side may be several instances."""
+    """(reference, output) sides of a mirror schematic, as match.mirror tells them apart,
+    each one of its devices renamed to the side's drain net, which names its units in
+    the layout."""
     try:
         circuit = netlist.read(path)
+        sides = match.mirror_sides(circuit)
     except (OSError, ValueError, RuntimeError) as error:
-        raise HandError(f"cannot read the schematic {path}: {' '.join(str(error).split())}") from None
-    sides = {}
-    for device in circuit.devices:
-        sides.setdefault(device.nets["D"], []).append(device)
-    diodes = [net for net, devices in sides.items() if all(device.nets["G"] == net for device in devices)]
-    if len(diodes) != 1:
-        found = "no drain net" if not diodes else ", ".join(diodes)
-        raise HandError(f"{path}: the mirror needs one diode-connected reference, found {found}")
-    reference_net = diodes[0]
-    outputs = [net for net, devices in sides.items()
-               if net != reference_net and all(device.nets["G"] == reference_net for device in devices)]
-    if len(outputs) != 1 or len(sides) != 2:
-        found = "none" if not outputs else ", ".join(outputs)
-        raise HandError(f"{path}: the mirror needs one output on the reference's gate, found {found}")
-    first = sides[reference_net][0]
-    for device in circuit.devices:
-        alike = (device.model == first.model and math.isclose(device.length, first.length, rel_tol=1e-6)
-                 and math.isclose(finger_width(device), finger_width(first), rel_tol=1e-6))
-        if not alike:
-            raise HandError(f"{path}: {device.name} and {first.name} differ in model, L or finger width")
-    reference, output = (Side(net, first.model, first.length, finger_width(first), 1) for net in (reference_net, outputs[0]))
+        raise HandError(f"cannot read the mirror of {path}: {' '.join(str(error).split())}") from None
+    reference, output = (dataclasses.replace(devices[0], name=net) for net, devices in sides)
     return reference, output
 
 
@@ -223,7 +172,7 @@ def judge(run_log, table, schematic=SCHEMATIC, layout=LAYOUT, limits=LIMITS):
         raise HandError(f"{schematic}: fingers of {finger_width(reference):g} um, "
                         f"the study is tabulated at {tabulated:g} um")
 
-    reference_width = references * UNIT_FINGERS * finger_width(reference)
+    reference_width = references * match.UNIT_FINGERS * finger_width(reference)
     density = figures[REFERENCE_UA] * 1e-6 / reference_width
     hand = hand_ratio(table, reference.model, reference.length, density,
                       figures[DIODE_V], figures[STEP_V], outputs / references)
