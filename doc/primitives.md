@@ -300,7 +300,7 @@ ff_cold. Extraction gives one device a finger, so the layout never showed it.
 
 The same applies to every multi-finger device of the op-amp's netlist, which is
 written as one instance of nf fingers, and is taken up in the pending row
-`tilemint:unmet:schematic_fingers_at_corners`.
+`tilemint:unmet:corner_shift_per_finger`.
 
 The hand calculation of the ratio runs as the mirror bench's post script,
 `benches/primitives/mirror_hand.py`, at tt on the 1:4 NMOS mirror. The bench moves the
