@@ -16,6 +16,9 @@ Result.
 
 The search assumes nothing about the sense of the offset. It rises with the code on
 this design, but a sample whose offset falls with the code is searched the same way.
+
+The search must run at the supply and temperature of use, for example at power-up and
+again when the temperature has moved, because the offset at code 32 moves with both.
 """
 
 import math

@@ -57,7 +57,8 @@ INPUTS = (
 
 @dataclass(frozen=True)
 class Reach:
-    """The trim bench's reach at one corner against the sizing's."""
+    """The trim bench's reach at one corner against the sizing's, with the offsets
+    at codes 0 and 63."""
 
     corner: str
     measured_uv: float
@@ -65,6 +66,7 @@ class Reach:
     needed_uv: float
     lsb_uv: float
     untrimmed_uv: float
+    ends_uv: tuple
 
     @property
     def prediction_error(self):
@@ -72,8 +74,16 @@ class Reach:
         return self.predicted_uv / self.measured_uv - 1
 
     @property
+    def left_uv(self):
+        """What the trim range leaves for a sample's own offset, either way: the
+        distance from zero to the nearer end's offset, negative when both ends lie on
+        one side of zero. The systematic offset at code 32 has taken its share."""
+        low, high = sorted(self.ends_uv)
+        return min(-low, high)
+
+    @property
     def room_uv(self):
-        return self.measured_uv - self.needed_uv
+        return self.left_uv - self.needed_uv
 
     @property
     def met(self):
@@ -93,14 +103,18 @@ def budget(path=TARGETS):
     return sigmas, extra * 1e3, int(bits)
 
 
-def reach_at(corner, figures, sizing=SIZING, targets=TARGETS):
-    """The corner's Reach: the lesser side of the bench against the sizing's reach and need."""
+def reach_at(corner, figures, offsets, sizing=SIZING, targets=TARGETS):
+    """The corner's Reach: the lesser side of the bench against the sizing's reach,
+    and the ends of its 64 offsets against the need."""
     sigma_uv, predicted_uv = mismatch.prediction(sizing, corner)
     sigmas, extra_uv, _ = budget(targets)
     measured = min(finite([figures["reach_low_uv"], figures["reach_high_uv"]], f"reach at {corner}"))
     if measured <= 0:
         raise CrossingError(f"the trim bench's reach at {corner} is {measured} uV")
-    return Reach(corner, measured, predicted_uv, sigmas * sigma_uv + extra_uv, figures["lsb_uv"], figures["offset_untrimmed_uv"])
+    if len(offsets) != trim.CODES:
+        raise CrossingError(f"{len(offsets)} offsets at {corner}, not {trim.CODES}")
+    ends = tuple(finite([offsets[0], offsets[-1]], f"the end offsets at {corner}"))
+    return Reach(corner, measured, predicted_uv, sigmas * sigma_uv + extra_uv, figures["lsb_uv"], figures["offset_untrimmed_uv"], ends)
 
 
 def worst(reaches):
@@ -144,12 +158,28 @@ def simulate(out_root, corners, jobs=JOBS):
 # The page
 
 def reach_table(reaches):
-    lines = ["| Corner | Lesser reach (uV) | Sizing's reach (uV) | Sizing high by | Needed, 4 σ + 0.5 mV (uV) | Room (uV) | LSB (uV) | Offset at code 32 (uV) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Lesser reach (uV) | Sizing's reach (uV) | Sizing high by | Offset at code 32 (uV) | Left for a sample (uV) "
+             "| Needed, 4 σ + 0.5 mV (uV) | Room (uV) | LSB (uV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for reach in reaches:
         lines.append(f"| `{reach.corner}` | {reach.measured_uv:.0f} | {reach.predicted_uv:.0f} | {100 * reach.prediction_error:+.1f} % "
-                     f"| {reach.needed_uv:.0f} | {reach.room_uv:.0f} | {reach.lsb_uv:.1f} | {reach.untrimmed_uv:.0f} |")
+                     f"| {reach.untrimmed_uv:.0f} | {reach.left_uv:.0f} | {reach.needed_uv:.0f} | {reach.room_uv:.0f} | {reach.lsb_uv:.1f} |")
     return lines
+
+
+def room_sentence(reaches):
+    """Where the range left for a sample falls short of the need, or the least room;
+    then the largest prediction error."""
+    least, farthest = worst(reaches)
+    short = [reach.corner for reach in reaches if reach.room_uv < 0]
+    if short:
+        named = ", ".join(f"`{corner}`" for corner in short[:-1]) + (" and " if len(short) > 1 else "") + f"`{short[-1]}`"
+        room = (f"Counted this way, the range falls short of the budget at {named}, by up to {-least.room_uv:.0f} uV at "
+                f"`{least.corner}`, so a sample far enough out on the side that cancels the offset at code 32 cannot be "
+                "trimmed within the `offset_trimmed` row there.")
+    else:
+        room = f"The least room is {least.room_uv:.0f} uV at `{least.corner}`."
+    return f"{room} The sizing's reach is farthest from the bench's at `{farthest.corner}`, {100 * farthest.prediction_error:+.1f} %."
 
 
 def sample_table(samples):
@@ -169,7 +199,6 @@ def limit_uv():
 
 
 def page(reaches, samples, record, seconds, plot):
-    least, farthest = worst(reaches)
     offsets = [sample.figures["offset_uv"] for sample in samples]
     largest = max(samples, key=lambda sample: (sample.figures["offset_uv"], -sample.seed))
     bar = limit_uv()
@@ -178,13 +207,16 @@ def page(reaches, samples, record, seconds, plot):
     return [
         "",
         f"`make trim` runs `benches/opamp/trim_study.py`. It runs the trim bench without mismatch at every corner of `{CONFIG}` and "
-        f"over the {SAMPLES} samples of the `offset_trimmed` row at {CORNER}, and holds the lesser side of the measured reach "
-        f"against the sizing's prediction, within {100 * PREDICTION_SHARE:.0f} %, and against the trim budget of 4 σ(Vos) + 0.5 mV.",
+        f"over the {SAMPLES} samples of the `offset_trimmed` row at {CORNER}. It holds the lesser side of the measured reach "
+        f"against the sizing's prediction, within {100 * PREDICTION_SHARE:.0f} %. It also holds what the trim range leaves "
+        "for a sample's own offset against the trim budget of 4 σ(Vos) + 0.5 mV, which is the sizing's own and not a row. "
+        "The offset at code 32 takes its share of the range first, so a sample's own offset is left the distance from zero "
+        "to the offset at the nearer end code. Where the lesser reach lies on the side that cancels the offset at code 32, "
+        "this is the lesser reach less that offset's magnitude.",
         "",
         *reach_table(reaches),
         "",
-        f"The least room is {least.room_uv:.0f} uV at `{least.corner}`, and the sizing's reach is farthest from the bench's at "
-        f"`{farthest.corner}`, {100 * farthest.prediction_error:+.1f} %.",
+        room_sentence(reaches),
         "",
         f"Over the {SAMPLES} samples the trimmed offset is at most {largest.figures['offset_uv']:.1f} uV (sample {largest.seed}) "
         f"against the row's {bar:g} uV, and {len(missed)} samples miss it. "
@@ -242,8 +274,10 @@ def main(argv=None):
         by_corner, samples, sample_folder = simulate(options.out, corners, options.jobs)
         seconds = time.monotonic() - start
         check_unchanged(before, paths)
-        reaches = [reach_at(corner["name"], by_corner[corner["name"]].figures) for corner in corners]
-        tables = [(f"{CORNER}, no mismatch", read_table(options.out / "corners" / "spec" / TRIM.name / CORNER / TABLE))]
+        corner_tables = {corner["name"]: read_table(options.out / "corners" / "spec" / TRIM.name / corner["name"] / TABLE)
+                         for corner in corners}
+        reaches = [reach_at(corner["name"], by_corner[corner["name"]].figures, corner_tables[corner["name"]]) for corner in corners]
+        tables = [(f"{CORNER}, no mismatch", corner_tables[CORNER])]
         tables += [(f"sample {seed}", read_table(sample_folder / f"{CORNER}_sample_{seed}" / TABLE)) for seed in PLOTTED]
         caption = f"benches/opamp/trim_study.py, signoff sim {CONFIG} trim --schematic, on {record}"
         plot_codes(tables, options.plot, caption)
@@ -256,7 +290,7 @@ def main(argv=None):
     failed = [reach for reach in reaches if not reach.met]
     for reach in reaches:
         print(f"{reach.corner:20} reach {reach.measured_uv:6.0f} uV, sizing {100 * reach.prediction_error:+5.1f} %, "
-              f"room {reach.room_uv:5.0f} uV")
+              f"left {reach.left_uv:6.0f} uV, room {reach.room_uv:5.0f} uV")
     if failed:
         print(f"trim: the reach misses at {', '.join(reach.corner for reach in failed)}; the section in {options.doc} says how",
               file=sys.stderr)

@@ -148,7 +148,10 @@ The loop bench breaks the follower at the output with Middlebrook's probe. A vol
 injection and a current injection, in two AC runs a step, give a loop gain that holds
 whatever loads either side of the break, so the input capacitance and the load stay
 in place. A DC source of VCM − VDD/2 in the feedback path, in series with the probe,
-keeps the output at VDD/2 while both inputs sit at VCM (DR1). The deck refuses a run,
+keeps the output at VDD/2 while both inputs sit at VCM (DR1). These figures hold with
+the output at VDD/2. A follower whose output sits near VDD has less GBW, because the
+output device then leaves saturation, and at 85 °C it falls below the 5 MHz of
+`gbw_min` near the top of the input range. The deck refuses a run,
 with an `Error:` line that `signoff` counts as a failed run, when the output sits more
 than 50 mV from VDD/2, when a step does not fall through unity exactly once, or when
 the loop gain at 1 mHz is more than 10° from positive. A step without a crossing also
@@ -652,6 +655,10 @@ codes it measured. It never takes more than 10 measurements. Where each half of 
 codes is monotonic it lands on the best code, or it says that the offset crosses zero
 twice. The two cases of `tests/test_calibrate.py` that it misses, a step back at
 `trim4` and noise over half an LSB, are listed in `tests/misses.txt`.
+
+The search must run at the supply and temperature of use, for example at power-up and
+again when the temperature has moved, because the offset at code 32 moves with both. A
+code found at 27 °C and 1.8 V and held at 85 °C or -40 °C fails the 0.5 mV row.
 
 The post script prints `offset_uv`, the magnitude at the chosen code, which the
 `offset_trimmed` row holds to 500 uV in each of 40 samples. It also prints the code,
