@@ -528,3 +528,9 @@ schematic at corners of the box.
        sizing within 3 % at every CI corner (``doc/opamp.md``, trim).
        ``tests/test_opamp_netlist.py`` holds the DAC's unit current at tt within 3 %
        of the sizing's.
+   * - R7-1
+     - Loop GBW holds only with the output at VDD/2, a trim code only at its own
+       supply and temperature, and the trim room ignored code 32's offset.
+     - low
+     - The documents say so, and the room counts code 32's offset.
+     - ``doc/opamp.md``

@@ -675,19 +675,19 @@ from one seed, so signoff's samples of the two benches agree sample by sample.
 
 <!-- begin trim -->
 
-`make trim` runs `benches/opamp/trim_study.py`. It runs the trim bench without mismatch at every corner of `signoff/opamp.toml` and over the 40 samples of the `offset_trimmed` row at tt, and holds the lesser side of the measured reach against the sizing's prediction, within 3 %, and against the trim budget of 4 σ(Vos) + 0.5 mV.
+`make trim` runs `benches/opamp/trim_study.py`. It runs the trim bench without mismatch at every corner of `signoff/opamp.toml` and over the 40 samples of the `offset_trimmed` row at tt. It holds the lesser side of the measured reach against the sizing's prediction, within 3 %. It also holds what the trim range leaves for a sample's own offset against the trim budget of 4 σ(Vos) + 0.5 mV, which is the sizing's own and not a row. The offset at code 32 takes its share of the range first, so a sample's own offset is left the distance from zero to the offset at the nearer end code. Where the lesser reach lies on the side that cancels the offset at code 32, this is the lesser reach less that offset's magnitude.
 
-| Corner | Lesser reach (uV) | Sizing's reach (uV) | Sizing high by | Needed, 4 σ + 0.5 mV (uV) | Room (uV) | LSB (uV) | Offset at code 32 (uV) |
-|---|---|---|---|---|---|---|---|
-| `tt` | 6703 | 6708 | +0.1 % | 4833 | 1870 | 216.2 | -1676 |
-| `ss_hot` | 7405 | 7440 | +0.5 % | 4890 | 2515 | 238.4 | -1563 |
-| `ff_cold` | 5854 | 5826 | -0.5 % | 4843 | 1012 | 188.9 | -1560 |
-| `ss_cold_rc_high` | 5695 | 5584 | -1.9 % | 5030 | 665 | 183.6 | -554 |
-| `ff_hot_rc_low` | 7497 | 7742 | +3.3 % | 4732 | 2765 | 241.8 | -3946 |
-| `ss_hot_rc_low` | 7459 | 7583 | +1.7 % | 4847 | 2612 | 239.8 | -1801 |
-| `ff_hot_low_rc_high` | 7319 | 7481 | +2.2 % | 4847 | 2472 | 236.1 | -2815 |
+| Corner | Lesser reach (uV) | Sizing's reach (uV) | Sizing high by | Offset at code 32 (uV) | Left for a sample (uV) | Needed, 4 σ + 0.5 mV (uV) | Room (uV) | LSB (uV) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 6703 | 6708 | +0.1 % | -1676 | 5027 | 4833 | 194 | 216.2 |
+| `ss_hot` | 7405 | 7440 | +0.5 % | -1563 | 5843 | 4890 | 953 | 238.4 |
+| `ff_cold` | 5854 | 5826 | -0.5 % | -1560 | 4294 | 4843 | -549 | 188.9 |
+| `ss_cold_rc_high` | 5695 | 5584 | -1.9 % | -554 | 5141 | 5030 | 111 | 183.6 |
+| `ff_hot_rc_low` | 7497 | 7742 | +3.3 % | -3946 | 3551 | 4732 | -1181 | 241.8 |
+| `ss_hot_rc_low` | 7459 | 7583 | +1.7 % | -1801 | 5658 | 4847 | 811 | 239.8 |
+| `ff_hot_low_rc_high` | 7319 | 7481 | +2.2 % | -2815 | 4504 | 4847 | -342 | 236.1 |
 
-The least room is 665 uV at `ss_cold_rc_high`, and the sizing's reach is farthest from the bench's at `ff_hot_rc_low`, +3.3 %.
+Counted this way, the range falls short of the budget at `ff_cold`, `ff_hot_rc_low` and `ff_hot_low_rc_high`, by up to 1181 uV at `ff_hot_rc_low`, so a sample far enough out on the side that cancels the offset at code 32 cannot be trimmed within the `offset_trimmed` row there. The sizing's reach is farthest from the bench's at `ff_hot_rc_low`, +3.3 %.
 
 Over the 40 samples the trimmed offset is at most 106.1 uV (sample 1) against the row's 500 uV, and 0 samples miss it. No sample is out of range. The search took 8 to 10 measurements a sample, and the mean trimmed offset is 49.1 uV.
 
@@ -740,7 +740,7 @@ Over the 40 samples the trimmed offset is at most 106.1 uV (sample 1) against th
 
 </details>
 
-Every figure in this section comes from `signoff sim signoff/opamp.toml trim --schematic --samples 0` and `signoff sim signoff/opamp.toml trim --corner tt --schematic --samples 40`, run by `benches/opamp/trim_study.py` on commit 03773e5dc6b8 (sha256 of the files read: 823de0394f5f61f5). The two runs took 353 s.
+Every figure in this section comes from `signoff sim signoff/opamp.toml trim --schematic --samples 0` and `signoff sim signoff/opamp.toml trim --corner tt --schematic --samples 40`, run by `benches/opamp/trim_study.py` on commit 987926eb8deb (sha256 of the files read: 8632538371e32e9c). The two runs took 372 s.
 <!-- end trim -->
 
 ## The operating box
