@@ -30,8 +30,8 @@ def targets(tmp_path, sigmas=4.0, extra_mv=0.5):
     return path
 
 
-def figures(low_uv, high_uv, untrimmed_uv=-1650.0):
-    return {"reach_low_uv": low_uv, "reach_high_uv": high_uv, "lsb_uv": 190.0, "offset_untrimmed_uv": untrimmed_uv}
+def figures(low_uv, high_uv):
+    return {"reach_low_uv": low_uv, "reach_high_uv": high_uv, "lsb_uv": 190.0, "offset_untrimmed_uv": -1650.0}
 
 
 def offsets(first_uv, last_uv):
@@ -86,7 +86,7 @@ def test_reach_refuses_a_garbled_table(tmp_path, table):
 @pytest.mark.parametrize("share, holds", [(0.0299, True), (0.0301, False)], ids=["inside", "past"])
 def test_prediction_just_past_three_percent_both_ways(tmp_path, sign, share, holds):
     predicted = 6000.0 * (1 + sign * share)
-    reach = trim_study.reach_at("tt", figures(6000.0, 6100.0, 0.0), offsets(-6000.0, 6100.0), sizing(tmp_path, reach_mv=predicted / 1e3),
+    reach = trim_study.reach_at("tt", figures(6000.0, 6100.0), offsets(-6000.0, 6100.0), sizing(tmp_path, reach_mv=predicted / 1e3),
                                 targets(tmp_path))
     assert reach.met == holds
 

@@ -173,8 +173,7 @@ def room_sentence(reaches):
     least, farthest = worst(reaches)
     short = [reach.corner for reach in reaches if reach.room_uv < 0]
     if short:
-        named = ", ".join(f"`{corner}`" for corner in short[:-1]) + (" and " if len(short) > 1 else "") + f"`{short[-1]}`"
-        room = (f"Counted this way, the range falls short of the budget at {named}, by up to {-least.room_uv:.0f} uV at "
+        room = (f"Counted this way, the range falls short of the budget at {characterise.names(short)}, by up to {-least.room_uv:.0f} uV at "
                 f"`{least.corner}`, so a sample far enough out on the side that cancels the offset at code 32 cannot be "
                 "trimmed within the `offset_trimmed` row there.")
     else:
